@@ -122,7 +122,9 @@ def main():
         bench.note(folder, f"cycle {index}: D - T {1e12 * (value - period):.1f} ps")
 
     bench.figure("locked", figures["locked"])
-    bench.figure("static_error_ps", figures["static_error"] * 1e12)
+    # the row bounds the size of the error, so its sign goes to the log
+    bench.note(folder, f"static error, signed: {figures['static_error'] * 1e12:+.2f} ps")
+    bench.figure("static_error_ps", abs(figures["static_error"]) * 1e12)
     bench.figure("bandwidth_mhz", figures["bandwidth"] / 1e6)
     bench.figure("power_mw", sum(power.values()))
     bench.figure("fl_fast_seen", fast_flag)

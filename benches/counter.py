@@ -1,0 +1,170 @@
+#!/usr/bin/env python3
+"""Ring counter: a clean 1.6 GHz clock without a miss, and a section ring counted for 64 reference periods."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from propel import bench, kit, measure, spice  # noqa: E402
+
+BITS = 9
+OUTPUTS = [f"q{bit}" for bit in range(BITS)] + ["ovf"]
+FAST_HZ = 1.6e9
+FAST_EDGES = 520
+FREF = 500e6
+WINDOW = 64
+STAND_IN_HZ = 1e9
+VCTRL = 0.85
+BAND = (0, 0)
+TRIM = (0, 0, 0, 1)
+
+PIN = "v{0} {0}_src 0 {1}\nr{0} {0}_src {0} 100"
+
+
+def counter_lines(clock):
+    lines = [f"xcounter {clock} en rst {' '.join(OUTPUTS)} vdd 0 counter"]
+    lines += [f"c{name} {name} 0 5f" for name in OUTPUTS]
+    return lines
+
+
+def fast_testbench():
+    """Edges r_k = start + k/f. en rises and falls a quarter period after an edge, in mid-cycle, so exactly
+    FAST_EDGES edges lie inside the window and every one must count."""
+    period = 1 / FAST_HZ
+    start = 2e-9
+    first = 4
+    rise = start + first * period - 0.75 * period
+    fall = start + (first + FAST_EDGES - 1) * period + 0.25 * period
+    stop = fall + 3e-9
+    lines = ["vdd vdd 0 {vdd}",
+             PIN.format("clk", f"pulse(0 {{vdd}} {start - 20e-12:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})"),
+             PIN.format("en", f"pwl(0 0 {rise - 20e-12:.6g} 0 {rise + 20e-12:.6g} {{vdd}} "
+                              f"{fall - 20e-12:.6g} {{vdd}} {fall + 20e-12:.6g} 0)"),
+             PIN.format("rst", "pwl(0 {vdd} 1n {vdd} 1.04n 0)")]
+    lines += counter_lines("clk")
+    lines += [".options method=trap", f".tran {period / 50:.4g} {stop:.6g}", ".control", "run",
+              "wrdata fast " + " ".join(f"v({name})" for name in OUTPUTS), ".endc"]
+    return "\n".join(lines), stop
+
+
+def ring_ready():
+    if "SIGNOFF_NETLIST" in os.environ:
+        return True
+    return all((kit.ROOT / "spice" / f"{name}.sp").exists() for name in ("section", "linebias"))
+
+
+def ring_testbench(stand_in):
+    period = 1 / FREF
+    lines = ["vdd vdd 0 {vdd}",
+             PIN.format("ref", f"pulse(0 {{vdd}} {period / 2:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})"),
+             PIN.format("rst", "pwl(0 {vdd} 1n {vdd} 1.04n 0)")]
+
+    # window of 64 reference periods, retimed by a flop on the reference
+    open_edge = 6
+    request_on = (open_edge + 0.5) * period - period / 2
+    request_off = request_on + WINDOW * period
+    lines.append(PIN.format("request", f"pwl(0 0 {request_on:.6g} 0 {request_on + 40e-12:.6g} {{vdd}} "
+                                       f"{request_off:.6g} {{vdd}} {request_off + 40e-12:.6g} 0)"))
+    lines.append("xwindow ref request 0 0 vdd vdd en sky130_fd_sc_hd__dfxtp_1")
+
+    if stand_in:
+        lines.append(PIN.format("ringclk", f"pulse(0 {{vdd}} 0.55n 40p 40p {0.5 / STAND_IN_HZ - 40e-12:.6g} "
+                                           f"{1 / STAND_IN_HZ:.6g})"))
+    else:
+        lines.append(f"vvctrl vctrl 0 {VCTRL}")
+        for name, level in (("band0", BAND[0]), ("band1", BAND[1]),
+                            *((f"trim{bit}", value) for bit, value in enumerate(TRIM))):
+            lines.append(PIN.format(name, "{vdd}" if level else "0"))
+
+        # ring is raised after the operating point, which would otherwise sit at the ring's unstable balance
+        lines.append(PIN.format("ring", "pwl(0 0 1n 0 1.04n {vdd})"))
+        lines.append("xbias vctrl vdd vbn vbp icp vdd 0 linebias")
+        lines.append("xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+        lines.append("xsection 0 t1 t2 t3 ring 0 rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd 0 section")
+
+        # taps drive a phase buffer and a pfd-sized dummy in the line, about 5 fF
+        lines += [f"ct{tap} t{tap} 0 5f" for tap in (1, 2, 3)]
+
+        # the line's ring gate with the other three sections idle
+        lines.append("xrg1 rga 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+        lines.append("xrg2 rgb 0 rga vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+        lines.append("xrg3 rgc 0 rgb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+        lines.append("xrg4 ringclk rout rgc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+        lines.append("xrg5 ringclk rout 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+        for index in (6, 7, 8):
+            lines.append(f"xrg{index} ringclk 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 "
+                         "pd=1.42 ps=1.42")
+
+    lines += counter_lines("ringclk")
+    stop = request_off + 3 * period
+    step = 1 / (2 * FREF) / 50
+    lines += [".options method=trap", f".tran {step:.4g} {stop:.6g}", ".control", "run",
+              "wrdata ring v(ref) v(en) v(ringclk) " + " ".join(f"v({name})" for name in OUTPUTS), ".endc"]
+    return "\n".join(lines), stop
+
+
+def count_at(data, when, vdd):
+    """Counter value and overflow bit read at a time; every output must sit at a clean logic level."""
+    bits = []
+    for name in OUTPUTS:
+        level = float(np.interp(when, data["time"], data[name]))
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise measure.MeasureError(f"{name} is at {level:.3f} V at {when * 1e9:.2f} ns, not a logic level")
+        bits.append(level > vdd / 2)
+    value = sum(1 << bit for bit in range(BITS) if bits[bit])
+    return value, bits[BITS]
+
+
+def main():
+    options = bench.arguments(__doc__, rate=False).parse_args()
+    corner, _, _, folder = bench.setup("counter", options)
+    vdd = corner.vdd
+    cpu_total = 0.0
+
+    # clean clock at 1.6 GHz
+    text, stop = fast_testbench()
+    _, _, cpu = spice.run(spice.deck("counter at 1.6 GHz", corner, text, blocks=["counter"]), folder, "fast")
+    cpu_total += cpu
+    data = spice.wrdata(folder / "fast", OUTPUTS)
+    value, overflow = count_at(data, stop - 1e-9, vdd)
+    counted = value + (1 << BITS) * overflow
+    bench.note(folder, f"fast: {FAST_EDGES} edges at {FAST_HZ / 1e9:g} GHz, read {value} with ovf {int(overflow)}")
+    bench.figure("miss_1600", abs(FAST_EDGES - counted))
+
+    # ring over a window of 64 reference periods
+    stand_in = not ring_ready()
+    if stand_in:
+        bench.note(folder, f"ring: stand-in {STAND_IN_HZ / 1e9:g} GHz clock, spice/section.sp or linebias.sp is missing")
+    blocks = ["counter"] if stand_in else ["counter", "section", "linebias"]
+    text, stop = ring_testbench(stand_in)
+    _, _, cpu = spice.run(spice.deck("counter on a section ring", corner, text, blocks=blocks), folder, "ring")
+    cpu_total += cpu
+    data = spice.wrdata(folder / "ring", ["ref", "en", "ringclk", *OUTPUTS])
+    window = measure.crossings(data["time"], data["en"], vdd / 2, "both")
+    if window.size != 2:
+        raise measure.MeasureError(f"en crosses mid-supply {window.size} times, not twice")
+    edges = measure.crossings(data["time"], data["ringclk"], vdd / 2, "rise")
+    inside = edges[(edges > window[0]) & (edges < window[1])]
+    if inside.size < 3:
+        raise measure.MeasureError(f"only {inside.size} ring edges inside the window")
+    ring_period = (inside[-1] - inside[0]) / (inside.size - 1)
+    expected = WINDOW / FREF / ring_period
+    value, overflow = count_at(data, stop - 1e-9, vdd)
+    if overflow:
+        raise measure.MeasureError(f"ovf is set after the window, the ring ran at {1e-9 / ring_period:.3f} GHz")
+    bench.note(folder, f"ring: period {ring_period * 1e12:.1f} ps, window {(window[1] - window[0]) * 1e9:.3f} ns")
+    bench.figure("count", value)
+    bench.figure("expected", expected)
+    bench.figure("count_error", value - expected)
+    bench.note(folder, f"cpu_s: {cpu_total:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (kit.KitError, spice.SimulationError, measure.MeasureError) as error:
+        raise SystemExit(f"counter: {error}")

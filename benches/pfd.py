@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""PFD driven by slow ref and fb edges into the pump: reset pulse, width error, offsets and the missing-edge guard."""
+
+import functools
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from propel import bench, kit, measure, spice  # noqa: E402
+
+RAMP = 150e-12
+EN_RISE = 1e-9
+OFFSET = 100e-12
+SEGMENT = 6
+TAIL_CYCLES = 4
+VCTRL = 0.85
+ICP = 20e-6
+
+
+def edges(fref):
+    """Rising edge times of ref and fb: zero offset, ref leading, fb leading, then ref stops and fb runs on."""
+    period = 1 / fref
+    ref = [(cycle + 1) * period for cycle in range(3 * SEGMENT)]
+    shifts = [0.0] * SEGMENT + [OFFSET] * SEGMENT + [-OFFSET] * SEGMENT
+    fb = [time + shift for time, shift in zip(ref, shifts)]
+    fb += [ref[-1] + cycle * period for cycle in range(1, TAIL_CYCLES + 1)]
+    return np.array(ref), np.array(fb)
+
+
+def pwl(rises, period, vdd):
+    """A clock of rising edges at the given 50 % times, each high for half a period, with linear ramps."""
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        fall = rise + period / 2
+        for centre, low_to_high in ((rise, True), (fall, False)):
+            start, end = centre - RAMP / 2, centre + RAMP / 2
+            points += [(start, 0.0 if low_to_high else vdd), (end, vdd if low_to_high else 0.0)]
+    return " ".join(f"{time:.5g} {value:g}" for time, value in points)
+
+
+def testbench(corner, fref):
+    period = 1 / fref
+    ref, fb = edges(fref)
+    stop = fb[-1] + 6.3e-9
+    lines = [f".param vdd={corner.vdd}", "vdd vdd 0 {vdd}", "vss vss 0 0",
+             f"ven en_src 0 pulse(0 {{vdd}} {EN_RISE - 20e-12:.4g} 40p 40p 1 2)", "ren en_src en 100",
+             f"vref ref_src 0 pwl({pwl(ref, period, corner.vdd)})", "rref ref_src ref 100",
+             f"vfb fb_src 0 pwl({pwl(fb, period, corner.vdd)})", "rfb fb_src fb 100",
+             "xpfd ref fb en up upb dn dnb reflost vdd vss pfd"]
+
+    # pump as the load, vctrl held
+    lines += ["vpreset preset 0 0", f"vvctrl vctrl 0 {VCTRL}", f"iicp vdd icp {ICP:g}",
+              "xbias vdd iamp vcal vdd vss bias",
+              "xcp up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss cp"]
+
+    # a maximum step just off the print step, because ngspice stops on a vanishing last step after a quiet stretch
+    lines += [".options method=trap", ".control", f"tran 10p {stop:.4g} 0 9.7p",
+              "wrdata pfd.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(reflost)", ".endc"]
+    return lines
+
+
+def pulses(time, value, level):
+    """(start, width) of every high pulse."""
+    start, width = measure.delays(measure.crossings(time, value, level, "rise"),
+                                  measure.crossings(time, value, level, "fall"))
+    return start, width
+
+
+def per_cycle(starts, widths, origins, period):
+    """Width of the pulse that starts within half a period after each origin edge (nan where none does)."""
+    found = np.full(len(origins), np.nan)
+    for index, origin in enumerate(origins):
+        inside = (starts >= origin - period / 4) & (starts < origin + period / 2)
+        if np.count_nonzero(inside) > 1:
+            raise measure.MeasureError(f"{np.count_nonzero(inside)} pulses follow the edge at {origin:.4g} s")
+        if np.any(inside):
+            found[index] = widths[inside][0]
+    return found
+
+
+def mean_of(values, name):
+    if np.any(np.isnan(values)):
+        raise measure.MeasureError(f"{name}: a cycle has no pulse")
+    return float(np.mean(values))
+
+
+def main():
+    options = bench.arguments(__doc__).parse_args()
+    corner, fref, _, folder = bench.setup("pfd", options)
+    period = 1 / fref
+    note = functools.partial(bench.note, folder)
+
+    deck = spice.deck(f"propel pfd at {corner.name}", corner, "\n".join(testbench(corner, fref)),
+                      blocks=["pfd", "cp", "bias"])
+    _, _, cpu = spice.run(deck, folder, "pfd")
+    note(f"cpu time: {cpu:.1f} s")
+    note(f"load: pump with vctrl held at {VCTRL} V, icp from a {ICP * 1e6:g} uA source standing for linebias")
+
+    data = spice.wrdata(folder / "pfd.txt", ["ref", "fb", "up", "upb", "dn", "dnb", "reflost"])
+    time, level = data["time"], corner.vdd / 2
+    ref, fb = edges(fref)
+
+    # switch-gate pulses: upb low turns the up switch on, dn high the down switch
+    up_on = corner.vdd - data["upb"]
+    up_start, up_width = pulses(time, up_on, level)
+    dn_start, dn_width = pulses(time, data["dn"], level)
+    both_start, both_width = pulses(time, np.minimum(up_on, data["dn"]), level)
+    up_cycle = per_cycle(up_start, up_width, ref, period)
+    dn_cycle = per_cycle(dn_start, dn_width, ref, period)
+    both_cycle = per_cycle(both_start, both_width, ref, period)
+
+    # first ref edge after en is dropped
+    if np.isfinite(up_cycle[0]) or np.isfinite(dn_cycle[0]):
+        raise SystemExit("pfd: the first ref edge after en gave a pulse")
+    note("first edge after en: discarded")
+
+    zero = slice(2, SEGMENT)
+    lead = slice(SEGMENT + 2, 2 * SEGMENT)
+    lag = slice(2 * SEGMENT + 2, 3 * SEGMENT)
+    reset_pulse = mean_of(both_cycle[zero], "reset pulse")
+    width_error = mean_of(up_cycle[zero], "up width") - mean_of(dn_cycle[zero], "down width")
+    up_wider = mean_of(up_cycle[lead], "up width, ref leading") - mean_of(up_cycle[zero], "up width")
+    dn_wider = mean_of(dn_cycle[lag], "down width, fb leading") - mean_of(dn_cycle[zero], "down width")
+    note(f"ref leading by {OFFSET * 1e12:.0f} ps: up widens by {up_wider * 1e12:.1f} ps, "
+         f"down width {mean_of(dn_cycle[lead], 'down width') * 1e9:.3f} ns")
+    note(f"fb leading by {OFFSET * 1e12:.0f} ps: down widens by {dn_wider * 1e12:.1f} ps, "
+         f"up width {mean_of(up_cycle[lag], 'up width') * 1e9:.3f} ns")
+    if not (0.5 * OFFSET < up_wider < 1.5 * OFFSET and 0.5 * OFFSET < dn_wider < 1.5 * OFFSET):
+        raise SystemExit("pfd: up or down does not widen by the offset that leads it")
+
+    # complements against their own outputs
+    for name in ("up", "dn"):
+        rises = measure.crossings(time, data[name], level, "rise")
+        falls = measure.crossings(time, data[name + "b"], level, "fall")
+        late = measure.delays(rises, falls)[1]
+        early = measure.delays(falls, rises)[1]
+        skew = np.concatenate([late[late < period / 4], -early[early < period / 4]])
+        if skew.size == 0:
+            raise measure.MeasureError(f"no {name}b edge near any {name} edge")
+        note(f"complement skew: {name}b falls {np.max(np.abs(skew)) * 1e12:.1f} ps from {name} rising at worst")
+
+    # guard after ref stops
+    lost = measure.crossings(time, data["reflost"], level, "rise")
+    if lost.size != 1:
+        raise SystemExit(f"pfd: reflost rose {lost.size} times, not once after ref stopped")
+    if lost[0] < ref[-1]:
+        raise SystemExit("pfd: reflost rose while ref was running")
+    if data["reflost"][-1] < level:
+        raise SystemExit("pfd: reflost did not stay high")
+    last_dn = measure.crossings(time, data["dn"], level, "fall")
+    ended = last_dn[last_dn > lost[0] - 1e-9]
+    note(f"guard: down pulse ended {(ended[0] - lost[0]) * 1e12:.0f} ps after reflost rose" if ended.size
+         else "guard: no down pulse ended near reflost")
+    if np.any(measure.crossings(time, data["dn"], level, "rise") > lost[0]):
+        raise SystemExit("pfd: a down pulse started while reflost was high")
+
+    bench.figure("reset_pulse_ns", reset_pulse * 1e9)
+    bench.figure("width_error_ps", width_error * 1e12)
+    bench.figure("reflost_ns", (lost[0] - ref[-1]) * 1e9)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (kit.KitError, spice.SimulationError, measure.MeasureError) as error:
+        raise SystemExit(f"pfd: {error}")

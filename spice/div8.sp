@@ -1,0 +1,18 @@
+.subckt div8 ref en clk8 vdd vss
+
+* release synchroniser
+* en low clears both flops at once, and its rise reaches run on the second ref edge, so a cut ref pulse at wake
+* can only upset the first flop
+Xsync1 ref vdd en vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
+Xsync2 ref armed en vss vss vdd vdd run sky130_fd_sc_hd__dfrtp_1
+
+* johnson counter
+Xj0 ref j3b run vss vss vdd vdd j0 sky130_fd_sc_hd__dfrtp_1
+Xj1 ref j0 run vss vss vdd vdd j1 sky130_fd_sc_hd__dfrtp_1
+Xj2 ref j1 run vss vss vdd vdd j2 sky130_fd_sc_hd__dfrtp_1
+Xj3 ref j2 run vss vss vdd vdd j3 j3b sky130_fd_sc_hd__dfrbp_1
+
+* output
+Xiclk8n clk8 j3b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ root of the logic clock tree, about 30 fF
+Xiclk8p clk8 j3b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+.ends div8

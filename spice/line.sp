@@ -1,0 +1,53 @@
+.subckt line lout lin t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 ring0 ring1 ring2 ring3
++ rout0 rout1 rout2 rout3 ringclk band0 band1
++ s0trim0 s0trim1 s0trim2 s0trim3 s1trim0 s1trim1 s1trim2 s1trim3
++ s2trim0 s2trim1 s2trim2 s2trim3 s3trim0 s3trim1 s3trim2 s3trim3
++ vctrl en vbn vbp icp vdd vss
+
+* replica in front, dummy behind
+xcell0 lout lin vss band0 band1 vbn vbp vdd vss endcell
+xcell13 t12 t13 ring3 band0 band1 vbn vbp vdd vss endcell
+
+* sections
+xsec0 lin t1 t2 t3 ring0 vss rout0 band0 band1 s0trim0 s0trim1 s0trim2 s0trim3 vbn vbp vdd vss section
+xsec1 t3 t4 t5 t6 ring1 ring0 rout1 band0 band1 s1trim0 s1trim1 s1trim2 s1trim3 vbn vbp vdd vss section
+xsec2 t6 t7 t8 t9 ring2 ring1 rout2 band0 band1 s2trim0 s2trim1 s2trim2 s2trim3 vbn vbp vdd vss section
+xsec3 t9 t10 t11 t12 ring3 ring2 rout3 band0 band1 s3trim0 s3trim1 s3trim2 s3trim3 vbn vbp vdd vss section
+
+* bias
+xbias vctrl en vbn vbp icp vdd vss linebias
+
+* ring output, ringclk is low while a ring output is high
+Xrg1 rga rout0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ four in series, wide for the rising edge
+Xrg2 rgb rout1 rga vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xrg3 rgc rout2 rgb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xrg4 ringclk rout3 rgc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+Xrg5 ringclk rout0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrg6 ringclk rout1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrg7 ringclk rout2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xrg8 ringclk rout3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pfd input dummies, lin and t12 carry the real pfd inputs
+Xpd1n pd1 t1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd1p pd1 t1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd2n pd2 t2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd2p pd2 t2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd3n pd3 t3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd3p pd3 t3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd4n pd4 t4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd4p pd4 t4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd5n pd5 t5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd5p pd5 t5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd6n pd6 t6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd6p pd6 t6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd7n pd7 t7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd7p pd7 t7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd8n pd8 t8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd8p pd8 t8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd9n pd9 t9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd9p pd9 t9 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd10n pd10 t10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd10p pd10 t10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpd11n pd11 t11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpd11p pd11 t11 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends line
