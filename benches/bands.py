@@ -12,9 +12,9 @@ from propel import bench, kit, measure, spice  # noqa: E402
 
 FREF = 500e6
 BANDS = range(4)
-VCTRL = np.round(np.linspace(0.5, 1.2, 8), 3)
+VCTRL = np.round(np.linspace(0.5, 1.2, 6), 3)
 VCAL = 0.85
-CYCLES = 9
+CYCLES = 8
 SKIP_CYCLES = 3
 TAPS = ["lin"] + [f"t{k}" for k in range(1, 14)]
 PLOT = kit.ROOT / "doc" / "plots" / "bands_tt.png"
@@ -185,7 +185,7 @@ def main():
     spans = ranges(table)
     for band, (vctrl, delay) in table.items():
         low, high = spans[band]
-        gain = (np.interp(VCAL + 0.05, vctrl, delay) - np.interp(VCAL - 0.05, vctrl, delay)) / 0.1
+        gain = (np.interp(VCAL + 0.07, vctrl, delay) - np.interp(VCAL - 0.07, vctrl, delay)) / 0.14
         bench.note(folder, f"band {band}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, "
                            f"K_D at {VCAL} V {gain * 1e9:.3f} ns/V")
     shares = [overlap(spans[band], spans[band + 1]) for band in list(BANDS)[:-1]]

@@ -31,7 +31,8 @@ def testbench(corner):
               "xlf vctrl vss lf"]
 
     # a maximum step just off a round figure, because ngspice stops on a vanishing last step after a quiet stretch
-    lines += [".options method=trap", ".control", f"tran 20p {STOP:.4g} 0 0.23n",
+    # xmu below one half damps the trap ringing that otherwise shows in the meter current
+    lines += [".options method=trap xmu=0.45", ".control", f"tran 20p {STOP:.4g} 0 0.23n",
               "wrdata bias.txt v(en) v(vcal) i(vmeter) i(vbias)", ".endc"]
     return lines
 

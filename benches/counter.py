@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Ring counter: a clean 1.6 GHz clock without a miss, and a section ring counted for 64 reference periods."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,8 +16,7 @@ FAST_HZ = 1.6e9
 FAST_EDGES = 520
 FREF = 500e6
 WINDOW = 64
-STAND_IN_HZ = 1e9
-VCTRL = 0.85
+VCTRL = 1.0
 BAND = (0, 0)
 TRIM = (0, 0, 0, 1)
 
@@ -51,13 +49,7 @@ def fast_testbench():
     return "\n".join(lines), stop
 
 
-def ring_ready():
-    if "SIGNOFF_NETLIST" in os.environ:
-        return True
-    return all((kit.ROOT / "spice" / f"{name}.sp").exists() for name in ("section", "linebias"))
-
-
-def ring_testbench(stand_in):
+def ring_testbench():
     period = 1 / FREF
     lines = ["vdd vdd 0 {vdd}",
              PIN.format("ref", f"pulse(0 {{vdd}} {period / 2:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})"),
@@ -69,35 +61,33 @@ def ring_testbench(stand_in):
     request_off = request_on + WINDOW * period
     lines.append(PIN.format("request", f"pwl(0 0 {request_on:.6g} 0 {request_on + 40e-12:.6g} {{vdd}} "
                                        f"{request_off:.6g} {{vdd}} {request_off + 40e-12:.6g} 0)"))
-    lines.append("xwindow ref request 0 0 vdd vdd en sky130_fd_sc_hd__dfxtp_1")
+    lines.append(PIN.format("clear", "pwl(0 0 1n 0 1.04n {vdd})"))
+    lines.append("xwindow ref request clear 0 0 vdd vdd en sky130_fd_sc_hd__dfrtp_1")
 
-    if stand_in:
-        lines.append(PIN.format("ringclk", f"pulse(0 {{vdd}} 0.55n 40p 40p {0.5 / STAND_IN_HZ - 40e-12:.6g} "
-                                           f"{1 / STAND_IN_HZ:.6g})"))
-    else:
-        lines.append(f"vvctrl vctrl 0 {VCTRL}")
-        for name, level in (("band0", BAND[0]), ("band1", BAND[1]),
-                            *((f"trim{bit}", value) for bit, value in enumerate(TRIM))):
-            lines.append(PIN.format(name, "{vdd}" if level else "0"))
+    # section 0 ringing, trims at mid code
+    lines.append(f"vvctrl vctrl 0 {VCTRL}")
+    for name, level in (("band0", BAND[0]), ("band1", BAND[1]),
+                        *((f"trim{bit}", value) for bit, value in enumerate(TRIM))):
+        lines.append(PIN.format(name, "{vdd}" if level else "0"))
+    lines.append("xbias vctrl vdd vbn vbp icp vdd 0 linebias")
+    lines.append("xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    lines.append("xsection 0 t1 t2 t3 ring 0 rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd 0 section")
 
-        # ring is raised after the operating point, which would otherwise sit at the ring's unstable balance
-        lines.append(PIN.format("ring", "pwl(0 0 1n 0 1.04n {vdd})"))
-        lines.append("xbias vctrl vdd vbn vbp icp vdd 0 linebias")
-        lines.append("xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58")
-        lines.append("xsection 0 t1 t2 t3 ring 0 rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd 0 section")
+    # ring rises after the operating point, which would otherwise rest at the ring's unstable balance
+    lines.append(PIN.format("ring", "pwl(0 0 1n 0 1.04n {vdd})"))
 
-        # taps drive a phase buffer and a pfd-sized dummy in the line, about 5 fF
-        lines += [f"ct{tap} t{tap} 0 5f" for tap in (1, 2, 3)]
+    # in the line each tap also drives a phase buffer and a pfd-sized dummy
+    lines += [f"ct{tap} t{tap} 0 5f" for tap in (1, 2, 3)]
 
-        # the line's ring gate with the other three sections idle
-        lines.append("xrg1 rga 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
-        lines.append("xrg2 rgb 0 rga vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
-        lines.append("xrg3 rgc 0 rgb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
-        lines.append("xrg4 ringclk rout rgc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
-        lines.append("xrg5 ringclk rout 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
-        for index in (6, 7, 8):
-            lines.append(f"xrg{index} ringclk 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 "
-                         "pd=1.42 ps=1.42")
+    # the line's ring gate with the other three sections idle
+    lines.append("xrg1 rga 0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+    lines.append("xrg2 rgb 0 rga vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+    lines.append("xrg3 rgc 0 rgb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+    lines.append("xrg4 ringclk rout rgc vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+    lines.append("xrg5 ringclk rout 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+    for index in (6, 7, 8):
+        lines.append(f"xrg{index} ringclk 0 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 "
+                     "pd=1.42 ps=1.42")
 
     lines += counter_lines("ringclk")
     stop = request_off + 3 * period
@@ -136,12 +126,9 @@ def main():
     bench.figure("miss_1600", abs(FAST_EDGES - counted))
 
     # ring over a window of 64 reference periods
-    stand_in = not ring_ready()
-    if stand_in:
-        bench.note(folder, f"ring: stand-in {STAND_IN_HZ / 1e9:g} GHz clock, spice/section.sp or linebias.sp is missing")
-    blocks = ["counter"] if stand_in else ["counter", "section", "linebias"]
-    text, stop = ring_testbench(stand_in)
-    _, _, cpu = spice.run(spice.deck("counter on a section ring", corner, text, blocks=blocks), folder, "ring")
+    text, stop = ring_testbench()
+    deck = spice.deck("counter on a section ring", corner, text, blocks=["counter", "section", "linebias"])
+    _, _, cpu = spice.run(deck, folder, "ring")
     cpu_total += cpu
     data = spice.wrdata(folder / "ring", ["ref", "en", "ringclk", *OUTPUTS])
     window = measure.crossings(data["time"], data["en"], vdd / 2, "both")

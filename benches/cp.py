@@ -14,7 +14,7 @@ from propel import bench, kit, measure, spice  # noqa: E402
 WINDOW = (0.5, 1.2, 0.05)
 VCAL_POINT = 0.85
 ICP = 20e-6
-STATES = {"up": (1, 0), "dn": (0, 1), "idle": (0, 0)}
+STATES = {"up": (1, 0, 0), "dn": (0, 1, 0), "idle": (0, 0, 0), "lost": (1, 0, 1)}
 PRESET_START = 5e-9
 PRESET_END = 65e-9
 FLOAT_END = 1.065e-6
@@ -30,20 +30,21 @@ def pins(levels):
 
 
 def common(corner):
-    return [f".param vdd={corner.vdd}", "vdd vdd 0 {vdd}", "vss vss 0 0", f"iicp vdd icp {ICP:g}",
-            "xbias vdd iamp vcal vdd vss bias",
-            "xcp up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss cp"]
+    return [f".param vdd={corner.vdd}", "vdd vdd 0 {vdd}", "vpump vdd_pump 0 {vdd}", "vss vss 0 0",
+            f"iicp vdd icp {ICP:g}", "xbias vdd iamp vcal vdd vss bias",
+            "xcp up upb dn dnb en reflost preset vcal icp iamp vctrl vdd_pump vss cp"]
 
 
 def static_deck(corner):
     lines = common(corner) + pins({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1, "preset": 0, "reflost": 0})
     lines += [f"vvctrl vctrl 0 {VCAL_POINT}", ".control"]
     start, stop, step = WINDOW
-    for state, (up, dn) in STATES.items():
-        lines += [f"alter vup dc = {corner.vdd * up}", f"alter vupb dc = {corner.vdd * (1 - up)}",
+    for state, (up, dn, lost) in STATES.items():
+        lines += [f"alter vreflost dc = {corner.vdd * lost}",
+                  f"alter vup dc = {corner.vdd * up}", f"alter vupb dc = {corner.vdd * (1 - up)}",
                   f"alter vdn dc = {corner.vdd * dn}", f"alter vdnb dc = {corner.vdd * (1 - dn)}",
                   f"dc vvctrl {start} {stop + step / 2:.4g} {step}",
-                  f"wrdata static_{state}.txt i(vvctrl) v(xcp.dump) v(xcp.sourcenode) v(xcp.sinknode)",
+                  f"wrdata static_{state}.txt i(vvctrl) v(xcp.dump) i(vpump)",
                   "destroy all"]
     lines.append(".endc")
     return lines
@@ -55,8 +56,9 @@ def preset_deck(corner, start):
               f"{PRESET_END - PRESET_START:.4g} 1)", "rpreset preset_src preset 100",
               "xlf vctrl vss lf", f".ic v(vctrl)={start}"]
     # a maximum step just off a round figure, because ngspice stops on a vanishing last step after a quiet stretch
-    lines += [".options method=trap", ".control", f"tran 50p {FLOAT_END:.4g} 0 0.47n",
-              "wrdata preset.txt v(vctrl) v(vcal) v(preset)", ".endc"]
+    # xmu below one half damps the trap ringing that otherwise shows in the supply current
+    lines += [".options method=trap xmu=0.45", ".control", f"tran 50p {FLOAT_END:.4g} 0 0.47n",
+              "wrdata preset.txt v(vctrl) v(vcal) v(preset) i(vpump)", ".endc"]
     return lines
 
 
@@ -84,7 +86,7 @@ def main():
                       blocks=["cp", "bias"])
     _, _, cpu = spice.run(deck, folder, "static")
     note(f"cpu time, static: {cpu:.1f} s")
-    names = ["i", "dump", "source", "sink"]
+    names = ["i", "dump", "supply"]
     runs = {state: spice.wrdata(folder / f"static_{state}.txt", names) for state in STATES}
     vctrl = runs["up"]["time"]
     if vctrl.size < 10 or not np.allclose(vctrl, runs["dn"]["time"]):
@@ -98,7 +100,10 @@ def main():
     for point, up, dn in zip(vctrl, current_up, current_dn):
         note(f"vctrl {point:.2f} V: up {up * 1e6:.2f} uA, down {dn * 1e6:.2f} uA")
     note(f"idle leakage into vctrl: {np.max(np.abs(runs['idle']['i'])) * 1e9:.2f} nA at worst")
-    for state in STATES:
+    note(f"up on with reflost high: {np.max(np.abs(runs['lost']['i'])) * 1e9:.2f} nA into vctrl at worst")
+    note(f"pump supply when idle: {-float(np.interp(VCAL_POINT, vctrl, runs['idle']['supply'])) * 1e6:.1f} uA at "
+         f"{VCAL_POINT} V, besides icp")
+    for state in ("up", "dn", "idle"):
         offset = runs[state]["dump"] - vctrl
         worst = int(np.argmax(np.abs(offset)))
         note(f"amplifier offset with {state}: {offset[worst] * 1e3:+.1f} mV at worst (vctrl {vctrl[worst]:.2f} V), "
@@ -112,20 +117,21 @@ def main():
                           blocks=["cp", "bias", "lf"])
         _, _, cpu = spice.run(deck, folder / run, run)
         note(f"cpu time, {run}: {cpu:.1f} s")
-        data = spice.wrdata(folder / run / "preset.txt", ["vctrl", "vcal", "preset"])
+        data = spice.wrdata(folder / run / "preset.txt", ["vctrl", "vcal", "preset", "supply"])
         time = data["time"]
         began = measure.crossings(time, data["preset"], corner.vdd / 2, "rise")
         ended = measure.crossings(time, data["preset"], corner.vdd / 2, "fall")
         if began.size != 1 or ended.size != 1:
             raise measure.MeasureError("preset did not rise and fall once")
-        vcal = float(np.interp(ended[0], time, data["vcal"]))
+        vcal = float(np.interp(ended[0] - 2e-9, time, data["vcal"]))
         taken, final = settle_time(time, data["vctrl"], began[0], ended[0] - 1e-9, SETTLE * vcal)
         settle.append(taken)
         released = float(np.interp(ended[0] + 5e-9, time, data["vctrl"]))
         droop = data["vctrl"][-1] - released
         note(f"{run}: vctrl settles to {final:.4f} V (vcal {vcal:.4f} V) in {taken * 1e9:.1f} ns, "
              f"steps {(released - final) * 1e3:+.2f} mV as preset falls, drifts {droop * 1e3:+.2f} mV in "
-             f"{(time[-1] - ended[0] - 5e-9) * 1e9:.0f} ns with en low")
+             f"{(time[-1] - ended[0] - 5e-9) * 1e9:.0f} ns with en low, pump supply then "
+             f"{-data['supply'][-1] * 1e9:.2f} nA")
 
     bench.figure("mismatch_pct", float(np.max(mismatch)) * 100)
     bench.figure("icp_ua", float(np.interp(VCAL_POINT, vctrl, mean)) * 1e6)

@@ -13,35 +13,22 @@ from propel import bench, kit, measure, spice  # noqa: E402
 
 RATES_MHZ = (400, 600)
 FLAGS = ("fl_fast", "fl_slow", "early", "late")
-EDGES = {"fast_edge": ("fl_fast", 2 / 3), "slow_edge": ("fl_slow", 4 / 3),
-         "early_edge": ("early", 12 / 13), "late_edge": ("late", 12 / 11)}
-COARSE = (0.60, 0.80, 1.00, 1.20, 1.40)
-BRACKET = 0.012
+# flag, ideal D/T and the distance of the sweep points either side; the fast and slow edges rest on the phases'
+# falling edges and so on their duty cycle, and get a wider guard
+EDGES = {"fast_edge": ("fl_fast", 2 / 3, 0.03), "slow_edge": ("fl_slow", 4 / 3, 0.02),
+         "early_edge": ("early", 12 / 13, 0.012), "late_edge": ("late", 12 / 11, 0.012)}
+COARSE = (0.80, 1.00, 1.20)
+HALVINGS = 2
 FIRST_EDGE = 1e-9
-CYCLES = 5
+CYCLES = 6
 SETTLED = 0.75
 
-# lin edges counted from 1: the first two are discarded, flags are read after the fourth, cleared by rst and read
-# again after the fifth
+# lin edges counted from 1: the first two are discarded, flags are read after the fourth, must stay low while rst
+# is held across the fifth, and are read again after the sixth
 DISCARDED = (1, 2)
 READ = 4
-READ_AGAIN = 5
-
-STAND_IN = """.subckt obuf in en out vdd vss
-xan x in vss vss sky130_fd_pr__nfet_01v8 L=0.23 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xap x in vdd vdd sky130_fd_pr__pfet_01v8 L=0.23 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbn out x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbp out x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-.ends obuf
-.subckt obufi in en out vdd vss
-xan x in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xap x in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbn y x vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbp y x vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.7 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xcn out y vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcp out y vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4.5 ad=1.305 as=1.305 pd=9.58 ps=9.58
-.ends obufi
-"""
+HELD = 5
+READ_AGAIN = 6
 
 
 def expected(ratio):
@@ -49,14 +36,8 @@ def expected(ratio):
 
 
 def points():
-    near = [ideal + side * BRACKET for _, ideal in EDGES.values() for side in (-1, 1)]
+    near = [ideal + side * guard for _, ideal, guard in EDGES.values() for side in (-1, 1)]
     return sorted(set(COARSE) | {round(value, 4) for value in near})
-
-
-def buffers_ready():
-    if "SIGNOFF_NETLIST" in os.environ:
-        return True
-    return all((kit.ROOT / "spice" / f"{name}.sp").exists() for name in ("obuf", "obufi"))
 
 
 def source(name, node, start, period, inverted=False):
@@ -65,9 +46,8 @@ def source(name, node, start, period, inverted=False):
             f"r{name} {node}_src {node} 100")
 
 
-def testbench(period, delay, stand_in):
-    lines = [STAND_IN] if stand_in else []
-    lines.append("vdd vdd 0 {vdd}")
+def testbench(period, delay):
+    lines = ["vdd vdd 0 {vdd}"]
 
     # reference and taps, as a line that starts quiet
     lines.append(source("lin", "lin", FIRST_EDGE, period))
@@ -79,12 +59,12 @@ def testbench(period, delay, stand_in):
         lines.append(f"cp{phase} p{phase} 0 50f")
     lines.append(source("t13", "t13", FIRST_EDGE + 13 * delay / 12, period, inverted=True))
 
-    # en rises before the first edge, rst pulses between the read and the next edge
+    # en rises before the first edge, rst is held for one period from just after the read
     clear = FIRST_EDGE + (READ - 1 + 0.8) * period
     lines.append("ven en_src 0 pwl(0 0 0.3n 0 0.34n {vdd})")
     lines.append("ren en_src en 100")
     lines.append(f"vrst rst_src 0 pwl(0 0 {clear:.6g} 0 {clear + 40e-12:.6g} {{vdd}} "
-                 f"{clear + 0.1 * period:.6g} {{vdd}} {clear + 0.1 * period + 40e-12:.6g} 0)")
+                 f"{clear + period:.6g} {{vdd}} {clear + period + 40e-12:.6g} 0)")
     lines.append("rrst rst_src rst 100")
 
     phases = " ".join(f"p{k}" for k in range(12))
@@ -98,27 +78,56 @@ def testbench(period, delay, stand_in):
 
 
 def levels(data, edges, edge, period, vdd):
-    """Flag levels read SETTLED of a period after lin edge number `edge` (from 1), or just before the next edge."""
+    """Flags three quarters of a period after lin edge number `edge`, counted from 1."""
     if edges.size < edge:
         raise measure.MeasureError(f"lin has {edges.size} rising edges, fewer than {edge}")
     when = edges[edge - 1] + SETTLED * period
-    return {flag: bool(np.interp(when, data["time"], data[flag]) > vdd / 2) for flag in FLAGS}
+    found = {}
+    for flag in FLAGS:
+        level = float(np.interp(when, data["time"], data[flag]))
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise measure.MeasureError(f"{flag} is at {level:.3f} V after lin edge {edge}, not a logic level")
+        found[flag] = level > vdd / 2
+    return found
 
 
-def cleared(data, edges, period, vdd):
-    when = edges[READ - 1] + 0.97 * period
-    return not any(np.interp(when, data["time"], data[flag]) > vdd / 2 for flag in FLAGS)
-
-
-def edge_of(results, flag):
-    """Mid-point between the two adjacent sweep points where the flag changes; it must change exactly once."""
+def bracket(results, flag):
+    """The two adjacent sweep points where the flag changes; it must change exactly once."""
     ratios = sorted(results)
     values = [results[ratio][flag] for ratio in ratios]
     changes = [index for index in range(len(values) - 1) if values[index] != values[index + 1]]
     if len(changes) != 1:
         raise measure.MeasureError(f"{flag} changes {len(changes)} times across the sweep, not once")
-    index = changes[0]
-    return (ratios[index] + ratios[index + 1]) / 2
+    return ratios[changes[0]], ratios[changes[0] + 1]
+
+
+class Sweep:
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = folder
+        self.cpu = 0.0
+
+    def point(self, mhz, ratio, judged=True):
+        """Flags after the read edge, and whether every check at this point agrees with the window."""
+        period = 1e-6 / mhz
+        name = f"fld_{mhz:g}_{ratio:.4f}".replace(".", "p")
+        deck = spice.deck(f"fld at {mhz:g} MHz, D = {ratio:.4f} T", self.corner,
+                          testbench(period, ratio * period), blocks=["fld", "obuf", "obufi"])
+        _, _, cpu = spice.run(deck, self.folder, name)
+        self.cpu += cpu
+        vdd = self.corner.vdd
+        data = spice.wrdata(self.folder / "flags", ["lin", *FLAGS])
+        edges = measure.crossings(data["time"], data["lin"], vdd / 2, "rise")
+        discard_ok = not any(any(levels(data, edges, edge, period, vdd).values()) for edge in DISCARDED)
+        first = levels(data, edges, READ, period, vdd)
+        again = levels(data, edges, READ_AGAIN, period, vdd)
+        want = expected(ratio)
+        held = not any(levels(data, edges, HELD, period, vdd).values())
+        good = first == want and again == want and discard_ok and held
+        shown = " ".join(f"{flag}={int(first[flag])}" for flag in FLAGS)
+        verdict = ("" if good else " WRONG") if judged else " (halving)"
+        bench.note(self.folder, f"point: {mhz:g} MHz D/T {ratio:.4f} {shown}{verdict}")
+        return first, good, discard_ok
 
 
 def main():
@@ -129,51 +138,42 @@ def main():
     corner, _, _, folder = bench.setup("fld", options)
     rate = options.rate_mhz or (float(os.environ["SIGNOFF_FREF_MHZ"]) if os.environ.get("SIGNOFF_FREF_MHZ") else None)
     rates = [rate] if rate else list(RATES_MHZ)
-    stand_in = not buffers_ready()
-    blocks = ["fld"] if stand_in else ["fld", "obuf", "obufi"]
-    if stand_in:
-        bench.note(folder, "obuf: stand-in two- and three-inverter buffers, spice/obuf.sp or obufi.sp is missing")
+    sweep = Sweep(corner, folder)
 
-    cpu_total = 0.0
     wrong = 0
     discard_errors = 0
     measured = {name: [] for name in EDGES}
     for mhz in rates:
-        period = 1e-6 / mhz
         results = {}
         for ratio in points():
-            name = f"fld_{mhz:g}_{ratio:.4f}".replace(".", "p")
-            deck = spice.deck(f"fld at {mhz:g} MHz, D = {ratio:.4f} T", corner,
-                              testbench(period, ratio * period, stand_in), blocks=blocks)
-            _, _, cpu = spice.run(deck, folder, name)
-            cpu_total += cpu
-            data = spice.wrdata(folder / "flags", ["lin", *FLAGS])
-            edges = measure.crossings(data["time"], data["lin"], corner.vdd / 2, "rise")
-            early_flags = [levels(data, edges, edge, period, corner.vdd) for edge in DISCARDED]
-            first = levels(data, edges, READ, period, corner.vdd)
-            again = levels(data, edges, READ_AGAIN, period, corner.vdd)
-            want = expected(ratio)
-            discard_ok = not any(any(state.values()) for state in early_flags)
-            good = first == want and again == want and discard_ok and cleared(data, edges, period, corner.vdd)
+            results[ratio], good, discard_ok = sweep.point(mhz, ratio)
             wrong += not good
             discard_errors += not discard_ok
-            results[ratio] = first
-            shown = " ".join(f"{flag}={int(first[flag])}" for flag in FLAGS)
-            bench.note(folder, f"point: {mhz:g} MHz D/T {ratio:.4f} {shown}{'' if good else ' WRONG'}")
-        for figure, (flag, ideal) in EDGES.items():
+
+        # halve each bracket; these points lie inside the guard band and only place the edge
+        for figure, (flag, ideal, _) in EDGES.items():
             try:
-                value = edge_of(results, flag)
+                low, high = bracket(results, flag)
             except measure.MeasureError as error:
                 bench.figure("wrong_flags", wrong)
                 raise SystemExit(f"fld: {mhz:g} MHz: {error}")
-            measured[figure].append(value)
-            bench.note(folder, f"{figure}: {mhz:g} MHz {value:.4f} (ideal {ideal:.4f}, step {BRACKET * 2:.3f})")
+            for _ in range(HALVINGS):
+                middle = round((low + high) / 2, 5)
+                flags, _, _ = sweep.point(mhz, middle, judged=False)
+                if flags[flag] == results[low][flag]:
+                    low = middle
+                else:
+                    high = middle
+                results[middle] = flags
+            measured[figure].append((low + high) / 2)
+            bench.note(folder, f"{figure}: {mhz:g} MHz {(low + high) / 2:.4f} (ideal {ideal:.4f}, "
+                               f"resolution {high - low:.4f})")
 
     bench.figure("wrong_flags", wrong)
     bench.figure("discard_errors", discard_errors)
-    for figure, (_, ideal) in EDGES.items():
+    for figure, (_, ideal, _) in EDGES.items():
         bench.figure(figure, max(measured[figure], key=lambda value: abs(value - ideal)))
-    bench.note(folder, f"cpu_s: {cpu_total:.1f}")
+    bench.note(folder, f"cpu_s: {sweep.cpu:.1f}")
 
 
 if __name__ == "__main__":

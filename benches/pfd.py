@@ -58,15 +58,21 @@ def testbench(corner, fref):
 
     # a maximum step just off the print step, because ngspice stops on a vanishing last step after a quiet stretch
     lines += [".options method=trap", ".control", f"tran 10p {stop:.4g} 0 9.7p",
-              "wrdata pfd.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(reflost)", ".endc"]
+              "wrdata pfd.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(reflost) v(xcp.dump)", ".endc"]
     return lines
+
+
+def trip_deck(corner):
+    """The PFD alone and held reset, with a slow ramp on ref, for the input stage's trip point."""
+    # a ramp rather than a dc sweep, which at ff and -40 C falls back to gmin stepping at every point
+    return [f".param vdd={corner.vdd}", "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 0", "vfb fb 0 0",
+            f"vref ref 0 pwl(0 0 100n {corner.vdd})", "xpfd ref fb en up upb dn dnb reflost vdd vss pfd",
+            ".options method=trap", ".control", "tran 0.1n 100n", "wrdata trip.txt v(ref) v(xpfd.refb)", ".endc"]
 
 
 def pulses(time, value, level):
     """(start, width) of every high pulse."""
-    start, width = measure.delays(measure.crossings(time, value, level, "rise"),
-                                  measure.crossings(time, value, level, "fall"))
-    return start, width
+    return measure.delays(measure.crossings(time, value, level, "rise"), measure.crossings(time, value, level, "fall"))
 
 
 def per_cycle(starts, widths, origins, period):
@@ -96,10 +102,12 @@ def main():
     deck = spice.deck(f"propel pfd at {corner.name}", corner, "\n".join(testbench(corner, fref)),
                       blocks=["pfd", "cp", "bias"])
     _, _, cpu = spice.run(deck, folder, "pfd")
-    note(f"cpu time: {cpu:.1f} s")
+    deck = spice.deck(f"propel pfd trip point at {corner.name}", corner, "\n".join(trip_deck(corner)), blocks=["pfd"])
+    _, _, trip_cpu = spice.run(deck, folder, "trip")
+    note(f"cpu time: {cpu:.1f} s, trip point {trip_cpu:.1f} s")
     note(f"load: pump with vctrl held at {VCTRL} V, icp from a {ICP * 1e6:g} uA source standing for linebias")
 
-    data = spice.wrdata(folder / "pfd.txt", ["ref", "fb", "up", "upb", "dn", "dnb", "reflost"])
+    data = spice.wrdata(folder / "pfd.txt", ["ref", "fb", "up", "upb", "dn", "dnb", "reflost", "dump"])
     time, level = data["time"], corner.vdd / 2
     ref, fb = edges(fref)
 
@@ -116,6 +124,15 @@ def main():
     if np.isfinite(up_cycle[0]) or np.isfinite(dn_cycle[0]):
         raise SystemExit("pfd: the first ref edge after en gave a pulse")
     note("first edge after en: discarded")
+
+    # input trip point, which turns a difference in edge rate between ref and fb into skew
+    trip = spice.wrdata(folder / "trip.txt", ["ref", "refb"])
+    crossing = measure.crossings(trip["time"], trip["refb"], level, "fall")
+    if crossing.size != 1:
+        raise measure.MeasureError("the input stage does not switch once on its ramp")
+    threshold = float(np.interp(crossing[0], trip["time"], trip["ref"]))
+    note(f"input trip point {threshold:.3f} V, so ref and fb edges differing by 100 ps (0 to 100 %) "
+         f"skew by {(threshold / corner.vdd - 0.5) * 100:+.1f} ps")
 
     zero = slice(2, SEGMENT)
     lead = slice(SEGMENT + 2, 2 * SEGMENT)
@@ -141,6 +158,10 @@ def main():
         if skew.size == 0:
             raise measure.MeasureError(f"no {name}b edge near any {name} edge")
         note(f"complement skew: {name}b falls {np.max(np.abs(skew)) * 1e12:.1f} ps from {name} rising at worst")
+
+    running = (time > ref[2 * SEGMENT]) & (time < ref[-1])
+    note(f"amplifier output while switching: {np.min(data['dump'][running] - VCTRL) * 1e3:+.1f} to "
+         f"{np.max(data['dump'][running] - VCTRL) * 1e3:+.1f} mV from vctrl")
 
     # guard after ref stops
     lost = measure.crossings(time, data["reflost"], level, "rise")

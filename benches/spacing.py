@@ -8,16 +8,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from propel import bench, calibration, measure, spice  # noqa: E402
+from propel import bench, calibration, kit, measure, spice  # noqa: E402
 
-SUPPLIES = ["vdd_line", "vdd_buf", "vdd_lane", "vdd_loop", "vdd_dig"]
+BLOCKS = ["refbuf", "endcell", "section", "linebias", "pfd", "obuf", "obufi", "fld", "interp"]
+
 VCAL = 0.85
-RING_WINDOW = 6e-9
-RING_SKIP = 2
-LINE_SWEEP = [0.55, 0.7, 0.85, 1.0, 1.15]
-LINE_WINDOW_CYCLES = 8
+RING_CYCLES = 2
+RING_START = 0.3e-9
+RING_SKIP = 1
+RING_SWEEP = [0.6, 0.85, 1.1]
+LINE_CYCLES = 10
 LINE_SKIP_CYCLES = 3
-RING_MATCH_SAMPLES = 3
+TAPS = ["lin"] + [f"t{k}" for k in range(1, 14)]
 
 
 def pin(name, value):
@@ -27,40 +29,40 @@ def pin(name, value):
         return f"v{name} {name}_src 0 {text}\nr{name} {name}_src {name} 100"
     points = []
     level = value[0][1]
-    points.append(f"0 {level}*{{vdd}}")
+    points.append(f"0 {{{level}*vdd}}")
     for time, new in value[1:]:
-        points.append(f"{time - 50e-12:.5g} {level}*{{vdd}} {time + 50e-12:.5g} {new}*{{vdd}}")
+        points.append(f"{time - 50e-12:.5g} {{{level}*vdd}} {time + 50e-12:.5g} {{{new}*vdd}}")
         level = new
     return f"v{name} {name}_src 0 pwl({' '.join(points)})\nr{name} {name}_src {name} 100"
 
 
-def ip(levels):
-    """The IP with every logic pin from `levels` and its phases loaded."""
-    ports = ("ref stop line_en pfd_en cp_en preset bias_en obuf_en fld_en fld_rst cnt_en cnt_rst "
-             "ring0 ring1 ring2 ring3 band0 band1 "
-             + " ".join(f"s{s}trim{b}" for s in range(4) for b in range(4))
-             + " lane_en sele0 sele1 sele2 selo0 selo1 selo2 " + " ".join(f"w{b}" for b in range(8))
-             + " clk8 " + " ".join(f"q{b}" for b in range(9))
-             + " ovf fl_fast fl_slow early late reflost lane0 "
-             + " ".join(f"p{k}" for k in range(12)) + " vctrl " + " ".join(SUPPLIES) + " 0")
-    lines = [f"v{supply} {supply} 0 {{vdd}}" for supply in SUPPLIES]
+def testbench(levels):
+    """The line as it sits in the IP: refbuf ahead, PFD inputs on lin and t12, buffered phases with the FLD
+    and one lane on them, and the pump's diode on icp."""
+    lines = ["vdd vdd 0 {vdd}"]
     for name, value in levels.items():
         lines.append(pin(name, value))
-    lines.append(f"xip {ports} propel")
+    lines.append("xrefbuf ref 0 line_en rout lout vdd 0 refbuf")
+    ports = ("lout " + " ".join(TAPS) + " ring0 ring1 ring2 ring3 rout0 rout1 rout2 rout3 ringclk band0 band1 "
+             + " ".join(f"s{s}trim{b}" for s in range(4) for b in range(4)) + " vctrl vdd vbn vbp icp vdd 0")
+    lines.append(f"xline {ports} line")
+    lines.append("xpfd lin t12 0 up upb dn dnb reflost vdd 0 pfd")
+    lines.append("xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58")
+    lines.append("cringclk ringclk 0 5f")
+    for tap in range(1, 13):
+        kind = "obufi" if tap % 2 else "obuf"
+        lines.append(f"xb{tap % 12} t{tap} vdd p{tap % 12} vdd 0 {kind}")
     lines += [f"cp{k} p{k} 0 50f" for k in range(12)]
-    lines.append("clane lane0 0 50f")
+    lines.append("xfld lin " + " ".join(f"p{k}" for k in range(12)) + " t13 0 vdd fast slow early late vdd 0 fld")
+    lines.append("xlane " + " ".join(f"p{k}" for k in range(12)) + " 0 0 0 0 0 0 vdd vdd vdd vdd 0 0 0 0 vdd lane vdd 0 interp")
+    lines.append("clane lane 0 50f")
     return lines
 
 
 def base_levels(band, trims):
-    levels = {"stop": 0, "preset": 0, "bias_en": 1, "obuf_en": 1, "cp_en": 0, "pfd_en": 0, "fld_en": 0, "fld_rst": 0,
-              "cnt_en": 0, "cnt_rst": 1, "lane_en": 1, "line_en": 0,
-              "ring0": 0, "ring1": 0, "ring2": 0, "ring3": 0,
-              "sele0": 0, "sele1": 0, "sele2": 0, "selo0": 0, "selo1": 0, "selo2": 0}
+    levels = {"line_en": 0, "ring0": 0, "ring1": 0, "ring2": 0, "ring3": 0}
     levels.update(band_levels(band))
     levels.update(trim_levels(trims))
-    for bit in range(8):
-        levels[f"w{bit}"] = 1 if bit < 4 else 0
     return levels
 
 
@@ -83,7 +85,7 @@ def trim_levels(trims):
 
 
 def simulate(name, corner, seed, folder, levels, vctrl, stop_time, step, saved, period=None):
-    lines = ip(levels)
+    lines = testbench(levels)
     if isinstance(vctrl, (int, float)):
         lines.append(f"vvctrl vctrl 0 {vctrl:.4f}")
     else:
@@ -96,7 +98,8 @@ def simulate(name, corner, seed, folder, levels, vctrl, stop_time, step, saved, 
     lines.append("rref ref_src ref 100")
     lines += [".options method=trap", f".tran {step:.4g} {stop_time:.5g}", ".control", "run",
               f"wrdata {name}.txt " + " ".join(f"v({node})" for node in saved), ".endc"]
-    deck = spice.deck(f"propel spacing {name}", corner, "\n".join(lines), assemblies=True, seed=seed)
+    body = f".include {kit.ROOT / 'spice' / 'line.sp'}\n" + "\n".join(lines)
+    deck = spice.deck(f"propel spacing {name}", corner, body, blocks=BLOCKS, seed=seed)
     _, _, cpu = spice.run(deck, folder, name)
     return spice.wrdata(folder / f"{name}.txt", saved), cpu
 
@@ -107,9 +110,9 @@ def ring_periods(data, corner, windows):
     for start, end in windows:
         row = []
         for section in range(4):
-            edges = measure.crossings(data["time"], data[f"xip.rout{section}"], corner.vdd / 2, "rise")
+            edges = measure.crossings(data["time"], data[f"rout{section}"], corner.vdd / 2, "rise")
             edges = edges[(edges > start) & (edges < end)][RING_SKIP:]
-            if edges.size < 3:
+            if edges.size < 2:
                 raise SystemExit(f"spacing: section {section} gave {edges.size} ring edges in {start:.3g} to {end:.3g} s")
             row.append((edges[-1] - edges[0]) / (edges.size - 1))
         table.append(row)
@@ -125,14 +128,14 @@ def tap_times(data, corner, start, end, edge_kind="rise"):
     """Crossings of lin and t1..t12 for lin edges of one kind inside the window, one row a cycle."""
     half = corner.vdd / 2
     other = {"rise": "fall", "fall": "rise"}[edge_kind]
-    lin = measure.crossings(data["time"], data["xip.lin"], half, edge_kind)
+    lin = measure.crossings(data["time"], data["lin"], half, edge_kind)
     lin = lin[(lin > start) & (lin < end)]
     rows = []
     for edge in lin:
         row = [edge]
         for tap in range(1, 13):
             kind = other if tap % 2 else edge_kind
-            found = measure.following([edge], measure.crossings(data["time"], data[f"xip.t{tap}"], half, kind))[0]
+            found = measure.following([edge], measure.crossings(data["time"], data[f"t{tap}"], half, kind))[0]
             row.append(found)
         rows.append(row)
     rows = np.asarray(rows)
@@ -152,19 +155,31 @@ def phase_times(data, corner, taps):
     return np.asarray(rows)
 
 
+def mean_ring_lock(periods, vctrl, period):
+    """vctrl at which the sections' mean ring period is T/2, from rings at a few vctrl values."""
+    mean = periods.mean(axis=1)
+    order = np.argsort(mean)
+    if not mean.min() <= period / 2 <= mean.max():
+        raise SystemExit(f"spacing: the rings span {2 * mean.min() * 1e9:.3f} to {2 * mean.max() * 1e9:.3f} ns of line delay "
+                         f"over vctrl {min(vctrl)} to {max(vctrl)} V, not T")
+    return float(np.interp(period / 2, mean[order], np.asarray(vctrl)[order]))
+
+
 def main():
     options = bench.arguments("Section calibration and tap spacing at one corner, rate and mismatch sample.").parse_args()
     corner, fref, seed, folder = bench.setup("spacing", options)
     period = 1 / fref
     cpu_total = 0.0
-    taps = [f"xip.t{tap}" for tap in range(1, 13)]
-    routs = [f"xip.rout{section}" for section in range(4)]
+    routs = [f"rout{section}" for section in range(4)]
+    window = RING_CYCLES * period
+    # the rings start after the operating point, from a quiet line, so none waits on numerical noise
+    ringing = {f"ring{section}": [(0, 0), (RING_START, 1)] for section in range(4)}
 
     # rings in each band at mid trim, vctrl at vcal
-    windows = [(band * RING_WINDOW, (band + 1) * RING_WINDOW) for band in range(4)]
-    levels = base_levels([(start, band) for band, (start, _) in enumerate(windows)], [calibration.TRIM_MID] * 4)
-    levels.update({f"ring{section}": 1 for section in range(4)})
-    data, cpu = simulate("bands", corner, seed, folder, levels, VCAL, 4 * RING_WINDOW, 10e-12, routs)
+    windows = [(RING_START + band * window, RING_START + (band + 1) * window) for band in range(4)]
+    levels = base_levels([(0, 0)] + [(start, band) for band, (start, _) in enumerate(windows)][1:], [calibration.TRIM_MID] * 4)
+    levels.update(ringing)
+    data, cpu = simulate("bands", corner, seed, folder, levels, VCAL, windows[-1][1], 20e-12, routs)
     cpu_total += cpu
     band_periods = ring_periods(data, corner, windows)
     band_counts, band_overflow = counts(band_periods, period)
@@ -173,15 +188,21 @@ def main():
         bench.note(folder, f"band {index} counts: {' '.join(str(value) for value in band_counts[index])}")
     bench.note(folder, f"band kept: {band}")
 
-    # rings over every trim code in the kept band
-    windows = [(code * RING_WINDOW, (code + 1) * RING_WINDOW) for code in range(calibration.TRIM_CODES)]
-    steps = [(start, code) for code, (start, _) in enumerate(windows)]
+    # rings over every trim code in the kept band, then at mid trim across vctrl
+    codes = calibration.TRIM_CODES
+    windows = [(RING_START + index * window, RING_START + (index + 1) * window) for index in range(codes + len(RING_SWEEP))]
+    steps = [(0, 0)] + [(windows[code][0], code) for code in range(1, codes)] + [(windows[codes][0], calibration.TRIM_MID)]
+    vctrl = [(0, VCAL), (windows[codes][0] - 50e-12, VCAL)]
+    for index, value in enumerate(RING_SWEEP):
+        vctrl += [(windows[codes + index][0] + 50e-12, value), (windows[codes + index][1] - 50e-12, value)]
     levels = base_levels(band, [steps] * 4)
-    levels.update({f"ring{section}": 1 for section in range(4)})
-    data, cpu = simulate("trims", corner, seed, folder, levels, VCAL, calibration.TRIM_CODES * RING_WINDOW, 10e-12, routs)
+    levels.update(ringing)
+    data, cpu = simulate("trims", corner, seed, folder, levels, vctrl, windows[-1][1], 20e-12, routs)
     cpu_total += cpu
-    trim_periods = ring_periods(data, corner, windows)
+    periods = ring_periods(data, corner, windows)
+    trim_periods, sweep_periods = periods[:codes], periods[codes:]
     drift = np.max(np.abs(trim_periods[calibration.TRIM_MID] / band_periods[band] - 1))
+    bench.note(folder, f"mid-code rings, second run against first: {drift:.3%}")
     if drift > 2e-3:
         raise SystemExit(f"spacing: the mid-code rings moved by {drift:.2%} between runs, so the sample is not the same")
     trim_counts, _ = counts(trim_periods, period)
@@ -189,66 +210,45 @@ def main():
     bench.note(folder, f"trim codes: {' '.join(map(str, trims))}, failed sections: {failed or 'none'}")
     for section in range(4):
         bench.note(folder, f"section {section} counts by code: {' '.join(str(value) for value in trim_counts[:, section])}")
+    vlock = mean_ring_lock(sweep_periods, RING_SWEEP, period)
+    bench.note(folder, f"vctrl for lock from the rings: {vlock:.4f} V")
 
-    # vctrl for lock with the chosen trims
-    window = LINE_WINDOW_CYCLES * period
-    sweep = []
-    for index, value in enumerate(LINE_SWEEP):
-        sweep += [(index * window + 1e-12, value), ((index + 1) * window, value)]
-    sweep[0] = (0, LINE_SWEEP[0])
-    levels = base_levels(band, trims)
-    levels["line_en"] = 1
-    data, cpu = simulate("sweep", corner, seed, folder, levels, sweep, len(LINE_SWEEP) * window, period / 50,
-                         ["xip.lin", "xip.t12"], period)
-    cpu_total += cpu
-    delays = []
-    for index in range(len(LINE_SWEEP)):
-        start = index * window + LINE_SKIP_CYCLES * period
-        lin = measure.crossings(data["time"], data["xip.lin"], corner.vdd / 2, "rise")
-        out = measure.crossings(data["time"], data["xip.t12"], corner.vdd / 2, "rise")
-        lin = lin[(lin > start) & (lin < (index + 1) * window - 2 * period)]
-        # the line holds one edge at a time near lock, so each lin edge pairs with the next t12 edge past T/2
-        ends = measure.following(lin + period / 2, out)
-        delays.append(np.nanmean(ends - lin))
-    delays = np.asarray(delays)
-    order = np.argsort(delays)
-    if not delays.min() <= period <= delays.max():
-        raise SystemExit(f"spacing: band {band} spans {delays.min() * 1e9:.3f} to {delays.max() * 1e9:.3f} ns, not T")
-    vlock = float(np.interp(period, delays[order], np.asarray(LINE_SWEEP)[order]))
-    bench.note(folder, f"vctrl for lock: {vlock:.4f} V")
-
-    # line at lock, mid trims then chosen trims, then the rings at the same vctrl
-    window = 12 * period
+    # line at that vctrl with mid trims, then the chosen trims, then the rings again
+    window = LINE_CYCLES * period
+    ring_window = RING_CYCLES * period
     levels = base_levels(band, [[(0, calibration.TRIM_MID), (window, code)] for code in trims])
-    levels["line_en"] = [(0, 1), (2 * window - period / 2, 0)]
-    levels.update({f"ring{section}": [(0, 0), (2 * window + 2 * period, 1)] for section in range(4)})
-    stop_time = 2 * window + 2 * period + RING_WINDOW
-    saved = ["xip.lin"] + taps + routs + [f"p{phase}" for phase in range(12)]
+    levels["line_en"] = [(0, 1), (2 * window, 0)]
+    ring_start = 2 * window + 2 * period
+    levels.update({f"ring{section}": [(0, 0), (ring_start, 1)] for section in range(4)})
+    stop_time = ring_start + 2 * ring_window
+    saved = TAPS[:13] + routs + [f"p{phase}" for phase in range(12)]
     data, cpu = simulate("lock", corner, seed, folder, levels, vlock, stop_time, period / 100, saved, period)
     cpu_total += cpu
 
     results = {}
-    for name, start, end in (("untrimmed", LINE_SKIP_CYCLES * period, window), ("trimmed", window + LINE_SKIP_CYCLES * period, 2 * window - period)):
+    for name, start, end in (("untrimmed", LINE_SKIP_CYCLES * period, window - period),
+                             ("trimmed", window + LINE_SKIP_CYCLES * period, 2 * window - period)):
         rows = tap_times(data, corner, start, end)
         if rows.shape[0] < 3:
             raise SystemExit(f"spacing: only {rows.shape[0]} whole cycles in the {name} window")
         errors = np.array([measure.tap_spacing_errors(row) for row in rows]).mean(axis=0)
+        delay = float(np.mean(rows[:, 12] - rows[:, 0]))
         results[name] = (rows, errors)
+        bench.note(folder, f"{name} line delay less T: {1e12 * (delay - period):+.1f} ps")
         bench.note(folder, f"{name} spacing errors, ps: " + " ".join(f"{1e12 * value:.2f}" for value in errors))
-        bench.note(folder, f"{name} tap 1 error: {1e12 * errors[0]:.2f} ps")
+        bench.note(folder, f"{name} tap 1 error: {1e12 * errors[0]:+.2f} ps")
 
     rows, _ = results["trimmed"]
     phases = phase_times(data, corner, rows)
     delay = float(np.mean(rows[:, 12] - rows[:, 0]))
     output = np.array([measure.phase_spacing_errors(row, delay) for row in phases if np.all(np.isfinite(row))]).mean(axis=0)
     worst = measure.worst_spacing(output)
-    even_to_odd, odd_to_even = worst.even_to_odd, worst.odd_to_even
     bench.note(folder, "output spacing errors, ps: " + " ".join(f"{1e12 * value:.2f}" for value in output))
-    bench.note(folder, f"output spacing even to odd: {1e12 * even_to_odd:.2f} ps")
-    bench.note(folder, f"output spacing odd to even: {1e12 * odd_to_even:.2f} ps")
+    bench.note(folder, f"output spacing even to odd: {1e12 * worst.even_to_odd:.2f} ps")
+    bench.note(folder, f"output spacing odd to even: {1e12 * worst.odd_to_even:.2f} ps")
 
-    # each ring's half period against its section's delay in the line
-    ring = ring_periods(data, corner, [(2 * window + 2 * period, stop_time)])[0]
+    # each ring's half period against its section's delay in the line, both edges
+    ring = ring_periods(data, corner, [(ring_start, stop_time)])[0]
     falling = tap_times(data, corner, window + LINE_SKIP_CYCLES * period, 2 * window - period, "fall")
     mismatch = []
     for section in range(4):

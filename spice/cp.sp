@@ -1,6 +1,6 @@
 .subckt cp up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss
 
-* control
+* control logic, minimum size
 Xenbn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpresetbn presetb preset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,52 +21,53 @@ Xpumpoffn pumpoff pumpon vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218
 Xpumpoffp pumpoff pumpon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * pump current mirrors, five times icp
-Xdiode icp icp vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ icp diode
-Xgaten icp pumpon sinkgate vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdiode icp icp vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ long, so down holds within 1.5 % from 0.5 to 1.2 V
+Xgaten icp pumpon sinkgate vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate switches carry no dc, minimum length
 Xgatep icp pumpoff sinkgate vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xsinkoff sinkgate pumpoff vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xmirror srcgate sinkgate vss vss sky130_fd_pr__nfet_01v8 L=4 W=32.4 ad=9.396 as=9.396 pd=65.38 ps=65.38 $ 1.25 % wide to centre up on down
-Xsrcdiode srcgate srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xsrcdiode srcgate srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for 0.2 V saturation at vctrl 1.2 V
 Xsrcoff srcgate pumpon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xsink1 sinknode sinkgate vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ five units for the down current
+Xsink1 sinknode sinkgate vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ five diode units, about 100 uA
 Xsink2 sinknode sinkgate vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Xsink3 sinknode sinkgate vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Xsink4 sinknode sinkgate vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
 Xsink5 sinknode sinkgate vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
-Xsource1 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five units for the up current
+Xsource1 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ five diode units
 Xsource2 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xsource3 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xsource4 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xsource5 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * steering switches, each with an equal twin into the amplifier output
+* sized for a few tens of mV at 100 uA, the pmos twice the nmos for its lower mobility
 Xupon vctrl upb sourcenode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xupdump dump up sourcenode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdnon vctrl dn sinknode vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdndump dump dnb sinknode vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* amplifier bias
-Xampdiode iamp iamp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* amplifier bias, one iamp in each tail
+Xampdiode iamp iamp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.13 V saturation, so the tails hold at the window ends
 Xampgaten iamp ampon nbias vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xampgatep iamp ampoff nbias vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xampnoff nbias ampoff vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtailn tailn nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpbiasmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpbiasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpbiasdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, so the bias comes up within a few ns of preset
 Xpbiasoff pbias ampon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtailp tailp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* complementary input pairs
-Xpairn1 na inp tailn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* complementary input pairs, the nmos pair for the top of the window and the pmos pair for the bottom
+Xpairn1 na inp tailn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gates keep the kick on vcal short at preset
 Xpairn2 nb dump tailn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xloadn1 na na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloadn1 na na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, since pfet_01v8 has a threshold near 1 V from 0.25 um up and the pair needs 0.3 V
 Xloadn2 nb nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpairp1 pa inp tailp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short length for a low threshold at the top of the window
+Xpairp1 pa inp tailp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a 0.7 V threshold, so the two pairs overlap mid window
 Xpairp2 pb dump tailp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xloadp1 pa pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloadp1 pa pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ longer nmos unit for matching
 Xloadp2 pb pb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* output mirrors, eight units against each load unit
+* output mirrors, eight load units each, for 160 uA of drive with both pairs on
 Xoutsource1 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xoutsource2 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xoutsource3 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,7 +84,7 @@ Xoutsink5 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4
 Xoutsink6 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xoutsink7 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xoutsink8 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrossp nx nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrossp nx nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit mirrors, since unequal widths fall in different model bins
 Xcrossnd nx nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcrosssink1 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcrosssink2 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -104,12 +105,20 @@ Xcrosssource6 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58
 Xcrosssource7 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xcrosssource8 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* mirror gates parked while the amplifier is off, since they would otherwise float partly on
+Xnaoff na ampon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnboff nb ampon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpxoff px ampon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpaoff pa ampoff vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpboff pb ampoff vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnxoff nx ampoff vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * input select and preset drive
 Xselvctrln vctrl presetb inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xselvctrlp vctrl preset inp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xselvcaln vcal preset inp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xselvcalp vcal presetb inp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpresetn dump preset vctrl vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xpresetn dump preset vctrl vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 500 ohm, against 1.5 pF
 Xpresetp dump presetb vctrl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCdump dump vss sky130_fd_pr__cap_mim_m3_1 W=20 L=20 $ holds the output through switch edges
+XCdump dump vss sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ 0.5 pF holds the output through switch edges and sets the dominant pole
 .ends cp

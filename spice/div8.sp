@@ -1,12 +1,14 @@
 .subckt div8 ref en clk8 vdd vss
 
 * release synchroniser
-* en low clears both flops at once, and its rise reaches run on the second ref edge, so a cut ref pulse at wake
-* can only upset the first flop
+* en low clears both flops at once, and its rise reaches run on the second ref edge, so a cut ref pulse
+* at wake can upset only the first flop
 Xsync1 ref vdd en vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
 Xsync2 ref armed en vss vss vdd vdd run sky130_fd_sc_hd__dfrtp_1
 
 * johnson counter
+* run clears it at once, so a clk8 high under way when en falls ends early, 0.8 ns at tt for en falling
+* 0.3 ns after clk8 rises
 Xj0 ref j3b run vss vss vdd vdd j0 sky130_fd_sc_hd__dfrtp_1
 Xj1 ref j0 run vss vss vdd vdd j1 sky130_fd_sc_hd__dfrtp_1
 Xj2 ref j1 run vss vss vdd vdd j2 sky130_fd_sc_hd__dfrtp_1

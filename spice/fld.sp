@@ -1,10 +1,10 @@
 .subckt fld lin p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 t13 en rst fl_fast fl_slow early late vdd vss
 
 * sampling clock and early tap
-* the replica carries a phase load and some 35 fF more, so sclk lags the phases by the flops' setup time and
-* every window edge lands on its ideal ratio
+* the replica carries a phase load and some 25 fF more, so sclk lags the phases by the flops' setup time and
+* the window edges sit at their nominal D/T, and the trim must be checked whenever obuf changes
 Xrep lin en sclk vdd vss obuf
-Xcrep sclk vss sky130_fd_pr__cap_mim_m3_1 W=5.8 L=5.8 $ 70 fF, with twelve clock pins a phase load plus 40 ps
+Xcrep sclk vss sky130_fd_pr__cap_mim_m3_1 W=5.3 L=5.3 $ 60 fF, with twelve clock pins a phase load plus the setup time
 Xb13 t13 en u13 vdd vss obufi
 Xc13 u13 vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 $ 50 fF like a phase
 
@@ -35,6 +35,8 @@ Xd10n dq10 p10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218
 Xd10p dq10 p10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * discard the first two lin edges
+* valid rises on the third edge, and each flag flop takes the samples of the edge before, so samples from
+* the first two edges never reach a flag
 Xv1 sclk vdd en vss vss vdd vdd v1 sky130_fd_sc_hd__dfrtp_1
 Xv2 sclk v1 en vss vss vdd vdd v2 sky130_fd_sc_hd__dfrtp_1
 Xv3 sclk v2 en vss vss vdd vdd valid sky130_fd_sc_hd__dfrtp_1
@@ -89,13 +91,20 @@ Xilaten lated lateb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0
 Xilatep lated lateb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xlate sclk lated clear vss vss vdd vdd late sky130_fd_sc_hd__dfrtp_1
 
-* early, set once t13 is already high
+* early, set once t13 is already high, and blocked by the slow condition because t13 aliases above
+* D = 18T/13
 Xen0 earlyb early vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xen1 earlyb valid ex1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xen2 ex1 s13 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen2 ex1 s13 ex2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen3 ex2 s3b ex3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen4 ex3 s9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen5 ex3 s6b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xep0 exa early vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xep1 earlyb valid exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xep2 earlyb s13 exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xep3 earlyb s3b exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xep4 exb s9 exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xep5 earlyb s6b exb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xiearlyn earlyd earlyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xiearlyp earlyd earlyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xearly sclk earlyd clear vss vss vdd vdd early sky130_fd_sc_hd__dfrtp_1

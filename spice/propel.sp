@@ -15,11 +15,12 @@ xrunp run stop vdd_dig vdd_dig sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.24 as=
 xrunn run stop vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * line with its bias and ring gate
+* linebias runs from bias_en, because the rings need it while line_en holds lin quiet
 xline lout lin t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 ring0 ring1 ring2 ring3
 + rout0 rout1 rout2 rout3 ringclk band0 band1
 + s0trim0 s0trim1 s0trim2 s0trim3 s1trim0 s1trim1 s1trim2 s1trim3
 + s2trim0 s2trim1 s2trim2 s2trim3 s3trim0 s3trim1 s3trim2 s3trim3
-+ vctrl line_en vbn vbp icp vdd_line vss line
++ vctrl bias_en vbn vbp icp vdd_line vss line
 
 * phase detector, pump and filter
 xpfd lin t12 pfd_en up upb dn dnb reflost vdd_loop vss pfd

@@ -1,18 +1,18 @@
 .subckt refbuf in stop en rout lout vdd vss
 
 * input gate
-Xistopn open stop vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xistopn open stop vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
 Xistopp open stop vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xgp1 gateb in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in sees only this nand, so a closed gate leaves nothing toggling
+Xgp1 gateb in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ in drives only this nand, 1.5 um keeps its edge near the reference
 Xgp2 gateb open vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xgn1 gateb open gmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ the open device sits at the output to shield it while closed
+Xgn1 gateb open gmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ open sits at the output, so in cannot disturb it while closed
 Xgn2 gmid in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xiroutn rout gateb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ div8 and the line flop, about 20 fF
 Xiroutp rout gateb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.4 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
-* line gate, retimed on the falling edge
+* line gate, retimed on the falling edge and cleared by stop
 Xhold rout en open vss vss vdd vdd lineon sky130_fd_sc_hd__dfrtn_1
-Xlp1 loutb rout vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xlp1 loutb rout vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as the input nand, for the same edge
 Xlp2 loutb lineon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xln1 loutb rout lmid vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xln2 lmid lineon vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
