@@ -13,9 +13,9 @@ from propel import bench, kit, measure, spice  # noqa: E402
 
 RATES_MHZ = (400, 600)
 FLAGS = ("fl_fast", "fl_slow", "early", "late")
-# flag, ideal D/T and the distance of the sweep points either side; the fast and slow edges rest on the phases'
-# falling edges and so on their duty cycle, and get a wider guard
-EDGES = {"fast_edge": ("fl_fast", 2 / 3, 0.03), "slow_edge": ("fl_slow", 4 / 3, 0.02),
+# flag, ideal D/T and the distance of the sweep points either side; the fast edge rests on the falling edge of p9
+# and so on its duty cycle, and gets a wider guard
+EDGES = {"fast_edge": ("fl_fast", 2 / 3, 0.04), "slow_edge": ("fl_slow", 4 / 3, 0.02),
          "early_edge": ("early", 12 / 13, 0.012), "late_edge": ("late", 12 / 11, 0.012)}
 COARSE = (0.80, 1.00, 1.20)
 HALVINGS = 2

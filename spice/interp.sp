@@ -109,7 +109,7 @@ xue6 e wb6 wt6 x vdd vss tri wn=0.42 wp=1.0 le=0.5
 xuo6 o wt6 wb6 x vdd vss tri wn=0.42 wp=1.0 le=0.5
 xue7 e wb7 wt7 x vdd vss tri wn=0.42 wp=1.0 le=0.5
 xuo7 o wt7 wb7 x vdd vss tri wn=0.42 wp=1.0 le=0.5
-xcx x vss sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ about 70 ff
+xcx x vss sky130_fd_pr__cap_mim_m3_1 W=6.6 L=6.6 $ about 90 ff, sized for the fast corner
 
 * output buffer, small first stage on the slow node
 xb1 x y1 vdd vss inv wn=0.42 wp=0.84

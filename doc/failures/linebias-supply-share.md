@@ -2,12 +2,12 @@
 
 ## Seen
 
-With the line at band 0, vctrl = 0.55 V (about 390 MHz) at tt, D fell from 2782 ps at 1.695 V to 2746 ps at 1.725 V. The normalised sensitivity (dD/D)/(dV/V) is −0.74, against a target magnitude under 0.5.
+With the line at band 0, vctrl = 0.55 V (about 390 MHz) at tt, D fell as vdd rose. Over 1.695 to 1.725 V, eight cycles a point, the normalised sensitivity (dD/D)/(dV/V) came out at −0.74, and over 1.68 to 1.74 V, sixteen cycles a point, at −0.45. The 1.68 V point was still drifting by 37 ps across its last cycles, so neither figure is settled.
 
 ## Cause
 
-At the low end of the control window nearly all of the replica current flows through the supply resistor from vbp, which carries (vdd − Vsg)/R. Its normalised sensitivity is vdd/(vdd − Vsg), about 3, so the starving current rises much faster than the supply and the line gets faster as vdd rises.
+At the low end of the control window nearly all of the replica current flows through the supply resistor from vbp, which carries (vdd − Vsg)/R and so moves about three times as fast as the supply in relative terms. The bias nodes carry about 1.5 pF of starving gates on a replica of about 30 uA, so they settle over tens of nanoseconds after a supply step.
 
 ## Fix
 
-Not yet made. The supply share must fall to about half of the replica current at the low end of the window, with the rest from a vdd-independent path (vctrl shifted up by a pmos follower into the input device, so it conducts across the whole window).
+A variant fed the supply share from vdd into the nmos replica instead (about 1.8 times the supply in relative terms). It settled well but measured −1.34, so it was dropped and the original scheme kept. The figure must come from the ripple bench with the line settled before the supply is stepped, and the supply share will likely have to shrink.
