@@ -70,14 +70,14 @@ def testbench(corner):
     return lines
 
 
-def control(corner):
+def control(corner, bands=BANDS, points=VCTRL, cycles=CYCLES):
     period = 1 / FREF
-    stop = CYCLES * period + period / 4
+    stop = cycles * period + period / 4
     lines = [".options method=trap", ".control"]
-    for band in BANDS:
+    for band in bands:
         lines.append(f"alter vband0 dc = {corner.vdd if band & 1 else 0}")
         lines.append(f"alter vband1 dc = {corner.vdd if band & 2 else 0}")
-        for index, vctrl in enumerate(VCTRL):
+        for index, vctrl in enumerate(points):
             lines.append(f"alter vvctrl dc = {vctrl}")
             lines.append(f"tran 20p {stop:.4g}")
             lines.append(f"wrdata band{band}_{index}.txt v(lin) v(t4) v(t8) v(t12) i(vline)")
@@ -100,11 +100,11 @@ def line_delay(data, level, start):
     return float(np.mean(delay)), float(np.ptp(delay))
 
 
-def curves(corner, folder, seed=None, log=None):
+def curves(corner, folder, seed=None, log=None, bands=BANDS, points=VCTRL, cycles=CYCLES, skip=SKIP_CYCLES):
     """{band: (vctrl, line delay D)} at trims mid code, from one ngspice run."""
     folder = spice.folder(folder)
     blocks = ["endcell", "section", "linebias"] + (["obuf", "obufi"] if buffers_ready() else [])
-    body = [f".include {kit.ROOT / 'spice' / 'line.sp'}"] + testbench(corner) + control(corner)
+    body = [f".include {kit.ROOT / 'spice' / 'line.sp'}"] + testbench(corner) + control(corner, bands, points, cycles)
     deck = spice.deck(f"propel bands at {corner.name}", corner, "\n".join(body), blocks=blocks, seed=seed)
     _, _, cpu = spice.run(deck, folder, "bands", minutes=60)
     note = log or (lambda text: bench.note(folder, text))
@@ -113,11 +113,11 @@ def curves(corner, folder, seed=None, log=None):
         note("tap loads: 4 fF for each phase buffer input, spice/obuf.sp or obufi.sp is missing")
 
     period = 1 / FREF
-    start = SKIP_CYCLES * period
+    start = skip * period
     result = {}
-    for band in BANDS:
+    for band in bands:
         delays = []
-        for index, vctrl in enumerate(VCTRL):
+        for index, vctrl in enumerate(points):
             data = spice.wrdata(folder / f"band{band}_{index}.txt", ["lin", "t4", "t8", "t12", "iline"])
             delay, spread = line_delay(data, corner.vdd / 2, start)
             window = data["time"] > start
@@ -125,7 +125,7 @@ def curves(corner, folder, seed=None, log=None):
             note(f"band {band} vctrl {vctrl:.2f} V: D {delay * 1e12:.1f} ps, spread {spread * 1e12:.1f} ps, "
                  f"line current {current * 1e6:.1f} uA")
             delays.append(delay)
-        result[band] = (VCTRL.copy(), np.asarray(delays))
+        result[band] = (np.asarray(points, dtype=float), np.asarray(delays))
     return result
 
 

@@ -14,10 +14,11 @@ from propel import bench, kit, measure, spice  # noqa: E402
 RATES_MHZ = (400, 600)
 FLAGS = ("fl_fast", "fl_slow", "early", "late")
 # flag, ideal D/T and the distance of the sweep points either side; the fast edge rests on the falling edge of p9
-# and so on its duty cycle, and gets a wider guard
+# and so on its duty cycle, and gets a wider guard. Points outside JUDGED only place the fast and slow edges.
 EDGES = {"fast_edge": ("fl_fast", 2 / 3, 0.04), "slow_edge": ("fl_slow", 4 / 3, 0.02),
          "early_edge": ("early", 12 / 13, 0.012), "late_edge": ("late", 12 / 11, 0.012)}
-COARSE = (0.80, 1.00, 1.20)
+COARSE = (0.58, 0.80, 1.00, 1.20)
+JUDGED = (0.7, 1.3)
 HALVINGS = 2
 FIRST_EDGE = 1e-9
 CYCLES = 6
@@ -125,7 +126,7 @@ class Sweep:
         held = not any(levels(data, edges, HELD, period, vdd).values())
         good = first == want and again == want and discard_ok and held
         shown = " ".join(f"{flag}={int(first[flag])}" for flag in FLAGS)
-        verdict = ("" if good else " WRONG") if judged else " (halving)"
+        verdict = ("" if good else " WRONG") if judged else ("" if good else " (not judged)")
         bench.note(self.folder, f"point: {mhz:g} MHz D/T {ratio:.4f} {shown}{verdict}")
         return first, good, discard_ok
 
@@ -146,8 +147,9 @@ def main():
     for mhz in rates:
         results = {}
         for ratio in points():
-            results[ratio], good, discard_ok = sweep.point(mhz, ratio)
-            wrong += not good
+            judged = JUDGED[0] <= ratio <= JUDGED[1]
+            results[ratio], good, discard_ok = sweep.point(mhz, ratio, judged)
+            wrong += judged and not good
             discard_errors += not discard_ok
 
         # halve each bracket; these points lie inside the guard band and only place the edge

@@ -17,6 +17,9 @@ CYCLES = 60
 ENABLE_CYCLES = 2
 OFFSET = 0.10
 HOLD_CYCLES = 20
+CURVE_ENDS = [0.5, 0.85, 1.2]
+CURVE_CYCLES = 6
+CURVE_SKIP = 2
 
 
 def source(name, node, level, rise_at=None, edge=100e-12):
@@ -46,7 +49,7 @@ def deck_body(corner, period, band, vstart, stop_time, enable_time):
     lines.append(f"vref ref_src 0 pulse(0 {{vdd}} 0 40p 40p {period / 2 - 40e-12:.5g} {period:.5g})")
     lines.append("rref ref_src ref 100")
 
-    levels = {"stop": 0, "preset": 0, "bias_en": 1, "obuf_en": 1, "cp_en": 1, "fld_rst": 0,
+    levels = {"preset": 0, "bias_en": 1, "obuf_en": 1, "cp_en": 1, "fld_rst": 0,
               "cnt_en": 0, "cnt_rst": 1, "lane_en": 1,
               "ring0": 0, "ring1": 0, "ring2": 0, "ring3": 0,
               "band0": band & 1, "band1": band >> 1 & 1,
@@ -58,6 +61,9 @@ def deck_body(corner, period, band, vstart, stop_time, enable_time):
         levels[f"w{bit}"] = 1 if bit < 4 else 0
     for name, level in levels.items():
         lines.append(source(name, name, level))
+    # stop resets refbuf's retiming flop and div8 at the start, as after calibration
+    lines.append(f"vstop stop_src 0 pwl(0 {{vdd}} {period / 2:.4g} {{vdd}} {period / 2 + 100e-12:.4g} 0)")
+    lines.append("rstop stop_src stop 100")
     for name in ("line_en", "pfd_en", "fld_en"):
         lines.append(source(name, name, 1, rise_at=enable_time))
 
@@ -88,8 +94,10 @@ def main():
     corner, fref, seed, folder = bench.setup("loop", options)
     period = 1 / fref
 
-    curves = bands.curves(corner, folder / "bands", seed=seed)
-    band = bands.choose(curves, period)
+    # the band from coarse curves of every band, then the kept band's curve in full
+    coarse = bands.curves(corner, folder / "bands", seed=seed, points=CURVE_ENDS, cycles=CURVE_CYCLES, skip=CURVE_SKIP)
+    band = bands.choose(coarse, period)
+    curves = bands.curves(corner, folder / "band", seed=seed, bands=[band], cycles=CURVE_CYCLES, skip=CURVE_SKIP)
     lock, vstart = start_point(curves, band, period)
     bench.note(folder, f"band: {band}, vctrl at lock from the curve: {lock:.3f} V, preset: {vstart:.3f} V")
 
@@ -105,7 +113,9 @@ def main():
     half = corner.vdd / 2
     lin = measure.crossings(time, data["lin"], half, "rise")
     out = measure.crossings(time, data["t12"], half, "rise")
+    # edges left over from the operating point, before the line is enabled, are not part of the run
     lin = lin[lin > enable_time]
+    out = out[out > lin[0]]
     delay = measure.line_delays(lin, out, period)
     figures = measure.lock_figures(delay, period, fref, HOLD_CYCLES)
 
