@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Charge pump: up and down currents across the control window, amplifier offset, preset settling and hold."""
+"""Charge pump: up and down currents across the control window, amplifier offset, preset settling and hold,
+and the charge per cycle for unequal up and down pulses."""
 
 import functools
 import sys
@@ -19,6 +20,12 @@ PRESET_START = 5e-9
 PRESET_END = 65e-9
 FLOAT_END = 1.065e-6
 SETTLE = 0.01
+CHARGE_POINTS = (0.85, 1.1)
+OFFSETS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
+OVERLAP = 290e-12
+EDGE = 150e-12
+CYCLES = 6
+SKIPPED = 2
 
 
 def pins(levels):
@@ -62,6 +69,50 @@ def preset_deck(corner, start):
     return lines
 
 
+def pulses(period, delay):
+    """Up and down pulse trains like the pfd's, all ending together, up longer by the offset of each group."""
+    up, dn = [(0.0, 0.0)], [(0.0, 0.0)]
+    for group, offset in enumerate(OFFSETS):
+        for cycle in range(CYCLES):
+            end = delay + (group * CYCLES + cycle) * period + OVERLAP + abs(offset)
+            for train, width in ((up, OVERLAP + max(offset, 0.0)), (dn, OVERLAP - min(offset, 0.0))):
+                start = end - width
+                train += [(start - EDGE / 2, 0.0), (start + EDGE / 2, 1.0), (end - EDGE / 2, 1.0), (end + EDGE / 2, 0.0)]
+    return up, dn
+
+
+def pwl(points, vdd, inverted=False):
+    return " ".join(f"{time:.6g} {vdd * (1 - level if inverted else level):g}" for time, level in points)
+
+
+def charge_deck(corner, period, vctrl):
+    delay = period / 2
+    up, dn = pulses(period, delay)
+    stop = delay + len(OFFSETS) * CYCLES * period
+    lines = common(corner) + pins({"en": 1, "preset": 0, "reflost": 0})
+    lines += [f"vup up_src 0 pwl({pwl(up, corner.vdd)})", "rup up_src up 100",
+              f"vupb upb_src 0 pwl({pwl(up, corner.vdd, True)})", "rupb upb_src upb 100",
+              f"vdn dn_src 0 pwl({pwl(dn, corner.vdd)})", "rdn dn_src dn 100",
+              f"vdnb dnb_src 0 pwl({pwl(dn, corner.vdd, True)})", "rdnb dnb_src dnb 100",
+              f"vvctrl vctrl 0 {vctrl}", ".options method=trap", ".control",
+              f"tran 10p {stop:.6g} 0 10p", "wrdata charge.txt i(vvctrl) i(vpump)", ".endc"]
+    return lines, delay
+
+
+def charge_per_cycle(time, current, start, period, cycles):
+    """Charge a current carries per cycle, integrated over whole cycles from start."""
+    end = start + cycles * period
+    if time.size < 2 or start < time[0] or end > time[-1]:
+        raise measure.MeasureError(f"the run does not cover {start * 1e9:.2f} to {end * 1e9:.2f} ns")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(grid, time, current)
+    charge = float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / cycles)
+    if not np.isfinite(charge):
+        raise measure.MeasureError("the current holds values that are not numbers")
+    return charge
+
+
 def settle_time(time, value, begin, end, band):
     """Time after begin at which value enters and stays within band of its value at end."""
     final = float(np.interp(end, time, value))
@@ -77,7 +128,7 @@ def settle_time(time, value, begin, end, band):
 
 def main():
     options = bench.arguments(__doc__).parse_args()
-    corner, _, _, folder = bench.setup("cp", options)
+    corner, fref, _, folder = bench.setup("cp", options)
     note = functools.partial(bench.note, folder)
     note(f"icp from a {ICP * 1e6:g} uA source standing for linebias, iamp and vcal from the bias block")
 
@@ -133,9 +184,31 @@ def main():
              f"{(time[-1] - ended[0] - 5e-9) * 1e9:.0f} ns with en low, pump supply then "
              f"{-data['supply'][-1] * 1e9:.2f} nA")
 
+    # charge per cycle against the pulse width difference
+    period = 1 / fref
+    worst = 0.0
+    for point in CHARGE_POINTS:
+        run = f"charge_{point:g}"
+        lines, delay = charge_deck(corner, period, point)
+        deck = spice.deck(f"propel cp charge at {corner.name}", corner, "\n".join(lines), blocks=["cp", "bias"])
+        _, _, cpu = spice.run(deck, folder / run, run)
+        note(f"cpu time, {run}: {cpu:.1f} s")
+        data = spice.wrdata(folder / run / "charge.txt", ["i", "supply"])
+        pump = float(np.interp(point, vctrl, mean))
+        scale = pump * max(abs(offset) for offset in OFFSETS)
+        for group, offset in enumerate(OFFSETS):
+            start = delay + (group * CYCLES + SKIPPED) * period - period / 4
+            charge = charge_per_cycle(data["time"], data["i"], start, period, CYCLES - SKIPPED)
+            supply = -charge_per_cycle(data["time"], data["supply"], start, period, CYCLES - SKIPPED) / period
+            error = abs(charge - pump * offset) / scale
+            worst = max(worst, error)
+            note(f"vctrl {point} V, offset {offset * 1e12:+.0f} ps: {charge * 1e15:+.3f} fC per cycle against "
+                 f"{pump * offset * 1e15:+.3f} fC, error {error * 100:.1f} %, pump supply {supply * 1e6:.1f} uA")
+
     bench.figure("mismatch_pct", float(np.max(mismatch)) * 100)
     bench.figure("icp_ua", float(np.interp(VCAL_POINT, vctrl, mean)) * 1e6)
     bench.figure("preset_ns", max(settle) * 1e9)
+    bench.figure("charge_error_pct", worst * 100)
 
 
 if __name__ == "__main__":

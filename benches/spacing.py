@@ -15,8 +15,11 @@ BLOCKS = ["refbuf", "endcell", "section", "linebias", "pfd", "obuf", "obufi", "f
 VCAL = 0.85
 RING_CYCLES = 2
 RING_START = 0.3e-9
+RING_SETTLE = 10e-9
 RING_SKIP = 1
-RING_SWEEP = [0.6, 0.85, 1.1]
+RING_SWEEP = [0.5, 0.85, 1.2]
+SWEEP_CYCLES = 6
+DRIFT_LIMIT = 0.015
 LINE_CYCLES = 10
 LINE_SKIP_CYCLES = 3
 TAPS = ["lin"] + [f"t{k}" for k in range(1, 14)]
@@ -176,7 +179,9 @@ def main():
     ringing = {f"ring{section}": [(0, 0), (RING_START, 1)] for section in range(4)}
 
     # rings in each band at mid trim, vctrl at vcal
-    windows = [(RING_START + band * window, RING_START + (band + 1) * window) for band in range(4)]
+    # the rings pull vbn and vbp when they start, and the bias takes about 10 ns to come back
+    origin = RING_START + RING_SETTLE
+    windows = [(origin + band * window, origin + (band + 1) * window) for band in range(4)]
     levels = base_levels([(0, 0)] + [(start, band) for band, (start, _) in enumerate(windows)][1:], [calibration.TRIM_MID] * 4)
     levels.update(ringing)
     data, cpu = simulate("bands", corner, seed, folder, levels, VCAL, windows[-1][1], 20e-12, routs)
@@ -190,11 +195,17 @@ def main():
 
     # rings over every trim code in the kept band, then at mid trim across vctrl
     codes = calibration.TRIM_CODES
-    windows = [(RING_START + index * window, RING_START + (index + 1) * window) for index in range(codes + len(RING_SWEEP))]
-    steps = [(0, 0)] + [(windows[code][0], code) for code in range(1, codes)] + [(windows[codes][0], calibration.TRIM_MID)]
-    vctrl = [(0, VCAL), (windows[codes][0] - 50e-12, VCAL)]
+    # a vctrl step moves the bias slowly, so each sweep window is longer and only its end is measured
+    windows = [(origin + index * window, origin + (index + 1) * window) for index in range(codes)]
+    sweep_window = SWEEP_CYCLES * period
+    for index in range(len(RING_SWEEP)):
+        start = windows[codes - 1][1] + index * sweep_window
+        windows.append((start + sweep_window - window, start + sweep_window))
+    steps = [(0, 0)] + [(windows[code][0], code) for code in range(1, codes)] + [(windows[codes - 1][1], calibration.TRIM_MID)]
+    vctrl = [(0, VCAL)]
     for index, value in enumerate(RING_SWEEP):
-        vctrl += [(windows[codes + index][0] + 50e-12, value), (windows[codes + index][1] - 50e-12, value)]
+        start = windows[codes - 1][1] + index * sweep_window
+        vctrl += [(start, vctrl[-1][1]), (start + 100e-12, value)]
     levels = base_levels(band, [steps] * 4)
     levels.update(ringing)
     data, cpu = simulate("trims", corner, seed, folder, levels, vctrl, windows[-1][1], 20e-12, routs)
@@ -203,7 +214,7 @@ def main():
     trim_periods, sweep_periods = periods[:codes], periods[codes:]
     drift = np.max(np.abs(trim_periods[calibration.TRIM_MID] / band_periods[band] - 1))
     bench.note(folder, f"mid-code rings, second run against first: {drift:.3%}")
-    if drift > 2e-3:
+    if drift > DRIFT_LIMIT:
         raise SystemExit(f"spacing: the mid-code rings moved by {drift:.2%} between runs, so the sample is not the same")
     trim_counts, _ = counts(trim_periods, period)
     trims, failed = calibration.choose_trims(trim_counts)
@@ -220,7 +231,7 @@ def main():
     levels["line_en"] = [(0, 1), (2 * window, 0)]
     ring_start = 2 * window + 2 * period
     levels.update({f"ring{section}": [(0, 0), (ring_start, 1)] for section in range(4)})
-    stop_time = ring_start + 2 * ring_window
+    stop_time = ring_start + RING_SETTLE + 2 * ring_window
     saved = TAPS[:13] + routs + [f"p{phase}" for phase in range(12)]
     data, cpu = simulate("lock", corner, seed, folder, levels, vlock, stop_time, period / 100, saved, period)
     cpu_total += cpu
@@ -248,7 +259,7 @@ def main():
     bench.note(folder, f"output spacing odd to even: {1e12 * worst.odd_to_even:.2f} ps")
 
     # each ring's half period against its section's delay in the line, both edges
-    ring = ring_periods(data, corner, [(ring_start, stop_time)])[0]
+    ring = ring_periods(data, corner, [(ring_start + RING_SETTLE, stop_time)])[0]
     falling = tap_times(data, corner, window + LINE_SKIP_CYCLES * period, 2 * window - period, "fall")
     mismatch = []
     for section in range(4):

@@ -39,12 +39,41 @@ Xsource3 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5
 Xsource4 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 Xsource5 sourcenode srcgate vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* steering switches, each with an equal twin into the amplifier output
-* sized for a few tens of mV at 100 uA, the pmos twice the nmos for its lower mobility
-Xupon vctrl upb sourcenode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xupdump dump up sourcenode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdnon vctrl dn sinknode vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xdndump dump dnb sinknode vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* switch drivers, two inverters on every control line so all four see the same delay
+* they square the pfd's 150 ps edges, which left both gates of a pair half on for long enough to pull the switch nodes 0.1 V
+Xup1n upi up vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xup1p upi up vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xup2n upd upi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xup2p upd upi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xupb1n upbi upb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xupb1p upbi upb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xupb2n upbd upbi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xupb2p upbd upbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdn1n dni dn vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdn1p dni dn vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdn2n dnd dni vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdn2p dnd dni vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdnb1n dnbi dnb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdnb1p dnbi dnb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xdnb2n dnbd dnbi vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdnb2p dnbd dnbi vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* steering gates, transmission gates so the switch nodes stay near vctrl across the window
+* single nmos or pmos switches left the sink node 0.26 V below vctrl near 1.06 V
+Xuponp vctrl upbd sourcenode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xuponn vctrl upd sourcenode vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xupdumpp dump upd sourcenode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xupdumpn dump upbd sourcenode vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdnonn vctrl dnd sinknode vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdnonp vctrl dnbd sinknode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdndumpn dump dnbd sinknode vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdndumpp dump dnd sinknode vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* dummies on vctrl, gated in antiphase to cancel the on gates' channel charge and feedthrough
+Xupdummyn vctrl upbd vctrl vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xupdummyp vctrl upd vctrl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdndummyn vctrl dnbd vctrl vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdndummyp vctrl dnd vctrl vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * amplifier bias, one iamp in each tail
 Xampdiode iamp iamp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.13 V saturation, so the tails hold at the window ends
@@ -60,50 +89,50 @@ Xtailp tailp pbias vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=
 * complementary input pairs, the nmos pair for the top of the window and the pmos pair for the bottom
 Xpairn1 na inp tailn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gates keep the kick on vcal short at preset
 Xpairn2 nb dump tailn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xloadn1 na na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short, since pfet_01v8 has a threshold near 1 V from 0.25 um up and the pair needs 0.3 V
-Xloadn2 nb nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloadn1 na na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.5 um for output resistance, which sets the follower's offset, and the pair still keeps 0.3 V
+Xloadn2 nb nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpairp1 pa inp tailp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short for a 0.7 V threshold, so the two pairs overlap mid window
 Xpairp2 pb dump tailp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xloadp1 pa pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ longer nmos unit for matching
-Xloadp2 pb pb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xloadp1 pa pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long nmos unit for matching and output resistance
+Xloadp2 pb pb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output mirrors, eight load units each, for 160 uA of drive with both pairs on
-Xoutsource1 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsource2 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsource3 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsource4 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsource5 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsource6 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsource7 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsource8 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsink1 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsink2 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsink3 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsink4 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsink5 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsink6 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsink7 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoutsink8 dump pa vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrossp nx nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit mirrors, since unequal widths fall in different model bins
-Xcrossnd nx nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssink1 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssink2 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssink3 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssink4 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssink5 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssink6 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssink7 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssink8 dump nx vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrossn px pb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosspd px px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssource1 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssource2 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssource3 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssource4 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssource5 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssource6 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssource7 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcrosssource8 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.25 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsource1 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsource2 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsource3 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsource4 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsource5 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsource6 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsource7 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsource8 dump na vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsink1 dump pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsink2 dump pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsink3 dump pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsink4 dump pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsink5 dump pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsink6 dump pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsink7 dump pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutsink8 dump pa vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrossp nx nb vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit mirrors, since unequal widths fall in different model bins
+Xcrossnd nx nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssink1 dump nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssink2 dump nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssink3 dump nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssink4 dump nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssink5 dump nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssink6 dump nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssink7 dump nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssink8 dump nx vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrossn px pb vss vss sky130_fd_pr__nfet_01v8 L=1 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosspd px px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssource1 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssource2 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssource3 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssource4 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssource5 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssource6 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssource7 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcrosssource8 dump px vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mirror gates parked while the amplifier is off, since they would otherwise float partly on
 Xnaoff na ampon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
