@@ -30,13 +30,13 @@ def tap(name, period, vdd, rising):
 
 
 def phase_loads(even, odd, lanes, name):
-    """50 fF and an FLD flip-flop's D pin on each phase, and the lanes' interpolators on both.
+    """50 fF and the FLD's flip-flop D pin on each phase, and the lanes' interpolators on both.
 
     Each lane takes the pair as its p0 and p1. The first lane selects them and the others select other taps."""
     lines = []
     for node in (even, odd):
         lines += [f"c{node} {node} vss {PHASE_LOAD:g}",
-                  f"xfld{node} vss {node} vss vss vdd vdd fldq{node} sky130_fd_sc_hd__dfxtp_1"]
+                  f"xfld{node} vss {node} vss vss vdd vdd fldq{node} fldqb{node} sky130_fd_sc_hd__dfxbp_1"]
     for lane in range(lanes):
         select = ("vss", "vss", "vss") if lane == 0 else ("vdd", "vss", "vss") if lane & 1 else ("vss", "vdd", "vss")
         phases = [even, odd] + ["vss"] * 10

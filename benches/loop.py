@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from propel import bench, measure, spice  # noqa: E402
+from propel import bench, kit, measure, spice  # noqa: E402
 import bands  # noqa: E402
 
 SUPPLIES = ["vdd_line", "vdd_buf", "vdd_lane", "vdd_loop", "vdd_dig"]
@@ -17,6 +17,7 @@ CYCLES = 60
 ENABLE_CYCLES = 2
 OFFSET = 0.10
 HOLD_CYCLES = 20
+PLOT = kit.ROOT / "doc" / "plots" / "lock_tt_500.png"
 CURVE_ENDS = [0.5, 0.85, 1.2]
 CURVE_CYCLES = 6
 CURVE_SKIP = 2
@@ -89,6 +90,24 @@ def deck_body(corner, period, band, vstart, stop_time, enable_time):
     return "\n".join(lines), ["lin", "t12", "vctrl", "fl_fast", "fl_slow", "reflost"] + SUPPLIES
 
 
+def plot(delay, period, hold, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    error = (np.asarray(delay) - period) * 1e12
+    figure, axes = plt.subplots(figsize=(4, 3), dpi=100)
+    axes.plot(np.arange(error.size), error, marker=".", linewidth=0.8)
+    axes.axhspan(-20, 20, color="grey", alpha=0.2, linewidth=0)
+    axes.axvline(error.size - hold, color="grey", linewidth=0.5)
+    axes.set_xlabel("reference cycle after release")
+    axes.set_ylabel("D - T (ps)")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main():
     options = bench.arguments("Whole loop on transistors, released off lock at one corner and rate.").parse_args()
     corner, fref, seed, folder = bench.setup("loop", options)
@@ -130,6 +149,9 @@ def main():
     bench.note(folder, f"fl_fast raised during the run: {int(fast_flag)}")
     for index, value in enumerate(delay):
         bench.note(folder, f"cycle {index}: D - T {1e12 * (value - period):.1f} ps")
+
+    if corner.name == "tt" and fref == 500e6 and seed is None:
+        plot(delay, period, HOLD_CYCLES, PLOT)
 
     bench.figure("locked", figures["locked"])
     # the row bounds the size of the error, so its sign goes to the log

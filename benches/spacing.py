@@ -17,11 +17,12 @@ RING_CYCLES = 2
 RING_START = 0.3e-9
 RING_SETTLE = 10e-9
 RING_SKIP = 1
-RING_SWEEP = [0.5, 0.85, 1.2]
+RING_SWEEP = [0.5, 1.2]
 SWEEP_CYCLES = 6
+TRIM_CYCLES = 1.25
 DRIFT_LIMIT = 0.015
-LINE_CYCLES = 10
-LINE_SKIP_CYCLES = 3
+LINE_CYCLES = 7
+LINE_SKIP_CYCLES = 2
 TAPS = ["lin"] + [f"t{k}" for k in range(1, 14)]
 
 
@@ -196,7 +197,8 @@ def main():
     # rings over every trim code in the kept band, then at mid trim across vctrl
     codes = calibration.TRIM_CODES
     # a vctrl step moves the bias slowly, so each sweep window is longer and only its end is measured
-    windows = [(origin + index * window, origin + (index + 1) * window) for index in range(codes)]
+    trim_window = TRIM_CYCLES * period
+    windows = [(origin + index * trim_window, origin + (index + 1) * trim_window) for index in range(codes)]
     sweep_window = SWEEP_CYCLES * period
     for index in range(len(RING_SWEEP)):
         start = windows[codes - 1][1] + index * sweep_window
@@ -221,7 +223,8 @@ def main():
     bench.note(folder, f"trim codes: {' '.join(map(str, trims))}, failed sections: {failed or 'none'}")
     for section in range(4):
         bench.note(folder, f"section {section} counts by code: {' '.join(str(value) for value in trim_counts[:, section])}")
-    vlock = mean_ring_lock(sweep_periods, RING_SWEEP, period)
+    # the mid-code window at vcal is the middle point of the sweep
+    vlock = mean_ring_lock(np.vstack([sweep_periods, trim_periods[calibration.TRIM_MID]]), RING_SWEEP + [VCAL], period)
     bench.note(folder, f"vctrl for lock from the rings: {vlock:.4f} V")
 
     # line at that vctrl with mid trims, then the chosen trims, then the rings again
