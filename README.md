@@ -25,7 +25,34 @@ The architecture, with the changes made since the design review and their reason
 
 ## Results
 
-RESULTS_TABLE
+The loop locks on transistors at tt and 500 MHz, from band 0 and mid-code trims with vctrl preset 10 % of T off lock. Every figure below is from the schematic netlists in ngspice, run by the bench named, and none is from an extracted layout or the edge model, which are not built yet. Rows that are not met stand in signoff/pending with their reasons.
+
+| Figure | Limit | Result | Run |
+|---|---|---|---|
+| loop locked | 1 at every corner and rate | 1 at tt, 500 MHz | loop, tt, 500 MHz |
+| static phase error of the last tap | 40 ps | 1.4 ps (D − T = −1.4 ps) | loop, tt, 500 MHz |
+| loop bandwidth | about 15 MHz (12 to 18) at tt, under 40 MHz | 5.5 MHz, not met | loop, tt, 500 MHz |
+| active power, one lane | 4 mW | 4.09 mW, not met | loop, tt, 500 MHz |
+| lowest lockable reference | 400 MHz | 389 MHz at tt, 350 at ss, 473 at ff (not met) | bands, each corner |
+| highest lockable reference | 600 MHz | 751 MHz at tt, 570 at ss (not met), 1019 at ff | bands, each corner |
+| least band overlap | 10 % | 19.4 % at tt, 11.8 % at ss, 21.3 % at ff | bands, each corner |
+| tap spacing after trim | 10 ps | 20.0 ps, not met | spacing, tt, 500 MHz, sample 1 |
+| tap spacing before trim | reported | 18.0 ps | spacing, tt, 500 MHz, sample 1 |
+| phase spacing at the buffers | 10 ps (stretch) | 19.5 ps | spacing, tt, 500 MHz, sample 1 |
+| ring half period against the line | own check | rings 4.3 to 7.0 % fast | spacing, tt, 500 MHz, sample 1 |
+| ring count against 64 T over the ring period | ±1 | +0.36 at tt, −0.88 at ss | counter, tt and ss |
+| counts missed at 1.6 GHz | 0 | 0 at tt and ss | counter |
+| FLD flags wrong, D from 0.7T to 1.3T | 0 | 0 at tt; fl_fast never rises at ss and 600 MHz (not met) | fld, 400 and 600 MHz |
+| PFD reset pulse | 0.15 to 0.5 ns | 0.27, 0.37, 0.20 ns at tt, ss, ff | pfd, 500 MHz |
+| pump up and down match | 4 % | 1.9, 2.6, 2.0 % at tt, ss, ff | cp |
+| bias start-up | 66.7 ns (40 T at 600 MHz) | 8.7, 11.6, 6.4 ns at tt, ss, ff | bias |
+| obufi less obuf delay | ±2 ps | 0.54, −0.31, 0.32 ps at tt, ss, ff | buffers, 500 MHz |
+| interpolator INL over 17 positions | 5 ps (stretch) | 0.61, 2.26, 4.46 ps at tt, ss, ff | lane, 500 MHz |
+| supply ripple, random jitter, relock, false lock, standby power | see the specification | not built | none |
+
+At tt and 500 MHz the active power splits into the line with linebias 0.89 mW, the twelve phase buffers 1.34 mW, the lane 0.40 mW, the PFD with pump and bias 0.88 mW and refbuf, div8, FLD and counter 0.59 mW. The lock transient is in doc/plots/lock_tt_500.png and the tuning curves in doc/plots/bands_tt.png.
+
+One loop run at tt and 500 MHz takes 932 s of CPU on one thread: 303 s for the band curves and 629 s for 60 reference cycles of the whole IP on transistors. A spacing sample takes about 10 to 17 min, the bands bench about 8 min a corner and the FLD bench about 13 min a corner. `signoff run` runs them on every core of the machine.
 
 ## Use
 

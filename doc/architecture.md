@@ -138,3 +138,4 @@ The edge model propagates every edge through every cell, with each cell's delay 
 | The settling count in Start and the relock budget use the measured start-up of bias, vcal and linebias. | A fixed 40 T did not hold the slow corner's start-up, and the model had no start-up time. |
 | The lock-range budget holds across temperature. | A band kept near its end at one temperature could run out of range as the die moved, with `locked` still high. |
 | The IP has separate supply pins for the line, the phase buffers, the lanes, the loop (PFD, pump and bias) and the digital blocks. | Each branch's share of the power is measured apart, and the line's supply is kept away from the digital blocks' noise. |
+| linebias is enabled by bias_en, not line_en. | The rings need vbn and vbp during calibration while line_en holds `lin` quiet, and vbn and vbp take tens of nanoseconds to settle, which would otherwise eat the first cycles of every lock. |

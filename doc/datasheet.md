@@ -44,8 +44,37 @@ propel.sp holds the IP with lane 0. Further lanes are further interp instances o
 
 ## Characteristics
 
-CHARACTERISTICS
+Conditions are the corner's supply and temperature, 500 MHz and trims at mid code unless a row says otherwise. The runs are the command benches of signoff/propel.toml, on the schematic. A blank cell was not run.
+
+| Characteristic | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lock from preset, 10 % of T off | locks | locks | | | loop |
+| Static phase error, last tap | 40 ps | 1.4 ps | | | loop |
+| Loop bandwidth | 12 to 18 MHz at tt | 5.5 MHz | | | loop |
+| Active power, one lane | 4 mW | 4.09 mW | | | loop |
+| Lowest lockable reference | 400 MHz | 389 MHz | 350 MHz | 473 MHz | bands |
+| Highest lockable reference | 600 MHz | 751 MHz | 570 MHz | 1019 MHz | bands |
+| Least band overlap | 10 % | 19.4 % | 11.8 % | 21.3 % | bands |
+| Line gain K_D at vcal, band 0 to 3 | | −1.32, −0.82, −0.48, −0.32 ns/V | −1.05, −0.71, −0.43, −0.28 ns/V | −1.34, −0.76, −0.43, −0.29 ns/V | bands |
+| Tap spacing after trim, sample 1 | 10 ps | 20.0 ps | | | spacing |
+| Tap spacing before trim, sample 1 | | 18.0 ps | | | spacing |
+| Phase spacing at the buffers, sample 1 | 10 ps (stretch) | 19.5 ps | | | spacing |
+| Ring count error, 64 T window | ±1 | +0.36 | −0.88 | | counter |
+| PFD reset pulse | 0.15 to 0.5 ns | 0.27 ns | 0.37 ns | 0.20 ns | pfd |
+| Missing-reference guard, last edge to reflost | | 6.7 ns | 8.7 ns | 5.3 ns | pfd |
+| Pump current at vctrl 0.85 V | | 99.9 µA | 99.7 µA | 100.1 µA | cp |
+| Pump up and down match, 0.5 to 1.2 V | 4 % | 1.9 % | 2.6 % | 2.0 % | cp |
+| Pump charge error, ±40 ps offsets | | 9.3 % | 36.7 % | 31.3 % | cp |
+| Bias start-up to 1 % | 66.7 ns | 8.7 ns | 11.6 ns | 6.4 ns | bias |
+| vcal | | 0.855 V | 0.831 V | 0.874 V | bias |
+| Phase buffer delay | | 262 ps | 354 ps | 203 ps | buffers |
+| obufi less obuf delay | ±2 ps | 0.54 ps | −0.31 ps | 0.32 ps | buffers |
+| Twelve phase buffers, power | 1.3 mW share | 1.34 mW | 1.22 mW | 1.47 mW | buffers |
+| Interpolator INL, 17 positions | 5 ps (stretch) | 0.61 ps | 2.26 ps | 4.46 ps | lane |
+| Interpolator step | T/96 = 20.8 ps | 20.84 ps | 20.70 ps | 20.84 ps | lane |
+
+The ss and ff cells of the loop rows are not met yet, because the bands do not reach 400 to 600 MHz at those corners. Supply-ripple displacement, random jitter, relock time, false-lock sweeps and standby power are not measured yet. The edge model and the standby and ripple benches that give them are not built.
 
 ## Plots
 
-The tuning curves of the four bands at tt are in doc/plots/bands_tt.png, from the bands bench (schematic, tt, trims at mid code).
+The tuning curves of the four bands at tt are in doc/plots/bands_tt.png, from the bands bench (schematic, tt, trims at mid code). The lock transient at tt and 500 MHz, D − T by reference cycle after release with the ±20 ps lock band shaded, is in doc/plots/lock_tt_500.png, from the loop bench (schematic).
