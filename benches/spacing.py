@@ -20,7 +20,10 @@ RING_SKIP = 1
 RING_SWEEP = [0.5, 1.2]
 SWEEP_CYCLES = 6
 TRIM_CYCLES = 1.25
-DRIFT_LIMIT = 0.015
+TRIM_PERIODS = 3.0
+TRIM_SLOWEST = 1.2
+SAME_SAMPLE_V = 1e-4
+BIAS = ["vbn", "vbp"]
 LINE_CYCLES = 7
 LINE_SKIP_CYCLES = 2
 TAPS = ["lin"] + [f"t{k}" for k in range(1, 14)]
@@ -185,7 +188,8 @@ def main():
     windows = [(origin + band * window, origin + (band + 1) * window) for band in range(4)]
     levels = base_levels([(0, 0)] + [(start, band) for band, (start, _) in enumerate(windows)][1:], [calibration.TRIM_MID] * 4)
     levels.update(ringing)
-    data, cpu = simulate("bands", corner, seed, folder, levels, VCAL, windows[-1][1], 20e-12, routs)
+    data, cpu = simulate("bands", corner, seed, folder, levels, VCAL, windows[-1][1], 20e-12, routs + BIAS)
+    bias_point = [data[node][0] for node in BIAS]
     cpu_total += cpu
     band_periods = ring_periods(data, corner, windows)
     band_counts, band_overflow = counts(band_periods, period)
@@ -197,7 +201,8 @@ def main():
     # rings over every trim code in the kept band, then at mid trim across vctrl
     codes = calibration.TRIM_CODES
     # a vctrl step moves the bias slowly, so each sweep window is longer and only its end is measured
-    trim_window = TRIM_CYCLES * period
+    # long enough for two whole periods of the slowest code after the skipped edge
+    trim_window = max(TRIM_CYCLES * period, TRIM_PERIODS * TRIM_SLOWEST * band_periods[band].max())
     windows = [(origin + index * trim_window, origin + (index + 1) * trim_window) for index in range(codes)]
     sweep_window = SWEEP_CYCLES * period
     for index in range(len(RING_SWEEP)):
@@ -210,14 +215,17 @@ def main():
         vctrl += [(start, vctrl[-1][1]), (start + 100e-12, value)]
     levels = base_levels(band, [steps] * 4)
     levels.update(ringing)
-    data, cpu = simulate("trims", corner, seed, folder, levels, vctrl, windows[-1][1], 20e-12, routs)
+    data, cpu = simulate("trims", corner, seed, folder, levels, vctrl, windows[-1][1], 20e-12, routs + BIAS)
     cpu_total += cpu
     periods = ring_periods(data, corner, windows)
     trim_periods, sweep_periods = periods[:codes], periods[codes:]
+    # vbn and vbp at the operating point depend on linebias's mismatch alone, so equal values show the same sample
+    moved = max(abs(data[node][0] - value) for node, value in zip(BIAS, bias_point))
+    if moved > SAME_SAMPLE_V:
+        raise SystemExit(f"spacing: vbn or vbp moved by {moved * 1e3:.3f} mV at the operating point between runs, "
+                         "so the mismatch sample is not the same")
     drift = np.max(np.abs(trim_periods[calibration.TRIM_MID] / band_periods[band] - 1))
-    bench.note(folder, f"mid-code rings, second run against first: {drift:.3%}")
-    if drift > DRIFT_LIMIT:
-        raise SystemExit(f"spacing: the mid-code rings moved by {drift:.2%} between runs, so the sample is not the same")
+    bench.note(folder, f"mid-code rings, second run against first: {drift:.3%} (bias history, see ring_match_pct)")
     trim_counts, _ = counts(trim_periods, period)
     trims, failed = calibration.choose_trims(trim_counts)
     bench.note(folder, f"trim codes: {' '.join(map(str, trims))}, failed sections: {failed or 'none'}")
