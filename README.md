@@ -50,6 +50,8 @@ The loop locks on transistors at tt and 500 MHz, from band 0 and mid-code trims 
 | interpolator INL over 17 positions | 5 ps (stretch) | 0.61, 2.26, 4.46 ps at tt, ss, ff | lane, 500 MHz |
 | supply ripple, random jitter, relock, false lock, standby power | see the specification | not built | none |
 
+The spacing figures come from one run of the spacing bench at tt, 500 MHz and mismatch sample 1, made with ring windows of two reference periods. The bench's windows have since been resized for the mismatch run in CI, and at 400 MHz it now stops because the rings disagree with the running line (doc/failures/line-bias-activity.md).
+
 At tt and 500 MHz the active power splits into the line with linebias 0.89 mW, the twelve phase buffers 1.34 mW, the lane 0.40 mW, the PFD with pump and bias 0.88 mW and refbuf, div8, FLD and counter 0.59 mW. The lock transient is in doc/plots/lock_tt_500.png and the tuning curves in doc/plots/bands_tt.png.
 
 One loop run at tt and 500 MHz takes 932 s of CPU on one thread: 303 s for the band curves and 629 s for 60 reference cycles of the whole IP on transistors. A spacing sample takes about 10 to 17 min, the bands bench about 8 min a corner and the FLD bench about 13 min a corner. `signoff run` runs them on every core of the machine.
