@@ -29,19 +29,19 @@ The loop locks on transistors at tt and 500 MHz, from band 0 and mid-code trims 
 
 | Figure | Limit | Result | Run |
 |---|---|---|---|
-| loop locked | 1 at every corner and rate | 1 at tt, 500 MHz | loop, tt, 500 MHz |
-| static phase error of the last tap | 40 ps | 1.4 ps (D − T = −1.4 ps) | loop, tt, 500 MHz |
-| loop bandwidth | about 15 MHz (12 to 18) at tt, under 40 MHz | 5.5 MHz, not met | loop, tt, 500 MHz |
+| loop locked | 1 at every corner and rate | 1 at tt 400, 500, 600 MHz, ss 400 MHz, ff 500, 600 MHz; not at ff 400, ss 500, ss 600 MHz | loop, each corner and rate |
+| static phase error of the last tap | 40 ps | 1.4 ps at tt, 500 MHz (D − T = −1.4 ps), 13.7 ps at most where locked | loop, each corner and rate |
+| loop bandwidth | 12 to 18 MHz at tt and 500 MHz, under 40 MHz | 5.5 MHz at tt, 500 MHz (not met), 1.4 to 12.0 MHz where locked | loop, each corner and rate |
 | active power, one lane | 4 mW | 4.09 mW, not met | loop, tt, 500 MHz |
-| lowest lockable reference | 400 MHz | 389 MHz at tt, 350 at ss, 473 at ff (not met) | bands, each corner |
-| highest lockable reference | 600 MHz | 751 MHz at tt, 570 at ss (not met), 1019 at ff | bands, each corner |
-| least band overlap | 10 % | 19.4 % at tt, 11.8 % at ss, 21.3 % at ff | bands, each corner |
+| lowest lockable reference | 400 MHz | 396 MHz at tt, 354 at ss, 473 at ff (not met) | bands, each corner |
+| highest lockable reference | 600 MHz | 763 MHz at tt, 579 at ss (not met), 1019 at ff | bands, each corner |
+| least band overlap | 10 % | 18.8 % at tt, 10.7 % at ss, 21.3 % at ff | bands, each corner |
 | tap spacing after trim | 10 ps | 20.0 ps, not met | spacing, tt, 500 MHz, sample 1 |
 | tap spacing before trim | reported | 18.0 ps | spacing, tt, 500 MHz, sample 1 |
 | phase spacing at the buffers | 10 ps (stretch) | 19.5 ps | spacing, tt, 500 MHz, sample 1 |
 | ring half period against the line | own check | rings 4.3 to 7.0 % fast | spacing, tt, 500 MHz, sample 1 |
-| ring count against 64 T over the ring period | ±1 | +0.36 at tt, −0.88 at ss | counter, tt and ss |
-| counts missed at 1.6 GHz | 0 | 0 at tt and ss | counter |
+| ring count against 64 T over the ring period | ±1 | +0.36, −0.88, −0.50 at tt, ss, ff | counter |
+| counts missed at 1.6 GHz | 0 | 0 at tt, ss and ff | counter |
 | FLD flags wrong, D from 0.7T to 1.3T | 0 | 0 at tt; fl_fast never rises at ss and 600 MHz (not met) | fld, 400 and 600 MHz |
 | PFD reset pulse | 0.15 to 0.5 ns | 0.27, 0.37, 0.20 ns at tt, ss, ff | pfd, 500 MHz |
 | pump up and down match | 4 % | 1.9, 2.6, 2.0 % at tt, ss, ff | cp |

@@ -48,18 +48,18 @@ Conditions are the corner's supply and temperature, 500 MHz and trims at mid cod
 
 | Characteristic | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lock from preset, 10 % of T off | locks | locks | | | loop |
-| Static phase error, last tap | 40 ps | 1.4 ps | | | loop |
-| Loop bandwidth | 12 to 18 MHz at tt | 5.5 MHz | | | loop |
-| Active power, one lane | 4 mW | 4.09 mW | | | loop |
-| Lowest lockable reference | 400 MHz | 389 MHz | 350 MHz | 473 MHz | bands |
-| Highest lockable reference | 600 MHz | 751 MHz | 570 MHz | 1019 MHz | bands |
-| Least band overlap | 10 % | 19.4 % | 11.8 % | 21.3 % | bands |
+| Lock from preset, 10 % of T off, 400, 500, 600 MHz | locks | locks at all three | 400 MHz only | 500 and 600 MHz | loop |
+| Static phase error, last tap, 400, 500, 600 MHz | 40 ps | 12.9, 1.4, 0.8 ps | 1.1 ps at 400 MHz | 13.7, 5.6 ps at 500, 600 MHz | loop |
+| Loop bandwidth, 400, 500, 600 MHz | 12 to 18 MHz at tt and 500 MHz | 7.7, 5.5, 1.4 MHz | 3.0 MHz at 400 MHz | 12.0, 7.7 MHz at 500, 600 MHz | loop |
+| Active power, one lane, 500 MHz | 4 mW at tt | 4.09 mW | | 4.33 mW | loop |
+| Lowest lockable reference | 400 MHz | 396 MHz | 354 MHz | 473 MHz | bands |
+| Highest lockable reference | 600 MHz | 763 MHz | 579 MHz | 1019 MHz | bands |
+| Least band overlap | 10 % | 18.8 % | 10.7 % | 21.3 % | bands |
 | Line gain K_D at vcal, band 0 to 3 | | −1.32, −0.82, −0.48, −0.32 ns/V | −1.05, −0.71, −0.43, −0.28 ns/V | −1.34, −0.76, −0.43, −0.29 ns/V | bands |
 | Tap spacing after trim, sample 1 | 10 ps | 20.0 ps | | | spacing |
 | Tap spacing before trim, sample 1 | | 18.0 ps | | | spacing |
 | Phase spacing at the buffers, sample 1 | 10 ps (stretch) | 19.5 ps | | | spacing |
-| Ring count error, 64 T window | ±1 | +0.36 | −0.88 | | counter |
+| Ring count error, 64 T window | ±1 | +0.36 | −0.88 | −0.50 | counter |
 | PFD reset pulse | 0.15 to 0.5 ns | 0.27 ns | 0.37 ns | 0.20 ns | pfd |
 | Missing-reference guard, last edge to reflost | | 6.7 ns | 8.7 ns | 5.3 ns | pfd |
 | Pump current at vctrl 0.85 V | | 99.9 µA | 99.7 µA | 100.1 µA | cp |
@@ -73,7 +73,7 @@ Conditions are the corner's supply and temperature, 500 MHz and trims at mid cod
 | Interpolator INL, 17 positions | 5 ps (stretch) | 0.61 ps | 2.26 ps | 4.46 ps | lane |
 | Interpolator step | T/96 = 20.8 ps | 20.84 ps | 20.70 ps | 20.84 ps | lane |
 
-The ss and ff cells of the loop rows are not met yet, because the bands do not reach 400 to 600 MHz at those corners. Supply-ripple displacement, random jitter, relock time, false-lock sweeps and standby power are not measured yet. The edge model and the standby and ripple benches that give them are not built.
+The loop does not lock at ff and 400 MHz or ss and 600 MHz, because no band reaches those rates there, nor at ss and 500 MHz, where the kept band cannot be started 10 % of T off lock. Supply-ripple displacement, random jitter, relock time, false-lock sweeps and standby power are not measured yet. The edge model and the standby and ripple benches that give them are not built.
 
 ## Plots
 
