@@ -2,14 +2,16 @@ PYTHON ?= python3
 CORNER ?= tt
 FREF_MHZ ?= 500
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER_BENCHES := bands cell spacing counter fld pfd cp bias buffers interp model ripple
+RATE_BENCHES := loop spacing ripple
 
-.PHONY: loop setup test pytest signoff bands spacing counter fld pfd cp bias buffers interp behavioural
+.PHONY: loop setup test pytest signoff logic standby plots model-params band-temperature $(CORNER_BENCHES)
 
 loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fref-mhz $(FREF_MHZ)
 
 setup:
-	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, scipy, matplotlib, pytest, cocotb" 2>/dev/null || \
 		PIP_NO_CACHE_DIR=1 $(PYTHON) -m pip install --quiet -r requirements.txt
 
 test: pytest signoff
@@ -20,5 +22,29 @@ pytest: setup
 signoff: setup
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-bands spacing counter fld pfd cp bias buffers interp behavioural: setup
+$(filter-out $(RATE_BENCHES),$(CORNER_BENCHES)): setup
 	$(PYTHON) benches/$@.py --corner $(CORNER)
+
+spacing ripple: setup
+	$(PYTHON) benches/$@.py --corner $(CORNER) --fref-mhz $(FREF_MHZ)
+
+standby: setup
+	$(PYTHON) benches/standby.py
+
+logic: setup
+	$(PYTHON) benches/logic.py
+
+# the typical parameter set the logic's bench runs on, generated from tt block runs
+model-params: setup
+	$(PYTHON) -m model.fit --corner tt --write model/typical.json
+
+band-temperature: setup
+	$(PYTHON) benches/bands.py --temperature
+
+# plots are made under build/ by the benches and copied here on purpose
+plots: setup
+	$(PYTHON) benches/bands.py --corner tt --plot build/plots/bands_tt.png
+	$(PYTHON) benches/loop.py --corner tt --fref-mhz 500 --plot build/plots/lock_tt_500.png
+	$(PYTHON) benches/model.py --corner tt --plot build/plots/phase_noise_tt.png
+	mkdir -p doc/plots
+	cp build/plots/*.png doc/plots/

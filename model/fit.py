@@ -1,0 +1,468 @@
+"""Model parameters at one corner, fitted to block simulations run now."""
+
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from propel import kit, measure, spice
+
+from . import params
+
+BANDS = range(4)
+VCTRL_POINTS = [0.5, 0.85, 1.2]
+FULL_POINTS_BANDS = [1]
+CELL_CYCLE = 1
+CELL_PERIOD = 2e-9
+CELL_START = 0.3e-9
+TRIM_CODES = [8, 0, 15, 1, 2, 4]
+TRIM_BANDS_FULL = [1]
+RING_START = 0.3e-9
+RING_FIRST = 3.0e-9
+RING_WINDOW = 2.8e-9
+RING_SKIP = 0.5e-9
+SWEEP_STEP = 0.1
+STARTUP_STOP = 150e-9
+STARTUP_EDGE = 1e-9
+PRESET_EDGE = 2e-9
+PRESET_STOP = 60e-9
+SETTLED_V = 0.005
+SETTLED_SHARE = 0.01
+FREQUENCY_C = 1e6
+TAPS = ["lin", "t1", "t2", "t3", "t4"]
+LOOP_BLOCKS = ["pfd", "cp", "lf", "bias"]
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def pin(name, level, node=None):
+    node = node or name
+    value = "{vdd}" if level else "0"
+    return f"v{name} {node}_src 0 {value}\nr{name} {node}_src {node} 100"
+
+
+def stepped(name, steps, node=None):
+    """A pin through 100 ohm that follows (time, level) steps, with 50 ps edges."""
+    node = node or name
+    level = steps[0][1]
+    points = [f"0 {{{level}*vdd}}"]
+    for time, new in steps[1:]:
+        points.append(f"{time - 25e-12:.5g} {{{level}*vdd}} {time + 25e-12:.5g} {{{new}*vdd}}")
+        level = new
+    return f"v{name} {node}_src 0 pwl({' '.join(points)})\nr{name} {node}_src {node} 100"
+
+
+def inverter(name, node, supply="vdd"):
+    return (f"x{name}n {name} {node} 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42\n"
+            f"x{name}p {name} {node} {supply} {supply} sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 "
+            "ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
+
+
+def section_bench(trims, ring):
+    """cell0, one section and the next section's first cell, each tap loaded as in the line."""
+    lines = ["vdd vdd 0 {vdd}", "vvctrl vctrl 0 0.85"]
+    lines.append("xcell0 lout lin 0 band0 band1 vbn vbp vdd 0 endcell")
+    lines.append("xsec lin t1 t2 t3 ring 0 rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd 0 section")
+    lines.append("xnext t3 t4 ring band0 band1 vbn vbp vdd 0 endcell")
+    lines.append("xlinebias vctrl vdd vbn vbp icp vdd 0 linebias")
+    lines.append("xpumpdiode icp icp 0 0 sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58")
+    lines.append("crout rout 0 5f")
+    for index, tap in enumerate(TAPS):
+        kind = "obufi" if index % 2 else "obuf"
+        lines.append(f"xbuf{tap} {tap} vdd p{tap} vdd 0 {kind}")
+        lines.append(f"cphase{tap} p{tap} 0 50f")
+        lines.append(inverter(f"pfdload{tap}", tap))
+    lines += [pin("band0", 0), pin("band1", 0)]
+    for bit in range(4):
+        lines.append(stepped(f"trim{bit}", [(time, code >> bit & 1) for time, code in trims]))
+    lines.append(stepped("ring", ring))
+    return lines
+
+
+def cell_delays(data, level):
+    """Delays of cell 1 to 3 and of the next cell, for the first rising and falling lin edge: [position][rise, fall]."""
+    table = np.zeros((4, 2))
+    for start_edge in ("rise", "fall"):
+        edges = measure.crossings(data["time"], data["lin"], level, start_edge)
+        edges = edges[edges > CELL_START]
+        # the second cycle, because the first edge after the operating point finds the bias nodes unsettled
+        if edges.size <= CELL_CYCLE:
+            raise FitError(f"too few {start_edge} edges on lin")
+        previous = edges[CELL_CYCLE]
+        for position, tap in enumerate(TAPS[1:]):
+            # odd taps invert the lin edge
+            out_edge = "fall" if (position % 2 == 0) == (start_edge == "rise") else "rise"
+            found = measure.following([previous], measure.crossings(data["time"], data[tap], level, out_edge))[0]
+            if not math.isfinite(found):
+                raise FitError(f"the {start_edge} lin edge never reached {tap}")
+            table[position, 0 if out_edge == "rise" else 1] = found - previous
+            previous = found
+    return table
+
+
+def run_cells(corner, folder, log):
+    """Cell delays against vctrl in every band at trim code 8."""
+    period = CELL_PERIOD
+    lines = section_bench([(0, 8)], [(0, 0)])
+    lines.append(f"vin in_src 0 pulse(0 {{vdd}} {CELL_START:.4g} 60p 60p {period / 2 - 60e-12:.4g} {period:.4g})")
+    lines.append("rin in_src lout 100")
+    stop = CELL_START + (CELL_CYCLE + 1.15) * period
+    lines += [".options method=trap", ".control"]
+    for band in BANDS:
+        lines.append(f"alter vband0 dc = {corner.vdd if band & 1 else 0}")
+        lines.append(f"alter vband1 dc = {corner.vdd if band & 2 else 0}")
+        for index, vctrl in enumerate(VCTRL_POINTS):
+            if index == 1 and band not in FULL_POINTS_BANDS:
+                continue
+            lines.append(f"alter vvctrl dc = {vctrl}")
+            lines.append(f"tran 20p {stop:.4g}")
+            lines.append(f"wrdata cells_{band}_{index}.txt " + " ".join(f"v({tap})" for tap in TAPS))
+            lines.append("destroy all")
+    lines.append(".endc")
+    blocks = ["endcell", "section", "linebias", "obuf", "obufi"]
+    deck = spice.deck(f"model cells at {corner.name}", corner, "\n".join(lines), blocks=blocks)
+    _, _, cpu = spice.run(deck, folder, "cells")
+    table = np.full((len(BANDS), len(VCTRL_POINTS), 4, 2), np.nan)
+    for band in BANDS:
+        for index, _ in enumerate(VCTRL_POINTS):
+            if index == 1 and band not in FULL_POINTS_BANDS:
+                continue
+            data = spice.wrdata(folder / f"cells_{band}_{index}.txt", TAPS)
+            table[band, index] = cell_delays(data, corner.vdd / 2)
+    log(f"cells: cpu {cpu:.1f} s")
+    return table, cpu
+
+
+def ring_schedule():
+    windows, time = [], RING_START
+    for index, code in enumerate(TRIM_CODES):
+        length = RING_FIRST if index == 0 else RING_WINDOW
+        windows.append((code, time, time + length))
+        time += length
+    return windows
+
+
+def run_rings(corner, vcal, folder, log):
+    """Ring periods of the section alone at vcal in every band: codes 8, 0 and 15, and every bit in some bands."""
+    windows = ring_schedule()
+    lines = section_bench([(start if index else 0, code) for index, (code, start, _) in enumerate(windows)],
+                          [(0, 0), (RING_START, 1)])
+    lines[1] = f"vvctrl vctrl 0 {vcal:.4f}"
+    lines.append("vin lout 0 0")
+    lines += [".options method=trap", ".control"]
+    used = {}
+    for band in BANDS:
+        # the other bands stop after codes 8, 0 and 15
+        used[band] = windows if band in TRIM_BANDS_FULL else windows[:3]
+        lines.append(f"alter vband0 dc = {corner.vdd if band & 1 else 0}")
+        lines.append(f"alter vband1 dc = {corner.vdd if band & 2 else 0}")
+        lines.append(f"tran 20p {used[band][-1][2]:.4g}")
+        lines.append(f"wrdata ring_{band}.txt v(t1)")
+        lines.append("destroy all")
+    lines.append(".endc")
+    blocks = ["endcell", "section", "linebias", "obuf", "obufi"]
+    deck = spice.deck(f"model rings at {corner.name}", corner, "\n".join(lines), blocks=blocks)
+    _, _, cpu = spice.run(deck, folder, "rings")
+    periods = {}
+    for band in BANDS:
+        data = spice.wrdata(folder / f"ring_{band}.txt", ["t1"])
+        found = {}
+        for index, (code, start, end) in enumerate(used[band]):
+            spans, count = 0.0, 0
+            for edge in ("rise", "fall"):
+                edges = measure.crossings(data["time"], data["t1"], corner.vdd / 2, edge)
+                inside = edges[(edges > start + (RING_SKIP if index else 1.0e-9)) & (edges <= end)]
+                if inside.size >= 2:
+                    spans += inside[-1] - inside[0]
+                    count += inside.size - 1
+            if count < 2:
+                raise FitError(f"band {band}, code {code}: fewer than two ring periods in its window")
+            found[code] = float(spans / count)
+        periods[band] = found
+        log(f"ring band {band}: " + ", ".join(f"code {code} {value * 1e12:.1f} ps" for code, value in found.items()))
+    log(f"rings: cpu {cpu:.1f} s")
+    return periods, cpu
+
+
+def run_pump(corner, folder, log):
+    """Pump currents against vctrl, replica current of linebias, vcal and the PFD's reset pulse."""
+    lines = ["vdd vdd 0 {vdd}", "vlinebias vdd_lb 0 {vdd}", "vvctrl vctrl 0 0.85"]
+    lines.append("xbias vdd iamp vcal vdd 0 bias")
+    lines.append("xlinebias vctrl vdd vbn vbp icp vdd_lb 0 linebias")
+    lines.append("xcp up upb dn dnb vdd 0 0 vcal icp iamp vctrl vdd 0 cp")
+    lines += [pin("up", 0), pin("upb", 1), pin("dn", 0), pin("dnb", 1)]
+    lines += [".control", "op", "print v(vcal) v(icp)"]
+    for name, levels in (("idle", (0, 1, 0, 1)), ("up", (1, 0, 0, 1)), ("down", (0, 1, 1, 0))):
+        for port, level in zip(("up", "upb", "dn", "dnb"), levels):
+            lines.append(f"alter v{port} dc = {corner.vdd if level else 0}")
+        lines.append(f"dc vvctrl 0 {corner.vdd:.3f} {SWEEP_STEP}")
+        lines.append(f"wrdata pump_{name}.txt i(vvctrl) i(vlinebias)")
+        lines.append("destroy all")
+    lines.append(".endc")
+    deck = spice.deck(f"model pump at {corner.name}", corner, "\n".join(lines), blocks=["bias", "linebias", "cp"])
+    text, _, cpu = spice.run(deck, folder, "pump")
+    match = re.search(r"v\(vcal\)\s*=\s*([-+\d.eE]+)", text)
+    if not match:
+        raise FitError("the pump deck printed no vcal")
+    vcal = float(match[1])
+    sweeps = {}
+    for name in ("idle", "up", "down"):
+        table = np.loadtxt(folder / f"pump_{name}.txt", ndmin=2)
+        sweeps[name] = (table[:, 0], table[:, 1], table[:, 3])
+    vctrl = sweeps["idle"][0]
+    # ngspice's source current flows into its positive node, so current sourced onto vctrl reads positive
+    up = sweeps["up"][1] - sweeps["idle"][1]
+    down = -(sweeps["down"][1] - sweeps["idle"][1])
+    replica = -sweeps["idle"][2]
+    log(f"pump: cpu {cpu:.1f} s, vcal {vcal:.4f} V")
+    return {"vcal": float(vcal), "vctrl": vctrl, "up": up, "down": down, "replica": replica}, cpu
+
+
+def run_pfd(corner, folder, log, fref=500e6):
+    """Reset pulse of the PFD with ref and fb in phase, loaded by the pump."""
+    period = 1 / fref
+    lines = ["vdd vdd 0 {vdd}", "vvctrl vctrl 0 0.85"]
+    lines.append("xbias vdd iamp vcal vdd 0 bias")
+    lines.append("xlinebias vctrl vdd vbn vbp icp vdd 0 linebias")
+    # en rises after the operating point, so the missing-edge flop starts cleared as it does in the IP
+    lines.append(stepped("pfd_en", [(0, 0), (0.2e-9, 1)]))
+    lines.append("xpfd ref fb pfd_en up upb dn dnb reflost vdd 0 pfd")
+    lines.append("xcp up upb dn dnb vdd reflost 0 vcal icp iamp vctrl vdd 0 cp")
+    for name in ("ref", "fb"):
+        lines.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} 0.5n 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})")
+        lines.append(f"r{name} {name}_src {name} 100")
+    stop = 0.5e-9 + 3.6 * period
+    lines += [".options method=trap", f".tran 10p {stop:.4g}", ".control", "run", "wrdata pfd.txt v(up) v(dn)", ".endc"]
+    deck = spice.deck(f"model pfd at {corner.name}", corner, "\n".join(lines), blocks=["bias", "linebias", "pfd", "cp"])
+    _, _, cpu = spice.run(deck, folder, "pfd")
+    data = spice.wrdata(folder / "pfd.txt", ["up", "dn"])
+    widths = []
+    for name in ("up", "dn"):
+        rises = measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
+        falls = measure.crossings(data["time"], data[name], corner.vdd / 2, "fall")
+        rises = rises[rises > 0.5e-9 + 1.5 * period]
+        for rise in rises:
+            fall = measure.following([rise], falls)[0]
+            if math.isfinite(fall):
+                widths.append(fall - rise)
+    if len(widths) < 2:
+        raise FitError("the PFD gave no reset pulses with ref and fb in phase")
+    pulse = float(np.mean(widths))
+    log(f"pfd: cpu {cpu:.1f} s, reset pulse {pulse * 1e12:.1f} ps from {len(widths)} pulses")
+    return pulse, cpu
+
+
+def settle_time(time, value, start, tolerance):
+    """First time after start from which value stays within tolerance of its final value."""
+    final = value[-1]
+    outside = np.nonzero((np.abs(value - final) > tolerance) & (time >= start))[0]
+    if outside.size == 0:
+        raise FitError("the trace was settled before its enable, so no start-up can be read")
+    last = outside[-1]
+    if last + 1 >= time.size:
+        raise FitError("the trace never settles within the run")
+    return float(time[last + 1] - start)
+
+
+def run_startup(corner, vcal, folder, log):
+    """Start-up of bias, vcal and linebias from bias_en, preset of vctrl from a rail, the bias pole and C."""
+    lines = ["vdd vdd 0 {vdd}", f"vhold vhold 0 dc {vcal:.4f} ac 1"]
+    lines.append(stepped("bias_en", [(0, 0), (STARTUP_EDGE, 1)]))
+    lines.append(stepped("preset", [(0, 0), (PRESET_EDGE, 1)]))
+    lines.append("xbias bias_en iamp vcal vdd 0 bias")
+    # the line is quiet and its vctrl held, as on the mim while the pump is off
+    ports = ("0 lin " + " ".join(f"t{k}" for k in range(1, 14)) + " 0 0 0 0 rout0 rout1 rout2 rout3 ringclk 0 vdd "
+             + " ".join("vdd" if bit == 3 else "0" for _ in range(4) for bit in range(4))
+             + " vhold bias_en vbn vbp icp vdd 0")
+    lines.append(f"xline {ports} line")
+    lines.append("xcp 0 vdd 0 vdd 0 0 preset vcal icp iamp vctrl vdd 0 cp")
+    lines.append("xlf vctrl 0 lf")
+    lines.append("cringclk ringclk 0 5f")
+    for tap in ["lin"] + [f"t{k}" for k in range(1, 14)]:
+        lines.append(f"cload{tap} {tap} 0 4f")
+    lines.append("xpfdlin pfdlin lin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
+    # mim on its own for its capacitance
+    lines.append("xlfalone cnode 0 lf")
+    lines.append("rcnode cnode 0 1e12")
+    lines.append("icnode 0 cnode dc 0 ac 1")
+    lines += [".options method=trap", ".control"]
+    lines.append(f"tran 1n {STARTUP_STOP:.4g}")
+    lines.append("wrdata startup.txt v(vcal) v(iamp) v(vbn) v(vbp)")
+    lines.append("destroy all")
+    lines.append(f"alter @vbias_en[pwl] = [ 0 {corner.vdd} 1 {corner.vdd} ]")
+    lines.append(f"tran 0.5n {PRESET_STOP:.4g} uic")
+    lines.append("wrdata preset.txt v(vctrl) v(vcal)")
+    lines.append("destroy all")
+    lines.append(f"ac dec 20 1e5 1e10")
+    lines.append("wrdata ac.txt vm(vbn) vm(vbp) vm(cnode)")
+    lines.append(".endc")
+    blocks = ["bias", "cp", "lf", "endcell", "section", "linebias"]
+    body = f".include {kit.ROOT / 'spice' / 'line.sp'}\n" + "\n".join(lines)
+    deck = spice.deck(f"model start-up at {corner.name}", corner, body, blocks=blocks)
+    _, _, cpu = spice.run(deck, folder, "startup")
+
+    data = spice.wrdata(folder / "startup.txt", ["vcal", "iamp", "vbn", "vbp"])
+    times = {}
+    for name in ("vcal", "iamp", "vbn", "vbp"):
+        tolerance = max(SETTLED_V, SETTLED_SHARE * abs(data[name][-1] - data[name][0]))
+        times[name] = settle_time(data["time"], data[name], STARTUP_EDGE, tolerance)
+    data = spice.wrdata(folder / "preset.txt", ["vctrl", "vcal"])
+    preset = settle_time(data["time"], data["vctrl"] - data["vcal"], PRESET_EDGE, SETTLED_V)
+
+    table = np.loadtxt(folder / "ac.txt", ndmin=2)
+    frequency = table[:, 0]
+    poles = {}
+    for name, column in (("vbn", 1), ("vbp", 3)):
+        gain = table[:, column]
+        low = gain[0]
+        below = np.nonzero(gain < low / math.sqrt(2))[0]
+        if low <= 0 or below.size == 0:
+            raise FitError(f"the ac run of {name} shows no pole below {frequency[-1]:.3g} Hz")
+        index = below[0]
+        poles[name] = float(np.interp(low / math.sqrt(2), [gain[index], gain[index - 1]],
+                                      [frequency[index], frequency[index - 1]]))
+    impedance = float(np.interp(FREQUENCY_C, frequency, table[:, 5]))
+    capacitance = 1 / (2 * math.pi * FREQUENCY_C * impedance)
+    log(f"start-up: cpu {cpu:.1f} s, " + ", ".join(f"{name} {value * 1e9:.1f} ns" for name, value in times.items())
+        + f", preset from 0 V {preset * 1e9:.1f} ns, bias pole vbn {poles['vbn'] / 1e6:.1f} MHz "
+          f"vbp {poles['vbp'] / 1e6:.1f} MHz, mim {capacitance * 1e12:.3f} pF")
+    return times, preset, poles, capacitance, cpu
+
+
+def delay_law(current, delays):
+    """Least-squares a, b of delay = a / current + b, over the points measured."""
+    current, delays = np.asarray(current), np.asarray(delays)
+    keep = np.isfinite(delays)
+    current, delays = current[keep], delays[keep]
+    matrix = np.column_stack([1 / np.asarray(current), np.ones(len(current))])
+    solution, *_ = np.linalg.lstsq(matrix, np.asarray(delays), rcond=None)
+    return float(solution[0]), float(solution[1])
+
+
+def trim_weights(periods):
+    """Conductance weight of each trim bit, in units of the code-0 conductance, from ring periods.
+
+    The ring's speed is taken as proportional to 1 + sum of the weights of the bits that are on.
+    """
+    base = periods[0]
+    weights = []
+    for bit in range(4):
+        code = 1 << bit
+        weights.append(base / periods[code] - 1 if code in periods else None)
+    return weights
+
+
+def assemble(corner, cells, rings, pump, pulse, startup, seed_note=""):
+    times, preset, poles, capacitance = startup
+    replica = np.interp(VCTRL_POINTS, pump["vctrl"], pump["replica"])
+    laws = []
+    for band in BANDS:
+        by_position = []
+        for position in range(4):
+            by_edge = []
+            for edge in range(2):
+                by_edge.append(delay_law(replica, cells[band, :, position, edge]))
+            by_position.append(by_edge)
+        laws.append(by_position)
+
+    # trim weights: every bit from the fully swept band, scaled per band so that code 15 against code 0 matches
+    full = rings[TRIM_BANDS_FULL[0]]
+    shape = trim_weights(full)
+    span_full = full[0] / full[15] - 1
+    weights = []
+    for band in BANDS:
+        span = rings[band][0] / rings[band][15] - 1
+        weights.append([value * span / span_full for value in shape])
+
+    # ring against the section's own line delay at vcal and code 8, both edges
+    ratios = []
+    vcal = pump["vcal"]
+    current = float(np.interp(vcal, pump["vctrl"], pump["replica"]))
+    for band in BANDS:
+        section = sum(laws[band][position][edge][0] / current + laws[band][position][edge][1]
+                      for position in range(3) for edge in range(2))
+        ratios.append(rings[band][8] / section)
+
+    return {
+        "generated": "python3 -m model.fit --corner tt --write model/typical.json",
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
+                   "res": corner.res, "cap": corner.cap},
+        "vcal": vcal,
+        "window": [0.5, 1.2],
+        "replica": {"vctrl": [float(v) for v in pump["vctrl"]], "current": [float(v) for v in pump["replica"]]},
+        "cell_law": laws,
+        "trim_weight": weights,
+        "ring_ratio": ratios,
+        "pump": {"vctrl": [float(v) for v in pump["vctrl"]], "up": [float(v) for v in pump["up"]],
+                 "down": [float(v) for v in pump["down"]]},
+        "capacitance": capacitance,
+        "reset_pulse": pulse,
+        "bias_pole": min(poles.values()),
+        "startup": {"bias": max(times["vcal"], times["iamp"]), "linebias": max(times["vbn"], times["vbp"]),
+                    "preset": preset},
+        "measured": {"cells": [[[[None if math.isnan(v) else v for v in edge] for edge in position]
+                               for position in point] for point in cells.tolist()], "vctrl_points": VCTRL_POINTS,
+                     "rings": {str(band): {str(code): value for code, value in found.items()}
+                               for band, found in rings.items()}},
+    }
+
+
+def fit(corner, folder, seed=None, log=None):
+    """Parameters at a corner from block simulations run now in folder (at most about 2 CPU-minutes)."""
+    folder = spice.folder(folder)
+    if log is None:
+        def log(text):
+            with open(folder / "fit.log", "a") as stream:
+                stream.write(text + "\n")
+    if seed is not None:
+        log(f"seed {seed}: the fit runs the nominal devices, every section alike")
+    cpu = 0.0
+    pump, used = run_pump(corner, folder, log)
+    cpu += used
+    pulse, used = run_pfd(corner, folder, log)
+    cpu += used
+    cells, used = run_cells(corner, folder, log)
+    cpu += used
+    rings, used = run_rings(corner, pump["vcal"], folder, log)
+    cpu += used
+    *startup, used = run_startup(corner, pump["vcal"], folder, log)
+    cpu += used
+    log(f"fit: cpu {cpu:.1f} s")
+    table = assemble(corner, cells, rings, pump, pulse, startup)
+    table["generated"] = f"python3 -m model.fit --corner {corner.name} --write PATH"
+    result = params.Parameters(table)
+    result.cpu_s = cpu
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the edge model at one corner.")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--write", default=None, help="JSON file for the parameters")
+    options = parser.parse_args()
+    corner = kit.corner(options.corner)
+    folder = Path(options.folder or kit.ROOT / "build" / "model" / f"fit_{corner.name}")
+
+    def log(text):
+        print(text, file=sys.stderr, flush=True)
+
+    try:
+        result = fit(corner, folder, log=log)
+    except (spice.SimulationError, measure.MeasureError, FitError, params.ParameterError) as error:
+        raise SystemExit(f"model.fit: {error}")
+    if options.write:
+        table = dict(result.table)
+        table["generated"] = f"python3 -m model.fit --corner {corner.name} --write {options.write}"
+        Path(options.write).write_text(json.dumps(table, indent=1) + "\n")
+    print(f"cpu_s = {result.cpu_s:.1f}")
+
+
+if __name__ == "__main__":
+    main()
