@@ -1,5 +1,6 @@
 """Section calibration as the logic does it: ring counts, band choice and trim equalisation."""
 
+import collections
 import math
 
 import numpy as np
@@ -38,19 +39,78 @@ def choose_band(counts, overflow):
 def choose_trims(counts):
     """(trim code per section, failed sections) from counts[code][section] over every trim code.
 
-    Each section takes the code whose count is nearest the mean of the four sections at mid code, the
-    code nearer mid on a tie. A section still more than two counts off at its best code has failed.
+    The codes are found by successive approximation, as the logic finds them, reading the table instead of
+    the counter. The target is the sum of the sections' counts at mid code.
     """
     counts = np.asarray(counts, dtype=float)
     if counts.ndim != 2 or counts.shape[0] != TRIM_CODES or counts.shape[1] == 0:
         raise CalibrationError(f"trim counts must be {TRIM_CODES} codes by sections, not {counts.shape}")
-    target = counts[TRIM_MID].mean()
+    if not np.all(np.isfinite(counts)):
+        raise CalibrationError("a trim count is not a number")
+    sections = counts.shape[1]
+    total = counts[TRIM_MID].sum()
     codes, failed = [], []
-    for section in range(counts.shape[1]):
-        distance = np.abs(counts[:, section] - target)
-        nearest = np.flatnonzero(distance == distance.min())
-        code = int(nearest[np.argmin(np.abs(nearest - TRIM_MID))])
+    for section in range(sections):
+        code, _, error = approximate(lambda trim: (counts[trim, section], False), total, sections)
         codes.append(code)
-        if distance[code] > FAIL_COUNTS:
+        if error > sections * FAIL_COUNTS:
             failed.append(section)
     return codes, failed
+
+
+def approximate(count, total, sections=4):
+    """Successive approximation of one section's trim against the sum of the mid-code counts.
+
+    count(trim) -> (count, overflow). Returns (code, its count, |sections * count - total|). An overflowed
+    count reads as too fast.
+    """
+    seen = {}
+
+    def read(trim):
+        if trim not in seen:
+            value, overflow = count(trim)
+            seen[trim] = math.inf if overflow else float(value)
+        return seen[trim]
+
+    code = 0
+    for bit in (8, 4, 2, 1):
+        if sections * read(code | bit) <= total:
+            code |= bit
+    best, best_error = code, abs(sections * read(code) - total)
+    if code < TRIM_CODES - 1:
+        error = abs(sections * read(code + 1) - total)
+        if error < best_error:
+            best, best_error = code + 1, error
+    return best, seen[best], best_error
+
+
+Calibration = collections.namedtuple("Calibration", "band trims sect_fail cal_fail counts")
+
+
+def calibrate(count, sections=4, bands=4):
+    """The logic's calibration on a count function count(section, band, trim) -> (count, overflow).
+
+    Band: every section rings at mid code in each band, and the band whose mean count is nearest 128 is kept
+    (choose_band). Trims: successive approximation of each section against the sum of the four mid-code counts
+    in that band, then code + 1, and a section left more than two counts off sets its sect_fail bit.
+    Returns Calibration(band, trims, sect_fail (list of 0/1), cal_fail (0/1), counts {(s, b, t): (count, ovf)}).
+    Each (section, band, trim) is counted once.
+    """
+    counts = {}
+
+    def read(section, band, trim):
+        key = (section, band, trim)
+        if key not in counts:
+            value, overflow = count(section, band, trim)
+            counts[key] = (int(value), bool(overflow))
+        return counts[key]
+
+    table = [[read(section, band, TRIM_MID) for section in range(sections)] for band in range(bands)]
+    band = choose_band([[value for value, _ in row] for row in table], [[over for _, over in row] for row in table])
+    total = sum(value for value, _ in table[band])
+    trims, sect_fail = [], []
+    for section in range(sections):
+        code, _, error = approximate(lambda trim, section=section: read(section, band, trim), total, sections)
+        trims.append(code)
+        sect_fail.append(int(error > sections * FAIL_COUNTS))
+    return Calibration(band, trims, sect_fail, int(any(sect_fail)), counts)

@@ -107,3 +107,39 @@ def netlist(blocks=None):
 def assemblies():
     """The line and the top level, which the decks include beside the blocks."""
     return f".include {ROOT / 'spice' / 'line.sp'}\n.include {ROOT / 'spice' / 'propel.sp'}\n"
+
+
+def ports(block):
+    """Port names of a subcircuit, in order, from signoff's netlist or from spice/, whichever the decks include."""
+    assembled = [ROOT / "spice" / "line.sp", ROOT / "spice" / "propel.sp"]
+    if "SIGNOFF_NETLIST" in os.environ:
+        paths = [Path(os.environ["SIGNOFF_NETLIST"])] + assembled
+    else:
+        paths = [ROOT / "spice" / f"{block}.sp"] + assembled
+    for path in paths:
+        if not path.exists():
+            continue
+        text = re.sub(r"\n\+", " ", path.read_text())
+        match = re.search(rf"^\.subckt\s+{re.escape(block)}\s+([^\n]*)$", text, re.M | re.I)
+        if match:
+            return [word for word in match[1].split() if "=" not in word]
+    raise KitError(f"no subcircuit {block} in {', '.join(str(path) for path in paths)}")
+
+
+def instance(name, block, connections, defaults=None):
+    """An instance line that connects a subcircuit by port name, so a reordered port list still fits.
+
+    A port missing from connections takes its value from defaults, else the instance is refused."""
+    names = ports(block)
+    nodes = []
+    for port in names:
+        if port in connections:
+            nodes.append(str(connections[port]))
+        elif defaults and port in defaults:
+            nodes.append(str(defaults[port]))
+        else:
+            raise KitError(f"{name}: port {port} of {block} is not connected")
+    unknown = set(connections) - set(names)
+    if unknown:
+        raise KitError(f"{name}: {block} has no port {', '.join(sorted(unknown))}")
+    return f"{name} {' '.join(nodes)} {block}"

@@ -140,6 +140,13 @@ def line_delays(lin, t12, period):
         reason = "before its input edge" if delay[cycle] <= 0 else "two periods or more after it"
         raise MeasureError(f"cycle {cycle}: t12 at {t12[cycle] * 1e9:.4f} ns comes {reason} "
                            f"(lin at {lin[cycle] * 1e9:.4f} ns), a delay outside 0 to 2T")
+
+    # a lost or extra edge shifts the pairing by one period
+    jump = np.nonzero(np.abs(np.diff(delay)) > period / 2)[0]
+    if jump.size:
+        cycle = jump[0] + 1
+        raise MeasureError(f"cycle {cycle}: the delay jumps from {delay[cycle - 1] * 1e9:.4f} to "
+                           f"{delay[cycle] * 1e9:.4f} ns, more than T/2, so an edge was lost")
     return delay
 
 
@@ -262,3 +269,249 @@ def ring_period_range(count, period, cycles=COUNT_CYCLES, bits=COUNT_BITS):
         raise MeasureError(f"a {bits}-bit count runs from 0 to {2 ** bits - 1}, not {count!r}")
     window = cycles * period
     return window / (count + 1), (window / count if count else math.inf)
+
+
+def chain_times(lin, taps):
+    """Crossing times of one edge down a chain: each row holds a lin edge and then the first crossing of
+    each tap after the previous tap's crossing, so a chain longer than T pairs its edges correctly.
+
+    lin: edge times of the input. taps: one sorted array of edge times per tap, in chain order (for
+    inverting cells, the edges of the alternating direction). Rows whose edge has not reached the last tap
+    when the run ends are dropped; a tap missing in the middle of the run is an error.
+    """
+    lin = _edges(lin, "input")
+    columns = [lin]
+    for index, edges in enumerate(taps, start=1):
+        edges = np.sort(_series(edges, f"tap {index}'s edges")) if len(edges) else np.array([])
+        found = following(columns[-1], edges) if edges.size else np.full(lin.shape, np.nan)
+        columns.append(found)
+    rows = np.column_stack(columns)
+    complete = np.all(np.isfinite(rows), axis=1)
+    if not complete.any():
+        raise MeasureError("no edge of the input reaches the last tap")
+    last = int(np.nonzero(complete)[0][-1])
+    if not complete[:last + 1].all():
+        row = int(np.nonzero(~complete[:last + 1])[0][0])
+        tap = int(np.nonzero(~np.isfinite(rows[row]))[0][0])
+        raise MeasureError(f"the input edge at {lin[row] * 1e9:.4f} ns has no crossing of tap {tap}")
+
+    # a tap that missed an edge would take the next one, a period late, and push the rest of its row along
+    rows = rows[:last + 1]
+    for tap in range(1, rows.shape[1]):
+        taken, counts = np.unique(rows[:, tap], return_counts=True)
+        if np.any(counts > 1):
+            raise MeasureError(f"tap {tap} crossing at {taken[counts > 1][0] * 1e9:.4f} ns follows two input "
+                               "edges, so an edge was lost")
+    return rows
+
+
+def tap_times(time, lin, taps, level, edge="rise", start=None, end=None):
+    """Crossings of lin and of t1, t2 ... for lin edges of one direction between start and end, one row a
+    cycle. Odd taps are inverted, so they cross the other way; each tap is found after the one before."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    other = {"rise": "fall", "fall": "rise"}[edge]
+    edges = crossings(time, lin, level, edge)
+    if start is not None:
+        edges = edges[edges >= start]
+    if end is not None:
+        edges = edges[edges <= end]
+    if edges.size == 0:
+        raise MeasureError("no input edge inside the window")
+    crossed = [crossings(time, value, level, other if index % 2 else edge)
+               for index, value in enumerate(taps, start=1)]
+    return chain_times(edges, crossed)
+
+
+def phase_times(rows, phases):
+    """Crossings of p0 ... p11 for each row of tap crossings (lin, t1 ... t12): p_k after t_k, p0 after t12.
+
+    phases: rising edge times of each phase, in order p0 ... p11. Returns one row of twelve per tap row."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] < TAPS + 1:
+        raise MeasureError(f"tap rows must hold lin and {TAPS} taps, not shape {rows.shape}")
+    if len(phases) != TAPS:
+        raise MeasureError(f"{len(phases)} phases given, not {TAPS}")
+    found = np.column_stack([following(rows[:, TAPS if phase == 0 else phase], _series(phases[phase], f"p{phase}'s edges"))
+                             for phase in range(TAPS)])
+    if not np.all(np.isfinite(found)):
+        row = int(np.nonzero(~np.all(np.isfinite(found), axis=1))[0][0])
+        raise MeasureError(f"the tap row at {rows[row, 0] * 1e9:.4f} ns has a phase with no edge after its tap")
+    return found
+
+
+def flag_bracket(ratios, flags, name="the flag"):
+    """The two adjacent sweep points (in ratio order) between which a flag changes; it must change once."""
+    ratios = _series(ratios, "the sweep points")
+    try:
+        flags = np.asarray([bool(int(value)) for value in flags])
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not a list of 0/1 levels: {error}") from error
+    if flags.size != ratios.size:
+        raise MeasureError(f"{ratios.size} sweep points but {flags.size} levels of {name}")
+    if np.unique(ratios).size != ratios.size:
+        raise MeasureError("a sweep point is repeated")
+    order = np.argsort(ratios)
+    ratios, flags = ratios[order], flags[order]
+    changes = np.nonzero(flags[1:] != flags[:-1])[0]
+    if changes.size != 1:
+        raise MeasureError(f"{name} changes {changes.size} times across the sweep, not once")
+    return float(ratios[changes[0]]), float(ratios[changes[0] + 1])
+
+
+def logic_value(levels, vdd, bits=None):
+    """Unsigned value of sampled logic levels, least significant first; a level between 10 and 90 % of
+    vdd is refused."""
+    levels = _series(levels, "the logic levels", bits)
+    vdd = _positive(vdd, "the supply")
+    middle = np.nonzero((levels > 0.1 * vdd) & (levels < 0.9 * vdd))[0]
+    if middle.size:
+        raise MeasureError(f"bit {middle[0]} is at {levels[middle[0]]:.3f} V, not a logic level")
+    return int(sum(1 << bit for bit, level in enumerate(levels) if level > vdd / 2))
+
+
+def gated_count(rising, falling, enable_on, enable_off, guard=0.0):
+    """Rising clock edges that a gate passes when it takes its enable on the falling clock edge: the gate
+    opens at the first falling edge after enable_on and closes at the first falling edge after enable_off.
+
+    An enable change within guard of a falling edge has no defined count and is refused."""
+    rising = np.sort(_series(rising, "the rising edges"))
+    falling = np.sort(_series(falling, "the falling edges"))
+    if not enable_on < enable_off:
+        raise MeasureError(f"the enable window {enable_on:.4g} to {enable_off:.4g} s is empty")
+    for when in (enable_on, enable_off):
+        nearest = np.min(np.abs(falling - when))
+        if nearest < guard:
+            raise MeasureError(f"the enable changes {nearest * 1e12:.1f} ps from a falling clock edge, inside "
+                               f"the {guard * 1e12:.0f} ps guard, so the count is not defined")
+    opened = following([enable_on], falling)[0]
+    closed = following([enable_off], falling)[0]
+    if not np.isfinite(opened) or not np.isfinite(closed):
+        raise MeasureError("no falling clock edge after the enable changes")
+    return int(np.count_nonzero((rising > opened) & (rising < closed)))
+
+
+def inl(position, delay):
+    """(worst deviation from the line through the end positions, mean step) for delays at integer positions.
+    A position may be held twice, and each of its delays is judged."""
+    position = _series(position, "the positions")
+    delay = _series(delay, "the delays", position.size)
+    if position.size < 3:
+        raise MeasureError("linearity needs three positions or more")
+    if np.ptp(position) == 0:
+        raise MeasureError("every delay is at one position")
+    first, last = np.argmin(position), np.argmax(position)
+    step = (delay[last] - delay[first]) / (position[last] - position[first])
+    line = delay[first] + (position - position[first]) * step
+    return float(np.max(np.abs(delay - line))), float(step)
+
+
+Settled = collections.namedtuple("Settled", "settled mean spread drift")
+StepFit = collections.namedtuple("StepFit", "gain bandwidth amplitude baseline rms cycles")
+
+SETTLE_CYCLES = 16
+STEP_RESIDUAL = 0.05
+STEP_OVERSHOOT = 0.05
+
+
+def settled(values, cycles=SETTLE_CYCLES, tolerance=LOCK_TOLERANCE):
+    """Whether the last cycles values have settled: each within tolerance of their mean, and their drift
+    (a straight-line fit's rise across the window) under half the tolerance.
+
+    Returns Settled(settled, mean, spread (largest distance from the mean), drift)."""
+    values = _series(values, "the per-cycle values")
+    tolerance = _positive(tolerance, "the tolerance")
+    if not _whole(cycles) or cycles < 4:
+        raise MeasureError(f"a settling window is a whole number of four cycles or more, not {cycles!r}")
+    if values.size < cycles:
+        raise MeasureError(f"a settling window of {cycles} cycles needs {cycles} values, only {values.size} are there")
+    window = values[-int(cycles):]
+    mean = float(window.mean())
+    spread = float(np.max(np.abs(window - mean)))
+    slope = np.polyfit(np.arange(window.size, dtype=float), window, 1)[0]
+    drift = float(slope * (window.size - 1))
+    return Settled(spread <= tolerance and abs(drift) <= tolerance / 2, mean, spread, drift)
+
+
+def static_error(errors, cycles=SETTLE_CYCLES, tolerance=LOCK_TOLERANCE):
+    """Mean of D - T over the last cycles, refused unless that window has settled."""
+    state = settled(errors, cycles, tolerance)
+    if not state.settled:
+        raise MeasureError(f"D - T has not settled over the last {cycles} cycles (spread {state.spread * 1e12:.2f} ps, "
+                           f"drift {state.drift * 1e12:+.2f} ps), so no static error is taken")
+    return state.mean
+
+
+def step_fit(errors, step_cycle, step, fref, cycles=None, baseline_cycles=SETTLE_CYCLES, tolerance=LOCK_TOLERANCE):
+    """Loop gain a cycle and bandwidth from the response to a reference phase step.
+
+    errors: D - T (s) per reference cycle; the step is applied between cycles step_cycle - 1 and step_cycle
+    and has size step (s, either sign). The settled mean before the step is the baseline, and
+    e(n) = e0 (1 - g)^n is fitted to the following cycles (all of them, or `cycles`). The bandwidth is
+    -ln(1 - g) Fref / (2 pi). A fit whose rms residual passes 5 % of the step, a response that crosses the
+    baseline by more than 5 % of the step (an overshooting, higher-order loop), or an unsettled baseline is
+    refused. Returns StepFit(gain, bandwidth (Hz), amplitude e0 (s), baseline (s), rms (s), cycles fitted).
+    """
+    errors = _series(errors, "the per-cycle errors")
+    fref = _positive(fref, "the reference frequency")
+    try:
+        step = float(step)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"the step is not a number: {step!r}") from error
+    if not math.isfinite(step) or step == 0:
+        raise MeasureError(f"the step must be a finite, non-zero time, not {step}")
+    if not _whole(step_cycle) or not 0 < step_cycle < errors.size:
+        raise MeasureError(f"the step cycle {step_cycle!r} is not inside the run of {errors.size} cycles")
+    step_cycle = int(step_cycle)
+
+    before = errors[:step_cycle]
+    if before.size < baseline_cycles:
+        raise MeasureError(f"only {before.size} cycles before the step, {baseline_cycles} are needed for the baseline")
+    state = settled(before, baseline_cycles, tolerance)
+    if not state.settled:
+        raise MeasureError(f"the loop had not settled before the step (spread {state.spread * 1e12:.2f} ps, "
+                           f"drift {state.drift * 1e12:+.2f} ps)")
+    after = errors[step_cycle:] if cycles is None else errors[step_cycle:step_cycle + int(cycles)]
+    if after.size < 8:
+        raise MeasureError(f"{after.size} cycles after the step are too few for a fit (8 at least)")
+    response = after - state.mean
+    size = abs(step)
+
+    # a first-order loop never crosses its baseline
+    direction = np.sign(response[0]) if response[0] != 0 else np.sign(step)
+    crossed = -direction * response
+    if crossed.max() > STEP_OVERSHOOT * size:
+        cycle = int(np.argmax(crossed))
+        raise MeasureError(f"the response crosses the baseline by {crossed.max() * 1e12:.2f} ps at cycle {cycle} "
+                           f"after the step, more than {100 * STEP_OVERSHOOT:g} % of the step: not a first-order loop")
+
+    # e0 is linear once the ratio r = 1 - g is fixed, so search r alone
+    n = np.arange(response.size, dtype=float)
+
+    def residual(ratio):
+        basis = ratio ** n
+        amplitude = float(basis @ response / (basis @ basis))
+        return float(np.sum((response - amplitude * basis) ** 2)), amplitude
+
+    grid = np.linspace(0.0, 0.999, 1000)
+    costs = [residual(ratio)[0] for ratio in grid]
+    best = int(np.argmin(costs))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    found = optimize.minimize_scalar(lambda ratio: residual(ratio)[0], bounds=(low, high), method="bounded",
+                                     options={"xatol": 1e-9})
+    ratio = float(found.x) if found.fun <= costs[best] else float(grid[best])
+    cost, amplitude = residual(ratio)
+    rms = math.sqrt(cost / response.size)
+    if rms > STEP_RESIDUAL * size:
+        raise MeasureError(f"the first-order fit leaves {rms * 1e12:.2f} ps rms, more than "
+                           f"{100 * STEP_RESIDUAL:g} % of the {size * 1e12:.1f} ps step")
+    if ratio >= 0.998:
+        raise MeasureError("the response does not decay inside the fitted cycles")
+    if abs(amplitude) < 0.25 * size:
+        raise MeasureError(f"the fitted step of {amplitude * 1e12:.2f} ps is under a quarter of the "
+                           f"{size * 1e12:.1f} ps applied")
+    gain = 1 - ratio
+    bandwidth = -math.log(ratio) * fref / (2 * math.pi) if ratio > 0 else math.inf
+    if not math.isfinite(bandwidth):
+        raise MeasureError("the response settles within one cycle, so the fit gives no bandwidth")
+    return StepFit(gain, bandwidth, amplitude, state.mean, rms, int(response.size))

@@ -1,7 +1,13 @@
+import math
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from propel import calibration
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from propel import calibration  # noqa: E402
 
 def table(means):
     return [[mean - 1.5, mean - 0.5, mean + 0.5, mean + 1.5] for mean in means]
@@ -41,23 +47,116 @@ def trim_counts(offsets, slope=1.0):
 
 def test_trims_equalise_sections():
     codes, failed = calibration.choose_trims(trim_counts([-3, 2, 0, 1]))
-    # target is the mid-code mean, 128
+    # the mid-code counts sum to 512, so each section aims at 128
     assert codes == [11, 6, 8, 7]
     assert failed == []
 
 
-def test_trims_follow_sign_of_slope():
-    codes, failed = calibration.choose_trims(trim_counts([-3, 2, 0, 1], slope=-1.0))
-    assert codes == [5, 10, 8, 9]
-    assert failed == []
+def test_trims_reversed_slope_fails():
+    # the logic assumes a higher code counts higher, so a reversed trim cannot be equalised
+    counts = trim_counts([-3, 2, 0, 1], slope=-1.0)
+    codes, failed = calibration.choose_trims(counts)
+    assert codes == [15, 1, 15, 1]
+    assert failed == [0, 1, 2, 3]
 
 
 def test_trims_flag_section_out_of_range():
     codes, failed = calibration.choose_trims(trim_counts([-20, 6, 7, 7]))
     assert codes[0] == 15
     assert failed == [0]
+    codes, failed = calibration.choose_trims(trim_counts([20, -6, -7, -7]))
+    assert codes[0] == 0
+    assert failed == [0]
+
+
+def test_trims_within_two_counts_pass():
+    # section 0 ends 8 from the sum (two counts), section 1 ends 9 from it
+    steps = np.arange(16)[:, None] * 4.0
+    counts = np.hstack([100 + steps, 101 + steps, 128 + 0 * steps, 128 + 0 * steps])
+    total = counts[8].sum()
+    codes, failed = calibration.choose_trims(counts)
+    errors = [abs(4 * counts[code, section] - total) for section, code in enumerate(codes)]
+    assert failed == [section for section, error in enumerate(errors) if error > 8]
+
+
+def brute_force(counts):
+    total = counts[8].sum()
+    codes = []
+    for section in range(counts.shape[1]):
+        error = np.abs(4 * counts[:, section] - total)
+        codes.append(int(np.flatnonzero(error == error.min())[0]))
+    return codes
+
+
+@pytest.mark.parametrize("seed", range(20))
+def test_trims_match_a_brute_force_search(seed):
+    generator = np.random.default_rng(seed)
+    steps = generator.integers(1, 4, size=(16, 4))
+    counts = 100 + generator.integers(0, 30, size=(1, 4)) + np.cumsum(steps, axis=0)
+    codes, _ = calibration.choose_trims(counts)
+    assert codes == brute_force(counts)
+
+
+def test_trims_tie_takes_the_lower_code():
+    counts = trim_counts([1, 0, 0, -1], slope=2.0)
+    # section 0 reads 127 at code 7 and 129 at code 8, both 4 from the sum of 512, and section 3 reads
+    # 127 and 129 at codes 8 and 9
+    total = counts[8].sum()
+    assert total == 512
+    assert abs(4 * counts[7, 0] - total) == abs(4 * counts[8, 0] - total) == 4
+    codes, failed = calibration.choose_trims(counts)
+    assert codes == [7, 8, 8, 8]
+    assert failed == []
 
 
 def test_trims_reject_wrong_code_count():
     with pytest.raises(calibration.CalibrationError):
         calibration.choose_trims(np.zeros((8, 4)))
+    with pytest.raises(calibration.CalibrationError):
+        calibration.choose_trims(np.full((16, 4), np.nan))
+
+
+# the whole rule on a count function
+
+def linear_counter(band_means, offsets, slope=1.0, overflow_band=None):
+    calls = []
+
+    def count(section, band, trim):
+        calls.append((section, band, trim))
+        value = int(math.floor(band_means[band] + offsets[section] + slope * (trim - 8)))
+        return value, band == overflow_band
+    return count, calls
+
+
+def test_calibrate_keeps_band_and_equalises():
+    count, calls = linear_counter([100, 124, 140, 160], [-3, 2, 0, 1])
+    result = calibration.calibrate(count)
+    assert result.band == 1
+    assert result.trims == [11, 6, 8, 7]
+    assert result.sect_fail == [0, 0, 0, 0] and result.cal_fail == 0
+    # sixteen band counts, then four or five more a section, none twice
+    assert len(calls) == len(set(calls)) <= 16 + 4 * 5
+
+
+def test_calibrate_flags_a_section_outside_the_range():
+    count, _ = linear_counter([100, 128, 140, 160], [-20, 6, 7, 7])
+    result = calibration.calibrate(count)
+    assert result.band == 1
+    assert result.trims[0] == 15
+    assert result.sect_fail == [1, 0, 0, 0] and result.cal_fail == 1
+
+
+def test_calibrate_reads_overflow_as_too_fast():
+    count, _ = linear_counter([100, 120, 127, 160], [0, 0, 0, 0], overflow_band=2)
+    assert calibration.calibrate(count).band == 1
+
+
+def test_calibrate_overflow_during_trim_reads_too_fast():
+    # section 0 would need code 15 but overflows from code 12
+    def count(section, band, trim):
+        if section == 0:
+            return ((600 % 512), True) if trim >= 12 else (110 + trim, False)
+        return 128 + trim - 8, False
+    result = calibration.calibrate(count, bands=1)
+    assert result.trims == [11, 5, 5, 5]
+    assert result.sect_fail == [1, 0, 0, 0]

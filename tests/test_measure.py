@@ -106,9 +106,15 @@ def test_run_files_that_are_missing_or_garbled_fail():
         spice.wrdata(CASES / "line_run_text.txt", ["lin", "t12"])
     with pytest.raises(ValueError, match="number of columns"):
         spice.wrdata(CASES / "line_run_ragged.txt", ["lin", "t12"])
-    data = spice.wrdata(CASES / "line_run_nan.txt", ["lin", "t12"])
+    with pytest.raises(spice.SimulationError, match="not finite, the first in lin on row 4"):
+        spice.wrdata(CASES / "line_run_nan.txt", ["lin", "t12"])
+    with pytest.raises(spice.SimulationError, match="short of the run's stop"):
+        spice.wrdata(CASES / "line_run.txt", ["lin", "t12"], stop=1e-6)
+
+
+def test_crossings_refuse_a_nan():
     with pytest.raises(measure.MeasureError, match="not a number"):
-        measure.crossings(data["time"], data["lin"], 0.9)
+        measure.crossings([0.0, 1.0, 2.0], [0.0, np.nan, 1.8], 0.9)
 
 
 # lock and static error
@@ -334,3 +340,274 @@ def test_ring_period_range_inverts_the_count():
     for count in (-1, 512, 12.5, np.nan):
         with pytest.raises(measure.MeasureError, match="9-bit"):
             measure.ring_period_range(count, T)
+
+
+# lines longer and shorter than T
+
+TAP_NAMES = ["lin"] + [f"t{k}" for k in range(1, 13)]
+
+
+def run_taps(name):
+    data = spice.wrdata(CASES / name, TAP_NAMES)
+    return measure.tap_times(data["time"], data["lin"], [data[f"t{k}"] for k in range(1, 13)], 0.9)
+
+
+@pytest.mark.parametrize("name, ratio, rows", [("taps_097.txt", 0.97, 5), ("taps_103.txt", 1.03, 5)])
+def test_tap_times_pair_each_edge_down_the_line(name, ratio, rows):
+    # six lin edges, and the last has not reached t12 when the run ends
+    found = run_taps(name)
+    assert found.shape == (rows, 13)
+    assert found[:, 0] == pytest.approx(1e-9 + T * np.arange(rows), abs=0.01 * PS)
+    for tap in range(1, 13):
+        assert found[:, tap] - found[:, 0] == pytest.approx(np.full(rows, tap * ratio * T / 12), abs=0.01 * PS)
+    errors = measure.tap_spacing_errors(found[0])
+    assert errors == pytest.approx(np.zeros(12), abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("ratio", [0.97, 1.03])
+def test_line_delays_either_side_of_t(ratio):
+    lin = 1e-9 + T * np.arange(6)
+    t12 = lin[:5] + ratio * T
+    assert measure.line_delays(lin, t12, T) == pytest.approx(np.full(5, ratio * T))
+
+
+def test_line_delays_refuse_a_lost_edge():
+    data = spice.wrdata(CASES / "taps_097_lost.txt", TAP_NAMES)
+    lin = measure.crossings(data["time"], data["lin"], 0.9, "rise")
+    t12 = measure.crossings(data["time"], data["t12"], 0.9, "rise")
+    assert t12.size == lin.size - 2
+    with pytest.raises(measure.MeasureError, match="cycle 3: .* more than T/2, so an edge was lost"):
+        measure.line_delays(lin, t12, T)
+
+
+def test_tap_times_refuse_a_lost_edge():
+    with pytest.raises(measure.MeasureError, match="tap 12 .* two input edges"):
+        run_taps("taps_097_lost.txt")
+
+
+def test_chain_times_drop_an_edge_still_in_the_line():
+    lin = [0.0, 2e-9, 4e-9]
+    taps = [[0.5e-9, 2.5e-9, 4.5e-9], [2.1e-9, 4.1e-9]]
+    assert measure.chain_times(lin, taps) == pytest.approx(np.array([[0.0, 0.5e-9, 2.1e-9], [2e-9, 2.5e-9, 4.1e-9]]))
+
+
+@pytest.mark.parametrize("lin, taps, message", [
+    ([0.0, 2e-9, 4e-9], [[0.5e-9, 4.5e-9]], "tap 1 .* two input edges"),
+    ([0.0, 2e-9, 4e-9], [[0.5e-9, 2.5e-9, 4.5e-9], [1.0e-9, 5.0e-9]], "tap 2 .* two input edges"),
+    ([], [[0.5e-9]], "empty"),
+    ([0.0, np.nan], [[0.5e-9]], "not a number"),
+    ([0.0, 2e-9], [["late"]], "not numeric"),
+    ([0.0, 2e-9], [[-1e-9]], "no edge of the input reaches"),
+])
+def test_chain_times_refuse_bad_edges(lin, taps, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.chain_times(lin, taps)
+
+
+def test_phase_times_follow_their_taps():
+    rows = run_taps("taps_103.txt")
+    buffer = 40 * PS
+    phases = [np.sort(np.concatenate([rows[:, 12 if phase == 0 else phase] + buffer])) for phase in range(12)]
+    found = measure.phase_times(rows, phases)
+    assert found[:, 0] == pytest.approx(rows[:, 12] + buffer, abs=0.01 * PS)
+    assert found[:, 5] == pytest.approx(rows[:, 5] + buffer, abs=0.01 * PS)
+    delay = float(np.mean(rows[:, 12] - rows[:, 0]))
+    assert measure.phase_spacing_errors(found[0], delay) == pytest.approx(np.zeros(12), abs=0.01 * PS)
+    with pytest.raises(measure.MeasureError, match="no edge after its tap"):
+        measure.phase_times(rows, [edges - 3 * T for edges in phases])
+    with pytest.raises(measure.MeasureError, match="11 phases"):
+        measure.phase_times(rows, phases[:11])
+
+
+# false-lock detector window edges
+
+@pytest.mark.parametrize("flags, bracket", [
+    ([1, 1, 0, 0, 0], (0.64, 0.66)),
+    ([0, 0, 0, 1, 1], (0.66, 0.68)),
+])
+def test_flag_bracket_either_direction(flags, bracket):
+    assert measure.flag_bracket([0.6, 0.64, 0.66, 0.68, 0.7], flags) == pytest.approx(bracket)
+
+
+def test_flag_bracket_sorts_the_points():
+    assert measure.flag_bracket([0.7, 0.6, 0.68, 0.64], [0, 1, 0, 1]) == pytest.approx((0.64, 0.68))
+
+
+@pytest.mark.parametrize("ratios, flags, message", [
+    ([0.6, 0.7, 0.8], [1, 0, 1], "2 times"),
+    ([0.6, 0.7, 0.8], [0, 0, 0], "0 times"),
+    ([0.6, 0.7], [1, 0, 0], "2 sweep points but 3"),
+    ([0.6, np.nan], [1, 0], "not a number"),
+    ([0.6, 0.7], ["high", 0], "not a list of 0/1"),
+    ([0.6, 0.6], [1, 0], "repeated"),
+])
+def test_flag_bracket_refuses(ratios, flags, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.flag_bracket(ratios, flags)
+
+
+# counts
+
+def test_logic_value_reads_bits_least_first():
+    levels = [1.8, 0.0, 1.8, 0.0, 0.0, 0.0, 0.0, 1.8, 0.05]
+    assert measure.logic_value(levels, 1.8, 9) == 1 + 4 + 128
+    assert measure.logic_value(levels[::-1], 1.8, 9) == 2 + 64 + 256
+
+
+@pytest.mark.parametrize("levels, message", [
+    ([1.8, 0.9, 0.0], "bit 1 is at 0.900 V"),
+    ([1.8, np.nan, 0.0], "not a number"),
+    ([1.8, 0.0], "not 3"),
+])
+def test_logic_value_refuses(levels, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.logic_value(levels, 1.8, 3)
+
+
+def test_gated_count_takes_the_falling_edge_window():
+    period = 1e-9
+    rising = np.arange(40) * period
+    falling = rising + period / 2
+    # opens at the fall at 3.5 ns, closes at the fall at 20.5 ns: rises at 4 ... 20 ns
+    assert measure.gated_count(rising, falling, 3.2e-9, 20.2e-9) == 17
+    assert measure.gated_count(rising, falling, 3.7e-9, 20.2e-9) == 16
+    assert measure.gated_count(rising, falling, 3.2e-9, 20.7e-9) == 18
+    with pytest.raises(measure.MeasureError, match="guard"):
+        measure.gated_count(rising, falling, 3.49e-9, 20.2e-9, guard=30e-12)
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.gated_count(rising, falling, 20.2e-9, 3.2e-9)
+
+
+# interpolator linearity
+
+def test_inl_of_a_known_bow():
+    position = np.arange(17)
+    bow = np.zeros(17)
+    bow[5], bow[11] = 3 * PS, -4 * PS
+    inl, step = measure.inl(position, 100 * PS + 20 * PS * position + bow)
+    assert inl == pytest.approx(4 * PS)
+    assert step == pytest.approx(20 * PS)
+    bow[5], bow[11] = -4 * PS, 3 * PS
+    assert measure.inl(position, 100 * PS + 20 * PS * position + bow)[0] == pytest.approx(4 * PS)
+
+
+def test_inl_judges_a_position_held_twice():
+    position = np.array([0, 1, 2, 2, 3, 4])
+    delay = 20 * PS * position + np.array([0, 0, 0, 5 * PS, 0, 0])
+    assert measure.inl(position, delay)[0] == pytest.approx(5 * PS)
+
+
+@pytest.mark.parametrize("position, delay, message", [
+    ([0, 1, 2], [0.0, np.nan, 1.0], "not a number"),
+    ([0, 1, 2], [0.0, 1.0], "holds 2 values"),
+    ([0, 1], [0.0, 1.0], "three positions"),
+    ([0, 1, 2], ["a", "b", "c"], "not numeric"),
+    ([1, 1, 1], [0.0, 1.0, 2.0], "one position"),
+])
+def test_inl_refuses(position, delay, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.inl(position, delay)
+
+
+# settling test and static error
+
+def test_settled_trace_gives_its_mean():
+    values = 5 * PS + np.tile([1 * PS, -1 * PS], 20)
+    state = measure.settled(values, 16, 20 * PS)
+    assert state.settled and state.mean == pytest.approx(5 * PS)
+    assert measure.static_error(values, 16, 20 * PS) == pytest.approx(5 * PS)
+    assert measure.static_error(-values, 16, 20 * PS) == pytest.approx(-5 * PS)
+
+
+def test_settled_refuses_a_trend_inside_the_tolerance():
+    # 1 ps a cycle stays within 20 ps of the mean over 16 cycles but is still moving
+    values = 1 * PS * np.arange(40)
+    state = measure.settled(values, 16, 20 * PS)
+    assert not state.settled and state.drift == pytest.approx(15 * PS)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.static_error(values, 16, 20 * PS)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.static_error(-values, 16, 20 * PS)
+
+
+def test_settled_refuses_a_spread_beyond_the_tolerance():
+    values = np.tile([25 * PS, -25 * PS], 20)
+    assert not measure.settled(values, 16, 20 * PS).settled
+
+
+@pytest.mark.parametrize("values, message", [
+    (np.zeros(10), "needs 16"),
+    (np.append(np.zeros(20), np.nan), "not a number"),
+    ("settled", "not numeric"),
+    ([[0.0, 1.0], [0.0]], "not numeric"),
+])
+def test_settled_refuses_bad_input(values, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.settled(values, 16, 20 * PS)
+
+
+# phase step response
+
+def step_case(name):
+    return np.loadtxt(CASES / name)[:, 1]
+
+
+def test_step_fit_of_a_first_order_loop():
+    fit = measure.step_fit(step_case("step_first_order.txt"), 30, 20 * PS, 500e6)
+    assert fit.gain == pytest.approx(0.2, abs=0.01)
+    assert fit.bandwidth == pytest.approx(-math.log(0.8) * 500e6 / (2 * math.pi), rel=0.05)
+    assert fit.amplitude == pytest.approx(20 * PS, rel=0.05)
+    assert fit.baseline == pytest.approx(3 * PS, abs=0.3 * PS)
+
+
+@pytest.mark.parametrize("gain, size", [(0.1, 20 * PS), (0.4, -20 * PS), (0.2, -15 * PS)])
+def test_step_fit_known_gains_either_direction(gain, size):
+    errors = np.zeros(60)
+    errors[20:] = size * (1 - gain) ** np.arange(40)
+    fit = measure.step_fit(errors, 20, size, 400e6)
+    assert fit.gain == pytest.approx(gain, rel=1e-4)
+    assert fit.amplitude == pytest.approx(size, rel=1e-4)
+    assert fit.bandwidth == pytest.approx(-math.log(1 - gain) * 400e6 / (2 * math.pi), rel=1e-4)
+
+
+def test_step_fit_refuses_an_overshooting_loop():
+    with pytest.raises(measure.MeasureError, match="crosses the baseline .* not a first-order loop"):
+        measure.step_fit(step_case("step_second_order.txt"), 30, 20 * PS, 500e6)
+
+
+def test_step_fit_refuses_a_response_that_first_moves_the_wrong_way():
+    errors = np.zeros(60)
+    errors[20:] = 20 * PS * 0.8 ** np.arange(40)
+    errors[20:23] = [-3 * PS, -1 * PS, 8 * PS]
+    with pytest.raises(measure.MeasureError):
+        measure.step_fit(errors, 20, 20 * PS, 500e6)
+
+
+def test_step_fit_refuses_a_poor_fit():
+    # a delayed response keeps its shape but not the exponential from the first cycle
+    errors = np.zeros(60)
+    errors[20:] = 20 * PS * np.clip(1.6 - 0.08 * np.arange(40), 0, 1)
+    with pytest.raises(measure.MeasureError, match="rms, more than 5 %"):
+        measure.step_fit(errors, 20, 20 * PS, 500e6)
+
+
+def test_step_fit_needs_a_settled_baseline():
+    errors = np.zeros(60)
+    errors[:20] = 1 * PS * np.arange(20)
+    errors[20:] = 20 * PS * 0.8 ** np.arange(40)
+    with pytest.raises(measure.MeasureError, match="not settled before the step"):
+        measure.step_fit(errors, 20, 20 * PS, 500e6)
+
+
+@pytest.mark.parametrize("errors, cycle, step, message", [
+    (np.append(np.zeros(40), np.nan), 20, 20 * PS, "not a number"),
+    ("garbled", 20, 20 * PS, "not numeric"),
+    ([[0.0] * 30, [0.0] * 20], 20, 20 * PS, "not numeric"),
+    (np.zeros(60), 70, 20 * PS, "not inside"),
+    (np.zeros(60), 20, 0.0, "non-zero"),
+    (np.zeros(60), 10, 20 * PS, "16 are needed"),
+    (np.zeros(25), 20, 20 * PS, "too few"),
+])
+def test_step_fit_refuses_bad_input(errors, cycle, step, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.step_fit(errors, cycle, step, 500e6)

@@ -1,0 +1,169 @@
+"""Tuning curves of the line: band ranges, overlap, band choice, control gain, ring against line, edge skew."""
+
+import math
+
+import numpy as np
+
+from . import measure
+
+GAIN_SHARE = 1 / 3
+TARGET_COUNT = 128
+WINDOW = (0.5, 1.2)
+
+
+class TuningError(ValueError):
+    pass
+
+
+def _curve(vctrl, delay):
+    """Control points in rising order with their line delays, checked."""
+    try:
+        vctrl = np.asarray(vctrl, dtype=float)
+        delay = np.asarray(delay, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TuningError(f"a tuning curve must be numbers: {error}") from error
+    if vctrl.ndim != 1 or vctrl.shape != delay.shape:
+        raise TuningError(f"vctrl and delay differ in shape: {vctrl.shape} and {delay.shape}")
+    if vctrl.size < 3:
+        raise TuningError(f"a tuning curve needs three points at least, not {vctrl.size}")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(delay))):
+        raise TuningError("a tuning curve holds a value that is not a number")
+    if np.any(np.diff(vctrl) <= 0):
+        raise TuningError("the control points are not in rising order")
+    if np.any(delay <= 0):
+        raise TuningError("a line delay is zero or negative")
+    return vctrl, delay
+
+
+def _at(value, name, low, high):
+    try:
+        value = float(value)
+    except (TypeError, ValueError) as error:
+        raise TuningError(f"{name} is not a number: {value!r}") from error
+    if not low <= value <= high:
+        raise TuningError(f"{name} of {value:g} lies outside {low:g} to {high:g}")
+    return value
+
+
+def gains(vctrl, delay):
+    """dD/dvctrl at each control point, from the chord to each neighbour (one-sided at the ends)."""
+    vctrl, delay = _curve(vctrl, delay)
+    return np.gradient(delay, vctrl, edge_order=1)
+
+
+def gain_at(vctrl, delay, point):
+    """dD/dvctrl at one point, interpolated between the points' own gains."""
+    vctrl, delay = _curve(vctrl, delay)
+    point = _at(point, "the control point", vctrl[0], vctrl[-1])
+    return float(np.interp(point, vctrl, gains(vctrl, delay)))
+
+
+def end_gain_ratio(vctrl, delay, vcal):
+    """Smaller of the gains at the curve's two ends over the gain at vcal (all taken as magnitudes)."""
+    centre = abs(gain_at(vctrl, delay, vcal))
+    if centre == 0:
+        raise TuningError("the line delay does not move at vcal")
+    slope = np.abs(gains(vctrl, delay))
+    return float(min(slope[0], slope[-1]) / centre)
+
+
+def band_range(vctrl, delay, vcal, share=GAIN_SHARE):
+    """(lowest, highest) frequency 1/D that a band reaches where its gain is at least share of the gain at vcal.
+
+    The usable span is the run of control points around vcal whose gain keeps that share, so a dead end of the
+    window is left out of the band.
+    """
+    vctrl, delay = _curve(vctrl, delay)
+    centre = abs(gain_at(vctrl, delay, vcal))
+    if centre == 0:
+        raise TuningError("the line delay does not move at vcal")
+    if np.any(np.diff(delay) >= 0):
+        raise TuningError("the line delay does not fall as vctrl rises")
+    good = np.abs(gains(vctrl, delay)) >= share * centre
+    middle = int(np.searchsorted(vctrl, vcal))
+    low = high = min(middle, vctrl.size - 1)
+    if not good[low]:
+        low = high = max(middle - 1, 0)
+    if not good[low]:
+        raise TuningError(f"the gain at vcal's neighbours is below {share:.2g} of the gain at vcal")
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < vctrl.size - 1 and good[high + 1]:
+        high += 1
+    return 1 / float(delay[low]), 1 / float(delay[high])
+
+
+def overlap(first, second):
+    """Shared part of two (low, high) frequency ranges over the narrower range; negative for a gap."""
+    for span in (first, second):
+        if len(span) != 2 or not all(math.isfinite(float(x)) for x in span) or not 0 < span[0] < span[1]:
+            raise TuningError(f"a frequency range runs from a low to a higher positive value, not {span!r}")
+    shared = min(first[1], second[1]) - max(first[0], second[0])
+    return shared / min(first[1] - first[0], second[1] - second[0])
+
+
+def ring_count(half_period, period):
+    """Count of one section's ring in 64 reference periods, from its half period (ring period over two)."""
+    half_period = _at(half_period, "the ring half period", 1e-12, 1e-6)
+    count = measure.ring_count(2 * half_period, period)
+    return count.value, count.overflow
+
+
+def choose_band(half_periods, period):
+    """Band kept by the calibration rule from half_periods[band][section] at vcal, slowest band first."""
+    table = np.asarray(half_periods, dtype=float)
+    if table.ndim != 2 or table.shape[0] == 0 or table.shape[1] == 0:
+        raise TuningError(f"ring half periods must be a band-by-section table, not shape {table.shape}")
+    best, distance = None, math.inf
+    for band, row in enumerate(table):
+        found = [ring_count(value, period) for value in row]
+        if any(over for _, over in found):
+            continue
+        miss = abs(sum(count for count, _ in found) / len(found) - TARGET_COUNT)
+        if miss < distance:
+            best, distance = band, miss
+    if best is None:
+        raise TuningError("every band overflows the counter")
+    return best
+
+
+def ring_ratios(half_periods, section_delays):
+    """Ring half period over the section's delay in the running line, for matching tables."""
+    rings = np.asarray(half_periods, dtype=float)
+    line = np.asarray(section_delays, dtype=float)
+    if rings.shape != line.shape or rings.size == 0:
+        raise TuningError(f"ring and line tables differ in shape: {rings.shape} and {line.shape}")
+    if not (np.all(np.isfinite(rings)) and np.all(np.isfinite(line))) or np.any(rings <= 0) or np.any(line <= 0):
+        raise TuningError("ring and line times must be positive numbers")
+    return rings / line
+
+
+def ring_match(half_periods, section_delays):
+    """(worst |ratio - 1|, worst spread of the ratio across sections) over points by sections tables."""
+    ratio = np.atleast_2d(ring_ratios(half_periods, section_delays))
+    worst = float(np.max(np.abs(ratio - 1)))
+    spread = float(np.max((ratio.max(axis=1) - ratio.min(axis=1)) / ratio.mean(axis=1)))
+    return worst, spread
+
+
+def edge_skew(rise, fall):
+    """Worst |rise - fall| over the cells, from matching lists of each cell's rising and falling delays."""
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if rise.ndim != 1 or rise.shape != fall.shape or rise.size == 0:
+        raise TuningError(f"rise and fall delays differ in shape: {rise.shape} and {fall.shape}")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))) or np.any(rise <= 0) or np.any(fall <= 0):
+        raise TuningError("cell delays must be positive numbers")
+    return float(np.max(np.abs(rise - fall)))
+
+
+def supply_sensitivity(delay_low, delay_high, vdd_low, vdd_high):
+    """Normalised sensitivity (dD/D)/(dV/V) from the line delay at two supplies."""
+    values = [delay_low, delay_high, vdd_low, vdd_high]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in values):
+        raise TuningError(f"delays and supplies must be positive numbers, not {values!r}")
+    if vdd_high == vdd_low:
+        raise TuningError("the two supplies are equal")
+    middle_delay = (delay_low + delay_high) / 2
+    middle_vdd = (vdd_low + vdd_high) / 2
+    return ((delay_high - delay_low) / middle_delay) / ((vdd_high - vdd_low) / middle_vdd)
