@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Bias start-up from en rising, loaded by the pump's amplifier diode and preset input."""
+"""Start-up from bias_en of vcal, the pump's amplifier current, linebias loaded by the line, and the pump's
+mirrors, with vctrl held on the loop filter as it is kept through standby."""
 
 import functools
 import sys
@@ -9,43 +10,62 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from propel import bench, kit, measure, spice  # noqa: E402
+from propel import bench, kit, measure, pump, spice, startup  # noqa: E402
 
-EN_RISE = 20e-9
-STOP = 400e-9
+EN_RISE = 10e-9
+STOP = 140e-9
+QUIET = 30e-9
 SETTLE = 0.01
-QUIET = 50e-9
+VCTRL_KEPT = 0.85
+BAND = 0
+SPICE = kit.ROOT / "spice"
+
+# traces timed from bias_en, with the floor of their band for those that settle near zero
+VOLTAGES = {"vcal": "v(vcal)", "vbn": "v(vbn)", "vbp": "v(vbp)", "sinkgate": "v(xcp.sinkgate)",
+            "srcgate": "v(xcp.srcgate)", "vcp": "v(xcp.vcp)"}
+CURRENTS = {"iamp": "i(viamp)", "icp": "i(vicp)"}
+
+
+def pin(name, level):
+    return [f"v{name} {name}_src 0 {'{vdd}' if level else 0}", f"r{name} {name}_src {name} 100"]
+
+
+def line_nodes():
+    """Connections of the line with lout quiet, band pins, trims at mid code and no ring."""
+    nodes = {"lout": "lout", "lin": "lin", "vctrl": "vctrl", "en": "bias_en", "vbn": "vbn", "vbp": "vbp",
+             "icp": "icp_line", "vdd": "vdd_line", "vss": "0", "ringclk": "ringclk"}
+    nodes.update({f"t{tap}": f"t{tap}" for tap in range(1, 14)})
+    nodes.update({f"ring{section}": "ringoff" for section in range(4)})
+    nodes.update({f"rout{section}": f"rout{section}" for section in range(4)})
+    nodes.update({f"band{bit}": f"band{bit}" for bit in range(2)})
+    for section in range(4):
+        for bit in range(4):
+            nodes[f"s{section}trim{bit}"] = "trimhigh" if bit == 3 else "trimlow"
+    return nodes
 
 
 def testbench(corner):
-    lines = [f".param vdd={corner.vdd}", "vdd vdd 0 {vdd}", "vbias vdd_bias 0 {vdd}", "vss vss 0 0",
-             f"ven en_src 0 pulse(0 {{vdd}} {EN_RISE - 20e-12:.4g} 40p 40p 1 2)", "ren en_src en 100",
-             "xbias en iamp_out vcal vdd_bias vss bias", "vmeter iamp_out iamp 0"]
+    lines = [f".param vdd={corner.vdd}", "vloop vdd_loop 0 {vdd}", "vline vdd_line 0 {vdd}",
+             f"ven bias_en_src 0 pulse(0 {{vdd}} {EN_RISE - 20e-12:.4g} 40p 40p 1 2)", "ren bias_en_src bias_en 100",
+             "xbias bias_en iamp_out vcal vdd_loop 0 bias", "viamp iamp_out iamp 0"]
 
-    # the pump as the load, idle with en low and preset low
-    for name in ("up", "dn", "cpen", "preset", "reflost"):
-        lines.append(f"v{name} {name} 0 0")
-    for name in ("upb", "dnb"):
-        lines.append(f"v{name} {name} 0 {{vdd}}")
-    lines += ["vicp icp 0 0", "xcp up upb dn dnb cpen reflost preset vcal icp iamp vctrl vdd vss cp",
-              "xlf vctrl vss lf"]
+    # line with its bias, quiet
+    lines += pin("lout", 0) + pin("ringoff", 0) + pin("trimhigh", 1) + pin("trimlow", 0)
+    lines += pin("band0", BAND & 1) + pin("band1", BAND & 2)
+    lines.append(pump.instance("xline", SPICE / "line.sp", "line", line_nodes()))
+    lines.append("vicp icp_line icp 0")
+
+    # pump idle, as it is before preset
+    for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("cpen", 0), ("preset", 0), ("reflost", 0)):
+        lines += pin(name, level)
+    lines += ["xcp up upb dn dnb cpen reflost preset vcal icp iamp vctrl vdd_loop 0 cp", "xlf vctrl 0 lf",
+              f".ic v(vctrl)={VCTRL_KEPT}"]
 
     # a maximum step just off a round figure, because ngspice stops on a vanishing last step after a quiet stretch
-    # xmu below one half damps the trap ringing that otherwise shows in the meter current
+    saved = " ".join(list(VOLTAGES.values()) + list(CURRENTS.values()))
     lines += [".options method=trap xmu=0.45", ".control", f"tran 20p {STOP:.4g} 0 0.23n",
-              "wrdata bias.txt v(en) v(vcal) i(vmeter) i(vbias)", ".endc"]
+              f"wrdata bias.txt v(bias_en) v(vctrl) {saved} i(vloop) i(vline)", ".endc"]
     return lines
-
-
-def settled(time, value, begin, final, band):
-    """First time after begin from which value stays within band of final."""
-    after = time >= begin
-    outside = np.nonzero(np.abs(value[after] - final) > band)[0]
-    if outside.size == 0:
-        return float(time[after][0])
-    if outside[-1] + 1 >= np.count_nonzero(after):
-        raise measure.MeasureError("the value is still outside its band at the end of the run")
-    return float(time[after][outside[-1] + 1])
 
 
 def main():
@@ -53,38 +73,38 @@ def main():
     corner, _, _, folder = bench.setup("bias", options)
     note = functools.partial(bench.note, folder)
 
-    deck = spice.deck(f"propel bias at {corner.name}", corner, "\n".join(testbench(corner)),
-                      blocks=["bias", "cp", "lf"])
+    body = [f".include {SPICE / 'line.sp'}"] + testbench(corner)
+    deck = spice.deck(f"propel bias start-up at {corner.name}", corner, "\n".join(body),
+                      blocks=["bias", "cp", "lf", "linebias", "section", "endcell"])
     _, _, cpu = spice.run(deck, folder, "bias")
     note(f"cpu time: {cpu:.1f} s")
-    data = spice.wrdata(folder / "bias.txt", ["en", "vcal", "iamp", "supply"])
+    names = ["bias_en", "vctrl"] + list(VOLTAGES) + list(CURRENTS) + ["loop", "line"]
+    data = spice.wrdata(folder / "bias.txt", names)
     time = data["time"]
 
-    rise = measure.crossings(time, data["en"], corner.vdd / 2, "rise")
-    if rise.size != 1:
-        raise measure.MeasureError(f"en rose {rise.size} times")
-    off = time < rise[0] - 1e-9
-    note(f"with en low: supply {np.max(np.abs(data['supply'][off])) * 1e9:.3f} nA, "
-         f"iamp {np.max(np.abs(data['iamp'][off])) * 1e9:.3f} nA, vcal {np.max(data['vcal'][off]) * 1e3:.2f} mV")
+    enable = startup.enable_time(time, data["bias_en"], corner.vdd / 2)
+    off = time < enable - 1e-9
+    note(f"with bias_en low: loop supply {np.max(np.abs(data['loop'][off])) * 1e9:.2f} nA, "
+         f"line supply {np.max(np.abs(data['line'][off])) * 1e9:.2f} nA")
+    traces = {name: data[name] for name in VOLTAGES}
+    traces.update({name: (data[name], 0.1e-6) for name in CURRENTS})
+    worst, slowest, found = startup.startup(time, traces, enable, QUIET, SETTLE)
+    for name, (taken, final) in found.items():
+        unit, scale = ("uA", 1e6) if name in CURRENTS else ("V", 1)
+        note(f"{name}: within {SETTLE:.0%} of {final * scale:.4g} {unit} after {taken * 1e9:.1f} ns")
+    if found["iamp"][1] <= 0 or found["icp"][1] <= 0:
+        raise SystemExit("bias: iamp or icp does not flow into the pump")
+    drift = np.ptp(data["vctrl"][time > enable])
+    note(f"vctrl held at {VCTRL_KEPT} V moved {drift * 1e3:.2f} mV over the run")
+    tail = time > time[-1] - QUIET
+    note(f"supplies settled: loop {-np.mean(data['loop'][tail]) * 1e6:.1f} uA, "
+         f"line {-np.mean(data['line'][tail]) * 1e6:.1f} uA with the line quiet, slowest trace {slowest}")
 
-    # finals from the last stretch, which must be flat
-    tail = time > STOP - QUIET
-    finals = {}
-    for name in ("vcal", "iamp"):
-        values = data[name][tail]
-        finals[name] = float(np.mean(values))
-        if np.ptp(values) > SETTLE / 10 * abs(finals[name]):
-            raise measure.MeasureError(f"{name} still moves by {np.ptp(values):.3g} over the last {QUIET * 1e9:.0f} ns")
-    if finals["iamp"] <= 0:
-        raise SystemExit("bias: iamp does not flow into the pump")
-    times = {name: settled(time, data[name], rise[0], finals[name], SETTLE * abs(finals[name])) for name in finals}
-    for name, when in times.items():
-        note(f"{name} within {SETTLE:.0%} of {finals[name]:.4g} after {(when - rise[0]) * 1e9:.1f} ns")
-    note(f"supply with en high: {-np.mean(data['supply'][tail]) * 1e6:.2f} uA")
-
-    bench.figure("startup_ns", (max(times.values()) - rise[0]) * 1e9)
-    bench.figure("vcal_v", finals["vcal"])
-    bench.figure("iamp_ua", finals["iamp"] * 1e6)
+    bench.figure("startup_ns", worst * 1e9)
+    bench.figure("vcal_v", found["vcal"][1])
+    bench.figure("iamp_ua", found["iamp"][1] * 1e6)
+    bench.figure("icp_ua", found["icp"][1] * 1e6)
+    bench.figure("cpu_s", cpu)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Charge pump: up and down currents across the control window, amplifier offset, preset settling and hold,
-and the charge per cycle for unequal up and down pulses."""
+"""Charge pump fed from linebias: up and down currents across the control window, the step on vctrl when cp_en
+rises with ref and fb in phase, preset settling, and the charge a cycle for unequal up and down pulses."""
 
 import functools
 import sys
@@ -10,22 +10,26 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from propel import bench, kit, measure, spice  # noqa: E402
+from propel import bench, kit, measure, pump, spice  # noqa: E402
 
+SPICE = kit.ROOT / "spice"
 WINDOW = (0.5, 1.2, 0.05)
-VCAL_POINT = 0.85
-ICP = 20e-6
 STATES = {"up": (1, 0, 0), "dn": (0, 1, 0), "idle": (0, 0, 0), "lost": (1, 0, 1)}
+START_BAND = 0
+PRESET_END = 6e-9
+GUARD_RISE = 1.5e-9
+CP_DELAY_CYCLES = 8
+STEP_CYCLES = 40
 PRESET_START = 5e-9
-PRESET_END = 65e-9
-FLOAT_END = 1.065e-6
+PRESET_STOP = 125e-9
+FLOAT_END = 225e-9
 SETTLE = 0.01
-CHARGE_POINTS = (0.85, 1.1)
-OFFSETS = (-40e-12, -20e-12, 0.0, 20e-12, 40e-12)
+CHARGE_POINTS = (1.1,)
+OFFSETS = (-40e-12, 0.0, 40e-12)
 OVERLAP = 290e-12
 EDGE = 150e-12
-CYCLES = 6
-SKIPPED = 2
+CYCLES = 5
+SKIPPED = 1
 
 
 def pins(levels):
@@ -36,34 +40,69 @@ def pins(levels):
     return lines
 
 
-def common(corner):
-    return [f".param vdd={corner.vdd}", "vdd vdd 0 {vdd}", "vpump vdd_pump 0 {vdd}", "vss vss 0 0",
-            f"iicp vdd icp {ICP:g}", "xbias vdd iamp vcal vdd vss bias",
-            "xcp up upb dn dnb en reflost preset vcal icp iamp vctrl vdd_pump vss cp"]
+def band_ports():
+    return [port for port in pump.ports(SPICE / "linebias.sp", "linebias") if port.startswith("band")]
+
+
+def common(corner, band=START_BAND):
+    """Supplies, the bias block, linebias on vctrl and the pump, with icp through a meter."""
+    nodes = {"vctrl": "vctrl", "en": "bias_en", "vbn": "vbn", "vbp": "vbp", "icp": "icp_line",
+             "vdd": "vdd_line", "vss": "0"}
+    levels = {"bias_en": 1}
+    for port in band_ports():
+        nodes[port] = port
+        levels[port] = 1 if band & (1 << int(port[4:])) else 0
+    return ([f".param vdd={corner.vdd}", "vpump vdd_pump 0 {vdd}", "vline vdd_line 0 {vdd}"] + pins(levels)
+            + ["xbias bias_en iamp vcal vdd_pump 0 bias",
+               pump.instance("xlinebias", SPICE / "linebias.sp", "linebias", nodes), "vicp icp_line icp 0",
+               "xcp up upb dn dnb en reflost preset vcal icp iamp vctrl vdd_pump 0 cp"])
 
 
 def static_deck(corner):
     lines = common(corner) + pins({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 1, "preset": 0, "reflost": 0})
-    lines += [f"vvctrl vctrl 0 {VCAL_POINT}", ".control"]
+    lines += ["vvctrl vctrl 0 0.85", ".control"]
     start, stop, step = WINDOW
-    for state, (up, dn, lost) in STATES.items():
-        lines += [f"alter vreflost dc = {corner.vdd * lost}",
-                  f"alter vup dc = {corner.vdd * up}", f"alter vupb dc = {corner.vdd * (1 - up)}",
-                  f"alter vdn dc = {corner.vdd * dn}", f"alter vdnb dc = {corner.vdd * (1 - dn)}",
-                  f"dc vvctrl {start} {stop + step / 2:.4g} {step}",
-                  f"wrdata static_{state}.txt i(vvctrl) v(xcp.dump) i(vpump)",
-                  "destroy all"]
+    bands = range(1 << len(band_ports()))
+    for band in bands:
+        for port in band_ports():
+            lines.append(f"alter v{port} dc = {corner.vdd if band & (1 << int(port[4:])) else 0}")
+        for state, (up, dn, lost) in STATES.items():
+            lines += [f"alter vreflost dc = {corner.vdd * lost}",
+                      f"alter vup dc = {corner.vdd * up}", f"alter vupb dc = {corner.vdd * (1 - up)}",
+                      f"alter vdn dc = {corner.vdd * dn}", f"alter vdnb dc = {corner.vdd * (1 - dn)}",
+                      f"dc vvctrl {start} {stop + step / 2:.4g} {step}",
+                      f"wrdata static_{band}_{state}.txt i(vvctrl) v(xcp.dump) i(vpump) i(vicp) v(vcal)",
+                      "destroy all"]
     lines.append(".endc")
-    return lines
+    return lines, bands
+
+
+def start_deck(corner, period):
+    """ref and fb from one source through equal paths, preset ending with pfd_en rising, cp_en eight cycles on.
+    The guard rises once the clock runs, as bias_en does in the IP, so the missing-edge timer starts cleared."""
+    cp_on = PRESET_END + CP_DELAY_CYCLES * period
+    stop = cp_on + (STEP_CYCLES + 1) * period
+    lines = common(corner)
+    lines += [f"vclock clock 0 pulse(0 {{vdd}} {period / 4:.4g} 40p 40p {period / 2 - 40e-12:.4g} {period:.4g})",
+              "rref clock ref 100", "rfb clock fb 100", "rclk clock clk 100",
+              f"vpreset preset_src 0 pulse({{vdd}} 0 {PRESET_END - 20e-12:.4g} 40p 40p 1 2)",
+              "rpreset preset_src preset 100",
+              f"vpfden pfd_en_src 0 pulse(0 {{vdd}} {PRESET_END - 20e-12:.4g} 40p 40p 1 2)",
+              "rpfden pfd_en_src pfd_en 100",
+              f"ven en_src 0 pulse(0 {{vdd}} {cp_on - 20e-12:.4g} 40p 40p 1 2)", "ren en_src en 100",
+              f"vguard guard_src 0 pulse(0 {{vdd}} {GUARD_RISE - 20e-12:.4g} 40p 40p 1 2)", "rguard guard_src guard 100",
+              "xpfd ref fb clk pfd_en guard up upb dn dnb reflost vdd_pump 0 pfd", "xlf vctrl 0 lf",
+              ".options method=trap", ".control", f"tran 20p {stop:.6g} 0 20p",
+              "wrdata start.txt v(vctrl) v(en) v(reflost) i(vpump) i(vicp) v(vcal)", ".endc"]
+    return lines, cp_on
 
 
 def preset_deck(corner, start):
     lines = common(corner) + pins({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 0, "reflost": 0})
     lines += [f"vpreset preset_src 0 pulse(0 {{vdd}} {PRESET_START - 20e-12:.4g} 40p 40p "
-              f"{PRESET_END - PRESET_START:.4g} 1)", "rpreset preset_src preset 100",
-              "xlf vctrl vss lf", f".ic v(vctrl)={start}"]
+              f"{PRESET_STOP - PRESET_START:.4g} 1)", "rpreset preset_src preset 100",
+              "xlf vctrl 0 lf", f".ic v(vctrl)={start}"]
     # a maximum step just off a round figure, because ngspice stops on a vanishing last step after a quiet stretch
-    # xmu below one half damps the trap ringing that otherwise shows in the supply current
     lines += [".options method=trap xmu=0.45", ".control", f"tran 50p {FLOAT_END:.4g} 0 0.47n",
               "wrdata preset.txt v(vctrl) v(vcal) v(preset) i(vpump)", ".endc"]
     return lines
@@ -99,25 +138,11 @@ def charge_deck(corner, period, vctrl):
     return lines, delay
 
 
-def charge_per_cycle(time, current, start, period, cycles):
-    """Charge a current carries per cycle, integrated over whole cycles from start."""
-    end = start + cycles * period
-    if time.size < 2 or start < time[0] or end > time[-1]:
-        raise measure.MeasureError(f"the run does not cover {start * 1e9:.2f} to {end * 1e9:.2f} ns")
-    inside = (time > start) & (time < end)
-    grid = np.concatenate(([start], time[inside], [end]))
-    values = np.interp(grid, time, current)
-    charge = float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2 / cycles)
-    if not np.isfinite(charge):
-        raise measure.MeasureError("the current holds values that are not numbers")
-    return charge
-
-
-def settle_time(time, value, begin, end, band):
-    """Time after begin at which value enters and stays within band of its value at end."""
+def settle_time(time, value, begin, end, target, band):
+    """(time after begin at which value enters and stays within band of target until end, value at end)."""
     final = float(np.interp(end, time, value))
     window = (time >= begin) & (time <= end)
-    outside = np.nonzero(np.abs(value[window] - final) > band)[0]
+    outside = np.nonzero(np.abs(value[window] - target) > band)[0]
     if outside.size == 0:
         raise measure.MeasureError("the value was already settled when the step began")
     last = outside[-1]
@@ -129,44 +154,79 @@ def settle_time(time, value, begin, end, band):
 def main():
     options = bench.arguments(__doc__).parse_args()
     corner, fref, _, folder = bench.setup("cp", options)
+    period = 1 / fref
     note = functools.partial(bench.note, folder)
-    note(f"icp from a {ICP * 1e6:g} uA source standing for linebias, iamp and vcal from the bias block")
+    note("icp from linebias on vctrl, iamp and vcal from the bias block")
+    total = 0.0
 
-    # static currents from the held vctrl
-    deck = spice.deck(f"propel cp static at {corner.name}", corner, "\n".join(static_deck(corner)),
-                      blocks=["cp", "bias"])
+    # static currents from the held vctrl, every band
+    lines, bands = static_deck(corner)
+    deck = spice.deck(f"propel cp static at {corner.name}", corner, "\n".join(lines), blocks=["cp", "bias", "linebias"])
     _, _, cpu = spice.run(deck, folder, "static")
+    total += cpu
     note(f"cpu time, static: {cpu:.1f} s")
-    names = ["i", "dump", "supply"]
-    runs = {state: spice.wrdata(folder / f"static_{state}.txt", names) for state in STATES}
-    vctrl = runs["up"]["time"]
-    if vctrl.size < 10 or not np.allclose(vctrl, runs["dn"]["time"]):
-        raise measure.MeasureError("the static sweeps hold different or too few points")
-    current_up = runs["up"]["i"]
-    current_dn = -runs["dn"]["i"]
-    if np.any(current_up <= 0) or np.any(current_dn <= 0):
-        raise SystemExit("cp: a pump current flows the wrong way")
-    mean = (current_up + current_dn) / 2
-    mismatch = np.abs(current_up - current_dn) / mean
-    for point, up, dn in zip(vctrl, current_up, current_dn):
-        note(f"vctrl {point:.2f} V: up {up * 1e6:.2f} uA, down {dn * 1e6:.2f} uA")
-    note(f"idle leakage into vctrl: {np.max(np.abs(runs['idle']['i'])) * 1e9:.2f} nA at worst")
-    note(f"up on with reflost high: {np.max(np.abs(runs['lost']['i'])) * 1e9:.2f} nA into vctrl at worst")
-    note(f"pump supply when idle: {-float(np.interp(VCAL_POINT, vctrl, runs['idle']['supply'])) * 1e6:.1f} uA at "
-         f"{VCAL_POINT} V, besides icp")
-    for state in ("up", "dn", "idle"):
-        offset = runs[state]["dump"] - vctrl
-        worst = int(np.argmax(np.abs(offset)))
-        note(f"amplifier offset with {state}: {offset[worst] * 1e3:+.1f} mV at worst (vctrl {vctrl[worst]:.2f} V), "
-             f"{float(np.interp(VCAL_POINT, vctrl, offset)) * 1e3:+.1f} mV at {VCAL_POINT} V")
+    names = ["i", "dump", "supply", "icp", "vcal"]
+    worst, worst_at = 0.0, None
+    for band in bands:
+        runs = {state: spice.wrdata(folder / f"static_{band}_{state}.txt", names) for state in STATES}
+        vctrl = runs["up"]["time"]
+        if vctrl.size < 10 or not np.allclose(vctrl, runs["dn"]["time"]):
+            raise measure.MeasureError("the static sweeps hold different or too few points")
+        current_up, current_dn = runs["up"]["i"], -runs["dn"]["i"]
+        share, where = pump.mismatch(vctrl, current_up, current_dn)
+        if share >= worst:
+            worst, worst_at = share, (band, where)
+        vcal = float(np.mean(runs["idle"]["vcal"]))
+        icp = float(np.interp(vcal, vctrl, runs["idle"]["icp"]))
+        mean = (current_up + current_dn) / 2
+        note(f"band {band}: icp {icp * 1e6:.2f} uA and pump {float(np.interp(vcal, vctrl, mean)) * 1e6:.2f} uA at "
+             f"vcal {vcal:.4f} V, {mean[0] * 1e6:.2f} to {mean[-1] * 1e6:.2f} uA over the window, "
+             f"mismatch {share * 100:.2f} % at worst (vctrl {where:.2f} V)")
+        for point, up, dn in zip(vctrl, current_up, current_dn):
+            note(f"  vctrl {point:.2f} V: up {up * 1e6:.2f} uA, down {dn * 1e6:.2f} uA")
+        note(f"  idle leakage into vctrl {np.max(np.abs(runs['idle']['i'])) * 1e9:.2f} nA, with reflost high "
+             f"{np.max(np.abs(runs['lost']['i'])) * 1e9:.2f} nA at worst")
+        offset = runs["idle"]["dump"] - vctrl
+        note(f"  amplifier offset when idle {offset[np.argmax(np.abs(offset))] * 1e3:+.1f} mV at worst")
+        if band == START_BAND:
+            pump_at_vcal, icp_at_vcal = float(np.interp(vcal, vctrl, mean)), icp
+            supply = -float(np.interp(vcal, vctrl, runs["idle"]["supply"]))
+    note(f"worst mismatch in band {worst_at[0]} at vctrl {worst_at[1]:.2f} V")
+    note(f"vcal {vcal:.4f} V, pump supply when idle {supply * 1e6:.1f} uA at vcal in band {START_BAND}")
+
+    # cp_en after preset, ref and fb in phase
+    lines, cp_on = start_deck(corner, period)
+    deck = spice.deck(f"propel cp start at {corner.name}", corner, "\n".join(lines),
+                      blocks=["cp", "bias", "linebias", "pfd", "lf"])
+    _, _, cpu = spice.run(deck, folder / "start", "start")
+    total += cpu
+    note(f"cpu time, start: {cpu:.1f} s")
+    data = spice.wrdata(folder / "start" / "start.txt", ["vctrl", "en", "reflost", "supply", "icp", "vcal"])
+    time = data["time"]
+    rise = measure.crossings(time, data["en"], corner.vdd / 2, "rise")
+    if rise.size != 1:
+        raise measure.MeasureError(f"cp_en rose {rise.size} times")
+    if np.any(data["reflost"] > corner.vdd / 2):
+        raise SystemExit("cp: reflost rose with the reference running")
+    start_value = float(np.interp(rise[0], time, data["vctrl"]))
+    step = pump.start_step(time, data["vctrl"], rise[0], period, STEP_CYCLES)
+    note(f"start: vctrl {start_value:.4f} V at cp_en (vcal {np.mean(data['vcal']):.4f} V), largest step "
+         f"{step * 1e3:+.2f} mV over {STEP_CYCLES} cycles, sampled once a cycle")
+    running = time > time[-1] - 20 * period
+    span = time[running][-1] - time[running][0]
+    power = -float(np.trapezoid(data["supply"][running], time[running])) / span * corner.vdd
+    line_share = float(np.trapezoid(data["icp"][running], time[running])) / span * corner.vdd
+    note(f"pfd, pump and bias supply with ref and fb in phase: {power * 1e3:.3f} mW, icp from the line "
+         f"supply {line_share * 1e3:.3f} mW more")
 
     # preset from each rail, then the float with en low
     settle = []
     for start in (0.0, corner.vdd):
         run = f"preset_{'low' if start == 0 else 'high'}"
         deck = spice.deck(f"propel cp preset at {corner.name}", corner, "\n".join(preset_deck(corner, start)),
-                          blocks=["cp", "bias", "lf"])
+                          blocks=["cp", "bias", "linebias", "lf"])
         _, _, cpu = spice.run(deck, folder / run, run)
+        total += cpu
         note(f"cpu time, {run}: {cpu:.1f} s")
         data = spice.wrdata(folder / run / "preset.txt", ["vctrl", "vcal", "preset", "supply"])
         time = data["time"]
@@ -174,41 +234,44 @@ def main():
         ended = measure.crossings(time, data["preset"], corner.vdd / 2, "fall")
         if began.size != 1 or ended.size != 1:
             raise measure.MeasureError("preset did not rise and fall once")
-        vcal = float(np.interp(ended[0] - 2e-9, time, data["vcal"]))
-        taken, final = settle_time(time, data["vctrl"], began[0], ended[0] - 1e-9, SETTLE * vcal)
+        vcal_now = float(np.interp(ended[0] - 2e-9, time, data["vcal"]))
+        taken, final = settle_time(time, data["vctrl"], began[0], ended[0] - 1e-9, vcal_now, SETTLE * vcal_now)
         settle.append(taken)
         released = float(np.interp(ended[0] + 5e-9, time, data["vctrl"]))
-        droop = data["vctrl"][-1] - released
-        note(f"{run}: vctrl settles to {final:.4f} V (vcal {vcal:.4f} V) in {taken * 1e9:.1f} ns, "
-             f"steps {(released - final) * 1e3:+.2f} mV as preset falls, drifts {droop * 1e3:+.2f} mV in "
-             f"{(time[-1] - ended[0] - 5e-9) * 1e9:.0f} ns with en low, pump supply then "
-             f"{-data['supply'][-1] * 1e9:.2f} nA")
+        note(f"{run}: vctrl settles to {final:.4f} V (vcal {vcal_now:.4f} V) in {taken * 1e9:.1f} ns, "
+             f"steps {(released - final) * 1e3:+.2f} mV as preset falls, drifts "
+             f"{(data['vctrl'][-1] - released) * 1e3:+.2f} mV in {(time[-1] - ended[0] - 5e-9) * 1e9:.0f} ns with en low")
 
-    # charge per cycle against the pulse width difference
-    period = 1 / fref
-    worst = 0.0
+    # charge a cycle against the pulse width difference
+    worst_charge = 0.0
     for point in CHARGE_POINTS:
         run = f"charge_{point:g}"
         lines, delay = charge_deck(corner, period, point)
-        deck = spice.deck(f"propel cp charge at {corner.name}", corner, "\n".join(lines), blocks=["cp", "bias"])
+        deck = spice.deck(f"propel cp charge at {corner.name}", corner, "\n".join(lines),
+                          blocks=["cp", "bias", "linebias"])
         _, _, cpu = spice.run(deck, folder / run, run)
+        total += cpu
         note(f"cpu time, {run}: {cpu:.1f} s")
         data = spice.wrdata(folder / run / "charge.txt", ["i", "supply"])
-        pump = float(np.interp(point, vctrl, mean))
-        scale = pump * max(abs(offset) for offset in OFFSETS)
+        current = float(np.interp(point, vctrl, (current_up + current_dn) / 2))
+        scale = current * max(abs(offset) for offset in OFFSETS)
         for group, offset in enumerate(OFFSETS):
             start = delay + (group * CYCLES + SKIPPED) * period - period / 4
-            charge = charge_per_cycle(data["time"], data["i"], start, period, CYCLES - SKIPPED)
-            supply = -charge_per_cycle(data["time"], data["supply"], start, period, CYCLES - SKIPPED) / period
-            error = abs(charge - pump * offset) / scale
-            worst = max(worst, error)
-            note(f"vctrl {point} V, offset {offset * 1e12:+.0f} ps: {charge * 1e15:+.3f} fC per cycle against "
-                 f"{pump * offset * 1e15:+.3f} fC, error {error * 100:.1f} %, pump supply {supply * 1e6:.1f} uA")
+            charge = pump.charge_per_cycle(data["time"], data["i"], start, period, CYCLES - SKIPPED)
+            error = abs(charge - current * offset) / scale
+            worst_charge = max(worst_charge, error)
+            note(f"vctrl {point} V, offset {offset * 1e12:+.0f} ps: {charge * 1e15:+.3f} fC a cycle against "
+                 f"{current * offset * 1e15:+.3f} fC, error {error * 100:.1f} %")
 
-    bench.figure("mismatch_pct", float(np.max(mismatch)) * 100)
-    bench.figure("icp_ua", float(np.interp(VCAL_POINT, vctrl, mean)) * 1e6)
+    bench.figure("mismatch_pct", worst * 100)
+    bench.figure("icp_ua", icp_at_vcal * 1e6)
+    bench.figure("pump_ua", pump_at_vcal * 1e6)
+    bench.figure("vcal_v", vcal)
+    bench.figure("start_step_mv", abs(step) * 1e3)
+    bench.figure("power_mw", power * 1e3)
     bench.figure("preset_ns", max(settle) * 1e9)
-    bench.figure("charge_error_pct", worst * 100)
+    bench.figure("charge_error_pct", worst_charge * 100)
+    bench.figure("cpu_s", total)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""PFD driven by slow ref and fb edges into the pump: reset pulse, width error, offsets and the missing-edge guard."""
+"""PFD driven by slow ref and fb edges into the pump: reset pulse, width error, path skew, offsets, and the
+missing-edge guard in lock and in calibration."""
 
 import functools
 import sys
@@ -9,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from propel import bench, kit, measure, spice  # noqa: E402
+from propel import bench, kit, measure, pump, spice  # noqa: E402
 
 RAMP = 150e-12
 EN_RISE = 1e-9
@@ -17,7 +18,9 @@ OFFSET = 100e-12
 SEGMENT = 6
 TAIL_CYCLES = 4
 VCTRL = 0.85
-ICP = 20e-6
+SPICE = kit.ROOT / "spice"
+GUARD_FREF = 400e6
+GUARD_CYCLES = 4
 
 
 def edges(fref):
@@ -49,11 +52,13 @@ def testbench(corner, fref):
              f"ven en_src 0 pulse(0 {{vdd}} {EN_RISE - 20e-12:.4g} 40p 40p 1 2)", "ren en_src en 100",
              f"vref ref_src 0 pwl({pwl(ref, period, corner.vdd)})", "rref ref_src ref 100",
              f"vfb fb_src 0 pwl({pwl(fb, period, corner.vdd)})", "rfb fb_src fb 100",
-             "xpfd ref fb en up upb dn dnb reflost vdd vss pfd"]
+             "xpfd ref fb ref en en up upb dn dnb reflost vdd vss pfd"]
 
-    # pump as the load, vctrl held
-    lines += ["vpreset preset 0 0", f"vvctrl vctrl 0 {VCTRL}", f"iicp vdd icp {ICP:g}",
-              "xbias vdd iamp vcal vdd vss bias",
+    # pump as the load, fed by linebias, vctrl held
+    nodes = {"vctrl": "vctrl", "en": "vdd", "vbn": "vbn", "vbp": "vbp", "icp": "icp", "vdd": "vdd", "vss": "vss"}
+    nodes.update({port: "vss" for port in pump.ports(SPICE / "linebias.sp", "linebias") if port.startswith("band")})
+    lines += ["vpreset preset 0 0", f"vvctrl vctrl 0 {VCTRL}", "xbias vdd iamp vcal vdd vss bias",
+              pump.instance("xlinebias", SPICE / "linebias.sp", "linebias", nodes),
               "xcp up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss cp"]
 
     # a maximum step just off the print step, because ngspice stops on a vanishing last step after a quiet stretch
@@ -62,11 +67,31 @@ def testbench(corner, fref):
     return lines
 
 
+def guard_deck(corner):
+    """The PFD held off as in calibration, guard high, its clock stopping low in one copy and high in the other."""
+    period = 1 / GUARD_FREF
+    rises = [(cycle + 1) * period for cycle in range(GUARD_CYCLES)]
+    low = pwl(rises, period, corner.vdd)
+
+    # the last fall dropped, so this clock stops high
+    high = pwl(rises + [rises[-1] + period], period, corner.vdd).rsplit(" ", 4)[0]
+    stop = rises[-1] + 6 * period
+    lines = [f".param vdd={corner.vdd}", "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 0", "vquiet quiet 0 0",
+             f"vguard guard_src 0 pulse(0 {{vdd}} {EN_RISE - 20e-12:.4g} 40p 40p 1 2)", "rguard guard_src guard 100",
+             f"vlow low_src 0 pwl({low})", "rlow low_src clklow 100",
+             f"vhigh high_src 0 pwl({high})", "rhigh high_src clkhigh 100"]
+    for name in ("low", "high"):
+        lines.append(f"xpfd{name} quiet quiet clk{name} en guard up{name} upb{name} dn{name} dnb{name} lost{name} vdd vss pfd")
+    lines += [".options method=trap", ".control", f"tran 10p {stop:.4g} 0 9.7p",
+              "wrdata guard.txt v(clklow) v(clkhigh) v(lostlow) v(losthigh)", ".endc"]
+    return lines
+
+
 def trip_deck(corner):
     """The PFD alone and held reset, with a slow ramp on ref, for the input stage's trip point."""
     # a ramp rather than a dc sweep, which at ff and -40 C falls back to gmin stepping at every point
     return [f".param vdd={corner.vdd}", "vdd vdd 0 {vdd}", "vss vss 0 0", "ven en 0 0", "vfb fb 0 0",
-            f"vref ref 0 pwl(0 0 100n {corner.vdd})", "xpfd ref fb en up upb dn dnb reflost vdd vss pfd",
+            f"vref ref 0 pwl(0 0 100n {corner.vdd})", "xpfd ref fb ref en en up upb dn dnb reflost vdd vss pfd",
             ".options method=trap", ".control", "tran 0.1n 100n", "wrdata trip.txt v(ref) v(xpfd.refb)", ".endc"]
 
 
@@ -87,6 +112,16 @@ def per_cycle(starts, widths, origins, period):
     return found
 
 
+def input_delays(time, source, starts, level, period, first, last):
+    """Delay from each rising crossing of source between first and last to the pulse start that follows it."""
+    edges = measure.crossings(time, source, level, "rise")
+    edges = edges[(edges > first - period / 4) & (edges < last + period / 4)]
+    delay = measure.following(edges, starts) - edges
+    if edges.size == 0 or np.any(~(delay < period / 2)):
+        raise measure.MeasureError("an input edge has no pulse starting within half a period")
+    return float(np.mean(delay))
+
+
 def mean_of(values, name):
     if np.any(np.isnan(values)):
         raise measure.MeasureError(f"{name}: a cycle has no pulse")
@@ -100,12 +135,14 @@ def main():
     note = functools.partial(bench.note, folder)
 
     deck = spice.deck(f"propel pfd at {corner.name}", corner, "\n".join(testbench(corner, fref)),
-                      blocks=["pfd", "cp", "bias"])
+                      blocks=["pfd", "cp", "bias", "linebias"])
     _, _, cpu = spice.run(deck, folder, "pfd")
     deck = spice.deck(f"propel pfd trip point at {corner.name}", corner, "\n".join(trip_deck(corner)), blocks=["pfd"])
     _, _, trip_cpu = spice.run(deck, folder, "trip")
-    note(f"cpu time: {cpu:.1f} s, trip point {trip_cpu:.1f} s")
-    note(f"load: pump with vctrl held at {VCTRL} V, icp from a {ICP * 1e6:g} uA source standing for linebias")
+    deck = spice.deck(f"propel pfd guard at {corner.name}", corner, "\n".join(guard_deck(corner)), blocks=["pfd"])
+    _, _, guard_cpu = spice.run(deck, folder, "guard")
+    note(f"cpu time: {cpu:.1f} s, trip point {trip_cpu:.1f} s, guard {guard_cpu:.1f} s")
+    note(f"load: pump with vctrl held at {VCTRL} V, icp from linebias")
 
     data = spice.wrdata(folder / "pfd.txt", ["ref", "fb", "up", "upb", "dn", "dnb", "reflost", "dump"])
     time, level = data["time"], corner.vdd / 2
@@ -138,6 +175,10 @@ def main():
     lead = slice(SEGMENT + 2, 2 * SEGMENT)
     lag = slice(2 * SEGMENT + 2, 3 * SEGMENT)
     reset_pulse = mean_of(both_cycle[zero], "reset pulse")
+    up_delay = input_delays(time, data["ref"], up_start, level, period, ref[2], ref[SEGMENT - 1])
+    dn_delay = input_delays(time, data["fb"], dn_start, level, period, fb[2], fb[SEGMENT - 1])
+    path_skew = up_delay - dn_delay
+    note(f"ref to up {up_delay * 1e12:.1f} ps, fb to down {dn_delay * 1e12:.1f} ps at zero offset")
     width_error = mean_of(up_cycle[zero], "up width") - mean_of(dn_cycle[zero], "down width")
     up_wider = mean_of(up_cycle[lead], "up width, ref leading") - mean_of(up_cycle[zero], "up width")
     dn_wider = mean_of(dn_cycle[lag], "down width, fb leading") - mean_of(dn_cycle[zero], "down width")
@@ -178,9 +219,25 @@ def main():
     if np.any(measure.crossings(time, data["dn"], level, "rise") > lost[0]):
         raise SystemExit("pfd: a down pulse started while reflost was high")
 
+    # guard in calibration, pfd_en low, clock stopping low and high
+    watch = spice.wrdata(folder / "guard.txt", ["clklow", "clkhigh", "lostlow", "losthigh"])
+    trips = []
+    for name in ("low", "high"):
+        last = measure.crossings(watch["time"], watch["clk" + name], level, "both")[-1]
+        rises = measure.crossings(watch["time"], watch["lost" + name], level, "rise")
+        if rises.size != 1 or rises[0] < last:
+            raise SystemExit(f"pfd: in calibration reflost rose {rises.size} times, not once after the clock "
+                             f"stopped {name}")
+        trips.append(rises[0] - last)
+        note(f"guard in calibration, clock stopped {name}: reflost {(rises[0] - last) * 1e9:.2f} ns after the last "
+             f"clock edge, {(rises[0] - last) * fref:.2f} T at {fref / 1e6:.0f} MHz")
+
     bench.figure("reset_pulse_ns", reset_pulse * 1e9)
     bench.figure("width_error_ps", width_error * 1e12)
+    bench.figure("path_skew_ps", path_skew * 1e12)
     bench.figure("reflost_ns", (lost[0] - ref[-1]) * 1e9)
+    bench.figure("reflost_cal_ns", max(trips) * 1e9)
+    bench.figure("cpu_s", cpu + trip_cpu + guard_cpu)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-.subckt pfd ref fb en up upb dn dnb reflost vdd vss
+.subckt pfd ref fb clk en guard up upb dn dnb reflost vdd vss
 
 * input stages, the same pair the line places as a dummy on its other taps
 Xrefinn refb ref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -37,21 +37,32 @@ Xrstbp1 rststack1 reflost vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.730
 Xrstbp2 rststack2 armedb rststack1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 Xrstbp3 rstb bothhigh rststack2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* missing-edge guard
-Xbusybn1 busyb upq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbusybn2 busyb dnq vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbusybp1 busystack upq vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xbusybp2 busyb dnq busystack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xbusyn busy busyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xbusyp busy busyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRguard busy timer vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ with 0.2 pF, about 4 ns at tt and 3 to 6 ns over the corners
-XCguard timer vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-Xclear timer busyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ empties the timer within 0.1 ns between pulses
-Xtripbn tripb timer vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xtripbp tripb timer vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* missing-edge guard on the free-running reference
+* two timers, one charging while clk is low and one while it is high, so clk stuck at either level trips
+* each charges through a pmos switch and a resistor, so it draws no current while the nmos holds it empty
+Xclkbn clkb clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclkbp clkb clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlowchg lowfeed clk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRlow1 lowfeed low1 vss sky130_fd_pr__res_high_po_0p35 l=32
+XRlow2 low1 low2 vss sky130_fd_pr__res_high_po_0p35 l=32
+XRlow3 low2 low3 vss sky130_fd_pr__res_high_po_0p35 l=32
+XRlow4 low3 lowtimer vss sky130_fd_pr__res_high_po_0p35 l=32
+Xlowclr lowtimer clk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XClow lowtimer vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+Xhighchg highfeed clkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRhigh1 highfeed high1 vss sky130_fd_pr__res_high_po_0p35 l=32
+XRhigh2 high1 high2 vss sky130_fd_pr__res_high_po_0p35 l=32
+XRhigh3 high2 high3 vss sky130_fd_pr__res_high_po_0p35 l=32
+XRhigh4 high3 hightimer vss sky130_fd_pr__res_high_po_0p35 l=32
+Xhighclr hightimer clkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XChigh hightimer vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+Xtripn1 tripb lowtimer vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak nmos and strong pmos put the trip point near 1 V, above the timers' swing at 400 MHz
+Xtripn2 tripb hightimer vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xtripp1 tripstack lowtimer vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+Xtripp2 tripb hightimer tripstack vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 Xtripn trip tripb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtripp trip tripb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xlostflop trip vdd en vss vss vdd vdd reflost sky130_fd_sc_hd__dfrtp_1
+Xlostflop trip vdd guard vss vss vdd vdd reflost sky130_fd_sc_hd__dfrtp_1
 
 * outputs, a pass gate stands in for the first inverter on the complement side
 * last stages twice minimum for the pump's switch gates, the latches weak so they only align the crossings
