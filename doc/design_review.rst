@@ -118,3 +118,118 @@ Second review
      - serious
      - div8 is held in reset while ``stop`` is high and released through two flip-flops on the reference. ``stop`` rises on a falling edge of clk8.
      - A refbuf and div8 deck at tt woke at eight reference phases with clk8 clean. That deck is not kept as a bench. The logic's side is not built.
+
+Review of the first loop
+------------------------
+
+The landed first loop was read block by block, its measurements were fed signals with known answers, and short decks were run at tt. The rows below give each fault with its failing case, the fix now in the design or the benches, and the row, test or run that covers it. Figures for each covering run are in the README's results and the datasheet, with the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The pump parked its mirror gates at the rails while ``pumpon`` was low, so on every cp_en the sink mirror charged alone and vctrl fell from 0.85 to 0.29 V in 200 ns with ref and fb in phase.
+     - serious
+     - The mirrors run whenever bias_en is high and ``pumpon`` steers both currents to a dump node held at vctrl by the amplifier.
+     - The cp bench's start step (vctrl movement over 40 cycles after cp_en, ref and fb in phase) as the pump_start row, and the bias bench's start-up from bias_en to a settled pump, linebias and vcal as the bias_startup row, at tt, ss and ff. The loop bench starts with the logic's sequence.
+   * - R15
+     - About 3 pF of starving gates on vbn and vbp hung on diodes of a few kilohms, a pole at 14 to 15 MHz, in the loop's band.
+     - serious
+     - The replica bias of the line is stiffened so the pole of vctrl to vbn and vbp sits at least four times above the loop bandwidth.
+     - The cell bench's pole_mhz as the line_pole row at tt, ss and ff, and the model bench's pole_ratio.
+   * - R16
+     - One exponential was fitted to a transient that moved the wrong way and overshot, and the hold window began while D still moved, so the bandwidth and the sign of the static error were wrong.
+     - serious
+     - The bandwidth comes from a first-order fit to reference phase steps of ±20 ps that refuses a residual above 5 % of the step and an overshoot. The static error is taken only after a settling test passes.
+     - measure.step_fit and measure.static_error with their known-answer tests (a first-order response, an overshooting second-order response that is refused, an unsettled window that is refused), used by the loop bench.
+   * - R17
+     - The spacing bench took each tap's first crossing after the ``lin`` edge, so at D = 1.03 T it paired t12 with the previous cycle.
+     - serious
+     - Each tap is found after the previous tap's crossing.
+     - measure.tap_times with tests at D = 0.97 T and 1.03 T, used by the spacing bench.
+   * - R18
+     - The rings ran 4.3 to 7.0 % fast against their own sections, differently from section to section, and rang all four at once, so equal counts left sections 2.9 % apart and no count found 400 MHz.
+     - serious
+     - Stiffer bias rails, and rings counted one section at a time with the previous section held, as the logic counts them.
+     - The cell bench's ring_match_pct and ring_spread_pct as the ring_match and ring_spread rows, and the spacing bench's ring_match_pct.
+   * - R19
+     - The band nearest 128 at one temperature could sit at its end, and a colder die ran out of range with ``locked`` high.
+     - serious
+     - Bands are sized with margin for temperature drift and ring error, and the loop bench takes its band and trims from ring counts by the logic's rule.
+     - bands.py --temperature (band_temperature_misses, a run of its own, pending), the loop bench's calibration through the model, and the logic's cold-start cases that compare its codes with the model's.
+   * - R20
+     - A cell's rise and fall delays differed by 37 ps because the PMOS and NMOS legs carried 3 to 2.
+     - serious
+     - The NMOS and PMOS leg currents are rebalanced.
+     - The cell bench's edge_skew_ps as the edge_skew row at tt, ss and ff.
+   * - R21
+     - linebias moved its current 9.6 % for a 5 % supply step, a delay sensitivity near -0.9 against 0.5.
+     - serious
+     - The floor current comes from a supply-independent source and the supply share is sized from the ripple bench.
+     - The cell bench's supply_sensitivity and the ripple bench's displacement_pp_ps (supply_ripple row) at every corner and rate.
+   * - R22
+     - The loop gain was a third of the target and moved 8.6 times over the bands.
+     - serious
+     - The pump current follows the band and the capacitor is sized for 15 MHz at tt and 500 MHz.
+     - The loop bench's bandwidth_mhz (bandwidth and bandwidth_nominal rows) and the model bench's bandwidth_max_mhz over every band and rate.
+   * - R23
+     - The bottom of the control window had almost no gain, and the bands bench counted it in the band ends.
+     - serious
+     - The control stage has gain across the window, and band ends count only where the gain is at least a third of its value at vcal.
+     - The cell bench's gain_end_ratio as the gain_ends row, and tuning.band_range with its tests.
+   * - R24
+     - A bias trace already settled before its enable passed the start-up check.
+     - serious
+     - The start-up measurement requires the off state before the enable.
+     - startup.settling_time with a known-answer test on a flat trace that must be refused.
+   * - R25
+     - A NaN in a supply column gave power_mw = nan, and a lost t12 edge gave a static error of +1240 ps.
+     - serious
+     - wrdata refuses non-finite values, bench.figure refuses to print one, and line_delays refuses a jump of more than T/2.
+     - Tests on garbled inputs in tests/cases (NaN, ragged and text files, a lost edge at 0.97 T).
+   * - R26
+     - CI took 122 minutes on 8 cores, 834 CPU-minutes of benches, and the loop at ff and 500 MHz ended with no figure and no message.
+     - serious
+     - Every bench prints its CPU time, the README tables them, and the loop uses the specification's two-run form away from tt and 500 MHz. A bench that stops says why and exits non-zero.
+     - The CPU time that each bench prints in every sign-off run, and bench.run's stop path with its tests.
+   * - R27
+     - Trim code 7 had the width of code 8.
+     - minor
+     - Trim legs are whole numbers of one unit leg.
+     - The spacing bench's trim codes and the logic's out-of-range case.
+   * - R28
+     - The relock budget left out the wake path, about 38 T.
+     - minor
+     - The model counts the div8 release, the first clk8 edge, the synchroniser, bias_en and preset in every relock.
+     - The model bench's relock_cycles (relock row).
+   * - R29
+     - A reference lost during calibration was not flagged, because the PFD's guard was held in reset with pfd_en low.
+     - minor
+     - The guard watches the reference whenever the bias is on, and the logic restarts calibration when the reference returns.
+     - The PFD bench's guard check in calibration, and the logic's cases with the reference lost in the band and trim searches.
+   * - R30
+     - The bands bench fixed vcal at 0.85 V where the bias block gives 0.831 to 0.874 V.
+     - minor
+     - Benches take vcal from the bias block at their corner.
+     - The bands and model benches at each corner.
+   * - R31
+     - The PFD and pump benches fed icp from an ideal source, the buffers bench drove both taps through one RC, the lane bench had ideal edges and the counter bench accepted an extra count.
+     - minor
+     - Block benches feed and load blocks as the IP does, and the counter must give the exact count.
+     - The cp bench over the icp range from linebias, the buffers bench from a cell's edges, the lane bench from the buffers, and counter_count held at 0.
+   * - R32
+     - The loop and bands benches wrote doc/plots into the checkout during sign-off.
+     - minor
+     - Plots go under build/, and ``make plots`` copies them to doc/plots.
+     - The benches' plot options and the plots target.
+   * - R33
+     - Only the line taps carried a wire estimate.
+     - minor
+     - Wire estimates from a floor plan of the section cover the taps, vbn, vbp, vctrl, ringclk, the ring outputs and p0 to p11.
+     - doc/floorplan.md, the estimates in the line and top-level netlists, until the drawn section replaces them.

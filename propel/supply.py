@@ -1,0 +1,143 @@
+"""Edge displacement under supply ripple, and leakage from the kit's Liberty."""
+
+import collections
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+Displacement = collections.namedtuple("Displacement", "deviation peak_to_peak")
+Tone = collections.namedtuple("Tone", "amplitude phase")
+
+# an edge further than this share of a period from the one before it is taken as lost or extra
+EDGE_SLACK = 0.5
+
+
+class SupplyError(ValueError):
+    pass
+
+
+def _edges(values, name):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SupplyError(f"the {name} edges are not numeric: {error}") from error
+    if values.ndim != 1 or values.size == 0:
+        raise SupplyError(f"the {name} edges must be one non-empty list of times")
+    if not np.all(np.isfinite(values)):
+        raise SupplyError(f"the {name} edges hold a value that is not a number")
+    if np.any(np.diff(values) <= 0):
+        raise SupplyError(f"the {name} edges are not in rising time order")
+    return values
+
+
+def _regular(edges, period, name):
+    steps = np.diff(edges)
+    wrong = np.nonzero(np.abs(steps - period) > EDGE_SLACK * period)[0]
+    if wrong.size:
+        index = int(wrong[0])
+        raise SupplyError(f"the {name} edges at {edges[index] * 1e9:.4f} and {edges[index + 1] * 1e9:.4f} ns are "
+                          f"{steps[index] / period:.2f} periods apart, so an edge is lost or extra")
+
+
+def displacement(reference, output, period, start, cycles):
+    """Deviation from its mean of output_k - reference_k over `cycles` output edges from `start`.
+
+    Each output edge is paired with the reference edge that precedes the first one by the same count, so a
+    latency of any number of periods gives the same deviation.
+    """
+    reference = _edges(reference, "reference")
+    output = _edges(output, "output")
+    try:
+        period = float(period)
+        start = float(start)
+    except (TypeError, ValueError) as error:
+        raise SupplyError(f"the period and start must be numbers: {error}") from error
+    if not math.isfinite(period) or period <= 0 or not math.isfinite(start):
+        raise SupplyError(f"a period of {period} s from {start} s cannot be measured")
+    if int(cycles) != cycles or cycles < 2:
+        raise SupplyError(f"a window is two or more whole cycles, not {cycles!r}")
+    cycles = int(cycles)
+
+    window = output[output >= start]
+    if window.size < cycles:
+        raise SupplyError(f"only {window.size} output edges after {start * 1e9:.3f} ns, {cycles} needed")
+    window = window[:cycles]
+    # the edges just outside the window count too, so a lost first or last edge is caught
+    _regular(output[max(np.searchsorted(output, window[0]) - 1, 0):np.searchsorted(output, window[-1]) + 2],
+              period, "output")
+
+    first = int(np.searchsorted(reference, window[0], side="right")) - 1
+    if first < 0:
+        raise SupplyError(f"no reference edge comes before the output edge at {window[0] * 1e9:.4f} ns")
+    if first + cycles > reference.size:
+        raise SupplyError(f"the reference has {reference.size - first} edges from the window's start, {cycles} needed")
+    paired = reference[first:first + cycles]
+    _regular(reference[first:first + cycles + 1], period, "reference")
+
+    offset = window - paired
+    deviation = offset - offset.mean()
+    return Displacement(deviation, float(np.ptp(deviation)))
+
+
+def tone(deviation, period, frequency):
+    """Amplitude and phase (rad) of the sine at `frequency` that best fits a per-cycle deviation."""
+    deviation = np.asarray(deviation, dtype=float)
+    if deviation.ndim != 1 or deviation.size < 4 or not np.all(np.isfinite(deviation)):
+        raise SupplyError("a tone fit needs four or more finite values")
+    angle = 2 * math.pi * frequency * period * np.arange(deviation.size)
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+    return Tone(float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine)))
+
+
+def average_power(time, current, vdd, start, stop):
+    """Power (W) drawn from a supply over start to stop: the mean of -current (a source's current, negative while
+    it delivers) times vdd, integrated on the simulator's own points."""
+    try:
+        time = np.asarray(time, dtype=float)
+        current = np.asarray(current, dtype=float)
+        vdd, start, stop = float(vdd), float(start), float(stop)
+    except (TypeError, ValueError) as error:
+        raise SupplyError(f"the supply current is not numeric: {error}") from error
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise SupplyError(f"time and current must be equal lists of two or more samples, not {time.shape} and {current.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current)) and math.isfinite(vdd)):
+        raise SupplyError("the supply current holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise SupplyError("time does not rise from sample to sample")
+    if not time[0] <= start < stop <= time[-1]:
+        raise SupplyError(f"the window {start:.4g} to {stop:.4g} s is not inside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    return -float(np.trapezoid(values, points)) / (stop - start) * vdd
+
+
+def liberty_leakage(path, cells):
+    """{cell: mean leakage power in the Liberty's units} for the named cells, from cell_leakage_power."""
+    text = Path(path).read_text()
+    found = {}
+    for cell in cells:
+        match = re.search(rf'^\s*cell\s*\(\s*"?{re.escape(cell)}"?\s*\)\s*{{', text, re.M)
+        if not match:
+            raise SupplyError(f"{path} has no cell {cell}")
+        tail = text[match.end():]
+        following = re.search(r'^\s*cell\s*\(', tail, re.M)
+        body = tail[:following.start()] if following else tail
+        value = re.search(r'^\s*cell_leakage_power\s*:\s*([-+0-9.eE]+)', body, re.M)
+        if not value:
+            raise SupplyError(f"cell {cell} in {path} gives no cell_leakage_power")
+        found[cell] = float(value[1])
+    return found
+
+
+def liberty_unit(path):
+    """Leakage power unit of a Liberty file in watts."""
+    text = Path(path).read_text()[:20000]
+    match = re.search(r'leakage_power_unit\s*:\s*"?\s*([0-9.]+)\s*([munpf]?)W', text)
+    if not match:
+        raise SupplyError(f"{path} states no leakage_power_unit")
+    scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match[2]]
+    return float(match[1]) * scale

@@ -1,0 +1,194 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from propel import supply
+
+T = 2e-9
+PS = 1e-12
+RIPPLE = 25e6
+CYCLES = 40
+
+
+def edges(count=60, latency=2.3e-9, amplitude=0.0, phase=0.0, frequency=RIPPLE):
+    reference = 0.5e-9 + T * np.arange(count)
+    output = reference + latency + amplitude * np.sin(2 * math.pi * frequency * reference + phase)
+    return reference, output
+
+
+# displacement
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, math.pi / 20, 1.0, 2.5])
+def test_sine_gives_twice_its_amplitude(phase):
+    reference, output = edges(amplitude=12 * PS, phase=phase)
+    result = supply.displacement(reference, output, T, 5e-9, CYCLES)
+    assert result.peak_to_peak == pytest.approx(24 * PS, rel=0.01)
+    assert result.deviation.size == CYCLES
+    assert np.mean(result.deviation) == pytest.approx(0, abs=1e-3 * PS)
+
+
+def test_amplitudes_in_both_orders():
+    reference, small = edges(amplitude=5 * PS)
+    _, large = edges(amplitude=20 * PS)
+    first = supply.displacement(reference, small, T, 5e-9, CYCLES).peak_to_peak
+    second = supply.displacement(reference, large, T, 5e-9, CYCLES).peak_to_peak
+    assert first == pytest.approx(10 * PS, rel=0.01)
+    assert second == pytest.approx(40 * PS, rel=0.01)
+
+
+def test_constant_delay_gives_zero():
+    reference, output = edges(latency=1.234e-9)
+    assert supply.displacement(reference, output, T, 5e-9, CYCLES).peak_to_peak == pytest.approx(0, abs=1e-6 * PS)
+
+
+def test_latency_over_a_period_gives_the_same_deviation():
+    reference, near = edges(latency=0.4e-9, amplitude=8 * PS)
+    _, far = edges(latency=0.4e-9 + 3 * T, amplitude=8 * PS)
+    first = supply.displacement(reference, near, T, 5e-9, CYCLES)
+    second = supply.displacement(reference, far, T, 11e-9, CYCLES)
+    assert second.deviation == pytest.approx(first.deviation, abs=1e-3 * PS)
+
+
+def test_late_output_reads_positive():
+    reference, output = edges()
+    output[20] += 30 * PS
+    result = supply.displacement(reference, output, T, 0.4e-9, CYCLES)
+    index = int(np.argmax(result.deviation))
+    assert result.deviation[index] > 0
+    assert output[index] == pytest.approx(output[20])
+    assert result.peak_to_peak == pytest.approx(30 * PS, rel=1e-6)
+
+
+def test_lost_output_edge_refused():
+    reference, output = edges(amplitude=5 * PS)
+    with pytest.raises(supply.SupplyError, match="lost or extra"):
+        supply.displacement(reference, np.delete(output, 20), T, 5e-9, CYCLES)
+
+
+def test_lost_reference_edge_refused():
+    reference, output = edges(amplitude=5 * PS)
+    with pytest.raises(supply.SupplyError, match="lost or extra"):
+        supply.displacement(np.delete(reference, 25), output, T, 5e-9, CYCLES)
+
+
+def test_extra_output_edge_refused():
+    reference, output = edges()
+    extra = np.sort(np.append(output, output[15] + 0.3e-9))
+    with pytest.raises(supply.SupplyError, match="lost or extra"):
+        supply.displacement(reference, extra, T, 5e-9, CYCLES)
+
+
+def test_lost_edge_just_outside_the_window_refused():
+    reference, output = edges()
+    first = int(np.searchsorted(output, 5e-9))
+    with pytest.raises(supply.SupplyError, match="lost or extra"):
+        supply.displacement(reference, np.delete(output, first + CYCLES), T, 5e-9, CYCLES)
+
+
+def test_nan_refused():
+    reference, output = edges(amplitude=5 * PS)
+    output[10] = np.nan
+    with pytest.raises(supply.SupplyError, match="not a number"):
+        supply.displacement(reference, output, T, 5e-9, CYCLES)
+    with pytest.raises(supply.SupplyError):
+        supply.displacement(reference, edges()[1], float("nan"), 5e-9, CYCLES)
+
+
+def test_short_window_refused():
+    reference, output = edges(count=20)
+    with pytest.raises(supply.SupplyError, match="needed"):
+        supply.displacement(reference, output, T, 5e-9, CYCLES)
+
+
+def test_garbled_input_refused():
+    reference, output = edges()
+    with pytest.raises(supply.SupplyError):
+        supply.displacement(reference, ["a"] * output.size, T, 5e-9, CYCLES)
+    with pytest.raises(supply.SupplyError, match="order"):
+        supply.displacement(reference, output[::-1], T, 5e-9, CYCLES)
+
+
+# tone fit
+
+def test_tone_finds_amplitude_and_phase():
+    cycle = np.arange(CYCLES)
+    deviation = 7 * PS * np.sin(2 * math.pi * RIPPLE * T * cycle + 0.6) + 2 * PS
+    fit = supply.tone(deviation, T, RIPPLE)
+    assert fit.amplitude == pytest.approx(7 * PS, rel=1e-6)
+    assert fit.phase == pytest.approx(0.6, abs=1e-6)
+
+
+# liberty
+
+LIBERTY = """library ("test") {
+    leakage_power_unit : "1nW";
+    cell ("sky130_fd_sc_hd__dfrtp_1") {
+        leakage_power () {
+            value : 0.5;
+        }
+        cell_leakage_power : 0.0116;
+    }
+    cell ("sky130_fd_sc_hd__inv_1") {
+        cell_leakage_power : 0.0020;
+    }
+    cell ("sky130_fd_sc_hd__nand2_1") {
+        area : 3.75;
+    }
+}
+"""
+
+
+def test_liberty_leakage(tmp_path):
+    path = tmp_path / "cells.lib"
+    path.write_text(LIBERTY)
+    found = supply.liberty_leakage(path, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_1"])
+    assert found == {"sky130_fd_sc_hd__inv_1": pytest.approx(0.0020), "sky130_fd_sc_hd__dfrtp_1": pytest.approx(0.0116)}
+    assert supply.liberty_unit(path) == pytest.approx(1e-9)
+
+
+def test_liberty_cell_without_leakage_refused(tmp_path):
+    path = tmp_path / "cells.lib"
+    path.write_text(LIBERTY)
+    with pytest.raises(supply.SupplyError, match="cell_leakage_power"):
+        supply.liberty_leakage(path, ["sky130_fd_sc_hd__nand2_1"])
+    with pytest.raises(supply.SupplyError, match="no cell"):
+        supply.liberty_leakage(path, ["sky130_fd_sc_hd__dfxtp_1"])
+
+
+# supply power
+
+def test_constant_current_power():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full(time.size, -2e-6)
+    assert supply.average_power(time, current, 1.8, 1e-9, 9e-9) == pytest.approx(3.6e-6, rel=1e-9)
+
+
+def test_pulsed_current_power_over_whole_cycles():
+    time = np.linspace(0, 8e-9, 8001)
+    current = np.where((time % T) < 0.5e-9, -40e-6, -1e-6)
+    power = supply.average_power(time, current, 1.8, 2e-9, 6e-9)
+    assert power == pytest.approx((0.25 * 40e-6 + 0.75 * 1e-6) * 1.8, rel=2e-3)
+
+
+def test_sunk_current_reads_negative():
+    time = np.linspace(0, 4e-9, 41)
+    assert supply.average_power(time, np.full(time.size, 1e-6), 1.8, 0, 4e-9) == pytest.approx(-1.8e-6)
+
+
+def test_power_window_outside_run_refused():
+    time = np.linspace(0, 4e-9, 41)
+    with pytest.raises(supply.SupplyError, match="not inside"):
+        supply.average_power(time, -np.ones(time.size), 1.8, 1e-9, 5e-9)
+
+
+def test_power_nan_refused():
+    time = np.linspace(0, 4e-9, 41)
+    current = -np.ones(time.size)
+    current[7] = np.nan
+    with pytest.raises(supply.SupplyError, match="not a number"):
+        supply.average_power(time, current, 1.8, 0, 4e-9)

@@ -42,9 +42,9 @@ Each block is one SPICE subcircuit in its own file under spice/. The line (cell0
 | endcell | in out hold band0 band1 vbn vbp vdd vss | One line cell at mid trim, for cell0 and cell13. Its sizes come from the same parameters as the section's cells. `hold` opens its input switch and holds its input low (cell13 while section 3 rings, tied low on cell0). |
 | section | in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss | Three cells. Each cell's NMOS and PMOS starving devices are split into a leg driven from vbn and vbp, band legs (two bits, four bands) and binary-weighted trim legs (four bits, step 0.8 %, range ±6 % of the section delay). Band and trim legs are width fractions of the driven leg, so their effect in percent holds as vctrl moves. `ring` switches cell 1's input from `in` to t3, and cells 2 and 3 see an always-on copy of that switch, so every cell has the same input load. `rout` is t3 gated by `ring`. `hold` is the previous section's `ring`: it opens cell 1's switch from `in` and holds cell 1's input low, so a ringing section's t3 drives one cell input, as it does in the line. The estimated wire capacitance of every tap stays in the schematic until the section is drawn. |
 | linebias | vctrl en vbn vbp icp vdd vss | Turns vctrl into the starving gate voltages, with currents that rise in proportion to vdd so that the line's delay is compensated for supply ripple. `icp` is a fixed fraction of its replica current, so the pump tracks the line. |
-| pfd | ref fb en up upb dn dnb reflost vdd vss | Tri-state PFD of kit flip-flops with a matched delay in its reset path (reset pulse 0.15 to 0.5 ns at every corner). `ref` is `lin` and `fb` is t12. Held reset while `en` is low, it discards the first `lin` edge after `en` rises (see Start). A missing-edge guard ends any up or dn pulse longer than about 1.5T and raises `reflost`, which holds the pump off without the logic, because the logic's clock stops with the reference. |
-| cp | up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss | Current-steering charge pump whose unity-gain amplifier holds the idle switch nodes at vctrl. Up and down currents match within 4 % across the control window (0.5 to 1.2 V, confirmed by its bench at every corner). `preset` drives vctrl to vcal. With `en` low the pump and its amplifier are off and vctrl floats on the MIM. |
-| lf | vctrl vss | sky130_fd_pr__cap_mim_m3_1, about 1 to 3 pF. The loop is first order, so there is no resistor. |
+| pfd | ref fb clk en guard up upb dn dnb reflost vdd vss | Tri-state PFD of kit flip-flops with a matched delay in its reset path (reset pulse 0.15 to 0.5 ns at every corner). `ref` is `lin` and `fb` is t12. Held reset while `en` is low, it discards the first `lin` edge after `en` rises (see Start). A missing-edge guard watches `clk` (refbuf's `rout`) with two RC timers, one for a clock stuck low and one for a clock stuck high, and raises `reflost` about 1.5T after the last edge. Its flop is reset by `guard` (bias_en), so it works during calibration as well as in lock. `reflost` holds the pump off without the logic, because the logic's clock stops with the reference, and stays set until bias_en falls. |
+| cp | up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss | Current-steering charge pump of wide-swing cascode mirrors, three times icp, whose unity-gain amplifier holds the idle switch nodes at vctrl. Up and down currents match within 4 % across the control window (0.5 to 1.2 V, confirmed by its bench at every corner with icp from linebias). The mirrors and the amplifier run whenever bias_en is high. With `en` low, or `reflost` or `preset` high, both currents are steered into the amplifier's output node and none reaches vctrl, which floats on the MIM, so a start from `en` finds the mirrors already biased. `preset` drives vctrl to vcal. |
+| lf | vctrl vss | sky130_fd_pr__cap_mim_m3_1, one plate of 13.55 µm (0.39 pF). With the gates on vctrl the loop sees about 0.44 pF at tt. The loop is first order, so there is no resistor. |
 | bias | en iamp vcal vdd vss | Self-biased mirror with a sky130_fd_pr__res_high_po resistor and a start-up circuit. It biases the pump's amplifier and gives vcal, the centre of the control window. Every current is zero with `en` low. |
 | obuf, obufi | in en out vdd vss | Non-inverting and inverting phase buffers with one first-stage design, delays equal within 2 ps at every corner. Each drives 50 fF. |
 | fld | lin p0 ... p11 t13 en rst fl_fast fl_slow early late vdd vss | Kit flip-flops clocked by `lin` through an obuf replica, so the buffer delay cancels. p3, p6 and p9 give the window 2T/3 < D < 4T/3, and outside it fl_fast or fl_slow. Late is p11 still low, and early is t13 (through obufi) already high, so the lock window is 12T/13 < D < 12T/11. It discards the first two `lin` edges after `en`, and its outputs hold until `rst`. |
@@ -63,7 +63,7 @@ The logic is SystemVerilog under rtl/, clocked by clk8 (at most 75 MHz) and rese
 | Step | Action |
 |---|---|
 | Start | bias_en and obuf_en, then a settling count of clk8 cycles, set from the slowest measured start-up of bias, vcal and linebias, then preset, so vctrl sits at vcal. |
-| Calibration | The pump and PFD are off and vctrl is held at vcal, with `lin` quiet. From the slowest band upward each section rings in turn for 8 clk8 cycles (64 T), and the band whose mean count is nearest 128 is kept, the slower on a tie. A count with ovf set is taken as too fast. Then each section's trim is searched so that its count is nearest the mean of the four. A section still more than two counts off at a trim end sets its sect_fail bit and cal_fail. |
+| Calibration | The pump and PFD are off and vctrl is held at vcal, with `lin` quiet. From the slowest band upward each section rings in turn for 8 clk8 cycles (64 T) with the section before it held, and the band whose mean count is nearest 128 is kept, the slower on a tie. A count with ovf set is taken as too fast. The four counts at mid code (8) in the kept band sum to the target S. Each section's trim is then found by successive approximation from bit 3 down, keeping a bit while 4·count ≤ S, and code + 1 is counted once more so that the code with the smaller |4·count − S| is kept, the lower on a tie. A section more than two counts off (|4·count − S| > 8) sets its sect_fail bit and cal_fail. A reference lost during calibration raises `reflost`, and calibration starts again when the reference returns. |
 | Lanes | A lane's code is a position from 0 to 95. The logic moves a lane one position a clk8 cycle, and changes a select only in a cycle in which that select's tap already has zero weight and keeps it. |
 | Lock | line_en, pfd_en and fld_en rise together and preset falls, and cp_en follows. FLD flags are ignored for the first clk8 cycle, and fld_rst pulses after each read. Locked is declared after 32 clk8 cycles with neither early nor late, and lost after 4 with either. |
 | Recovery | fl_fast, fl_slow, reflost, or no lock within a time-out restarts from preset without a new calibration. After three such restarts calibration runs again. |
@@ -139,3 +139,7 @@ The edge model propagates every edge through every cell, with each cell's delay 
 | The lock-range budget holds across temperature. | A band kept near its end at one temperature could run out of range as the die moved, with `locked` still high. |
 | The IP has separate supply pins for the line, the phase buffers, the lanes, the loop (PFD, pump and bias) and the digital blocks. | Each branch's share of the power is measured apart, and the line's supply is kept away from the digital blocks' noise. |
 | linebias is enabled by bias_en, not line_en. | The rings need vbn and vbp during calibration while line_en holds `lin` quiet, and vbn and vbp take tens of nanoseconds to settle, which would otherwise eat the first cycles of every lock. |
+| The pump's mirrors and amplifier run whenever bias_en is high, and a low `pumpon` steers both currents to a dump node. | Parked mirrors started cold on every cp_en, so the first reset pulses only sank and vctrl collapsed from 0.85 to 0.29 V. |
+| The PFD's missing-edge guard watches refbuf's `rout` and is reset by bias_en, and the PFD gains `clk` and `guard` ports. | With the guard held in reset by pfd_en, a reference lost during calibration went unflagged and the count overflowed. |
+| The MIM is 0.39 pF. | With the pump at three times icp, 15 MHz at tt and 500 MHz needs about 0.44 pF on vctrl, gates included. |
+| Trims are found by successive approximation against the sum of the four mid-code counts. | A search over all sixteen codes took sixteen windows a section, and the sum avoids a division in the logic. |
