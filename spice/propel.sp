@@ -23,7 +23,8 @@ xline lout lin t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 ring0 ring1 ring2 ring
 + vctrl bias_en vbn vbp icp vdd_line vss line
 
 * phase detector, pump and filter
-xpfd lin t12 pfd_en up upb dn dnb reflost vdd_loop vss pfd
+* the missing-edge guard watches the free-running reference and is armed from bias_en, so it also covers calibration
+xpfd lin t12 rout pfd_en bias_en up upb dn dnb reflost vdd_loop vss pfd
 xcp up upb dn dnb cp_en reflost preset vcal icp iamp vctrl vdd_loop vss cp
 xlf vctrl vss lf
 xbias bias_en iamp vcal vdd_loop vss bias
@@ -41,6 +42,20 @@ xb8 t8 obuf_en p8 vdd_buf vss obuf
 xb9 t9 obuf_en p9 vdd_buf vss obufi
 xb10 t10 obuf_en p10 vdd_buf vss obuf
 xb11 t11 obuf_en p11 vdd_buf vss obufi
+
+* phase wires to the four lanes, 10 fF each until the floor plan gives them
+Cwp0 p0 vss 10f
+Cwp1 p1 vss 10f
+Cwp2 p2 vss 10f
+Cwp3 p3 vss 10f
+Cwp4 p4 vss 10f
+Cwp5 p5 vss 10f
+Cwp6 p6 vss 10f
+Cwp7 p7 vss 10f
+Cwp8 p8 vss 10f
+Cwp9 p9 vss 10f
+Cwp10 p10 vss 10f
+Cwp11 p11 vss 10f
 
 * false-lock detector and ring counter
 xfld lin p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 t13 fld_en fld_rst fl_fast fl_slow early late vdd_dig vss fld
