@@ -11,7 +11,7 @@ import numpy as np
 
 from propel import kit, measure, spice
 
-from . import params
+from . import params, plant
 
 BANDS = range(4)
 VCTRL_POINTS = [0.5, 0.85, 1.2]
@@ -23,10 +23,10 @@ TRIM_CODES = [8, 0, 15, 1, 2, 4]
 TRIM_BANDS_FULL = [1]
 RING_START = 0.3e-9
 RING_FIRST = 3.0e-9
-RING_WINDOW = 2.8e-9
-RING_SKIP = 0.5e-9
+RING_EXTRA = 0.2e-9
+RING_PERIOD = 0.9e-9
 SWEEP_STEP = 0.1
-STARTUP_STOP = 150e-9
+STARTUP_STOP = 120e-9
 STARTUP_EDGE = 1e-9
 PRESET_EDGE = 2e-9
 PRESET_STOP = 60e-9
@@ -35,6 +35,9 @@ SETTLED_SHARE = 0.01
 FREQUENCY_C = 1e6
 TAPS = ["lin", "t1", "t2", "t3", "t4"]
 LOOP_BLOCKS = ["pfd", "cp", "lf", "bias"]
+PFD_START = 0.5e-9
+PFD_EDGES = 5
+GUARD_WAIT = 8e-9
 
 
 class FitError(RuntimeError):
@@ -139,45 +142,50 @@ def run_cells(corner, folder, log):
     return table, cpu
 
 
-def ring_schedule():
-    windows, time = [], RING_START
-    for index, code in enumerate(TRIM_CODES):
-        length = RING_FIRST if index == 0 else RING_WINDOW
-        windows.append((code, time, time + length))
-        time += length
-    return windows
+def slowest_ring(cells, vcal):
+    """Twice the slowest band's section delay at vcal, from the cell run, an upper bound on its ring period."""
+    points = [index for index in range(len(VCTRL_POINTS)) if np.all(np.isfinite(cells[0, index]))]
+    section = [cells[0, index, :3].sum() / 2 for index in points]
+    return 2 * float(np.interp(vcal, [VCTRL_POINTS[index] for index in points], section))
 
 
-def run_rings(corner, vcal, folder, log):
+def run_rings(corner, vcal, folder, log, cells):
     """Ring periods of the section alone at vcal in every band: codes 8, 0 and 15, and every bit in some bands."""
-    windows = ring_schedule()
-    lines = section_bench([(start if index else 0, code) for index, (code, start, _) in enumerate(windows)],
-                          [(0, 0), (RING_START, 1)])
-    lines[1] = f"vvctrl vctrl 0 {vcal:.4f}"
+    # each code gets its own run from the operating point, because a trim step kicks the shared bias rails,
+    # which then take several times the bias pole's time constant to settle
+    scale = max(1.0, slowest_ring(cells, vcal) / RING_PERIOD)
+    stop = RING_START + (RING_FIRST + RING_EXTRA) * scale
+    skip = RING_START + 1.0e-9 * scale
+    lines = [line for line in section_bench([(0, TRIM_CODES[0])], [(0, 0), (RING_START, 1)])
+             if not line.startswith(("vvctrl", "vtrim"))]
+    lines.append(f"vvctrl vctrl 0 {vcal:.4f}")
+    lines += [pin(f"trim{bit}", TRIM_CODES[0] >> bit & 1) for bit in range(4)]
     lines.append("vin lout 0 0")
     lines += [".options method=trap", ".control"]
     used = {}
     for band in BANDS:
-        # the other bands stop after codes 8, 0 and 15
-        used[band] = windows if band in TRIM_BANDS_FULL else windows[:3]
+        used[band] = TRIM_CODES if band in TRIM_BANDS_FULL else TRIM_CODES[:3]
         lines.append(f"alter vband0 dc = {corner.vdd if band & 1 else 0}")
         lines.append(f"alter vband1 dc = {corner.vdd if band & 2 else 0}")
-        lines.append(f"tran 20p {used[band][-1][2]:.4g}")
-        lines.append(f"wrdata ring_{band}.txt v(t1)")
-        lines.append("destroy all")
+        for code in used[band]:
+            for bit in range(4):
+                lines.append(f"alter vtrim{bit} dc = {corner.vdd if code >> bit & 1 else 0}")
+            lines.append(f"tran 20p {stop:.4g}")
+            lines.append(f"wrdata ring_{band}_{code}.txt v(t1)")
+            lines.append("destroy all")
     lines.append(".endc")
     blocks = ["endcell", "section", "linebias", "obuf", "obufi"]
     deck = spice.deck(f"model rings at {corner.name}", corner, "\n".join(lines), blocks=blocks)
     _, _, cpu = spice.run(deck, folder, "rings")
     periods = {}
     for band in BANDS:
-        data = spice.wrdata(folder / f"ring_{band}.txt", ["t1"])
         found = {}
-        for index, (code, start, end) in enumerate(used[band]):
+        for code in used[band]:
+            data = spice.wrdata(folder / f"ring_{band}_{code}.txt", ["t1"])
             spans, count = 0.0, 0
             for edge in ("rise", "fall"):
                 edges = measure.crossings(data["time"], data["t1"], corner.vdd / 2, edge)
-                inside = edges[(edges > start + (RING_SKIP if index else 1.0e-9)) & (edges <= end)]
+                inside = edges[edges > skip]
                 if inside.size >= 2:
                     spans += inside[-1] - inside[0]
                     count += inside.size - 1
@@ -224,29 +232,76 @@ def run_pump(corner, folder, log):
     return {"vcal": float(vcal), "vctrl": vctrl, "up": up, "down": down, "replica": replica}, cpu
 
 
+def clock_pwl(rises, period, ramp=100e-12):
+    """A clock high for half a period after each rise, with linear ramps, as pwl points."""
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + period / 2
+        points.append(f"{rise - ramp / 2:.5g} 0 {rise + ramp / 2:.5g} {{vdd}}")
+        points.append(f"{fall - ramp / 2:.5g} {{vdd}} {fall + ramp / 2:.5g} 0")
+    return " ".join(points)
+
+
+def pfd_connections(top=None):
+    """Port to net of the PFD in the top level, for the nets that drive its guard."""
+    ports = kit.ports("pfd")
+    for line in Path(top or kit.ROOT / "spice" / "propel.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xpfd":
+            nets = words[1:-1]
+            if len(nets) != len(ports):
+                raise FitError(f"the top level connects {len(nets)} nets to the PFD's {len(ports)} ports")
+            return dict(zip(ports, nets))
+    raise FitError("the top level has no instance xpfd")
+
+
+def guard_kind(top=None):
+    """What the PFD's missing-edge guard watches and the enable that clears it, from the netlists.
+
+    A PFD with a clk port times the reference itself, else it times a lone up or down pulse.
+    """
+    connections = pfd_connections(top)
+    watch = "reference" if "clk" in connections else "pulse"
+    clear = connections.get("guard", connections.get("en"))
+    if clear not in plant.BITS:
+        raise FitError(f"the PFD's guard is cleared by {clear}, which is not one of the logic's enables")
+    return watch, clear
+
+
 def run_pfd(corner, folder, log, fref=500e6):
-    """Reset pulse of the PFD with ref and fb in phase, loaded by the pump."""
+    """Reset pulse of the PFD with ref and fb in phase, loaded by the pump, then the guard once ref stops."""
     period = 1 / fref
+    watch, clear = guard_kind()
+    ref = [PFD_START + cycle * period for cycle in range(PFD_EDGES)]
+    fb = ref + [ref[-1] + period]
     lines = ["vdd vdd 0 {vdd}", "vvctrl vctrl 0 0.85"]
     lines.append("xbias vdd iamp vcal vdd 0 bias")
     lines.append("xlinebias vctrl vdd vbn vbp icp vdd 0 linebias")
     # en rises after the operating point, so the missing-edge flop starts cleared as it does in the IP
     lines.append(stepped("pfd_en", [(0, 0), (0.2e-9, 1)]))
-    lines.append("xpfd ref fb pfd_en up upb dn dnb reflost vdd 0 pfd")
-    lines.append("xcp up upb dn dnb vdd reflost 0 vcal icp iamp vctrl vdd 0 cp")
-    for name in ("ref", "fb"):
-        lines.append(f"v{name} {name}_src 0 pulse(0 {{vdd}} 0.5n 100p 100p {period / 2 - 100e-12:.4g} {period:.4g})")
+    outputs = {name: name for name in ("ref", "fb", "up", "upb", "dn", "dnb", "reflost")}
+    lines.append(kit.instance("xpfd", "pfd", {**outputs, "en": "pfd_en", "vdd": "vdd", "vss": "0"},
+                              defaults={"clk": "ref", "guard": "pfd_en"}))
+    lines.append(kit.instance("xcp", "cp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "vdd",
+                                            "reflost": "reflost", "preset": "0", "vcal": "vcal", "icp": "icp",
+                                            "iamp": "iamp", "vctrl": "vctrl", "vdd": "vdd", "vss": "0"}))
+    for name, rises in (("ref", ref), ("fb", fb)):
+        lines.append(f"v{name} {name}_src 0 pwl({clock_pwl(rises, period)})")
         lines.append(f"r{name} {name}_src {name} 100")
-    stop = 0.5e-9 + 3.6 * period
-    lines += [".options method=trap", f".tran 10p {stop:.4g}", ".control", "run", "wrdata pfd.txt v(up) v(dn)", ".endc"]
+    stop = fb[-1] + GUARD_WAIT
+    lines += [".options method=trap", f".tran 10p {stop:.4g}", ".control", "run",
+              "wrdata pfd.txt v(up) v(dn) v(ref) v(fb) v(reflost)", ".endc"]
     deck = spice.deck(f"model pfd at {corner.name}", corner, "\n".join(lines), blocks=["bias", "linebias", "pfd", "cp"])
     _, _, cpu = spice.run(deck, folder, "pfd")
-    data = spice.wrdata(folder / "pfd.txt", ["up", "dn"])
+    data = spice.wrdata(folder / "pfd.txt", ["up", "dn", "ref", "fb", "reflost"])
+    half = corner.vdd / 2
+
+    # reset pulses of the in-phase edges, the first one after en skipped
     widths = []
     for name in ("up", "dn"):
-        rises = measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
-        falls = measure.crossings(data["time"], data[name], corner.vdd / 2, "fall")
-        rises = rises[rises > 0.5e-9 + 1.5 * period]
+        rises = measure.crossings(data["time"], data[name], half, "rise")
+        falls = measure.crossings(data["time"], data[name], half, "fall")
+        rises = rises[(rises > PFD_START + 1.5 * period) & (rises < ref[-1] + period / 2)]
         for rise in rises:
             fall = measure.following([rise], falls)[0]
             if math.isfinite(fall):
@@ -254,8 +309,21 @@ def run_pfd(corner, folder, log, fref=500e6):
     if len(widths) < 2:
         raise FitError("the PFD gave no reset pulses with ref and fb in phase")
     pulse = float(np.mean(widths))
-    log(f"pfd: cpu {cpu:.1f} s, reset pulse {pulse * 1e12:.1f} ps from {len(widths)} pulses")
-    return pulse, cpu
+
+    # guard: from the lone fb edge, or from the last ref edge where the guard times the reference
+    lost = measure.crossings(data["time"], data["reflost"], half, "rise")
+    last_ref = measure.crossings(data["time"], data["ref"], half, "fall")[-1]
+    last_fb = measure.crossings(data["time"], data["fb"], half, "rise")[-1]
+    if lost.size == 0:
+        raise FitError(f"reflost never rose within {GUARD_WAIT * 1e9:g} ns of the reference stopping")
+    if lost[0] < last_ref:
+        raise FitError(f"reflost rose at {lost[0] * 1e9:.2f} ns with the reference still running")
+    origin = last_ref if watch == "reference" else last_fb
+    guard = {"delay": float(lost[0] - origin), "watch": watch, "clear": clear}
+    log(f"pfd: cpu {cpu:.1f} s, reset pulse {pulse * 1e12:.1f} ps from {len(widths)} pulses, guard on the "
+        f"{watch} trips {guard['delay'] * 1e9:.2f} ns after its last edge ({(lost[0] - ref[-1]) * 1e9:.2f} ns "
+        f"after the last rising ref edge), cleared by {clear}")
+    return pulse, guard, cpu
 
 
 def settle_time(time, value, start, tolerance):
@@ -291,6 +359,11 @@ def run_startup(corner, vcal, folder, log):
     lines.append("xlfalone cnode 0 lf")
     lines.append("rcnode cnode 0 1e12")
     lines.append("icnode 0 cnode dc 0 ac 1")
+    # and the whole of vctrl at vcal, with the gates of linebias and the idle pump on it
+    lines.append(f"vctotal ctotal 0 dc {vcal:.4f} ac 1")
+    lines.append("xlftotal ctotal 0 lf")
+    lines.append("xlinebiastotal ctotal vdd vbntotal vbptotal icptotal vdd 0 linebias")
+    lines.append("xcptotal 0 vdd 0 vdd vdd 0 0 vcal icptotal iamp ctotal vdd 0 cp")
     lines += [".options method=trap", ".control"]
     lines.append(f"tran 1n {STARTUP_STOP:.4g}")
     lines.append("wrdata startup.txt v(vcal) v(iamp) v(vbn) v(vbp)")
@@ -300,7 +373,7 @@ def run_startup(corner, vcal, folder, log):
     lines.append("wrdata preset.txt v(vctrl) v(vcal)")
     lines.append("destroy all")
     lines.append(f"ac dec 20 1e5 1e10")
-    lines.append("wrdata ac.txt vm(vbn) vm(vbp) vm(cnode)")
+    lines.append("wrdata ac.txt vm(vbn) vm(vbp) vm(cnode) mag(i(vctotal))")
     lines.append(".endc")
     blocks = ["bias", "cp", "lf", "endcell", "section", "linebias"]
     body = f".include {kit.ROOT / 'spice' / 'line.sp'}\n" + "\n".join(lines)
@@ -328,10 +401,13 @@ def run_startup(corner, vcal, folder, log):
         poles[name] = float(np.interp(low / math.sqrt(2), [gain[index], gain[index - 1]],
                                       [frequency[index], frequency[index - 1]]))
     impedance = float(np.interp(FREQUENCY_C, frequency, table[:, 5]))
-    capacitance = 1 / (2 * math.pi * FREQUENCY_C * impedance)
+    mim = 1 / (2 * math.pi * FREQUENCY_C * impedance)
+    capacitance = float(np.interp(FREQUENCY_C, frequency, table[:, 7])) / (2 * math.pi * FREQUENCY_C)
+    if not (math.isfinite(capacitance) and capacitance > mim):
+        raise FitError(f"vctrl holds {capacitance * 1e12:.3f} pF against {mim * 1e12:.3f} pF of mim alone")
     log(f"start-up: cpu {cpu:.1f} s, " + ", ".join(f"{name} {value * 1e9:.1f} ns" for name, value in times.items())
         + f", preset from 0 V {preset * 1e9:.1f} ns, bias pole vbn {poles['vbn'] / 1e6:.1f} MHz "
-          f"vbp {poles['vbp'] / 1e6:.1f} MHz, mim {capacitance * 1e12:.3f} pF")
+          f"vbp {poles['vbp'] / 1e6:.1f} MHz, mim {mim * 1e12:.3f} pF, vctrl in all {capacitance * 1e12:.3f} pF")
     return times, preset, poles, capacitance, cpu
 
 
@@ -358,7 +434,7 @@ def trim_weights(periods):
     return weights
 
 
-def assemble(corner, cells, rings, pump, pulse, startup, seed_note=""):
+def assemble(corner, cells, rings, pump, pulse, guard, startup):
     times, preset, poles, capacitance = startup
     replica = np.interp(VCTRL_POINTS, pump["vctrl"], pump["replica"])
     laws = []
@@ -403,6 +479,7 @@ def assemble(corner, cells, rings, pump, pulse, startup, seed_note=""):
                  "down": [float(v) for v in pump["down"]]},
         "capacitance": capacitance,
         "reset_pulse": pulse,
+        "guard": guard,
         "bias_pole": min(poles.values()),
         "startup": {"bias": max(times["vcal"], times["iamp"]), "linebias": max(times["vbn"], times["vbp"]),
                     "preset": preset},
@@ -425,16 +502,16 @@ def fit(corner, folder, seed=None, log=None):
     cpu = 0.0
     pump, used = run_pump(corner, folder, log)
     cpu += used
-    pulse, used = run_pfd(corner, folder, log)
+    pulse, guard, used = run_pfd(corner, folder, log)
     cpu += used
     cells, used = run_cells(corner, folder, log)
     cpu += used
-    rings, used = run_rings(corner, pump["vcal"], folder, log)
+    rings, used = run_rings(corner, pump["vcal"], folder, log, cells)
     cpu += used
     *startup, used = run_startup(corner, pump["vcal"], folder, log)
     cpu += used
     log(f"fit: cpu {cpu:.1f} s")
-    table = assemble(corner, cells, rings, pump, pulse, startup)
+    table = assemble(corner, cells, rings, pump, pulse, guard, startup)
     table["generated"] = f"python3 -m model.fit --corner {corner.name} --write PATH"
     result = params.Parameters(table)
     result.cpu_s = cpu

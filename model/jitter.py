@@ -2,6 +2,9 @@
 
 import dataclasses
 import math
+import os
+import re
+from pathlib import Path
 
 import numpy as np
 
@@ -14,8 +17,10 @@ LOW, HIGH = 100e3, 250e6
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 10e-12
 KICKS_PER_EDGE = 10
+KICK_FIRST = 5
 KICK_SPAN = (-0.4, 1.4)
 NOISE_POINTS = 10
+EDGE_POINTS = (0.2, 0.35, 0.5, 0.65, 0.8)
 
 
 class JitterError(RuntimeError):
@@ -41,16 +46,42 @@ class Sensitivity:
     cpu: float
 
 
-def _legs(band):
-    """Starving legs of one cell in this band, nmos and pmos widths that are switched on."""
-    nmos, pmos = [8.0], [24.0]
-    if band & 1:
-        nmos.append(3.5)
-        pmos.append(10.5)
-    if band & 2:
-        nmos.append(7.5)
-        pmos.append(22.5)
-    return nmos, pmos
+def section_text():
+    """The section subcircuit as the decks include it, from signoff's netlist or from spice/."""
+    paths = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else []
+    for path in paths + [kit.ROOT / "spice" / "section.sp"]:
+        if path.exists():
+            match = re.search(r"^\.subckt\s+section\b.*?^\.ends", path.read_text(), re.M | re.S | re.I)
+            if match:
+                return match[0]
+    raise JitterError("no section subcircuit to read the starving legs from")
+
+
+def legs(band, text=None):
+    """Starving legs of the section's first cell that conduct in this band at mid trim, as (w, l, nf) by type.
+
+    The driven leg is Xs1, the band legs Xb1 0 to 2 for band0, band1 and band3, and the mid code is trim3's Xr13.
+    """
+    text = text or section_text()
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        name = words[0].lower()
+        size = dict(re.findall(r"\b(w|l|nf)=([\d.]+)", line.split("$")[0].lower()))
+        if "w" in size and "l" in size:
+            found[name] = (float(size["w"]), float(size["l"]), int(float(size.get("nf", 1))))
+    chosen = {"n": [], "p": []}
+    for kind in ("n", "p"):
+        names = [f"xs1{kind}", f"xr1{kind}3"]
+        names += [f"xb1{kind}{index}" for index, on in enumerate((band & 1, band & 2, band == 3)) if on]
+        for name in names:
+            if name in found:
+                chosen[kind].append(found[name])
+            elif not (name == f"xb1{kind}2"):
+                raise JitterError(f"the section has no leg {name}")
+    return chosen["n"], chosen["p"]
 
 
 def run_noise(corner, p, band, vctrl, folder, log):
@@ -62,23 +93,27 @@ def run_noise(corner, p, band, vctrl, folder, log):
     lines.append(f"vpump pumpsense 0 dc {vctrl:.4f}")
     lines.append("vpumpmeter pumpout pumpsense 0")
     lines.append("hpump pumpnoise 0 vpumpmeter 1")
-    # legs at the cell's switching point, gates from noiseless copies of vbn and vbp so their own noise is apart
+    # legs at bias points across an edge, gates from noiseless copies of vbn and vbp so their own noise is apart
     lines.append("vgaten gaten 0 dc 0.5")
     lines.append("vgatep gatep 0 dc 1.0")
     lines.append("vmiddle middle 0 dc {vdd/2}")
-    nmos, pmos = _legs(band)
-    for index, width in enumerate(nmos):
-        lines.append(f"xlegn{index} legn gaten 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W={width}")
-    for index, width in enumerate(pmos):
-        lines.append(f"xlegp{index} legp gatep vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W={width}")
+    nmos, pmos = legs(band)
+    for index, (width, length, fingers) in enumerate(nmos):
+        lines.append(f"xlegn{index} legn gaten 0 0 sky130_fd_pr__nfet_01v8 L={length} W={width} nf={fingers}")
+    for index, (width, length, fingers) in enumerate(pmos):
+        lines.append(f"xlegp{index} legp gatep vdd vdd sky130_fd_pr__pfet_01v8 L={length} W={width} nf={fingers}")
     lines.append("vmetern middle legn 0")
     lines.append("vmeterp legp middle 0")
     lines.append("hlegn legnnoise 0 vmetern 1")
     lines.append("hlegp legpnoise 0 vmeterp 1")
     lines += [".control", "op", "let gn = v(vbn)", "let gp = v(vbp)", "alter vgaten dc = $&gn",
               "alter vgatep dc = $&gp"]
-    for name, node in (("leg_n", "legnnoise"), ("leg_p", "legpnoise"), ("vbn", "vbn"), ("vbp", "vbp"),
-                       ("pump", "pumpnoise")):
+    runs = [(f"leg_{kind}_{index}", f"leg{kind}noise", share) for index, share in enumerate(EDGE_POINTS)
+            for kind in ("n", "p")]
+    runs += [("vbn", "vbn", None), ("vbp", "vbp", None), ("pump", "pumpnoise", None)]
+    for name, node, share in runs:
+        if share is not None:
+            lines.append(f"alter vmiddle dc = {share * corner.vdd:.4f}")
         lines.append(f"noise v({node}) vvctrl dec {NOISE_POINTS} {LOW:.4g} 1e9")
         lines.append("setplot previous")
         lines.append(f"wrdata noise_{name}.txt onoise_spectrum")
@@ -88,11 +123,16 @@ def run_noise(corner, p, band, vctrl, folder, log):
     deck = spice.deck(f"model noise at {corner.name}", corner, "\n".join(lines), blocks=["bias", "linebias", "cp"])
     _, _, cpu = spice.run(deck, folder, "noise")
     spectra = {}
-    for name in ("leg_n", "leg_p", "vbn", "vbp", "pump"):
+    for name, _, _ in runs:
         table = np.loadtxt(folder / f"noise_{name}.txt", ndmin=2)
         if not np.all(np.isfinite(table)) or table.shape[0] < 5:
             raise JitterError(f"the noise run of {name} gave no spectrum")
         spectra[name] = (table[:, 0], table[:, 1] ** 2)
+
+    # an edge spends about equal time at each point, so the legs' densities are averaged over them
+    for kind in ("n", "p"):
+        parts = [spectra.pop(f"leg_{kind}_{index}") for index in range(len(EDGE_POINTS))]
+        spectra[f"leg_{kind}"] = (parts[0][0], np.mean([density for _, density in parts], axis=0))
     frequency = spectra["leg_n"][0]
     gains = np.loadtxt(folder / "gains.txt", ndmin=2)
     slopes = (float(gains[0, 1]), float(gains[0, 3]))
@@ -110,23 +150,24 @@ def run_kicks(corner, p, band, vctrl, folder, log, fref=500e6):
     start = fit.CELL_START
     rise = p.cell_delay(1, params.RISE, band, params.TRIM_MID, vctrl)
     fall = p.cell_delay(1, params.FALL, band, params.TRIM_MID, vctrl)
-    first_rise = p.cell_delay(0, params.FALL, band, params.TRIM_MID, vctrl)
-    first_fall = p.cell_delay(0, params.RISE, band, params.TRIM_MID, vctrl)
     offsets = np.linspace(*KICK_SPAN, KICKS_PER_EDGE)
 
-    # cycles 1 and the last run without a kick and are the reference, because the first edge after the operating
-    # point finds the bias nodes unsettled
-    lin_delay = p.cell_delay(params.END_CELL, params.RISE, band, params.TRIM_MID, vctrl)
+    # every cell inverts, so lin falls on the input's rising edge and t2 rises on its falling edge
     lin_fall = p.cell_delay(params.END_CELL, params.FALL, band, params.TRIM_MID, vctrl)
-    kicks = []
+    lin_rise = p.cell_delay(params.END_CELL, params.RISE, band, params.TRIM_MID, vctrl)
+    t1_rise = p.cell_delay(0, params.RISE, band, params.TRIM_MID, vctrl)
+    t1_fall = p.cell_delay(0, params.FALL, band, params.TRIM_MID, vctrl)
+
+    # the bias nodes settle over the first few cycles after the operating point, so kicks start late and the
+    # cycle after the last kick is the reference
+    kicks = {"rise": [], "fall": []}
     for index, offset in enumerate(offsets):
-        cycle = index + 2
-        base = start + cycle * period
-        kicks.append(("rise", base + lin_delay + first_rise + offset * rise))
-        kicks.append(("fall", base + period / 2 + lin_fall + first_fall + offset * fall))
+        base = start + (index + KICK_FIRST) * period
+        kicks["fall"].append(base + lin_fall + t1_rise + offset * fall)
+        kicks["rise"].append(base + period / 2 + lin_rise + t1_fall + offset * rise)
     level = KICK_CHARGE / KICK_WIDTH
     points = ["0 0"]
-    for _, time in sorted(kicks, key=lambda kick: kick[1]):
+    for time in sorted(kicks["rise"] + kicks["fall"]):
         points.append(f"{time - 1e-12:.6g} 0 {time:.6g} {level:.4g} {time + KICK_WIDTH:.6g} {level:.4g} "
                       f"{time + KICK_WIDTH + 1e-12:.6g} 0")
     lines = [line for line in fit.section_bench([(0, params.TRIM_MID)], [(0, 0)])
@@ -137,7 +178,7 @@ def run_kicks(corner, p, band, vctrl, folder, log, fref=500e6):
     lines.append(f"vin in_src 0 pulse(0 {{vdd}} {start:.4g} 60p 60p {period / 2 - 60e-12:.4g} {period:.4g})")
     lines.append("rin in_src lout 100")
     lines.append(f"ikick 0 t2 pwl({' '.join(points)})")
-    stop = start + (KICKS_PER_EDGE + 3.6) * period
+    stop = start + (KICK_FIRST + KICKS_PER_EDGE + 1.6) * period
     lines += [".options method=trap", f".tran 5p {stop:.4g}", ".control", "run",
               "wrdata kicks.txt v(lin) v(t1) v(t2)", ".endc"]
     deck = spice.deck(f"model kicks at {corner.name}", corner, "\n".join(lines),
@@ -154,17 +195,27 @@ def run_kicks(corner, p, band, vctrl, folder, log, fref=500e6):
         t1 = measure.following(lin, measure.crossings(data["time"], data["t1"], half, t1_edge))
         t2 = measure.following(t1, measure.crossings(data["time"], data["t2"], half, t2_edge))
         delay = t2 - t1
-        if delay.size < KICKS_PER_EDGE + 4 or not np.all(np.isfinite(delay[:KICKS_PER_EDGE + 4])):
+        last = KICK_FIRST + KICKS_PER_EDGE
+        if delay.size <= last or not np.all(np.isfinite(delay[:last + 1])):
             raise JitterError(f"the kick run lost {t2_edge} edges of t2")
-        reference = (delay[1] + delay[KICKS_PER_EDGE + 2]) / 2
-        drift = abs(delay[1] - delay[KICKS_PER_EDGE + 2])
-        change = delay[2:KICKS_PER_EDGE + 2] - reference
-        cell = rise if t2_edge == "rise" else fall
+        kicked = slice(KICK_FIRST, last)
+        change = delay[kicked] - delay[last]
         sensitivity = change / KICK_CHARGE
-        tau = offsets * cell
+        # the unkicked cell ahead shows how far the bias still drifts over the kicks
+        drift = abs(t1[last] - lin[last] - (t1[KICK_FIRST] - lin[KICK_FIRST]))
+
+        # each kick's place on its edge, from the edge as it ran
+        tau = np.asarray(kicks[t2_edge]) - t1[kicked]
+        cell = float(np.mean(delay[kicked]))
+        if tau.min() > 0 or tau.max() < cell:
+            raise JitterError(f"the kicks on {t2_edge} edges span {tau.min() * 1e12:.0f} to {tau.max() * 1e12:.0f} ps "
+                              f"of a {cell * 1e12:.0f} ps edge, so they miss part of it")
+        order = np.argsort(tau)
+        tau, sensitivity = tau[order], sensitivity[order]
         result.append((float(np.trapezoid(sensitivity ** 2, tau)), float(abs(np.trapezoid(sensitivity, tau)))))
-        log(f"kicks on {t2_edge} edges: delay change {np.round(change * 1e12, 2).tolist()} ps for "
-            f"{KICK_CHARGE * 1e15:g} fC, unkicked edges {drift * 1e12:.2f} ps apart")
+        log(f"kicks on {t2_edge} edges at {np.round(tau * 1e12).astype(int).tolist()} ps: delay change "
+            f"{np.round(change[order] * 1e12, 2).tolist()} ps for {KICK_CHARGE * 1e15:g} fC, the cell ahead "
+            f"drifts {drift * 1e12:.2f} ps over the kicks")
     log(f"kicks: cpu {cpu:.1f} s")
     return Sensitivity((result[0][0], result[1][0]), (result[0][1], result[1][1]), cpu)
 
@@ -217,11 +268,13 @@ def plot(frequency, parts, fref, path):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(4, 3), dpi=100)
+    # the loop samples at fref, so offsets above the band integrated are left off
+    shown = frequency <= HIGH
     for name, density in parts.items():
         # phase noise of the tap in dBc/Hz from its jitter density
         phase = 10 * np.log10(np.maximum((2 * math.pi * fref) ** 2 * density / 2, 1e-30))
-        axes.semilogx(frequency, phase, label=name)
-    axes.axvspan(LOW, HIGH, color="grey", alpha=0.1, linewidth=0)
+        axes.semilogx(frequency[shown], phase[shown], label=name)
+    axes.set_title(f"{fref / 1e6:g} MHz, model estimate", fontsize=8)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.legend(fontsize=7)

@@ -10,7 +10,7 @@ from . import params
 
 STAGES = 14
 LIN, T12, T13 = 0, 12, 13
-GUARD_PERIODS = 1.5
+STEP_CYCLES = 4000
 FLD_DISCARD = 2
 LOCK_TOLERANCE = 20e-12
 PRESET_TOLERANCE = 0.005
@@ -61,6 +61,11 @@ class Engine:
         self.reference = True
         self.stopped = False
         self.bias_ready = True
+        self.guard_enable = False
+        self.reflost = False
+        self.lost_at = None
+        self.last_reference = -self.period / 2
+        self.watched = None
 
         self.cycle = 0
         self.shift = 0.0
@@ -100,9 +105,14 @@ class Engine:
         self.up_since = None
         self.down_since = None
         self.reset_until = -math.inf
-        self.reflost = False
         self.last_lin = None
         self.pending_t12 = []
+
+    def set_guard(self, enable):
+        """The missing-edge flop is held clear while its enable is low."""
+        self.guard_enable = bool(enable)
+        if not self.guard_enable:
+            self.reflost = False
 
     def _pfd_edge(self, time, kind):
         if not self.pfd_en or self.reflost:
@@ -122,8 +132,8 @@ class Engine:
             reset = max(self.up_since, self.down_since) + self.p.reset_pulse
             self._push(reset, "reset", (self.up_since, self.down_since))
             self.reset_until = reset
-        else:
-            self._push(time + GUARD_PERIODS * self.period, "guard", (self.up_since, self.down_since))
+        elif self.p.guard_watch == "pulse":
+            self._push(time + self.p.guard_delay, "guard", (self.up_since, self.down_since))
 
     def _pfd_reset(self, time, since):
         up_since, down_since = since
@@ -135,9 +145,18 @@ class Engine:
             self.set_vctrl(time, self.vctrl + charge / self.p.capacitance)
 
     def _pfd_guard(self, time, since):
-        if (self.up_since, self.down_since) == since and None in since:
-            self.reflost = True
-            self.up_since = self.down_since = None
+        # the flop takes the timer's trip edge only, so a trip that came before its enable is never seen
+        if (self.up_since, self.down_since) == since and None in since and self.guard_enable:
+            self._lose_reference(time)
+
+    def _reference_guard(self, time, last):
+        if last == self.last_reference and self.guard_enable:
+            self._lose_reference(time)
+
+    def _lose_reference(self, time):
+        self.reflost = True
+        self.lost_at = time
+        self.up_since = self.down_since = None
 
     # fld
     def _reset_fld(self):
@@ -198,6 +217,8 @@ class Engine:
                 self._pfd_reset(time, data)
             elif kind == "guard":
                 self._pfd_guard(time, data)
+            elif kind == "watch":
+                self._reference_guard(time, data)
 
     def advance(self):
         """One reference cycle: its rising and falling edges enter the line if refbuf passes them."""
@@ -211,6 +232,11 @@ class Engine:
         if running and self.gate_open:
             self._launch(start, self.cycle, True)
             self._launch(start + self.period / 2, self.cycle, False)
+        if self.reference and not self.stopped:
+            self.last_reference = start + self.period / 2
+        elif self.p.guard_watch == "reference" and self.watched != self.last_reference:
+            self.watched = self.last_reference
+            self._push(self.last_reference + self.p.guard_delay, "watch", self.last_reference)
         if self.preset:
             self._preset(start)
         self.run_until(start + self.period)
@@ -258,6 +284,7 @@ def simulate(p, fref_hz, band, trims, vctrl0, cycles, phase_steps=(), cp_on_cycl
         engine.shift += steps.get(cycle, 0.0)
         if cycle == pfd_on_cycle:
             engine.line_en = engine.pfd_en = engine.fld_en = True
+            engine.set_guard(True)
         if cycle == cp_on_cycle:
             engine.cp_en = True
         if cycle < cycles:
@@ -310,9 +337,17 @@ def step_response(p, fref_hz, band, trims, step=5e-12, settle=16, cycles=None):
 
 def transfer(p, fref_hz, band, trims, frequency, step=5e-12):
     """Closed-loop transfer from a timing error at the PFD to D, from the phase-step response (complex)."""
-    response = step_response(p, fref_hz, band, trims, step) / -step
-    if abs(response[-8:]).max() > 0.02 * abs(response).max():
-        raise LoopError("the phase-step response has not settled within the run")
+    vctrl = lock_vctrl(p, fref_hz, band, trims)
+    length = int(min(max(30 / max(loop_gain(p, fref_hz, band, trims, vctrl), 1e-3), 64), STEP_CYCLES))
+    while True:
+        response = step_response(p, fref_hz, band, trims, step, cycles=length) / -step
+        if abs(response[-8:]).max() <= 0.02 * abs(response).max():
+            break
+        # a loop that rings with the bias pole needs a longer run, one that never settles is unstable
+        if length >= STEP_CYCLES:
+            raise LoopError(f"the phase-step response has not settled within {length} cycles, so the loop rings on "
+                            f"or is unstable")
+        length = min(4 * length, STEP_CYCLES)
     cycles = np.arange(response.size)
     return np.exp(-2j * np.pi * np.outer(np.asarray(frequency) / fref_hz, cycles)) @ response
 
@@ -329,3 +364,31 @@ def bandwidth(p, fref_hz, band, trims, step=5e-12):
     index = below[0]
     return float(np.interp(gain[0] / math.sqrt(2), [gain[index], gain[index - 1]],
                            [frequency[index], frequency[index - 1]]))
+
+
+def widest_bandwidth(p, rates, log=None):
+    """(Hz, rate, band) of the widest loop bandwidth over the rates and the bands that lock at mid trims."""
+    widest = None
+    for fref in rates:
+        for band in range(params.BANDS):
+            trims = [params.TRIM_MID] * params.SECTIONS
+            try:
+                vctrl = lock_vctrl(p, fref, band, trims)
+            except LoopError:
+                continue
+            value = bandwidth(p, fref, band, trims)
+            if log:
+                log(f"bandwidth at {fref / 1e6:g} MHz, band {band}: {value / 1e6:.2f} MHz (lock at {vctrl:.3f} V, "
+                    f"gain a cycle {loop_gain(p, fref, band, trims, vctrl):.3f})")
+            if widest is None or value > widest[0]:
+                widest = (value, fref, band)
+    if widest is None:
+        raise LoopError("no band locks at any rate, so no bandwidth can be measured")
+    return widest
+
+
+def pole_ratio(p, widest_hz):
+    """The vctrl-to-bias pole over the widest loop bandwidth."""
+    if not (math.isfinite(widest_hz) and widest_hz > 0):
+        raise LoopError(f"a bandwidth of {widest_hz!r} Hz gives no pole ratio")
+    return p.bias_pole / widest_hz

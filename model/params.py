@@ -14,7 +14,8 @@ BANDS = 4
 TRIM_CODES = 16
 TRIM_MID = 8
 REQUIRED = ("corner", "vcal", "window", "replica", "cell_law", "trim_weight", "ring_ratio", "pump",
-            "capacitance", "reset_pulse", "bias_pole", "startup")
+            "capacitance", "reset_pulse", "bias_pole", "startup", "guard")
+GUARD_WATCHES = ("pulse", "reference")
 RISE, FALL = 0, 1
 END_CELL = 3
 
@@ -87,6 +88,14 @@ class Parameters:
         self.capacitance = float(_positive(table["capacitance"], "capacitance"))
         self.reset_pulse = float(_positive(table["reset_pulse"], "reset_pulse"))
         self.bias_pole = float(_positive(table["bias_pole"], "bias_pole"))
+        guard = table["guard"]
+        self.guard_delay = float(_positive(guard["delay"], "guard delay"))
+        self.guard_watch = guard["watch"]
+        self.guard_clear = guard["clear"]
+        if self.guard_watch not in GUARD_WATCHES:
+            raise ParameterError(f"the guard watches {self.guard_watch!r}, not one of {', '.join(GUARD_WATCHES)}")
+        if not isinstance(self.guard_clear, str) or not self.guard_clear:
+            raise ParameterError("the guard's clear must name the enable that holds reflost low")
         startup = table["startup"]
         self.startup_bias = float(_positive(startup["bias"], "bias start-up"))
         self.startup_linebias = float(_positive(startup["linebias"], "linebias start-up"))

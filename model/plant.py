@@ -25,6 +25,8 @@ def _bit(inputs, name):
 
 class Plant:
     def __init__(self, p, fref_hz, seed=1):
+        if p.guard_clear not in BITS:
+            raise PlantError(f"the guard is cleared by {p.guard_clear}, which is not an input of the plant")
         self.p = p
         self.fref = float(fref_hz)
         self.period = 1 / self.fref
@@ -44,6 +46,17 @@ class Plant:
     def set_reference(self, running):
         self.reference = bool(running)
         self.engine.reference = self.reference
+
+    def force_vctrl(self, volts):
+        """Set vctrl now, as a probe on the MIM would; the bias follows through its pole."""
+        try:
+            volts = float(volts)
+        except (TypeError, ValueError) as error:
+            raise PlantError(f"vctrl must be a voltage, not {volts!r}") from error
+        if not 0 <= volts <= self.p.vdd:
+            raise PlantError(f"vctrl of {volts} V lies outside 0 to {self.p.vdd} V")
+        engine = self.engine
+        engine.set_vctrl(engine.cycle * self.period + engine.shift, volts)
 
     def skew_section(self, section, fraction):
         self.p = self.p.skewed(section, fraction)
@@ -93,20 +106,21 @@ class Plant:
         if not bits["pfd_en"]:
             engine._reset_pfd()
         engine.pfd_en = bool(bits["pfd_en"])
+        engine.set_guard(bits[self.p.guard_clear])
         if not bits["fld_en"]:
             engine._reset_fld()
         elif bits["fld_rst"]:
             engine.clear_flags()
         engine.fld_en = bool(bits["fld_en"])
 
+        # time runs on without the reference, so the rings, the counter and the guard go on
         running = self.reference and not bits["stop"]
-        if running:
-            self._count(rings, bits, ready)
-            for _ in range(DIVIDE):
-                engine.advance()
-            self.time += DIVIDE * self.period
-            if not self.keep_history:
-                engine.drop_before(engine.cycle - 4 * DIVIDE)
+        self._count(rings, bits, ready)
+        for _ in range(DIVIDE):
+            engine.advance()
+        self.time += DIVIDE * self.period
+        if not self.keep_history:
+            engine.drop_before(engine.cycle - 4 * DIVIDE)
 
         last = math.nan
         for cycle in range(engine.cycle - 1, engine.cycle - 4 * DIVIDE, -1):

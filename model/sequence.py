@@ -1,22 +1,42 @@
 """The logic's start, lock and recovery sequence, driving the plant one clk8 cycle at a time."""
 
 import dataclasses
-import math
+import re
+from pathlib import Path
 
 import numpy as np
 
 from . import calibrate, params, plant
 
-LOCK_CYCLES = 32
-LOST_CYCLES = 4
-MAX_RESTARTS = 3
-PRESET_CYCLES = 1
-LOCK_TIMEOUT = 128
-SETTLE_DEFAULT = 5
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "propel_logic.sv"
 DIV8_RELEASE = 2
 FIRST_CLK8 = 8
 SYNC_CYCLES = 2
 LOCK_TOLERANCE = 20e-12
+COUNTS = {"settle": r"settle_cycles\s*<=\s*\d+'d(\d+)\s*;", "preset": r"preset_cycles\s*<=\s*\d+'d(\d+)\s*;",
+          "timeout": r"lock_timeout\s*<=\s*\d+'d(\d+)\s*;", "lock": r"LockCycles\s*=\s*\d+'d(\d+)",
+          "lost": r"LostCycles\s*=\s*\d+'d(\d+)", "restarts": r"MaxRestarts\s*=\s*\d+'d(\d+)"}
+
+
+class SequenceError(RuntimeError):
+    pass
+
+
+def logic_counts(path=RTL):
+    """The logic's counts in clk8 cycles as its reset sets them, read from the RTL."""
+    path = Path(path)
+    if not path.exists():
+        raise SequenceError(f"{path} is missing, so the logic's counts are unknown")
+    text = path.read_text()
+    counts = {}
+    for name, pattern in COUNTS.items():
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise SequenceError(f"{path.name} gives {len(found)} reset values for the {name} count, not one")
+        counts[name] = int(found[0])
+    # a preset count of 0 acts as 1
+    counts["preset"] = max(counts["preset"], 1)
+    return counts
 
 
 @dataclasses.dataclass
@@ -29,27 +49,17 @@ class Outcome:
     settle_cycles: int
 
 
-def settle_cycles(p, fref_hz):
-    """clk8 cycles that cover the measured start-up of bias, vcal and linebias, and never fewer than the logic's
-    reset value."""
-    needed = math.ceil(max(p.startup_bias, p.startup_linebias) * fref_hz / plant.DIVIDE)
-    return max(needed, SETTLE_DEFAULT)
-
-
-def preset_cycles(p, fref_hz):
-    return max(PRESET_CYCLES, math.ceil(p.startup_preset * fref_hz / plant.DIVIDE))
-
-
 class Logic:
     """Bias, Preset, Lock and recovery as the logic runs them, calibration by the model's rule."""
 
-    def __init__(self, p, fref_hz, band, trims, settle=None, preset=None, timeout=LOCK_TIMEOUT):
+    def __init__(self, p, fref_hz, band, trims, settle=None, counts=None):
         self.p = p
         self.fref = fref_hz
         self.band, self.trims = band, list(trims)
-        self.settle = settle if settle is not None else settle_cycles(p, fref_hz)
-        self.preset_count = preset if preset is not None else preset_cycles(p, fref_hz)
-        self.timeout = timeout
+        self.counts = counts or logic_counts()
+        self.settle = settle if settle is not None else self.counts["settle"]
+        self.preset_count = self.counts["preset"]
+        self.timeout = self.counts["timeout"]
         self.state = "Bias"
         self.wait = 1
         self.restarts = 0
@@ -93,13 +103,13 @@ class Logic:
             if read:
                 if sensed["early"] or sensed["late"]:
                     self.good = 0
-                    self.bad = self.bad if self.bad >= LOST_CYCLES else self.bad + 2
-                    if locked and self.bad >= LOST_CYCLES:
+                    self.bad = self.bad if self.bad >= self.counts["lost"] else self.bad + 2
+                    if locked and self.bad >= self.counts["lost"]:
                         locked, self.timer = False, 0
                 else:
                     self.bad = 0
-                    self.good = self.good if self.good >= LOCK_CYCLES else self.good + 2
-                    if self.good >= LOCK_CYCLES:
+                    self.good = self.good if self.good >= self.counts["lock"] else self.good + 2
+                    if self.good >= self.counts["lock"]:
                         locked = True
             if not locked:
                 self.timer += 1
@@ -109,8 +119,10 @@ class Logic:
                 (not locked and self.timer - 1 >= self.timeout)
             self.locked = locked
             if fail:
-                next_state, self.wait, self.locked = "Preset", 1, False
-                if self.restarts == MAX_RESTARTS:
+                # reflost holds until bias_en falls, so a lost reference restarts the bias
+                next_state, self.wait = ("Bias", 0) if sensed["reflost"] else ("Preset", 1)
+                self.locked = False
+                if self.restarts == self.counts["restarts"]:
                     self.need_cal, self.restarts = True, 0
                 else:
                     self.restarts += 1
@@ -119,7 +131,8 @@ class Logic:
         clear = running and (self.first_cycle or not fld_rst)
         self.first_cycle = next_state == "Lock" and state != "Lock"
         self.state = next_state
-        self.outputs = self._outputs(awake=True, preset=next_state == "Preset", lock=next_state == "Lock",
+        restart = next_state == "Bias" and state == "Lock"
+        self.outputs = self._outputs(awake=not restart, preset=next_state == "Preset", lock=next_state == "Lock",
                                      running=running, fld_rst=clear)
         return self.outputs
 

@@ -115,16 +115,15 @@ module propel_cal (
                 cnt_rst_d   = 1'b1;
             end
         end else if (reflost) begin
-            // the clock stopped with the reference, so the window in progress is void
-            phase_d     = Bands;
-            section_d   = 2'd0;
+            // the clock stopped with the reference, so the window in progress is void and the
+            // sequencer restarts the bias, then calibration from band 0
+            phase_d     = Idle;
             band_d      = 2'd0;
             trim_d      = {4{MidCode}};
             have_best_d = 1'b0;
             sect_fail_d = 4'd0;
             tick_d      = 4'd0;
-            ring_d      = 4'd1;
-            cnt_rst_d   = 1'b1;
+            ring_d      = 4'd0;
         end else if (tick != LastTick) begin
             tick_d    = tick + 4'd1;
             cnt_en_d  = (tick_d >= 4'd1) && (tick_d <= 4'd8);

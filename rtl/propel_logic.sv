@@ -215,7 +215,11 @@ module propel_logic (
 
             Calibrate: begin
                 // a sleep waits for the end of calibration
-                if (cal_finished) begin
+                if (reflost) begin
+                    state_d      = Bias;
+                    wait_count_d = 5'd0;
+                    need_cal_d   = 1'b1;
+                end else if (cal_finished) begin
                     cal_done_d = 1'b1;
                     if (sleep_sync) begin
                         state_d = Sleep;
@@ -259,9 +263,15 @@ module propel_logic (
                     state_d  = Sleep;
                     locked_d = 1'b0;
                 end else if (fail || recal_request) begin
-                    state_d      = Preset;
-                    wait_count_d = 5'd1;
-                    locked_d     = 1'b0;
+                    // reflost holds until bias_en falls, so a lost reference restarts the bias
+                    if (reflost) begin
+                        state_d      = Bias;
+                        wait_count_d = 5'd0;
+                    end else begin
+                        state_d      = Preset;
+                        wait_count_d = 5'd1;
+                    end
+                    locked_d = 1'b0;
                     if (!fail) begin
                         need_cal_d = 1'b1;
                     end else if (restarts == MaxRestarts) begin
@@ -313,8 +323,10 @@ module propel_logic (
     end
 
     // enables, registered from the next state so that none can glitch
-    logic awake_d, lock_d, lock_running;
-    assign awake_d      = (state_d != Sleep) && (state_d != Standby);
+    // bias_en drops for one cycle when the bias restarts after a lost reference
+    logic awake_d, lock_d, lock_running, bias_restart;
+    assign bias_restart = (state_d == Bias) && (state == Calibrate || state == Lock);
+    assign awake_d      = (state_d != Sleep) && (state_d != Standby) && !bias_restart;
     assign lock_d       = (state_d == Lock);
     assign lock_running = lock_d && (state == Lock);
 

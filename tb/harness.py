@@ -29,12 +29,6 @@ def reference_codes(plant_model, fref_hz):
     return int(band), [int(t) for t in trims], [s for s in range(4) if fails[s]]
 
 
-def force_vctrl(plant_model, volts):
-    # the plant has no call for this, so its loop engine is set directly
-    engine = plant_model.engine
-    engine.set_vctrl(engine.cycle * plant_model.period, volts)
-
-
 def lane_position(sele, selo, w):
     weight = bin(w).count("1")
     if weight == 0:
@@ -65,7 +59,6 @@ class Harness:
         self.last_fall_ps = None
         self.overrides = {}
         self.plant_overrides = {}
-        self.reflost_held = False
         self.windows = {}
         self.window_open = False
         self.hooks = []
@@ -75,7 +68,6 @@ class Harness:
         self.line_rise_edge = None
         self.stop_rises = []
         self.stop_edges = []
-        self.ring_edges = 0.0
         self.sleep_from = None
         self.last_state = None
         cocotb.start_soon(self._watch_stop())
@@ -191,19 +183,7 @@ class Harness:
             if state == "sleep" and self.last_state != "sleep":
                 self.sleep_from = self.last_state
             self.last_state = state
-        counted = getattr(self.plant, "count", None)
         out = self.plant.clock8(self.plant_inputs(value))
-        if not self.reference and counted is not None and self.plant.count == counted:
-            out = self._count_without_reference(value, out)
-
-        # the plant stops its time with the reference, so its PFD guard never fires, while the real
-        # guard raises reflost 1.5 T after the missing edge and holds it until pfd_en falls
-        if not value["pfd_en"]:
-            self.reflost_held = False
-        elif not self.reference:
-            self.reflost_held = True
-        if self.reflost_held and not out["reflost"]:
-            out = dict(out, reflost=1)
 
         # counts as the logic reads them, at the end of the quiet cycle after each window
         rings = [s for s in range(4) if value["ring"][s]]
@@ -224,23 +204,6 @@ class Harness:
             await Timer(self.step_ps - self.step_ps // 2, unit="ps")
         else:
             await Timer(self.step_ps, unit="ps")
-
-    def _count_without_reference(self, value, out):
-        # the plant holds its counter while the reference is lost, but a ring runs on the bias alone,
-        # so the edges of a window left open are added here
-        rings = [s for s in range(4) if value["ring"][s]]
-        if not (value["cnt_en"] and not value["cnt_rst"] and value["bias_en"] and len(rings) == 1):
-            return out
-        section = rings[0]
-        period = self.plant.p.ring_period(section, value["band"], value["trim"][section], self.plant.engine.vctrl)
-        self.ring_edges += self.step_ps * 1e-12 / period
-        edges = int(self.ring_edges)
-        self.ring_edges -= edges
-        total = self.plant.count + edges
-        if total >= 512:
-            self.plant.ovf = 1
-        self.plant.count = total % 512
-        return dict(out, q=self.plant.count, ovf=self.plant.ovf)
 
     async def run(self, steps, until=None):
         for _ in range(steps):

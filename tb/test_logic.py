@@ -2,7 +2,7 @@ import random
 
 import cocotb
 
-from harness import Harness, calibrate, force_vctrl, lane_position, new_plant, reference_codes
+from harness import Harness, calibrate, lane_position, new_plant, reference_codes
 
 LOCK_LIMIT_PS = 20.0
 RELOCK_CYCLES = 200
@@ -149,7 +149,7 @@ def fast_start_hook(times):
     def hook(h, value, out):
         if value["line_en"] and not state["line"] and state["left"] > 0:
             h.plant_overrides["band"] = 3
-            force_vctrl(h.plant, 1.8)
+            h.plant.force_vctrl(h.plant.p.vdd)
             state["left"] -= 1
             state["starts"] += 1
         if not value["line_en"]:
@@ -302,6 +302,36 @@ async def reference_loss_in_lock(dut):
     if count.cal_windows:
         problems.append("calibration ran again after a loss in lock")
     finish(h, *problems, *lock_problems(h), *codes_problems(h, fref))
+
+
+@cocotb.test()
+async def reference_loss_restarts_bias(dut):
+    """reflost holds until bias_en falls, so the logic drops bias_en for one cycle and settles again."""
+    h = await lock_from_cold(dut, 500)
+    trace = {}
+
+    def record(h, value, out):
+        trace.setdefault(h.edges, (value["bias_en"], value["obuf_en"], value["preset"], out["reflost"]))
+
+    h.hooks.append(record)
+    h.set_reference(False)
+    await h.run(20)
+    h.set_reference(True)
+    assert await h.run(12, lambda x: not locked(x)), "locked stayed high after the reference came back"
+    assert await h.run(LOCK_STEPS, locked), "no relock after the reference came back"
+    problems = []
+    low = [edge for edge, (bias, obuf, _, _) in sorted(trace.items()) if not bias or not obuf]
+    if len(low) != 1:
+        problems.append(f"bias_en or obuf_en low at {len(low)} clk8 edges, one wanted")
+    else:
+        after = trace.get(low[0] + 1)
+        if after is None or after[3]:
+            problems.append("reflost still high after bias_en fell")
+        presets = [edge for edge, (_, _, preset, _) in sorted(trace.items()) if preset and edge > low[0]]
+        if not presets or presets[0] - low[0] != 10:
+            problems.append(f"preset rose {presets[0] - low[0] if presets else None} edges after bias_en fell, "
+                            f"10 wanted (one low, then the settling count of 9)")
+    finish(h, *problems, *lock_problems(h))
 
 
 async def reference_loss_in_calibration(dut, after_steps):

@@ -37,7 +37,7 @@ rst_n is asserted asynchronously and released through two flip-flops on clk8, so
 
 ## Sequence
 
-After reset, and after every wake, bias_en and obuf_en rise and are held for the settling count (9 clk8 cycles after reset, 120 ns at 600 MHz, which covers the 108 ns start-up of linebias in the tt model). Preset then rises for the preset count (3 cycles, 40 ns at 600 MHz, against the model's 35 ns settling of vctrl from a rail). If no calibration has run, or one is due, calibration follows with preset held. Otherwise line_en, pfd_en and fld_en rise together as preset falls, and cp_en follows one cycle later.
+After reset, and after every wake, bias_en and obuf_en rise and are held for the settling count (9 clk8 cycles after reset, 120 ns at 600 MHz, which covers the start-up of linebias, 65 ns at tt and 74 ns at ss in the model). Preset then rises for the preset count (3 cycles, 40 ns at 600 MHz). The model's vctrl takes 58 ns to settle from a rail, so a start from a rail leaves vctrl about 25 mV from vcal at 600 MHz, while a wake starts from the vctrl held at lock and settles within the count. If no calibration has run, or one is due, calibration follows with preset held. Otherwise line_en, pfd_en and fld_en rise together as preset falls, and cp_en follows one cycle later.
 
 ### Calibration
 
@@ -49,7 +49,7 @@ Each section is then trimmed by successive approximation from bit 3 to bit 0, ke
 
 The FLD flags of the first cycle after line_en are never read. From then on fld_rst is high in every second cycle and the flags are read at the end of each cycle between, so every read covers a full cycle after a clear. A read without early or late adds two clean cycles, and `locked` rises when 32 clean cycles follow one another. A read with either adds two bad cycles, and a locked loop is lost after 4 bad cycles in a row.
 
-The loop restarts from preset, with the codes kept, on fl_fast or fl_slow at a read, on reflost in any cycle, or when `locked` has not risen within the time-out (128 cycles after line_en or after a loss of lock). The fourth failure in a row runs calibration again instead. A lock clears the count of failures.
+The loop restarts from preset, with the codes kept, on fl_fast or fl_slow at a read, or when `locked` has not risen within the time-out (128 cycles after line_en or after a loss of lock). On reflost it restarts from the bias instead (see Reference loss). The fourth failure in a row runs calibration again instead. A lock clears the count of failures.
 
 ### Standby
 
@@ -57,7 +57,7 @@ A sleep is taken through two flip-flops. The logic then drops bias_en, obuf_en, 
 
 ### Reference loss
 
-A lost reference stops clk8, so the logic acts on it when the reference returns. In lock the PFD raises reflost, and the loop restarts from preset. In calibration the count in progress runs on without its window closing, so it overflows. An overflow in the trim search, a band in which an overflowed count stands beside a count below 256, or reflost during calibration restarts calibration from band 0. A loss shorter than about 200 T during a count leaves that count high without an overflow and is not seen.
+A lost reference stops clk8, so the logic acts on it when the reference returns. The PFD's missing-edge guard then holds reflost high until bias_en falls. On reflost in lock or in calibration the logic drops bias_en and obuf_en for one cycle, which clears reflost, and starts again from the settling count. A loss in lock counts as a failure and keeps the codes, and a loss in calibration runs calibration again from band 0. Where the guard does not watch the reference during calibration, the count in progress runs on without its window closing, so it overflows. An overflow in the trim search, or a band in which an overflowed count stands beside a count below 256, restarts calibration from band 0. A loss shorter than about 200 T during a count leaves that count high without an overflow and is not seen.
 
 ## Lanes
 
