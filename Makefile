@@ -43,8 +43,9 @@ band-temperature: setup
 
 # plots are made under build/ by the benches and copied here on purpose
 plots: setup
-	$(PYTHON) benches/bands.py --corner tt --plot build/plots/bands_tt.png
-	$(PYTHON) benches/loop.py --corner tt --fref-mhz 500 --plot build/plots/lock_tt_500.png
-	$(PYTHON) benches/model.py --corner tt --plot build/plots/phase_noise_tt.png
+	rm -rf build/plots
+	$(PYTHON) benches/bands.py --corner tt --workdir build/plots/bands
+	$(PYTHON) benches/loop.py --corner tt --fref-mhz 500 --workdir build/plots/loop
+	$(PYTHON) benches/model.py --corner tt --workdir build/plots/model --plot build/plots/model/phase_noise_tt.png
 	mkdir -p doc/plots
-	cp build/plots/*.png doc/plots/
+	cp build/plots/bands/*.png build/plots/loop/*.png build/plots/model/*.png doc/plots/

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Tuning curves of the line in each band across the control window."""
 
+import dataclasses
+import os
 import sys
 from pathlib import Path
 
@@ -8,20 +10,25 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from propel import bench, kit, measure, spice  # noqa: E402
+from propel import bench, kit, measure, spice, tuning  # noqa: E402
 
 FREF = 500e6
 BANDS = range(4)
-VCTRL = np.round(np.linspace(0.5, 1.2, 6), 3)
-VCAL = 0.85
-CYCLES = 8
-SKIP_CYCLES = 3
+POINTS = (0.5, None, 1.2)
+STEP = 40e-12
+LINE_BLOCKS = ("section", "endcell", "linebias", "line")
+
+# each band runs near the rates it locks to, so the line sees the edge spacing of its own operation
+BAND_RATES = (300e6, 450e6, 550e6, 650e6)
+
+# a run covers a settling edge and then one falling and one rising edge, each followed to t12
+RUN_PERIODS = 2.75
 TAPS = ["lin"] + [f"t{k}" for k in range(1, 14)]
-PLOT = kit.ROOT / "doc" / "plots" / "bands_tt.png"
+RATES = (400e6, 500e6, 600e6)
+EXTREMES = (-40.0, 105.0)
 
-
-def buffers_ready():
-    return all((kit.ROOT / "spice" / f"{name}.sp").exists() for name in ("obuf", "obufi"))
+# vcal of the bias block at each corner, from its bench
+VCAL = {"tt": 0.855, "ss": 0.831, "ff": 0.874}
 
 
 def pin(name, level):
@@ -29,28 +36,36 @@ def pin(name, level):
     return f"v{name} {name}_src 0 {value}\nr{name} {name}_src {name} 100"
 
 
-def testbench(corner):
-    period = 1 / FREF
-    lines = [f".param vdd={corner.vdd}", "vline vdd_line 0 {vdd}", "vbuf vdd_buf 0 {vdd}"]
+def testbench(corner, band=0, vctrl=None, reference=True, rings=True, fref=FREF):
+    """The line with its loads: the pump's diode on icp, the counter on ringclk, PFD inputs on lin and t12
+    and a phase buffer with 50 fF on every tap."""
+    period = 1 / fref
+    vctrl = vcal(corner) if vctrl is None and reference else vctrl
+    lines = [f".param vdd={corner.vdd}", "vline vdd_line 0 pulse({vdd} {vdd} 1 1n 1n 1 2)", "vbuf vdd_buf 0 {vdd}"]
 
     # reference into cell0
-    lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {period / 4:.4g} 40p 40p {period / 2 - 40e-12:.4g} {period:.4g})")
-    lines.append("rref ref_src lout 100")
+    if reference:
+        lines.append(f"vref ref_src 0 pulse(0 {{vdd}} {period / 4:.4g} 40p 40p {period / 2 - 40e-12:.4g} {period:.4g})")
+        lines.append("rref ref_src lout 100")
 
     # logic pins
-    levels = {"en": 1, "band0": 0, "band1": 0, "ring0": 0, "ring1": 0, "ring2": 0, "ring3": 0}
+    levels = {"en": 1, "band0": band & 1, "band1": band >> 1 & 1}
+    if rings:
+        levels.update({f"ring{section}": 0 for section in range(4)})
     for section in range(4):
         for bit in range(4):
             levels[f"s{section}trim{bit}"] = 1 if bit == 3 else 0
     lines += [pin(name, level) for name, level in levels.items()]
-    lines.append(f"vvctrl vctrl 0 {VCAL}")
+    if vctrl is not None:
+        lines.append(f"vvctrl vctrl 0 {vctrl}")
 
     ports = ("lout " + " ".join(TAPS) + " ring0 ring1 ring2 ring3 rout0 rout1 rout2 rout3 ringclk band0 band1 "
              + " ".join(f"s{s}trim{b}" for s in range(4) for b in range(4)) + " vctrl en vbn vbp icp vdd_line 0")
     lines.append(f"xline {ports} line")
 
     # pump diode on icp, counter input on ringclk
-    lines.append("xcpd icp icp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    lines.append("vicp icp icpd 0")
+    lines.append("xcpd icpd icpd 0 0 sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58")
     lines.append("cringclk ringclk 0 5f")
 
     # pfd inputs on lin and t12
@@ -59,100 +74,119 @@ def testbench(corner):
         lines.append(f"xpfd{tap}p pfd{tap} {tap} vdd_line vdd_line sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 "
                      "ad=0.2436 as=0.2436 pd=2.26 ps=2.26")
 
-    # phase buffers, or their input capacitance until they exist
+    # phase buffers with the lanes' load
     for index, tap in enumerate(TAPS):
-        inverting = index % 2 == 1
-        if buffers_ready():
-            lines.append(f"xbuf{tap} {tap} vdd_buf p{tap} vdd_buf 0 {'obufi' if inverting else 'obuf'}")
-            lines.append(f"cload{tap} p{tap} 0 50f")
-        else:
-            lines.append(f"cbuf{tap} {tap} 0 4f")
+        kind = "obufi" if index % 2 else "obuf"
+        lines.append(f"xbuf{tap} {tap} vdd_buf p{tap} vdd_buf 0 {kind}")
+        lines.append(f"cload{tap} p{tap} 0 50f")
     return lines
 
 
-def control(corner, bands=BANDS, points=VCTRL, cycles=CYCLES):
-    period = 1 / FREF
-    stop = cycles * period + period / 4
+def blocks():
+    return ["endcell", "section", "linebias", "obuf", "obufi"]
+
+
+def vcal(corner):
+    """The bias block's vcal at a corner, as its bench measures it."""
+    return VCAL.get(corner.name, VCAL.get(corner.process, VCAL["tt"]))
+
+
+def control(corner, bands, points, name):
     lines = [".options method=trap", ".control"]
     for band in bands:
+        period = 1 / BAND_RATES[band]
         lines.append(f"alter vband0 dc = {corner.vdd if band & 1 else 0}")
         lines.append(f"alter vband1 dc = {corner.vdd if band & 2 else 0}")
+        lines.append(f"alter @vref[pulse] = [ 0 {corner.vdd} {period / 4:.5g} 40p 40p {period / 2 - 40e-12:.5g} "
+                     f"{period:.5g} ]")
         for index, vctrl in enumerate(points):
-            lines.append(f"alter vvctrl dc = {vctrl}")
-            lines.append(f"tran 20p {stop:.4g}")
-            lines.append(f"wrdata band{band}_{index}.txt v(lin) v(t4) v(t8) v(t12) i(vline)")
+            lines.append(f"alter vvctrl dc = {vctrl:.4f}")
+            lines.append(f"tran {STEP:.3g} {RUN_PERIODS * period:.5g}")
+            lines.append(f"wrdata {name}{band}_{index}.txt v(lin) v(t4) v(t8) v(t12) i(vline) i(vicp)")
             lines.append("destroy all")
     lines.append(".endc")
     return lines
 
 
 def line_delay(data, level, start):
-    """Mean of t12 - lin over the lin rising edges after start, following the edge through t4 and t8."""
+    """Mean of t12 - lin over the lin edges of both senses after start, following each edge through t4 and t8."""
     time = data["time"]
-    origin = measure.crossings(time, data["lin"], level, "rise")
-    origin = origin[origin > start]
-    edge = origin
-    for tap in ("t4", "t8", "t12"):
-        edge = measure.following(edge, measure.crossings(time, data[tap], level, "rise"))
-    delay = (edge - origin)[np.isfinite(edge)]
-    if delay.size < 3:
-        raise measure.MeasureError(f"only {delay.size} edges reached t12 after {start:.3g} s")
+    found = []
+    for edge in ("rise", "fall"):
+        origin = measure.crossings(time, data["lin"], level, edge)
+        origin = origin[origin > start]
+        following = origin
+        for tap in ("t4", "t8", "t12"):
+            following = measure.following(following, measure.crossings(time, data[tap], level, edge))
+        found.append((following - origin)[np.isfinite(following)])
+    if any(delay.size == 0 for delay in found):
+        raise measure.MeasureError(f"{found[0].size} rising and {found[1].size} falling edges reached t12 "
+                                   f"after {start:.3g} s; the line lost its pulses or ran slower than the window")
+    delay = np.concatenate(found)
     return float(np.mean(delay)), float(np.ptp(delay))
 
 
-def curves(corner, folder, seed=None, log=None, bands=BANDS, points=VCTRL, cycles=CYCLES, skip=SKIP_CYCLES):
-    """{band: (vctrl, line delay D)} at trims mid code, from one ngspice run."""
-    folder = spice.folder(folder)
-    blocks = ["endcell", "section", "linebias"] + (["obuf", "obufi"] if buffers_ready() else [])
-    body = [f".include {kit.ROOT / 'spice' / 'line.sp'}"] + testbench(corner) + control(corner, bands, points, cycles)
-    deck = spice.deck(f"propel bands at {corner.name}", corner, "\n".join(body), blocks=blocks, seed=seed)
-    _, _, cpu = spice.run(deck, folder, "bands", minutes=60)
-    note = log or (lambda text: bench.note(folder, text))
-    note(f"cpu time: {cpu:.0f} s")
-    if not buffers_ready():
-        note("tap loads: 4 fF for each phase buffer input, spice/obuf.sp or obufi.sp is missing")
+def private_netlists(deck, folder):
+    """The deck with the line's own netlists taken from folder instead of spice/, for designing outside signoff."""
+    if folder is None:
+        return deck
+    if "SIGNOFF_NETLIST" in os.environ:
+        raise kit.KitError("private line netlists cannot be used under signoff")
+    for block in LINE_BLOCKS:
+        path = Path(folder).resolve() / f"{block}.sp"
+        if not path.exists():
+            raise kit.KitError(f"{path} is missing")
+        deck = deck.replace(str(kit.ROOT / "spice" / f"{block}.sp"), str(path))
+    return deck
 
-    period = 1 / FREF
-    start = skip * period
-    result = {}
+
+@dataclasses.dataclass
+class Curves:
+    table: dict
+    current: dict
+    pump: dict
+    cpu: float
+
+    def __getitem__(self, band):
+        return self.table[band]
+
+
+def curves(corner, folder, seed=None, log=None, bands=BANDS, points=None, name="band", netlists=None):
+    """Line delay D against vctrl in each band at trims mid code, from one ngspice run."""
+    folder = spice.folder(folder)
+    centre = vcal(corner)
+    points = np.array([centre if point is None else point for point in (points if points is not None else POINTS)])
+    body = [f".include {kit.ROOT / 'spice' / 'line.sp'}"] + testbench(corner, vctrl=centre) \
+        + control(corner, bands, points, name)
+    deck = spice.deck(f"propel bands at {corner.name}", corner, "\n".join(body), blocks=blocks(), seed=seed)
+    _, _, cpu = spice.run(private_netlists(deck, netlists), folder, name, minutes=60)
+    note = log or (lambda text: bench.note(folder, text))
+
+    table, current, pump = {}, {}, {}
     for band in bands:
-        delays = []
+        period = 1 / BAND_RATES[band]
+        start = period / 2
+        delays, currents, references = [], [], []
         for index, vctrl in enumerate(points):
-            data = spice.wrdata(folder / f"band{band}_{index}.txt", ["lin", "t4", "t8", "t12", "iline"])
+            data = spice.wrdata(folder / f"{name}{band}_{index}.txt", ["lin", "t4", "t8", "t12", "iline", "icp"],
+                                stop=RUN_PERIODS * period)
             delay, spread = line_delay(data, corner.vdd / 2, start)
             window = data["time"] > start
-            current = -np.mean(data["iline"][window])
-            note(f"band {band} vctrl {vctrl:.2f} V: D {delay * 1e12:.1f} ps, spread {spread * 1e12:.1f} ps, "
-                 f"line current {current * 1e6:.1f} uA")
+            currents.append(-float(np.mean(data["iline"][window])))
+            references.append(float(np.mean(data["icp"][window])))
+            note(f"band {band} vctrl {vctrl:.3f} V: D {delay * 1e12:.1f} ps, spread {spread * 1e12:.1f} ps, "
+                 f"line current {currents[-1] * 1e6:.1f} uA at {BAND_RATES[band] / 1e6:g} MHz, "
+                 f"icp {references[-1] * 1e6:.1f} uA")
             delays.append(delay)
-        result[band] = (np.asarray(points, dtype=float), np.asarray(delays))
-    return result
+        table[band] = (points.copy(), np.asarray(delays))
+        current[band] = np.asarray(currents)
+        pump[band] = np.asarray(references)
+    return Curves(table, current, pump, cpu)
 
 
-def ranges(table):
-    """(low, high) frequency reached by each band, in Hz."""
-    return {band: (1 / delay.max(), 1 / delay.min()) for band, (_, delay) in table.items()}
-
-
-def overlap(first, second):
-    """Overlap of two frequency ranges as a share of the narrower one (negative for a gap)."""
-    shared = min(first[1], second[1]) - max(first[0], second[0])
-    return shared / min(first[1] - first[0], second[1] - second[0])
-
-
-def choose(table, period):
-    """The band whose delay at vcal is nearest the period, the slower on a tie, among bands that reach it."""
-    best = None
-    for band in sorted(table):
-        vctrl, delay = table[band]
-        if not delay.min() <= period <= delay.max():
-            continue
-        error = abs(float(np.interp(VCAL, vctrl, delay)) - period)
-        if best is None or error < best[0]:
-            best = (error, band)
-    if best is None:
-        raise SystemExit(f"bands: no band reaches a line delay of {period * 1e9:.3f} ns")
-    return best[1]
+def ranges(table, centre):
+    """(low, high) frequency of each band where its gain holds a third of the gain at vcal."""
+    return {band: tuning.band_range(vctrl, delay, centre) for band, (vctrl, delay) in table.items()}
 
 
 def plot(table, path):
@@ -174,29 +208,78 @@ def plot(table, path):
     plt.close(figure)
 
 
+def kept_band(table, centre, fref):
+    """Band the calibration rule keeps: ring count 64 T over 8 D/4 at vcal nearest 128, taken per section as D/4."""
+    halves = []
+    for band in sorted(table):
+        vctrl, delay = table[band]
+        quarter = float(np.interp(centre, vctrl, delay)) / 4
+        halves.append([quarter] * 4)
+    return tuning.choose_band(halves, 1 / fref)
+
+
+def temperature(options, folder):
+    """Bands kept at one temperature extreme that miss T at the other, for each process and rate."""
+    misses, cpu = 0, 0.0
+    for process in ("tt", "ss", "ff"):
+        base = kit.corner(process)
+        found = {}
+        for temp in EXTREMES:
+            corner = dataclasses.replace(base, name=f"{process}{temp:+.0f}", temp=temp)
+            result = curves(corner, folder / corner.name, name="band", netlists=options.netlists)
+            cpu += result.cpu
+            found[temp] = (corner, result.table)
+        for fref in RATES:
+            for kept, other in (EXTREMES, EXTREMES[::-1]):
+                corner, table = found[kept]
+                band = kept_band(table, vcal(base), fref)
+                vctrl, delay = found[other][1][band]
+                reach = delay.min() <= 1 / fref <= delay.max()
+                misses += 0 if reach else 1
+                bench.note(folder, f"{process} {fref / 1e6:g} MHz: band {band} kept at {kept:+.0f} C spans "
+                                   f"{1e-6 / delay.max():.1f} to {1e-6 / delay.min():.1f} MHz at {other:+.0f} C"
+                                   + ("" if reach else ", misses T"))
+    bench.note(folder, f"cpu time: {cpu:.0f} s")
+    bench.figure("band_temperature_misses", misses)
+    bench.figure("cpu_s", cpu)
+
+
 def main():
-    options = bench.arguments("Tuning curves of the line in each band at trims mid code.", rate=False).parse_args()
+    parser = bench.arguments("Tuning curves of the line in each band at trims mid code.", rate=False)
+    parser.add_argument("--temperature", action="store_true",
+                        help="keep a band by the calibration rule at one temperature extreme and check it at the other")
+    parser.add_argument("--netlists", help="folder with private section, endcell, linebias and line netlists")
+    options = parser.parse_args()
     corner, _, seed, folder = bench.setup("bands", options)
     try:
-        table = curves(corner, folder, seed)
-    except (spice.SimulationError, measure.MeasureError) as error:
+        if options.temperature:
+            return temperature(options, folder)
+        result = curves(corner, folder, seed, netlists=options.netlists)
+        centre = vcal(corner)
+        spans = ranges(result.table, centre)
+        shares = [tuning.overlap(spans[band], spans[band + 1]) for band in list(BANDS)[:-1]]
+    except (spice.SimulationError, measure.MeasureError, tuning.TuningError, kit.KitError) as error:
         raise SystemExit(f"bands: {error}")
 
-    spans = ranges(table)
-    for band, (vctrl, delay) in table.items():
+    bench.note(folder, f"cpu time: {result.cpu:.0f} s")
+    for band, (vctrl, delay) in result.table.items():
         low, high = spans[band]
-        gain = (np.interp(VCAL + 0.07, vctrl, delay) - np.interp(VCAL - 0.07, vctrl, delay)) / 0.14
-        bench.note(folder, f"band {band}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, "
-                           f"K_D at {VCAL} V {gain * 1e9:.3f} ns/V")
-    shares = [overlap(spans[band], spans[band + 1]) for band in list(BANDS)[:-1]]
+        gain = tuning.gain_at(vctrl, delay, centre)
+        bench.note(folder, f"band {band}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, K_D at vcal {centre} V "
+                           f"{abs(gain) * 1e9:.3f} ns/V, gain at the ends over vcal "
+                           f"{tuning.end_gain_ratio(vctrl, delay, centre):.2f}, icp at vcal "
+                           f"{np.interp(centre, vctrl, result.pump[band]) * 1e6:.1f} uA")
     for band, share in enumerate(shares):
         bench.note(folder, f"overlap of bands {band} and {band + 1}: {share:.1%}")
-    if corner.name == "tt" and seed is None:
-        plot(table, PLOT)
+    if seed is None:
+        path = folder / f"bands_{corner.name}.png"
+        plot(result.table, path)
+        bench.note(folder, f"plot: {path}")
 
     bench.figure("f_low_mhz", min(low for low, _ in spans.values()) / 1e6)
     bench.figure("f_high_mhz", max(high for _, high in spans.values()) / 1e6)
     bench.figure("overlap_pct", 100 * min(shares))
+    bench.figure("cpu_s", result.cpu)
 
 
 if __name__ == "__main__":

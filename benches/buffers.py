@@ -13,20 +13,26 @@ from propel import bench, measure, spice  # noqa: E402
 
 FREF = 500e6
 START = 0.3e-9
-CYCLES = 3
-DISABLED_CYCLES = 2
-TAP_RESISTOR = 3900
-TAP_CAP = 15e-15
+CYCLES = 2
+DISABLED_CYCLES = 1.5
+# band 1 near vcal puts a cell near T/12 at 500 MHz
+BAND = (1, 0)
+VCTRL = 0.85
 PHASE_LOAD = 50e-15
 LANES = 4
 BUFFERS = 12
 
 
 def tap(name, period, vdd, rising):
-    """A starved tap: a 40 ps pulse through a resistor into the tap's node, rising or falling at START."""
+    """A tap as the line makes it: two line cells in a row on linebias, the second loaded by a third, so the
+    buffer sees a starved cell's own rising or falling edge. The tap rises or falls near START."""
     low, high = ("0", "{vdd}") if rising else ("{vdd}", "0")
-    return [f"v{name} {name}_src 0 pulse({low} {high} {START:.4g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})",
-            f"r{name} {name}_src {name} {TAP_RESISTOR}", f"c{name} {name} vss {TAP_CAP:g}"]
+    cells = [f"{name}_in", f"{name}_mid", name, f"{name}_next"]
+    lines = [f"v{name} {name}_src 0 pulse({low} {high} {START - 0.3e-9:.4g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})",
+             f"r{name} {name}_src {name}_in 100"]
+    for index in range(3):
+        lines.append(f"x{name}{index} {cells[index]} {cells[index + 1]} vss band0 band1 vbn vbp vdd vss endcell")
+    return lines
 
 
 def phase_loads(even, odd, lanes, name):
@@ -50,6 +56,10 @@ def testbench(corner, period):
     stop = START + (CYCLES + DISABLED_CYCLES) * period
     disable = START + CYCLES * period + period / 4
     lines = [f".param vdd={corner.vdd}", "vss vss 0 0", "vdd vdd 0 {vdd}",
+             f"vvctrl vctrl 0 {VCTRL}", "xlinebias vctrl vdd vbn vbp icp vdd vss linebias",
+             "xicp icp icp vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58",
+             f"vband0 band0_src 0 {{{BAND[0]}*vdd}}", "rband0 band0_src band0 100",
+             f"vband1 band1_src 0 {{{BAND[1]}*vdd}}", "rband1 band1_src band1 100",
              "ven en_src 0 {vdd}", "ren en_src en 100",
              f"venlate enlate_src 0 pwl(0 {{vdd}} {disable:.6g} {{vdd}} {disable + 100e-12:.6g} 0)",
              "renlate enlate_src enlate 100"]
@@ -70,7 +80,7 @@ def testbench(corner, period):
     vectors = ["v(ineven)", "v(inodd)", "v(peven)", "v(podd)", "i(vsenseeven)", "i(vsenseodd)",
                "i(vsupplyeven)", "i(vsupplyodd)", "i(vpowereven)", "i(vpowerodd)", "v(xeven.a)", "v(xodd.a)"]
     # a 20 ps step moved the skew by 1 ps, 10 ps is within 0.3 ps of a 2 ps step
-    lines += [".options method=trap", f".tran 10p {stop:.6g}", ".control", "run",
+    lines += [".options method=trap klu", f".tran 10p {stop:.6g}", ".control", "run",
               f"wrdata buffers.txt {' '.join(vectors)}", ".endc"]
     return lines
 
@@ -98,9 +108,8 @@ def main():
     note = functools.partial(bench.note, folder)
 
     deck = spice.deck(f"propel buffers at {corner.name}", corner, "\n".join(testbench(corner, period)),
-                      blocks=["obuf", "obufi", "interp"])
-    _, _, cpu = spice.run(deck, folder, "buffers")
-    note(f"cpu time: {cpu:.1f} s")
+                      blocks=["obuf", "obufi", "interp", "endcell", "linebias"])
+    spice.run(deck, folder, "buffers")
 
     names = ["ineven", "inodd", "peven", "podd", "senseeven", "senseodd", "supplyeven", "supplyodd",
              "powereven", "powerodd", "aeven", "aodd"]
@@ -120,6 +129,8 @@ def main():
     if even_delay.size != CYCLES - 1 or odd_delay.size != CYCLES - 1:
         raise measure.MeasureError(f"{even_delay.size} obuf and {odd_delay.size} obufi delays, {CYCLES - 1} expected")
     note(f"delay: obuf {np.mean(even_delay) * 1e12:.2f} ps, obufi {np.mean(odd_delay) * 1e12:.2f} ps")
+    note("delay by cycle, ps: obuf " + " ".join(f"{value * 1e12:.2f}" for value in even_delay)
+         + ", obufi " + " ".join(f"{value * 1e12:.2f}" for value in odd_delay))
 
     # input load from the charge a full edge draws, rising and falling
     loads = []
@@ -138,7 +149,7 @@ def main():
     note(f"twelve buffers with {LANES} lanes: {BUFFERS / 2 * sum(four_lane) * 1e3:.3f} mW")
 
     # disabled: outputs low and no edge past the input stage
-    quiet = time > START + (CYCLES + 1) * period
+    quiet = time > START + (CYCLES + 0.75) * period
     for name, node in (("obuf", "peven"), ("obufi", "podd")):
         if np.max(data[node][quiet]) > 0.1 * vdd:
             raise SystemExit(f"buffers: {name} output is not held low with en low")
@@ -151,10 +162,8 @@ def main():
     bench.figure("delay_ps", np.mean(even_delay) * 1e12)
     bench.figure("input_ff", max(loads) * 1e15)
     bench.figure("power_mw", BUFFERS / 2 * sum(powers) * 1e3)
+    bench.report_cpu(folder)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        raise SystemExit(f"buffers: {error}")
+    bench.run("buffers", main, ["skew_ps", "delay_ps"])

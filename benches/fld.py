@@ -9,27 +9,27 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from propel import bench, kit, measure, spice  # noqa: E402
+from propel import bench, measure, spice  # noqa: E402
 
 RATES_MHZ = (400, 600)
 FLAGS = ("fl_fast", "fl_slow", "early", "late")
-# flag, ideal D/T and the distance of the sweep points either side; the fast edge rests on the falling edge of p9
-# and so on its duty cycle, and gets a wider guard. Points outside JUDGED only place the fast and slow edges.
-EDGES = {"fast_edge": ("fl_fast", 2 / 3, 0.04), "slow_edge": ("fl_slow", 4 / 3, 0.02),
-         "early_edge": ("early", 12 / 13, 0.012), "late_edge": ("late", 12 / 11, 0.012)}
-COARSE = (0.58, 0.80, 1.00, 1.20)
+# flag, ideal D/T and the distance of the sweep points either side
+EDGES = {"early_edge": ("early", 12 / 13, 0.012), "late_edge": ("late", 12 / 11, 0.012)}
 JUDGED = (0.7, 1.3)
-HALVINGS = 2
+COARSE = (0.7, 1.3)
+# one point beyond each coarse edge, where fl_fast or fl_slow must be set
+OUTSIDE = (0.58, 1.42)
+SAMPLED = (3, 6, 9, 11, 13)
 FIRST_EDGE = 1e-9
-CYCLES = 6
+EDGE_TIME = 40e-12
 SETTLED = 0.75
 
-# lin edges counted from 1: the first two are discarded, flags are read after the fourth, must stay low while rst
-# is held across the fifth, and are read again after the sixth
+# The taps move from point to point in one run. A point's own samples are taken two lin edges after it
+# starts (t13 lags by more than a period above 12T/13) and reach the flags one edge later. The flags hold
+# once set, so rst is held across the edge before, which also clears what the change of delay has set.
 DISCARDED = (1, 2)
-READ = 4
-HELD = 5
-READ_AGAIN = 6
+HELD = 2
+READ = 3
 
 
 def expected(ratio):
@@ -38,48 +38,72 @@ def expected(ratio):
 
 def points():
     near = [ideal + side * guard for _, ideal, guard in EDGES.values() for side in (-1, 1)]
-    return sorted(set(COARSE) | {round(value, 4) for value in near})
+    return sorted(set(COARSE) | set(OUTSIDE) | {round(value, 4) for value in near})
 
 
-def source(name, node, start, period, inverted=False):
-    low, high = ("{vdd}", "0") if inverted else ("0", "{vdd}")
-    return (f"v{name} {node}_src 0 pulse({low} {high} {start:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})\n"
-            f"r{name} {node}_src {node} 100")
+def schedule(ratios):
+    """(ratio, its first lin edge, lin edges it drives) for each point, and the lin edge of the last read."""
+    plan = [(ratio, 1 + 2 * index, 2) for index, ratio in enumerate(ratios)]
+    ratio, first, _ = plan[-1]
+    plan[-1] = (ratio, first, READ + 1)
+    return plan, first + READ
 
 
-def testbench(period, delay):
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in points) + ")"
+
+
+def tap_source(tap, period, plan, inverted):
+    """A tap that pulses once a cycle, a tap delay after each lin edge, with the delay of the point driving it."""
+    rest, active = ("{vdd}", "0") if inverted else ("0", "{vdd}")
+    points = [(0, rest)]
+    for ratio, first, count in plan:
+        for edge in range(first, first + count):
+            start = FIRST_EDGE + (edge - 1) * period + tap * ratio * period / 12
+            points += [(start, rest), (start + EDGE_TIME, active),
+                       (start + period / 2 - EDGE_TIME, active), (start + period / 2, rest)]
+    return pwl(points)
+
+
+def testbench(period, plan, last):
     lines = ["vdd vdd 0 {vdd}"]
+    lines.append(f"vlin lin_src 0 pulse(0 {{vdd}} {FIRST_EDGE:.6g} {EDGE_TIME:.3g} {EDGE_TIME:.3g} "
+                 f"{period / 2 - EDGE_TIME:.6g} {period:.6g})")
+    lines.append("rlin lin_src lin 100")
 
-    # reference and taps, as a line that starts quiet
-    lines.append(source("lin", "lin", FIRST_EDGE, period))
-    for tap in range(1, 13):
+    # only p3, p6, p9, p11 and t13 reach the flags; the other phases meet dummy inputs alone and are held low
+    for tap in range(1, 14):
         phase = tap % 12
+        if tap not in SAMPLED:
+            lines.append(f"vp{phase} p{phase} 0 0")
+            continue
         inverted = tap % 2 == 1
-        lines.append(source(f"t{tap}", f"t{tap}", FIRST_EDGE + tap * delay / 12, period, inverted))
-        lines.append(f"xbuf{tap} t{tap} vdd p{phase} vdd 0 {'obufi' if inverted else 'obuf'}")
-        lines.append(f"cp{phase} p{phase} 0 50f")
-    lines.append(source("t13", "t13", FIRST_EDGE + 13 * delay / 12, period, inverted=True))
+        lines += [f"vt{tap} t{tap}_src 0 {tap_source(tap, period, plan, inverted)}", f"rt{tap} t{tap}_src t{tap} 100"]
+        if tap < 13:
+            lines.append(f"xbuf{tap} t{tap} vdd p{phase} vdd 0 {'obufi' if inverted else 'obuf'}")
+            lines.append(f"cp{phase} p{phase} 0 50f")
 
-    # en rises before the first edge, rst is held for one period from just after the read
-    clear = FIRST_EDGE + (READ - 1 + 0.8) * period
-    lines.append("ven en_src 0 pwl(0 0 0.3n 0 0.34n {vdd})")
-    lines.append("ren en_src en 100")
-    lines.append(f"vrst rst_src 0 pwl(0 0 {clear:.6g} 0 {clear + 40e-12:.6g} {{vdd}} "
-                 f"{clear + period:.6g} {{vdd}} {clear + period + 40e-12:.6g} 0)")
-    lines.append("rrst rst_src rst 100")
+    # en rises before the first edge; rst is held from just after the read of one point across the edge
+    # before the next point's samples reach the flags
+    reset = [(0, "0")]
+    for _, first, _ in plan:
+        clear = FIRST_EDGE + (first + HELD - 2 + 0.8) * period
+        reset += [(clear, "0"), (clear + EDGE_TIME, "{vdd}"), (clear + period, "{vdd}"), (clear + period + EDGE_TIME, "0")]
+    lines += [f"ven en_src 0 pwl(0 0 {FIRST_EDGE - period / 2:.6g} 0 {FIRST_EDGE - period / 2 + EDGE_TIME:.6g} {{vdd}})",
+              "ren en_src en 100", f"vrst rst_src 0 {pwl(reset)}", "rrst rst_src rst 100"]
 
     phases = " ".join(f"p{k}" for k in range(12))
     lines.append(f"xfld lin {phases} t13 en rst {' '.join(FLAGS)} vdd 0 fld")
     lines += [f"c{flag} {flag} 0 5f" for flag in FLAGS]
 
-    stop = FIRST_EDGE + (CYCLES - 1 + 0.95) * period
-    lines += [".options method=trap", f".tran {period / 50:.4g} {stop:.6g}", ".control", "run",
+    stop = FIRST_EDGE + (last - 1 + SETTLED + 0.02) * period
+    lines += [".options method=trap klu", f".tran {period / 50:.4g} {stop:.6g}", ".control", "run",
               "wrdata flags v(lin) " + " ".join(f"v({flag})" for flag in FLAGS), ".endc"]
     return "\n".join(lines)
 
 
 def levels(data, edges, edge, period, vdd):
-    """Flags three quarters of a period after lin edge number `edge`, counted from 1."""
+    """Flags three quarters of a period after lin edge number `edge`, counted from 1 over the whole run."""
     if edges.size < edge:
         raise measure.MeasureError(f"lin has {edges.size} rising edges, fewer than {edge}")
     when = edges[edge - 1] + SETTLED * period
@@ -92,43 +116,30 @@ def levels(data, edges, edge, period, vdd):
     return found
 
 
-def bracket(results, flag):
-    """The two adjacent sweep points where the flag changes; it must change exactly once."""
-    ratios = sorted(results)
-    values = [results[ratio][flag] for ratio in ratios]
-    changes = [index for index in range(len(values) - 1) if values[index] != values[index + 1]]
-    if len(changes) != 1:
-        raise measure.MeasureError(f"{flag} changes {len(changes)} times across the sweep, not once")
-    return ratios[changes[0]], ratios[changes[0] + 1]
+def sweep(corner, folder, mhz):
+    """Every point of one rate in one run. Returns {ratio: (flags at the read, every check agrees, discard held)}."""
+    period = 1e-6 / mhz
+    plan, last = schedule(points())
+    name = f"fld_{mhz:g}"
+    deck = spice.deck(f"fld at {mhz:g} MHz, D swept over {len(plan)} points", corner,
+                      testbench(period, plan, last), blocks=["fld", "obuf", "obufi"])
+    spice.run(deck, folder, name)
+    vdd = corner.vdd
+    data = spice.wrdata(folder / "flags", ["lin", *FLAGS])
+    lin = measure.crossings(data["time"], data["lin"], vdd / 2, "rise")
 
-
-class Sweep:
-    def __init__(self, corner, folder):
-        self.corner = corner
-        self.folder = folder
-        self.cpu = 0.0
-
-    def point(self, mhz, ratio, judged=True):
-        """Flags after the read edge, and whether every check at this point agrees with the window."""
-        period = 1e-6 / mhz
-        name = f"fld_{mhz:g}_{ratio:.4f}".replace(".", "p")
-        deck = spice.deck(f"fld at {mhz:g} MHz, D = {ratio:.4f} T", self.corner,
-                          testbench(period, ratio * period), blocks=["fld", "obuf", "obufi"])
-        _, _, cpu = spice.run(deck, self.folder, name)
-        self.cpu += cpu
-        vdd = self.corner.vdd
-        data = spice.wrdata(self.folder / "flags", ["lin", *FLAGS])
-        edges = measure.crossings(data["time"], data["lin"], vdd / 2, "rise")
-        discard_ok = not any(any(levels(data, edges, edge, period, vdd).values()) for edge in DISCARDED)
-        first = levels(data, edges, READ, period, vdd)
-        again = levels(data, edges, READ_AGAIN, period, vdd)
-        want = expected(ratio)
-        held = not any(levels(data, edges, HELD, period, vdd).values())
-        good = first == want and again == want and discard_ok and held
-        shown = " ".join(f"{flag}={int(first[flag])}" for flag in FLAGS)
-        verdict = ("" if good else " WRONG") if judged else ("" if good else " (not judged)")
-        bench.note(self.folder, f"point: {mhz:g} MHz D/T {ratio:.4f} {shown}{verdict}")
-        return first, good, discard_ok
+    results = {}
+    for index, (ratio, first, _) in enumerate(plan):
+        judged = JUDGED[0] <= ratio <= JUDGED[1]
+        discard_ok = index > 0 or not any(any(levels(data, lin, edge, period, vdd).values()) for edge in DISCARDED)
+        held = not any(levels(data, lin, first + HELD, period, vdd).values())
+        flags = levels(data, lin, first + READ, period, vdd)
+        good = flags == expected(ratio) and discard_ok and held
+        shown = " ".join(f"{flag}={int(flags[flag])}" for flag in FLAGS)
+        verdict = ("" if good else " WRONG") if judged else ("" if good else " (outside)")
+        bench.note(folder, f"point: {mhz:g} MHz D/T {ratio:.4f} {shown}{'' if held else ' (not cleared)'}{verdict}")
+        results[ratio] = (flags, good, discard_ok)
+    return results
 
 
 def main():
@@ -139,47 +150,33 @@ def main():
     corner, _, _, folder = bench.setup("fld", options)
     rate = options.rate_mhz or (float(os.environ["SIGNOFF_FREF_MHZ"]) if os.environ.get("SIGNOFF_FREF_MHZ") else None)
     rates = [rate] if rate else list(RATES_MHZ)
-    sweep = Sweep(corner, folder)
 
     wrong = 0
+    outside_errors = 0
     discard_errors = 0
     measured = {name: [] for name in EDGES}
     for mhz in rates:
-        results = {}
-        for ratio in points():
+        results = sweep(corner, folder, mhz)
+        for ratio, (_, good, discard_ok) in results.items():
             judged = JUDGED[0] <= ratio <= JUDGED[1]
-            results[ratio], good, discard_ok = sweep.point(mhz, ratio, judged)
             wrong += judged and not good
+            outside_errors += not judged and not good
             discard_errors += not discard_ok
 
-        # halve each bracket; these points lie inside the guard band and only place the edge
+        # the window edges from the points either side, with no extra runs
         for figure, (flag, ideal, _) in EDGES.items():
-            try:
-                low, high = bracket(results, flag)
-            except measure.MeasureError as error:
-                bench.figure("wrong_flags", wrong)
-                raise SystemExit(f"fld: {mhz:g} MHz: {error}")
-            for _ in range(HALVINGS):
-                middle = round((low + high) / 2, 5)
-                flags, _, _ = sweep.point(mhz, middle, judged=False)
-                if flags[flag] == results[low][flag]:
-                    low = middle
-                else:
-                    high = middle
-                results[middle] = flags
+            ratios = sorted(ratio for ratio in results if JUDGED[0] <= ratio <= JUDGED[1])
+            low, high = measure.flag_bracket(ratios, [results[ratio][0][flag] for ratio in ratios], flag)
             measured[figure].append((low + high) / 2)
-            bench.note(folder, f"{figure}: {mhz:g} MHz {(low + high) / 2:.4f} (ideal {ideal:.4f}, "
-                               f"resolution {high - low:.4f})")
+            bench.note(folder, f"{figure}: {mhz:g} MHz between {low:.4f} and {high:.4f} (ideal {ideal:.4f})")
 
     bench.figure("wrong_flags", wrong)
+    bench.figure("outside_errors", outside_errors)
     bench.figure("discard_errors", discard_errors)
     for figure, (_, ideal, _) in EDGES.items():
         bench.figure(figure, max(measured[figure], key=lambda value: abs(value - ideal)))
-    bench.note(folder, f"cpu_s: {sweep.cpu:.1f}")
+    bench.report_cpu(folder)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (kit.KitError, spice.SimulationError, measure.MeasureError) as error:
-        raise SystemExit(f"fld: {error}")
+    bench.run("fld", main, ["wrong_flags"])

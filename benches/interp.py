@@ -16,8 +16,17 @@ CYCLES_PER_STATE = 2
 SETTLE_CYCLES = 2
 CODE_EDGE = 100e-12
 CODE_AT = 0.42
-LOADS = (0, 1, 2, 4, 5)
+# idle phases that switch, for their input load; the other idle phases are held low, because a switch
+# that is off passes nothing of its input to the lane
+LOADS = (4, 5)
 OUT_LOAD = 50e-15
+PHASE_LOAD = 50e-15
+# the phases the lane selects come from their buffers, each fed by a line cell on linebias
+BUFFERED = (0, 1, 2)
+BAND = (1, 0)
+VCTRL = 0.85
+# a cell of about T/12 at 500 MHz, so a tap driven this much early crosses near its phase time
+CELL_LEAD = 2e-9 / 12
 
 
 def states():
@@ -65,19 +74,41 @@ def testbench(corner, period, codes):
     lines = [f".param vdd={corner.vdd}", "vss vss 0 0", "vlane vdd 0 {vdd}", "ven en_src 0 {vdd}", "ren en_src en 100"]
 
     # twelve phases a twelfth of a period apart
+    # a buffered phase comes from a line cell loaded by a second one, and its buffer (obufi for odd phases)
+    # into 50 fF, on their own supply so the lane's power stays apart
+    lines += ["vcells vcells 0 {vdd}", f"vvctrl vctrl 0 {VCTRL}", "xlinebias vctrl vcells vbn vbp icp vcells vss linebias",
+              "xicp icp icp vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58",
+              f"vband0 band0_src 0 {{{BAND[0]}*vdd}}", "rband0 band0_src band0 100",
+              f"vband1 band1_src 0 {{{BAND[1]}*vdd}}", "rband1 band1_src band1 100"]
     for phase in range(12):
         delay = START + phase * period / 12
-        lines += [f"vp{phase} p{phase}_src 0 pulse(0 {{vdd}} {delay:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})",
-                  f"rp{phase} p{phase}_src p{phase} 100"]
+        if phase not in BUFFERED + LOADS:
+            lines.append(f"vp{phase} p{phase} 0 0")
+            continue
+        if phase not in BUFFERED:
+            lines += [f"vp{phase} p{phase}_src 0 pulse(0 {{vdd}} {delay:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})",
+                      f"rp{phase} p{phase}_src p{phase} 100"]
+            continue
+        inverted = phase % 2 == 1
+        low, high = ("0", "{vdd}") if inverted else ("{vdd}", "0")
+        early = delay - CELL_LEAD
+        nodes = [f"c{phase}in", f"tap{phase}", f"c{phase}next"]
+        lines += [f"vp{phase} p{phase}_src 0 pulse({low} {high} {early:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})",
+                  f"rp{phase} p{phase}_src {nodes[0]} 100"]
+        for index in range(2):
+            lines.append(f"xc{phase}{index} {nodes[index]} {nodes[index + 1]} vss band0 band1 vbn vbp vcells vss endcell")
+        lines += [f"xb{phase} tap{phase} vcells p{phase} vcells vss {'obufi' if inverted else 'obuf'}",
+                  f"cp{phase} p{phase} vss {PHASE_LOAD:g}"]
 
     lines += code_sources(codes, period, corner.vdd)
     phases = " ".join(f"p{phase}" for phase in range(12))
     weights = " ".join(f"w{line}" for line in range(8))
     lines += [f"xlane {phases} sele0 sele1 sele2 selo0 selo1 selo2 {weights} en out vdd vss interp",
               f"cout out vss {OUT_LOAD:g}"]
-    # a 20 ps step moved the INL by 0.3 ps, 10 ps is within 0.03 ps of a 5 ps step
-    lines += [".options method=trap", f".tran 10p {stop:.6g}", ".control", "run",
-              f"wrdata interp.txt v(p0) v(out) i(vlane) {' '.join(f'v(p{phase}_src) v(p{phase})' for phase in LOADS)}", ".endc"]
+    # a 20 ps step moved the INL by 0.3 ps and saved a fifth of the time, 10 ps is within 0.03 ps of a 5 ps step
+    lines += [".options method=trap klu", f".tran 10p {stop:.6g}", ".control", "run",
+              f"wrdata interp.txt v(p0) v(out) i(vlane) {' '.join(f'v(p{phase}_src) v(p{phase})' for phase in LOADS)} "
+              + " ".join(f"v(p{phase})" for phase in BUFFERED), ".endc"]
     return lines
 
 
@@ -98,18 +129,6 @@ def positions(time, p0, out, level, period, codes):
     return measure.following(np.array(last), edges) - np.array(last)
 
 
-def linearity(position, delay):
-    """(worst deviation from the line through the end positions, mean step) for delays at integer positions."""
-    position = np.asarray(position, dtype=float)
-    delay = np.asarray(delay, dtype=float)
-    if position.size < 2 or position.shape != delay.shape or not np.all(np.isfinite(delay)):
-        raise measure.MeasureError("linearity needs finite delays at two or more positions")
-    first, last = np.argmin(position), np.argmax(position)
-    step = (delay[last] - delay[first]) / (position[last] - position[first])
-    line = delay[first] + (position - position[first]) * step
-    return float(np.max(np.abs(delay - line))), float(step)
-
-
 def main():
     options = bench.arguments(__doc__).parse_args()
     corner, fref, _, folder = bench.setup("interp", options)
@@ -118,18 +137,29 @@ def main():
     codes = states()
 
     deck = spice.deck(f"propel interp at {corner.name}", corner, "\n".join(testbench(corner, period, codes)),
-                      blocks=["interp"])
-    _, _, cpu = spice.run(deck, folder, "interp")
-    note(f"cpu time: {cpu:.1f} s")
+                      blocks=["interp", "obuf", "obufi", "endcell", "linebias"])
+    spice.run(deck, folder, "interp")
 
     names = ["p0", "out", "ilane"] + [f"{kind}{phase}" for phase in LOADS for kind in ("source", "phase")]
+    names += [f"buffered{phase}" for phase in BUFFERED]
     data = spice.wrdata(folder / "interp.txt", names)
     time = data["time"]
     delay = positions(time, data["p0"], data["out"], corner.vdd / 2, period, codes)
     position = np.array([code[3] for code in codes])
     for code, value in zip(codes, delay):
         note(f"position {code[3]} (even {code[0]}, odd {code[1]}, weight {code[2]}): {value * 1e12:.2f} ps")
-    inl, step = linearity(position, delay)
+    inl, step = measure.inl(position, delay)
+    starts = measure.crossings(time, data["buffered0"], corner.vdd / 2, "rise")
+    after = [0.0]
+    for phase in BUFFERED[1:]:
+        _, spacing = measure.delays(starts, measure.crossings(time, data[f"buffered{phase}"], corner.vdd / 2, "rise"))
+        after.append(float(np.mean(spacing[1:])))
+        note(f"p{phase} after p0: {after[-1] * 1e12:.1f} ps (ideal {phase * period / 12 * 1e12:.1f} ps)")
+
+    # the same positions against the buffered phases' own times, which leaves out the bench's phase placement
+    ideal = np.interp(position, [0, 8, 16], after)
+    own = delay - ideal
+    note(f"positions against the phases' own times: {1e12 * (np.max(own) - np.min(own)) / 2:.2f} ps either way")
 
     # lane power over whole cycles of the last state
     end = START + (SETTLE_CYCLES + len(codes) * CYCLES_PER_STATE) * period
@@ -137,19 +167,16 @@ def main():
     power = -np.trapezoid(data["ilane"][window], time[window]) / (time[window][-1] - time[window][0]) * corner.vdd
     note(f"lane power: {power * 1e3:.3f} mW at {fref / 1e6:g} MHz")
 
-    # input load of selected and idle phases, from the charge through the source resistors
-    for phase in LOADS:
+    # input load of idle phases, from the charge through the source resistors
+    for phase in [phase for phase in LOADS if phase not in BUFFERED]:
         current = (data[f"source{phase}"] - data[f"phase{phase}"]) / 100
         drawn = np.trapezoid(np.abs(current[window]), time[window]) / (2 * CYCLES_PER_STATE) / corner.vdd
-        state = "selected" if phase in (1, 2) else "idle"
-        note(f"input load of p{phase} ({state}): {drawn * 1e15:.2f} fF")
+        note(f"input load of p{phase} (idle): {drawn * 1e15:.2f} fF")
 
     bench.figure("inl_ps", inl * 1e12)
     bench.figure("step_ps", step * 1e12)
+    bench.report_cpu(folder)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        raise SystemExit(f"interp: {error}")
+    bench.run("lane", main, ["inl_ps"])

@@ -3,6 +3,7 @@
 
 import dataclasses
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -22,7 +23,8 @@ STEPS_PER_CYCLE = 50
 
 # device bypass skips the evaluation of devices whose terminals have not moved, which saves about 13 % here,
 # and it moved lin and t12 by at most 4 ps in a short run against the default
-OPTIONS = "method=trap bypass=1"
+# klu solves the 12500 equations of the deck 2.6 times faster than the default sparse solver
+OPTIONS = "method=trap bypass=1 klu"
 FLAGS = ["fl_fast", "fl_slow", "early", "late", "reflost"]
 FIGURES = ["locked", "static_error_ps", "bandwidth_mhz", "power_mw", "model_error_pct"]
 
@@ -37,8 +39,18 @@ SETTLE_RESIDUE = 2e-12
 STEP_CYCLES = 8
 
 # short run started in lock
-LOCKED_BASELINE = 4
-LOCKED_STEP_CYCLES = 8
+# its step is 100 ps, because at loop gains of 0.05 to 0.1 a cycle a 20 ps step moves D - T by only 1 to 2 ps,
+# under the scatter of these runs
+LOCKED_STEP = 100e-12
+LOCKED_STEP_AT = 5
+LOCKED_CYCLES = 12
+
+# the rest of the 50 fF phase load beside the 29 fF wire in the top level, and the three lanes not placed
+PHASE_LOAD = 27e-15
+
+# a correction is read from the mean of its first cycles, and only above the scatter of the cycles before it
+CORRECTION_CYCLES = 3
+CORRECTION_FLOOR = 0.5e-12
 
 # settling run of the edge model
 MODEL_SETTLE_CYCLES = 600
@@ -82,9 +94,8 @@ def whole_schedule(settle=SETTLE_LEAST):
 def locked_schedule():
     """Bias, pump and vctrl at lock from the operating point, line and PFD enabled, then one phase step."""
     enable = LINE_ON
-    first = math.ceil(enable) + 1
-    up = first + LOCKED_BASELINE
-    return Schedule("locked", enable, -1, (first, up), [(up, STEP)], up + LOCKED_STEP_CYCLES + 1)
+    first = math.ceil(enable)
+    return Schedule("locked", enable, -1, (first, LOCKED_STEP_AT), [(LOCKED_STEP_AT, LOCKED_STEP)], LOCKED_CYCLES)
 
 
 def reference(schedule, period):
@@ -166,7 +177,7 @@ def testbench(corner, period, band, trims, schedule, vctrl0):
 
     lines.append(kit.instance("xip", "propel", connections(levels)))
     for k in range(12):
-        lines.append(f"cp{k} p{k} 0 50f")
+        lines.append(f"cp{k} p{k} 0 {PHASE_LOAD:g}")
     lines.append("clane lane0 0 50f")
 
     stop_time = at(schedule.cycles)
@@ -174,15 +185,24 @@ def testbench(corner, period, band, trims, schedule, vctrl0):
         lines.append(f".ic v(vctrl)={vctrl0:.4f}")
 
     # the reference stands still in the operating point, so the PFD's missing-edge guard would start tripped
-    # with bias_en high; its timers and flop start clear, as after bias_en rises with the reference running
+    # with bias_en high; its timers and flop start clear, as after bias_en rises with the reference running.
+    # Raising bias_en after the first reference edges would need no .ic, but the bias then takes up to 60 ns
+    # (30 cycles) to settle.
     lines.append(".ic v(reflost)=0 v(xip.xpfd.lowtimer)=0 v(xip.xpfd.hightimer)=0")
+
+    # quiet line for the operating point, which at ff otherwise ends its gmin stepping with every line node and
+    # linebias's enable near mid-supply
+    quiet = ["v(xip.xrefbuf.lineon)=0", "v(xip.lout)=0", "v(xip.lin)={vdd}"]
+    quiet += [f"v(xip.t{k})={'0' if k % 2 else '{vdd}'}" for k in range(1, 14)]
+    lines.append(".nodeset " + " ".join(quiet))
     lines.append(f".options {OPTIONS}")
-    saved = ["v(xip.lin)", "v(xip.t12)", "v(vctrl)", "v(xip.up)", "v(xip.dn)"] + [f"v({flag})" for flag in FLAGS]
+    saved = ["v(xip.lin)", "v(xip.t12)", "v(vctrl)", "v(xip.up)", "v(xip.dn)", "v(xip.vbn)", "v(xip.vbp)"]
+    saved += [f"v({flag})" for flag in FLAGS]
     saved += [f"i(v{supply})" for supply in SUPPLIES]
     lines.append(".save " + " ".join(saved))
     lines.append(f".tran {period / STEPS_PER_CYCLE:.4g} {stop_time:.6g}")
     lines += [".control", "run", "rusage all", "wrdata loop.txt " + " ".join(saved), ".endc"]
-    return "\n".join(lines), ["lin", "t12", "vctrl", "up", "dn"] + FLAGS + SUPPLIES
+    return "\n".join(lines), ["lin", "t12", "vctrl", "up", "dn", "vbn", "vbp"] + FLAGS + SUPPLIES
 
 
 def simulate(corner, period, band, trims, schedule, vctrl0, folder, seed, name):
@@ -298,10 +318,59 @@ def model_runs(p, fref, band, trims, schedule, first, vctrl0, cycles):
     return stepped, steady
 
 
-def baseline(error, index, at, cycles):
-    """Settled mean of D - T over the cycles before a step; refused if that window has not settled."""
-    before = error[index < at]
-    return measure.static_error(before, cycles=min(cycles, before.size))
+def trend(error, index, begin, at, end, gain=None):
+    """D - T that the run would have followed from cycle begin to end without the step at cycle at: the fitted
+    baseline with the decay of its start at the given gain, or else a straight line through the cycles before
+    the step."""
+    inside = (index >= begin) & (index < end)
+    cycle = index[inside].astype(float)
+    before = cycle < at
+    if before.sum() < 2:
+        raise BenchError(f"cycles {begin} to {at - 1} hold fewer than two cycles before the step at cycle {at}")
+    if gain is None:
+        slope, intercept = np.polyfit(cycle[before], error[inside][before], 1)
+        return intercept + slope * cycle
+    ratio = 1 - gain
+    basis = np.column_stack([np.ones_like(cycle), ratio ** (cycle - begin),
+                             np.where(cycle >= at, ratio ** np.clip(cycle - at, 0, None), 0.0)])
+    coefficients = np.linalg.lstsq(basis, error[inside], rcond=None)[0]
+    return basis[:, :2] @ coefficients[:2]
+
+
+def correction(deviation, after, base):
+    """Mean departure from the trend over the first cycles after a step, and the least departure that counts:
+    three times the scatter about the trend before the step, and twice the trend's own change a cycle there,
+    because a trend still moving fast is a poor guess of where the run would have gone."""
+    deviation = np.asarray(deviation, dtype=float)
+    base = np.asarray(base, dtype=float)
+    if after.all() or not after.any():
+        raise BenchError("a correction needs cycles both before and after the step")
+    scatter = float(np.sqrt(np.mean(deviation[~after] ** 2)))
+    first = int(np.argmax(after))
+    slope = abs(base[first] - base[first - 1]) if first > 0 else 0.0
+    floor = max(CORRECTION_FLOOR, 3 * scatter, 2 * slope)
+    return float(np.mean(deviation[after][:CORRECTION_CYCLES])), floor
+
+
+def quiet_start(data, corner):
+    """Refuse a run whose operating point left the line's input near mid-supply."""
+    level = data["lin"][0]
+    if abs(level - corner.vdd / 2) < 0.3 * corner.vdd:
+        raise BenchError(f"lin starts at {level:.3f} V, so the operating point did not leave the line quiet")
+
+
+def ngspice_times(folder, name):
+    """Parse, operating point and transient seconds from an ngspice log's rusage."""
+    text = (folder / f"{name}.log").read_text()
+    found = {}
+    for key, label in (("elapsed", "Total elapsed time"), ("analysis", "Total analysis time"),
+                       ("transient", "Transient analysis time")):
+        hits = re.findall(rf"{label}(?: \(seconds\))? = ([0-9.eE+-]+)", text)
+        if hits:
+            found[key] = float(hits[-1])
+    if len(found) < 3:
+        return None
+    return found["elapsed"] - found["analysis"], found["analysis"] - found["transient"], found["transient"]
 
 
 def run(corner, fref, seed, folder, form, figures, missing):
@@ -318,6 +387,7 @@ def run(corner, fref, seed, folder, form, figures, missing):
     note(f"model fit: cpu {getattr(p, 'cpu_s', math.nan):.1f} s, vcal {p.vcal:.4f} V")
     note(f"calibration on the model's ring counts: band {band}, trims {trims}, sect_fail {fails}")
     note(f"model: D - T at vcal {(p.line_delay(band, trims, p.vcal) - period) * 1e12:+.1f} ps")
+    vlock = None
     try:
         vlock = model_loop.lock_vctrl(p, fref, band, trims)
         note(f"model: vctrl at lock {vlock:.4f} V, gain a cycle {model_loop.loop_gain(p, fref, band, trims, vlock):.3f}")
@@ -339,12 +409,19 @@ def run(corner, fref, seed, folder, form, figures, missing):
 
     # transistors
     data, used = simulate(corner, period, band, trims, schedule, vctrl0, folder, seed, "loop")
-    note(f"{schedule.form} run on transistors: {schedule.cycles} reference cycles, cpu {used:.0f} s")
+    times = ngspice_times(folder, "loop")
+    split = f" (parse {times[0]:.0f} s, operating point {times[1]:.0f} s, transient {times[2]:.0f} s)" if times else ""
+    note(f"{schedule.form} run on transistors: {schedule.cycles} reference cycles, cpu {used:.0f} s{split}")
+    quiet_start(data, corner)
     index, lin, _, delay = cycles_of(data, corner, period, schedule)
     error = delay - period
     vctrl = np.interp(lin, data["time"], data["vctrl"])
+    bias = {name: np.interp(lin, data["time"], data[name]) for name in ("vbn", "vbp")}
     hold = window(index, *schedule.hold)
     flags = lock_flags(data, corner, period, schedule)
+    if form == "locked":
+        note(f"started at the model's lock vctrl: D - T {error[0] * 1e12:+.2f} ps in cycle {index[0]} and "
+             f"{error[index < schedule.steps[0][0]][-1] * 1e12:+.2f} ps before the step (transistors)")
     note("flags in the hold window: " + ", ".join(f"{name} {value}" for name, value in flags.items()))
 
     # the model on the same start and steps, its response taken against its own run without the steps
@@ -354,9 +431,10 @@ def run(corner, fref, seed, folder, form, figures, missing):
     modelled = stepped.error[index - first]
     response = (stepped.error - steady.error)[index - first]
     widths = pulse_widths(data, corner, lin, period)
-    for cycle, value, level, up, down, model_value in zip(index, error, vctrl, widths["up"], widths["dn"], modelled):
-        note(f"cycle {cycle}: D - T {value * 1e12:+.2f} ps, vctrl {level:.4f} V, up {up * 1e12:.0f} ps, "
-             f"dn {down * 1e12:.0f} ps (transistors), D - T {model_value * 1e12:+.2f} ps (model)")
+    for cycle, value, level, vbn, vbp, up, down, model_value in zip(index, error, vctrl, bias["vbn"], bias["vbp"],
+                                                                    widths["up"], widths["dn"], modelled):
+        note(f"cycle {cycle}: D - T {value * 1e12:+.2f} ps, vctrl {level:.4f} V, vbn {vbn:.4f} V, vbp {vbp:.4f} V, "
+             f"up {up * 1e12:.0f} ps, dn {down * 1e12:.0f} ps (transistors), D - T {model_value * 1e12:+.2f} ps (model)")
     if form == "whole":
         path = folder / f"lock_{corner.name}_{fref / 1e6:g}.png"
         try:
@@ -365,14 +443,16 @@ def run(corner, fref, seed, folder, form, figures, missing):
         except ImportError as problem:
             note(f"no lock transient plot: {problem}")
 
-    # static error from the settled window before the first step
+    # static error of the whole run from the settled window before the first step
     held = error[hold]
-    try:
-        static = measure.static_error(held, cycles=held.size)
-        note(f"static error on transistors over cycles {schedule.hold[0]} to {schedule.hold[1] - 1}: {static * 1e12:+.2f} ps")
-        figures["static_error_ps"] = abs(static) * 1e12
-    except measure.MeasureError as error_text:
-        missing["static_error_ps"] = str(error_text)
+    if form == "whole":
+        try:
+            static = measure.static_error(held, cycles=held.size, tolerance=measure.SETTLE_SPREAD)
+            note(f"static error on transistors over cycles {schedule.hold[0]} to {schedule.hold[1] - 1}: "
+                 f"{static * 1e12:+.2f} ps")
+            figures["static_error_ps"] = abs(static) * 1e12
+        except measure.MeasureError as problem:
+            missing["static_error_ps"] = str(problem)
 
     # lock
     if form == "whole":
@@ -390,42 +470,72 @@ def run(corner, fref, seed, folder, form, figures, missing):
              f"(no slip, flags {'clear' if not any(flags.values()) else 'raised'})")
     figures["locked"] = locked
 
-    # phase steps
+    # phase steps, each fitted over the cycles since the previous event
     ends = [at for at, _ in schedule.steps[1:]] + [int(index[-1]) + 1]
-    starts = [schedule.hold[0]] + [at for at, _ in schedule.steps[:-1]]
+    starts = [int(index[0]) if form == "locked" else schedule.hold[0]] + [at for at, _ in schedule.steps[:-1]]
     bandwidths, worst = [], None
     for (at, size), end, begin in zip(schedule.steps, ends, starts):
-        inside = (index >= at) & (index < end)
-
-        # a later step's baseline is the tail of the response before it
-        settled = held.size if begin == schedule.hold[0] else max((at - begin) // 2, 4)
+        inside = (index >= begin) & (index < end)
+        after = (index >= at) & (index < end)
         try:
-            base = baseline(error, index, at, settled)
+            fit = measure.step_fit(error[inside], int(np.count_nonzero(inside & (index < at))), size, fref)
+            note(f"step of {size * 1e12:+.0f} ps at cycle {at} (transistors): fitted response {fit.amplitude * 1e12:+.2f} ps, "
+                 f"gain {fit.gain:.3f}, bandwidth {fit.bandwidth / 1e6:.2f} MHz, baseline {fit.baseline * 1e12:+.2f} ps, "
+                 f"rms {fit.rms * 1e12:.2f} ps over {fit.cycles} cycles")
+            bandwidths.append(fit.bandwidth)
+            if form == "locked" and begin == starts[0]:
+                figures["static_error_ps"] = abs(fit.baseline) * 1e12
+                note(f"static error on transistors: {fit.baseline * 1e12:+.2f} ps, the fitted baseline of the "
+                     f"run started in lock")
         except measure.MeasureError as problem:
-            missing["model_error_pct"] = missing["bandwidth_mhz"] = f"step at cycle {at}: {problem}"
+            fit = None
+            missing["bandwidth_mhz"] = f"step at cycle {at}: {problem}"
+            if form == "locked":
+                missing["static_error_ps"] = f"no baseline, the step fit at cycle {at} was refused: {problem}"
+            note(f"step of {size * 1e12:+.0f} ps at cycle {at} (transistors): no fit, {problem}")
+
+        # the correction against the trend, fitted or straight, that the run followed before the step
+        try:
+            base = trend(error, index, begin, at, end, fit.gain if fit else None)
+        except BenchError as problem:
+            missing["model_error_pct"] = str(problem)
             continue
-        moved = error[inside] - base
-        sign = "right" if np.sign(moved[0]) == np.sign(size) else "wrong"
-        note(f"step of {size * 1e12:+.0f} ps at cycle {at} (transistors): first cycle {moved[0] * 1e12:+.2f} ps, "
-             f"a correction of the {sign} sign")
+        deviation = error[inside] - base
+        moved = deviation[index[inside] >= at]
+        shown, floor = correction(deviation, index[inside] >= at, base)
+        if abs(shown) < floor:
+            note(f"step at cycle {at}: {shown * 1e12:+.2f} ps from the trend over {CORRECTION_CYCLES} cycles, under "
+                 f"the {floor * 1e12:.2f} ps that the scatter and slope before the step allow, so the correction's sign "
+                 "is not shown")
+            reason = (f"the correction of the step at cycle {at} ({shown * 1e12:+.2f} ps) is under the "
+                      f"{floor * 1e12:.2f} ps that the run's scatter and slope before it allow")
+            missing["model_error_pct"] = f"{reason}, so the response is not separated from the run's own course"
+            if form == "locked":
+                figures.pop("locked", None)
+                missing["locked"] = f"{reason}, so its sign is not shown"
+            continue
+        sign = "right" if np.sign(shown) == np.sign(size) else "wrong"
+        note(f"step at cycle {at}: {shown * 1e12:+.2f} ps from the trend over {CORRECTION_CYCLES} cycles, a "
+             f"correction of the {sign} sign")
         if sign == "wrong":
             locked = figures["locked"] = 0
-        difference = float(np.max(np.abs(response[inside] - moved)))
+        difference = float(np.max(np.abs(response[after] - moved)))
         note(f"step at cycle {at}: model against transistors at most {difference * 1e12:.2f} ps")
         worst = difference if worst is None else max(worst, difference)
-        try:
-            fit = measure.step_fit(error[index < end], int(np.nonzero(index == at)[0][0]), size, fref,
-                                   baseline_cycles=settled)
-        except measure.MeasureError as problem:
-            missing["bandwidth_mhz"] = f"step at cycle {at}: {problem}"
-            continue
-        note(f"step at cycle {at}: fitted e0 {fit.amplitude * 1e12:+.2f} ps, gain {fit.gain:.3f}, "
-             f"bandwidth {fit.bandwidth / 1e6:.2f} MHz, rms {fit.rms * 1e12:.2f} ps over {fit.cycles} cycles")
-        bandwidths.append(fit.bandwidth)
     if worst is not None and "model_error_pct" not in missing:
-        figures["model_error_pct"] = 100 * worst / STEP
+        figures["model_error_pct"] = 100 * worst / max(abs(size) for _, size in schedule.steps)
     if bandwidths and "bandwidth_mhz" not in missing:
         figures["bandwidth_mhz"] = float(np.mean(bandwidths)) / 1e6
+
+    # the model's own bandwidth from a long run with the same step, for reference
+    if vlock is not None:
+        try:
+            long = model_loop.simulate(p, fref, band, trims, vlock, 60, phase_steps=[(20, STEP)])
+            model_fit = measure.step_fit(long.error, 20, STEP, fref)
+            note(f"model bandwidth from a {STEP * 1e12:+.0f} ps step: {model_fit.bandwidth / 1e6:.2f} MHz, gain "
+                 f"{model_fit.gain:.3f} (model, for reference only)")
+        except (measure.MeasureError, model_loop.LoopError) as problem:
+            note(f"no model bandwidth: {problem}")
 
     # power over the hold window
     start, end = (schedule.seconds(cycle, period) for cycle in schedule.hold)

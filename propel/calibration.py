@@ -84,10 +84,18 @@ def approximate(count, total, sections=4):
     return best, seen[best], best_error
 
 
+def _further(row, table, sections):
+    """Whether a band read in part must lie further from 128 than the best whole band before it (or as far,
+    which the tie rule gives to the slower band). An unread section counts at least its count a band slower."""
+    best = min(abs(np.mean([value for value, _ in done]) - TARGET) for done in table)
+    least = (sum(value for value, _ in row) + sum(value for value, _ in table[-1][len(row):])) / sections
+    return least - TARGET >= best
+
+
 Calibration = collections.namedtuple("Calibration", "band trims sect_fail cal_fail counts")
 
 
-def calibrate(count, sections=4, bands=4):
+def calibrate(count, sections=4, bands=4, stop_past_target=False):
     """The logic's calibration on a count function count(section, band, trim) -> (count, overflow).
 
     Band: every section rings at mid code in each band, and the band whose mean count is nearest 128 is kept
@@ -95,6 +103,11 @@ def calibrate(count, sections=4, bands=4):
     in that band, then code + 1, and a section left more than two counts off sets its sect_fail bit.
     Returns Calibration(band, trims, sect_fail (list of 0/1), cal_fail (0/1), counts {(s, b, t): (count, ovf)}).
     Each (section, band, trim) is counted once.
+
+    With stop_past_target the bands are counted from the slowest up only until a band's mean count reaches
+    128, a count overflows, or the counts read so far show that the band cannot come nearer 128 than the
+    bands before it. Counts rise with the band, section by section, so the kept band is the same as with all
+    four counted.
     """
     counts = {}
 
@@ -105,7 +118,18 @@ def calibrate(count, sections=4, bands=4):
             counts[key] = (int(value), bool(overflow))
         return counts[key]
 
-    table = [[read(section, band, TRIM_MID) for section in range(sections)] for band in range(bands)]
+    table = []
+    for band in range(bands):
+        row = []
+        for section in range(sections):
+            row.append(read(section, band, TRIM_MID))
+            if stop_past_target and (row[-1][1] or table and _further(row, table, sections)):
+                break
+        else:
+            table.append(row)
+            if not stop_past_target or np.mean([value for value, _ in row]) < TARGET:
+                continue
+        break
     band = choose_band([[value for value, _ in row] for row in table], [[over for _, over in row] for row in table])
     total = sum(value for value, _ in table[band])
     trims, sect_fail = [], []

@@ -391,6 +391,21 @@ def gated_count(rising, falling, enable_on, enable_off, guard=0.0):
     return int(np.count_nonzero((rising > opened) & (rising < closed)))
 
 
+def gated_counts(rising, falling, enable_on, enable_off, guard):
+    """Every count a gate may pass when an enable change falls within guard of a falling clock edge, where the
+    gate may take the change at that edge or at the next one. Sorted; a single count where neither is near."""
+    falling_sorted = np.sort(_series(falling, "the falling edges"))
+    choices = []
+    for when in (enable_on, enable_off):
+        nearest = falling_sorted[np.argmin(np.abs(falling_sorted - when))]
+        if abs(nearest - when) < guard:
+            choices.append((nearest - guard, nearest + guard))
+        else:
+            choices.append((when,))
+    counts = {gated_count(rising, falling, on, off) for on in choices[0] for off in choices[1]}
+    return sorted(counts)
+
+
 def inl(position, delay):
     """(worst deviation from the line through the end positions, mean step) for delays at integer positions.
     A position may be held twice, and each of its delays is judged."""
@@ -410,27 +425,30 @@ Settled = collections.namedtuple("Settled", "settled mean spread drift")
 StepFit = collections.namedtuple("StepFit", "gain bandwidth amplitude baseline rms cycles")
 
 SETTLE_CYCLES = 16
-STEP_RESIDUAL = 0.05
-STEP_OVERSHOOT = 0.05
+SETTLE_LEAST = 8
+SETTLE_SPREAD = 5e-12
+SETTLE_RATE = 0.5e-12
 
 
-def settled(values, cycles=SETTLE_CYCLES, tolerance=LOCK_TOLERANCE):
-    """Whether the last cycles values have settled: each within tolerance of their mean, and their drift
-    (a straight-line fit's rise across the window) under half the tolerance.
+def settled(values, cycles=SETTLE_CYCLES, tolerance=SETTLE_SPREAD, rate=SETTLE_RATE):
+    """Whether the last cycles values have settled: each within tolerance of their mean, and the slope of a
+    straight-line fit at most rate a cycle, over eight cycles or more.
 
-    Returns Settled(settled, mean, spread (largest distance from the mean), drift)."""
+    Returns Settled(settled, mean, spread (largest distance from the mean), drift (the fit's rise across the
+    window))."""
     values = _series(values, "the per-cycle values")
     tolerance = _positive(tolerance, "the tolerance")
-    if not _whole(cycles) or cycles < 4:
-        raise MeasureError(f"a settling window is a whole number of four cycles or more, not {cycles!r}")
+    rate = _positive(rate, "the drift rate")
+    if not _whole(cycles) or cycles < SETTLE_LEAST:
+        raise MeasureError(f"a settling window is a whole number of {SETTLE_LEAST} cycles or more, not {cycles!r}")
     if values.size < cycles:
         raise MeasureError(f"a settling window of {cycles} cycles needs {cycles} values, only {values.size} are there")
     window = values[-int(cycles):]
     mean = float(window.mean())
     spread = float(np.max(np.abs(window - mean)))
-    slope = np.polyfit(np.arange(window.size, dtype=float), window, 1)[0]
-    drift = float(slope * (window.size - 1))
-    return Settled(spread <= tolerance and abs(drift) <= tolerance / 2, mean, spread, drift)
+    slope = float(np.polyfit(np.arange(window.size, dtype=float), window, 1)[0])
+    drift = slope * (window.size - 1)
+    return Settled(spread <= tolerance and abs(slope) <= rate, mean, spread, drift)
 
 
 def static_error(errors, cycles=SETTLE_CYCLES, tolerance=LOCK_TOLERANCE):
@@ -442,15 +460,27 @@ def static_error(errors, cycles=SETTLE_CYCLES, tolerance=LOCK_TOLERANCE):
     return state.mean
 
 
-def step_fit(errors, step_cycle, step, fref, cycles=None, baseline_cycles=SETTLE_CYCLES, tolerance=LOCK_TOLERANCE):
-    """Loop gain a cycle and bandwidth from the response to a reference phase step.
+STEP_RESIDUAL = 0.05
+STEP_OVERSHOOT = 0.1
+STEP_RESOLUTION = 1e-12
+STEP_SIGNAL = 4
+STEP_AGREEMENT = 2
+STEP_FOLLOWING = 6
+STEP_PRECISION = 0.2
 
-    errors: D - T (s) per reference cycle; the step is applied between cycles step_cycle - 1 and step_cycle
-    and has size step (s, either sign). The settled mean before the step is the baseline, and
-    e(n) = e0 (1 - g)^n is fitted to the following cycles (all of them, or `cycles`). The bandwidth is
-    -ln(1 - g) Fref / (2 pi). A fit whose rms residual passes 5 % of the step, a response that crosses the
-    baseline by more than 5 % of the step (an overshooting, higher-order loop), or an unsettled baseline is
-    refused. Returns StepFit(gain, bandwidth (Hz), amplitude e0 (s), baseline (s), rms (s), cycles fitted).
+
+def step_fit(errors, step_cycle, step, fref, cycles=None, baseline_cycles=None):
+    """Loop gain a cycle and bandwidth of a DLL from its response to a reference phase step.
+
+    errors: D - T (s) per reference cycle. The reference edges move by step (s, either sign) from cycle
+    step_cycle on, which the PFD sees as one period longer by step, so a first-order loop answers with
+    e(n) = b + A (1 - g)^(n - step_cycle) from step_cycle on, with A near g step. The baseline b is fitted
+    over up to baseline_cycles cycles before the step (all of them by default) together with c (1 - g)^n,
+    the rest of a start that had not quite settled, when three or more are there. The fit is refused when A
+    has the wrong sign, is under 1 ps or four rms residuals, or differs from g step by more than a factor of
+    two, when the rms residual passes 5 % of the step, and when the response crosses the baseline by more
+    than 10 % of A (an overshooting, higher-order loop). The bandwidth is -ln(1 - g) Fref / (2 pi).
+    Returns StepFit(gain, bandwidth (Hz), amplitude A (s), baseline b (s), rms (s), cycles after the step).
     """
     errors = _series(errors, "the per-cycle errors")
     fref = _positive(fref, "the reference frequency")
@@ -463,55 +493,87 @@ def step_fit(errors, step_cycle, step, fref, cycles=None, baseline_cycles=SETTLE
     if not _whole(step_cycle) or not 0 < step_cycle < errors.size:
         raise MeasureError(f"the step cycle {step_cycle!r} is not inside the run of {errors.size} cycles")
     step_cycle = int(step_cycle)
+    if baseline_cycles is not None and (not _whole(baseline_cycles) or baseline_cycles < 1):
+        raise MeasureError(f"the baseline is a whole number of cycles, not {baseline_cycles!r}")
+    if cycles is not None and (not _whole(cycles) or cycles < 1):
+        raise MeasureError(f"the fit runs over a whole number of cycles, not {cycles!r}")
 
-    before = errors[:step_cycle]
-    if before.size < baseline_cycles:
-        raise MeasureError(f"only {before.size} cycles before the step, {baseline_cycles} are needed for the baseline")
-    state = settled(before, baseline_cycles, tolerance)
-    if not state.settled:
-        raise MeasureError(f"the loop had not settled before the step (spread {state.spread * 1e12:.2f} ps, "
-                           f"drift {state.drift * 1e12:+.2f} ps)")
-    after = errors[step_cycle:] if cycles is None else errors[step_cycle:step_cycle + int(cycles)]
-    if after.size < 8:
-        raise MeasureError(f"{after.size} cycles after the step are too few for a fit (8 at least)")
-    response = after - state.mean
+    first = 0 if baseline_cycles is None else max(step_cycle - int(baseline_cycles), 0)
+    end = errors.size if cycles is None else min(errors.size, step_cycle + int(cycles))
+    if step_cycle - first < 2:
+        raise MeasureError(f"only {step_cycle - first} cycle before the step, 2 at least are needed for the baseline")
+    if end - step_cycle < STEP_FOLLOWING:
+        raise MeasureError(f"{end - step_cycle} cycles after the step are too few for a fit "
+                           f"({STEP_FOLLOWING} at least)")
+
+    # fit in units of the step, b, A and c being linear once r = 1 - g is fixed
     size = abs(step)
+    value = errors[first:end] / size
+    cycle = np.arange(value.size, dtype=float)
+    since = cycle - (step_cycle - first)
+    after = since >= 0
+    transient = step_cycle - first >= 3
 
-    # a first-order loop never crosses its baseline
-    direction = np.sign(response[0]) if response[0] != 0 else np.sign(step)
-    crossed = -direction * response
-    if crossed.max() > STEP_OVERSHOOT * size:
-        cycle = int(np.argmax(crossed))
-        raise MeasureError(f"the response crosses the baseline by {crossed.max() * 1e12:.2f} ps at cycle {cycle} "
-                           f"after the step, more than {100 * STEP_OVERSHOOT:g} % of the step: not a first-order loop")
+    def solve(ratio):
+        columns = [np.ones_like(cycle), np.where(after, ratio ** np.clip(since, 0, None), 0.0)]
+        if transient:
+            columns.append(ratio ** cycle)
+        basis = np.column_stack(columns)
+        coefficients = np.linalg.lstsq(basis, value, rcond=None)[0]
+        residual = value - basis @ coefficients
+        return float(residual @ residual), coefficients
 
-    # e0 is linear once the ratio r = 1 - g is fixed, so search r alone
-    n = np.arange(response.size, dtype=float)
-
-    def residual(ratio):
-        basis = ratio ** n
-        amplitude = float(basis @ response / (basis @ basis))
-        return float(np.sum((response - amplitude * basis) ** 2)), amplitude
-
-    grid = np.linspace(0.0, 0.999, 1000)
-    costs = [residual(ratio)[0] for ratio in grid]
+    grid = np.linspace(0.0, 0.995, 996)
+    costs = [solve(ratio)[0] for ratio in grid]
     best = int(np.argmin(costs))
     low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
-    found = optimize.minimize_scalar(lambda ratio: residual(ratio)[0], bounds=(low, high), method="bounded",
+    found = optimize.minimize_scalar(lambda ratio: solve(ratio)[0], bounds=(low, high), method="bounded",
                                      options={"xatol": 1e-9})
     ratio = float(found.x) if found.fun <= costs[best] else float(grid[best])
-    cost, amplitude = residual(ratio)
-    rms = math.sqrt(cost / response.size)
+    cost, coefficients = solve(ratio)
+    baseline, amplitude = coefficients[0] * size, coefficients[1] * size
+    start = coefficients[2] * size if transient else 0.0
+    rms = math.sqrt(cost / value.size) * size
+    gain = 1 - ratio
+    expected = gain * step
+
+    # the cost's curvature gives the standard error of r, and so of g
+    freedom = value.size - (4 if transient else 3)
+    if freedom < 1:
+        raise MeasureError(f"{value.size} cycles leave no freedom for a fit of {value.size - freedom} parameters")
+    width = 1e-3
+    curvature = (solve(min(ratio + width, 1.0))[0] - 2 * cost + solve(max(ratio - width, 0.0))[0]) / width ** 2
+    spread = math.sqrt(2 * cost / freedom / curvature) if curvature > 0 else math.inf
+
+    if ratio >= 0.99:
+        raise MeasureError("the response does not decay inside the fitted cycles")
+    if amplitude * step <= 0:
+        raise MeasureError(f"the response of {amplitude * 1e12:+.2f} ps to a step of {step * 1e12:+.1f} ps "
+                           "moves the wrong way")
+
+    # a first-order loop never crosses its baseline
+    response = errors[first:end][after] - baseline - start * ratio ** cycle[after]
+    crossed = -math.copysign(1.0, step) * response
+    if crossed.max() > STEP_OVERSHOOT * abs(amplitude):
+        at = int(np.argmax(crossed))
+        raise MeasureError(f"the response crosses the baseline by {crossed.max() * 1e12:.2f} ps at cycle {at} after "
+                           f"the step, more than {100 * STEP_OVERSHOOT:g} % of its {abs(amplitude) * 1e12:.2f} ps: "
+                           "not a first-order loop")
+
     if rms > STEP_RESIDUAL * size:
         raise MeasureError(f"the first-order fit leaves {rms * 1e12:.2f} ps rms, more than "
                            f"{100 * STEP_RESIDUAL:g} % of the {size * 1e12:.1f} ps step")
-    if ratio >= 0.998:
-        raise MeasureError("the response does not decay inside the fitted cycles")
-    if abs(amplitude) < 0.25 * size:
-        raise MeasureError(f"the fitted step of {amplitude * 1e12:.2f} ps is under a quarter of the "
-                           f"{size * 1e12:.1f} ps applied")
-    gain = 1 - ratio
-    bandwidth = -math.log(ratio) * fref / (2 * math.pi) if ratio > 0 else math.inf
-    if not math.isfinite(bandwidth):
+    if abs(amplitude) < max(STEP_RESOLUTION, STEP_SIGNAL * rms):
+        raise MeasureError(f"the response of {amplitude * 1e12:+.2f} ps is too small to fit (at least "
+                           f"{STEP_RESOLUTION * 1e12:g} ps and {STEP_SIGNAL} times the {rms * 1e12:.2f} ps rms residual)")
+    if spread > STEP_PRECISION * gain:
+        raise MeasureError(f"the fit does not pin the gain ({gain:.3f} with a standard error of {spread:.3f}, "
+                           f"more than {100 * STEP_PRECISION:g} %)")
+    if not 1 / STEP_AGREEMENT <= amplitude / expected <= STEP_AGREEMENT:
+        raise MeasureError(f"the response of {amplitude * 1e12:+.2f} ps is not g times the step "
+                           f"({expected * 1e12:+.2f} ps at g = {gain:.3f}) within a factor of {STEP_AGREEMENT}")
+    if ratio <= 0:
         raise MeasureError("the response settles within one cycle, so the fit gives no bandwidth")
-    return StepFit(gain, bandwidth, amplitude, state.mean, rms, int(response.size))
+    bandwidth = -math.log(ratio) * fref / (2 * math.pi)
+    return StepFit(gain, bandwidth, amplitude, baseline, rms, int(end - step_cycle))
+

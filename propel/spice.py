@@ -188,6 +188,27 @@ class Session:
             raise SimulationError(f"{self.path}: the transient stopped at {reached:.6g} s, short of {until:.6g} s")
         self.time = float(reached)
 
+    def restart(self, until, step=None, limit=None):
+        """Start a new transient from a fresh operating point at the present source values and run it to
+        until (s). The circuit and its mismatch draws stay as they were; step and limit (s) set the new
+        run's print step and largest time step, else those of the deck's .tran line."""
+        if until <= 0:
+            raise SimulationError(f"{self.path}: a restarted run must end after 0 s, not at {until:.6g} s")
+        match = re.search(r"^\.tran\s+(\S+)\s+(\S+)", self.path.read_text(), re.M)
+        if not match:
+            raise SimulationError(f"{self.path} has no .tran line to restart")
+
+        # the new run keeps the deck's stop time, so that it can be resumed as far as the first
+        command = f"tran {step if step else match[1]} {match[2]}" + (f" 0 {limit:.6g}" if limit else "")
+        self._command("delete all")
+        self._command(f"stop when time > {until:.12g}")
+        self._command(command)
+        self.started = True
+        reached = self.vector("time")[-1]
+        if reached < until:
+            raise SimulationError(f"{self.path}: the restarted transient stopped at {reached:.6g} s, short of {until:.6g} s")
+        self.time = float(reached)
+
     def alter(self, source, value):
         """Set an independent source's DC value; it steps at the present time of the run."""
         self._command(f"alter {source} = {value:.6g}")

@@ -141,3 +141,42 @@ def liberty_unit(path):
         raise SupplyError(f"{path} states no leakage_power_unit")
     scale = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match[2]]
     return float(match[1]) * scale
+
+
+def cycle_means(time, values, edges):
+    """Mean of a sampled waveform over each cycle from one edge to the next, integrated on the samples."""
+    try:
+        time = np.asarray(time, dtype=float)
+        values = np.asarray(values, dtype=float)
+        edges = np.asarray(edges, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SupplyError(f"the waveform or its edges are not numeric: {error}") from error
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise SupplyError(f"time and values must be equal lists of two or more samples, not {time.shape} and {values.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.all(np.isfinite(edges))):
+        raise SupplyError("the waveform or its edges hold a value that is not a number")
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise SupplyError("a cycle mean needs two or more edges in rising time order")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise SupplyError(f"the edges run from {edges[0]:.4g} to {edges[-1]:.4g} s, outside the waveform")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        points = np.concatenate([[start], time[inside], [stop]])
+        samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+        means.append(float(np.trapezoid(samples, points)) / (stop - start))
+    return np.array(means)
+
+
+def kept_band(delays, period):
+    """The band whose ring count, about 128 T/D, is nearest 128, the slower band on a tie."""
+    try:
+        items = sorted((int(band), float(delay)) for band, delay in dict(delays).items())
+        period = float(period)
+    except (TypeError, ValueError) as error:
+        raise SupplyError(f"the band delays are not numbers: {error}") from error
+    if not items:
+        raise SupplyError("no band was measured")
+    if not math.isfinite(period) or period <= 0 or any(not math.isfinite(delay) or delay <= 0 for _, delay in items):
+        raise SupplyError("the period and every band's delay must be positive numbers")
+    return min(items, key=lambda item: (abs(period / item[1] - 1), item[0]))[0]

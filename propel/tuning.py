@@ -167,3 +167,34 @@ def supply_sensitivity(delay_low, delay_high, vdd_low, vdd_high):
     middle_delay = (delay_low + delay_high) / 2
     middle_vdd = (vdd_low + vdd_high) / 2
     return ((delay_high - delay_low) / middle_delay) / ((vdd_high - vdd_low) / middle_vdd)
+
+
+TRIM_MID = 8
+TRIM_CODES = range(16)
+
+
+def trim_steps(codes, delays, mid=TRIM_MID):
+    """Trim figures from delays measured at some codes: (mean step, largest step, delay change at the lowest and
+    highest code, monotonic), each a share of the delay at the mid code, a step positive where the delay falls."""
+    try:
+        codes = [int(code) for code in codes]
+        delays = np.asarray(delays, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TuningError(f"trim codes and delays must be numbers: {error}") from error
+    if delays.ndim != 1 or len(codes) != delays.size or delays.size < 3:
+        raise TuningError(f"need three codes at least, each with one delay, not {len(codes)} and {delays.shape}")
+    if any(code not in TRIM_CODES for code in codes) or any(b <= a for a, b in zip(codes, codes[1:])):
+        raise TuningError(f"trim codes must rise through 0 to 15, not {codes}")
+    if mid not in codes:
+        raise TuningError(f"the mid code {mid} was not measured")
+    if not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise TuningError("trim delays must be positive numbers")
+    centre = delays[codes.index(mid)]
+    steps = [(delays[index] - delays[index + 1]) / centre
+             for index in range(len(codes) - 1) if codes[index + 1] == codes[index] + 1]
+    if not steps:
+        raise TuningError("no two adjacent codes were measured, so there is no step")
+    steps = np.array(steps)
+    monotonic = bool(np.all(np.diff(delays) < 0))
+    return float(np.mean(steps)), float(steps[np.argmax(np.abs(steps))]), \
+        float(delays[0] / centre - 1), float(delays[-1] / centre - 1), monotonic

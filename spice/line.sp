@@ -50,4 +50,14 @@ Xpd10n pd10 t10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.121
 Xpd10p pd10 t10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xpd11n pd11 t11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpd11p pd11 t11 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* wire estimates from the floor plan, until the line is drawn
+Cwvbn vbn vss 24f
+Cwvbp vbp vss 24f
+Cwvctrl vctrl vss 8f
+Cwrout0 rout0 vss 14f
+Cwrout1 rout1 vss 14f
+Cwrout2 rout2 vss 14f
+Cwrout3 rout3 vss 14f
+Cwringclk ringclk vss 9f
 .ends line

@@ -43,19 +43,19 @@ xb9 t9 obuf_en p9 vdd_buf vss obufi
 xb10 t10 obuf_en p10 vdd_buf vss obuf
 xb11 t11 obuf_en p11 vdd_buf vss obufi
 
-* phase wires to the four lanes, 10 fF each until the floor plan gives them
-Cwp0 p0 vss 10f
-Cwp1 p1 vss 10f
-Cwp2 p2 vss 10f
-Cwp3 p3 vss 10f
-Cwp4 p4 vss 10f
-Cwp5 p5 vss 10f
-Cwp6 p6 vss 10f
-Cwp7 p7 vss 10f
-Cwp8 p8 vss 10f
-Cwp9 p9 vss 10f
-Cwp10 p10 vss 10f
-Cwp11 p11 vss 10f
+* phase wires, buffer to the lane row and along the four lanes (190 um)
+Cwp0 p0 vss 29f
+Cwp1 p1 vss 29f
+Cwp2 p2 vss 29f
+Cwp3 p3 vss 29f
+Cwp4 p4 vss 29f
+Cwp5 p5 vss 29f
+Cwp6 p6 vss 29f
+Cwp7 p7 vss 29f
+Cwp8 p8 vss 29f
+Cwp9 p9 vss 29f
+Cwp10 p10 vss 29f
+Cwp11 p11 vss 29f
 
 * false-lock detector and ring counter
 xfld lin p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 t13 fld_en fld_rst fl_fast fl_slow early late vdd_dig vss fld

@@ -160,3 +160,46 @@ def test_calibrate_overflow_during_trim_reads_too_fast():
     result = calibration.calibrate(count, bands=1)
     assert result.trims == [11, 5, 5, 5]
     assert result.sect_fail == [1, 0, 0, 0]
+
+
+# band search that stops past 128
+
+@pytest.mark.parametrize("means", [[100, 124, 140, 160], [100, 120, 127, 133], [130, 150, 170, 190],
+                                   [90, 100, 110, 120], [100, 127, 129, 160]])
+def test_stopping_past_target_keeps_the_same_calibration(means):
+    full, _ = linear_counter(means, [-3, 2, 0, 1])
+    short, calls = linear_counter(means, [-3, 2, 0, 1])
+    expected = calibration.calibrate(full)
+    result = calibration.calibrate(short, stop_past_target=True)
+    assert result[:4] == expected[:4]
+    past = [band for band in range(4) if np.mean([means[band] + offset for offset in (-3, 2, 0, 1)]) >= 128]
+    counted = sorted({band for _, band, trim in calls if trim == calibration.TRIM_MID})
+    assert counted == list(range((past[0] if past else 3) + 1))
+
+
+def test_stopping_past_target_stops_at_an_overflow():
+    count, calls = linear_counter([100, 120, 127, 160], [0, 0, 0, 0], overflow_band=2)
+    assert calibration.calibrate(count, stop_past_target=True).band == 1
+    assert max(band for _, band, _ in calls) == 2
+
+
+def test_stopping_past_target_fails_when_the_slowest_band_overflows():
+    count, _ = linear_counter([100, 120, 127, 160], [0, 0, 0, 0], overflow_band=0)
+    with pytest.raises(calibration.CalibrationError):
+        calibration.calibrate(count, stop_past_target=True)
+
+
+def test_stopping_past_target_leaves_a_band_that_cannot_win():
+    count, calls = linear_counter([120, 150, 170, 190], [0, 0, 0, 0])
+    result = calibration.calibrate(count, stop_past_target=True)
+    assert result.band == 0
+    # after three sections of band 1 the fourth cannot bring its mean within 8 of 128
+    assert sorted(section for section, band, _ in calls if band == 1) == [0, 1, 2]
+    assert not any(band > 1 for _, band, _ in calls)
+
+
+def test_stopping_past_target_reads_on_while_a_band_can_still_win():
+    count, calls = linear_counter([120, 133, 170, 190], [0, 0, 0, 0])
+    full, _ = linear_counter([120, 133, 170, 190], [0, 0, 0, 0])
+    assert calibration.calibrate(count, stop_past_target=True)[:4] == calibration.calibrate(full)[:4]
+    assert sorted(section for section, band, trim in calls if band == 1 and trim == 8) == [0, 1, 2, 3]

@@ -128,3 +128,69 @@ def test_reference_shifts_every_edge_from_the_step_on():
     assert shift[down:] == pytest.approx(0, abs=1e-3 * PS)
     assert loop.STEP == pytest.approx(20 * PS)
     assert schedule.steps[1][1] == pytest.approx(-20 * PS)
+
+
+def test_locked_schedule_is_twelve_cycles_with_one_step():
+    schedule = loop.locked_schedule()
+    assert schedule.cycles == 12
+    assert len(schedule.steps) == 1 and schedule.steps[0][1] == pytest.approx(100 * PS)
+    assert schedule.hold[0] < schedule.steps[0][0] <= schedule.cycles - 6
+
+
+def test_trend_of_a_start_decaying_at_the_fitted_gain():
+    index = np.arange(1, 13)
+    gain = 0.17
+    settled = -4 * PS + 6 * PS * (1 - gain) ** (index - 1)
+    error = settled + np.where(index >= 5, 3.4 * PS * (1 - gain) ** np.clip(index - 5, 0, None), 0)
+    base = loop.trend(error, index, 1, 5, 13, gain)
+    assert base == pytest.approx(settled, abs=1e-3 * PS)
+    assert (error - base)[index >= 5][0] == pytest.approx(3.4 * PS, abs=1e-3 * PS)
+
+
+def test_trend_without_a_fit_is_the_line_through_the_cycles_before():
+    index = np.arange(1, 13)
+    error = 1 * PS * index - 2 * PS
+    error[index >= 5] -= 3 * PS
+    base = loop.trend(error, index, 1, 5, 13)
+    assert base == pytest.approx(1 * PS * index - 2 * PS, abs=1e-3 * PS)
+    with pytest.raises(loop.BenchError):
+        loop.trend(error, index, 4, 5, 13)
+
+
+def test_quiet_start_refuses_a_line_at_mid_supply():
+    loop.quiet_start({"lin": np.array([1.75, 0.0])}, CORNER)
+    loop.quiet_start({"lin": np.array([0.02, 1.8])}, CORNER)
+    with pytest.raises(loop.BenchError, match="operating point"):
+        loop.quiet_start({"lin": np.array([0.93, 1.8])}, CORNER)
+
+
+def test_ngspice_times_from_rusage(tmp_path):
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 120.5 \nTotal analysis time (seconds) = 100.5\n"
+                                      "Transient analysis time = 70.25\n")
+    parse, operating, transient = loop.ngspice_times(tmp_path, "run")
+    assert (parse, operating, transient) == pytest.approx((20.0, 30.25, 70.25))
+    (tmp_path / "short.log").write_text("Total elapsed time (seconds) = 12\n")
+    assert loop.ngspice_times(tmp_path, "short") is None
+
+
+def test_correction_is_read_above_the_scatter_before_the_step():
+    after = np.arange(10) >= 4
+    scatter = np.tile([0.2 * PS, -0.2 * PS], 5)
+    for size in (3 * PS, -3 * PS):
+        deviation = scatter + np.where(after, size * 0.85 ** np.clip(np.arange(10) - 4, 0, None), 0)
+        shown, floor = loop.correction(deviation, after, np.zeros(10))
+        assert np.sign(shown) == np.sign(size) and abs(shown) > floor
+    shown, floor = loop.correction(np.tile([0.4 * PS, -0.4 * PS], 5) + np.where(after, 0.6 * PS, 0), after,
+                                   np.zeros(10))
+    assert floor == pytest.approx(1.2 * PS)
+    assert abs(shown) < floor
+    with pytest.raises(loop.BenchError):
+        loop.correction(np.zeros(4), np.ones(4, dtype=bool), np.zeros(4))
+
+
+def test_correction_needs_a_trend_that_has_stopped_moving():
+    after = np.arange(10) >= 4
+    deviation = np.where(after, 3 * PS, 0.0)
+    assert loop.correction(deviation, after, 0.5 * PS * np.arange(10))[1] == pytest.approx(1 * PS)
+    shown, floor = loop.correction(deviation, after, 18 * PS * np.arange(10))
+    assert floor == pytest.approx(36 * PS) and abs(shown) < floor

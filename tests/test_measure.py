@@ -611,3 +611,140 @@ def test_step_fit_needs_a_settled_baseline():
 def test_step_fit_refuses_bad_input(errors, cycle, step, message):
     with pytest.raises(measure.MeasureError, match=message):
         measure.step_fit(errors, cycle, step, 500e6)
+
+
+# settling test, tightened
+
+def test_settled_refuses_a_slow_drift_inside_the_spread():
+    # 0.8 ps a cycle over 8 cycles stays within 3 ps of the mean
+    values = 2 * PS + 0.8 * PS * np.arange(12)
+    for sign in (1, -1):
+        state = measure.settled(sign * values, 8)
+        assert not state.settled
+        assert state.spread < measure.SETTLE_SPREAD
+        assert state.drift == pytest.approx(sign * 5.6 * PS)
+
+
+def test_settled_accepts_ripple_on_a_slight_drift():
+    values = -7 * PS + 0.2 * PS * np.arange(20) + np.tile([2 * PS, -2 * PS], 10)
+    state = measure.settled(values, 8)
+    assert state.settled
+    assert state.mean == pytest.approx(-7 * PS + 0.2 * PS * 15.5, abs=0.05 * PS)
+
+
+def test_settled_spread_bound_is_five_ps():
+    assert measure.settled(np.tile([4.5 * PS, -4.5 * PS], 6), 8).settled
+    assert not measure.settled(np.tile([6 * PS, -6 * PS], 6), 8).settled
+    assert not measure.settled(np.tile([-6 * PS, 6 * PS], 6), 8).settled
+
+
+def test_settled_needs_eight_cycles():
+    with pytest.raises(measure.MeasureError, match="8 cycles or more"):
+        measure.settled(np.zeros(20), 6)
+
+
+# response of a DLL to a reference phase step
+
+def dll_response(gain, step, cycles=14, step_cycle=4, start=0.0, static=0.0):
+    """D - T per cycle of a first-order DLL whose reference edges move by step from step_cycle on."""
+    period = 2e-9
+    edges = period * np.arange(cycles + 1) + step * (np.arange(cycles + 1) >= step_cycle)
+    delay = period + static + start
+    errors = []
+    for n in range(cycles):
+        errors.append(delay - period)
+        delay -= gain * (delay - static - (edges[n + 1] - edges[n]))
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("gain, step", [(0.17, 20 * PS), (0.17, -20 * PS), (0.3, 20 * PS), (0.1, -15 * PS)])
+def test_step_fit_of_a_first_order_dll(gain, step):
+    errors = dll_response(gain, step, static=-3 * PS)
+    fit = measure.step_fit(errors, 4, step, 500e6)
+    assert fit.gain == pytest.approx(gain, rel=0.01)
+    assert fit.bandwidth == pytest.approx(-math.log(1 - gain) * 500e6 / (2 * math.pi), rel=0.01)
+    assert fit.amplitude == pytest.approx(gain * step, rel=0.01)
+    assert fit.baseline == pytest.approx(-3 * PS, abs=0.05 * PS)
+    assert fit.cycles == 10
+
+
+def test_step_fit_of_a_dll_still_settling_from_its_start():
+    errors = dll_response(0.17, 20 * PS, start=6 * PS)
+    fit = measure.step_fit(errors, 4, 20 * PS, 500e6)
+    assert fit.gain == pytest.approx(0.17, rel=0.01)
+    assert fit.amplitude == pytest.approx(3.4 * PS, rel=0.02)
+
+
+def second_order(overshoot, angle, cycles=10):
+    """A sampled second-order response rising to 1 and swinging below 0 by exactly overshoot."""
+    n = np.arange(cycles, dtype=float)
+    low, high = 0.0, 1.0
+    for _ in range(60):
+        radius = (low + high) / 2
+        if -np.min(radius ** n * np.cos(angle * n)) < overshoot:
+            low = radius
+        else:
+            high = radius
+    return radius ** n * np.cos(angle * n)
+
+
+@pytest.mark.parametrize("angle", [math.pi / 3, math.pi / 4, math.pi / 5])
+@pytest.mark.parametrize("step", [20 * PS, -20 * PS])
+def test_step_fit_refuses_a_second_order_response(angle, step):
+    errors = np.full(14, 2 * PS)
+    errors[4:] += 0.17 * step * second_order(0.2, angle)
+    with pytest.raises(measure.MeasureError, match="not a first-order loop"):
+        measure.step_fit(errors, 4, step, 500e6)
+
+
+def test_step_fit_refuses_a_response_of_the_wrong_sign():
+    errors = dll_response(0.17, -20 * PS)
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        measure.step_fit(errors, 4, 20 * PS, 500e6)
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        measure.step_fit(-errors, 4, -20 * PS, 500e6)
+
+
+def test_step_fit_refuses_the_full_step_as_a_response():
+    # a response as large as the step itself is not what a DLL gives
+    errors = np.zeros(14)
+    errors[4:] = 20 * PS * 0.83 ** np.arange(10)
+    with pytest.raises(measure.MeasureError, match="within a factor of 2"):
+        measure.step_fit(errors, 4, 20 * PS, 500e6)
+
+
+def test_step_fit_refuses_a_step_too_small_to_fit():
+    errors = dll_response(0.17, 3 * PS)
+    with pytest.raises(measure.MeasureError, match="too small"):
+        measure.step_fit(errors, 4, 3 * PS, 500e6)
+
+
+def test_step_fit_refuses_a_response_lost_in_ripple():
+    errors = dll_response(0.17, 20 * PS) + np.tile([0.9 * PS, -0.9 * PS], 7)
+    with pytest.raises(measure.MeasureError, match="too small|does not pin|not a first-order loop"):
+        measure.step_fit(errors, 4, 20 * PS, 500e6)
+
+
+@pytest.mark.parametrize("errors, cycle, baseline, message", [
+    (np.zeros(14), 1, None, "2 at least"),
+    (np.zeros(14), 10, None, "too few"),
+    (np.zeros(14), 4, 0, "whole number"),
+    (np.append(np.zeros(13), np.inf), 4, None, "not a number"),
+])
+def test_step_fit_refuses_a_short_or_garbled_run(errors, cycle, baseline, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.step_fit(errors, cycle, 20 * PS, 500e6, baseline_cycles=baseline)
+
+
+def test_gated_counts_gives_both_counts_inside_the_guard():
+    period = 1e-9
+    rising = np.arange(40) * period
+    falling = rising + period / 2
+    assert measure.gated_counts(rising, falling, 3.2e-9, 20.2e-9, 30e-12) == [17]
+    # the opening change sits 10 ps before the fall at 3.5 ns, so the gate opens there or at 4.5 ns
+    assert measure.gated_counts(rising, falling, 3.49e-9, 20.2e-9, 30e-12) == [16, 17]
+    # the closing change sits 10 ps after the fall at 20.5 ns, so the gate closes there or at 21.5 ns
+    assert measure.gated_counts(rising, falling, 3.2e-9, 20.51e-9, 30e-12) == [17, 18]
+    assert measure.gated_counts(rising, falling, 3.49e-9, 20.51e-9, 30e-12) == [16, 17, 18]
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.gated_counts(rising, falling, 20.2e-9, 3.2e-9, 30e-12)

@@ -192,3 +192,56 @@ def test_power_nan_refused():
     current[7] = np.nan
     with pytest.raises(supply.SupplyError, match="not a number"):
         supply.average_power(time, current, 1.8, 0, 4e-9)
+
+
+
+# cycle means
+
+def test_cycle_means_of_a_square_wave():
+    time = np.linspace(0, 8e-9, 8001)
+    values = np.where((time % T) < 0.5e-9, 1.8, 0.0)
+    means = supply.cycle_means(time, values, [0.0, 2e-9, 4e-9, 6e-9])
+    assert means == pytest.approx([0.45, 0.45, 0.45], abs=2e-3)
+
+
+def test_cycle_means_follow_a_settling_rail_in_order():
+    time = np.linspace(0, 10e-9, 2001)
+    rail = 0.85 - 0.006 * np.exp(-time / 4e-9)
+    means = supply.cycle_means(time, rail, [0.0, 2e-9, 4e-9, 6e-9, 8e-9])
+    assert np.all(np.diff(means) > 0)
+    assert means[0] == pytest.approx(0.85 - 0.006 * 4e-9 / 2e-9 * (1 - math.exp(-0.5)), abs=1e-6)
+
+
+def test_cycle_means_refuse_garbled_input():
+    time = np.linspace(0, 4e-9, 41)
+    with pytest.raises(supply.SupplyError, match="rising time order"):
+        supply.cycle_means(time, np.ones(time.size), [2e-9, 1e-9])
+    with pytest.raises(supply.SupplyError, match="outside"):
+        supply.cycle_means(time, np.ones(time.size), [1e-9, 5e-9])
+    with pytest.raises(supply.SupplyError, match="not a number"):
+        supply.cycle_means(time, np.full(time.size, np.nan), [1e-9, 2e-9])
+    with pytest.raises(supply.SupplyError, match="two or more edges"):
+        supply.cycle_means(time, np.ones(time.size), [1e-9])
+
+
+# band choice
+
+def test_kept_band_is_nearest_in_count_in_both_orders():
+    # 2226 ps reads 115 against 128, 1778 ps reads 144, so the slower band is nearer in count
+    assert supply.kept_band({0: 2226e-12, 1: 1778e-12}, T) == 0
+    assert supply.kept_band({1: 1778e-12, 0: 2226e-12}, T) == 0
+    assert supply.kept_band({2: 1900e-12, 1: 2300e-12}, T) == 2
+
+
+def test_kept_band_takes_the_slower_on_a_tie():
+    assert supply.kept_band({2: 1.9e-9, 1: 1.9e-9}, T) == 1
+    assert supply.kept_band({1: 2.1e-9, 2: 2.1e-9}, T) == 1
+
+
+def test_kept_band_refuses_missing_or_garbled_delays():
+    with pytest.raises(supply.SupplyError, match="no band"):
+        supply.kept_band({}, T)
+    with pytest.raises(supply.SupplyError):
+        supply.kept_band({0: "slow"}, T)
+    with pytest.raises(supply.SupplyError, match="positive"):
+        supply.kept_band({0: -1e-9}, T)

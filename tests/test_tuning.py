@@ -130,3 +130,91 @@ def test_garbled_tables_are_refused():
         tuning.band_range([0.5, 0.85, 1.2], [1e-9, 1.5e-9, 2e-9], 0.85)
     with pytest.raises(tuning.TuningError):
         tuning.supply_sensitivity(2e-9, 2e-9, 1.71, 1.71)
+
+
+# trim legs: D = K / (I0 + u code), a known answer at every code
+
+def trim_curve(codes, unit=0.02):
+    codes = np.asarray(codes)
+    return 1e-9 / (1 + unit * (codes - 8))
+
+
+def test_trim_steps_of_a_known_curve():
+    codes = [0, 7, 8, 9, 15]
+    delays = trim_curve(codes)
+    step, worst, low, high, monotonic = tuning.trim_steps(codes, delays)
+    expected = [(1 / 0.98 - 1), (1 - 1 / 1.02)]
+    assert step == pytest.approx(np.mean(expected), rel=1e-6)
+    assert low == pytest.approx(1 / 0.84 - 1, rel=1e-6)
+    assert high == pytest.approx(1 / 1.14 - 1, rel=1e-6)
+    assert monotonic
+
+
+def test_trim_steps_finds_a_step_back_in_either_place():
+    codes = [6, 7, 8, 9, 10]
+    delays = list(trim_curve(codes))
+    for wrong in (1, 3):
+        bent = list(delays)
+        bent[wrong] = bent[wrong + 1] * 0.999
+        assert not tuning.trim_steps(codes, bent)[4]
+
+
+def test_trim_steps_picks_the_largest_step_in_either_order():
+    codes = [7, 8, 9]
+    small = [1.010e-9, 1.000e-9, 0.995e-9]
+    large = [1.005e-9, 1.000e-9, 0.980e-9]
+    assert tuning.trim_steps(codes, small)[1] == pytest.approx(0.010, rel=1e-6)
+    assert tuning.trim_steps(codes, large)[1] == pytest.approx(0.020, rel=1e-6)
+
+
+@pytest.mark.parametrize("codes, delays", [
+    ([0, 7, 9, 15], [1.2e-9, 1.01e-9, 0.99e-9, 0.9e-9]),
+    ([0, 8, 15], [1.2e-9, 1e-9, 0.9e-9]),
+    ([8, 7, 9], [1e-9, 1.01e-9, 0.99e-9]),
+    ([7, 8, 16], [1.01e-9, 1e-9, 0.9e-9]),
+    ([7, 8, 9], [1.01e-9, float("nan"), 0.99e-9]),
+    ([7, 8, 9], [1.01e-9, 1e-9]),
+    ([7, 8, 9], ["a", 1e-9, 0.99e-9]),
+])
+def test_trim_steps_refuses_garbled_input(codes, delays):
+    with pytest.raises(tuning.TuningError):
+        tuning.trim_steps(codes, delays)
+
+
+# line delay of the bands bench, both edge senses, on square waves with a known delay
+
+def square(time, start, width, period, delay):
+    phase = np.mod(time - start - delay, period)
+    return np.where((time >= start + delay) & (phase < width), 1.8, 0.0)
+
+
+def bands_bench():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import bands
+    return bands
+
+
+def waves(rise_delay, fall_delay, stop=12e-9):
+    time = np.arange(0, stop, 1e-12)
+    period, width, start = 3e-9, 1.5e-9, 0.5e-9
+    lin = square(time, start, width, period, 0)
+    data = {"time": time, "lin": lin}
+    for tap, share in (("t4", 1 / 3), ("t8", 2 / 3), ("t12", 1.0)):
+        # a wider pulse for a longer rise delay, so each sense carries its own delay
+        data[tap] = square(time, start, width + (fall_delay - rise_delay) * share, period, rise_delay * share)
+    return data
+
+
+@pytest.mark.parametrize("rise, fall", [(2.0e-9, 2.4e-9), (2.4e-9, 2.0e-9)])
+def test_line_delay_averages_both_senses(rise, fall):
+    delay, spread = bands_bench().line_delay(waves(rise, fall), 0.9, 1e-9)
+    assert delay == pytest.approx((rise + fall) / 2, abs=2e-12)
+    assert spread == pytest.approx(abs(rise - fall), abs=5e-12)
+
+
+def test_line_delay_fails_when_pulses_are_lost():
+    bands = bands_bench()
+    data = waves(2.0e-9, 2.0e-9)
+    data["t12"] = np.full_like(data["time"], 1.8)
+    with pytest.raises(bands.measure.MeasureError):
+        bands.line_delay(data, 0.9, 1e-9)

@@ -4,4 +4,4 @@ The ripple bench finds the vctrl of D = T by short runs with vctrl forced, and a
 
 A run from the operating point is not settled either. In the same case D still rose by about 3.5 ps a cycle after eight cycles and ended about 1 % short of its settled value, because the line's switching shifts vbn and vbp over tens of nanoseconds.
 
-The search runs now start from their own operating point. Only the ripple run, which holds the same vctrl as the last search run, starts vbn and vbp where that run left them. The bench logs the mean D - T over its window and fails when it is more than 2 % of T.
+The search now fits that relaxation instead of waiting for it. Each run that starts from .ic places vbn and vbp at the quiet value for its own vctrl (from a DC sweep of linebias), plus the settled shift and less the kick of the first edges, both learnt from the run before. The bench logs the mean D - T over the ripple window and fails when it is more than 2 % of T.

@@ -1,0 +1,39 @@
+# Spacing bench over its CPU budget
+
+The spacing bench ran one deck of the whole line with all its loads in one session at about 4.7 CPU-seconds per simulated nanosecond, with 28 ring windows of up to fifteen ring periods each. One sample took 810 CPU-seconds at tt and 500 MHz, against 180 allowed for each of the 30 runs.
+
+The bench now uses two decks that begin with the same lines: the line, its twelve phase buffers, refbuf and the pump's diode. The kit draws mismatch per instance in netlist order, so both decks draw the same sample for these devices whatever follows them. The ring deck adds the line's own PFD dummies on lin and t12 and each phase's four lane switches as capacitance. The line deck adds the PFD, the FLD, one lane and three lanes' switches as capacitance. Every run checks the sample before it measures the trimmed line: vbn and vbp at the operating point must agree to 0.1 mV, and the second period of section 0's ring after it starts to 5e-4. At tt, 500 MHz and seed 3 they agreed to 1 µV and 6e-5. The first period is not compared, because each deck starts the ring at its own first time step past the start time, and at 400 MHz that alone moved the first period by 0.26 %.
+
+The ring deck runs the calibration and the line at mid trims, the line deck only the trimmed line. The lanes and the FLD load the buffers' outputs, not the taps, so the untrimmed tap spacing is taken from the ring deck.
+
+## Cuts
+
+| Cut | Measured effect |
+|---|---|
+| KLU instead of the sparse solver | the buffers bench gave the same figures to six digits in 84 CPU-s against 227 |
+| Ring deck without the FLD, the lane and the PFD | 2.1 CPU-s/ns for ring windows, against 4 CPU-s/ns for the line deck |
+| Band search stops once the mean count reaches 128, or once the counts read show that the band cannot come nearer 128 than the band before | counts rise with the band for every section, so the kept band is the same; at seed 3, 6 band windows instead of 16 |
+| Ring window: one period skipped after a change, then one period at a time until the last two agree to 0.2 % | with the first loop's line the first period after a trim change was off by up to 4 % and the second agreed with the fourth to 0.05 %; with the revised line the second period was still up to 8 % off, so a fixed window of two periods gave wrong counts |
+| First counted ring window skips three more periods | the first ring after the operating point moves the bias, and its period drifts by 0.4 % over eight periods |
+| Each run to just past the next ring edge it needs, predicted from the last period | about 2.6 ring periods a window instead of 4.5 |
+| Line runs restart the transient from a fresh operating point | a step of vctrl waits on the bias pole (about 10 ns), a new operating point does not |
+| D = T from vcal and one step on a slope of 1/D measured at tt, with secant steps only while D/T is outside 0.97 to 1.03 | seed 3 at 500 MHz (first loop's line): D/T 1.147 at vcal, 1.002 after one step |
+| The trimmed line is set from the untrimmed one by the ratio of the ring counts at the chosen and mid codes | at 400 MHz the chosen codes (12, 12, 8, 12) left the trimmed line at D/T 0.94 without it |
+| Line windows: one cycle skipped after the operating point, one measured | spacing figures within 0.35 ps of the mean of two cycles |
+
+Two cuts were tried and not kept. A largest step of T/50 in the ring deck ran at 1.49 against 2.07 CPU-s/ns, but the ring periods jumped by 0.2 % from one period to the next, and a cubic fit at the crossings did not remove it. T/75 with reltol 3e-3 saved 20 %, but moved three ring counts by one and changed a trim code, so it moved the spacing figures by more than 0.2 ps.
+
+## Result
+
+| Run | Ring windows | CPU-s |
+|---|---|---|
+| One deck, first loop (tt, 500 MHz, no seed) | 28 | 810 |
+| Two decks, two-period ring windows, first loop's line (tt, 500 MHz, seed 3) | 18 | 159 |
+| Two decks, two-period ring windows, revised line (tt, 500 MHz, seed 3) | 19 | 214 |
+| Two decks, ring windows until settled, revised line (tt, 500 and 400 MHz, seed 3) | failed: a ring still moving after 16 periods | 74 to 95 until the failure |
+
+Of the 159 s, the bias deck, the ring deck's start and the calibration took 100 s, the line runs on the ring deck 20 s and the line deck 38 s. The run of 214 s took its counts from windows that had not settled, so its figures do not stand. The count of ring windows follows the sample and the corner (a band search that has to go to band 2 adds windows), so the budget of 180 s holds for a sample like seed 3 but not with a wide margin.
+
+With the line as revised during this work, the rings settle far more slowly after a trim change: at 400 MHz section 0 still moved by 0.13 % a period sixteen periods after its trim went from 8 to 12. A count taken from the settled period then differs from what the counter reads over 64 T, which includes the settling, and each window costs many more periods. The bench reports a window that has not settled within sixteen periods as a failure.
+
+Note that a ring count is the floor of 64 T over the period, and several counts of seed 3 lie within 0.05 % of a step. Such a count changes with the solver's step history, so a change anywhere in either deck can move a trim code by one and set or clear a sect_fail bit.
