@@ -62,10 +62,10 @@ Two commands do the whole set-up on a fresh machine with the tools below:
 
 ```
 make          # the whole loop on transistors at tt and 500 MHz, printing its figures
-make test     # the measurement tests, then signoff run on each configuration in signoff/
+make test     # the tests, then signoff run on each configuration in signoff/
 ```
 
-Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest) from PyPI when they are missing. `make bands`, `make spacing`, `make counter`, `make fld`, `make pfd`, `make cp`, `make bias`, `make buffers`, `make interp` and `make behavioural` run one bench at tt, and `CORNER=ss` or `FREF_MHZ=400` change the corner and rate. Runs are written under build/.
+Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb) from PyPI when they are missing. `make bands`, `make cell`, `make spacing`, `make counter`, `make fld`, `make pfd`, `make cp`, `make bias`, `make buffers`, `make interp`, `make model`, `make ripple`, `make standby` and `make logic` run one bench, at tt unless `CORNER=ss` or `CORNER=ff` is given, and `FREF_MHZ=400` sets the rate of the loop, spacing and ripple benches. `make plots` remakes the plots under build/plots and copies them to doc/plots, `make model-params` regenerates model/typical.json (the tt parameters that the logic's bench runs on) from tt block runs, and `make band-temperature` runs the bands across the temperature range. Runs are written under build/.
 
 ## Tools
 
@@ -73,7 +73,8 @@ Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, 
 |---|---|
 | ngspice | every bench, one thread a run |
 | sky130A under $PDK_ROOT | device models, res_high_po, cap_mim_m3_1 and the sky130_fd_sc_hd flip-flops |
-| python3 with numpy, scipy, matplotlib, pytest | benches, measurements and their tests |
+| Icarus Verilog, Verilator, Yosys | the logic's cocotb bench and reset test, its lint, and its synthesis check |
+| python3 with numpy, scipy, matplotlib, pytest, cocotb | benches, measurements, the edge model and the tests |
 | signoff | the project's sign-off |
 
 `signoff run signoff/propel.toml` runs every bench at the tt, ss and ff corners of the locked limits file and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
@@ -83,8 +84,10 @@ Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, line.sp (cell0, four sections, cell13, linebias, ring gate) and propel.sp (the IP with one lane) |
-| benches/ | command benches and the behavioural loop deck |
+| benches/ | command benches, one a file |
 | propel/ | corners and model headers, ngspice runs, measurements, calibration |
-| signoff/ | propel.limits.toml (locked copy), propel.toml, pending |
-| doc/ | architecture, design review, failure notes, plots |
-| tests/ | measurement and calibration tests, with their inputs in cases/ |
+| model/ | the edge model, its fitting to the block benches and the typical parameter set |
+| rtl/, tb/ | the SystemVerilog logic and its cocotb bench and reset test |
+| signoff/ | propel.limits.toml and section.limits.toml (locked copies), propel.toml, pending |
+| doc/ | architecture, design review, datasheet, floor plan, failure notes, attempts, plots |
+| tests/ | measurement, model and calibration tests, inputs in cases/, planted faults in faults/ |
