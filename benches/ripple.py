@@ -33,16 +33,17 @@ RELATIVE_GAIN = 0.5
 LOCK_TOLERANCE = 0.01
 PREDICT_TOLERANCE = 0.03
 HELD_TOLERANCE = 0.02
+DRIFT_LIMIT = 5e-12
 VCTRL_WINDOW = (0.5, 1.2)
 TRIM_MID = 8
 
 # the switching line's rails lag the supply more than the quiet operating point's AC response says: at tt and
 # 500 MHz the ripple's steady state had vbn 2.5 mV low and vbp 2.6 mV high at its zero crossing, where the AC
-# response gave 1.5 and 1.8 mV
+# response with vctrl forced gave 1.5 and 1.8 mV
 LAG_SCALE = 1.6
 
 # loads standing in for blocks left out of the deck; ROUT_LOAD puts lin within 1 ps of where the deck with div8
-# and the PFD has it at tt, where the clock pins' 11 fF from the Liberty put it 11 ps late
+# and the PFD has it at tt, where the clock pins and guard gates estimated at 14 fF put it 11 ps late
 ROUT_LOAD = 9.5e-15
 PFD_CLOCK_LOAD = 3.6e-15
 PHASE_LOAD = 50e-15
@@ -185,7 +186,7 @@ class Bias:
 
 
 class Search:
-    """Band and vctrl of D = T on the ripple deck with a flat supply and vctrl forced.
+    """Band and vctrl of D = T on the ripple deck with a flat supply.
 
     The bias rails relax over tens of nanoseconds, and the first edges through the line kick them away from
     their quiet values, so no run waits for them. A short run from the operating point walks the bands at vcal
@@ -203,11 +204,18 @@ class Search:
         self.cpu = 0.0
 
     def body(self, band, vctrl, start_rails=None, supply_source=None):
-        lines = testbench(self.corner, self.period, band, self.trims,
-                          supply_source or f"vsupply vdd 0 {self.corner.vdd}", [f"vforce vctrl 0 {vctrl:.5f}"])
+        """A search deck with vctrl forced, or with start_rails given, set by the operating point and then held
+        on the MIM as in the ripple run, so that the rails' kick and lag are learnt as that run sees them."""
         if start_rails:
-            lines.append(".ic " + " ".join(f"v({node})={value:.5f}" for node, value in start_rails.items()))
-        return lines
+            # the resistor defines vctrl for the AC analysis's operating point against the pump's leakage (about
+            # 1 mV at 105 C) and is opened before the transient
+            held = [f"vhold vhold 0 {vctrl:.5f}", "rhold vhold vctrl 1e6",
+                    ".ic " + " ".join(f"v({node})={value:.5f}" for node, value in
+                                      ({"vctrl": vctrl} | start_rails).items())]
+        else:
+            held = [f"vforce vctrl 0 {vctrl:.5f}"]
+        return testbench(self.corner, self.period, band, self.trims,
+                         supply_source or f"vsupply vdd 0 {self.corner.vdd}", held)
 
     def learn(self, data, lin, vctrl, start_rails, settled):
         """Kick of each rail (start to the mean of the first cycle) and, once settled, its shift from quiet."""
@@ -246,7 +254,10 @@ class Search:
                 for _ in range(16):
                     run.advance(run.time + self.period / 2)
                     data = {"time": run.vector("time")} | {node: run.vector(node) for node in saved}
-                    if measure.crossings(data["time"], data["t12"], self.corner.vdd / 2, "rise").size < 2:
+                    lin = measure.crossings(data["time"], data["lin"], self.corner.vdd / 2, "rise")
+                    t12 = measure.crossings(data["time"], data["t12"], self.corner.vdd / 2, "rise")
+                    # the kick is the mean over the first whole cycle, so two lin edges are needed
+                    if lin.size < 2 or not np.any(t12 > lin[0]):
                         continue
                     lin, delay = line_delays(data, self.corner, self.period)
                     after = np.nonzero(lin > moment)[0]
@@ -254,12 +265,14 @@ class Search:
                         return data, lin, float(delay[after[0]])
                 raise BenchError(f"the band walk saw no line delay after {moment * 1e9:.2f} ns")
 
-            # toward T from the start band until D at vcal crosses it
-            band, moment, seen = START_BAND, 0.0, {}
+            # toward T from the start band until D at vcal crosses it; each band starts from its own operating
+            # point, because a band switch under a running edge can swallow it
+            band, seen = START_BAND, {}
             while True:
-                data, lin, seen[band] = delay_after(moment)
+                data, lin, seen[band] = delay_after(0.0)
                 if self.kick is None:
-                    self.learn(data, lin[:2], vcal, {node: float(data[node][0]) for node in ("vbn", "vbp")}, False)
+                    edges = measure.crossings(data["time"], data["lin"], self.corner.vdd / 2, "rise")[:2]
+                    self.learn(data, edges, vcal, {node: float(data[node][0]) for node in ("vbn", "vbp")}, False)
                 bench.note(self.folder, f"band {band} at vcal {vcal:.4f} V: D {seen[band] * 1e12:.1f} ps "
                                         "before the rails settle")
                 neighbour = band + (1 if seen[band] > self.period else -1)
@@ -269,9 +282,10 @@ class Search:
                 if neighbour in seen:
                     keep = supply.kept_band({key: seen[key] for key in (band, neighbour)}, self.period)
                     break
-                band, moment = neighbour, run.time
+                band = neighbour
                 run.alter("vband0", self.corner.vdd * (band & 1))
                 run.alter("vband1", self.corner.vdd * (band >> 1 & 1))
+                run.restart(self.period / 2, step=step, limit=step)
             self.cpu += bench.cpu_seconds() - started
         bench.note(self.folder, f"band {keep} kept")
         return keep, (vcal, seen[keep])
@@ -289,7 +303,7 @@ class Search:
         # steady ripple has them when the supply crosses its mean
         lines += [OPTIONS, ".control", f"ac lin 1 {RIPPLE_HZ:.6g} {RIPPLE_HZ:.6g}",
                   "let lag_vbn = imag(v(vbn))", "let lag_vbp = imag(v(vbp))", "print lag_vbn lag_vbp",
-                  f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
+                  "alter rhold = 1e15", f"tran {step:.4g} {stop:.5g} 0 {step:.4g}",
                   f"wrdata {name}.txt " + " ".join(f"v({node})" for node in saved), ".endc"]
         _, values, cpu = spice.run(deck(self.corner, self.seed, f"propel ripple search {name}", lines), self.folder,
                                    name, minutes=20, expect=["lag_vbn", "lag_vbp"])
@@ -379,6 +393,9 @@ def displacement(corner, folder, period, data, cycles):
     if abs(held_error) > HELD_TOLERANCE * period:
         raise BenchError(f"the held line is {held_error * 1e12:+.1f} ps off D = T in the window, "
                          f"beyond {HELD_TOLERANCE:.0%} of T, so the line was not held at lock")
+    if abs(trend) > DRIFT_LIMIT:
+        raise BenchError(f"the displacement drifts {trend * 1e12:+.1f} ps over the window beside the ripple's tone, "
+                         f"beyond {DRIFT_LIMIT * 1e12:g} ps, so the bias rails had not settled when it began")
     return result.peak_to_peak
 
 

@@ -187,7 +187,7 @@ The landed first loop was read block by block, its measurements were fed signals
      - A bias trace already settled before its enable passed the start-up check.
      - serious
      - The start-up measurement requires the off state before the enable.
-     - startup.settling_time with a known-answer test on a flat trace that must be refused.
+     - startup.settle_time with a known-answer test on a flat trace that must be refused.
    * - R25
      - A NaN in a supply column gave power_mw = nan, and a lost t12 edge gave a static error of +1240 ps.
      - serious
@@ -197,7 +197,7 @@ The landed first loop was read block by block, its measurements were fed signals
      - CI took 122 minutes on 8 cores, 834 CPU-minutes of benches, and the loop at ff and 500 MHz ended with no figure and no message.
      - serious
      - Every bench prints its CPU time, the README tables them, and the loop uses the specification's two-run form away from tt and 500 MHz. A bench that stops says why and exits non-zero.
-     - The CPU time that each bench prints in every sign-off run, and bench.run's stop path with its tests.
+     - The CPU time that each bench prints in every sign-off run, tabled in the README. bench.run's stop path has no test of its own yet.
    * - R27
      - Trim code 7 had the width of code 8.
      - minor

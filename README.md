@@ -25,36 +25,83 @@ The architecture, with the changes made since the design review and their reason
 
 ## Results
 
-The loop locks on transistors at tt and 500 MHz, from band 0 and mid-code trims with vctrl preset 10 % of T off lock. Every figure below is from the schematic netlists in ngspice, run by the bench named, and none is from an extracted layout or the edge model, which are not built yet. Rows that are not met stand in signoff/pending with their reasons.
+Every figure below comes from one `signoff run signoff/propel.toml` of commit 742797d on this machine (8 cores), named here the sign-off run, unless its row names another run. Figures marked model come from the edge model fitted at that corner by the model bench; all others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads. Nothing is from an extracted layout, because no block is drawn yet. Rows not met stand in signoff/pending with their reasons. Two benches changed after the sign-off run: the loop bench now prints the figures it measured and exits 0 when only some could not be measured (each missing one is named in its log and on stderr, and signoff reads its row as given no value), so the lock at tt and 500 MHz is judged on its printed figure, and the ripple bench finds D = T without the model and runs one ripple period.
 
-| Figure | Limit | Result | Run |
+### Rows of the specification
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Loop locks on transistors, 500 MHz at tt | locks | locks from preset, D − T +1.71 ps over the hold window | | | schematic, loop (whole run) |
+| Loop locks, 400, 500, 600 MHz | locks everywhere | 500 and 600 MHz | 400 MHz (600 MHz does not lock) | not shown | schematic and model, loop (two-run form away from tt 500) |
+| Lowest lockable reference | 400 MHz | 299 MHz | 263 MHz | 356 MHz | schematic, bands |
+| Highest lockable reference | 600 MHz | 811 MHz | 606 MHz | 1093 MHz | schematic, bands |
+| Least band overlap | 10 % | 30.6 % | 16.3 % | 39.6 % | schematic, bands |
+| Static phase error | 40 ps | 1.71 ps at 500 MHz | | | schematic, loop |
+| Tap spacing after trim | 10 ps | 10.2 to 15.0 ps in the 5 of 30 samples that gave a figure | | | schematic, spacing (mismatch) |
+| Supply ripple displacement | 50 ps | 187 ps at 400 MHz | | | schematic, ripple |
+| Random jitter, last tap | 4 ps rms | 2.57 ps | 1.38 ps | 2.68 ps | model estimate from .noise and charge kicks |
+| Relock from standby | 200 T | 166 T | 160 T | 163 T | model |
+| False locks | 0 | 15 of 108 | 18 of 108 | 9 of 108 | model |
+| Loop bandwidth, widest | 40 MHz | 19.0 MHz | 10.2 MHz | 28.1 MHz | model |
+| Loop bandwidth on transistors | 12 to 18 MHz at tt 500, under 40 MHz | no figure | no figure | no figure | schematic, loop |
+| Model against transistors on a phase step | 20 % | 10.4 % at 600 MHz | 18.3 % at 400 MHz, 6.2 % at 600 MHz | no figure | schematic and model, loop |
+| Active power, one lane, 500 MHz | 4 mW | 4.07 mW | | | schematic, loop |
+| Standby power | 30 µW | 115 µW | | | schematic, standby |
+| Logic cases failed | 0 of at least 8 | 2 of 22 | | | cocotb on Icarus against the model at tt |
+| Setup, hold, routing of the logic | no negative slack, no violation | not built | | | |
+| Interpolator INL (stretch) | 5 ps | 45.1 ps | 135.8 ps | 16.9 ps | schematic, lane (fewer than 96 positions) |
+
+A blank cell is a point that no row asks for. At tt and 500 MHz the active power splits into the line with linebias 0.88 mW, the twelve phase buffers 1.48 mW, the lane 0.40 mW, the PFD with pump and bias 0.67 mW and refbuf, div8, FLD and counter 0.63 mW. The loop's bandwidth on transistors is not given, because the response to a 20 ps reference phase step does not decay as a first-order loop within the run, and the bias pole sits at or below the loop bandwidth (pole_ratio below). The lock transient is in doc/plots/lock_tt_500.png, the tuning curves in doc/plots/bands_tt.png and the phase noise by source, a model estimate at 400 MHz and tt, in doc/plots/phase_noise_tt.png, all from the sign-off run.
+
+### Rows of the design's own
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Pole of vctrl to vbn and vbp | 72 MHz | 16.0 MHz | 13.9 MHz | stops | cell |
+| Pole over the widest loop bandwidth | 4 | 0.68 | 1.04 | 0.59 | model |
+| Rise less fall of a line cell, worst | 2 ps | 11.8 ps | 32.7 ps | stops | cell |
+| Ring half period against its section | 3 % | 10.5 % | 6.0 % | stops | cell |
+| Spread of that ratio across sections | 0.4 % | 1.40 % | 0.52 % | stops | cell |
+| Gain at the window's ends over gain at vcal | 1/3 | 0.55 | 0.60 | stops | cell |
+| Trim step, and monotonic | | 0.92 %, monotonic | 0.77 %, monotonic | stops | cell |
+| Supply sensitivity of the line delay | 0.5 | 1.09 | 1.32 | stops | cell |
+| Ring count error, 64 T window | 0 | 0 | 0 | 0 | counter |
+| Counts missed at 1.6 GHz | 0 | 0 | 0 | 0 | counter |
+| FLD flags wrong at the window's edges and outside | 0 | 0 | 0 | 0 | fld |
+| PFD reset pulse | 0.15 to 0.5 ns | 0.266 ns | 0.362 ns | 0.200 ns | pfd |
+| PFD input paths | ±5 ps | −0.7 ps | −3.4 ps | −1.9 ps | pfd |
+| Last reference edge to reflost, in calibration | 5 ns | 3.1 ns | 4.5 ns | 2.2 ns | pfd |
+| Pump up and down match, icp from linebias | 4 % | 0.64 % | 1.53 % | 0.49 % | cp |
+| vctrl drift over 40 cycles after cp_en | 60 mV | 6.8 mV | 9.2 mV | 46.3 mV | cp |
+| bias_en to settled pump, linebias and vcal | 66.7 ns | 44.3 ns | 59.5 ns | 34.1 ns | bias |
+| obufi less obuf delay, cell edges | ±2 ps | −1.0 ps | −8.2 ps | +1.7 ps | buffers |
+
+The cell bench stops at ff because the ring output gate of a section cannot follow the ring near 1.8 GHz at the top of the control window (doc/failures/line-ring-output-ff.md).
+
+### CPU time of the sign-off run
+
+Each bench prints its CPU time (ngspice's and its own). The table adds them up over every run that signoff makes of the bench in the sign-off run. A run that stopped before printing its CPU time is counted as missing.
+
+| Bench | Runs | CPU-minutes | Runs that printed no CPU time |
 |---|---|---|---|
-| loop locked | 1 at every corner and rate | 1 at tt 400, 500, 600 MHz, ss 400 MHz, ff 500, 600 MHz; not at ff 400, ss 500, ss 600 MHz | loop, each corner and rate |
-| static phase error of the last tap | 40 ps | 1.4 ps at tt, 500 MHz (D − T = −1.4 ps), 13.7 ps at most where locked | loop, each corner and rate |
-| loop bandwidth | 12 to 18 MHz at tt and 500 MHz, under 40 MHz | 5.5 MHz at tt, 500 MHz (not met), 1.4 to 12.0 MHz where locked | loop, each corner and rate |
-| active power, one lane | 4 mW | 4.09 mW, not met | loop, tt, 500 MHz |
-| lowest lockable reference | 400 MHz | 396 MHz at tt, 354 at ss, 473 at ff (not met) | bands, each corner |
-| highest lockable reference | 600 MHz | 763 MHz at tt, 579 at ss (not met), 1019 at ff | bands, each corner |
-| least band overlap | 10 % | 18.8 % at tt, 10.7 % at ss, 21.3 % at ff | bands, each corner |
-| tap spacing after trim | 10 ps | 20.0 ps, not met | spacing, tt, 500 MHz, sample 1 |
-| tap spacing before trim | reported | 18.0 ps | spacing, tt, 500 MHz, sample 1 |
-| phase spacing at the buffers | 10 ps (stretch) | 19.5 ps | spacing, tt, 500 MHz, sample 1 |
-| ring half period against the line | own check | rings 4.3 to 7.0 % fast | spacing, tt, 500 MHz, sample 1 |
-| ring count against 64 T over the ring period | ±1 | +0.36, −0.88, −0.50 at tt, ss, ff | counter |
-| counts missed at 1.6 GHz | 0 | 0 at tt, ss and ff | counter |
-| FLD flags wrong, D from 0.7T to 1.3T | 0 | 0 at tt; fl_fast never rises at ss and 600 MHz (not met) | fld, 400 and 600 MHz |
-| PFD reset pulse | 0.15 to 0.5 ns | 0.27, 0.37, 0.20 ns at tt, ss, ff | pfd, 500 MHz |
-| pump up and down match | 4 % | 1.9, 2.6, 2.0 % at tt, ss, ff | cp |
-| bias start-up | 66.7 ns (40 T at 600 MHz) | 8.7, 11.6, 6.4 ns at tt, ss, ff | bias |
-| obufi less obuf delay | ±2 ps | 0.54, −0.31, 0.32 ps at tt, ss, ff | buffers, 500 MHz |
-| interpolator INL over 17 positions | 5 ps (stretch) | 0.61, 2.26, 4.46 ps at tt, ss, ff | lane, 500 MHz |
-| supply ripple, random jitter, relock, false lock, standby power | see the specification | not built | none |
+| bands | 3 | 7.7 | 0 |
+| bias | 3 | 2.0 | 0 |
+| buffers | 3 | 3.8 | 0 |
+| cell | 3 | 14.2 | 1 |
+| counter | 3 | 6.8 | 0 |
+| cp | 3 | 3.7 | 0 |
+| fld | 3 | 4.6 | 0 |
+| lane | 3 | 10.8 | 0 |
+| logic | 1 | 0.5 | 0 |
+| loop | 9 | 42.4 | 0 |
+| model | 3 | 13.0 | 0 |
+| pfd | 3 | 3.8 | 0 |
+| ripple | 9 | 2.6 | 8 |
+| spacing | 30 | 99.5 | 0 |
+| standby | 1 | 1.6 | 0 |
+| total | | 217.0 | |
 
-The spacing figures come from one run of the spacing bench at tt, 500 MHz and mismatch sample 1, made with ring windows of two reference periods. The bench's windows have since been resized for the mismatch run in CI, and at 400 MHz it now stops because the rings disagree with the running line (doc/failures/line-bias-activity.md).
-
-At tt and 500 MHz the active power splits into the line with linebias 0.89 mW, the twelve phase buffers 1.34 mW, the lane 0.40 mW, the PFD with pump and bias 0.88 mW and refbuf, div8, FLD and counter 0.59 mW. The lock transient is in doc/plots/lock_tt_500.png and the tuning curves in doc/plots/bands_tt.png.
-
-One loop run at tt and 500 MHz takes 932 s of CPU on one thread: 303 s for the band curves and 629 s for 60 reference cycles of the whole IP on transistors. A spacing sample takes about 10 to 17 min, the bands bench about 8 min a corner and the FLD bench about 13 min a corner. `signoff run` runs them on every core of the machine.
+The faults reran the cp bench and the model bench at every corner and the logic bench once, 359 s of wall time on top of this. The eight ripple runs that printed no CPU time stopped early on an edge-count check of an earlier version of the bench; the version committed since then takes 105 to 166 CPU-s a run, about 20 CPU-minutes for all nine. The total is then near the 240 CPU-minutes that CI may spend on a 2-core machine, and over it with the faults, so the benches' time is still open (spacing, loop and the cell bench first).
 
 ## Use
 

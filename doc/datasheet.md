@@ -2,7 +2,7 @@
 
 PROPEL is a twelve-phase delay-locked receive clock in SKY130 for a SerDes receiver. It locks a line of twelve current-starved inverters to one period of a 400 to 600 MHz reference and gives twelve phases T/12 apart, from which each lane's interpolator places its sampling clock in steps of T/96. The section calibration rings each section of three cells, counts the ring for 64 reference cycles and picks the band and the section trims from the counts.
 
-Every figure below names its source and its run. "Schematic" means the hand-written SPICE netlists simulated in ngspice with junction areas and estimated wire capacitance on the line's taps. Nothing here comes from an extracted layout, because no block is drawn yet, and no figure comes from the edge model, which is not built yet.
+Every figure below names its source and its run. "Schematic" means the hand-written SPICE netlists simulated in ngspice with junction areas and estimated wire loads from the floor plan (doc/floorplan.md). "Model" means the edge model fitted at that corner to block simulations made in the same run. Nothing here comes from an extracted layout, because no block is drawn yet. Unless a row says otherwise, the run is the sign-off run of commit 742797d (`signoff run signoff/propel.toml` on this machine).
 
 ## Operating conditions
 
@@ -16,7 +16,7 @@ Every figure below names its source and its run. "Schematic" means the hand-writ
 
 ## Pins
 
-propel.sp holds the IP with lane 0. Further lanes are further interp instances on p0 to p11.
+propel.sp holds the IP with lane 0. Further lanes are further interp instances on p0 to p11. The logic that drives these pins, with its own ports and register map, is described in rtl/README.md.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -36,7 +36,7 @@ propel.sp holds the IP with lane 0. Further lanes are further interp instances o
 | clk8 | out | reference divided by eight, for the logic |
 | q0 to q8, ovf | out | ring count and overflow |
 | fl_fast, fl_slow, early, late | out | false-lock and lock-window flags |
-| reflost | out | missing-reference guard |
+| reflost | out | missing-reference guard, about 1.5 T after the last reference edge whenever bias_en is high, held until bias_en falls |
 | p0 to p11 | out | phases |
 | lane0 | out | lane 0 clock |
 | vctrl | analog | control voltage on the loop capacitor, for observation only |
@@ -44,37 +44,47 @@ propel.sp holds the IP with lane 0. Further lanes are further interp instances o
 
 ## Characteristics
 
-Conditions are the corner's supply and temperature, 500 MHz and trims at mid code unless a row says otherwise. The runs are the command benches of signoff/propel.toml, on the schematic. A blank cell was not run.
+Conditions are the corner's supply and temperature, 500 MHz and trims at mid code unless a row says otherwise. A blank cell is a point that was not run.
 
-| Characteristic | Limit | tt | ss | ff | Bench |
+| Characteristic | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lock from preset, 10 % of T off, 400, 500, 600 MHz | locks | locks at all three | 400 MHz only | 500 and 600 MHz | loop |
-| Static phase error, last tap, 400, 500, 600 MHz | 40 ps | 12.9, 1.4, 0.8 ps | 1.1 ps at 400 MHz | 13.7, 5.6 ps at 500, 600 MHz | loop |
-| Loop bandwidth, 400, 500, 600 MHz | 12 to 18 MHz at tt and 500 MHz | 7.7, 5.5, 1.4 MHz | 3.0 MHz at 400 MHz | 12.0, 7.7 MHz at 500, 600 MHz | loop |
-| Active power, one lane, 500 MHz | 4 mW at tt | 4.09 mW | | 4.33 mW | loop |
-| Lowest lockable reference | 400 MHz | 396 MHz | 354 MHz | 473 MHz | bands |
-| Highest lockable reference | 600 MHz | 763 MHz | 579 MHz | 1019 MHz | bands |
-| Least band overlap | 10 % | 18.8 % | 10.7 % | 21.3 % | bands |
-| Line gain K_D at vcal, band 0 to 3 | | −1.32, −0.82, −0.48, −0.32 ns/V | −1.05, −0.71, −0.43, −0.28 ns/V | −1.34, −0.76, −0.43, −0.29 ns/V | bands |
-| Tap spacing after trim, sample 1 | 10 ps | 20.0 ps | | | spacing |
-| Tap spacing before trim, sample 1 | | 18.0 ps | | | spacing |
-| Phase spacing at the buffers, sample 1 | 10 ps (stretch) | 19.5 ps | | | spacing |
-| Ring count error, 64 T window | ±1 | +0.36 | −0.88 | −0.50 | counter |
-| PFD reset pulse | 0.15 to 0.5 ns | 0.27 ns | 0.37 ns | 0.20 ns | pfd |
-| Missing-reference guard, last edge to reflost | | 6.7 ns | 8.7 ns | 5.3 ns | pfd |
-| Pump current at vctrl 0.85 V | | 99.9 µA | 99.7 µA | 100.1 µA | cp |
-| Pump up and down match, 0.5 to 1.2 V | 4 % | 1.9 % | 2.6 % | 2.0 % | cp |
-| Pump charge error, ±40 ps offsets | | 9.3 % | 36.7 % | 31.3 % | cp |
-| Bias start-up to 1 % | 66.7 ns | 8.7 ns | 11.6 ns | 6.4 ns | bias |
-| vcal | | 0.855 V | 0.831 V | 0.874 V | bias |
-| Phase buffer delay | | 262 ps | 354 ps | 203 ps | buffers |
-| obufi less obuf delay | ±2 ps | 0.54 ps | −0.31 ps | 0.32 ps | buffers |
-| Twelve phase buffers, power | 1.3 mW share | 1.34 mW | 1.22 mW | 1.47 mW | buffers |
-| Interpolator INL, 17 positions | 5 ps (stretch) | 0.61 ps | 2.26 ps | 4.46 ps | lane |
-| Interpolator step | T/96 = 20.8 ps | 20.84 ps | 20.70 ps | 20.84 ps | lane |
+| Lock on transistors from preset, 500 MHz | locks | locks, D − T +1.71 ps over the hold window | | | schematic, loop (whole run) |
+| Lock at 400, 500, 600 MHz | locks | 500 and 600 MHz | 400 MHz; 600 MHz does not lock | not shown | schematic with the model's settling run, loop |
+| Static phase error, last tap | 40 ps | 1.71 ps | | | schematic, loop |
+| Loop bandwidth, widest over bands and rates | 40 MHz | 19.0 MHz | 10.2 MHz | 28.1 MHz | model, model |
+| Loop bandwidth on transistors | 12 to 18 MHz at tt 500 | not measured | not measured | not measured | schematic, loop |
+| Model against transistors, phase step | 20 % | 10.4 % at 600 MHz | 18.3 % at 400, 6.2 % at 600 MHz | | loop |
+| Lowest lockable reference | 400 MHz | 299 MHz | 263 MHz | 356 MHz | schematic, bands |
+| Highest lockable reference | 600 MHz | 811 MHz | 606 MHz | 1093 MHz | schematic, bands |
+| Least band overlap | 10 % | 30.6 % | 16.3 % | 39.6 % | schematic, bands |
+| Tap spacing after trim, mismatch samples | 10 ps | 10.2 to 15.0 ps (5 of 30 samples gave a figure) | | | schematic, spacing |
+| Tap spacing before trim, same samples | | 9.9 to 16.6 ps | | | schematic, spacing |
+| Last-tap displacement, 30 mV at 25 MHz on the supply | 50 ps | 187 ps at 400 MHz | | | schematic, ripple |
+| Random jitter, last tap, 100 kHz to 250 MHz | 4 ps rms | 2.57 ps | 1.38 ps | 2.68 ps | model estimate, model |
+| Relock from standby to within 20 ps | 200 T | 166 T | 160 T | 163 T | model, model |
+| Start codes ending in a false lock | 0 | 15 of 108 | 18 of 108 | 9 of 108 | model, model |
+| Active power, one lane | 4 mW | 4.07 mW | | | schematic, loop |
+| Standby power | 30 µW | 115 µW | | | schematic, standby |
+| Pole of vctrl to vbn and vbp | 72 MHz | 16.0 MHz | 13.9 MHz | | schematic, cell |
+| Rise less fall of a line cell, worst | 2 ps | 11.8 ps | 32.7 ps | | schematic, cell |
+| Ring half period against its section | 3 % | 10.5 % | 6.0 % | | schematic, cell |
+| Trim step, band 1 at vcal | 0.8 % | 0.92 %, +9.4 to −5.7 % | 0.77 %, +7.5 to −4.8 % | | schematic, cell |
+| Supply sensitivity of the line delay | 0.5 | 1.09 | 1.32 | | schematic, cell |
+| Line and linebias power | | 0.81 mW | 0.75 mW | | schematic, cell |
+| Ring count error, 64 T window | 0 | 0 | 0 | 0 | schematic, counter |
+| PFD reset pulse | 0.15 to 0.5 ns | 0.266 ns | 0.362 ns | 0.200 ns | schematic, pfd |
+| Last reference edge to reflost, calibration | 5 ns | 3.1 ns | 4.5 ns | 2.2 ns | schematic, pfd |
+| Pump up and down match, 0.5 to 1.2 V | 4 % | 0.64 % | 1.53 % | 0.49 % | schematic, cp |
+| Pump current at vcal | | 65.5 µA | 54.4 µA | 80.2 µA | schematic, cp |
+| vcal | | 0.849 V | 0.818 V | 0.875 V | schematic, cp |
+| bias_en to settled pump, linebias and vcal | 66.7 ns | 44.3 ns | 59.5 ns | 34.1 ns | schematic, bias |
+| obufi less obuf delay, cell edges | ±2 ps | −1.0 ps | −8.2 ps | +1.7 ps | schematic, buffers |
+| Phase buffer delay | | 263 ps | 366 ps | 199 ps | schematic, buffers |
+| Interpolator INL (stretch) | 5 ps | 45.1 ps | 135.8 ps | 16.9 ps | schematic, lane |
+| Logic cases failed | 0 | 2 of 22 | | | cocotb on Icarus against the model |
 
-The loop does not lock at ff and 400 MHz or ss and 600 MHz, because no band reaches those rates there, nor at ss and 500 MHz, where the kept band cannot be started 10 % of T off lock. Supply-ripple displacement, random jitter, relock time, false-lock sweeps and standby power are not measured yet. The edge model and the standby and ripple benches that give them are not built.
+At ff the cell bench stops because a section's ring output gate cannot follow the ring at the top of the control window, so its figures are missing there. The loop's bandwidth on transistors is not given, because the response to a reference phase step does not decay as a first-order loop within the run while the bias pole sits at or below the loop bandwidth. The two logic cases that fail skew one section by 12 and 25 %, which the current trim still absorbs, so no section is flagged.
 
 ## Plots
 
-The tuning curves of the four bands at tt are in doc/plots/bands_tt.png, from the bands bench (schematic, tt, trims at mid code). The lock transient at tt and 500 MHz, D − T by reference cycle after release with the ±20 ps lock band shaded, is in doc/plots/lock_tt_500.png, from the loop bench (schematic).
+The tuning curves of the four bands at tt (doc/plots/bands_tt.png, schematic, bands), the lock transient at tt and 500 MHz, D − T by reference cycle with the hold window shaded (doc/plots/lock_tt_500.png, schematic, loop), and the phase noise of the last tap by source at 400 MHz and tt (doc/plots/phase_noise_tt.png, model estimate) all come from the sign-off run. `make plots` remakes them under build/plots and copies them here.
