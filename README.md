@@ -25,7 +25,7 @@ The architecture, with the changes made since the design review and their reason
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/propel.toml` of commit 742797d on this machine (8 cores), named here the sign-off run, unless its row names another run. Figures marked model come from the edge model fitted at that corner by the model bench; all others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads. Nothing is from an extracted layout, because no block is drawn yet. Rows not met stand in signoff/pending with their reasons. Two benches changed after the sign-off run: the loop bench now prints the figures it measured and exits 0 when only some could not be measured (each missing one is named in its log and on stderr, and signoff reads its row as given no value), so the lock at tt and 500 MHz is judged on its printed figure, and the ripple bench finds D = T without the model and runs one ripple period.
+Every figure below comes from one `signoff run signoff/propel.toml` of commit 742797d on this machine (8 cores), named here the sign-off run, unless its row names another run. `.ci/run` in a fresh clone of commit 51074c2 repeated the whole run afterwards with the same figures, apart from the rows that its two changed benches (below) produce, and its CPU times are the ones tabled. Figures marked model come from the edge model fitted at that corner by the model bench; all others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads. Nothing is from an extracted layout, because no block is drawn yet. Rows not met stand in signoff/pending with their reasons. Two benches changed after the sign-off run: the loop bench now prints the figures it measured and exits 0 when only some could not be measured (each missing one is named in its log and on stderr, and signoff reads its row as given no value), so the lock at tt and 500 MHz is judged on its printed figure, and the ripple bench finds D = T without the model and runs one ripple period.
 
 ### Rows of the specification
 
@@ -38,13 +38,13 @@ Every figure below comes from one `signoff run signoff/propel.toml` of commit 74
 | Least band overlap | 10 % | 30.6 % | 16.3 % | 39.6 % | schematic, bands |
 | Static phase error | 40 ps | 1.71 ps at 500 MHz | | | schematic, loop |
 | Tap spacing after trim | 10 ps | 10.2 to 15.0 ps in the 5 of 30 samples that gave a figure | | | schematic, spacing (mismatch) |
-| Supply ripple displacement | 50 ps | 187 ps at 400 MHz | | | schematic, ripple |
+| Supply ripple displacement | 50 ps | 187 ps at 400 MHz (sign-off run); 121 ps at 600 MHz (.ci/run) | 150 ps at 500 MHz (.ci/run) | | schematic, ripple |
 | Random jitter, last tap | 4 ps rms | 2.57 ps | 1.38 ps | 2.68 ps | model estimate from .noise and charge kicks |
 | Relock from standby | 200 T | 166 T | 160 T | 163 T | model |
 | False locks | 0 | 15 of 108 | 18 of 108 | 9 of 108 | model |
 | Loop bandwidth, widest | 40 MHz | 19.0 MHz | 10.2 MHz | 28.1 MHz | model |
 | Loop bandwidth on transistors | 12 to 18 MHz at tt 500, under 40 MHz | no figure | no figure | no figure | schematic, loop |
-| Model against transistors on a phase step | 20 % | 10.4 % at 600 MHz | 18.3 % at 400 MHz, 6.2 % at 600 MHz | no figure | schematic and model, loop |
+| Model against transistors on a phase step | 20 % | 22.7 % at 500 MHz (.ci/run), 10.4 % at 600 MHz | 18.3 % at 400 MHz, 6.2 % at 600 MHz | no figure | schematic and model, loop |
 | Active power, one lane, 500 MHz | 4 mW | 4.07 mW | | | schematic, loop |
 | Standby power | 30 µW | 115 µW | | | schematic, standby |
 | Logic cases failed | 0 of at least 8 | 2 of 22 | | | cocotb on Icarus against the model at tt |
@@ -84,24 +84,24 @@ Each bench prints its CPU time (ngspice's and its own). The table adds them up o
 
 | Bench | Runs | CPU-minutes | Runs that printed no CPU time |
 |---|---|---|---|
-| bands | 3 | 7.7 | 0 |
-| bias | 3 | 2.0 | 0 |
+| bands | 3 | 7.5 | 0 |
+| bias | 3 | 1.8 | 0 |
 | buffers | 3 | 3.8 | 0 |
-| cell | 3 | 14.2 | 1 |
-| counter | 3 | 6.8 | 0 |
-| cp | 3 | 3.7 | 0 |
-| fld | 3 | 4.6 | 0 |
-| lane | 3 | 10.8 | 0 |
+| cell | 3 | 14.5 | 1 |
+| counter | 3 | 7.3 | 0 |
+| cp | 3 | 3.4 | 0 |
+| fld | 3 | 4.5 | 0 |
+| lane | 3 | 10.9 | 0 |
 | logic | 1 | 0.5 | 0 |
-| loop | 9 | 42.4 | 0 |
-| model | 3 | 13.0 | 0 |
-| pfd | 3 | 3.8 | 0 |
-| ripple | 9 | 2.6 | 8 |
-| spacing | 30 | 99.5 | 0 |
-| standby | 1 | 1.6 | 0 |
-| total | | 217.0 | |
+| loop | 9 | 36.5 | 0 |
+| model | 3 | 14.0 | 0 |
+| pfd | 3 | 3.7 | 0 |
+| ripple | 9 | 5.3 | 7 |
+| spacing | 30 | 86.3 | 0 |
+| standby | 1 | 1.7 | 0 |
+| total | | 201.6 | |
 
-The faults reran the cp bench and the model bench at every corner and the logic bench once, 359 s of wall time on top of this. The eight ripple runs that printed no CPU time stopped early on an edge-count check of an earlier version of the bench; the version committed since then takes 105 to 166 CPU-s a run, about 20 CPU-minutes for all nine. The total is then near the 240 CPU-minutes that CI may spend on a 2-core machine, and over it with the faults, so the benches' time is still open (spacing, loop and the cell bench first).
+The faults reran the cp bench and the model bench at every corner and the logic bench once, 445 s of wall time on top of this. The seven ripple runs that printed no CPU time stopped on the bench's own settling checks before printing it; a ripple run takes 105 to 170 CPU-s, so they add about 15 CPU-minutes. With them and the faults the whole is close to the 240 CPU-minutes that CI may spend on a 2-core machine, so the benches' time is still open (spacing, loop and the cell bench first). `.ci/run` took 42 minutes on 8 cores.
 
 ## Use
 
