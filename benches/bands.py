@@ -152,8 +152,11 @@ class Curves:
         return self.table[band]
 
 
-def curves(corner, folder, seed=None, log=None, bands=BANDS, points=None, name="band", netlists=None):
-    """Line delay D against vctrl in each band at trims mid code, from one ngspice run."""
+def curves(corner, folder, seed=None, log=None, bands=BANDS, points=None, name="band", netlists=None, slow_end=False):
+    """Line delay D against vctrl in each band at trims mid code, from one ngspice run.
+
+    With slow_end, a band whose edges do not reach t12 within the run at the lowest vctrl is given D = inf
+    there, because the line is slower than the window; anywhere else a lost edge still stops the bench."""
     folder = spice.folder(folder)
     centre = vcal(corner)
     points = np.array([centre if point is None else point for point in (points if points is not None else POINTS)])
@@ -171,13 +174,20 @@ def curves(corner, folder, seed=None, log=None, bands=BANDS, points=None, name="
         for index, vctrl in enumerate(points):
             data = spice.wrdata(folder / f"{name}{band}_{index}.txt", ["lin", "t4", "t8", "t12", "iline", "icp"],
                                 stop=RUN_PERIODS * period)
-            delay, spread = line_delay(data, corner.vdd / 2, start)
+            try:
+                delay, spread = line_delay(data, corner.vdd / 2, start)
+            except measure.MeasureError as error:
+                if not (slow_end and vctrl == points.min()):
+                    raise
+                delay, spread = np.inf, np.nan
+                note(f"band {band} vctrl {vctrl:.3f} V: slower than the run's window ({error})")
             window = data["time"] > start
             currents.append(-float(np.mean(data["iline"][window])))
             references.append(float(np.mean(data["icp"][window])))
-            note(f"band {band} vctrl {vctrl:.3f} V: D {delay * 1e12:.1f} ps, spread {spread * 1e12:.1f} ps, "
-                 f"line current {currents[-1] * 1e6:.1f} uA at {BAND_RATES[band] / 1e6:g} MHz, "
-                 f"icp {references[-1] * 1e6:.1f} uA")
+            if np.isfinite(delay):
+                note(f"band {band} vctrl {vctrl:.3f} V: D {delay * 1e12:.1f} ps, spread {spread * 1e12:.1f} ps, "
+                     f"line current {currents[-1] * 1e6:.1f} uA at {BAND_RATES[band] / 1e6:g} MHz, "
+                     f"icp {references[-1] * 1e6:.1f} uA")
             delays.append(delay)
         table[band] = (points.copy(), np.asarray(delays))
         current[band] = np.asarray(currents)
@@ -214,7 +224,9 @@ def kept_band(table, centre, fref):
     halves = []
     for band in sorted(table):
         vctrl, delay = table[band]
-        quarter = float(np.interp(centre, vctrl, delay)) / 4
+        # the centre is one of the points, so no interpolation meets a slow end's infinite delay
+        matches = np.flatnonzero(np.isclose(vctrl, centre, rtol=0, atol=1e-6))
+        quarter = float(delay[matches[0]] if matches.size else np.interp(centre, vctrl, delay)) / 4
         halves.append([quarter] * 4)
     return tuning.choose_band(halves, 1 / fref)
 
@@ -222,12 +234,12 @@ def kept_band(table, centre, fref):
 def temperature(options, folder):
     """Bands kept at one temperature extreme that miss T at the other, for each process and rate."""
     misses, cpu = 0, 0.0
-    for process in ("tt", "ss", "ff"):
+    for process in [options.corner] if options.corner else ("tt", "ss", "ff"):
         base = kit.corner(process)
         found = {}
         for temp in EXTREMES:
             corner = dataclasses.replace(base, name=f"{process}{temp:+.0f}", temp=temp)
-            result = curves(corner, folder / corner.name, name="band", netlists=options.netlists)
+            result = curves(corner, folder / corner.name, name="band", netlists=options.netlists, slow_end=True)
             cpu += result.cpu
             found[temp] = (corner, result.table)
         for fref in RATES:
@@ -237,8 +249,9 @@ def temperature(options, folder):
                 vctrl, delay = found[other][1][band]
                 reach = delay.min() <= 1 / fref <= delay.max()
                 misses += 0 if reach else 1
+                low = f"{1e-6 / delay.max():.1f}" if np.isfinite(delay.max()) else "below the run's window"
                 bench.note(folder, f"{process} {fref / 1e6:g} MHz: band {band} kept at {kept:+.0f} C spans "
-                                   f"{1e-6 / delay.max():.1f} to {1e-6 / delay.min():.1f} MHz at {other:+.0f} C"
+                                   f"{low} to {1e-6 / delay.min():.1f} MHz at {other:+.0f} C"
                                    + ("" if reach else ", misses T"))
     bench.note(folder, f"cpu time: {cpu:.0f} s")
     bench.figure("band_temperature_misses", misses)

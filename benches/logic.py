@@ -18,12 +18,15 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / name for name in ("propel_lane.sv", "propel_cal.sv", "propel_logic.sv")]
 TOP = "propel_logic"
 TB = ROOT / "tb"
+COLD_START_RATES = (400, 500, 600)
 
 
 class Tally:
     def __init__(self):
         self.failures = 0
         self.cases = 0
+        self.cold_starts = 0
+        self.cold_start_failures = 0
 
     def check_failed(self, check, reason):
         self.failures += 1
@@ -104,8 +107,11 @@ def cocotb_cases(tally, folder, model_path, testcase):
     for case in cases:
         tally.cases += 1
         failed = case.find("failure") is not None or case.find("error") is not None
+        cold = (case.get("name") or "").startswith("cold_start_")
+        tally.cold_starts += cold
         if failed:
             tally.failures += 1
+            tally.cold_start_failures += cold
             detail = case.find("failure") if case.find("failure") is not None else case.find("error")
             message = (detail.get("message") or detail.text or "").strip().splitlines()
             bench.note(folder, f"logic: case {case.get('name')} failed: {message[0] if message else ''}")
@@ -159,6 +165,11 @@ def main():
 
     bench.figure("failures", tally.failures)
     bench.figure("cases", tally.cases)
+
+    # one cold start at each rate, so a missing one is a failure of this figure too
+    if tally.cold_starts != len(COLD_START_RATES):
+        bench.note(folder, f"logic: {tally.cold_starts} cold-start cases ran, not {len(COLD_START_RATES)}")
+    bench.figure("cold_start_failures", tally.cold_start_failures + abs(len(COLD_START_RATES) - tally.cold_starts))
     bench.report_cpu(folder)
 
 

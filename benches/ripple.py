@@ -18,10 +18,16 @@ SUPPLIES = ["vdd_line", "vdd_buf", "vdd_lane", "vdd_loop", "vdd_dig"]
 RIPPLE_PEAK = 0.03
 RIPPLE_HZ = 25e6
 RIPPLE_PERIODS = 1
-# the rails lag the supply with a pole near 10 ns, so a ripple switched on at its mean starts a transient of its
-# own (12.5 ps on the last tap at tt), which has decayed to about 2 ps after 20 ns
-SETTLE = 20e-9
 STEPS_PER_CYCLE = 100
+
+# the ripple starts with the run, from the operating point at the supply's mean, and vctrl floats from the first
+# time point; the rest of D's rise and the ripple's onset both decay with the rails' pole near 10 ns, so the
+# window opens at the second edge on t12 and a decay is fitted beside the tone
+SKIPPED_EDGES = 1
+DECAY_TAUS = np.arange(3, 16.5, 0.5) * 1e-9
+RESIDUAL_LIMIT = 1.5e-12
+DRIFT_LIMIT = 5e-12
+HELD_TOLERANCE = 0.02
 
 # the operating point goes straight to gmin stepping, because plain Newton iterations never converge on this
 # deck and cost about 1.5 s a run
@@ -29,24 +35,23 @@ OPTIONS = ".options method=trap klu noopiter"
 
 SEARCH_STEPS = 50
 START_BAND = 0
-CHECK_CYCLES = 2
+CHECK_CYCLES = 1
 SEARCH_ROUNDS = 4
-RELATIVE_GAIN = 0.5
-LOCK_TOLERANCE = 0.01
-PREDICT_TOLERANCE = 0.03
-HELD_TOLERANCE = 0.02
-DRIFT_LIMIT = 5e-12
+SLOPE_STEP = 0.05
+# the ripple run starts from the search's last prediction once a settled D within TRUST of T backs it
+TRUST = 0.1
 
-# D's rise after the operating point is read over RISE_TIME or RISE_CYCLES, whichever is longer; where no
-# exponential fits, the mean of the last TAIL_CYCLES stands for the settled D
-RISE_TIME = 30e-9
-RISE_CYCLES = 12
-TAIL_CYCLES = 4
+# D's rise from the operating point (91 ps with a time constant near 8.5 ns at tt and 400 MHz) is fitted by one
+# decay from the second of RISE_CYCLES cycles on, because the first cycle leaves the operating point more slowly
+RISE_CYCLES = 5
+RISE_TAUS = np.arange(3, 20.5, 0.5) * 1e-9
+# D at the search's coarser step scatters by about a picosecond from cycle to cycle
+RISE_RESIDUAL_LIMIT = 3e-12
 
-# the ripple starts at the first reference edge after HOLD_TIME, so that D's rise from the operating point (95 ps
-# with a time constant of 9 ns at tt and 400 MHz) has fallen to about 3 ps when the window opens SETTLE later
-HOLD_TIME = 12e-9
+HOLD_CLOSED = 1e3
 HOLD_OPEN = 1e15
+# ngspice sizes every plot by the deck's stop time, so it is kept to what the ripple run needs
+STOP = 100e-9
 VCTRL_WINDOW = (0.5, 1.2)
 TRIM_MID = 8
 
@@ -163,49 +168,51 @@ def line_delays(data, corner, period):
         raise BenchError("lin never rose, so the reference did not reach the line")
     # t12 may rise once from the operating point before the first edge arrives
     t12 = t12[t12 > lin[0]]
+    if t12.size == 0:
+        return lin[:0], t12
     delay = measure.line_delays(lin, t12, period)
     return lin[:delay.size], delay
 
 
-class Search:
-    """Band and vctrl of D = T, in one session of the ripple deck with the supply flat and vctrl forced through
-    rhold.
+def start(run, corner, vctrl, step, peak=0.0):
+    """A new run from the operating point at vctrl with the supply at its mean, rippling by peak from the start,
+    and vctrl left on its capacitor from the first time point."""
+    run.alter("rhold", HOLD_CLOSED)
+    run.alter("vhold", vctrl)
+    run.command(f"alter @vsupply[sin] = [ {corner.vdd} {peak} {RIPPLE_HZ:.6g} 0 ]")
+    run.restart(step / 2, step=step, limit=step)
+    run.alter("rhold", HOLD_OPEN)
 
-    Every run starts from its own operating point, so the rails start at their quiet level for its vctrl and D is
-    read over the same early cycles of every run. The first edges kick the bias nodes, which settle with a time
-    constant near 9 ns, so D goes on rising after the early cycles (by 95 ps, 4 % of T, at tt and 400 MHz). One longer run near the vctrl found gives that rise, and the ripple run is set by it."""
+
+class Search:
+    """Band and vctrl of a settled D = T, in one session of the ripple deck with the supply flat.
+
+    Every run starts from its own operating point with vctrl on its capacitor, as the ripple run does. The
+    first edges kick the bias rails, which settle with a time constant near 9 ns, so D goes on rising after the
+    first cycle (by 91 ps, 3.6 % of T, at tt and 400 MHz). Runs in the kept band fit that rise."""
 
     def __init__(self, run, corner, period, folder):
         self.run, self.corner, self.period, self.folder = run, corner, period, folder
         self.step = period / SEARCH_STEPS
         self.points = []
         self.count = 0
-        self.final = None
-
-    def read(self):
-        return {"time": self.run.vector("time")} | {node: self.run.vector(node) for node in SAVED}
 
     def delays(self, vctrl, cycles):
         """D of the first cycles of a run from the operating point at vctrl."""
-        self.run.alter("vhold", vctrl)
-        self.run.restart((cycles + 1.25) * self.period, step=self.step, limit=self.step)
-        for _ in range(8):
-            lin, delay = line_delays(self.read(), self.corner, self.period)
-            if delay.size >= cycles:
-                return delay[:cycles]
-            self.run.advance(self.run.time + self.period / 2)
-        raise BenchError(f"only {delay.size} line delays of the {cycles} needed at vctrl {vctrl:.4f} V")
+        start(self.run, self.corner, vctrl, self.step)
+        self.run.advance((cycles + 1.25) * self.period)
+        return edges_for(self.run, self.corner, self.period, cycles)
 
     def band(self, band):
         self.run.alter("vband0", self.corner.vdd * (band & 1))
         self.run.alter("vband1", self.corner.vdd * (band >> 1 & 1))
 
     def walk(self, vcal):
-        """Band kept at vcal, as the calibration keeps it, and D there over the early cycles."""
+        """Band kept at vcal, as the calibration keeps it, and D of its first cycle there."""
         band, seen = START_BAND, {}
         while True:
             self.band(band)
-            seen[band] = float(np.mean(self.delays(vcal, CHECK_CYCLES)))
+            seen[band] = float(np.mean(self.delays(vcal, CHECK_CYCLES)[1]))
             bench.note(self.folder, f"band {band} at vcal {vcal:.4f} V: early D {seen[band] * 1e12:.1f} ps")
             neighbour = band + (1 if seen[band] > self.period else -1)
             if neighbour not in range(4):
@@ -219,125 +226,121 @@ class Search:
         bench.note(self.folder, f"band {keep} kept")
         return keep, (vcal, seen[keep])
 
-    def check(self, band, vctrl):
-        """Early D at vctrl."""
+    def rise(self, band, vctrl):
+        """(early D, settled D) at vctrl from a run of RISE_CYCLES."""
         self.count += 1
-        delay = self.delays(vctrl, CHECK_CYCLES)
-        value = float(np.mean(delay))
-        bench.note(self.folder, f"check{self.count}: band {band}, vctrl {vctrl:.4f} V, early D {value * 1e12:.1f} ps, "
-                                f"D - T {(value - self.period) * 1e12:+.1f} ps")
-        return value
-
-    def gain(self):
-        """dD/dvctrl (s/V) from the last two search points, else from RELATIVE_GAIN."""
-        if len(self.points) >= 2:
-            (v0, d0), (v1, d1) = self.points[-2:]
-            if v1 != v0 and (d1 - d0) * (v1 - v0) < 0:
-                return (d1 - d0) / (v1 - v0)
-        return -RELATIVE_GAIN * self.period
-
-    def lock(self, band, start):
-        """vctrl of early D = T by secant steps from (vcal, D), then the vctrl for a settled D = T.
-
-        Once the early D lies within PREDICT_TOLERANCE, the next step is the longer run, whose first cycles check
-        the step as a short run would."""
-        points = self.points = [start]
-        # a longer delay needs more current, so a higher vctrl
-        vctrl = start[0] + (start[1] - self.period) / (RELATIVE_GAIN * self.period)
-        for _ in range(SEARCH_ROUNDS):
-            vctrl = float(np.clip(vctrl, *VCTRL_WINDOW))
-            near = abs(points[-1][1] - self.period) <= PREDICT_TOLERANCE * self.period
-            points.append((vctrl, self.rise(vctrl) if near else self.check(band, vctrl)))
-            (v0, d0), (v1, d1) = points[-2], points[-1]
-            if abs(d1 - self.period) <= LOCK_TOLERANCE * self.period and near:
-                return float(np.clip(v1 - (self.final - self.period) / self.gain(), *VCTRL_WINDOW))
-            if d1 == d0:
-                break
-            vctrl = v1 + (self.period - d1) * (v1 - v0) / (d1 - d0)
-        if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
-            raise BenchError(f"band {band} reaches D = T only at vctrl {vctrl:.3f} V, outside the control window")
-        raise BenchError(f"no vctrl within {LOCK_TOLERANCE:.0%} of D = T after {SEARCH_ROUNDS} runs in band {band}")
-
-    def rise(self, vctrl):
-        """Early D at vctrl from a longer run, which also gives the settled D (self.final)."""
-        cycles = max(RISE_CYCLES, int(np.ceil(RISE_TIME / self.period)))
-        delay = self.delays(vctrl, cycles)
-        early = float(np.mean(delay[:CHECK_CYCLES]))
-        try:
-            fit = measure.settling(delay, self.period)
-            self.final, how = self.period + fit.offset, f"fit with tau {fit.tau * self.period * 1e9:.1f} ns"
-        except measure.MeasureError as error:
-            self.final, how = float(np.mean(delay[-TAIL_CYCLES:])), f"mean of the last {TAIL_CYCLES} cycles ({error})"
-        bench.note(self.folder, f"rise at {vctrl:.4f} V over {cycles} cycles, D - T by cycle, ps: "
+        lin, delay = self.delays(vctrl, RISE_CYCLES)
+        fit = supply.settled(lin[1:], delay[1:], RISE_TAUS)
+        bench.note(self.folder, f"rise{self.count}: band {band}, vctrl {vctrl:.4f} V, D - T by cycle, ps: "
                                 + " ".join(f"{(value - self.period) * 1e12:+.1f}" for value in delay))
-        bench.note(self.folder, f"early D - T {(early - self.period) * 1e12:+.1f} ps, settled D - T "
-                                f"{(self.final - self.period) * 1e12:+.1f} ps ({how})")
-        return early
+        bench.note(self.folder, f"settled D - T {(fit.value - self.period) * 1e12:+.1f} ps (decay of tau "
+                                f"{fit.tau * 1e9:.1f} ns, residual {fit.residual * 1e12:.2f} ps)")
+        if fit.residual > RISE_RESIDUAL_LIMIT:
+            raise BenchError(f"D's rise at vctrl {vctrl:.4f} V leaves {fit.residual * 1e12:.2f} ps rms beside one "
+                             f"decay, beyond {RISE_RESIDUAL_LIMIT * 1e12:g} ps, so its settled value is not known")
+        return float(delay[0]), fit.value
+
+    def lock(self, band, first):
+        """vctrl whose settled D is T. A run SLOPE_STEP from vcal gives the slope of the first cycle's D against
+        the walk's run at vcal, and the settled D from its rise; steps follow until a settled D lies within
+        TRUST of T, and the last one is moved to T by the slope."""
+        # a longer delay needs more current, so a higher vctrl
+        early = [first]
+        vctrl = first[0] + SLOPE_STEP * (1 if first[1] > self.period else -1)
+        settled = []
+        for _ in range(SEARCH_ROUNDS):
+            if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
+                raise BenchError(f"band {band} reaches D = T only at vctrl {vctrl:.3f} V, outside the control window")
+            point = self.rise(band, vctrl)
+            early.append((vctrl, point[0]))
+            settled.append((vctrl, point[1]))
+            # the settled points give the slope once there are two, else the first cycle's
+            self.points = settled if len(settled) >= 2 else early
+            vctrl = settled[-1][0] + (1 / self.period - 1 / settled[-1][1]) / slope(self.points)
+            if abs(settled[-1][1] - self.period) <= TRUST * self.period:
+                if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
+                    raise BenchError(f"band {band} settles at D = T only at vctrl {vctrl:.3f} V, outside the window")
+                return float(vctrl)
+        raise BenchError(f"no settled D within {TRUST:.0%} of T after {len(settled)} runs in band {band}")
+
+
+def slope(points):
+    """d(1/D)/dvctrl through the last two (vctrl, D) points. 1/D is taken as straight in vctrl, because the
+    line's current and so its rate are close to linear in vctrl."""
+    (v0, d0), (v1, d1) = points[-2:]
+    if d1 == d0 or v1 == v0:
+        raise BenchError(f"D did not move from vctrl {v0:.4f} to {v1:.4f} V")
+    return (1 / d1 - 1 / d0) / (v1 - v0)
 
 
 def ripple_run(run, corner, folder, period, vctrl):
-    """The line from the operating point at vctrl, vctrl forced for HOLD_TIME, then on its capacitor alone while
-    the supply ripples from its mean. Returns (data, start of the ripple, window cycles)."""
+    """The line from the operating point at vctrl with the ripple rising from the supply's mean and vctrl on
+    its capacitor alone. Returns the data and the window's edges on t12."""
     cycles = RIPPLE_PERIODS * round(1 / (RIPPLE_HZ * period))
     step = period / STEPS_PER_CYCLE
-    run.alter("vhold", vctrl)
-    run.restart(HOLD_TIME, step=step, limit=step)
-
-    # from the next reference edge, vctrl floats and the ripple rises from the supply's mean
-    edges = measure.crossings(run.vector("time"), run.vector("ref_src"), corner.vdd / 2, "rise")
-    begin = float(edges[-1] + period) if edges.size else run.time
-    if begin <= run.time:
-        begin = run.time + period
-    run.advance(begin)
-    run.alter("rhold", HOLD_OPEN)
-    run.command(f"alter @vsupply[sin] = [ {corner.vdd} {RIPPLE_PEAK} {RIPPLE_HZ:.6g} {run.time:.12g} ]")
-    run.advance(run.time + SETTLE + (cycles + 1.1) * period)
+    start(run, corner, vctrl, step, RIPPLE_PEAK)
+    run.advance((cycles + SKIPPED_EDGES + 1.25) * period)
+    lin, delay = edges_for(run, corner, period, cycles + SKIPPED_EDGES)
     data = {"time": run.vector("time")} | {node: run.vector(node) for node in SAVED}
-    lin, delay = line_delays(data, corner, period)
-    held = delay[lin + delay < begin]
-    bench.note(folder, f"held line from the operating point to {begin * 1e9:.1f} ns at vctrl {vctrl:.4f} V, "
-                       "D - T by cycle, ps: " + " ".join(f"{(value - period) * 1e12:+.1f}" for value in held))
-    return data, begin, cycles
+    return data, (lin + delay)[SKIPPED_EDGES:]
 
 
-def displacement(corner, folder, period, data, ripple_start, cycles):
-    """Peak-to-peak displacement (s) of t12 against the reference over whole ripple periods from SETTLE after
-    the ripple starts."""
+def edges_for(run, corner, period, cycles):
+    """(lin edges, D) of the first cycles of the present run, run on until they are there."""
+    for _ in range(8):
+        data = {"time": run.vector("time")} | {node: run.vector(node) for node in SAVED}
+        quiet = measure.crossings(data["time"], data["lin"], corner.vdd / 2, "rise").size == 0
+        lin, delay = (None, np.array([])) if quiet else line_delays(data, corner, period)
+        if delay.size >= cycles:
+            return lin[:cycles], delay[:cycles]
+        run.advance(run.time + period / 2)
+    line_delays(data, corner, period)
+    raise BenchError(f"only {delay.size} line delays of the {cycles} needed by {run.time * 1e9:.2f} ns")
+
+
+def displacement(corner, folder, period, data, window):
+    """Peak-to-peak displacement (s) of t12 against the reference over one ripple period, less the decay of
+    the rails fitted beside the ripple's tone, and the line's D / T over the window."""
     half = corner.vdd / 2
-    opened = ripple_start + SETTLE
+    cycles = window.size
     reference = measure.crossings(data["time"], data["ref_src"], half, "rise")
     output = measure.crossings(data["time"], data["t12"], half, "rise")
-    result = supply.displacement(reference[reference >= ripple_start - 4 * period],
-                                 output[output >= ripple_start - 3 * period], period, opened, cycles)
-    fit = supply.tone(result.deviation, period, RIPPLE_HZ)
+    opened = window[0] - period / 4
+    result = supply.displacement(reference, output, period, opened, cycles)
+    edges = output[output >= opened][:cycles]
+    fit = supply.onset(edges, result.deviation, RIPPLE_HZ, DECAY_TAUS)
 
     lin, delay = line_delays(data, corner, period)
-    window = output[output >= opened][:cycles]
-    inside = np.isin(np.round((lin + delay) / 1e-15), np.round(window / 1e-15))
+    inside = np.isin(np.round((lin + delay) / 1e-15), np.round(edges / 1e-15))
     if inside.sum() != cycles:
         raise BenchError(f"only {inside.sum()} of the {cycles} window edges on t12 pair with an edge on lin")
     held_error = float(np.mean(delay[inside]) - period)
-    cycle = np.arange(cycles)
-    angle = 2 * np.pi * RIPPLE_HZ * period * cycle
-    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones(cycles), cycle])
-    trend = float(np.linalg.lstsq(basis, result.deviation, rcond=None)[0][3]) * cycles
+    settled = supply.onset(edges, delay[inside], RIPPLE_HZ, DECAY_TAUS)
 
-    bench.note(folder, f"window: {cycles} cycles from {opened * 1e9:.2f} ns, mean D - T {held_error * 1e12:+.1f} ps")
+    bench.note(folder, f"window: {cycles} cycles from {edges[0] * 1e9:.2f} ns, mean D - T {held_error * 1e12:+.1f} ps, "
+                       f"settled D - T {(settled.offset - period) * 1e12:+.1f} ps")
+    bench.note(folder, f"decay beside the tone: {fit.decay * 1e12:+.2f} ps at the window's start, tau "
+                       f"{fit.tau * 1e9:.1f} ns, residual {fit.residual * 1e12:.2f} ps rms")
     bench.note(folder, f"25 MHz part of the displacement: {2 * fit.amplitude * 1e12:.2f} ps peak-to-peak, "
-                       f"drift beside it {trend * 1e12:+.2f} ps over the window")
-    during = data["time"] >= opened
+                       f"drift beside it and the decay {fit.drift * 1e12:+.2f} ps over the window, "
+                       f"peak-to-peak before the decay was taken off {result.peak_to_peak * 1e12:.2f} ps")
+    during = data["time"] >= edges[0]
     for node in ("vctrl", "vbn", "vbp"):
         bench.note(folder, f"{node} in the window: mean {np.mean(data[node][during]):.4f} V, "
                            f"peak-to-peak {np.ptp(data[node][during]) * 1e3:.2f} mV")
-    for index, value in enumerate(result.deviation):
-        bench.note(folder, f"cycle {index}: displacement {value * 1e12:+.2f} ps")
+    for index, (time, value, corrected) in enumerate(zip(edges, result.deviation, fit.corrected)):
+        bench.note(folder, f"cycle {index}: t12 at {time * 1e9:.4f} ns, deviation {value * 1e12:+.3f} ps, "
+                           f"less the decay {corrected * 1e12:+.3f} ps")
     if abs(held_error) > HELD_TOLERANCE * period:
         raise BenchError(f"the held line is {held_error * 1e12:+.1f} ps off D = T in the window, "
                          f"beyond {HELD_TOLERANCE:.0%} of T, so the line was not held at lock")
-    if abs(trend) > DRIFT_LIMIT:
-        raise BenchError(f"the displacement drifts {trend * 1e12:+.1f} ps over the window beside the ripple's tone, "
-                         f"beyond {DRIFT_LIMIT * 1e12:g} ps, so the bias rails had not settled when it began")
-    return result.peak_to_peak, 1 + held_error / period
+    if fit.residual > RESIDUAL_LIMIT:
+        raise BenchError(f"the tone and one decay leave {fit.residual * 1e12:.2f} ps rms of the displacement, "
+                         f"beyond {RESIDUAL_LIMIT * 1e12:g} ps, so the rails did not settle as one pole")
+    if abs(fit.drift) > DRIFT_LIMIT:
+        raise BenchError(f"the displacement drifts {fit.drift * 1e12:+.1f} ps over the window beside the tone and "
+                         f"the decay, beyond {DRIFT_LIMIT * 1e12:g} ps, so the bias rails had not settled")
+    return float(np.ptp(fit.corrected)), 1 + held_error / period
 
 
 def main():
@@ -348,10 +351,10 @@ def main():
 
     # one circuit for the search and the ripple run; the supply's sine starts with no amplitude
     source = f"vsupply vdd 0 sin({corner.vdd} 0 {RIPPLE_HZ:.6g})"
-    held = ["vhold vhold 0 0.85", "rhold vhold vctrl 1k"]
+    held = ["vhold vhold 0 0.85", f"rhold vhold vctrl {HOLD_CLOSED:g}"]
     body = testbench(corner, period, START_BAND, trims, source, held)
     body += [OPTIONS, f".save {' '.join(f'v({node})' for node in SAVED + ['vcal'])}",
-             f".tran {period / SEARCH_STEPS:.4g} 1u"]
+             f".tran {period / SEARCH_STEPS:.4g} {STOP:.4g}"]
     with spice.Session(deck(corner, seed, "propel ripple", body), folder, "ripple") as run:
         vcal = run.operating_point(("vcal",))["vcal"]
         bench.note(folder, f"vcal {vcal:.4f} V, trims at mid code {TRIM_MID}")
@@ -365,11 +368,11 @@ def main():
 
         # ripple
         bench.note(folder, f"ripple: {RIPPLE_PEAK * 1e3:.0f} mV peak at {RIPPLE_HZ / 1e6:g} MHz, rising from its "
-                           "mean, on the supply of every block in the deck")
+                           "mean with the run, on the supply of every block in the deck")
         started = bench.cpu_seconds()
-        data, ripple_start, cycles = ripple_run(run, corner, folder, period, vctrl)
+        data, window = ripple_run(run, corner, folder, period, vctrl)
         bench.note(folder, f"ripple run: cpu {bench.cpu_seconds() - started:.0f} s")
-    peak_to_peak, ratio = displacement(corner, folder, period, data, ripple_start, cycles)
+    peak_to_peak, ratio = displacement(corner, folder, period, data, window)
 
     bench.figure("displacement_pp_ps", peak_to_peak * 1e12)
     bench.figure("line_ratio", ratio)

@@ -18,16 +18,31 @@ PHASE_LOAD = 50e-15
 SWITCH_LOAD = 2e-15
 LANES = 4
 
-# a ring starts from its operating point when its ring input rises at RING_KICK; the first period is the
-# start, and the count is taken from the last RING_PERIODS once they agree to RING_SETTLED
+# a ring starts from its operating point when its ring input rises at RING_KICK. The first period is the
+# start, and the count is taken from the mean of the next RING_PERIODS, the same window in every run. The
+# ring slows by about 1 % over the window and the ten periods after it, as it does under the counter, and
+# calibration compares sections counted alike, so the common slowing cancels.
 RING_KICK = 2e-12
 RING_SKIP = 1
 RING_PERIODS = 3
-RING_SETTLED = 1.5e-3
-RING_LIMIT = 12
+RING_LEAD = 0.25
+RING_MARGIN = 0.2
 
-# a hundred steps a reference period; at fifty the ring periods jumped by 0.3 % from one to the next
-RING_STEPS = 100
+# time steps a ring period, set from the period expected. At fifty steps a reference period (twenty to
+# twenty-five a ring period) the periods scattered by 0.5 to 1.5 % from one to the next; at thirty-five a
+# ring period they moved by 0.06 % against a hundred a reference period, with a quarter fewer time points.
+RING_STEPS = 35
+# band 0 at mid code rings at about 1 ns at tt whatever the rate, as vctrl sits at vcal
+RING_GUESS = 1e-9
+
+# ring windows let ngspice bypass devices whose terminals have not moved. That saves a fifth of the CPU
+# and moves the periods by less than 0.1 %. The line windows run without it, because there it moved
+# single spacing errors by up to 4 ps.
+RING_BYPASS = "option bypass=1"
+LINE_BYPASS = "option bypass=0"
+
+# every run stops here, in reference periods, which sets the size of its plot
+RUN_STOP = 12
 
 # the count's rise a trim code in band 0 at tt (123, 127, 130, 133 from code 8 to 11), which only sets where a
 # trim search starts
@@ -39,7 +54,7 @@ LINE_SKIP = 1
 LINE_MEASURED = 1
 # d(1/D)/dvctrl of the line at tt, band 0, in 1/(s V)
 INVERSE_GAIN = 4.3e8
-SECANT_LIMIT = 3
+SECANT_LIMIT = 2
 LINE_TOLERANCE = 0.03
 
 
@@ -106,7 +121,7 @@ def session(corner, fref, seed, folder, period):
     saved += [f"p{phase}" for phase in range(TAPS)] + [f"rout{section}" for section in range(SECTIONS)]
     # every window's operating point goes straight to gmin stepping, as plain Newton iterations fail on this deck
     body = [f".include {kit.ROOT / 'spice' / 'line.sp'}", *deck_lines(period), ".options method=trap klu noopiter",
-            f".save {' '.join(f'v({node})' for node in saved)}", f".tran {period / RING_STEPS:.4g} 1u"]
+            f".save {' '.join(f'v({node})' for node in saved)}", f".tran {period / LINE_STEPS:.4g} 1u"]
     deck = spice.deck(f"propel spacing at {corner.name}, {fref / 1e6:g} MHz", corner, "\n".join(body),
                       blocks=BLOCKS, seed=seed)
     return spice.Session(deck, folder, "spacing")
@@ -159,8 +174,9 @@ class Rings:
         self.counts = {}
         self.windows = []
         self.kept = {}
-        # a ring near a count of 128 runs at half the reference period
-        self.guess = period / 2
+        # the last period read in each band, and in any band
+        self.guesses = {}
+        self.guess = RING_GUESS
 
     def ring_period(self, section, band, trim):
         self.controls.ring(section)
@@ -168,30 +184,36 @@ class Rings:
         for other in range(SECTIONS):
             self.controls.trim(other, trim if other == section else self.kept.get(other, calibration.TRIM_MID))
 
-        # run just past the edges still missing, predicted from the last period
+        # run just past the window's last edge, predicted from the band's last period; the first rising edge
+        # of rout comes about a quarter period after the kick
+        guess = self.guesses.get(band, self.guess)
         needed = RING_SKIP + RING_PERIODS + 1
-        self.session.restart(RING_KICK + (needed + 0.3) * self.guess, limit=self.period / RING_STEPS)
-        for _ in range(2 * RING_LIMIT):
+        start = bench.cpu_seconds()
+        self.session.command(RING_BYPASS)
+        self.session.restart(RING_KICK + (RING_LEAD + needed - 1 + RING_MARGIN) * guess,
+                             step=guess / RING_STEPS, limit=guess / RING_STEPS, stop=RUN_STOP * self.period)
+        for _ in range(needed):
             edges = measure.crossings(self.session.vector("time"), self.session.vector(f"rout{section}"),
                                       self.vdd / 2, "rise")
             if edges.size >= needed:
-                try:
-                    ring = measure.ring_period(edges, RING_SKIP, RING_PERIODS, RING_SETTLED)
-                    break
-                except measure.MeasureError as error:
-                    if edges.size > RING_LIMIT:
-                        raise measure.MeasureError(f"section {section} in band {band}, trim {trim}: {error} "
-                                                   f"after {edges.size - 1} periods (periods "
-                                                   f"{' '.join(f'{1e12 * value:.1f}' for value in np.diff(edges))} ps)")
-                    needed = edges.size + 1
+                break
             if edges.size >= 2:
-                self.guess = float(edges[-1] - edges[-2])
+                guess = float(edges[-1] - edges[-2])
             last = edges[-1] if edges.size else self.session.time
-            self.session.advance(max(last + (needed - edges.size + 0.3) * self.guess, self.session.time + 0.2 * self.guess))
+            self.session.advance(max(last + (needed - edges.size + RING_MARGIN) * guess,
+                                     self.session.time + RING_MARGIN * guess))
         else:
             raise measure.MeasureError(f"section {section} gave {edges.size} ring edges in band {band}, trim {trim}")
-        self.windows.append((section, band, trim, np.diff(edges)))
-        self.guess = ring
+        periods = np.diff(edges)
+        self.windows.append((section, band, trim))
+        bench.note(self.folder, f"ring {section} band {band} trim {trim}, {bench.cpu_seconds() - start:.1f} cpu-s, "
+                                f"{self.session.vector('time').size} points, periods ps: "
+                                + " ".join(f"{1e12 * value:.2f}" for value in periods))
+        try:
+            ring = measure.ring_window(edges, RING_SKIP, RING_PERIODS)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"section {section} in band {band}, trim {trim}: {error}") from error
+        self.guess = self.guesses[band] = float(periods[RING_SKIP + RING_PERIODS - 1])
         return ring
 
     def __call__(self, section, band, trim):
@@ -214,7 +236,10 @@ def line_window(session, corner, period, name, folder, tail=0.05):
     have passed down it. Returns the rows of rising tap crossings of the measured edges, and logs D for
     every cycle of the window."""
     skip, measured = LINE_SKIP, LINE_MEASURED
-    session.restart((skip + measured + 0.75) * period, step=period / LINE_STEPS, limit=period / LINE_STEPS)
+    begun = bench.cpu_seconds()
+    session.command(LINE_BYPASS)
+    session.restart((skip + measured + 0.75) * period, step=period / LINE_STEPS, limit=period / LINE_STEPS,
+                    stop=RUN_STOP * period)
     for _ in range(8):
         lin = measure.crossings(session.vector("time"), session.vector("lin"), corner.vdd / 2, "rise")
         if lin.size >= skip + measured:
@@ -231,7 +256,8 @@ def line_window(session, corner, period, name, folder, tail=0.05):
         raise measure.MeasureError(f"the {name} window did not pass {skip + measured} lin edges down the line")
     every = line_rows(session, corner, 0, lin[skip + measured - 1] + period / 4, "rise")
     delays = every[:, TAPS] - every[:, 0]
-    bench.note(folder, f"{name}: D/T by cycle " + " ".join(f"{value / period:.5f}" for value in delays))
+    bench.note(folder, f"{name}, {bench.cpu_seconds() - begun:.1f} cpu-s, {session.vector('time').size} points: D/T by cycle "
+                       + " ".join(f"{value / period:.5f}" for value in delays))
     return rows
 
 
@@ -267,9 +293,6 @@ def main():
             tried = sorted((trim, value) for (s, b, trim), (value, _) in result.counts.items()
                            if s == section and b == result.band)
             bench.note(folder, f"section {section} counts by code: " + " ".join(f"{trim}:{value}" for trim, value in tried))
-        for section, band, trim, periods in rings.windows:
-            bench.note(folder, f"ring {section} band {band} trim {trim}, periods ps: "
-                               + " ".join(f"{1e12 * value:.2f}" for value in periods))
         bench.note(folder, f"ring windows: {len(rings.windows)}, cpu so far {bench.cpu_seconds():.1f} s")
 
         # the line at vcal with mid trims; T/D follows vctrl nearly in a line
@@ -353,5 +376,14 @@ def main():
     bench.report_cpu(folder)
 
 
+def logged():
+    """main, with the process's peak memory logged on every exit, beside the CPU time."""
+    try:
+        main()
+    finally:
+        if bench.FOLDER is not None:
+            bench.note(bench.FOLDER, f"peak memory: {spice.peak_memory() / 1e9:.2f} GB")
+
+
 if __name__ == "__main__":
-    bench.run("spacing", main, ["untrimmed_ps", "trimmed_ps", "outputs_ps", "ring_match_pct"])
+    bench.run("spacing", logged, ["untrimmed_ps", "trimmed_ps", "outputs_ps", "ring_match_pct"])

@@ -16,6 +16,7 @@ FREF = 500e6
 ERROR = 40e-12
 EDGE = 40e-12
 REST_STEP = 0.05
+FURTHER_ROUNDS = 3
 CHARGE_STEP = 20e-12
 LOCKED_CYCLES = (2, 3)
 ERROR_CYCLES = (5, 6)
@@ -102,15 +103,15 @@ def railed(corner, folder, name, threshold, outward):
     found, cpu = charges(corner, folder / name, name, outward * ERROR, points)
     error = window.blind_error(found[1]["locked"], found[1]["error"], ERROR)
 
-    # where the points do not bracket the rest point, three more further on in its direction
-    signs = [each["error"] > 0 for each in found]
-    if all(signs) or not any(signs):
-        direction = outward if all(signs) else -outward
-        further = [threshold + direction * step * REST_STEP for step in (2, 3, 4)]
-        further = [point for point in further if REST_STEP / 2 < point < corner.vdd - REST_STEP / 2]
-        if further:
-            extra, more = charges(corner, folder / f"{name}_further", f"{name}_further", outward * ERROR, further)
-            points, found, cpu = points + further, found + extra, cpu + more
+    # where the points do not bracket the rest point, three more at a time further on in its direction
+    for attempt in range(FURTHER_ROUNDS):
+        further = window.further_points(threshold, outward, [each["error"] for each in found], attempt, REST_STEP,
+                                        corner.vdd)
+        if not further:
+            break
+        label = f"{name}_further{attempt + 1 if attempt else ''}"
+        extra, more = charges(corner, folder / label, label, outward * ERROR, further)
+        points, found, cpu = points + further, found + extra, cpu + more
     order = sorted(range(len(points)), key=lambda index: outward * points[index])
     points, found = [points[index] for index in order], [found[index] for index in order]
     for point, each in zip(points, found):

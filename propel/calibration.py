@@ -58,12 +58,9 @@ def choose_trims(counts):
     return codes, failed
 
 
-def approximate(count, total, sections=4):
-    """Successive approximation of one section's trim against the sum of the mid-code counts.
-
-    count(trim) -> (count, overflow). Returns (code, its count, |sections * count - total|). An overflowed
-    count reads as too fast.
-    """
+def _memo(count):
+    """(read, seen): read(trim) counts each code once through count(trim) -> (count, overflow) and keeps it
+    in seen, an overflowed count as infinity, so that it reads as too fast."""
     seen = {}
 
     def read(trim):
@@ -72,6 +69,16 @@ def approximate(count, total, sections=4):
             seen[trim] = math.inf if overflow else float(value)
         return seen[trim]
 
+    return read, seen
+
+
+def approximate(count, total, sections=4):
+    """Successive approximation of one section's trim against the sum of the mid-code counts.
+
+    count(trim) -> (count, overflow). Returns (code, its count, |sections * count - total|). An overflowed
+    count reads as too fast.
+    """
+    read, seen = _memo(count)
     code = 0
     for bit in (8, 4, 2, 1):
         if sections * read(code | bit) <= total:
@@ -92,13 +99,7 @@ def bracket(count, total, sections=4, guess=TRIM_MID):
     approximate with every unread code standing in for the nearest read code on its side, which gives each
     test the answer the true count would. Read counts that do not rise with the code send it back to
     approximate on real counts. count(trim) -> (count, overflow); returns what approximate returns."""
-    seen = {}
-
-    def read(trim):
-        if trim not in seen:
-            value, overflow = count(trim)
-            seen[trim] = math.inf if overflow else float(value)
-        return seen[trim]
+    read, seen = _memo(count)
 
     def passes(trim):
         return sections * read(trim) <= total

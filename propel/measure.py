@@ -283,25 +283,34 @@ def ring_count(ring_period, period, cycles=COUNT_CYCLES, bits=COUNT_BITS):
     return Count(count % 2 ** bits, count >= 2 ** bits)
 
 
-def ring_period(edges, skip=1, periods=3, tolerance=1.5e-3):
-    """Mean of the last periods of a ring started from rest, once they have settled.
+def ring_window(edges, skip=1, periods=3, jump=0.25, reversal=1e-2):
+    """Mean of a fixed window of ring periods from a start: periods skip + 1 to skip + periods.
 
-    edges: rising edge times from the start. The first skip periods are the start and are never used.
-    The last periods must lie within tolerance (a fraction of their mean) of each other, else the ring
-    is still moving and MeasureError is raised; so is a list too short for skip + periods periods."""
+    edges: rising edge times from the start, of which later ones are ignored. A ring slows for tens of
+    periods after its start, and the window leaves that drift in, as the counter does over 64 T.
+    A lost or extra edge is refused: every period up to the window's end must lie within jump (a fraction)
+    of the one before, and the window's periods must rise or fall throughout, each reversal no larger than
+    reversal (a fraction of their mean)."""
     edges = _edges(edges, "ring")
     if not _whole(skip) or skip < 0 or not _whole(periods) or periods < 2:
         raise MeasureError(f"skip ({skip!r}) and periods ({periods!r}) must be whole, with two periods at least")
-    tolerance = _positive(tolerance, "the tolerance")
-    every = np.diff(edges)[int(skip):]
-    if every.size < periods:
-        raise MeasureError(f"{edges.size} ring edges give {every.size} periods after the start, not {int(periods)}")
-    last = every[-int(periods):]
-    mean = float(last.mean())
-    spread = float(np.ptp(last)) / mean
-    if spread > tolerance:
-        raise MeasureError(f"the last {int(periods)} ring periods spread by {spread:.2%}, more than {tolerance:.2%}, "
-                           "so the ring has not settled")
+    jump = _positive(jump, "the jump tolerance")
+    reversal = _positive(reversal, "the reversal tolerance")
+    skip, periods = int(skip), int(periods)
+    every = np.diff(edges)[:skip + periods]
+    if every.size < skip + periods:
+        raise MeasureError(f"{edges.size} ring edges give {every.size} periods, not the {skip + periods} of the window")
+    ratios = every[1:] / every[:-1] - 1
+    if ratios.size and np.max(np.abs(ratios)) > jump:
+        worst = int(np.argmax(np.abs(ratios)))
+        raise MeasureError(f"ring period {worst + 2} differs from the one before by {ratios[worst]:+.1%}, "
+                           f"more than {jump:.0%}, so an edge was lost or added")
+    window = every[skip:]
+    mean = float(window.mean())
+    steps = np.diff(window) / mean
+    if steps.min() < -reversal and steps.max() > reversal:
+        raise MeasureError(f"the ring periods of the window do not move one way (steps from {steps.min():+.2%} "
+                           f"to {steps.max():+.2%})")
     return mean
 
 

@@ -4,6 +4,7 @@ import ctypes
 import ctypes.util
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -95,6 +96,11 @@ def wrdata(path, names, stop=None):
     return data
 
 
+def peak_memory():
+    """Largest resident size this process has reached so far, in bytes (the shared library's runs included)."""
+    return resource.getrusage(resource.RUSAGE_SELF).ru_maxrss * 1024
+
+
 def deck(title, corner, body, blocks=None, assemblies=False, seed=None):
     """A whole deck: title, models, netlists and the bench's own lines."""
     parts = [title, kit.header(corner, seed), kit.netlist(blocks)]
@@ -159,6 +165,7 @@ class Session:
         self.path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
         self.started = False
         self.time = 0.0
+        self.stop = None
         for line in kit.SPICEINIT:
             self._command(line)
         self._command(f"source {self.path}")
@@ -179,6 +186,8 @@ class Session:
         """Run the transient on to the time until (s)."""
         if until <= self.time:
             raise SimulationError(f"{self.path}: asked to run to {until:.6g} s, already at {self.time:.6g} s")
+        if self.stop is not None and until > self.stop:
+            raise SimulationError(f"{self.path}: asked to run to {until:.6g} s, past the run's stop at {self.stop:.6g} s")
         self._command("delete all")
         self._command(f"stop when time > {until:.12g}")
         self._command("resume" if self.started else "run")
@@ -188,30 +197,43 @@ class Session:
             raise SimulationError(f"{self.path}: the transient stopped at {reached:.6g} s, short of {until:.6g} s")
         self.time = float(reached)
 
-    def restart(self, until, step=None, limit=None):
+    def restart(self, until, step=None, limit=None, stop=None):
         """Start a new transient from a fresh operating point at the present source values and run it to
         until (s). The circuit and its mismatch draws stay as they were; step and limit (s) set the new
-        run's print step and largest time step, else those of the deck's .tran line."""
+        run's print step and largest time step, else those of the deck's .tran line. stop (s) ends the new
+        run, which can be resumed as far as that, else at the deck's own stop time. The plots of earlier
+        runs are destroyed first."""
         if until <= 0:
             raise SimulationError(f"{self.path}: a restarted run must end after 0 s, not at {until:.6g} s")
         match = re.search(r"^\.tran\s+(\S+)\s+(\S+)", self.path.read_text(), re.M)
         if not match:
             raise SimulationError(f"{self.path} has no .tran line to restart")
+        if stop is not None and stop < until:
+            raise SimulationError(f"{self.path}: a run that stops at {stop:.6g} s cannot reach {until:.6g} s")
 
-        # the new run keeps the deck's stop time, so that it can be resumed as far as the first
-        command = f"tran {step if step else match[1]} {match[2]}" + (f" 0 {limit:.6g}" if limit else "")
-        self._command("delete all")
+        end = f"{stop:.12g}" if stop is not None else match[2]
+        command = f"tran {step if step else match[1]} {end}" + (f" 0 {limit:.6g}" if limit else "")
+        self._clear()
         self._command(f"stop when time > {until:.12g}")
         self._command(command)
         self.started = True
+        self.stop = stop
         reached = self.vector("time")[-1]
         if reached < until:
             raise SimulationError(f"{self.path}: the restarted transient stopped at {reached:.6g} s, short of {until:.6g} s")
         self.time = float(reached)
 
+    def _clear(self):
+        """Drop breakpoints and every plot but const before a new analysis.
+
+        Each analysis makes a new plot and ngspice keeps the old ones, so a session of many runs would
+        otherwise hold every run's vectors until it closes."""
+        self._command("delete all")
+        self._command("destroy all")
+
     def operating_point(self, names=("vcal",)):
         """Node voltages at the operating point for the present source values, as {name: value}."""
-        self._command("delete all")
+        self._clear()
         self._command("op")
         self.started = False
         return {name: float(self.vector(name)[0]) for name in names}

@@ -11,6 +11,8 @@ from . import measure
 
 Displacement = collections.namedtuple("Displacement", "deviation peak_to_peak")
 Tone = collections.namedtuple("Tone", "amplitude phase")
+Onset = collections.namedtuple("Onset", "amplitude phase offset decay tau residual drift corrected")
+Settled = collections.namedtuple("Settled", "value decay tau residual")
 
 # an edge further than this share of a period from the one before it is taken as lost or extra
 EDGE_SLACK = 0.5
@@ -82,6 +84,92 @@ def tone(deviation, period, frequency):
     basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
     (sine, cosine, _), *_ = np.linalg.lstsq(basis, deviation, rcond=None)
     return Tone(float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine)))
+
+
+def _series_at(times, values, least):
+    try:
+        times = np.asarray(times, dtype=float)
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise SupplyError(f"the samples are not numeric: {error}") from error
+    if times.ndim != 1 or times.shape != values.shape:
+        raise SupplyError(f"times and values must be equal lists, not {times.shape} and {values.shape}")
+    if times.size < least:
+        raise SupplyError(f"{times.size} samples are too few for this fit ({least} at least)")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise SupplyError("a sample is not a number")
+    if np.any(np.diff(times) <= 0):
+        raise SupplyError("the sample times are not in rising order")
+    return times, values
+
+
+def _time_constants(taus):
+    taus = np.atleast_1d(np.asarray(taus, dtype=float))
+    if taus.size == 0 or not np.all(np.isfinite(taus)) or np.any(taus <= 0):
+        raise SupplyError("the time constants to try must be positive numbers")
+    return taus
+
+
+def _least_squares(columns, values):
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise SupplyError("the fit's terms cannot be told apart on these samples")
+    coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return coefficients, values - basis @ coefficients
+
+
+def onset(times, deviation, frequency, taus, harmonics=2):
+    """Fit of a deviation sampled at `times` to a tone at `frequency` with its harmonics up to `harmonics`, a
+    constant and one decay exp(-(t - times[0]) / tau), tau the one of `taus` that leaves the least residual.
+
+    amplitude and phase are the fundamental's. corrected is the deviation less the fitted decay, and residual
+    the rms of what the fit leaves. drift is the change over the samples of a straight line fitted beside all of
+    these terms at the same tau.
+    """
+    times, deviation = _series_at(times, deviation, 7)
+    taus = _time_constants(taus)
+    try:
+        frequency = float(frequency)
+    except (TypeError, ValueError) as error:
+        raise SupplyError(f"the tone's frequency is not a number: {error}") from error
+    if not math.isfinite(frequency) or frequency <= 0:
+        raise SupplyError(f"a tone at {frequency} Hz cannot be fitted")
+
+    if int(harmonics) != harmonics or harmonics < 1:
+        raise SupplyError(f"a tone has one or more harmonics, not {harmonics!r}")
+
+    angle = 2 * math.pi * frequency * times
+    span = times - times[0]
+    fixed = [np.sin(angle), np.cos(angle), np.ones_like(times)]
+    for order in range(2, int(harmonics) + 1):
+        fixed += [np.sin(order * angle), np.cos(order * angle)]
+
+    best = None
+    for tau in taus:
+        decay = np.exp(-span / tau)
+        coefficients, left = _least_squares(fixed + [decay], deviation)
+        if best is None or np.sum(left ** 2) < best[0]:
+            best = (float(np.sum(left ** 2)), float(tau), coefficients, left, decay)
+    _, tau, coefficients, left, decay = best
+    (sine, cosine, offset), amplitude = coefficients[:3], coefficients[-1]
+    line, _ = _least_squares(fixed + [decay, span], deviation)
+    return Onset(float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine)), float(offset), float(amplitude),
+                 tau, float(np.sqrt(np.mean(left ** 2))), float(line[-1] * span[-1]), deviation - amplitude * decay)
+
+
+def settled(times, values, taus):
+    """Final value of samples that settle as c + A exp(-(t - times[0]) / tau), tau the one of `taus` that leaves
+    the least residual (rms)."""
+    times, values = _series_at(times, values, 4)
+    taus = _time_constants(taus)
+    best = None
+    for tau in taus:
+        decay = np.exp(-(times - times[0]) / tau)
+        coefficients, left = _least_squares([np.ones_like(times), decay], values)
+        if best is None or np.sum(left ** 2) < best[0]:
+            best = (float(np.sum(left ** 2)), float(tau), coefficients, left)
+    _, tau, (value, amplitude), left = best
+    return Settled(float(value), float(amplitude), tau, float(np.sqrt(np.mean(left ** 2))))
 
 
 def average_power(time, current, vdd, start, stop):

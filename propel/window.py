@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from . import kit, spice
+from . import kit, measure, spice
 from .measure import MeasureError
 
 RAMP_TIME = 20e-6
@@ -13,18 +13,6 @@ CLEAN = 0.1
 TRANSITION_V = 0.02
 BLOCKS = ["vwin", "lf"]
 FLAGS = ("high", "low")
-
-
-def _series(values, name, least=4):
-    try:
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric: {error}") from error
-    if values.ndim != 1 or values.size < least:
-        raise MeasureError(f"{name} must be one list of at least {least} numbers, not shape {values.shape}")
-    if not np.all(np.isfinite(values)):
-        raise MeasureError(f"{name} holds a value that is not a number")
-    return values
 
 
 def _levels(flag, vdd):
@@ -62,22 +50,15 @@ def switch_points(time, vctrl, high, low, vdd):
     """vctrl at which each flag switches on a ramp up and back down, as a dict with high_rise, low_fall (on the
     way up) and high_fall, low_rise (on the way down). Each flag must switch exactly once on each half, high
     rising on the way up and low rising on the way down, between clean logic levels."""
-    time = _series(time, "time")
-    traces = {"vctrl": _series(vctrl, "vctrl"), "high": _series(high, "high"), "low": _series(low, "low")}
-    if not all(trace.size == time.size for trace in traces.values()):
-        raise MeasureError(f"time, vctrl, high and low hold {time.size}, "
-                           f"{', '.join(str(trace.size) for trace in traces.values())} samples")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not rise from sample to sample")
-    try:
-        vdd = float(vdd)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"vdd is not a number: {vdd!r}") from error
-    if not np.isfinite(vdd) or vdd <= 0:
+    time, vctrl = measure.trace(time, vctrl, "vctrl", least=4, rising=True)
+    traces = {}
+    for name, flag in (("high", high), ("low", low)):
+        _, traces[name] = measure.trace(time, flag, name, least=4)
+    vdd = float(measure.series([vdd], "vdd", size=1)[0])
+    if vdd <= 0:
         raise MeasureError(f"vdd must be positive, not {vdd}")
 
     # ramp up to one peak, then down
-    vctrl = traces["vctrl"]
     peak = int(np.argmax(vctrl))
     if peak in (0, vctrl.size - 1):
         raise MeasureError("vctrl does not ramp up and back down")
@@ -127,10 +108,10 @@ def blind_error(charge_locked, charge_off, error):
 def rest_point(vctrl, charge):
     """vctrl at which the pump's net outward charge a cycle falls to zero, from points ordered outwards from the
     window, interpolated across the first change of sign. Points that do not bracket it are refused."""
-    vctrl = _series(vctrl, "vctrl", 2)
-    charge = _series(charge, "the charge", 2)
-    if vctrl.size != charge.size:
-        raise MeasureError(f"vctrl and the charge hold {vctrl.size} and {charge.size} points")
+    vctrl = measure.series(vctrl, "vctrl")
+    charge = measure.series(charge, "the charge", size=vctrl.size)
+    if vctrl.size < 2:
+        raise MeasureError("a rest point needs two points or more")
     steps = np.diff(vctrl)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise MeasureError("the points do not run outwards in one direction")
@@ -141,6 +122,21 @@ def rest_point(vctrl, charge):
     inner = outer - 1
     share = charge[inner] / (charge[inner] - charge[outer])
     return float(vctrl[inner] + share * (vctrl[outer] - vctrl[inner]))
+
+
+def further_points(threshold, outward, charge, attempt, step, vdd):
+    """Three more vctrl points, step apart, beyond those searched so far around the threshold, in the direction of
+    the rest point that the outward charges found there (with the phase error) point to. Empty where the charges
+    already change sign, and never within step/2 of either rail."""
+    charge = measure.series(charge, "the charge")
+    if outward not in (-1, 1):
+        raise MeasureError(f"outward must be 1 or -1, not {outward!r}")
+    positive = charge > 0
+    if positive.any() and not positive.all():
+        return []
+    direction = outward if positive.all() else -outward
+    points = [threshold + direction * (index + 3 * attempt) * step for index in (2, 3, 4)]
+    return [point for point in points if step / 2 < point < vdd - step / 2]
 
 
 def flag_load(name):

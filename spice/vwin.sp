@@ -4,8 +4,10 @@
 Xenbn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* threshold ladder, 41 equal units of about 30 kohm
-* the thresholds are fractions of vdd, 30/41 for high and 8/41 for low, so they follow the pump's headroom
+* threshold ladder, 44 equal units of about 30 kohm
+* the thresholds are fractions of vdd, 32/44 for high and 9/44 for low, so they follow the pump's headroom
+* high is 8/11 of vdd so that at 1.71 V it lands just above 1.25 V, below where the slow pump rests a loop
+* 40 ps off T
 Xrtop1 vdd top1 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrtop2 top1 top2 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrtop3 top2 top3 vss sky130_fd_pr__res_high_po_0p35 l=29
@@ -16,7 +18,8 @@ Xrtop7 top6 top7 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrtop8 top7 top8 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrtop9 top8 top9 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrtop10 top9 top10 vss sky130_fd_pr__res_high_po_0p35 l=29
-Xrtop11 top10 ref_high vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrtop11 top10 top11 vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrtop12 top11 ref_high vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid1 ref_high mid1 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid2 mid1 mid2 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid3 mid2 mid3 vss sky130_fd_pr__res_high_po_0p35 l=29
@@ -35,7 +38,8 @@ Xrmid15 mid14 mid15 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid16 mid15 mid16 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid17 mid16 mid17 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid18 mid17 mid18 vss sky130_fd_pr__res_high_po_0p35 l=29
-Xrmid19 mid18 hyst vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrmid19 mid18 mid19 vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrmid20 mid19 hyst vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrhys1 hyst hys1 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrhys2 hys1 hys2 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrhys3 hys2 ref_low vss sky130_fd_pr__res_high_po_0p35 l=29
@@ -46,11 +50,12 @@ Xrbot4 bot3 bot4 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrbot5 bot4 bot5 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrbot6 bot5 bot6 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrbot7 bot6 bot7 vss sky130_fd_pr__res_high_po_0p35 l=29
-Xrbot8 bot7 ladder_off vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrbot8 bot7 bot8 vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrbot9 bot8 ladder_off vss sky130_fd_pr__res_high_po_0p35 l=29
 Xladderon ladder_off en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hysteresis, three units shorted while either flag is set
-* this raises the ladder current, so at 1.8 V ref_low rises about 28 mV and ref_high falls about 38 mV
+* this raises the ladder current, so at 1.8 V ref_low rises about 27 mV and ref_high falls about 36 mV
 Xhyst hyst hys_on ref_low vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias, about 1 uA

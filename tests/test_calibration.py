@@ -270,3 +270,18 @@ def test_calibrate_with_trim_step_matches_and_reports_codes():
     assert result[:4] == calibration.calibrate(full)[:4]
     assert told == dict(enumerate(result.trims))
     assert len([call for call in calls if call[2] != calibration.TRIM_MID]) < 4 * 4
+
+
+@pytest.mark.parametrize("search", [calibration.approximate,
+                                    lambda count, total: calibration.bracket(count, total, guess=10)])
+def test_each_code_is_counted_once(search):
+    # falling counts at 9 and 10 send bracket back to the full approximation, which must reuse its reads
+    counts = np.array([120, 121, 122, 123, 124, 125, 126, 126, 127, 131, 129, 133, 134, 135, 136, 137], float)
+    read = []
+
+    def count(trim):
+        read.append(trim)
+        return counts[trim], trim == 15
+    code, value, error = search(count, 512)
+    assert (code, value, error) == (8, 127, 4)
+    assert len(read) == len(set(read))

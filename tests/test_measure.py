@@ -723,31 +723,57 @@ def test_gated_counts_gives_both_counts_inside_the_guard():
         measure.gated_counts(rising, falling, 20.2e-9, 3.2e-9, 30e-12)
 
 
-# ring period from a start
+# ring window from a start
 
-def test_ring_period_of_settled_ring():
-    periods = [1.05e-9, 1.0e-9, 1.0005e-9, 0.9998e-9, 1.0002e-9]
+def test_ring_window_takes_the_periods_after_the_start():
+    periods = [0.95e-9, 1.0e-9, 1.006e-9, 1.009e-9, 1.02e-9, 1.03e-9]
     edges = np.concatenate([[0.1e-9], 0.1e-9 + np.cumsum(periods)])
-    assert measure.ring_period(edges, skip=1, periods=3) == pytest.approx(1.00017e-9, rel=1e-5)
-    # the start period is never counted, so a slow start does not pull the mean
-    assert measure.ring_period(edges, skip=1, periods=4) == pytest.approx(1.000125e-9, rel=1e-5)
+    assert measure.ring_window(edges, skip=1, periods=3) == pytest.approx(1.005e-9, rel=1e-9)
+    assert measure.ring_window(edges, skip=1, periods=2) == pytest.approx(1.003e-9, rel=1e-9)
+    assert measure.ring_window(edges, skip=2, periods=2) == pytest.approx(1.0075e-9, rel=1e-9)
+    # later edges are ignored, so a window read after a longer run gives the same mean
+    assert measure.ring_window(edges[:5], skip=1, periods=3) == pytest.approx(1.005e-9, rel=1e-9)
 
 
-def test_ring_period_refuses_a_moving_ring():
-    edges = np.cumsum([0.5e-9, 1.0e-9, 0.98e-9, 0.99e-9, 1.0e-9])
-    with pytest.raises(measure.MeasureError, match="not settled"):
-        measure.ring_period(edges, skip=1, periods=3)
+def test_ring_window_accepts_a_ring_that_speeds_up():
+    edges = np.cumsum([0.3e-9, 1.1e-9, 1.05e-9, 1.04e-9, 1.04e-9])
+    assert measure.ring_window(edges, skip=1, periods=3) == pytest.approx(1.0433e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("periods, message", [
+    ([1.0e-9, 1.01e-9, 2.02e-9, 1.02e-9], "edge was lost or added"),
+    ([1.0e-9, 1.01e-9, 0.5e-9, 0.52e-9], "edge was lost or added"),
+    ([2.0e-9, 1.0e-9, 1.01e-9, 1.02e-9], "period 2 differs"),
+    ([1.0e-9, 1.01e-9, 1.03e-9, 1.01e-9], "do not move one way"),
+    ([1.0e-9, 1.03e-9, 1.01e-9, 1.03e-9], "do not move one way"),
+    ([1.0e-9, 0.98e-9, 1.0e-9, 0.98e-9], "do not move one way"),
+])
+def test_ring_window_refuses_lost_edges_and_wandering_periods(periods, message):
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.ring_window(edges, skip=1, periods=3)
+
+
+@pytest.mark.parametrize("periods, mean", [
+    ([1.0e-9, 1.01e-9, 1.02e-9, 1.012e-9], 1.014e-9),
+    ([1.0e-9, 1.01e-9, 1.016e-9, 1.013e-9], 1.013e-9),
+    # a start 6 % short, as in band 1
+    ([0.76e-9, 0.807e-9, 0.809e-9, 0.81e-9], 0.80867e-9),
+])
+def test_ring_window_passes_the_start_and_small_reversals(periods, mean):
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert measure.ring_window(edges, skip=1, periods=3) == pytest.approx(mean, rel=1e-5)
 
 
 @pytest.mark.parametrize("edges, message", [
-    ([0.0, 1e-9, 2e-9], "periods after the start"),
+    ([0.0, 1e-9, 2e-9, 3e-9], "not the 4 of the window"),
     ([0.0, 2e-9, 1e-9, 3e-9, 4e-9], "rising time order"),
     ([0.0, 1e-9, float("nan"), 3e-9, 4e-9], "not a number"),
     ([], "empty"),
 ])
-def test_ring_period_refuses_short_or_garbled_edges(edges, message):
+def test_ring_window_refuses_short_or_garbled_edges(edges, message):
     with pytest.raises(measure.MeasureError, match=message):
-        measure.ring_period(edges, skip=1, periods=3)
+        measure.ring_window(edges, skip=1, periods=3)
 
 
 # checked traces

@@ -245,3 +245,110 @@ def test_kept_band_refuses_missing_or_garbled_delays():
         supply.kept_band({0: "slow"}, T)
     with pytest.raises(supply.SupplyError, match="positive"):
         supply.kept_band({0: -1e-9}, T)
+
+
+# tone beside a decay
+
+WINDOW = 6.6e-9 + T * np.arange(20)
+
+
+def onset_signal(amplitude=40 * PS, decay=-80 * PS, tau=8e-9, drift=0.0, times=WINDOW):
+    span = times - times[0]
+    return (amplitude * np.sin(2 * math.pi * RIPPLE * times + 0.4) + decay * np.exp(-span / tau) + 3 * PS
+            + drift * span / span[-1])
+
+
+TAUS = np.arange(3, 16.5, 0.5) * 1e-9
+
+
+@pytest.mark.parametrize("decay", [-80 * PS, 60 * PS])
+def test_onset_takes_off_the_decay(decay):
+    fit = supply.onset(WINDOW, onset_signal(decay=decay), RIPPLE, TAUS)
+    assert fit.amplitude == pytest.approx(40 * PS, rel=1e-3)
+    assert fit.decay == pytest.approx(decay, rel=1e-3)
+    assert fit.tau == pytest.approx(8e-9)
+    assert fit.residual < 0.01 * PS
+    assert abs(fit.drift) < 0.01 * PS
+    clean = 40 * PS * np.sin(2 * math.pi * RIPPLE * WINDOW + 0.4)
+    assert np.ptp(fit.corrected) == pytest.approx(np.ptp(clean), rel=1e-3)
+    assert np.ptp(fit.corrected) == pytest.approx(80 * PS, rel=0.02)
+
+
+def test_onset_keeps_the_second_harmonic_in_the_figure():
+    harmonic = 6 * PS * np.cos(4 * math.pi * RIPPLE * WINDOW)
+    clean = 40 * PS * np.sin(2 * math.pi * RIPPLE * WINDOW + 0.4) + harmonic
+    fit = supply.onset(WINDOW, onset_signal() + harmonic, RIPPLE, TAUS)
+    assert fit.decay == pytest.approx(-80 * PS, rel=1e-3)
+    assert fit.residual < 0.01 * PS
+    assert np.ptp(fit.corrected) == pytest.approx(np.ptp(clean), rel=1e-3)
+    alone = supply.onset(WINDOW, onset_signal() + harmonic, RIPPLE, TAUS, harmonics=1)
+    assert alone.residual > 1 * PS
+
+
+def test_onset_amplitudes_in_both_orders():
+    small = supply.onset(WINDOW, onset_signal(amplitude=10 * PS), RIPPLE, TAUS)
+    large = supply.onset(WINDOW, onset_signal(amplitude=50 * PS), RIPPLE, TAUS)
+    assert np.ptp(small.corrected) == pytest.approx(20 * PS, rel=0.03)
+    assert np.ptp(large.corrected) == pytest.approx(100 * PS, rel=0.02)
+
+
+def test_onset_reports_drift_beside_the_decay():
+    # with tau given, a straight line cannot pass for part of the decay
+    fit = supply.onset(WINDOW, onset_signal(drift=12 * PS), RIPPLE, [8e-9])
+    assert fit.drift == pytest.approx(12 * PS, rel=1e-3)
+    falling = supply.onset(WINDOW, onset_signal(drift=-6 * PS), RIPPLE, [8e-9])
+    assert falling.drift == pytest.approx(-6 * PS, rel=1e-3)
+
+
+def test_onset_residual_shows_what_the_terms_cannot_fit():
+    deviation = onset_signal()
+    deviation[7] += 15 * PS
+    fit = supply.onset(WINDOW, deviation, RIPPLE, TAUS)
+    assert fit.residual > 2 * PS
+
+
+def test_onset_refuses_garbled_input():
+    deviation = onset_signal()
+    with pytest.raises(supply.SupplyError, match="not a number"):
+        supply.onset(WINDOW, np.where(np.arange(WINDOW.size) == 3, np.nan, deviation), RIPPLE, TAUS)
+    with pytest.raises(supply.SupplyError, match="too few"):
+        supply.onset(WINDOW[:5], deviation[:5], RIPPLE, TAUS)
+    with pytest.raises(supply.SupplyError, match="rising order"):
+        supply.onset(WINDOW[::-1], deviation, RIPPLE, TAUS)
+    with pytest.raises(supply.SupplyError, match="equal"):
+        supply.onset(WINDOW, deviation[:-1], RIPPLE, TAUS)
+    with pytest.raises(supply.SupplyError, match="positive"):
+        supply.onset(WINDOW, deviation, RIPPLE, [0.0])
+    with pytest.raises(supply.SupplyError, match="harmonics"):
+        supply.onset(WINDOW, deviation, RIPPLE, TAUS, harmonics=0)
+    with pytest.raises(supply.SupplyError):
+        supply.onset(WINDOW, ["a"] * WINDOW.size, RIPPLE, TAUS)
+
+
+# settled value of a rise
+
+def test_settled_value_of_a_rise():
+    times = 4e-9 + T * np.arange(7)
+    delays = T - 2.5 * PS - 80 * PS * np.exp(-(times - times[0]) / 8e-9)
+    fit = supply.settled(times, delays, np.arange(3, 20.5, 0.5) * 1e-9)
+    assert fit.value == pytest.approx(T - 2.5 * PS, abs=0.01 * PS)
+    assert fit.decay == pytest.approx(-80 * PS, rel=1e-3)
+    assert fit.tau == pytest.approx(8e-9)
+
+
+def test_settled_value_of_a_fall_and_a_slower_rise():
+    times = T * np.arange(7)
+    falling = supply.settled(times, T + 30 * PS + 50 * PS * np.exp(-times / 5e-9), [3e-9, 5e-9, 12e-9])
+    rising = supply.settled(times, T + 30 * PS - 50 * PS * np.exp(-times / 12e-9), [3e-9, 5e-9, 12e-9])
+    assert (falling.value, falling.tau) == (pytest.approx(T + 30 * PS), 5e-9)
+    assert (rising.value, rising.tau) == (pytest.approx(T + 30 * PS), 12e-9)
+
+
+def test_settled_refuses_garbled_input():
+    times = T * np.arange(7)
+    with pytest.raises(supply.SupplyError, match="too few"):
+        supply.settled(times[:3], times[:3], [5e-9])
+    with pytest.raises(supply.SupplyError, match="not a number"):
+        supply.settled(times, np.full(7, np.nan), [5e-9])
+    with pytest.raises(supply.SupplyError, match="positive"):
+        supply.settled(times, times, [-5e-9])

@@ -109,13 +109,21 @@ def test_missing_or_garbled_vctrl_is_refused(bad):
 
 def test_unequal_lengths_are_refused():
     time, vctrl, high, low = ramp()
-    with pytest.raises(MeasureError, match="samples"):
+    with pytest.raises(MeasureError, match="differ in shape"):
         window.switch_points(time, vctrl, high[:-1], low, VDD)
 
 
-def test_garbled_vdd_is_refused():
+def test_time_that_stalls_is_refused():
+    time, vctrl, high, low = ramp()
+    time[100] = time[99]
+    with pytest.raises(MeasureError, match="time does not rise"):
+        window.switch_points(time, vctrl, high, low, VDD)
+
+
+@pytest.mark.parametrize("bad", ["high", None, 0.0, -1.8, float("inf")])
+def test_garbled_vdd_is_refused(bad):
     with pytest.raises(MeasureError, match="vdd"):
-        window.switch_points(*ramp(), "high")
+        window.switch_points(*ramp(), bad)
 
 
 def test_blind_error_known_answer():
@@ -162,3 +170,44 @@ def test_rest_point_refuses_points_out_of_order():
 def test_rest_point_refuses_missing_or_garbled_charge(bad):
     with pytest.raises(MeasureError):
         window.rest_point([1.2, 1.25, 1.3], bad)
+
+
+def test_rest_point_refuses_a_single_point():
+    with pytest.raises(MeasureError, match="two points"):
+        window.rest_point([1.2], [-1e-15])
+
+
+def test_further_points_run_outwards_past_the_high_threshold():
+    points = window.further_points(1.25, 1, [4e-15, 1e-15, 0.5e-15], 0, 0.05, VDD)
+    assert points == pytest.approx([1.35, 1.40, 1.45])
+
+
+def test_further_points_run_outwards_past_the_low_threshold():
+    points = window.further_points(0.38, -1, [2e-15, 1.5e-15, 1e-15], 1, 0.05, VDD)
+    assert points == pytest.approx([0.13, 0.08, 0.03])
+
+
+def test_further_points_turn_inwards_where_every_charge_is_negative():
+    points = window.further_points(1.25, 1, [-1e-15, -2e-15, -3e-15], 0, 0.05, VDD)
+    assert points == pytest.approx([1.15, 1.10, 1.05])
+
+
+def test_further_points_stop_once_bracketed():
+    assert window.further_points(1.25, 1, [1e-15, -1e-15, -2e-15], 0, 0.05, VDD) == []
+    assert window.further_points(1.25, 1, [-2e-15, -1e-15, 1e-15], 0, 0.05, VDD) == []
+
+
+def test_further_points_stop_short_of_the_rails():
+    assert window.further_points(0.2, -1, [1e-15, 1e-15, 1e-15], 0, 0.05, VDD) == pytest.approx([0.10, 0.05])
+    assert window.further_points(1.6, 1, [1e-15, 1e-15, 1e-15], 0, 0.05, VDD) == pytest.approx([1.70, 1.75])
+
+
+@pytest.mark.parametrize("bad", [None, [], "charge", [1e-15, float("nan")]])
+def test_further_points_refuse_missing_or_garbled_charge(bad):
+    with pytest.raises(MeasureError):
+        window.further_points(1.25, 1, bad, 0, 0.05, VDD)
+
+
+def test_further_points_refuse_a_garbled_direction():
+    with pytest.raises(MeasureError, match="outward"):
+        window.further_points(1.25, 0, [1e-15, 1e-15, 1e-15], 0, 0.05, VDD)

@@ -49,3 +49,5 @@ The row is judged out of reach inside linebias without a new port or more power.
 ## Supply ripple
 
 The ripple bench (ripple.displacement_pp_ps, 30 mV at 25 MHz on every supply, vctrl held) follows from the same cause, and no change to linebias was tried for it on its own. With the kept netlist at tt and 400 MHz the bench stopped without a figure, because the displacement drifted by 54.7 ps over its window beside the tone (limit 5 ps). Its 25 MHz part was 211.3 ps peak-to-peak. The old netlist stopped the same way in the last full run (drift 49.5 ps, 25 MHz part 193.4 ps). In the window vbn carried 27.2 mV peak-to-peak against 21.3 mV before, and vctrl 9.4 mV against 10.3 mV.
+
+The ripple bench now measures one ripple period from the operating point and fits the rails' transient beside the tone (see the note on the ripple bench over its CPU budget). With the netlists of this tree it gave 160.8 ps at tt and 400 MHz, 165.1 ps at ss and 400 MHz, 106.3 ps at ff and 600 MHz and 132.4 ps at ss and 600 MHz (schematic), against the 50 ps limit. The line was held within 8 ps of a settled D = T in each run. No circuit change for the row was made with it.

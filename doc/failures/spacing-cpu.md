@@ -65,3 +65,30 @@ With the netlists of this tree the bench gave untrimmed_ps = 13.634 and trimmed_
 | noopiter alone | 10 | 13.634 | 13.025 | 247 |
 
 The ring windows and the start still take 211 to 241 CPU-s of each run. Forcing vbn and vbp did not shorten them, because the slowing comes from the gates of the section's own trim legs (see the note on rings still moving after a band or trim change). Every operating point of the old bench fell back to gmin stepping after its Newton iterations failed, so the deck now goes straight to gmin stepping (noopiter) and saves that attempt without changing any figure. vbn and vbp were saved and never read, and are no longer saved (the runs in the table still saved them). The line runs already skip one cycle and measure one, so they were not cut. CPU time moves by about 10 % with the machine's load, so the saving of the operating points is 5 to 30 s a run. The bench stays 45 to 60 % over its budget of 170 s a run until the rings settle within a few periods.
+
+## Fixed ring windows
+
+A further sign-off run gave figures for 1 of 30 samples. Of the others 11 stopped on a ring whose last three periods still spread by more than 0.15 % after twelve periods, and the rest ran past the time-out or were killed for memory (see the notes on settling rings and on the session's memory). A restart of the transient cost about 13 CPU-s, 0.7 s of it the operating point, and the deck ran at about 2.2 CPU-s a simulated nanosecond, or 27 ms a time point, with its 3511 nodes.
+
+Each ring window now runs to the same fixed window, the start period and the next three, and the line runs take at most one secant step. The cuts below were measured one at a time at tt, 500 MHz and seed 3 (kit header, schematic) unless said otherwise. CPU time moves by 10 to 20 % with the machine's load, so the time points of each window, which do not, are logged with its CPU time.
+
+| Cut | Measured effect |
+|---|---|
+| Fixed window of the start and three periods, at T/100 | 146 CPU-s for the whole run, 9 ring windows, band 0 and trims 8, 8, 8, 8, with figures |
+| Largest step T/50 in ring windows | 125 CPU-s with the same counts, but at 400 MHz (twenty steps a ring period) the periods scattered by 0.5 % and more and the first window was refused |
+| Largest step of the ring period over 35, from the band's last period | on section 0 a quarter fewer time points than T/100 (319 against 428 over 7.3 ns) and the window's mean within 0.06 % of it |
+| Run to the window's last edge, predicted a quarter period after the kick, instead of 1.05 periods past it | a window of 4.45 ring periods instead of 5.3; the saving was lost in the machine's load in that run (126 against 125 CPU-s) |
+| ngspice's device bypass in ring windows | with windows of two periods, 24 % less CPU a window with the same time points, every count unchanged and periods within 0.1 % (65 against 82 CPU-s for the nine windows) |
+| Line runs at vcal, after one step and trimmed, a secant run only when the step misses 3 % | three line runs at every rate tried, each 10 to 12 CPU-s |
+
+Three cuts were tried and not kept. Bypass in the line runs moved single spacing errors by up to 4 ps (trimmed_ps 13.65 against 11.99 ps). A window of two periods instead of three took 101, 95 and 107 CPU-s at 500, 400 and 600 MHz, but two periods cannot show whether a window's periods move one way, and they carry more of the scatter from the reference's edges (see the note on settling rings). T/50 is given above.
+
+| Run (tt, kit header, schematic) | Ring windows | Line runs | CPU-s | Peak memory |
+|---|---|---|---|---|
+| 500 MHz, seed 3 | 9 | 3 | 106 | 0.94 GB |
+| 400 MHz, seed 3 | 8 | 3 | 88 | 0.95 GB |
+| 600 MHz, seed 1 | 12 | 3 | 132 | 0.95 GB |
+| 400 MHz, seed 2 | 8 | 3 | 102 | 0.95 GB |
+| 600 MHz, seed 2 | 12 | 3 | 137 | 0.95 GB |
+
+A ring window costs 6 to 8 CPU-s and a line run 10 to 12 s, so a sample costs 7 to 8 s a ring window plus about 40 s, whatever the rate, because the time steps follow the ring period and the reference period. The count of ring windows follows the sample and the rate. At 600 MHz the kept band is band 1, so both bands are counted at mid code, and those runs are the slowest, 9 to 12 % under the budget of 150 s. Eight samples in parallel were not run here, and contention for the machine's caches will raise each sample's CPU time. A window of two periods took the 600 MHz run of seed 1 to 107 s.

@@ -49,3 +49,43 @@ The bench now loads one circuit for the search and the ripple run (the supply so
 Both benches ran on the same netlists, so the displacement agrees within 0.4 ps at tt. The figures of 159.7 ps (tt) and 167.7 ps (ss) at 400 MHz came from an earlier linebias. At 50 steps a cycle the figure moved by 3.2 ps (1.8 %) while the ripple run took 108 CPU-s against 133 to 149 s at 100 steps, so the ripple run keeps 100 steps.
 
 The search now costs 64 to 100 CPU-s and the ripple run 108 to 149 s at 400 MHz, so the bench takes 173 to 250 s against a budget of 120 s. ff and the rates of 500 and 600 MHz were not run. CPU time moves by about 10 % with the machine's load. The rise of D after the operating point sets both: it makes the longer search run necessary and keeps the window 32 ns after the operating point. Gate nodes of the trim legs that recovered faster from the first edges would shorten both.
+
+## Ripple window from the operating point
+
+In the sign-off run after that change the bench took 230 to 570 CPU-s a run, and 3 of its 9 runs were stopped before they printed. Two costs remained: a search of several runs of two or more cycles with a 30 ns run for the rise, and a ripple run that waited 32 ns before its window. The simulator takes about 2 CPU-s a simulated nanosecond on this deck whatever the step, so every nanosecond counts, and the window of one ripple period (40 ns) alone costs about 80 CPU-s at tt.
+
+The bench now opens its window almost at once and fits the rails' transient beside the ripple:
+
+- The band walk reads D over the first cycle after each operating point.
+- In the kept band, one run of five cycles at vcal ± 50 mV gives the slope of 1/D against vctrl (its first cycle against the walk's run at vcal) and D's rise, fitted as c + A exp(-t/τ) over its cycles 2 to 5. 1/D is interpolated rather than D, because the line's rate is close to linear in vctrl. Further runs of five cycles follow until a settled D lies within 10 % of T, and the held vctrl is moved from the last one to a settled D = T along the slope (taken from the settled points once there are two).
+- The ripple run starts from the operating point at that vctrl, with the ripple rising from the supply's mean at the start of the run and vctrl on its capacitor from the first time point. The window of one ripple period opens at the second edge on t12 (7.1 ns at 400 MHz). The deviation of t12 against the reference is fitted by the 25 MHz tone and its second harmonic, a constant and one decay exp(-(t - t0)/τ) with τ from 3 to 16 ns, and the figure is the peak-to-peak of the deviation less that decay.
+- The bench refuses a fit that leaves more than 1.5 ps rms, a straight line beside the tone and the decay that moves by more than 5 ps over the window, a mean D in the window further than 2 % from T, window edges on t12 that do not pair with edges on lin, and data that are not finite. It prints line_ratio, the mean D/T over the window, and scales nothing by it.
+- The deck's stop time is 100 ns instead of 1 µs, because ngspice sizes every plot of the session by it and keeps them all.
+
+The window was chosen on a run of 90 ns from the operating point at vctrl 0.7710 V (tt, 400 MHz) with the ripple from the start. A window from the first edge on t12 (4.6 ns) read 150.5 ps, with τ on its bound and a drift of +6.8 ps beside the fit, because the line's first cycle leaves the operating point more slowly than one decay allows. Later windows of the same run:
+
+| Window opens at (ns) | Decay at the window's start (ps) | Fit residual (ps rms) | Figure (ps) |
+|---|---|---|---|
+| 7.1 | -85.7 | 0.11 | 159.94 |
+| 9.6 | -63.1 | 0.13 | 159.65 |
+| 12.1 | -46.7 | 0.11 | 159.71 |
+| 34.8 to 52.1 | 2.3 or less | 0.11 to 0.18 | 159.11 to 160.14 |
+
+The windows opening at 34.8 ns or later read 159.93 ps before the decay was taken off, so the window at 7.1 ns agrees with the settled line within 0.3 ps. The second harmonic of the displacement (1.2 ps at ss and 600 MHz) must be in the fit. Without it the decay took up part of the harmonic, the windows from 7.1 to 14.6 ns read 160.7 to 162.2 ps, and at ss and 600 MHz the line beside the fit read -5.9 ps (+2.8 ps with the harmonic), so the bench refused that run.
+
+The ripple run keeps its largest step of T/100 and the search T/50. At tt and 400 MHz, in the ripple run above, T/70 scattered lin against the reference by ±5 ps from cycle to cycle, left 2.5 ps rms beside the fit and read 167.0 ps, and T/50 moved t12 by +6 ps with ±2 ps of scatter and read 164.6 ps, against 159.9 ps at T/100. The CPU time per simulated nanosecond fell only from 1.9 s at T/100 to 1.6 s at T/70 and 1.5 s at T/50, because a longer step needs more Newton iterations. trtol = 1 at T/50 cost 3.2 s a nanosecond. At ff and 600 MHz a step of 25 ps (T/67) read 109.19 ps and took 128 CPU-s, and T/100 read 109.47 ps in 121 CPU-s, on the same deck at the same vctrl (both fitted without the second harmonic).
+
+A move of vctrl inside the ripple run was tried too, to save the search's five-cycle run. The run measured the rise over five cycles from the operating point, pinned vctrl through 10 Ω for 0.1 ns to the value for a settled D = T and started the ripple there (tt, 400 MHz, a move of +36 mV). vctrl then fell by 9 mV as vbn settled, and the window left 1.0 ps rms with the decay's τ on its bound and a drift of -34.6 ps beside it, so the bench refused it. It took 155 CPU-s.
+
+Runs of the bench as it now stands, schematic, kit header, no mismatch, on the netlists of this tree:
+
+| Corner | Rate | Walk runs | vctrl held (V) | Settled D - T in the window (ps) | Fit residual (ps rms) | Drift beside the fit (ps) | displacement_pp_ps | Search CPU-s | Ripple run CPU-s | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 400 MHz | 1 | 0.7686 | +7.5 | 0.12 | +0.38 | 160.8 | 38 | 89 | 128 |
+| ss | 400 MHz | 2 | 1.0018 | +7.7 | 0.06 | +0.37 | 165.1 | 46 | 80 | 127 |
+| ff | 600 MHz | 2 | 0.9432 | -2.4 | 0.12 | -0.29 | 106.3 | 59 | 118 | 176 |
+| ss | 600 MHz | 4 | 0.9904 | -0.8 | 0.09 | +2.75 | 132.4 | 61 | 131 | 192 |
+
+The sign-off run before this change read 158, 166 and 107 ps at the first three points and took 237, 221 and 372 CPU-s, and its run at ss and 600 MHz was stopped before it printed. The same simulations at tt and 400 MHz took 110, 128 and 138 CPU-s in three runs within half an hour, so CPU time moves by about 15 % with the machine's load. The largest resident set was 1.2 to 1.6 GB.
+
+None of these runs met 120 CPU-s, although the one at tt and 400 MHz did once (110 CPU-s). At 600 MHz the ripple run needs 2.6 to 2.9 CPU-s a simulated nanosecond against about 1.9 at 400 MHz, so it alone (45 ns) takes over 110 CPU-s whatever the search does. A window of one ripple period is 40 ns at every rate, so a shorter run needs a cheaper deck rather than a shorter search. The rates of 500 MHz and tt and ff at 400 MHz were not run.
