@@ -270,13 +270,6 @@ def pulse_widths(data, corner, lin, period):
     return widths
 
 
-def window(index, first, last):
-    inside = (index >= first) & (index < last)
-    if inside.sum() != last - first:
-        raise BenchError(f"cycles {first} to {last - 1} are not all in the run (found {int(inside.sum())})")
-    return inside
-
-
 def average_power(data, corner, start, end):
     time = data["time"]
     keep = (time >= start) & (time <= end)
@@ -394,6 +387,25 @@ def response(p, fref, error, index, schedule, note):
     if passed:
         return passed[0], begin, None
     return None, begin, "; ".join(reasons)
+
+
+def static_error(error, index, schedule, found, begin):
+    """D - T over the run's last HOLD cycles, or all of them from 16 up, refused unless they pass the settling
+    test. Where the steps' response was fitted it is taken out, else the window ends before the first step.
+    Returns the static error and the window's first and last cycle."""
+    if found is not None:
+        inside = index >= begin
+        values, cycles = error[inside] - found.response, index[inside]
+    else:
+        inside = index < schedule.steps[0][0]
+        values, cycles = error[inside], index[inside]
+    if values.size < measure.SETTLE_CYCLES:
+        raise BenchError(f"{values.size} cycles " + ("from the fit's start" if found is not None else
+                         "before the first step, the steps' response not being fitted,")
+                         + f" are fewer than the {measure.SETTLE_CYCLES} that the settling test takes")
+    window = min(values.size, HOLD)
+    value = measure.static_error(values, cycles=window, tolerance=measure.SETTLE_SPREAD)
+    return value, (int(cycles[-window]), int(cycles[-1]))
 
 
 def step_corrections(error, index, begin, found, schedule):
@@ -530,29 +542,14 @@ def run(corner, fref, seed, folder, form, figures, missing):
         missing["bandwidth_mhz"] = f"no fit of the DLL passed its tests ({refused})"
 
     # static error from a settled window
-    if form == "whole":
-        held = error[window(index, *schedule.hold)]
-        try:
-            static = measure.static_error(held, cycles=held.size, tolerance=measure.SETTLE_SPREAD)
-            note(f"static error on transistors over cycles {schedule.hold[0]} to {schedule.hold[1] - 1}: "
-                 f"{static * 1e12:+.2f} ps")
-            figures["static_error_ps"] = abs(static) * 1e12
-        except measure.MeasureError as problem:
-            missing["static_error_ps"] = str(problem)
-    elif found is not None:
-        # the bench's own steps are taken out, so the window shows the loop's own course
-        own = error[index >= begin] - found.response
-        try:
-            static = measure.static_error(own, cycles=own.size, tolerance=measure.SETTLE_SPREAD)
-            note(f"static error on transistors over cycles {begin} to {index[-1]}, less the fitted response to "
-                 f"the steps: {static * 1e12:+.2f} ps")
-            figures["static_error_ps"] = abs(static) * 1e12
-        except measure.MeasureError as problem:
-            missing["static_error_ps"] = f"cycles {begin} to {index[-1]} less the steps' response: {problem}"
-    else:
-        missing["static_error_ps"] = "the steps' response could not be fitted, so no settled window is left"
-    if "static_error_ps" in missing:
-        note(f"no static error: {missing['static_error_ps']}")
+    try:
+        static, (start, end) = static_error(error, index, schedule, found, begin)
+        less = ", less the fitted response to the steps" if found is not None else ""
+        note(f"static error on transistors over cycles {start} to {end}{less}: {static * 1e12:+.2f} ps")
+        figures["static_error_ps"] = abs(static) * 1e12
+    except (BenchError, measure.MeasureError) as problem:
+        missing["static_error_ps"] = str(problem)
+        note(f"no static error: {problem}")
 
     # correction by the pump: vctrl against the error the PFD saw
     signs = []

@@ -43,6 +43,9 @@ GUARD_WAIT = 8e-9
 LOOP_CELL_CYCLE = 3
 LOOP_TRIM_CODES = [0, 1, 2, 4]
 LOOP_PFD_EDGES = 3
+
+# the guard trips 3.5 ns after the last fb edge at ss, the slowest corner
+LOOP_GUARD_WAIT = 5.5e-9
 LOOP_RING_SPAN = 0.8
 
 
@@ -277,7 +280,7 @@ def guard_kind(top=None):
     return watch, clear
 
 
-def run_pfd(corner, folder, log, fref=500e6, edges=PFD_EDGES):
+def run_pfd(corner, folder, log, fref=500e6, edges=PFD_EDGES, wait=GUARD_WAIT):
     """Reset pulse of the PFD with ref and fb in phase, loaded by the pump, then the guard once ref stops."""
     period = 1 / fref
     watch, clear = guard_kind()
@@ -297,7 +300,7 @@ def run_pfd(corner, folder, log, fref=500e6, edges=PFD_EDGES):
     for name, rises in (("ref", ref), ("fb", fb)):
         lines.append(f"v{name} {name}_src 0 pwl({clock_pwl(rises, period)})")
         lines.append(f"r{name} {name}_src {name} 100")
-    stop = fb[-1] + GUARD_WAIT
+    stop = fb[-1] + wait
     lines += [".options method=trap", f".tran 10p {stop:.4g}", ".control", "run",
               "wrdata pfd.txt v(up) v(dn) v(ref) v(fb) v(reflost)", ".endc"]
     deck = spice.deck(f"model pfd at {corner.name}", corner, "\n".join(lines), blocks=["bias", "linebias", "pfd", "cp"])
@@ -324,7 +327,7 @@ def run_pfd(corner, folder, log, fref=500e6, edges=PFD_EDGES):
     last_ref = measure.crossings(data["time"], data["ref"], half, "fall")[-1]
     last_fb = measure.crossings(data["time"], data["fb"], half, "rise")[-1]
     if lost.size == 0:
-        raise FitError(f"reflost never rose within {GUARD_WAIT * 1e9:g} ns of the reference stopping")
+        raise FitError(f"reflost never rose within {wait * 1e9:g} ns of the last fb edge")
     if lost[0] < last_ref:
         raise FitError(f"reflost rose at {lost[0] * 1e9:.2f} ns with the reference still running")
     origin = last_ref if watch == "reference" else last_fb
@@ -562,7 +565,10 @@ def fit(corner, folder, seed=None, log=None, fref_hz=None):
     cpu = 0.0
     pump, used = run_pump(corner, folder, log)
     cpu += used
-    pulse, guard, used = run_pfd(corner, folder, log, edges=PFD_EDGES if fref_hz is None else LOOP_PFD_EDGES)
+    if fref_hz is None:
+        pulse, guard, used = run_pfd(corner, folder, log)
+    else:
+        pulse, guard, used = run_pfd(corner, folder, log, edges=LOOP_PFD_EDGES, wait=LOOP_GUARD_WAIT)
     cpu += used
     if fref_hz is None:
         monitor = monitor_thresholds(corner, folder, log)

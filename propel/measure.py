@@ -77,14 +77,19 @@ def _series(values, name, size=None):
     return series(values, name, size)
 
 
-def _positive(value, name):
+def positive(value, name, error=MeasureError):
+    """value as a float, refused with error unless it is a finite number above zero."""
     try:
         value = float(value)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not a number: {value!r}") from error
+    except (TypeError, ValueError) as problem:
+        raise error(f"{name} is not a number: {value!r}") from problem
     if not math.isfinite(value) or value <= 0:
-        raise MeasureError(f"{name} must be positive and finite, not {value}")
+        raise error(f"{name} must be positive and finite, not {value}")
     return value
+
+
+def _positive(value, name):
+    return positive(value, name)
 
 
 def _whole(value):

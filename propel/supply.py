@@ -87,20 +87,7 @@ def tone(deviation, period, frequency):
 
 
 def _series_at(times, values, least):
-    try:
-        times = np.asarray(times, dtype=float)
-        values = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise SupplyError(f"the samples are not numeric: {error}") from error
-    if times.ndim != 1 or times.shape != values.shape:
-        raise SupplyError(f"times and values must be equal lists, not {times.shape} and {values.shape}")
-    if times.size < least:
-        raise SupplyError(f"{times.size} samples are too few for this fit ({least} at least)")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise SupplyError("a sample is not a number")
-    if np.any(np.diff(times) <= 0):
-        raise SupplyError("the sample times are not in rising order")
-    return times, values
+    return measure.trace(times, values, "the fit's input", least=least, rising=True, error=SupplyError)
 
 
 def _time_constants(taus):
@@ -128,12 +115,7 @@ def onset(times, deviation, frequency, taus, harmonics=2):
     """
     times, deviation = _series_at(times, deviation, 7)
     taus = _time_constants(taus)
-    try:
-        frequency = float(frequency)
-    except (TypeError, ValueError) as error:
-        raise SupplyError(f"the tone's frequency is not a number: {error}") from error
-    if not math.isfinite(frequency) or frequency <= 0:
-        raise SupplyError(f"a tone at {frequency} Hz cannot be fitted")
+    frequency = measure.positive(frequency, "the tone's frequency", error=SupplyError)
 
     if int(harmonics) != harmonics or harmonics < 1:
         raise SupplyError(f"a tone has one or more harmonics, not {harmonics!r}")

@@ -54,9 +54,7 @@ def switch_points(time, vctrl, high, low, vdd):
     traces = {}
     for name, flag in (("high", high), ("low", low)):
         _, traces[name] = measure.trace(time, flag, name, least=4)
-    vdd = float(measure.series([vdd], "vdd", size=1)[0])
-    if vdd <= 0:
-        raise MeasureError(f"vdd must be positive, not {vdd}")
+    vdd = measure.positive(vdd, "vdd")
 
     # ramp up to one peak, then down
     peak = int(np.argmax(vctrl))

@@ -5,7 +5,7 @@ Xenbn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 p
 Xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * threshold ladder, 44 equal units of about 30 kohm
-* the thresholds are fractions of vdd, 32/44 for high and 9/44 for low, so they follow the pump's headroom
+* the thresholds are fractions of vdd, 32/44 for high and 8/44 for low, so they follow the pump's headroom
 * high is 8/11 of vdd so that at 1.71 V it lands just above 1.25 V, below where the slow pump rests a loop
 * 40 ps off T
 Xrtop1 vdd top1 vss sky130_fd_pr__res_high_po_0p35 l=29
@@ -39,7 +39,8 @@ Xrmid16 mid15 mid16 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid17 mid16 mid17 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid18 mid17 mid18 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrmid19 mid18 mid19 vss sky130_fd_pr__res_high_po_0p35 l=29
-Xrmid20 mid19 hyst vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrmid20 mid19 mid20 vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrmid21 mid20 hyst vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrhys1 hyst hys1 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrhys2 hys1 hys2 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrhys3 hys2 ref_low vss sky130_fd_pr__res_high_po_0p35 l=29
@@ -50,12 +51,11 @@ Xrbot4 bot3 bot4 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrbot5 bot4 bot5 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrbot6 bot5 bot6 vss sky130_fd_pr__res_high_po_0p35 l=29
 Xrbot7 bot6 bot7 vss sky130_fd_pr__res_high_po_0p35 l=29
-Xrbot8 bot7 bot8 vss sky130_fd_pr__res_high_po_0p35 l=29
-Xrbot9 bot8 ladder_off vss sky130_fd_pr__res_high_po_0p35 l=29
+Xrbot8 bot7 ladder_off vss sky130_fd_pr__res_high_po_0p35 l=29
 Xladderon ladder_off en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hysteresis, three units shorted while either flag is set
-* this raises the ladder current, so at 1.8 V ref_low rises about 27 mV and ref_high falls about 36 mV
+* this raises the ladder current, so at 1.8 V ref_low rises about 24 mV and ref_high falls about 36 mV
 Xhyst hyst hys_on ref_low vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bias, about 1 uA

@@ -329,3 +329,35 @@ def test_response_refuses_fits_that_disagree(monkeypatch):
     assert reason is None and found.pole_fitted and found.bandwidth == 10e6
     with pytest.raises(loop.BenchError):
         loop.response(Held, 500e6, np.zeros(index.size - 1), np.delete(index, 3), schedule, lambda text: None)
+
+
+def test_static_error_takes_the_steps_response_out_of_the_last_cycles():
+    steps = [(12, 20 * PS), (20, -20 * PS)]
+    index = np.arange(8, 28)
+    error = fitted(steps=[(at - 8, size) for at, size in steps], cycles=index.size, start=-5 * PS, noise=0.03 * PS)
+    schedule = loop.Schedule("locked", 1.25, 3.25, (8, 12), steps, 28)
+    found = found_for(error, [(at - 8, size) for at, size in steps])
+    value, (first, last) = loop.static_error(error, index, schedule, found, 8)
+    assert value == pytest.approx(2 * PS, abs=0.5 * PS)
+    assert (first, last) == (8, 27)
+
+
+def test_static_error_without_a_fit_ends_before_the_first_step():
+    index = np.arange(26, 62)
+    error = np.where(index < 46, 7 * PS, 30 * PS) + 0.1 * PS * np.sin(index)
+    schedule = loop.Schedule("whole", 1.25, 9.25, (26, 46), [(46, 20 * PS), (54, -20 * PS)], 63)
+    value, (first, last) = loop.static_error(error, index, schedule, None, 26)
+    assert value == pytest.approx(7 * PS, abs=0.2 * PS)
+    assert (first, last) == (26, 45)
+    assert loop.static_error(-error, index, schedule, None, 26)[0] == pytest.approx(-7 * PS, abs=0.2 * PS)
+
+
+def test_static_error_refuses_a_drifting_window_and_too_few_cycles():
+    index = np.arange(26, 62)
+    schedule = loop.Schedule("whole", 1.25, 9.25, (26, 46), [(46, 20 * PS), (54, -20 * PS)], 63)
+    with pytest.raises(measure.MeasureError):
+        loop.static_error(0.6 * PS * (index - 26), index, schedule, None, 26)
+    short = loop.Schedule("locked", 1.25, 3.25, (8, 12), [(12, 40 * PS), (20, -40 * PS)], 28)
+    with pytest.raises(loop.BenchError):
+        loop.static_error(np.zeros(20), np.arange(8, 28), short, None, 8)
+

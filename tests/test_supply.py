@@ -311,11 +311,11 @@ def test_onset_refuses_garbled_input():
     deviation = onset_signal()
     with pytest.raises(supply.SupplyError, match="not a number"):
         supply.onset(WINDOW, np.where(np.arange(WINDOW.size) == 3, np.nan, deviation), RIPPLE, TAUS)
-    with pytest.raises(supply.SupplyError, match="too few"):
+    with pytest.raises(supply.SupplyError, match="fewer than the"):
         supply.onset(WINDOW[:5], deviation[:5], RIPPLE, TAUS)
-    with pytest.raises(supply.SupplyError, match="rising order"):
+    with pytest.raises(supply.SupplyError, match="does not rise"):
         supply.onset(WINDOW[::-1], deviation, RIPPLE, TAUS)
-    with pytest.raises(supply.SupplyError, match="equal"):
+    with pytest.raises(supply.SupplyError, match="differ in shape"):
         supply.onset(WINDOW, deviation[:-1], RIPPLE, TAUS)
     with pytest.raises(supply.SupplyError, match="positive"):
         supply.onset(WINDOW, deviation, RIPPLE, [0.0])
@@ -346,7 +346,7 @@ def test_settled_value_of_a_fall_and_a_slower_rise():
 
 def test_settled_refuses_garbled_input():
     times = T * np.arange(7)
-    with pytest.raises(supply.SupplyError, match="too few"):
+    with pytest.raises(supply.SupplyError, match="fewer than the"):
         supply.settled(times[:3], times[:3], [5e-9])
     with pytest.raises(supply.SupplyError, match="not a number"):
         supply.settled(times, np.full(7, np.nan), [5e-9])

@@ -23,8 +23,15 @@ Every run is a schematic run of benches/loop.py with the model header that signo
 | 13 | A term of its own for the cycle before each step (lin's falling edge in that cycle comes from the moved reference edge), refitted from the logged D - T of runs 5, 6 and 8 to 11, not kept | tt 400, ff 500, ss 400, ss 500, tt 600 | within 0.4 MHz of the figures above where a fit passed, and no fit at ss 500 and tt 600 |
 | 14 | Both fits made and compared, top level with the window monitor placed | tt, 500 MHz, whole run | 14.44 MHz (pole fitted at 10.4 MHz, gain 0.148, 0.65 ps rms); 13.30 MHz with the pole held at 12.8 MHz; met |
 | 15 | As 14 | tt, 400 MHz | 28.87 MHz (pole fitted at 21.1 MHz, gain 0.359, 1.42 ps rms); 31.83 MHz with the pole held at 12.8 MHz; model agreement 25.7 % |
+| 16 | As 14, all nine points | last sign-off run | 15.1 MHz at tt 500, 29.0 at tt 400, 7.3 at ss 400, 34.2 at ff 400, 15.6 at ff 600; refused at ss 500, ss 600 and tt 600 (responses of 0.07 to 0.11 ps against 0.37 to 0.86 ps rms) and at ff 500 (19.1 and 28.0 MHz from the two fits, more than 20 % apart) |
+| 17 | Short runs of 25 cycles with steps at cycles 12 and 18, to save CPU, and each step sized for a response of 8 ps on the model (within 40 ps and T/8); neither kept | ss, 600 MHz, steps of ±208 ps | refused: responses of 0.05 ps (pole fitted) and 0.32 ps (held) against 0.53 ps rms. Each step moved vctrl by 19 to 23 mV the right way, and D - T by under 1 ps |
+| 18 | As 17 | tt, 600 MHz, steps of ±92 ps | refused: gain 0.024 with a standard error of 0.011 (pole fitted), and a response of 0.15 ps against 0.95 ps rms (pole held). The model expects 4 ps. D - T moved by +3.5 ps in the cycle of the +92 ps step and by -3.3 ps in the cycle before the -92 ps step, with vctrl still |
+| 19 | Short run of 25 cycles with steps of ±40 ps at cycles 12 and 18 | ff, 400 MHz | refused: 2.52 ps rms (pole fitted) and 3.20 ps (held) against 2 ps, where the 28-cycle run of attempt 16 gave 34.2 MHz; the second step came while the loop was still closing its 160 ps start offset |
+| 20 | 28 cycles with steps at 12 and 20 as in attempt 16, the loop's own fit run with klu and device bypass to save CPU (ring periods 0.2 to 0.3 % shorter, lock point 2 mV lower); not kept | ff, 400 MHz | refused: 2.32 ps rms (pole fitted) and 2.42 ps (held) against 2 ps |
+| 21 | The bench as kept (28 cycles, ±40 ps, the fit without bypass) | ff, 400 MHz | 34.18 MHz (pole fitted at 24.0 MHz, gain 0.429, 1.66 ps rms), as in attempt 16 |
 
 Attempts 5 to 7 were run with the held pole tried first, before both fits were made and compared.
+Attempts 17 to 21 were run outside signoff, with the model header that the project's kit writes for the corner.
 
 ## Analysis
 
@@ -33,3 +40,5 @@ The bias rails' pole sits at the loop bandwidth, so the loop is second order and
 At tt and 600 MHz and at ss and 500 MHz the pump answered each step correctly (vctrl moved the right way by 3 to 5 mV) but the line's delay barely followed, so the loop gain on transistors at those points is a few hundredths a cycle and its bandwidth is a few MHz, which a run of 28 cycles cannot resolve.
 
 At tt and 400 MHz the transistors give 29 to 32 MHz against 19 MHz from the model, within the 40 MHz limit but close to it, and the model misses the 20 % agreement there (25.7 %). The model's line gain at that point comes from cells timed in a section bench, whose rails see less activity than the running line's.
+
+Attempts 17 and 18 show that a larger step does not rescue the short runs at ss 600 and tt 600. The pump answers each step in proportion (19 to 23 mV of vctrl for 208 ps at ss 600), but the line's delay moves by under 1 ps, so the transistors' gain there is near 0.005 a cycle at ss 600 and about a quarter of the model's 0.087 at tt 600. Bandwidths of 0.5 to 3 MHz follow, which a short run cannot resolve against its scatter and the line's own settling after line_en, which the fit's loop modes do not describe. A larger step also disturbs D - T in the cycle whose reference low phase it lengthens or shortens, because the cells' starved nodes then recover for longer or shorter, and that disturbance grows with the step. The short runs therefore keep their ±40 ps steps, and their 28 cycles, since the 25-cycle run lost the figure at ff 400 (attempt 19). The fit at ff 400 sits close to its limit (1.66 ps rms against 2 ps in attempt 16), because the transistors start 160 ps from the model's lock point and are still closing that offset at the second step, so a lock point moved by 2 mV was enough to lose it (attempt 20).

@@ -16,7 +16,7 @@ At ss (1.71 V, 105 °C) the pump already draws vctrl inwards with ref and fb in 
 
 ## Attempt 1: high threshold at 8/11 of vdd
 
-The ladder now has 44 equal units, with the high reference at 32/44 (8/11) of vdd and the low one at 9/44. The comparator adds about 9 mV to its reference at every corner, so 8/11 puts the threshold near 1.252 V at 1.71 V, in the middle of the band that both rows allow at ss. The low threshold rises by about 16 mV, which keeps its blind error at zero at ss and ff. The runs are the vwin bench on the schematic outside signoff, with the 20 ps time step.
+The ladder now has 44 equal units, with the high reference at 32/44 (8/11) of vdd and, as first drawn, the low one at 9/44. The comparator adds about 9 mV to its reference at every corner, so 8/11 puts the threshold near 1.252 V at 1.71 V, in the middle of the band that both rows allow at ss. The runs are the vwin bench on the schematic outside signoff, with the 20 ps time step.
 
 | Corner | High threshold | Low threshold | margin_window_mv | Rest point, 40 ps off T | blind_error_ps | supply_ua | CPU |
 |---|---|---|---|---|---|---|---|
@@ -25,6 +25,16 @@ The ladder now has 44 equal units, with the high reference at 32/44 (8/11) of vd
 | ff | 1.3823 V | 0.3831 V | 116.9 | 1.4941 V | 18.0 | 4.02 | 172.0 s |
 
 The ff run needed a wider search for the low side's rest point (0.180 V), which is described in the note on the rest point search. A second ss run with a 10 ps step gave 39.5 ps and a rest point of 1.2541 V (128 s CPU), so at ss the 20 ps step is within 0.3 ps.
+
+The low threshold at 9/44 rose by about 16 mV, and in the sign-off run that followed the model's false-lock sweep at ss ended one start code unlocked (see the note on the low threshold and a start from the rail), so the low reference was moved to 8/44. The same bench then gave:
+
+| Corner | High threshold | Low threshold | margin_window_mv | blind_error_ps | supply_ua | CPU |
+|---|---|---|---|---|---|---|
+| ss | 1.2527 V | 0.3075 V | 52.7 | 39.2 | 2.79 | 60.2 s |
+| tt | 1.3170 V | 0.3234 V | 117.0 | 28.8 | 3.20 | 104.7 s |
+| ff | 1.3821 V | 0.3404 V | 159.6 | 18.0 | 4.02 | 117.5 s |
+
+The pump rests a loop 40 ps off T at 0.258, 0.208 and 0.182 V on the low side at ss, tt and ff, below each low threshold, so the low side stays seen at every corner.
 
 ## Analysis
 
