@@ -253,9 +253,8 @@ def temperature(options, folder):
                 bench.note(folder, f"{process} {fref / 1e6:g} MHz: band {band} kept at {kept:+.0f} C spans "
                                    f"{low} to {1e-6 / delay.min():.1f} MHz at {other:+.0f} C"
                                    + ("" if reach else ", misses T"))
-    bench.note(folder, f"cpu time: {cpu:.0f} s")
     bench.figure("band_temperature_misses", misses)
-    bench.figure("cpu_s", cpu)
+    bench.report_cpu(folder)
 
 
 def main():
@@ -293,8 +292,8 @@ def main():
     bench.figure("f_low_mhz", min(low for low, _ in spans.values()) / 1e6)
     bench.figure("f_high_mhz", max(high for _, high in spans.values()) / 1e6)
     bench.figure("overlap_pct", 100 * min(shares))
-    bench.figure("cpu_s", result.cpu)
+    bench.report_cpu(folder)
 
 
 if __name__ == "__main__":
-    main()
+    bench.run("bands", main)
