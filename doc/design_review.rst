@@ -162,7 +162,7 @@ The landed first loop was read block by block, its measurements were fed signals
      - The band nearest 128 at one temperature could sit at its end, and a colder die ran out of range with ``locked`` high.
      - serious
      - Bands are sized with margin for temperature drift and ring error, and the loop bench takes its band and trims from ring counts by the logic's rule.
-     - bands.py --temperature (band_temperature_misses, a run of its own, pending), the loop bench's calibration through the model, and the logic's cold-start cases that compare its codes with the model's.
+     - ``make band-temperature`` (bands.py --temperature, band_temperature_misses), a run of its own outside CI: 5 of 18 cases miss, so the row stays pending with three attempts recorded. The loop bench's calibration through the model, and the logic's cold-start cases that compare its codes with the model's (the logic_cold_start row).
    * - R20
      - A cell's rise and fall delays differed by 37 ps because the PMOS and NMOS legs carried 3 to 2.
      - serious
@@ -197,7 +197,7 @@ The landed first loop was read block by block, its measurements were fed signals
      - CI took 122 minutes on 8 cores, 834 CPU-minutes of benches, and the loop at ff and 500 MHz ended with no figure and no message.
      - serious
      - Every bench prints its CPU time, the README tables them, and the loop uses the specification's two-run form away from tt and 500 MHz. A bench that stops says why and exits non-zero.
-     - The CPU time that each bench prints in every sign-off run, tabled in the README. bench.run's stop path has no test of its own yet.
+     - The CPU time that each bench prints in every sign-off run, faults included, tabled in the README against the 240 CPU-minute budget. bench.run's stop path has no test of its own yet.
    * - R27
      - Trim code 7 had the width of code 8.
      - minor

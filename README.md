@@ -25,7 +25,7 @@ The architecture, with the changes made since the design review and their reason
 
 ## Results
 
-Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/propel.toml`) of commit 1788abb in a fresh clone with an empty HOME on this machine (8 cores), named here the sign-off run, unless its row names another run. It ended SIGNOFF OPEN: 27 of 44 spec items passed and every failing item was on the pending list. Figures marked model come from the edge model fitted at that corner by the bench in the same run; all others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads from the floor plan. Nothing is from an extracted layout, because no block is drawn yet. Rows not met stand in signoff/pending with their reasons. After the sign-off run the logic gained its stop on endless recovery and four cases (now 31, with the same two failing), and the spacing, ripple and cell benches were given longer time-outs. In the sign-off run 19 spacing runs and 4 ripple runs passed signoff's default time-out of 10 minutes. In the `.ci/run` of the next commit, with the longer time-outs, 19 spacing runs were stopped by the out-of-memory killer instead (each held 3.8 to 5.6 GB, eight in parallel), so the spacing rows have no more figures than before.
+Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/propel.toml`) of commit 5ccc36a in a fresh clone with an empty HOME on this machine (8 cores), named here the sign-off run, unless its row names another run. It ended SIGNOFF OPEN: 29 of 45 spec items passed, every failing item was on the pending list, and the three planted faults were caught. Figures marked model come from the edge model fitted at that corner by the bench in the same run; all others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads from the floor plan. Nothing is from an extracted layout, because no block is drawn yet. Rows not met stand in signoff/pending with their reasons and best figures, and the attempts at them are recorded in doc/attempts/. The commit after the sign-off run changes only this README, the datasheet, the architecture's bench table, the design review and the reasons in signoff/pending.
 
 ### Rows of the specification
 
@@ -36,22 +36,23 @@ Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/pr
 | Lowest lockable reference | 400 MHz | 300 MHz | 265 MHz | 356 MHz | schematic, bands |
 | Highest lockable reference | 600 MHz | 811 MHz | 607 MHz | 1093 MHz | schematic, bands |
 | Least band overlap | 10 % | 30.0 % | 17.6 % | 40.7 % | schematic, bands |
-| Static phase error | 40 ps | not settled at 500 MHz (about +15 ps, drifting) | 2.89 ps at 400 MHz | | schematic, loop |
-| Tap spacing after trim | 10 ps | 1 of 30 samples gave a figure | | | schematic, spacing (mismatch) |
-| Supply ripple displacement | 50 ps | 158 ps at 400 MHz, 119 ps at 600 MHz | 166 ps at 400 MHz | 129 ps at 500 MHz, 107 ps at 600 MHz | schematic, ripple |
+| Static phase error | 40 ps | 14.2 ps at 500 MHz; not settled at 400 and 600 MHz | 2.90 ps at 400 MHz; not settled at 500 and 600 MHz | not settled | schematic, loop |
+| Tap spacing after trim, 10 samples a rate | 10 ps | 11.8 to 19.2 ps at 400, 9.7 to 15.5 at 500, 8.5 to 12.2 at 600 MHz | | | schematic, spacing (mismatch) |
+| Tap spacing before trim (reported) | | 11.2 to 20.1 ps at 400, 9.2 to 14.8 at 500, 7.9 to 12.7 at 600 MHz | | | schematic, spacing (mismatch) |
+| Supply ripple displacement | 50 ps | 160.8, 129.1, 117.6 ps at 400, 500, 600 MHz | 165.1, 149.6, 132.4 ps | 152.5, 130.3, 106.3 ps | schematic, ripple |
 | Random jitter, last tap | 4 ps rms | 2.54 ps | 1.40 ps | 2.84 ps | model estimate from .noise and charge kicks |
 | Relock from standby | 200 T | 166 T | 160 T | 164 T | model |
 | False locks | 0 | 0 of 108 | 0 of 108 | 0 of 108 | model, with the window monitor's thresholds from the vwin block at the corner |
 | Loop bandwidth, widest | 40 MHz | 18.4 MHz | 10.2 MHz | 27.0 MHz | model |
-| Loop bandwidth on transistors | 12 to 18 MHz at tt 500, under 40 MHz | 15.1 MHz at 500, 29.0 MHz at 400 | 7.3 MHz at 400 | 34.2 MHz at 400, 15.6 MHz at 600 | schematic, loop; no fit at the other four points |
-| Model against transistors on a phase step | 20 % | 12.8 % at 500, 20.7 % at 400 | 11.0 % at 400 | 25.4 % at 400, 17.0 % at 600 | schematic and model, loop |
+| Loop bandwidth on transistors | 12 to 18 MHz at tt 500, under 40 MHz | 14.9 MHz at 500, 23.3 MHz at 400 | 7.6 MHz at 400 | no fit | schematic, loop; no fit at the other six points |
+| Model against transistors on a phase step | 20 % | 12.6 % at 500, 21.1 % at 400 | 11.3 % at 400 | | schematic and model, loop |
 | Active power, one lane, 500 MHz | 4 mW | 3.92 mW | | | schematic, loop |
 | Standby power | 30 µW | 0.067 µW | | | schematic, standby (leakage only) |
-| Logic cases failed | 0 of at least 8 | 2 of 27 | | | cocotb on Icarus against the model at tt |
+| Logic cases failed | 0 of at least 8 | 2 of 31 | | | cocotb on Icarus against the model at tt |
 | Setup, hold, routing of the logic | no negative slack, no violation | not built | | | |
 | Interpolator INL (stretch) | 5 ps | 46.3 ps | 137.2 ps | 17.6 ps | schematic, lane (fewer than 96 positions) |
 
-A blank cell is a point that no row asks for. At tt and 500 MHz the active power splits into the line with linebias 0.88 mW, the twelve phase buffers 1.48 mW, the lane 0.40 mW, the PFD with pump and bias 0.67 mW and refbuf, div8, FLD and counter 0.49 mW. The lock transient is in doc/plots/lock_tt_500.png, the tuning curves in doc/plots/bands_tt.png and the phase noise by source, a model estimate at tt, in doc/plots/phase_noise_tt.png, all made by `make plots` on commit 1788abb with the time-out changes.
+A blank cell is a point that no row asks for or that gave no figure. The static error at tt and 500 MHz is the mean of D − T over the whole run's last 20 cycles with the fitted response to the bench's phase steps taken out. The short runs at the other points have too few settled cycles before their first step, and where the steps' response cannot be fitted no static error is taken. At tt and 500 MHz the active power splits into the line with linebias 0.88 mW, the twelve phase buffers 1.48 mW, the lane 0.40 mW, the PFD with pump and bias 0.67 mW and refbuf, div8, FLD and counter 0.49 mW (the split is from commit 1788abb, whose total was the same 3.92 mW). The lock transient is in doc/plots/lock_tt_500.png, the tuning curves in doc/plots/bands_tt.png and the phase noise by source, a model estimate at tt, in doc/plots/phase_noise_tt.png, all made by `make plots` on commit 1788abb with the time-out changes.
 
 ### Rows of the design's own
 
@@ -74,37 +75,44 @@ A blank cell is a point that no row asks for. At tt and 500 MHz the active power
 | vctrl drift over 40 cycles after cp_en | 60 mV | 7.1 mV | 8.4 mV | 44.5 mV | cp |
 | bias_en to settled pump, linebias and vcal | 66.7 ns | 33.7 ns | 44.9 ns | 25.6 ns | bias |
 | obufi less obuf delay, cell edges | ±2 ps | −1.2 ps | −8.3 ps | +1.5 ps | buffers |
-| Window monitor thresholds outside the control window | 50 mV | 125 mV | 60 mV | 135 mV | vwin |
-| Phase error at which a railed loop rests unflagged | 40 ps | 30.3 ps | 41.4 ps | 19.0 ps | vwin |
-| Window monitor supply current | 5 µA | 3.3 µA | 2.9 µA | 4.2 µA | vwin |
+| Window monitor thresholds outside the control window | 50 mV | 117 mV | 52.7 mV | 160 mV | vwin |
+| Phase error at which a railed loop rests unflagged | 40 ps | 28.8 ps | 39.2 ps | 18.0 ps | vwin |
+| Window monitor supply current | 5 µA | 3.2 µA | 2.8 µA | 4.0 µA | vwin |
+| Logic cold starts at 400, 500, 600 MHz failed, codes against the model's calibration | 0 | 0 | | | logic |
+| Bands kept at one temperature extreme that miss T at the other | 0 | 1 of 6 | 3 of 6 | 1 of 6 | bands.py --temperature (`make band-temperature`), outside CI, on the line netlists of the sign-off run |
 
-The planted faults: the pump with one up-current unit left out is caught by pump_match (40 % at tt), and the model's quarter-size MIM by bandwidth_model. The logic's planted trim comparison turns 12 passing cases into failures, but its row already fails on the clean tree, so signoff cannot count it as caught, and it is listed.
+The window monitor at ss meets both its rows with 2.7 mV and 2 mV to spare on nominal devices. Ten mismatch samples of its threshold at ss put 4 of 10 inside that band, so a die with mismatch can miss one of the two (recorded with the window attempts). The band temperature run is described in doc/failures/line-bands-temperature.md and its three attempts in doc/attempts/band-temperature.md.
+
+The planted faults: the pump with one up-current unit left out is caught by pump_match, the model's quarter-size MIM by bandwidth_model, and the logic's turned-round trim comparison by logic_cold_start, whose three cold starts compare the logic's band and trims with the model's calibration and all fail under it (its logic_failures row already fails on the clean tree with the two out-of-range cases, so the fault is aimed at the cold starts).
 
 ### CPU time of the sign-off run
 
-Each bench prints its CPU time (ngspice's and its own). The table adds them up over every run of the sign-off run; a run that signoff stopped at its time-out, or that stopped before printing, is counted as missing.
+Each bench prints its CPU time (ngspice's and its own). The table adds them up over every run of the sign-off run, the faults' reruns included. Every run printed its CPU time.
 
-| Bench | Runs | CPU-minutes | Runs that printed no CPU time |
-|---|---|---|---|
-| bands | 3 | 5.8 | 0 |
-| bias | 3 | 1.6 | 0 |
-| buffers | 3 | 4.3 | 0 |
-| cell | 3 | 7.3 | 0 |
-| counter | 3 | 8.1 | 0 |
-| cp | 3 | 5.1 | 0 |
-| fld | 3 | 5.1 | 0 |
-| lane | 3 | 12.8 | 0 |
-| logic | 1 | 0.5 | 0 |
-| loop | 9 | 51.9 | 0 |
-| model | 3 | 12.1 | 0 |
-| pfd | 3 | 5.3 | 0 |
-| ripple | 9 | 30.9 | 3 |
-| spacing | 30 | 19.1 | 19 |
-| standby | 1 | 1.6 | 0 |
-| vwin | 3 | 5.3 | 0 |
-| total | | 176.8 | |
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| bands | 3 | 6.4 |
+| bias | 3 | 1.5 |
+| buffers | 3 | 3.9 |
+| cell | 3 | 7.4 |
+| counter | 3 | 7.4 |
+| cp | 3 | 4.2 |
+| fld | 3 | 4.9 |
+| lane | 3 | 12.4 |
+| logic | 1 | 0.8 |
+| loop | 9 | 50.9 |
+| model | 3 | 11.1 |
+| pfd | 3 | 4.4 |
+| ripple | 9 | 22.6 |
+| spacing | 30 | 54.8 |
+| standby | 1 | 1.6 |
+| vwin | 3 | 5.0 |
+| fault cp_source_unit (cp) | 3 | 4.5 |
+| fault logic_trim_compare (logic) | 1 | 0.8 |
+| fault model_mim_quarter (model) | 3 | 13.0 |
+| total | | 217.5 |
 
-The faults reran the cp and model benches at every corner and the logic bench once, 464 s of wall time on top. The 19 spacing runs and 3 ripple runs that printed nothing ran into signoff's 10-minute time-out; a spacing sample takes 220 to 310 CPU-s and a ripple run 230 to 570 CPU-s when it completes, so the whole would be about 320 CPU-minutes, over the 240 that CI may spend on a 2-core machine. The benches' time is still open: spacing (ring windows that settle slowly from their operating point), the loop (eight short transistor runs of 28 cycles and a model fit in each) and ripple first. `.ci/run` took 48 minutes on 8 cores.
+That is under the 240 CPU-minutes that CI may spend on a 2-core machine, with about 10 % to spare. A spacing sample takes 92 to 134 CPU-s, a ripple run 110 to 190 CPU-s and a loop point 240 to 470 CPU-s. `.ci/run` took 36 minutes on 8 cores.
 
 ## Use
 

@@ -99,7 +99,7 @@ The benches are named by the locked limits file, signoff/propel.limits.toml, and
 |---|---|---|
 | bands | command | Tuning curves of the line in each band across the control window: f_low_mhz, f_high_mhz, overlap_pct. |
 | spacing | command, 10 mismatch samples at tt, each rate | Calibrates as the logic does, with each count taken as 64 T over the mean of the ring's second to fourth periods from its start (a shorter window than the counter's, the same for every section), finds vctrl for lock and measures untrimmed_ps, trimmed_ps and outputs_ps (even-to-odd and odd-to-even reported apart). |
-| ripple | command | The line locked at the rate with vctrl held, 30 mV peak at 25 MHz on vdd: displacement_pp_ps. |
+| ripple | command | The line at D = T at the rate with vctrl left on its capacitor, 30 mV peak at 25 MHz on vdd rising from the supply's mean: displacement_pp_ps over one ripple period, with the rails' switch-on decay fitted beside the tone and taken out, so that the window can open at once and a run stays near 2 CPU-minutes. |
 | model | command, every block in cell | Runs each block's bench at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the edge model, then jitter_rms_ps, relock_cycles, false_locks and bandwidth_max_mhz. |
 | loop | command, same script | Calibration by the model, then the whole transistor deck from those codes with vctrl preset off lock: locked, static_error_ps, bandwidth_mhz, power_mw, and the model on the same start: model_error_pct. |
 | standby | deck or command | The whole IP asleep at tt, with the reference applied: power_uw. |

@@ -2,7 +2,7 @@
 
 PROPEL is a twelve-phase delay-locked receive clock in SKY130 for a SerDes receiver. It locks a line of twelve current-starved inverters to one period of a 400 to 600 MHz reference and gives twelve phases T/12 apart, from which each lane's interpolator places its sampling clock in steps of T/96. The section calibration rings each section of three cells, counts the ring for 64 reference cycles and picks the band and the section trims from the counts.
 
-Every figure below names its source and its run. "Schematic" means the hand-written SPICE netlists simulated in ngspice with junction areas and estimated wire loads from the floor plan (doc/floorplan.md). "Model" means the edge model fitted at that corner to block simulations made in the same run. Nothing here comes from an extracted layout, because no block is drawn yet. Unless a row says otherwise, the run is the sign-off run: `.ci/run` of commit 1788abb in a fresh clone on this machine, whose `signoff run signoff/propel.toml` ended SIGNOFF OPEN.
+Every figure below names its source and its run. "Schematic" means the hand-written SPICE netlists simulated in ngspice with junction areas and estimated wire loads from the floor plan (doc/floorplan.md). "Model" means the edge model fitted at that corner to block simulations made in the same run. Nothing here comes from an extracted layout, because no block is drawn yet. Unless a row says otherwise, the run is the sign-off run: `.ci/run` of commit 5ccc36a in a fresh clone on this machine, whose `signoff run signoff/propel.toml` ended SIGNOFF OPEN.
 
 ## Operating conditions
 
@@ -51,15 +51,15 @@ Conditions are the corner's supply and temperature, 500 MHz and trims at mid cod
 |---|---|---|---|---|---|
 | Lock on transistors from preset, 500 MHz | locks | locks | | | schematic, loop (whole run) |
 | Lock at 400, 500, 600 MHz | locks | every rate | every rate | every rate | schematic with the model's settling run, loop |
-| Static phase error, last tap | 40 ps | not settled at 500 MHz | 2.89 ps at 400 MHz | | schematic, loop |
+| Static phase error, last tap | 40 ps | 14.2 ps at 500 MHz | 2.90 ps at 400 MHz | | schematic, loop |
 | Loop bandwidth, widest over bands and rates | 40 MHz | 18.4 MHz | 10.2 MHz | 27.0 MHz | model, model |
-| Loop bandwidth on transistors | 12 to 18 MHz at tt 500 | 15.1 MHz at 500, 29.0 at 400 | 7.3 MHz at 400 | 34.2 MHz at 400, 15.6 at 600 | schematic, loop |
-| Model against transistors, phase step | 20 % | 12.8 % at 500, 20.7 % at 400 | 11.0 % at 400 | 25.4 % at 400, 17.0 % at 600 | loop |
+| Loop bandwidth on transistors | 12 to 18 MHz at tt 500 | 14.9 MHz at 500, 23.3 at 400 | 7.6 MHz at 400 | | schematic, loop |
+| Model against transistors, phase step | 20 % | 12.6 % at 500, 21.1 % at 400 | 11.3 % at 400 | | model and schematic, loop |
 | Lowest lockable reference | 400 MHz | 300 MHz | 265 MHz | 356 MHz | schematic, bands |
 | Highest lockable reference | 600 MHz | 811 MHz | 607 MHz | 1093 MHz | schematic, bands |
 | Least band overlap | 10 % | 30.0 % | 17.6 % | 40.7 % | schematic, bands |
-| Tap spacing after trim, mismatch samples | 10 ps | 1 of 30 samples gave a figure | | | schematic, spacing |
-| Last-tap displacement, 30 mV at 25 MHz on the supply | 50 ps | 158 ps at 400, 119 at 600 MHz | 166 ps at 400 MHz | 129 ps at 500, 107 at 600 MHz | schematic, ripple |
+| Tap spacing after trim, 10 mismatch samples a rate | 10 ps | 11.8 to 19.2 ps at 400, 9.7 to 15.5 at 500, 8.5 to 12.2 at 600 MHz | | | schematic, spacing |
+| Last-tap displacement, 30 mV at 25 MHz on the supply | 50 ps | 160.8, 129.1, 117.6 ps at 400, 500, 600 MHz | 165.1, 149.6, 132.4 ps | 152.5, 130.3, 106.3 ps | schematic, ripple |
 | Random jitter, last tap, 100 kHz to 250 MHz | 4 ps rms | 2.54 ps | 1.40 ps | 2.84 ps | model estimate, model |
 | Relock from standby to within 20 ps | 200 T | 166 T | 160 T | 164 T | model, model |
 | Start codes ending in a false lock | 0 | 0 of 108 | 0 of 108 | 0 of 108 | model, model |
@@ -79,14 +79,15 @@ Conditions are the corner's supply and temperature, 500 MHz and trims at mid cod
 | Pump current at vcal | | 64.4 µA | 53.9 µA | 78.6 µA | schematic, cp |
 | vcal | | 0.849 V | 0.818 V | 0.875 V | schematic, cp |
 | bias_en to settled pump, linebias and vcal | 66.7 ns | 33.7 ns | 44.9 ns | 25.6 ns | schematic, bias |
-| Window monitor thresholds | | 0.347 and 1.325 V | 0.330 and 1.260 V | 0.365 and 1.391 V | schematic, vwin |
-| Window monitor supply, en high | 5 µA | 3.3 µA | 2.9 µA | 4.2 µA | schematic, vwin |
+| Window monitor thresholds | | 0.323 and 1.317 V | 0.307 and 1.253 V | 0.340 and 1.382 V | schematic, vwin |
+| Window monitor supply, en high | 5 µA | 3.2 µA | 2.8 µA | 4.0 µA | schematic, vwin |
 | obufi less obuf delay, cell edges | ±2 ps | −1.2 ps | −8.3 ps | +1.5 ps | schematic, buffers |
 | Phase buffer delay | | 263 ps | 366 ps | 199 ps | schematic, buffers |
 | Interpolator INL (stretch) | 5 ps | 46.3 ps | 137.2 ps | 17.6 ps | schematic, lane |
-| Logic cases failed | 0 | 2 of 27 | | | cocotb on Icarus against the model |
+| Logic cases failed | 0 | 2 of 31 | | | cocotb on Icarus against the model |
+| Bands kept at one temperature extreme that miss T at the other, 400 to 600 MHz | 0 | 1 of 6 | 3 of 6 | 1 of 6 | schematic, bands.py --temperature outside CI |
 
-The loop's short runs away from tt and 500 MHz start at the fitted lock point and take 28 reference cycles with a phase step each way. Where their response to the steps is below the run's scatter, no bandwidth or model agreement is given. The static error at tt and 500 MHz is not given because D − T still drifts by about 10 ps over the last 20 cycles of the whole run. The two logic cases that fail skew one section by 12 and 25 %, which band 0's wide trim still absorbs, so no section is flagged. After the sign-off run four logic cases were added (31 in all, the same two failing).
+The loop's short runs away from tt and 500 MHz start at the fitted lock point and take 28 reference cycles with a phase step each way. Where their response to the steps is below the run's scatter, no bandwidth or model agreement is given. The static error at tt and 500 MHz is the mean of D − T over the whole run's last 20 cycles with the fitted response to the phase steps taken out, and the short runs give none because too few settled cycles come before their first step. The two logic cases that fail skew one section by 12 and 25 %, which band 0's wide trim still absorbs, so no section is flagged.
 
 ## Plots
 
