@@ -1,6 +1,6 @@
 # Loop bench over its CPU budget
 
-The nine loop points took 53.9 CPU-minutes in the last sign-off run against a budget of 40. About a quarter is the loop's own model fit (73 to 112 CPU-s a point), the rest the transistor run: 11 to 18 s to parse, 11 to 31 s for the operating point and 5.3 to 12 s for each reference cycle.
+The nine loop points took 53.9 CPU-minutes in the last sign-off run, about a quarter of the 240 CPU-minutes that the whole of CI may spend. The loop's own model fit takes about a quarter of that (73 to 112 CPU-s a point), the rest the transistor run: 11 to 18 s to parse, 11 to 31 s for the operating point and 5.3 to 12 s for each reference cycle.
 
 | Point | 400 MHz | 500 MHz | 600 MHz |
 |---|---|---|---|
