@@ -88,10 +88,6 @@ def positive(value, name, error=MeasureError):
     return value
 
 
-def _positive(value, name):
-    return positive(value, name)
-
-
 def _whole(value):
     try:
         return float(value).is_integer()
@@ -150,7 +146,7 @@ def line_delays(lin, t12, period):
     """Line delay D of each cycle, the k-th rising edge of t12 paired with the k-th of lin."""
     lin = _edges(lin, "lin")
     t12 = _edges(t12, "t12")
-    period = _positive(period, "the reference period")
+    period = positive(period, "the reference period")
 
     # the last one or two lin edges may still be in the line when the run ends
     if t12.size > lin.size:
@@ -188,7 +184,7 @@ def cycle_mean(values, count):
 
 def lock(delays, period, hold=HOLD_CYCLES, tolerance=LOCK_TOLERANCE):
     """Lock flag, 1 when |D - T| stays within tolerance over the last hold cycles, and the mean of D - T there."""
-    period = _positive(period, "the reference period")
+    period = positive(period, "the reference period")
     if hold < HOLD_CYCLES:
         raise MeasureError(f"the hold window must be at least {HOLD_CYCLES} cycles, not {hold}")
     static = cycle_mean(delays, hold) - period
@@ -202,7 +198,7 @@ def _exponential(cycle, amplitude, tau, offset):
 
 def settling(delays, period, release=0, stop=None):
     """Fit D - T = A exp(-n / tau) + c from the release cycle to stop, with f_BW = Fref / (2 pi tau)."""
-    period = _positive(period, "the reference period")
+    period = positive(period, "the reference period")
     deviation = _series(delays, "the per-cycle delays")[release:stop] - period
     if deviation.size < 8:
         raise MeasureError(f"{deviation.size} cycles from the release are too few for a settling fit (8 at least)")
@@ -241,8 +237,8 @@ def settling(delays, period, release=0, stop=None):
 
 def lock_figures(delays, period, fref, hold=HOLD_CYCLES):
     """Lock flag, static error (s), settling tau (cycles) and bandwidth (Hz) of a run released at its first cycle."""
-    period = _positive(period, "the reference period")
-    if abs(_positive(fref, "the reference frequency") * period - 1) > 1e-6:
+    period = positive(period, "the reference period")
+    if abs(positive(fref, "the reference frequency") * period - 1) > 1e-6:
         raise MeasureError(f"a reference of {fref / 1e6:g} MHz does not have a period of {period * 1e9:g} ns")
     held = lock(delays, period, hold)
     fit = settling(delays, period)
@@ -263,7 +259,7 @@ def tap_spacing_errors(times):
 def phase_spacing_errors(times, delay):
     """Spacing errors of p0 ... p11 from one edge, p0 from t12 closing the chain as step 12 and p0 - D opening it."""
     times = _series(times, "the phase times", TAPS)
-    delay = _positive(delay, "the line delay")
+    delay = positive(delay, "the line delay")
     chain = np.concatenate([[times[0] - delay], times[1:], [times[0]]])
     steps = np.diff(chain)
     if np.any(steps <= 0):
@@ -280,8 +276,8 @@ def worst_spacing(errors):
 
 def ring_count(ring_period, period, cycles=COUNT_CYCLES, bits=COUNT_BITS):
     """Counter value (floor of cycles T / P, modulo 2^bits) and overflow flag for a ring of period P."""
-    ring_period = _positive(ring_period, "the ring period")
-    period = _positive(period, "the reference period")
+    ring_period = positive(ring_period, "the ring period")
+    period = positive(period, "the reference period")
 
     # round first so that an exact ratio such as 128 does not read as 127.99999
     count = math.floor(round(cycles * period / ring_period, 9))
@@ -299,8 +295,8 @@ def ring_window(edges, skip=1, periods=3, jump=0.25, reversal=1e-2):
     edges = _edges(edges, "ring")
     if not _whole(skip) or skip < 0 or not _whole(periods) or periods < 2:
         raise MeasureError(f"skip ({skip!r}) and periods ({periods!r}) must be whole, with two periods at least")
-    jump = _positive(jump, "the jump tolerance")
-    reversal = _positive(reversal, "the reversal tolerance")
+    jump = positive(jump, "the jump tolerance")
+    reversal = positive(reversal, "the reversal tolerance")
     skip, periods = int(skip), int(periods)
     every = np.diff(edges)[:skip + periods]
     if every.size < skip + periods:
@@ -321,7 +317,7 @@ def ring_window(edges, skip=1, periods=3, jump=0.25, reversal=1e-2):
 
 def ring_period_range(count, period, cycles=COUNT_CYCLES, bits=COUNT_BITS):
     """Ring periods P that read count without overflow, as (shortest, longest) with low < P <= high."""
-    period = _positive(period, "the reference period")
+    period = positive(period, "the reference period")
     if not _whole(count) or not 0 <= count < 2 ** bits:
         raise MeasureError(f"a {bits}-bit count runs from 0 to {2 ** bits - 1}, not {count!r}")
     window = cycles * period
@@ -420,7 +416,7 @@ def logic_value(levels, vdd, bits=None):
     """Unsigned value of sampled logic levels, least significant first; a level between 10 and 90 % of
     vdd is refused."""
     levels = _series(levels, "the logic levels", bits)
-    vdd = _positive(vdd, "the supply")
+    vdd = positive(vdd, "the supply")
     middle = np.nonzero((levels > 0.1 * vdd) & (levels < 0.9 * vdd))[0]
     if middle.size:
         raise MeasureError(f"bit {middle[0]} is at {levels[middle[0]]:.3f} V, not a logic level")
@@ -494,8 +490,8 @@ def settled(values, cycles=SETTLE_CYCLES, tolerance=SETTLE_SPREAD, rate=SETTLE_R
     Returns Settled(settled, mean, spread (largest distance from the mean), drift (the fit's rise across the
     window))."""
     values = _series(values, "the per-cycle values")
-    tolerance = _positive(tolerance, "the tolerance")
-    rate = _positive(rate, "the drift rate")
+    tolerance = positive(tolerance, "the tolerance")
+    rate = positive(rate, "the drift rate")
     if not _whole(cycles) or cycles < SETTLE_LEAST:
         raise MeasureError(f"a settling window is a whole number of {SETTLE_LEAST} cycles or more, not {cycles!r}")
     if values.size < cycles:
@@ -540,7 +536,7 @@ def step_fit(errors, step_cycle, step, fref, cycles=None, baseline_cycles=None):
     Returns StepFit(gain, bandwidth (Hz), amplitude A (s), baseline b (s), rms (s), cycles after the step).
     """
     errors = _series(errors, "the per-cycle errors")
-    fref = _positive(fref, "the reference frequency")
+    fref = positive(fref, "the reference frequency")
     try:
         step = float(step)
     except (TypeError, ValueError) as error:

@@ -105,6 +105,18 @@ def _least_squares(columns, values):
     return coefficients, values - basis @ coefficients
 
 
+def _best_decay(columns, values, span, taus):
+    """The least-squares fit of columns and one decay exp(-span / tau), for the tau of taus that leaves the least
+    residual. Returns (tau, coefficients with the decay's last, residuals, the decay's column)."""
+    best = None
+    for tau in taus:
+        decay = np.exp(-span / tau)
+        coefficients, left = _least_squares(list(columns) + [decay], values)
+        if best is None or np.sum(left ** 2) < best[0]:
+            best = (float(np.sum(left ** 2)), float(tau), coefficients, left, decay)
+    return best[1:]
+
+
 def onset(times, deviation, frequency, taus, harmonics=2):
     """Fit of a deviation sampled at `times` to a tone at `frequency` with its harmonics up to `harmonics`, a
     constant and one decay exp(-(t - times[0]) / tau), tau the one of `taus` that leaves the least residual.
@@ -126,13 +138,7 @@ def onset(times, deviation, frequency, taus, harmonics=2):
     for order in range(2, int(harmonics) + 1):
         fixed += [np.sin(order * angle), np.cos(order * angle)]
 
-    best = None
-    for tau in taus:
-        decay = np.exp(-span / tau)
-        coefficients, left = _least_squares(fixed + [decay], deviation)
-        if best is None or np.sum(left ** 2) < best[0]:
-            best = (float(np.sum(left ** 2)), float(tau), coefficients, left, decay)
-    _, tau, coefficients, left, decay = best
+    tau, coefficients, left, decay = _best_decay(fixed, deviation, span, taus)
     (sine, cosine, offset), amplitude = coefficients[:3], coefficients[-1]
     line, _ = _least_squares(fixed + [decay, span], deviation)
     return Onset(float(math.hypot(sine, cosine)), float(math.atan2(cosine, sine)), float(offset), float(amplitude),
@@ -144,13 +150,7 @@ def settled(times, values, taus):
     the least residual (rms)."""
     times, values = _series_at(times, values, 4)
     taus = _time_constants(taus)
-    best = None
-    for tau in taus:
-        decay = np.exp(-(times - times[0]) / tau)
-        coefficients, left = _least_squares([np.ones_like(times), decay], values)
-        if best is None or np.sum(left ** 2) < best[0]:
-            best = (float(np.sum(left ** 2)), float(tau), coefficients, left)
-    _, tau, (value, amplitude), left = best
+    tau, (value, amplitude), left, _ = _best_decay([np.ones_like(times)], values, times - times[0], taus)
     return Settled(float(value), float(amplitude), tau, float(np.sqrt(np.mean(left ** 2))))
 
 
