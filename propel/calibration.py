@@ -24,6 +24,10 @@ def choose_band(counts, overflow):
     overflow = np.asarray(overflow, dtype=bool)
     if counts.ndim != 2 or counts.size == 0 or counts.shape != overflow.shape:
         raise CalibrationError(f"counts {counts.shape} and overflow {overflow.shape} must be equal band-by-section tables")
+    not_finite = np.argwhere(~np.isfinite(counts))
+    if not_finite.size:
+        band, section = not_finite[0]
+        raise CalibrationError(f"count {counts[band, section]} of band {band}, section {section} is not a finite number")
     best, best_distance = None, math.inf
     for band in range(counts.shape[0]):
         if overflow[band].any():

@@ -40,6 +40,36 @@ def test_band_rejects_garbled_tables():
         calibration.choose_band([], [])
 
 
+@pytest.mark.parametrize("means, best", [([100, 124, 140, 160], 1), ([100, 116, 131, 160], 2)])
+def test_band_good_set_in_both_orders(means, best):
+    counts = table(means)
+    overflow = np.zeros((4, 4), bool)
+    assert calibration.choose_band(counts, overflow) == best
+    assert calibration.choose_band(counts[::-1], overflow) == 3 - best
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("band", range(4))
+@pytest.mark.parametrize("section", [0, 3])
+def test_band_refuses_a_count_that_is_not_finite(value, band, section):
+    # band 1 wins on the good counts, so the bad count sits in the winner or in a band before or after it
+    counts = table([100, 124, 140, 160])
+    counts[band][section] = value
+    with pytest.raises(calibration.CalibrationError, match="not a finite number"):
+        calibration.choose_band(counts, np.zeros((4, 4), bool))
+    with pytest.raises(calibration.CalibrationError, match="not a finite number"):
+        calibration.choose_band(counts[::-1], np.zeros((4, 4), bool))
+
+
+def test_band_refuses_a_count_that_is_not_finite_beside_an_overflow():
+    counts = table([100, 124, 140, 160])
+    counts[3][0] = math.nan
+    overflow = np.zeros((4, 4), bool)
+    overflow[3, 0] = True
+    with pytest.raises(calibration.CalibrationError, match="not a finite number"):
+        calibration.choose_band(counts, overflow)
+
+
 def trim_counts(offsets, slope=1.0):
     codes = np.arange(16)[:, None]
     return 128 + np.asarray(offsets)[None, :] + slope * (codes - 8)
