@@ -468,9 +468,11 @@ module propel_logic (
 
     // enables, registered from the next state so that none can glitch
     // bias_en drops for one cycle when the bias restarts after a lost reference
-    logic awake_d, lock_d, lock_running, bias_restart;
+    // on a sleep bias_en holds for the Sleep cycle and falls one cycle after the line, pump and buffers
+    logic awake_d, bias_d, lock_d, lock_running, bias_restart;
     assign bias_restart = (state_d == Bias) && (state == Calibrate || state == Lock);
     assign awake_d      = (state_d != Sleep) && (state_d != Standby) && !bias_restart;
+    assign bias_d       = awake_d || (state_d == Sleep && bias_en);
     assign lock_d       = (state_d == Lock);
     assign lock_running = lock_d && (state == Lock);
 
@@ -485,7 +487,7 @@ module propel_logic (
             fld_rst <= 1'b0;
             cp_en   <= 1'b0;
         end else begin
-            bias_en <= awake_d;
+            bias_en <= bias_d;
             obuf_en <= awake_d;
             preset  <= (state_d == Preset) || (state_d == Calibrate);
             line_en <= lock_d;

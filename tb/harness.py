@@ -15,6 +15,7 @@ from model import calibrate, params, plant  # noqa: E402
 ENABLES = ("bias_en", "obuf_en", "preset", "line_en", "pfd_en", "fld_en", "fld_rst", "cp_en",
            "cnt_en", "cnt_rst", "stop")
 SLEEP_DROPS = ("pfd_en", "cp_en", "bias_en", "line_en", "obuf_en")
+SLEEP_FIRST = ("pfd_en", "cp_en", "line_en", "fld_en", "obuf_en", "preset")
 STATUS = ("locked", "cal_done", "cal_fail")
 STATES = {0: "bias", 1: "preset", 2: "calibrate", 3: "lock", 4: "sleep", 5: "standby"}
 
@@ -179,7 +180,7 @@ class Harness:
         value = self.outputs()
         state = self.state()
         if runs:
-            self._check(value)
+            self._check(value, state)
             if state == "sleep" and self.last_state != "sleep":
                 self.sleep_from = self.last_state
             self.last_state = state
@@ -226,7 +227,7 @@ class Harness:
         return int(self.dut.rdata.value)
 
     # invariants, checked after every rising clk8 edge
-    def _check(self, value):
+    def _check(self, value, state):
         before = self.previous
         rings = sum(value["ring"])
         if rings > 1:
@@ -245,7 +246,7 @@ class Harness:
             self.error("preset high with line_en")
         if value["preset"] and not value["bias_en"]:
             self.error("preset without bias_en")
-        if value["bias_en"] != value["obuf_en"]:
+        if value["bias_en"] != value["obuf_en"] and not (state == "sleep" and value["bias_en"]):
             self.error("bias_en and obuf_en differ")
         for lane, (sele, selo, w) in enumerate(value["lanes"]):
             if w & (w + 1):
@@ -254,6 +255,16 @@ class Harness:
                 self.error(f"lane {lane} select out of range")
         if before is None:
             return
+
+        # sleep order: line, pump and buffers first, bias_en one cycle later, then stop
+        if state == "sleep" and self.last_state != "sleep":
+            for name in SLEEP_FIRST:
+                if value[name]:
+                    self.error(f"{name} still high on the edge that took the sleep")
+            if value["bias_en"] != before["bias_en"]:
+                self.error("bias_en changed on the edge that took the sleep, not one cycle after it")
+        if state == "standby" and self.last_state == "sleep" and value["bias_en"]:
+            self.error("bias_en still high one cycle after the sleep was taken")
         if value["line_en"] and not before["line_en"]:
             self.line_rise_edge = self.edges
             if before["bias_en"] == 0 or before["preset"] == 0:

@@ -743,6 +743,38 @@ async def sleep_in_restart(dut):
     finish(h, *problems)
 
 
+@cocotb.test()
+async def sleep_order(dut):
+    """A sleep from lock drops the line, pump and buffers on one clk8 edge, bias_en on the next, then stop."""
+    h = await lock_from_cold(dut, 500)
+    names = ("pfd_en", "cp_en", "line_en", "fld_en", "obuf_en", "bias_en")
+    trace = {h.edges: {name: h.outputs()[name] for name in names}}
+    stops = len(h.stop_rises)
+    h.set_sleep(1)
+    for _ in range(12):
+        await h.step()
+        trace[h.edges] = {name: h.outputs()[name] for name in names}
+        if len(h.stop_rises) > stops:
+            break
+    else:
+        finish(h, "stop never rose")
+
+    first = next((edge for edge in sorted(trace) if not trace[edge]["line_en"]), None)
+    problems = []
+    if first is None or first - 1 not in trace or not trace[first - 1]["cp_en"]:
+        problems.append("the loop was not running when the sleep was taken")
+    else:
+        falls = [edge for edge in sorted(trace) if edge >= first and not trace[edge]["bias_en"]]
+        still_high = [name for name in names[:-1] if trace[first][name]]
+        if still_high:
+            problems.append(f"{', '.join(still_high)} still high on the edge that dropped line_en")
+        if not falls or falls[0] != first + 1:
+            problems.append(f"bias_en fell {falls[0] - first if falls else 'never'} cycles after line_en, not 1")
+        if h.stop_edges[stops] != first + 1:
+            problems.append(f"stop rose after edge {h.stop_edges[stops] - first} from line_en's fall, not edge 1")
+    finish(h, *problems)
+
+
 # lanes
 @cocotb.test()
 async def lane_steps(dut):

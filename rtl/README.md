@@ -70,7 +70,7 @@ The memory of moves and logic calibrations, and the stop itself, are cleared whe
 
 ### Standby
 
-A sleep is taken through two flip-flops. The logic then drops bias_en, obuf_en, preset, line_en, pfd_en, fld_en and cp_en in one cycle, and raises `stop` on the falling edge of clk8 one and a half cycles later. `stop` closes refbuf's gate, so clk8 stops low. When sleep falls, `stop` clears at once without a clock, and the logic wakes through the sequence above when clk8 returns. A sleep that arrives during calibration is taken when calibration ends. A sleep that arrives while a window flag is being counted waits until the flag drops or its move is committed (band changed or calibration requested, with preset raised), so the move is never lost and the wake continues from it. Band, trims, sect_fail, cal_done and the lane codes are kept.
+A sleep is taken through two flip-flops. The logic then drops obuf_en, preset, line_en, pfd_en, fld_en and cp_en on one clk8 edge and bias_en on the next, so the bias and linebias stay up until the line, the pump and the buffers are off. `stop` rises on the falling edge of clk8 that follows, half a cycle after bias_en falls. `stop` closes refbuf's gate, so clk8 stops low. When sleep falls, `stop` clears at once without a clock, and the logic wakes through the sequence above when clk8 returns. A sleep that arrives during calibration is taken when calibration ends. A sleep that arrives while a window flag is being counted waits until the flag drops or its move is committed (band changed or calibration requested, with preset raised), so the move is never lost and the wake continues from it. Band, trims, sect_fail, cal_done and the lane codes are kept.
 
 ### Reference loss
 
