@@ -14,18 +14,26 @@ from propel import bench, kit, measure, spice, tuning  # noqa: E402
 
 FREF = 500e6
 BANDS = range(4)
-POINTS = (0.5, None, 1.2)
+# control points across the window, None standing for vcal; the local gain at each comes from its neighbours
+POINTS = (0.5, 0.6, 0.7, None, 1.0, 1.1, 1.2)
 STEP = 40e-12
 LINE_BLOCKS = ("section", "endcell", "linebias", "line")
 
 # each band runs near the rates it locks to, so the line sees the edge spacing of its own operation
 BAND_RATES = (300e6, 450e6, 550e6, 650e6)
 
-# a run covers a settling edge and then one falling and one rising edge, each followed to t12
+# a run covers a settling edge and then one rising and one falling edge, each followed to t12, and stops once
+# both are there; RUN_PERIODS is the longest a run may take
 RUN_PERIODS = 2.75
+FIRST_STOP = 1.5
+STOP_MARGIN = 20e-12
+SAVED = ["lin", "t4", "t8", "t12"]
+CURRENTS = {"iline": "vline#branch", "icp": "vicp#branch"}
 TAPS = ["lin"] + [f"t{k}" for k in range(1, 14)]
 RATES = (400e6, 500e6, 600e6)
 EXTREMES = (-40.0, 105.0)
+# the temperature runs ask only whether a band reaches T, so the window's ends and vcal will do
+REACH_POINTS = (0.5, None, 1.2)
 
 # vcal of the bias block at each corner, from its bench
 VCAL = {"tt": 0.855, "ss": 0.831, "ff": 0.874}
@@ -91,22 +99,11 @@ def vcal(corner):
     return VCAL.get(corner.name, VCAL.get(corner.process, VCAL["tt"]))
 
 
-def control(corner, bands, points, name):
+def session_lines():
     # the whole line's operating point always ends in gmin stepping, so every run goes there at once
-    lines = [".options method=trap klu noopiter", ".control"]
-    for band in bands:
-        period = 1 / BAND_RATES[band]
-        lines.append(f"alter vband0 dc = {corner.vdd if band & 1 else 0}")
-        lines.append(f"alter vband1 dc = {corner.vdd if band & 2 else 0}")
-        lines.append(f"alter @vref[pulse] = [ 0 {corner.vdd} {period / 4:.5g} 40p 40p {period / 2 - 40e-12:.5g} "
-                     f"{period:.5g} ]")
-        for index, vctrl in enumerate(points):
-            lines.append(f"alter vvctrl dc = {vctrl:.4f}")
-            lines.append(f"tran {STEP:.3g} {RUN_PERIODS * period:.5g}")
-            lines.append(f"wrdata {name}{band}_{index}.txt v(lin) v(t4) v(t8) v(t12) i(vline) i(vicp)")
-            lines.append("destroy all")
-    lines.append(".endc")
-    return lines
+    longest = RUN_PERIODS / min(BAND_RATES)
+    saved = [f"v({node})" for node in SAVED] + [f"i({name.split('#')[0]})" for name in CURRENTS.values()]
+    return [".options method=trap klu noopiter", f".save {' '.join(saved)}", f".tran {STEP:.3g} {longest:.5g}"]
 
 
 def line_delay(data, level, start):
@@ -152,51 +149,85 @@ class Curves:
         return self.table[band]
 
 
+def vectors(run):
+    data = {"time": run.vector("time")} | {node: run.vector(node) for node in SAVED}
+    return data | {name: run.vector(vector) for name, vector in CURRENTS.items()}
+
+
+def point_run(run, corner, period, stop):
+    """Restart the line from its operating point at the present vctrl and run it until the rising and falling
+    edges after the settling edge have both reached t12, or to stop. Returns the data and (D, spread), with
+    the MeasureError of the last look when the edges did not arrive in time."""
+    level, start = corner.vdd / 2, period / 2
+    run.restart(FIRST_STOP * period, step=STEP, limit=STEP, stop=stop)
+    while True:
+        data = vectors(run)
+        try:
+            return data, line_delay(data, level, start)
+        except measure.MeasureError as error:
+            if run.time >= stop * (1 - 1e-9):
+                return data, error
+
+        # the falling edge follows the rising one by half a period, with about the rising edge's delay
+        guess = run.time + period / 8
+        rising = measure.crossings(data["time"], data["lin"], level, "rise")
+        rising = rising[rising > start]
+        if rising.size:
+            arrived = measure.following(rising[:1], measure.crossings(data["time"], data["t12"], level, "rise"))
+            if np.isfinite(arrived[0]):
+                guess = max(guess, arrived[0] + period / 2 + STOP_MARGIN)
+        run.advance(min(guess, stop))
+
+
 def curves(corner, folder, seed=None, log=None, bands=BANDS, points=None, name="band", netlists=None, slow_end=False):
-    """Line delay D against vctrl in each band at trims mid code, from one ngspice run.
+    """Line delay D against vctrl in each band at trims mid code, each point a short run in one ngspice session.
 
     With slow_end, a band whose edges do not reach t12 within the run at the lowest vctrl is given D = inf
     there, because the line is slower than the window; anywhere else a lost edge still stops the bench."""
     folder = spice.folder(folder)
     centre = vcal(corner)
-    points = np.array([centre if point is None else point for point in (points if points is not None else POINTS)])
-    body = [f".include {kit.ROOT / 'spice' / 'line.sp'}"] + testbench(corner, vctrl=centre) \
-        + control(corner, bands, points, name)
+    points = np.array(sorted(centre if point is None else point for point in (points if points is not None else POINTS)))
+    body = [f".include {kit.ROOT / 'spice' / 'line.sp'}"] + testbench(corner, vctrl=centre) + session_lines()
     deck = spice.deck(f"propel bands at {corner.name}", corner, "\n".join(body), blocks=blocks(), seed=seed)
-    _, _, cpu = spice.run(private_netlists(deck, netlists), folder, name, minutes=60)
     note = log or (lambda text: bench.note(folder, text))
+    started = bench.cpu_seconds()
 
     table, current, pump = {}, {}, {}
-    for band in bands:
-        period = 1 / BAND_RATES[band]
-        start = period / 2
-        delays, currents, references = [], [], []
-        for index, vctrl in enumerate(points):
-            data = spice.wrdata(folder / f"{name}{band}_{index}.txt", ["lin", "t4", "t8", "t12", "iline", "icp"],
-                                stop=RUN_PERIODS * period)
-            try:
-                delay, spread = line_delay(data, corner.vdd / 2, start)
-            except measure.MeasureError as error:
-                if not (slow_end and vctrl == points.min()):
-                    raise
-                delay, spread = np.inf, np.nan
-                note(f"band {band} vctrl {vctrl:.3f} V: slower than the run's window ({error})")
-            window = data["time"] > start
-            currents.append(-float(np.mean(data["iline"][window])))
-            references.append(float(np.mean(data["icp"][window])))
-            if np.isfinite(delay):
-                note(f"band {band} vctrl {vctrl:.3f} V: D {delay * 1e12:.1f} ps, spread {spread * 1e12:.1f} ps, "
-                     f"line current {currents[-1] * 1e6:.1f} uA at {BAND_RATES[band] / 1e6:g} MHz, "
-                     f"icp {references[-1] * 1e6:.1f} uA")
-            delays.append(delay)
-        table[band] = (points.copy(), np.asarray(delays))
-        current[band] = np.asarray(currents)
-        pump[band] = np.asarray(references)
-    return Curves(table, current, pump, cpu)
+    with spice.Session(private_netlists(deck, netlists), folder, name) as run:
+        for band in bands:
+            period = 1 / BAND_RATES[band]
+            start = period / 2
+            run.alter("vband0", corner.vdd if band & 1 else 0)
+            run.alter("vband1", corner.vdd if band & 2 else 0)
+            run.command(f"alter @vref[pulse] = [ 0 {corner.vdd} {period / 4:.5g} 40p 40p {period / 2 - 40e-12:.5g} "
+                        f"{period:.5g} ]")
+            delays, currents, references = [], [], []
+            for vctrl in points:
+                run.alter("vvctrl", vctrl)
+                data, found = point_run(run, corner, period, RUN_PERIODS * period)
+                if isinstance(found, measure.MeasureError):
+                    if not (slow_end and vctrl == points.min()):
+                        raise found
+                    note(f"band {band} vctrl {vctrl:.3f} V: slower than the run's window ({found})")
+                    found = (np.inf, np.nan)
+                delay, spread = found
+                # currents over one whole period, which every run covers
+                window = (data["time"] > start) & (data["time"] <= start + period)
+                currents.append(-float(np.mean(data["iline"][window])))
+                references.append(float(np.mean(data["icp"][window])))
+                if np.isfinite(delay):
+                    note(f"band {band} vctrl {vctrl:.3f} V: D {delay * 1e12:.1f} ps, spread {spread * 1e12:.1f} ps, "
+                         f"line current {currents[-1] * 1e6:.1f} uA at {BAND_RATES[band] / 1e6:g} MHz, "
+                         f"icp {references[-1] * 1e6:.1f} uA, run to {run.time * 1e9:.3f} ns")
+                delays.append(delay)
+            table[band] = (points.copy(), np.asarray(delays))
+            current[band] = np.asarray(currents)
+            pump[band] = np.asarray(references)
+    return Curves(table, current, pump, bench.cpu_seconds() - started)
 
 
 def ranges(table, centre):
-    """(low, high) frequency of each band where its gain holds a third of the gain at vcal."""
+    """(low, high) frequency of each band where its local gain holds a third of the gain at vcal."""
     return {band: tuning.band_range(vctrl, delay, centre) for band, (vctrl, delay) in table.items()}
 
 
@@ -239,7 +270,8 @@ def temperature(options, folder):
         found = {}
         for temp in EXTREMES:
             corner = dataclasses.replace(base, name=f"{process}{temp:+.0f}", temp=temp)
-            result = curves(corner, folder / corner.name, name="band", netlists=options.netlists, slow_end=True)
+            result = curves(corner, folder / corner.name, name="band", points=REACH_POINTS, netlists=options.netlists,
+                            slow_end=True)
             cpu += result.cpu
             found[temp] = (corner, result.table)
         for fref in RATES:
@@ -271,17 +303,24 @@ def main():
         centre = vcal(corner)
         spans = ranges(result.table, centre)
         shares = [tuning.overlap(spans[band], spans[band + 1]) for band in list(BANDS)[:-1]]
+        worst_band, top_ratio = tuning.worst_top_gain(result.table, centre)
     except (spice.SimulationError, measure.MeasureError, tuning.TuningError, kit.KitError) as error:
         raise SystemExit(f"bands: {error}")
 
     bench.note(folder, f"cpu time: {result.cpu:.0f} s")
     for band, (vctrl, delay) in result.table.items():
         low, high = spans[band]
-        gain = tuning.gain_at(vctrl, delay, centre)
-        bench.note(folder, f"band {band}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz, K_D at vcal {centre} V "
-                           f"{abs(gain) * 1e9:.3f} ns/V, gain at the ends over vcal "
-                           f"{tuning.end_gain_ratio(vctrl, delay, centre):.2f}, icp at vcal "
+        slope = tuning.local_gains(vctrl, delay)
+        centre_gain = np.interp(centre, vctrl, slope)
+        bench.note(folder, f"band {band} local gain dD/dvctrl (ns/V) and its share of the gain at vcal: "
+                   + ", ".join(f"{value * 1e9:.3f} ({value / centre_gain:.2f}) at {point:.3f} V"
+                               for point, value in zip(vctrl, slope)))
+        bench.note(folder, f"band {band}: {low / 1e6:.1f} to {high / 1e6:.1f} MHz where the gain keeps a third of "
+                           f"its value at vcal, {1e-6 / delay.max():.1f} to {1e-6 / delay.min():.1f} MHz over the window, "
+                           f"K_D at vcal {centre} V {abs(centre_gain) * 1e9:.3f} ns/V, gain at 1.2 V over vcal "
+                           f"{tuning.top_gain_ratio(vctrl, delay, centre):.2f}, icp at vcal "
                            f"{np.interp(centre, vctrl, result.pump[band]) * 1e6:.1f} uA")
+    bench.note(folder, f"flattest top: band {worst_band}")
     for band, share in enumerate(shares):
         bench.note(folder, f"overlap of bands {band} and {band + 1}: {share:.1%}")
     if seed is None:
@@ -292,6 +331,7 @@ def main():
     bench.figure("f_low_mhz", min(low for low, _ in spans.values()) / 1e6)
     bench.figure("f_high_mhz", max(high for _, high in spans.values()) / 1e6)
     bench.figure("overlap_pct", 100 * min(shares))
+    bench.figure("top_gain_ratio", top_ratio)
     bench.report_cpu(folder)
 
 

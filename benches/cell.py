@@ -34,6 +34,11 @@ RING_SETTLE = 0.8e-9
 RING_LENGTH = 0.65
 RING_MARGIN = 0.1e-9
 
+# the fastest band's rings at the top of the window run in the window of the running band's ring at 1.2 V,
+# which is slower, so it holds more of their periods
+TOP_BAND = 3
+TOP_POINT = 2
+
 # code 8 is the running line at vcal, cut to the length of a trim run, which ends when the second lin edge
 # after half a period has reached t12
 TRIM_CODES = (7, 8, 9)
@@ -122,7 +127,7 @@ def follow(level, start):
     return lines + ["let lined = edge12 - edge0"]
 
 
-def control(corner, vcal, slow_band=None):
+def control(corner, vcal, band, slow_band=None):
     period = 1 / FREF
     points = [vcal if point is None else point for point in POINTS]
     # the whole line's operating point always ends in gmin stepping, so every run goes there at once
@@ -161,6 +166,21 @@ def control(corner, vcal, slow_band=None):
                       f"wrdata ring{index}_{section}.txt " + " ".join(f"v({tap})" for tap in ring_taps(section)),
                       "destroy all",
                       f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {FAR} 50p 50p {FAR} {FAR} ]"]
+
+    # the fastest band's rings at the top of the window, trims at mid code
+    lines += [f"alter vband0 dc = {corner.vdd if TOP_BAND & 1 else 0}",
+              f"alter vband1 dc = {corner.vdd if TOP_BAND & 2 else 0}",
+              f"alter vvctrl dc = {points[TOP_POINT]:.4f}"]
+    for section in range(4):
+        parked = corner.vdd if section % 2 else 0
+        lines += [f"alter @vref[pulse] = [ {parked} {parked} {FAR} 40p 40p {period / 2:.5g} {period:.5g} ]",
+                  f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {RING_START:.5g} 50p 50p {FAR} {FAR} ]",
+                  f"tran {STEP:.3g} $ringstop{TOP_POINT}",
+                  f"wrdata top_{section}.txt " + " ".join(f"v({tap})" for tap in ring_taps(section)),
+                  "destroy all",
+                  f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {FAR} 50p 50p {FAR} {FAR} ]"]
+    lines += [f"alter vband0 dc = {corner.vdd if band & 1 else 0}",
+              f"alter vband1 dc = {corner.vdd if band & 2 else 0}"]
 
     # every section at one trim code, running line at vcal
     lines += [f"alter vvctrl dc = {vcal:.4f}", reference(corner, period)]
@@ -219,17 +239,17 @@ def section_delays(rise, fall):
     return both.reshape(4, 3).sum(axis=1)
 
 
-def ring_halves(folder, index, level, stop):
+def ring_halves(folder, name, level, stop):
     """Half period of each section's ring, from its own run."""
     halves = []
     for section in range(4):
         taps = ring_taps(section)
-        data = spice.wrdata(folder / f"ring{index}_{section}.txt", taps, stop=stop)
+        data = spice.wrdata(folder / f"{name}_{section}.txt", taps, stop=stop)
         try:
             halves.append(tuning.ring_half_period(data["time"], [data[tap] for tap in taps], level,
                                                   RING_START + RING_SETTLE))
         except tuning.TuningError as error:
-            raise measure.MeasureError(f"section {section} at point {index}: {error}") from error
+            raise measure.MeasureError(f"section {section} in the {name} rings: {error}") from error
     return np.array(halves)
 
 
@@ -281,7 +301,7 @@ def run(options, corner, vcal, level, note, folder, seed):
     """Every figure of the bench from one ngspice run, as {name: value}."""
     slow_band = None if options.no_supply else options.slow_band
     body = [f".include {kit.ROOT / 'spice' / 'line.sp'}"] + testbench(corner, options.band, vcal) \
-        + control(corner, vcal, slow_band)
+        + control(corner, vcal, options.band, slow_band)
     deck = spice.deck(f"propel line block at {corner.name}", corner, "\n".join(body),
                       blocks=bands.blocks() + ["lf"], seed=seed)
     _, values, _ = spice.run(bands.private_netlists(deck, options.netlists), folder, "cell", minutes=30)
@@ -325,7 +345,7 @@ def run(options, corner, vcal, level, note, folder, seed):
         stop = values.get(f"ringstop{index}")
         if stop is None:
             raise measure.MeasureError(f"the line run at {points[index]:.3f} V printed no ring window")
-        halves.append(ring_halves(folder, index, level, stop))
+        halves.append(ring_halves(folder, f"ring{index}", level, stop))
         ratio = halves[-1] / sections[index]
         note(f"vctrl {points[index]:.3f} V: ring half periods (ps) "
              + " ".join(f"{value * 1e12:.1f}" for value in halves[-1])
@@ -336,6 +356,13 @@ def run(options, corner, vcal, level, note, folder, seed):
          f"rings {ring_line.max() / ring_line.min() - 1:.1%}")
     figures["ring_match_pct"] = 100 * match
     figures["ring_spread_pct"] = 100 * spread
+
+    # fastest band at the top of the window
+    top = ring_halves(folder, "top", level, values[f"ringstop{TOP_POINT}"])
+    figures["ring_top_mhz"] = tuning.ring_top(top) / 1e6
+    note(f"band {TOP_BAND} at vctrl {points[TOP_POINT]:.3f} V, trims at mid code: ring half periods (ps) "
+         + " ".join(f"{value * 1e12:.1f}" for value in top) + ", rings at "
+         + " ".join(f"{1e-6 / (2 * value):.0f}" for value in top) + " MHz")
 
     # trims
     trims = []

@@ -340,7 +340,7 @@ def displacement(corner, folder, period, data, window):
     if abs(fit.drift) > DRIFT_LIMIT:
         raise BenchError(f"the displacement drifts {fit.drift * 1e12:+.1f} ps over the window beside the tone and "
                          f"the decay, beyond {DRIFT_LIMIT * 1e12:g} ps, so the bias rails had not settled")
-    return float(np.ptp(fit.corrected)), 1 + held_error / period
+    return float(np.ptp(fit.corrected)), 1 + held_error / period, 2 * fit.amplitude
 
 
 def main():
@@ -372,10 +372,18 @@ def main():
         started = bench.cpu_seconds()
         data, window = ripple_run(run, corner, folder, period, vctrl)
         bench.note(folder, f"ripple run: cpu {bench.cpu_seconds() - started:.0f} s")
-    peak_to_peak, ratio = displacement(corner, folder, period, data, window)
+    peak_to_peak, ratio, fundamental = displacement(corner, folder, period, data, window)
+
+    # sensitivity that the displacement implies, at the held line's own D
+    delay = ratio * period
+    sensitivity = supply.ripple_sensitivity(peak_to_peak, delay, RIPPLE_PEAK, corner.vdd)
+    bench.note(folder, f"sensitivity at {RIPPLE_HZ / 1e6:g} MHz: {sensitivity:.3f} from the displacement, "
+                       f"{supply.ripple_sensitivity(fundamental, delay, RIPPLE_PEAK, corner.vdd):.3f} from its "
+                       f"{RIPPLE_HZ / 1e6:g} MHz tone alone, D {delay * 1e12:.1f} ps")
 
     bench.figure("displacement_pp_ps", peak_to_peak * 1e12)
     bench.figure("line_ratio", ratio)
+    bench.figure("sensitivity_25mhz", sensitivity)
     bench.report_cpu(folder)
 
 

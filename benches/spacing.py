@@ -269,6 +269,7 @@ def main():
     options = bench.arguments("Section calibration and tap spacing at one corner, rate and mismatch sample.").parse_args()
     corner, fref, seed, folder = bench.setup("spacing", options)
     period = 1 / fref
+    bench.note(folder, f"{corner.name}, {fref / 1e6:g} MHz, " + ("nominal devices" if seed is None else f"mismatch sample {seed}"))
 
     # every window is a new transient of one circuit, so every figure comes from one mismatch sample
     with session(corner, fref, seed, folder, period) as run:
@@ -368,6 +369,10 @@ def main():
 
     bench.figure("untrimmed_ps", 1e12 * np.max(np.abs(results["untrimmed"][1])))
     bench.figure("trimmed_ps", 1e12 * np.max(np.abs(results["trimmed"][1])))
+
+    # a run without a seed has nominal devices, at whatever corner it runs
+    if seed is None:
+        bench.figure("nominal_ps", 1e12 * np.max(np.abs(results["trimmed"][1])))
     bench.figure("outputs_ps", 1e12 * worst.worst)
     bench.figure("ring_match_pct", 100 * np.max(np.abs(match)))
     bench.figure("band", result.band)

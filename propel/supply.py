@@ -75,6 +75,23 @@ def displacement(reference, output, period, start, cycles):
     return Displacement(deviation, float(np.ptp(deviation)))
 
 
+def ripple_sensitivity(peak_to_peak, delay, ripple_peak, vdd):
+    """Normalised supply sensitivity (dD/D)/(dV/V) implied by the last tap's peak-to-peak displacement under a
+    sine of ripple_peak on a supply of vdd, with the line at delay.
+
+    The last tap's edge lags its reference edge by D, so a sine of amplitude dV on the supply moves it by a sine
+    of amplitude S D dV / V and the displacement is twice that: S = (peak_to_peak / 2 / D) / (dV / V). The
+    magnitude is taken, as for the static figure.
+    """
+    values = {"the displacement": peak_to_peak, "the line delay": delay, "the ripple": ripple_peak, "the supply": vdd}
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise SupplyError(f"{name} is not a number: {value!r}")
+        if not math.isfinite(value) or value < 0 or (value == 0 and name != "the displacement"):
+            raise SupplyError(f"{name} must be a positive number, not {value!r}")
+    return float(peak_to_peak / 2 / delay) / float(ripple_peak / vdd)
+
+
 def tone(deviation, period, frequency):
     """Amplitude and phase (rad) of the sine at `frequency` that best fits a per-cycle deviation."""
     deviation = np.asarray(deviation, dtype=float)

@@ -67,19 +67,34 @@ def end_gain_ratio(vctrl, delay, vcal):
     return float(min(slope[0], slope[-1]) / centre)
 
 
-def band_range(vctrl, delay, vcal, share=GAIN_SHARE):
-    """(lowest, highest) frequency 1/D that a band reaches where its gain is at least share of the gain at vcal.
+def local_gains(vctrl, delay):
+    """dD/dvctrl at each control point: central differences inside, second order one-sided at the two ends.
 
-    The usable span is the run of control points around vcal whose gain keeps that share, so a dead end of the
-    window is left out of the band.
+    An end point's gain is then its own, where the chord to its neighbour would read the gain half a step in
+    and so hide a top that flattens towards the end of the window.
     """
     vctrl, delay = _curve(vctrl, delay)
-    centre = abs(gain_at(vctrl, delay, vcal))
+    return np.gradient(delay, vctrl, edge_order=2)
+
+
+def band_range(vctrl, delay, vcal, share=GAIN_SHARE):
+    """(lowest, highest) frequency 1/D that a band reaches where its local gain is at least share of the gain
+    at vcal.
+
+    The usable span is the run of control points around vcal whose gain keeps that share. Past its last point
+    the gain is taken as linear in vctrl up to the next point, and the span ends where it meets the share,
+    so a dead end of the window is left out of the band.
+    """
+    vctrl, delay = _curve(vctrl, delay)
+    vcal = _at(vcal, "vcal", vctrl[0], vctrl[-1])
+    slope = np.abs(local_gains(vctrl, delay))
+    centre = float(np.interp(vcal, vctrl, slope))
     if centre == 0:
         raise TuningError("the line delay does not move at vcal")
     if np.any(np.diff(delay) >= 0):
         raise TuningError("the line delay does not fall as vctrl rises")
-    good = np.abs(gains(vctrl, delay)) >= share * centre
+    floor = share * centre
+    good = slope >= floor
     middle = int(np.searchsorted(vctrl, vcal))
     low = high = min(middle, vctrl.size - 1)
     if not good[low]:
@@ -90,7 +105,47 @@ def band_range(vctrl, delay, vcal, share=GAIN_SHARE):
         low -= 1
     while high < vctrl.size - 1 and good[high + 1]:
         high += 1
-    return 1 / float(delay[low]), 1 / float(delay[high])
+
+    def end(kept, outside):
+        if outside not in range(vctrl.size):
+            return float(delay[kept])
+        fraction = (slope[kept] - floor) / (slope[kept] - slope[outside])
+        return float(delay[kept] + fraction * (delay[outside] - delay[kept]))
+
+    return 1 / end(low, low - 1), 1 / end(high, high + 1)
+
+
+def top_gain_ratio(vctrl, delay, vcal):
+    """Local gain at the fast end of the curve (its highest vctrl) over the local gain at vcal, as magnitudes."""
+    vctrl, delay = _curve(vctrl, delay)
+    vcal = _at(vcal, "vcal", vctrl[0], vctrl[-1])
+    slope = np.abs(local_gains(vctrl, delay))
+    centre = float(np.interp(vcal, vctrl, slope))
+    if centre == 0:
+        raise TuningError("the line delay does not move at vcal")
+    return float(slope[-1] / centre)
+
+
+def worst_top_gain(curves, vcal):
+    """(band, ratio) of the band whose top_gain_ratio is least, from {band: (vctrl, delay)}."""
+    if not curves:
+        raise TuningError("no band was measured")
+    found = {band: top_gain_ratio(vctrl, delay, vcal) for band, (vctrl, delay) in dict(curves).items()}
+    band = min(found, key=lambda key: (found[key], key))
+    return band, found[band]
+
+
+def ring_top(half_periods):
+    """Lowest ring frequency over the sections, 1 / (2 h) of the longest half period h."""
+    try:
+        halves = np.asarray(half_periods, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise TuningError(f"ring half periods must be numbers: {error}") from error
+    if halves.ndim != 1 or halves.size == 0:
+        raise TuningError(f"ring half periods must be a list of sections, not {half_periods!r}")
+    if not np.all(np.isfinite(halves)) or np.any(halves <= 0):
+        raise TuningError("ring half periods must be positive numbers")
+    return float(1 / (2 * halves.max()))
 
 
 def overlap(first, second):

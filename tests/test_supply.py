@@ -352,3 +352,31 @@ def test_settled_refuses_garbled_input():
         supply.settled(times, np.full(7, np.nan), [5e-9])
     with pytest.raises(supply.SupplyError, match="positive"):
         supply.settled(times, times, [-5e-9])
+
+
+# sensitivity implied by a displacement: 160.8 ps peak-to-peak at D = 2.5 ns under 30 mV on 1.8 V is
+# (80.4 / 2500) / (0.03 / 1.8) = 1.9296
+
+def test_ripple_sensitivity_known_answer():
+    assert supply.ripple_sensitivity(160.8e-12, 2.5e-9, 0.03, 1.8) == pytest.approx(1.9296, rel=1e-6)
+    assert supply.ripple_sensitivity(50e-12, 2.5e-9, 0.03, 1.8) == pytest.approx(0.6, rel=1e-6)
+
+
+def test_ripple_sensitivity_scales_the_right_way():
+    # twice the displacement, or half the delay or half the ripple, doubles it
+    base = supply.ripple_sensitivity(100e-12, 2e-9, 0.03, 1.71)
+    assert supply.ripple_sensitivity(200e-12, 2e-9, 0.03, 1.71) == pytest.approx(2 * base)
+    assert supply.ripple_sensitivity(100e-12, 1e-9, 0.03, 1.71) == pytest.approx(2 * base)
+    assert supply.ripple_sensitivity(100e-12, 2e-9, 0.015, 1.71) == pytest.approx(2 * base)
+    assert supply.ripple_sensitivity(100e-12, 2e-9, 0.03, 3.42) == pytest.approx(2 * base)
+    assert supply.ripple_sensitivity(0.0, 2e-9, 0.03, 1.71) == 0
+
+
+@pytest.mark.parametrize("values", [
+    (-100e-12, 2e-9, 0.03, 1.8), (100e-12, 0.0, 0.03, 1.8), (100e-12, 2e-9, 0.0, 1.8), (100e-12, 2e-9, 0.03, -1.8),
+    (float("nan"), 2e-9, 0.03, 1.8), (100e-12, float("inf"), 0.03, 1.8), ("100p", 2e-9, 0.03, 1.8),
+    (None, 2e-9, 0.03, 1.8), (100e-12, 2e-9, True, 1.8),
+])
+def test_ripple_sensitivity_refuses_garbled_input(values):
+    with pytest.raises(supply.SupplyError):
+        supply.ripple_sensitivity(*values)

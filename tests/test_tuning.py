@@ -50,12 +50,68 @@ def test_band_range_of_an_exponential():
     assert high == pytest.approx(1 / (2.5e-9 * math.exp(-0.7)), rel=1e-9)
 
 
-def test_band_range_leaves_out_a_dead_end():
-    vctrl = np.array([0.5, 0.6, 0.7, 0.85, 1.0, 1.2])
-    delay = np.array([2.52, 2.51, 2.50, 2.20, 2.00, 1.80]) * 1e-9
-    low, high = tuning.band_range(vctrl, delay, 0.85)
-    assert low == pytest.approx(1 / 2.50e-9)
-    assert high == pytest.approx(1 / 1.80e-9)
+# a knee from a gain of 1 ns/V to 0.1 ns/V on a 0.1 V grid: the central gain at the knee is 0.55 ns/V, so the
+# span ends (0.55 - 1/3) / 0.45 of the way to the next point
+
+KNEE = (0.55 - 1 / 3) / 0.45
+
+
+def knee(at, steep_below):
+    vctrl = np.round(np.arange(0.5, 1.21, 0.1), 3)
+    steep = np.where(vctrl <= at if steep_below else vctrl >= at, 1.0, 0.1)
+    delay = 2.0 - np.concatenate([[0], np.cumsum(np.diff(vctrl) * (steep[1:] if steep_below else steep[:-1]))])
+    return vctrl, delay * 1e-9
+
+
+def test_band_range_ends_inside_a_flat_top():
+    vctrl, delay = knee(0.9, True)
+    low, high = tuning.band_range(vctrl, delay, 0.7)
+    assert low == pytest.approx(1 / 2.0e-9)
+    assert high == pytest.approx(1 / ((1.6 - KNEE * 0.01) * 1e-9))
+
+
+def test_band_range_ends_inside_a_flat_bottom():
+    vctrl, delay = knee(0.8, False)
+    assert delay[3] == pytest.approx(1.97e-9) and delay[-1] == pytest.approx(1.57e-9)
+    low, high = tuning.band_range(vctrl, delay, 1.0)
+    assert low == pytest.approx(1 / ((1.97 + KNEE * 0.01) * 1e-9))
+    assert high == pytest.approx(1 / 1.57e-9)
+
+
+def test_top_gain_ratio_of_a_quadratic():
+    # dD/dv = -2 + 2 (v - 0.5) ns/V, -1.3 at 0.85 V and -0.6 at 1.2 V, which the local gains give exactly
+    vctrl = np.sort(np.append(np.round(np.arange(0.5, 1.21, 0.1), 3), 0.85))
+    x = vctrl - 0.5
+    delay = (2.0 - 2.0 * x + x ** 2) * 1e-9
+    assert tuning.top_gain_ratio(vctrl, delay, 0.85) == pytest.approx(0.6 / 1.3, rel=1e-6)
+    assert tuning.local_gains(vctrl, delay)[-1] == pytest.approx(-0.6e-9, rel=1e-6)
+
+
+def test_top_gain_ratio_of_a_ramp():
+    vctrl, delay, charge, floor, slope = ramp(np.round(np.arange(0.5, 1.21, 0.1), 3))
+    expected = ((floor + slope * 0.8) / (floor + slope * 1.2)) ** 2
+    assert tuning.top_gain_ratio(vctrl, delay, 0.8) == pytest.approx(expected, rel=0.03)
+
+
+def test_worst_top_gain_in_both_orders():
+    flat = knee(0.9, True)
+    steep = knee(0.8, False)
+    assert tuning.worst_top_gain({0: steep, 3: flat}, 0.7) == (3, pytest.approx(0.1))
+    assert tuning.worst_top_gain({0: flat, 3: steep}, 0.7) == (0, pytest.approx(0.1))
+    with pytest.raises(tuning.TuningError):
+        tuning.worst_top_gain({}, 0.7)
+
+
+def test_ring_top_is_the_slowest_section_in_either_order():
+    halves = np.array([0.40, 0.41, 0.39, 0.40]) * 1e-9
+    assert tuning.ring_top(halves) == pytest.approx(1 / 0.82e-9)
+    assert tuning.ring_top(halves[::-1]) == pytest.approx(1 / 0.82e-9)
+
+
+@pytest.mark.parametrize("halves", [[], [0.4e-9, float("nan")], [0.4e-9, -0.4e-9], [[0.4e-9]], ["0.4n"], None])
+def test_ring_top_refuses_garbled_input(halves):
+    with pytest.raises(tuning.TuningError):
+        tuning.ring_top(halves)
 
 
 def test_overlap_in_both_orders_and_a_gap():
