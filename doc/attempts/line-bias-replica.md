@@ -43,6 +43,87 @@ The supply share makes the sensitivity worse, not better. The kept line already 
 
 The replica does not hold rise and fall together. At band 1 the rise is 4 to 16 ps faster than the fall, much as before. At band 0 and 0.6 V the first and third cells rise 38 to 91 ps slower than they fall. In band 0 the trim legs at code 8 are about a third of each cell's leg width, and their PMOS to NMOS width ratio is 2 where the driven legs and the replica have 3, so a replica of the driven legs sets the wrong PMOS current where the trim legs weigh most. The old diode replica at its own gate voltage hid part of this. A replica that includes the trim legs in their mid-code ratio, or trim legs with the driven legs' ratio, is the next step, together with the negative supply share.
 
+## Attempt 5, the whole benches on a candidate netlist
+
+Attempt 4 was trimmed for power (control stage at 10 kΩ into a 1:3 PMOS mirror, the replica and the amplifier's tail halved, a 400 kΩ reference divider, the floor at 30 kΩ, the pump copy 3/0.3 µm so icp stays near 23 µA at vcal) and put in place of linebias in a private worktree. The cell and bands benches then ran at tt, ss and ff (schematic, `python3 benches/cell.py` and `benches/bands.py` with their own headers).
+
+| Figure | tt | ss | ff | Kept netlist (sign-off run) |
+|---|---|---|---|---|
+| Pole, band 1 at vcal, lower rail | 124.1 MHz | 109.0 MHz | 101.2 MHz | 16.3, 19.5, 20.1 MHz |
+| vbn pole at 0.5 V, band 0 (AC deck) | 42.0 MHz | 45.6 MHz | 40.8 MHz | |
+| Worst rise less fall, band 1 | 14.6 ps | 32.8 ps | 35.5 ps | 11.9, 32.8, 35.3 ps |
+| Ring against its section | 12.8 % | no figure | no figure | 10.2, 5.6, 17.9 % |
+| Gain at the window's ends over vcal | 0.56 | | | 0.55, 0.60, 0.57 |
+| Supply sensitivity (cell bench) | 0.547 | no figure | no figure | 0.349, 1.32, 0.80 |
+| Ring of band 3 at 1.2 V | 1608 MHz | | | |
+| Lowest lockable reference | 275.3 MHz | 225.8 MHz | 350.6 MHz | 300, 265, 356 MHz |
+| Highest lockable reference | 796.7 MHz | 594.9 MHz | 1083.4 MHz | 811, 607, 1093 MHz |
+| Least band overlap | 15.3 % | 9.8 % | 25.1 % | 30.0, 17.6, 40.7 % |
+| Quiet linebias current, band 1 at vcal | 153 µA | | | 134 µA |
+
+At ss the cell bench stopped because band 0 spans 2.578 to 3.271 ns and no longer reaches 400 MHz, and at ff because a ring's periods after 0.9 ns still spread by 0.31 %. Band 3 at ss runs from 1836 to 1676 ps over the whole window while its current rises by 42 %, so it is held by its core devices and more bias current buys little.
+
+The candidate meets the pole at every corner, but it would lose lock_high (594.9 against 600 MHz) and band_overlap (9.8 against 10 %) at ss, and the benches that time rings (cell, spacing, counter and the model's fit) read their windows within about a nanosecond of a ring's start, which suited rails that barely moved in that time. With rails at 100 MHz a ring's start moves them with a time constant near 1.5 ns, so those windows must move later before the candidate can be judged. It was therefore not put into the line. The candidate netlist is kept here so that the next attempt starts from it.
+
+```
+.subckt linebias vctrl en vbn vbp icp vdd vss
+
+* enable
+Xienn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* vctrl to current
+Xvi pref vctrl vs vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide, conducts from below 0.5 V at ff and -40 C
+Xrvi vs ve vss sky130_fd_pr__res_high_po_0p35 l=11 $ about 10 kohm, sets the control gain
+Xvie ve en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpm vbn pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 times the control current into the vbn diode
+Xpoff pref en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* vbn, the nmos replica diode
+* its own conductance drives the rail, so it is fed directly and not through vbp
+Xdn dnd vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 0.45 mS against 0.7 pF of legs
+Xdne vbn en dnd vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, vbn leaves it only about 0.9 V of drive
+
+* floor current, keeps the slowest band running at the bottom of the window
+Xrs vdd rsx vss sky130_fd_pr__res_high_po_0p35 l=33 $ about 30 kohm
+Xrse rsx en vbn vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pmos replica held at vmid by the amplifier, so the pmos legs carry the nmos legs' current
+Xrn xp vbn rnd vss sky130_fd_pr__nfet_01v8 L=0.3 W=0.6 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ a quarter of the diode
+Xrne rnd en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrp xp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.8 ad=0.522 as=0.522 pd=3.98 ps=3.98 $ 3 times the nmos, as in the cells
+
+* reference for the replica, half of vdd so the replica's legs see equal drain voltages
+Xrm1 vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=220 $ about 200 kohm
+Xrm2 vmid rmx vss sky130_fd_pr__res_high_po_0p35 l=220
+Xrme rmx en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier, nmos pair into a pmos mirror, its output is the vbp rail
+* the rail's gate load is its compensation, and the replica gives it the gain that a diode lacks
+Xat atl atg vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xag atg atg vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xagr vdd agx vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 90 kohm, tail about 7 uA
+Xage agx enb atg vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa1 am xp atl vss sky130_fd_pr__nfet_01v8 L=0.3 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xa2 vbp vmid atl vss sky130_fd_pr__nfet_01v8 L=0.3 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xa3 am am vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xa4 vbp am vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pump reference
+Xcp cpd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xcpe cpd en icp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both types, because the pump can hold icp too high for an nmos alone
+Xcpf cpd enb icp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* off state
+* vbn goes to vdd and vbp to vss, so every cell is a plain inverter and the quiet line settles at the rails
+* the diode, the replica and the pump copy are opened meanwhile, or they would conduct from rail to rail
+Xoffn vbn en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoffp vbp enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoffa am en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends linebias
+```
+
 ## Not done
 
-The loop, spacing, ripple, cp, bias and vwin benches were not run on any of these netlists, and no attempt was run at ss or ff through the whole cell bench. The rebuilt bias was therefore not put into the line, and the line's rows stand as in the sign-off run.
+The loop, spacing, ripple, cp, bias and vwin benches were not run on any of these netlists, so the rebuilt bias is not in the line, and the line's rows stand as in the sign-off run.
