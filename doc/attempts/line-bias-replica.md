@@ -63,7 +63,44 @@ Attempt 4 was trimmed for power (control stage at 10 kΩ into a 1:3 PMOS mirror,
 
 At ss the cell bench stopped because band 0 spans 2.578 to 3.271 ns and no longer reaches 400 MHz, and at ff because a ring's periods after 0.9 ns still spread by 0.31 %. Band 3 at ss runs from 1836 to 1676 ps over the whole window while its current rises by 42 %, so it is held by its core devices and more bias current buys little.
 
-The candidate meets the pole at every corner, but it would lose lock_high (594.9 against 600 MHz) and band_overlap (9.8 against 10 %) at ss, and the benches that time rings (cell, spacing, counter and the model's fit) read their windows within about a nanosecond of a ring's start, which suited rails that barely moved in that time. With rails at 100 MHz a ring's start moves them with a time constant near 1.5 ns, so those windows must move later before the candidate can be judged. It was therefore not put into the line. The candidate netlist is kept here so that the next attempt starts from it.
+The candidate meets the pole at every corner, but it would lose lock_high (594.9 against 600 MHz) and band_overlap (9.8 against 10 %) at ss, and the benches that time rings (cell, spacing, counter and the model's fit) read their windows within about a nanosecond of a ring's start, which suited rails that barely moved in that time. With rails at 100 MHz a ring's start moves them with a time constant near 1.5 ns, so those windows must move later before the candidate can be judged. It was therefore not put into the line as it stood.
+
+## Attempts 6 to 8, every block bench on the candidate
+
+Attempt 6 widened the control stage's PMOS mirror (8 and 24 µm at 0.3 µm), because at ss and 1.2 V Xvi was left with 23 mV across it and the control gain collapsed, and put a real pole ahead of the rails: 10 kΩ of res_high_po from vctrl to Xvi's gate with a 4.4 × 4.4 µm MIM, which with the gate puts a pole near 200 MHz and the rails' first pole near 100 MHz at vcal. The cell bench's rings were read 3 ns after their start instead of 0.8 ns, because the faster rails settle over about 1.5 ns after a ring starts, and the ring in calibration runs for 64 T. Each bench then ran once at each corner it runs at in signoff, on the private netlist (schematic).
+
+| Bench | tt | ss | ff | Kept netlist |
+|---|---|---|---|---|
+| cell: pole, skew, ring match, gain at the ends, supply | 103.8 MHz, 12.4 ps, 11.0 %, 0.54, 0.51 | 90.0 MHz, 31.9 ps, 8.1 %, 0.62, 1.38 | 98.4 MHz, 34.4 ps, 17.3 %, 0.49, 0.18 | pole and skew pending, gain met |
+| cell: ring of band 3 at 1.2 V | 1622 MHz | 1213 MHz | 2201 MHz | |
+| bands: lowest, highest, overlap | 285.6 MHz, 808.9 MHz, 28.3 % | 232.6 MHz, 604.6 MHz, 28.0 % | 359.0 MHz, 1094.3 MHz, 34.5 % | met |
+| cp: match, start step | 0.60 %, 28.8 mV | 1.15 %, 17.8 mV | 0.40 %, 61.9 mV | start step 44.5 mV at ff |
+| bias: start-up | 44.7 ns | 51.4 ns | 32.4 ns | met |
+| vwin: window margin, railed error | 117 mV, 15.3 ps | 52.7 mV, 26.0 ps | 160 mV, 11.7 ps | met |
+| counter: count error | 0 | 0 | 0 | met |
+| pfd, buffers | reset 0.266 ns, paths −0.7 ps, obufi less obuf −1.7 ps | | | met |
+| standby | 408 µW | | | 0.067 µW |
+| model: jitter, relock, false locks, widest bandwidth, pole ratio | 4.24 ps, 138 T, 0, 29.1 MHz, 2.72 | | | jitter 2.54 ps |
+| loop, 500 MHz | stopped, see below | | | locks |
+
+Three faults came out of that run. In standby the amplifier's pair conducted from its mirror, held at vdd, through Xa1 and Xa2 into vbp, held at vss, because the reference divider's switch at the bottom let vmid rise to vdd. Moving the switch to the top, so vmid falls with en, closes that path. The loop deck's operating point, with the deck's initial conditions on the PFD, settled in a false state with vbn at 0.09 V and the enable inverter at mid-rail. A nodeset of vdd/2 on vbn and vbp avoids it, and the loop bench would need that nodeset. The model's jitter estimate rose from 2.54 to 4.24 ps at tt and 400 MHz, almost all of it from the bias path (4.03 ps), and the pump's start step at ff went over its 60 mV.
+
+Attempt 7 took the control stage back to 5 kΩ into a 1:1.5 mirror and the pole resistor to 3 kΩ with an 8 × 8 µm MIM. The model at tt gave 4.02 ps (bias path 3.84 ps), a widest bandwidth of 19.3 MHz and a pole ratio of 4.05. Attempt 8 added a 16 × 16 µm MIM on vmid and then three times the amplifier's tail current, and was judged on the noise of vbp alone.
+
+A noise run of the line at its operating point (tt, band 0, vctrl 0.75 V, rails loaded by the cells) shows where the jitter comes from.
+
+| Frequency | vbp, kept netlist | vbp, attempt 8 with the vmid MIM | vbn, kept netlist | vbn, attempt 7 |
+|---|---|---|---|---|
+| 1 MHz | 13.3 nV/√Hz | 124 nV/√Hz | | |
+| 10 MHz | 9.0 nV/√Hz | 52.5 nV/√Hz | 27.3 nV/√Hz | 17.8 nV/√Hz |
+| 40 MHz | 4.7 nV/√Hz | 39.2 nV/√Hz | | |
+| 100 MHz | 3.7 nV/√Hz | 44.0 nV/√Hz (36.3 with three times the tail) | 8.1 nV/√Hz | 9.2 nV/√Hz |
+
+vbn is as quiet as before. vbp carries ten times the kept netlist's noise across the band, falling as 1/f below 10 MHz and peaking near the amplifier loop's crossing at 100 MHz. The amplifier's input pair (6/0.3 µm at about 3.5 µA each) and its mirror are small, and the replica gives the loop little gain at 100 MHz, so their noise reaches vbp almost undivided. Note that the model's own noise run takes linebias without the line, so the rails have no gate load there. For the diode rails of the kept netlist that changes little, but it leaves the amplifier without the load that compensates it.
+
+## Conclusion of these attempts
+
+With the amplifier on vbp the rails reach 90 to 104 MHz at vcal at every corner, and every block bench but standby (mended in attempt 8), the pump's start step at ff and the model holds its rows. The amplifier's noise is what stops it. A low-noise amplifier needs input devices of several hundred µm² and more tail current, and the active power would already be about 3.97 mW with this candidate. The other route keeps a diode on vbp and cuts the rail's load instead: the PMOS trim leg of code 8 is 0.84 pF of the 1.54 pF on vbp, and trim units at a shorter length would take most of it away. The latest candidate, attempt 8 with the standby fix and the vmid MIM, is kept here so that the next attempt starts from it.
 
 ```
 .subckt linebias vctrl en vbn vbp icp vdd vss
@@ -73,11 +110,14 @@ Xienn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 p
 Xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * vctrl to current
-Xvi pref vctrl vs vss sky130_fd_pr__nfet_01v8 L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short and wide, conducts from below 0.5 V at ff and -40 C
-Xrvi vs ve vss sky130_fd_pr__res_high_po_0p35 l=11 $ about 10 kohm, sets the control gain
+* a real pole ahead of the rails keeps each cycle's pump charge out of the line's delay
+Xrf vctrl vg vss sky130_fd_pr__res_high_po_0p35 l=3.3 $ about 3 kohm
+Xcf vg vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8 $ with Xvi's gate a pole near 200 MHz, so the rails' first pole sits near 100 MHz
+Xvi pref vg vs vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short and wide, conducts from below 0.5 V at ff and -40 C
+Xrvi vs ve vss sky130_fd_pr__res_high_po_0p35 l=5.5 $ about 5 kohm, sets the control gain
 Xvie ve en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpm vbn pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 times the control current into the vbn diode
+Xpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide, so Xvi keeps its drain headroom at the top of the window at ss
+Xpm vbn pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=24 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 3 times the control current into the vbn diode
 Xpoff pref en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * vbn, the nmos replica diode
@@ -95,9 +135,11 @@ Xrne rnd en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 Xrp xp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.8 ad=0.522 as=0.522 pd=3.98 ps=3.98 $ 3 times the nmos, as in the cells
 
 * reference for the replica, half of vdd so the replica's legs see equal drain voltages
-Xrm1 vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=220 $ about 200 kohm
-Xrm2 vmid rmx vss sky130_fd_pr__res_high_po_0p35 l=220
-Xrme rmx en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* its switch is at the top, so vmid falls in standby and the amplifier's pair cannot conduct
+Xrme rmt enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrm1 rmt vmid vss sky130_fd_pr__res_high_po_0p35 l=220 $ about 200 kohm
+Xrm2 vmid vss vss sky130_fd_pr__res_high_po_0p35 l=220
+Xcm vmid vss sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ filters the divider's noise, which the amplifier would pass to vbp
 
 * amplifier, nmos pair into a pmos mirror, its output is the vbp rail
 * the rail's gate load is its compensation, and the replica gives it the gain that a diode lacks
@@ -111,7 +153,7 @@ Xa3 am am vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8
 Xa4 vbp am vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pump reference
-Xcp cpd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xcp cpd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=2.6 ad=0.754 as=0.754 pd=5.78 ps=5.78
 Xcpe cpd en icp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both types, because the pump can hold icp too high for an nmos alone
 Xcpf cpd enb icp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -126,4 +168,4 @@ Xoffa am en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd
 
 ## Not done
 
-The loop, spacing, ripple, cp, bias and vwin benches were not run on any of these netlists, so the rebuilt bias is not in the line, and the line's rows stand as in the sign-off run.
+The spacing and ripple benches and the whole loop were not run on any candidate, and the model ran at tt only. The rebuilt bias is not in the line, and the line's rows stand as in the sign-off run.
