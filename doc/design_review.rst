@@ -293,3 +293,68 @@ The plan as changed for the window monitor on vctrl, linebias's standby levels, 
      - minor
      - None. The FLD bench checks the flags at the window's edges and outside them, not at D = T ± 40 ps.
      - Not covered yet.
+
+Review of the corners
+---------------------
+
+The logs of a fresh-clone run of commit 63aec73 at every corner and rate were read against the specification, with the netlists of linebias, section, line and the top level and the loop, bands and ripple benches behind them. The rows continue the numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R43
+     - lock_all stood as met at ss 500, ss 600 and tt 600 MHz, where two 40 ps steps moved D − T by 0.01 to 0.11 ps on transistors. ``locked`` came from the model's settling run and the sign of the pump's move, not from a change of D on transistors.
+     - serious
+     - The loop bench releases the loop at least 5 % of T off lock at every point, and sets ``locked`` only when the transistors bring D − T within 20 ps and hold it for 16 cycles, in a run of at least five time constants of the measured loop gain, with the line's measured gain at lock at least a third of its gain at vcal. The model's settling run no longer sets it.
+     - LOOP_COVER_R43
+   * - R44
+     - With the pump off at the model's lock vctrl the transistor line sat −170 ps (ff 400), −77 ps (tt 400) and +21 ps (ss 600) from T, because the model's line came from block runs of separate cells.
+     - serious
+     - The model's line delay is refitted from pump-off runs of the loop deck in the kept band, and the bench prints the pump-off D − T at the model's lock vctrl as ``open_error_ps``.
+     - LOOP_COVER_R44
+   * - R45
+     - The rails' first pole sits at 16 to 20 MHz, because the vbp diode faces a 1:73 mirror and about 1.5 pF of gates, and the vbn pole follows it in cascade.
+     - serious
+     - Not fixed yet. A replica-feedback bias with vbn fed directly and vbp driven by an amplifier reached 90 to 104 MHz at vcal at every corner and held the block benches' rows, but put ten times the noise on vbp and raised the model's jitter estimate to 4.0 to 4.2 ps, so it is not in the line. The attempts and the candidate netlist are recorded with the line bias attempts.
+     - line_pole and pole_ratio, pending.
+   * - R46
+     - The supply cancellation is static and gone at 25 MHz (160.8 ps at tt and 400 MHz).
+     - serious
+     - Not fixed. A static run of the line with vctrl from a source gives −1.6 to −1.9 for both the kept bias and the rebuilt one, so the delay falls as the supply rises even at a constant bias current. A current share rising with vdd, as proposed, makes it worse, and the correction must lower the legs' current by about 10 % for a 2 % supply step.
+     - supply_ripple, supply_sensitivity and the new supply_sensitivity_25mhz (the ripple bench's displacement as a sensitivity), all pending.
+   * - R47
+     - Rise and fall of a single-ended cell cannot be held within 2 ps across corners (±6 ps at tt, ±16 at ss, ±18 at ff), and no trim corrects it.
+     - serious
+     - Not fixed. The replica of the rebuilt bias left the skew at band 1 where it was (12.4, 31.9, 34.4 ps) and made band 0 at low current worse. Complementary cross-coupled rows were not tried.
+     - edge_skew, and the new spacing_nominal (tap spacing on nominal devices at tt, ss and ff), both pending.
+   * - R48
+     - The feed-forward MIM from vctrl to vbn kicks vctrl by about 0.25 V at each sleep, wake and bias restart.
+     - minor
+     - Not fixed. It goes with the fast rails, and the rebuilt bias has none.
+     - Not covered yet.
+   * - R49
+     - A 28-cycle run cannot show settling, the deck costs about 5 CPU-s a cycle, and at ss the loop gain falls elevenfold from band 0 to band 3 because the pump current does not follow the band.
+     - minor
+     - The loop bench runs five time constants where its budget allows and prints ``gain_per_cycle``. The pump current switched with the band was not built.
+     - LOOP_COVER_R49
+   * - R50
+     - Active power is 4.43 mW at tt and 600 MHz, and the replica amplifier needs a share of it.
+     - minor
+     - The loop bench prints ``power_mw`` at every rate. No power was moved from the phase buffers.
+     - power_active at tt and 500 MHz (3.92 mW), and the loop bench's log at 400 and 600 MHz.
+   * - R51
+     - bias_en fell on the same clk8 edge as line_en, cp_en and obuf_en when the IP slept.
+     - minor
+     - bias_en now falls one clk8 cycle after the line, pump and buffers, and ``stop`` follows as before.
+     - The logic bench's sleep_order case and the harness's check of the order after every edge that takes a sleep (both fail on the old logic).
+   * - R52
+     - calibration.choose_band kept a band when one of its counts was not a number.
+     - minor
+     - choose_band refuses a count that is not finite, naming its band and section.
+     - The calibration tests with NaN and ±inf in every band position, in both band orders.

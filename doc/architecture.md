@@ -41,7 +41,7 @@ Each block is one SPICE subcircuit in its own file under spice/. The line (cell0
 | refbuf | in stop en rout lout vdd vss | A static gate at the input, closed by `stop`, ahead of everything else, so nothing toggles in standby. `rout` feeds div8. `lout` is `rout` gated by `en` through a flop on the falling edge, so the line starts and stops without a runt pulse. |
 | endcell | in out hold band0 band1 vbn vbp vdd vss | One line cell at mid trim, for cell0 and cell13. Its sizes come from the same parameters as the section's cells. `hold` opens its input switch and holds its input low (cell13 while section 3 rings, tied low on cell0). |
 | section | in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss | Three cells. Each cell's NMOS and PMOS starving devices are split into a leg driven from vbn and vbp, band legs (two bits, four bands) and binary-weighted trim legs (four bits, step 0.8 %, range ±6 % of the section delay). Band and trim legs are width fractions of the driven leg, so their effect in percent holds as vctrl moves. `ring` switches cell 1's input from `in` to t3, and cells 2 and 3 see an always-on copy of that switch, so every cell has the same input load. `rout` is t3 gated by `ring`. `hold` is the previous section's `ring`: it opens cell 1's switch from `in` and holds cell 1's input low, so a ringing section's t3 drives one cell input, as it does in the line. The estimated wire capacitance of every tap stays in the schematic until the section is drawn. |
-| linebias | vctrl en vbn vbp icp vdd vss | Turns vctrl into the starving gate voltages through a degenerated transconductor and diode replicas. A MIM across the degeneration and a MIM from vctrl to vbn put zeros on the two rails' poles, so the delay follows vctrl far above the loop bandwidth. `icp` is a fixed fraction of its replica current, so the pump tracks the line. With `en` low the replicas are switched off and vbn is driven to vdd and vbp to vss, so every cell is a plain inverter and the quiet line rests at the rails. |
+| linebias | vctrl en vbn vbp icp vdd vss | Turns vctrl into the starving gate voltages through a degenerated transconductor into a PMOS replica diode (vbp), whose copy feeds an NMOS replica diode (vbn), with a floor current from vbp. A MIM from vctrl to vbn puts a zero near the vbn rail's pole. The rails' first pole is 16 to 20 MHz, under the 72 MHz the design needs (see the line bias attempts). `icp` is a fixed fraction of its replica current, so the pump tracks the line. With `en` low the replicas are switched off and vbn is driven to vdd and vbp to vss, so every cell is a plain inverter and the quiet line rests at the rails. |
 | pfd | ref fb clk en guard up upb dn dnb reflost vdd vss | Tri-state PFD of kit flip-flops with a matched delay in its reset path (reset pulse 0.15 to 0.5 ns at every corner). `ref` is `lin` and `fb` is t12. Held reset while `en` is low, it discards the first `lin` edge after `en` rises (see Start). A missing-edge guard watches `clk` (refbuf's `rout`) with two RC timers, one for a clock stuck low and one for a clock stuck high, and raises `reflost` about 1.5T after the last edge. Its flop is reset by `guard` (bias_en), so it works during calibration as well as in lock. `reflost` holds the pump off without the logic, because the logic's clock stops with the reference, and stays set until bias_en falls. |
 | cp | up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss | Current-steering charge pump of wide-swing cascode mirrors, three times icp, whose unity-gain amplifier holds the idle switch nodes at vctrl. Up and down currents match within 4 % across the control window (0.5 to 1.2 V, confirmed by its bench at every corner with icp from linebias). The mirrors and the amplifier run whenever bias_en is high. With `en` low, or `reflost` or `preset` high, both currents are steered into the amplifier's output node and none reaches vctrl, which floats on the MIM, so a start from `en` finds the mirrors already biased. `preset` drives vctrl to vcal. |
 | lf | vctrl vss | sky130_fd_pr__cap_mim_m3_1, one plate of 13.55 µm (0.39 pF). With the gates on vctrl the loop sees about 0.44 pF at tt. The loop is first order, so there is no resistor. |
@@ -68,7 +68,7 @@ The logic is SystemVerilog under rtl/, clocked by clk8 (at most 75 MHz) and rese
 | Lanes | A lane's code is a position from 0 to 95. The logic moves a lane one position a clk8 cycle, and changes a select only in a cycle in which that select's tap already has zero weight and keeps it. |
 | Lock | line_en, pfd_en and fld_en rise together and preset falls, and cp_en follows. FLD flags are ignored for the first clk8 cycle, and fld_rst pulses after each read. Locked is declared after 32 clk8 cycles with none of early, late, vlow and vhigh, and lost after 4 with early or late. |
 | Recovery | fl_fast, fl_slow, reflost, or no lock within a time-out restarts from preset without a new calibration. After three such restarts calibration runs again. A window flag (vlow or vhigh from vwin, synchronised) that stays set for 8 clk8 cycles after cp_en moves the band one step (vhigh to the next faster band, vlow to the next slower one), keeps the trims and restarts from preset, and at the last band in that direction calibration runs again. A band move is not counted as a restart. A move back to the band just left, or a second recalibration started by the logic without a lock in between, sets cal_fail and stops recovery, so the loop holds its band with the pump on and `locked` low; a lock, a wake or a calibration started by reset or the register block clears it. |
-| Standby | A synchronised sleep drops pfd_en, cp_en, bias_en, line_en and obuf_en, and then raises `stop` on a falling edge of clk8, so the divider's reset never cuts a clk8 pulse. `stop` closes refbuf's input gate and so stops clk8, and holds div8 in reset. `stop` is cleared asynchronously when sleep falls, and div8 leaves reset two reference edges later. A sleep that comes during calibration is served when calibration ends, and one that comes while a window flag is being counted is served once the band move is committed. Band, trims, lane codes and vctrl (on the MIM) are kept. Wake repeats Start and Lock. |
+| Standby | A synchronised sleep drops pfd_en, cp_en, line_en and obuf_en, then bias_en one clk8 cycle later, and then raises `stop` on a falling edge of clk8, so the divider's reset never cuts a clk8 pulse. `stop` closes refbuf's input gate and so stops clk8, and holds div8 in reset. `stop` is cleared asynchronously when sleep falls, and div8 leaves reset two reference edges later. A sleep that comes during calibration is served when calibration ends, and one that comes while a window flag is being counted is served once the band move is committed. Band, trims, lane codes and vctrl (on the MIM) are kept. Wake repeats Start and Lock. |
 
 ## Start
 
@@ -145,6 +145,8 @@ The edge model propagates every edge through every cell, with each cell's delay 
 | The MIM is 0.39 pF. | With the pump at three times icp, 15 MHz at tt and 500 MHz needs about 0.44 pF on vctrl, gates included. |
 | Trims are found by successive approximation against the sum of the four mid-code counts. | A search over all sixteen codes took sixteen windows a section, and the sum avoids a division in the logic. |
 | A window monitor (vwin) flags a railed vctrl, and the logic moves the band on it. | A band that cannot reach T at the rate railed vctrl with D inside the FLD's lock window of one cell, so the logic declared lock. The model's false-lock sweep found 9 to 18 such start codes of 108 at each corner. |
-| The rails' poles are cancelled by zeros from two MIMs in linebias. | The starving gates of fourteen cells on diode replicas put the pole of vctrl to vbn and vbp at 14 to 28 MHz, near the loop bandwidth, and a faster replica would have cost about 0.2 mW. |
+| A MIM from vctrl to vbn in linebias. | The starving gates of fourteen cells on diode replicas put the pole of vctrl to vbn and vbp at 14 to 28 MHz, near the loop bandwidth, and a faster replica would have cost about 0.2 mW. A second MIM across the degeneration cancelled the vbp pole but moved the loop's static error to +18 ps and was removed. |
 | linebias drives vbn to vdd and vbp to vss in standby. | With every starving device off, the line's taps floated near mid-rail and every gate on them conducted, 115 µW in standby. |
 | Each section's rout is buffered by two inverters, and ringclk comes from two NOR2 gates into a NAND2 and an inverter. | The four-input NOR of four series PMOS could not follow a ring at 1.8 GHz at ff. |
+| bias_en falls one clk8 cycle after line_en, cp_en and obuf_en when the IP sleeps. | The line then stops while its rails are still held, which is the clean order. |
+| The direction for linebias (review of the corners) proposes a share of the replica current rising with vdd. It is not built. | A static run of the line with vctrl from a source gives a normalised supply sensitivity of −1.6 to −1.9 with the kept bias and with a rebuilt one, so the line speeds up with the supply even at a constant bias current, and a share rising with vdd makes it worse. The correction must lower the legs' current as vdd rises. |
