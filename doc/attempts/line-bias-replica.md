@@ -169,3 +169,118 @@ Xoffa am en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd
 ## Not done
 
 The spacing and ripple benches and the whole loop were not run on any candidate, and the model ran at tt only. The rebuilt bias is not in the line, and the line's rows stand as in the sign-off run.
+
+## Attempt 9, diode rails with short PMOS trim units
+
+This attempt keeps a diode on each rail and makes both rails fast by feeding each one directly and by cutting the load on vbp. It was run as a candidate in the worktree's netlists, and every figure below is a schematic simulation.
+
+### What was changed
+
+The PMOS trim units of the three section cells (Xr1p0 to Xr3p3) and of the end cell's fixed legs (Xr1p0 to Xr1p3) went from 0.84/1.3 µm to 0.42/0.65 µm. W/L, the unit counts and nf are unchanged, and the gate area of each unit is a quarter of what it was. The NMOS trim units stay at 0.42/1.3 µm.
+
+linebias was rebuilt without the cascade and without the feed-forward MIM.
+
+| Part | Devices | Purpose |
+|---|---|---|
+| vctrl to current | Xvi (20/0.15 µm) over 5 kΩ, unchanged, into a PMOS reference diode Xpd (3/0.3 µm) | a light node, so neither rail's pole stands in series with the other's |
+| vbn | PMOS copy Xmp (3.45/0.3 µm) from the reference into an NMOS diode of 1.84/0.3 µm, 1.15 times the old diode | about 0.34 mS at tt against about 0.67 pF of legs |
+| vbp | a scaled copy of the control stage, Xvp (42/0.15 µm over 2.4 kΩ), straight into a PMOS diode of 10.08/0.3 µm, 2.1 times the old diode | about 0.60 mS at tt against about 1.0 pF |
+| floor | 40 kΩ from vdd into vbn and 15 kΩ from vbp to vss, each switched | the same share of each rail's current as the old floor had |
+| pump reference | PMOS 2.4/0.3 µm on vbp, unchanged | icp 22.5 µA at tt and vcal (23.3 µA before) |
+| off state | Xoffn, Xoffp, Xpoff and a switch in every branch | vbn to vdd, vbp to vss, no DC path |
+
+The diodes have the old diodes' current density, so vbn and vbp sit where they did (0.907 V and 0.612 V at tt and vcal against 0.910 V and 0.606 V) and the legs carry the same current.
+
+### Figures
+
+The rail poles in the first rows come from the AC run of the bands bench's line at its operating point (band 1, code 8). The other rows are the whole benches, each run once at each corner (`benches/cell.py`, `bands.py`, `cp.py`, `bias.py`, `standby.py` and `model.py`). The kept netlist's figures come from the same benches on this machine, or from the sign-off run where marked.
+
+| Figure | tt | ss | ff | Kept netlist |
+|---|---|---|---|---|
+| vbn pole, band 1 at vcal | 84.8 MHz | 98.2 MHz | 76.4 MHz | 16.2 MHz at tt |
+| vbp pole, band 1 at vcal | 90.6 MHz | 74.5 MHz | 110.0 MHz | 28.2 MHz at tt |
+| vbn and vbp poles, band 0 at 0.5 V | 46.4, 102 MHz | 54.9, 86.7 MHz | | |
+| Supply current of line and linebias, quiet, band 1 at vcal | 206.9 µA | 180.7 µA | 248.6 µA | 134.1, 118.5, 164.0 µA |
+| cell: pole | 84.4 MHz | 73.7 MHz | stopped, see below | 16.3 MHz at tt (sign-off 16.3, 19.5, 20.1) |
+| cell: edge skew, ring match, ring spread | 14.6 ps, 10.4 %, 1.38 % | 28.8 ps, 5.6 %, 0.59 % | | 11.9 ps, 10.2 %, 1.23 % at tt |
+| cell: ring of band 3 at 1.2 V | 1616 MHz | 1211 MHz | | 1627 MHz at tt |
+| cell: gain at the ends over vcal | 0.532 | 0.550 | | 0.547 at tt |
+| cell: trim step, monotonic | 0.77 %, yes | 0.64 %, yes | | 0.88 %, yes at tt |
+| cell: supply sensitivity | 1.28 | 1.64 | | 0.349 at tt (sign-off 0.349, 1.32, 0.80) |
+| cell: line and linebias power at 500 MHz | 0.942 mW | 0.838 mW | | 0.810 mW at tt |
+| bands: lowest, highest, overlap | 273.2 MHz, 805.2 MHz, 26.6 % | 236.8 MHz, 603.6 MHz, 16.8 % | 334.0 MHz, 1087.0 MHz, 34.1 % | sign-off 300, 811, 30.0; 265, 607, 17.6; 356, 1093, 40.7 |
+| cp: match, start step | 1.20 %, 10.0 mV | 0.63 %, 10.5 mV | 0.48 %, 51.9 mV | 44.5 mV start step at ff |
+| bias: start-up | 35.5 ns | 19.9 ns | 15.6 ns | |
+| standby | 0.067 µW | | | 0.067 µW |
+| model: jitter at 400 MHz, its bias path | 2.37 ps, 1.97 ps | | | 2.54 ps, 2.16 ps |
+| model: relock, false locks | 138 T, 0 | | | 166 T, 0 |
+| model: widest bandwidth, pole ratio | 33.6 MHz, 1.59 | | | 18.4 MHz, 0.69 |
+
+At ff the cell bench stopped with "section 0 in the ring2 rings: ring periods after 9e-10 s spread by 0.30%, so the ring has not settled". Its AC part had already printed 76.5 MHz on vbn and 110.1 MHz on vbp.
+
+A noise run at tt, band 0 and 0.75 V with the cells as the rails' load gave vbp 8.9, 6.4 and 4.9 nV/√Hz at 1, 10 and 100 MHz, against 13.3, 9.3 and 5.0 nV/√Hz for the kept linebias on the same short trim units. vbn gave 24.0 and 10.5 nV/√Hz at 10 and 100 MHz, against 27.3 and 8.1 nV/√Hz in the earlier run of the kept netlist.
+
+### Analysis
+
+The short trim units do what was expected of them. With the kept linebias they alone move the vbp pole from 28.2 to 46.2 MHz, so the load on vbp falls from about 1.6 to about 1.0 pF. They carry less current at code 8 than the long units, though. D at code 8 and vcal in band 1 rose from 1630 to 1666 ps and in band 0 at 0.8 V by 5 %, the trim step fell from 0.88 % to 0.74 % at tt, and the bands moved down by a few percent (lowest lockable reference 273 MHz at tt). The spacing bench, which judges the trim, was not run.
+
+With each rail fed directly, both poles reach 74 to 110 MHz at vcal at every corner and the rails stay as quiet as before. The model's jitter falls from 2.54 to 2.37 ps, its bias path from 2.16 to 1.97 ps. The bands, the pump, start-up and standby hold their limits. The model measures its own bias pole on a quiet line in band 0 and finds 53.3 MHz (12.8 MHz for the kept netlist), so its pole ratio of 1.59 still misses the row's 4.
+
+The cost is current. A diode must keep the legs' current density, or the legs would no longer mirror it, so its conductance is fixed at about 6.8 µS a µA at tt and every MHz of rail pole is paid in rail current. The reference branch (Xvi's 27 µA) and the pump copy (23 µA) come on top, because neither can be shared with a rail. At ss the vbp diode needs 2.1 times the old current to clear 72 MHz, and the candidate draws 73 µA more than the kept netlist at tt. That adds about 0.13 mW (0.942 against 0.810 mW in the cell bench) to the 3.92 mW of active power, so the power_active row would come out near 4.05 mW against its 4 mW. With 1:1 copies, 27 µA over today, the poles were 72 and 47 MHz at tt. Even without a reference branch the rails alone would need about 55 µA more, which is more than the 44 µA the power row leaves.
+
+The ring error at ff is the one foreseen in attempt 5. A ring's start moves rails that now answer within a few nanoseconds, and the cell bench reads its rings 0.9 ns after their start.
+
+The cell bench's supply sensitivity rose from 0.35 to 1.28 at tt, but the static sensitivity did not rise. Run statically at tt, band 0, 0.8 V and 400 MHz, the kept netlists give −1.79, the kept linebias on the short trim units −1.79 and the candidate −1.65. The bench's step is read a few cycles after it, and the old rails had not yet followed it then. A variant that took vbn's floor from the reference instead of from vdd gave 1.37, so the floor's path is not the cause.
+
+The model's widest loop bandwidth rose from 18.4 to 33.6 MHz, and at 500 MHz in band 0 from 15.8 to 20.4 MHz. The transistor loop's nominal bandwidth must lie between 12 and 18 MHz at tt and 500 MHz, so that row would need the loop gain lowered. The loop bench was not run.
+
+The best figure is a line pole of 73.7 MHz at ss (84.4 MHz at tt) in the cell bench, with diodes on both rails. The candidate cannot land. The cell bench stops at ff, and the current is 73 µA over the kept netlist. Diode rails fast enough for 72 MHz at every corner cost more power than the budget holds, unless the loads on the rails fall further. The candidate linebias is kept here.
+
+```
+.subckt linebias vctrl en vbn vbp icp vdd vss
+
+* enable
+Xienn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xienp enb en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* vctrl to current
+Xvi pref vctrl vs vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ short and wide, conducts from below 0.5 V at ff and -40 C
+Xrvi vs ve vss sky130_fd_pr__res_high_po_0p35 l=5.5 $ about 5.0 kohm, sets the control gain
+Xvie ve en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ light reference, so neither rail's pole follows the other's
+Xpoff pref en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* vbn, fed from the reference
+Xmp vbn pref vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=3.45 ad=1 as=1 pd=7.48 ps=7.48
+Xdn dnd vbn vss vss sky130_fd_pr__nfet_01v8 L=0.3 W=1.84 ad=0.5336 as=0.5336 pd=4.26 ps=4.26
+Xdne vbn en dnd vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.6 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ wide, vbn leaves it only about 0.9 V of drive
+
+* vbp, fed by a scaled copy of the control stage
+Xvp vbp vctrl vps vss sky130_fd_pr__nfet_01v8 L=0.15 W=42 ad=12.18 as=12.18 pd=84.58 ps=84.58
+Xrvp vps vpe vss sky130_fd_pr__res_high_po_0p35 l=2.619 $ about 2.4 kohm
+Xvpe vpe en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+Xdp dpd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=10.08 ad=2.923 as=2.923 pd=20.74 ps=20.74
+Xdpe dpd en vbp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 ad=1.218 as=1.218 pd=8.98 ps=8.98
+
+* floor current, keeps the slowest band running at the bottom of the window
+Xfne fnx enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrfn fnx vbn vss sky130_fd_pr__res_high_po_0p35 l=43.48 $ about 40 kohm
+Xrsup vbp re vss sky130_fd_pr__res_high_po_0p35 l=16.67 $ about 15 kohm
+Xsupe re en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pump reference
+Xcp cpd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+Xcpe cpd en icp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both types, because the pump can hold icp too high for an nmos alone
+Xcpf cpd enb icp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* off state
+* vbn goes to vdd and vbp to vss, so every cell is a plain inverter and the quiet line settles at the rails
+* the diodes, the reference and the pump copy are opened meanwhile, or they would conduct from rail to rail
+Xoffn vbn en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xoffp vbp enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends linebias
+```
+
+### Not done
+
+The loop, spacing, ripple, counter, vwin, fld, pfd and buffers benches were not run on this candidate, and the model ran at tt only. No pole ahead of the rails was added, because the rails stay below 110 MHz. The netlists in spice/ are unchanged, and the line's rows stand as in the sign-off run.
