@@ -166,10 +166,6 @@ Xoffa am en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd
 .ends linebias
 ```
 
-## Not done
-
-The spacing and ripple benches and the whole loop were not run on any candidate, and the model ran at tt only. The rebuilt bias is not in the line, and the line's rows stand as in the sign-off run.
-
 ## Attempt 9, diode rails with short PMOS trim units
 
 This attempt keeps a diode on each rail and makes both rails fast by feeding each one directly and by cutting the load on vbp. It was run as a candidate in the worktree's netlists, and every figure below is a schematic simulation.
@@ -284,3 +280,7 @@ Xoffp vbp enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58
 ### Not done
 
 The loop, spacing, ripple, counter, vwin, fld, pfd and buffers benches were not run on this candidate, and the model ran at tt only. No pole ahead of the rails was added, because the rails stay below 110 MHz. The netlists in spice/ are unchanged, and the line's rows stand as in the sign-off run.
+
+## Not done
+
+The spacing and ripple benches and the whole loop were not run on any candidate of attempts 1 to 9, and the model ran at tt only. The rebuilt bias is not in the line, and the line's rows stand as in the sign-off run.
