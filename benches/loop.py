@@ -3,6 +3,7 @@
 
 import dataclasses
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -16,9 +17,6 @@ from propel import bench, kit, measure, spice  # noqa: E402
 SUPPLIES = ["vdd_line", "vdd_buf", "vdd_lane", "vdd_loop", "vdd_dig"]
 CONTROL_EDGE = 100e-12
 REFERENCE_EDGE = 40e-12
-STEP = 20e-12
-CLK8 = 8
-HOLD = measure.HOLD_CYCLES
 STEPS_PER_CYCLE = 50
 
 # device bypass skips the evaluation of devices whose terminals have not moved, which saves about 13 % here,
@@ -27,48 +25,48 @@ STEPS_PER_CYCLE = 50
 OPTIONS = "method=trap bypass=1 klu"
 FLAGS = ["fl_fast", "fl_slow", "early", "late", "reflost"]
 MONITOR = ["vlow", "vhigh"]
-FIGURES = ["locked", "static_error_ps", "bandwidth_mhz", "power_mw", "model_error_pct"]
+FIGURES = ["locked", "static_error_ps", "bandwidth_mhz", "gain_per_cycle", "open_error_ps", "power_mw",
+           "model_error_pct"]
 
-# lock entry, as the logic makes it after calibration
+# release, as the logic leaves the loop after calibration: bias settled, line, PFD and FLD on, the pump a few
+# cycles later, once the rails have taken up the running line's activity
 LINE_ON = 1.25
-PUMP_DELAY_CLK8 = 1
+PUMP_OPEN = 4
 
-# whole run
-SETTLE_LEAST = 6
-SETTLE_MOST = 16
-SETTLE_RESIDUE = 2e-12
-STEP_CYCLES = 8
+# start off lock on the slow side, where the line's gain is larger; 7 % in the model leaves room for its error
+# against the 5 % that the lock asks of the transistors
+START_OFFSET = 0.07
 
-# short run started in lock
-# the flags are cleared and the fit begins four cycles after cp_en, because a line just enabled moves by 60 to
-# 100 ps while its bias rails take up the activity, and the FLD's samples of those cycles still set its flags
-LOCKED_OPEN = 2
-LOCKED_SETTLE = 4
-LOCKED_CYCLES = 28
+# one reference phase step, far above the run's scatter of 1 to 3 ps from cycle to cycle
+STEP = 175e-12
+STEP_AHEAD = 10
+STEP_AFTER = 16
 
-# the steps are twice the whole run's, because at 50 time steps a cycle the short runs scatter by 1 to 3 ps from
-# one cycle to the next
-LOCKED_STEP = 2 * STEP
-LOCKED_STEPS = [(12, LOCKED_STEP), (20, -LOCKED_STEP)]
+# cycles of the closed run in time constants, planned on half the model's gain at lock, because the first
+# order fit to the transistors' step gave 0.089 a cycle at tt and 500 MHz against the model's 0.160: two and a
+# half to lock, the hold, one and a half after the step, and five at least in all
+PLAN_SHARE = 0.5
+ACQUIRE_CONSTANTS = 2.5
+AFTER_CONSTANTS = 1.5
+RUN_MOST = 100
+WEAK_AFTER = 40
+
+# pump-off runs of the loop deck: D is the mean of the last cycles of each. The rails take up the running line's
+# activity with their own pole (about 6 cycles at 500 MHz), and D still moved 3 to 6 ps a cycle after 10 cycles
+OPEN_CYCLES = 20
+OPEN_MEAN = 3
+OPEN_SPAN = 0.05
+OPEN_ERROR_LIMIT = 20e-12
+
+# the loop's own limits, reported at every point
+GAIN_LEAST = 0.05
+BANDWIDTH_MOST = 40e6
 
 # the bandwidths of the fits with the pole fitted and with it held must agree this closely
 BANDWIDTH_AGREEMENT = 0.2
 
-# the pump's correction is shown when the slope of vctrl's change on the PFD's error stands this many standard
-# errors clear of zero
-PUMP_SIGNIFICANCE = 3
-
 # the rest of the 50 fF phase load beside the 29 fF wire in the top level, and the three lanes not placed
 PHASE_LOAD = 27e-15
-
-# a correction is read from the mean of its first cycles, and only above the fit's residual
-CORRECTION_CYCLES = 3
-CORRECTION_FLOOR = 0.5e-12
-
-# settling run of the edge model
-MODEL_SETTLE_CYCLES = 600
-
-FULL_RUN = {("tt", 500e6)}
 
 
 class BenchError(RuntimeError):
@@ -92,25 +90,31 @@ class Schedule:
     def start(period):
         return period / 2
 
+    @property
+    def closed(self):
+        """First cycle whose lin edge the pump acts on."""
+        return math.ceil(self.pump_on)
 
-def whole_schedule(settle=SETTLE_LEAST):
-    """Lock entry from preset as the logic makes it, settle, hold, then a phase step each way."""
+
+def closed_schedule(gain):
+    """Release off lock with the pump off, the pump on a few cycles later, then one phase step. gain is the
+    model's loop gain a cycle at lock, which sets the run's length in time constants."""
     enable = LINE_ON
-    pump_on = enable + PUMP_DELAY_CLK8 * CLK8
+    pump_on = enable + PUMP_OPEN
     first = math.ceil(pump_on)
-    hold = (first + settle, first + settle + HOLD)
-    up = hold[1]
-    down = up + STEP_CYCLES
-    return Schedule("whole", enable, pump_on, hold, [(up, STEP), (down, -STEP)], down + STEP_CYCLES + 1)
+    constant = 1 / (PLAN_SHARE * gain)
+    step = first + math.ceil(ACQUIRE_CONSTANTS * constant) + measure.LOCK_HOLD + 2
+    end = max(step + max(math.ceil(AFTER_CONSTANTS * constant), STEP_AFTER),
+              first + math.ceil(measure.LOCK_TIME_CONSTANTS * constant) + 2)
+    if end > RUN_MOST:
+        end = RUN_MOST
+        step = min(step, RUN_MOST - WEAK_AFTER)
+    return Schedule("closed", enable, pump_on, (step - measure.LOCK_HOLD, step), [(step, STEP)], end)
 
 
-def locked_schedule():
-    """Bias and vctrl at lock from the operating point, line and PFD enabled with the pump off, the pump on a few
-    cycles later, then a phase step each way."""
-    enable = LINE_ON
-    pump_on = enable + LOCKED_OPEN
-    first = math.ceil(pump_on) + LOCKED_SETTLE
-    return Schedule("locked", enable, pump_on, (first, LOCKED_STEPS[0][0]), list(LOCKED_STEPS), LOCKED_CYCLES)
+def open_schedule():
+    """Line, PFD and FLD on with the pump off and vctrl held."""
+    return Schedule("open", LINE_ON, math.inf, (OPEN_CYCLES - OPEN_MEAN, OPEN_CYCLES), [], OPEN_CYCLES)
 
 
 def reference(schedule, period):
@@ -155,8 +159,108 @@ def connections(levels):
     return nodes
 
 
-def testbench(corner, period, band, trims, schedule, vctrl0):
-    """Deck body of one transistor run, and the names of the vectors it writes."""
+def subcircuit(block):
+    """Lines of a subcircuit's definition, from signoff's netlist or from spice/, continuation lines joined."""
+    paths = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else []
+    paths.append(kit.ROOT / "spice" / f"{block}.sp")
+    for path in paths:
+        if not path.exists():
+            continue
+        text = re.sub(r"\n\+", " ", path.read_text())
+        match = re.search(rf"^\.subckt\s+{re.escape(block)}\s[^\n]*\n(.*?)^\.ends", text, re.S | re.M | re.I)
+        if match:
+            return [line for line in match[1].split("\n") if line.strip() and not line.startswith("*")]
+    raise BenchError(f"no subcircuit {block} in {', '.join(str(path) for path in paths)}")
+
+
+def counter_load():
+    """The ring counter as the loop sees it: the gates it hangs on ringclk, its outputs held low.
+
+    ringclk stands still in the loop (ring gates off, cnt_en low, cnt_rst high), so the counter's 200 devices
+    do nothing but cost a sixteenth of each cycle's CPU time; D moved by under 0.1 ps without them."""
+    ports = kit.ports("counter")
+    clock = ports[0]
+    lines = [f".subckt loop_counter_load {' '.join(ports)}"]
+    for line in subcircuit("counter"):
+        words = line.split()
+        # a device's drain and source go to its body, so only its gate stays
+        if words[0][0].lower() == "x" and len(words) > 5 and "fet" in words[5] and words[2] == clock:
+            lines.append(" ".join([words[0], words[4], clock, words[4], words[4]] + words[5:]))
+    if len(lines) == 1:
+        raise BenchError(f"the counter has no device gated by its port {clock}")
+    for port in ports[3:]:
+        if port not in ("vdd", "vss"):
+            lines.append(f"r{port} {port} vss 1meg")
+    lines.append(".ends loop_counter_load")
+    return "\n".join(lines)
+
+
+def lane_load():
+    """The lane as the phases see it: one tri-state input on each phase, its switch off.
+
+    The interpolator's own comment holds that a phase sees the same gate load with its switch on or off. Only
+    the pump-off runs use it, because the closed run's power counts the lane."""
+    ports = kit.ports("interp")
+    phases = [f"p{k}" for k in range(12)]
+    if ports[:12] != phases or ports[-2:] != ["vdd", "vss"]:
+        raise BenchError(f"the lane's ports {ports} do not begin with its twelve phases")
+    lines = [f".subckt loop_lane_load {' '.join(ports)}", tri_state()]
+    for k in range(12):
+        lines.append(f"xt{k} p{k} vss vdd y{k} vdd vss interp_tri")
+        lines.append(f"ry{k} y{k} vss 1meg")
+    lines.append(f"r{ports[-3]} {ports[-3]} vss 1meg")
+    lines.append(".ends loop_lane_load")
+    return "\n".join(lines)
+
+
+def monitor_load():
+    """The window monitor in the pump-off runs, where a source holds vctrl: its outputs held low.
+
+    Its only analog input is vctrl, so with vctrl held it loads nothing that moves."""
+    ports = kit.ports("vwin")
+    lines = [f".subckt loop_monitor_load {' '.join(ports)}"]
+    lines += [f"r{port} {port} {ports[-1]} 1meg" for port in ports[2:-2]]
+    lines.append(".ends loop_monitor_load")
+    return "\n".join(lines)
+
+
+def tri_state():
+    """The lane's tri-state input stage, which the interpolator defines inside itself."""
+    paths = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else []
+    paths.append(kit.ROOT / "spice" / "interp.sp")
+    for path in paths:
+        if path.exists():
+            match = re.search(r"^\.subckt interp_tri\s.*?^\.ends interp_tri\b", path.read_text(), re.S | re.M | re.I)
+            if match:
+                return match[0]
+    raise BenchError("no subcircuit interp_tri in the lane's netlist")
+
+
+def top_level(reduced_lane):
+    """The top level with its counter, and for the pump-off runs its lane and window monitor, as the loads they
+    are there."""
+    text = re.sub(r"\n\+", " ", (kit.ROOT / "spice" / "propel.sp").read_text())
+    swaps = {"xcounter": ("counter", "loop_counter_load")}
+    if reduced_lane:
+        swaps["xlane0"] = ("interp", "loop_lane_load")
+        swaps["xvwin"] = ("vwin", "loop_monitor_load")
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() in swaps:
+            block, load = swaps.pop(words[0].lower())
+            if words[-1] != block:
+                raise BenchError(f"{words[0]} in the top level is a {words[-1]}, not a {block}")
+            line = " ".join(words[:-1] + [load])
+        lines.append(line)
+    if swaps:
+        raise BenchError(f"the top level has no {', '.join(swaps)}")
+    loads = [counter_load()] + ([lane_load(), monitor_load()] if reduced_lane else [])
+    return "\n".join(loads) + "\n" + "\n".join(lines)
+
+
+def stimulus(corner, period, band, trims, schedule):
+    """Supplies, reference, the logic's pins and the top level with its loads."""
     at = lambda cycle: schedule.seconds(cycle, period)  # noqa: E731
     lines = [f".param vdd={corner.vdd}"]
     for supply in SUPPLIES:
@@ -179,16 +283,14 @@ def testbench(corner, period, band, trims, schedule, vctrl0):
     # stop clears refbuf's line flop and div8 for the first half cycle, as after calibration
     lines.append(control("stop", [(0, 1), (period / 4, 0)]))
 
-    # lock entry, from bias settled and vctrl preset to vcal as calibration leaves them
+    # release with the bias settled and the preset switch open
     enable = at(schedule.enable)
-    if schedule.form == "whole":
-        lines.append(control("bias_en", [(0, 1)]))
-        lines.append(control("preset", [(0, 1), (enable, 0)]))
+    lines.append(control("bias_en", [(0, 1)]))
+    lines.append(control("preset", [(0, 0)]))
+    if math.isfinite(schedule.pump_on):
         lines.append(control("cp_en", [(0, 0), (at(schedule.pump_on), 1)]))
     else:
-        lines.append(control("bias_en", [(0, 1)]))
-        lines.append(control("preset", [(0, 0)]))
-        lines.append(control("cp_en", [(0, 0), (at(schedule.pump_on), 1)]))
+        lines.append(control("cp_en", [(0, 0)]))
     for name in ("line_en", "pfd_en", "fld_en"):
         lines.append(control(name, [(0, 0), (enable, 1)]))
 
@@ -200,10 +302,6 @@ def testbench(corner, period, band, trims, schedule, vctrl0):
     for k in range(12):
         lines.append(f"cp{k} p{k} 0 {PHASE_LOAD:g}")
     lines.append("clane lane0 0 50f")
-
-    stop_time = at(schedule.cycles)
-    if vctrl0 is not None:
-        lines.append(f".ic v(vctrl)={vctrl0:.4f}")
 
     # the reference stands still in the operating point, so the PFD's missing-edge guard would start tripped
     # with bias_en high; its timers and flop start clear, as after bias_en rises with the reference running.
@@ -217,22 +315,84 @@ def testbench(corner, period, band, trims, schedule, vctrl0):
     quiet += [f"v(xip.t{k})={'0' if k % 2 else '{vdd}'}" for k in range(1, 14)]
     lines.append(".nodeset " + " ".join(quiet))
     lines.append(f".options {OPTIONS}")
-    saved = ["v(xip.lin)", "v(xip.t12)", "v(vctrl)", "v(xip.up)", "v(xip.dn)", "v(xip.vbn)", "v(xip.vbp)"]
-    saved += [f"v({flag})" for flag in flags()]
-    saved += [f"i(v{supply})" for supply in SUPPLIES]
-    lines.append(".save " + " ".join(saved))
-    lines.append(f".tran {period / STEPS_PER_CYCLE:.4g} {stop_time:.6g}")
-    lines += [".control", "run", "rusage all", "wrdata loop.txt " + " ".join(saved), ".endc"]
-    return "\n".join(lines), ["lin", "t12", "vctrl", "up", "dn", "vbn", "vbp"] + flags() + SUPPLIES
+    return lines
+
+
+SAVED = ["lin", "t12", "vctrl", "up", "dn", "vbn", "vbp"]
+
+
+def saved_vectors():
+    names = SAVED + flags() + SUPPLIES
+    vectors = [f"v(xip.{name})" if name not in ("vctrl",) else "v(vctrl)" for name in SAVED]
+    vectors += [f"v({flag})" for flag in flags()]
+    vectors += [f"i(v{supply})" for supply in SUPPLIES]
+    return names, vectors
+
+
+def closed_deck(corner, period, band, trims, schedule, vctrl0):
+    """Deck body of the closed run from vctrl0, and the names of the vectors it writes."""
+    lines = stimulus(corner, period, band, trims, schedule)
+    lines.append(f".ic v(vctrl)={vctrl0:.4f}")
+    names, vectors = saved_vectors()
+    lines.append(".save " + " ".join(vectors))
+    lines.append(f".tran {period / STEPS_PER_CYCLE:.4g} {schedule.seconds(schedule.cycles, period):.6g}")
+    lines += [".control", "run", "rusage all", "wrdata loop.txt " + " ".join(vectors), ".endc"]
+    return "\n".join(lines), names
+
+
+def open_deck(corner, period, band, trims, schedule, points, name):
+    """Deck body of the pump-off runs, one from the operating point at each vctrl held by a source."""
+    lines = stimulus(corner, period, band, trims, schedule)
+    lines.append(f"vhold vctrl 0 {points[0]:.4f}")
+    names = ["lin", "t12"]
+    vectors = ["v(xip.lin)", "v(xip.t12)"]
+    lines.append(".save " + " ".join(vectors))
+    stop = schedule.seconds(schedule.cycles, period)
+    lines.append(".control")
+    for number, value in enumerate(points):
+        lines += [f"alter vhold dc = {value:.4f}", f"tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g}",
+                  f"wrdata {name}_{number}.txt " + " ".join(vectors), "destroy all"]
+    lines += ["rusage all", ".endc"]
+    return "\n".join(lines), names
 
 
 def simulate(corner, period, band, trims, schedule, vctrl0, folder, seed, name):
-    body, names = testbench(corner, period, band, trims, schedule, vctrl0)
-    title = f"propel loop at {corner.name} {1e-6 / period:g} MHz, {schedule.form} run"
-    deck = spice.deck(title, corner, body, assemblies=True, seed=seed)
+    """The closed run on transistors: (data, cpu s)."""
+    body, names = closed_deck(corner, period, band, trims, schedule, vctrl0)
+    title = f"propel loop at {corner.name} {1e-6 / period:g} MHz, closed run"
+    deck = spice.deck(title, corner, assembly(folder, False) + body, seed=seed)
     (folder / "loop.txt").unlink(missing_ok=True)
     _, _, cpu = spice.run(deck, folder, name, minutes=30)
     return spice.wrdata(folder / "loop.txt", names, stop=schedule.seconds(schedule.cycles, period)), cpu
+
+
+def assembly(folder, reduced_lane):
+    """Include lines for the line and the top level with its loads, written into the run folder."""
+    path = Path(folder) / f"propel_{'open' if reduced_lane else 'closed'}.sp"
+    path.write_text(top_level(reduced_lane) + "\n")
+    return f".include {kit.ROOT / 'spice' / 'line.sp'}\n.include {path}\n"
+
+
+def open_delays(corner, period, band, trims, points, folder, seed, name):
+    """D (s) of the running line with the pump off at each vctrl, and the run's cpu s."""
+    schedule = open_schedule()
+    body, names = open_deck(corner, period, band, trims, schedule, points, name)
+    title = f"propel loop at {corner.name} {1e-6 / period:g} MHz, pump off"
+    deck = spice.deck(title, corner, assembly(folder, True) + body, seed=seed)
+    for number in range(len(points)):
+        (folder / f"{name}_{number}.txt").unlink(missing_ok=True)
+    _, _, cpu = spice.run(deck, folder, name, minutes=30)
+    found, drifts = [], []
+    stop = schedule.seconds(schedule.cycles, period)
+    for number, value in enumerate(points):
+        data = spice.wrdata(folder / f"{name}_{number}.txt", names, stop=stop)
+        quiet_start(data, corner)
+        _, _, _, delay = cycles_of(data, corner, period, schedule)
+        if delay.size < OPEN_MEAN + 2:
+            raise BenchError(f"the pump-off run at {value:.4f} V gave {delay.size} cycles, too few to read D")
+        found.append(float(np.mean(delay[-OPEN_MEAN:])))
+        drifts.append(float(delay[-1] - delay[-OPEN_MEAN]))
+    return np.array(found), np.array(drifts), cpu
 
 
 def cycles_of(data, corner, period, schedule):
@@ -301,18 +461,6 @@ def plot(cycles, error, schedule, path):
     plt.close(figure)
 
 
-def settle_cycles(p, fref, band, trims, schedule):
-    """Cycles from cp_en until the model's D - T stays within a few ps, within the run's limits."""
-    from model import loop as model_loop
-
-    first = math.ceil(schedule.enable)
-    pump = math.floor(schedule.pump_on) - first
-    run = model_loop.simulate(p, fref, band, trims, p.vcal, pump + SETTLE_MOST + 4, cp_on_cycle=pump)
-    outside = np.nonzero(~(np.abs(run.error[pump:]) <= SETTLE_RESIDUE))[0]
-    needed = int(outside[-1]) + 1 if outside.size else 0
-    return min(max(needed, SETTLE_LEAST), SETTLE_MOST)
-
-
 def lock_flags(data, corner, period, schedule):
     """FLD and guard flags raised inside the hold window, after the clear at its start."""
     time = data["time"]
@@ -353,13 +501,12 @@ def ngspice_times(folder, name):
     return found["elapsed"] - found["analysis"], found["analysis"] - found["transient"], found["transient"]
 
 
-def response(p, fref, error, index, schedule, note):
-    """The DLL fitted to the closed-loop cycles and their phase steps, once with the pole fitted and once held at
-    the bias pole of the fit's ac run. Where both pass, their bandwidths must agree, and the fitted pole is kept.
-    Returns the fit and the first cycle of its window, or None and the reasons."""
+def response(p, fref, error, index, schedule, begin, note):
+    """The DLL fitted to the closed-loop cycles from begin on and their phase steps, once with the pole fitted
+    and once held at the bias pole of the fit's ac run. Where both pass, their bandwidths must agree, and the
+    fitted pole is kept. Returns the fit and the first cycle of its window, or None and the reasons."""
     from model import loop as model_loop
 
-    begin = schedule.hold[0]
     inside = index >= begin
     window_error = error[inside]
     if np.any(np.diff(index[inside]) != 1) or index[inside][0] != begin:
@@ -389,77 +536,38 @@ def response(p, fref, error, index, schedule, note):
     return None, begin, "; ".join(reasons)
 
 
-def static_error(error, index, schedule, found, begin):
-    """D - T over the run's last HOLD cycles, or all of them from 16 up, refused unless they pass the settling
-    test. Where the steps' response was fitted it is taken out, else the window ends before the first step.
-    Returns the static error and the window's first and last cycle."""
-    if found is not None:
-        inside = index >= begin
-        values, cycles = error[inside] - found.response, index[inside]
-    else:
-        inside = index < schedule.steps[0][0]
-        values, cycles = error[inside], index[inside]
-    if values.size < measure.SETTLE_CYCLES:
-        raise BenchError(f"{values.size} cycles " + ("from the fit's start" if found is not None else
-                         "before the first step, the steps' response not being fitted,")
-                         + f" are fewer than the {measure.SETTLE_CYCLES} that the settling test takes")
-    window = min(values.size, HOLD)
-    value = measure.static_error(values, cycles=window, tolerance=measure.SETTLE_SPREAD)
-    return value, (int(cycles[-window]), int(cycles[-1]))
+def static_error(error, index, schedule):
+    """Mean D - T over the hold cycles ahead of the step, refused unless they pass the settling test."""
+    start, end = schedule.hold
+    inside = (index >= start) & (index < end)
+    if inside.sum() != end - start:
+        raise BenchError(f"cycles {start} to {end - 1} are not all in the run")
+    value = measure.static_error(error[inside], cycles=end - start, tolerance=measure.SETTLE_SPREAD)
+    return value, (start, end - 1)
 
 
-def step_corrections(error, index, begin, found, schedule):
-    """For each step, the mean departure of the transistors from the fitted course and the other steps' response
-    over its first cycles, and the least departure that counts (three rms residuals)."""
-    own = error[index >= begin] - found.course
-    result = []
-    for number, (at, size) in enumerate(schedule.steps):
-        others = own.copy()
-        for other in range(len(schedule.steps)):
-            if other != number:
-                others -= step_part(found, schedule, begin, other, index[-1] + 1)
-        after = slice(at - begin, at - begin + CORRECTION_CYCLES)
-        result.append((at, size, float(np.mean(others[after])), max(CORRECTION_FLOOR, 3 * found.rms)))
-    return result
+def open_points(vcal, vlock):
+    """Control points of the pump-off runs: OPEN_SPAN beyond vcal and the lock point, three or four in all."""
+    low, high = min(vcal, vlock) - OPEN_SPAN, max(vcal, vlock) + OPEN_SPAN
+    count = 3 if high - low <= 6 * OPEN_SPAN else 4
+    return [float(value) for value in np.linspace(low, high, count)]
 
 
-def step_part(found, schedule, begin, number, end):
-    """The fitted response to one of the steps alone, over the window from begin to end."""
+def start_vctrl(p, fref, band, trims, vlock):
+    """vctrl at which the model's line is START_OFFSET of T slow, below the lock point, and the side."""
     from model import loop as model_loop
 
-    at, size = schedule.steps[number]
-    return model_loop.dll_response(found.gain, found.ratio, end - begin, [(at - begin, size)])
+    period = 1 / fref
+    for side, target, low, high in (("slow", (1 + START_OFFSET) * period, 0.0, vlock),
+                                    ("fast", (1 - START_OFFSET) * period, vlock, p.vdd)):
+        try:
+            return model_loop.lock_vctrl(p, 1 / target, band, trims, low, high), side
+        except model_loop.LoopError:
+            continue
+    raise BenchError(f"the model's line in band {band} reaches neither {START_OFFSET * 100:g} % above nor below T")
 
 
-def pump_correction(index, error, before, steps, first):
-    """Slope (V/s) of vctrl's change across each cycle on the error the PFD sees in it, and its standard error.
-
-    before: vctrl just ahead of each cycle's lin edge. The PFD compares the previous edge's t12 with this lin
-    edge, so it sees e(n - 1) - s(n), s(n) being the reference phase step made in cycle n. A loop that corrects
-    the right way raises vctrl, and so shortens the line, for a positive error. Cycles from first on are used.
-    """
-    index = np.asarray(index)
-    error = np.asarray(error, dtype=float)
-    before = np.asarray(before, dtype=float)
-    if not (index.shape == error.shape == before.shape) or np.any(np.diff(index) != 1):
-        raise BenchError("the pump's correction needs one error and one vctrl for every cycle, in order")
-    moves = np.zeros(index.size)
-    for at, size in steps:
-        moves[index == at] += size
-    seen = (error[:-1] - moves[1:])
-    change = np.diff(before)
-    keep = index[1:-1] >= first
-    seen, change = seen[:-1][keep], change[1:][keep]
-    if seen.size < 4 or np.ptp(seen) <= 0:
-        raise BenchError(f"{seen.size} cycles with the pump on are too few, or too alike, to show its correction")
-    basis = np.column_stack([seen, np.ones_like(seen)])
-    coefficients, *_ = np.linalg.lstsq(basis, change, rcond=None)
-    residual = change - basis @ coefficients
-    covariance = residual @ residual / max(seen.size - 2, 1) * np.linalg.inv(basis.T @ basis)
-    return float(coefficients[0]), float(math.sqrt(covariance[0, 0]))
-
-
-def run(corner, fref, seed, folder, form, figures, missing):
+def run(corner, fref, seed, folder, figures, missing):
     from model import calibrate as model_calibrate
     from model import fit as model_fit
     from model import loop as model_loop
@@ -468,53 +576,68 @@ def run(corner, fref, seed, folder, form, figures, missing):
     note = lambda text: bench.note(folder, text)  # noqa: E731
 
     # calibration by the model
-    p = model_fit.fit(corner, folder / "fit", seed, fref_hz=fref)
-    band, trims, fails = model_calibrate.calibrate(p, fref)
-    note(f"model fit for the loop: cpu {getattr(p, 'cpu_s', math.nan):.1f} s, vcal {p.vcal:.4f} V, bias pole "
-         f"{p.bias_pole / 1e6:.1f} MHz")
+    blocks = model_fit.fit(corner, folder / "fit", seed, fref_hz=fref)
+    band, trims, fails = model_calibrate.calibrate(blocks, fref)
+    note(f"model fit for the loop: cpu {getattr(blocks, 'cpu_s', math.nan):.1f} s, vcal {blocks.vcal:.4f} V, bias "
+         f"pole {blocks.bias_pole / 1e6:.1f} MHz")
     note(f"calibration on the model's ring counts: band {band}, trims {trims}, sect_fail {fails}")
-    note(f"model: D - T at vcal {(p.line_delay(band, trims, p.vcal) - period) * 1e12:+.1f} ps")
-    vlock = None
     try:
-        vlock = model_loop.lock_vctrl(p, fref, band, trims)
-        note(f"model: vctrl at lock {vlock:.4f} V, gain a cycle {model_loop.loop_gain(p, fref, band, trims, vlock):.3f}")
+        guess = model_loop.lock_vctrl(blocks, fref, band, trims)
+        note(f"block fit: vctrl at lock {guess:.4f} V")
     except model_loop.LoopError as problem:
-        # the whole run starts from preset, so it still shows what the transistors do
-        if form == "locked":
-            raise
-        note(f"model: no lock in the kept band ({problem}); the transistor run goes on from preset")
+        guess = blocks.vcal
+        note(f"block fit: no lock in the kept band ({problem}), so the pump-off runs centre on vcal")
 
-    if form == "whole":
-        schedule = whole_schedule(settle_cycles(p, fref, band, trims, whole_schedule()))
-        note(f"lock entry: bias_en high and vctrl preset to vcal from the operating point, line_en, pfd_en and "
-             f"fld_en at cycle {schedule.enable:g} as preset falls, cp_en at {schedule.pump_on:g}, hold window from "
-             f"cycle {schedule.hold[0]}")
-        vctrl0 = None
-    else:
-        schedule = locked_schedule()
-        vctrl0 = vlock
-        note(f"run started in lock: vctrl {vlock:.4f} V from the operating point, line_en, pfd_en and fld_en at cycle "
-             f"{schedule.enable:g} with the pump off, cp_en at {schedule.pump_on:g}, steps "
-             + ", ".join(f"{size * 1e12:+.0f} ps at cycle {at}" for at, size in schedule.steps))
+    # the model's line from the running line, pump off
+    points = open_points(blocks.vcal, guess)
+    delays, drifts, used = open_delays(corner, period, band, trims, points, folder, seed, "open")
+    note(f"pump-off runs of the loop deck, band {band}: cpu {used:.0f} s, "
+         + ", ".join(f"D - T {(value - period) * 1e12:+.1f} ps at {point:.4f} V (last {OPEN_MEAN} cycles moved "
+                     f"{drift * 1e12:+.1f} ps)" for point, value, drift in zip(points, delays, drifts))
+         + " (transistors)")
+    p, residual = model_fit.running_line(blocks, band, trims, points, delays, log=note)
+    vlock = model_loop.lock_vctrl(p, fref, band, trims)
+    gain_model = model_loop.loop_gain(p, fref, band, trims, vlock)
+    note(f"model from the running line: vctrl at lock {vlock:.4f} V, gain a cycle {gain_model:.4f} "
+         f"(time constant {1 / gain_model:.1f} cycles)")
 
-    # transistors
-    data, used = simulate(corner, period, band, trims, schedule, vctrl0, folder, seed, "loop")
+    # the model's lock point on transistors
+    check, check_drift, used = open_delays(corner, period, band, trims, [vlock], folder, seed, "open_lock")
+    open_error = abs(check[0] - period)
+    note(f"pump off at the model's lock vctrl {vlock:.4f} V: D - T {(check[0] - period) * 1e12:+.2f} ps (last "
+         f"{OPEN_MEAN} cycles moved {check_drift[0] * 1e12:+.1f} ps), cpu {used:.0f} s (transistors)")
+    figures["open_error_ps"] = open_error * 1e12
+    if open_error > OPEN_ERROR_LIMIT:
+        note(f"miss: the model's lock point is {open_error * 1e12:.1f} ps from T on transistors, over "
+             f"{OPEN_ERROR_LIMIT * 1e12:g} ps")
+    measured = sorted(zip(points + [vlock], list(delays) + [check[0]]))
+    line_points = np.array([point for point, _ in measured])
+    line_delays = np.array([value for _, value in measured])
+    keep = np.concatenate([[True], np.diff(line_points) > 1e-4])
+    line_points, line_delays = line_points[keep], line_delays[keep]
+
+    # release off lock
+    vstart, side = start_vctrl(p, fref, band, trims, vlock)
+    schedule = closed_schedule(gain_model)
+    note(f"closed run: vctrl preset to {vstart:.4f} V, where the model's line is {START_OFFSET * 100:g} % of T "
+         f"{side}; line_en, pfd_en and fld_en at cycle {schedule.enable:g}, cp_en at {schedule.pump_on:g}, a "
+         f"{STEP * 1e12:+.0f} ps reference step at cycle {schedule.steps[0][0]}, {schedule.cycles} cycles in all, "
+         f"planned on {PLAN_SHARE:g} of the model's gain of {gain_model:.4f} a cycle")
+    data, used = simulate(corner, period, band, trims, schedule, vstart, folder, seed, "loop")
     times = ngspice_times(folder, "loop")
     split = f" (parse {times[0]:.0f} s, operating point {times[1]:.0f} s, transient {times[2]:.0f} s)" if times else ""
-    note(f"{schedule.form} run on transistors: {schedule.cycles} reference cycles, cpu {used:.0f} s{split}")
+    note(f"closed run on transistors: {schedule.cycles} reference cycles, cpu {used:.0f} s{split}")
     quiet_start(data, corner)
     index, lin, _, delay = cycles_of(data, corner, period, schedule)
     error = delay - period
     vctrl = np.interp(lin, data["time"], data["vctrl"])
-    ahead = np.interp(lin - period / 4, data["time"], data["vctrl"])
     bias = {name: np.interp(lin, data["time"], data[name]) for name in ("vbn", "vbp")}
     flags = lock_flags(data, corner, period, schedule)
-    note("flags in the hold window: " + ", ".join(f"{name} {value}" for name, value in flags.items()))
+    note("flags over the cycles ahead of the step: " + ", ".join(f"{name} {value}" for name, value in flags.items()))
 
-    # the model on the same start and steps, its response taken against its own run without the steps
+    # the model on the same start and step, its response taken against its own run without the step
     first = int(index[0])
-    stepped, steady = model_runs(p, fref, band, trims, schedule, first, vctrl0 if form == "locked" else p.vcal,
-                                 int(index[-1]) + 1)
+    stepped, steady = model_runs(p, fref, band, trims, schedule, first, vstart, int(index[-1]) + 1)
     modelled = stepped.error[index - first]
     model_response = (stepped.error - steady.error)[index - first]
     widths = pulse_widths(data, corner, lin, period)
@@ -522,116 +645,88 @@ def run(corner, fref, seed, folder, form, figures, missing):
                                                                     widths["up"], widths["dn"], modelled):
         note(f"cycle {cycle}: D - T {value * 1e12:+.2f} ps, vctrl {level:.4f} V, vbn {vbn:.4f} V, vbp {vbp:.4f} V, "
              f"up {up * 1e12:.0f} ps, dn {down * 1e12:.0f} ps (transistors), D - T {model_value * 1e12:+.2f} ps (model)")
-    if form == "whole":
-        path = folder / f"lock_{corner.name}_{fref / 1e6:g}.png"
-        try:
-            plot(index, error, schedule, path)
-            note(f"lock transient plot: {path}")
-        except ImportError as problem:
-            note(f"no lock transient plot: {problem}")
-    else:
-        opened = error[index < math.ceil(schedule.pump_on)]
-        note(f"pump off: D - T {opened[0] * 1e12:+.2f} ps in the first cycle and {opened[-1] * 1e12:+.2f} ps in the "
-             f"last, at the model's lock vctrl (transistors)")
+    path = folder / f"lock_{corner.name}_{fref / 1e6:g}.png"
+    try:
+        plot(index, error, schedule, path)
+        note(f"lock transient plot: {path}")
+    except ImportError as problem:
+        note(f"no lock transient plot: {problem}")
 
-    # loop gain, pole and bandwidth from the closed-loop cycles
-    found, begin, refused = response(p, fref, error, index, schedule, note)
+    # loop gain, pole and bandwidth from the step
+    step_at = schedule.steps[0][0]
+    begin = max(schedule.closed + 2, step_at - STEP_AHEAD)
+    found, begin, refused = response(p, fref, error, index, schedule, begin, note)
     if found is not None:
         figures["bandwidth_mhz"] = found.bandwidth / 1e6
+        figures["gain_per_cycle"] = found.gain
+        if found.gain <= GAIN_LEAST:
+            note(f"miss: the loop gain of {found.gain:.4f} a cycle is not above {GAIN_LEAST:g}")
+        if found.bandwidth >= BANDWIDTH_MOST:
+            note(f"miss: the bandwidth of {found.bandwidth / 1e6:.2f} MHz is not under {BANDWIDTH_MOST / 1e6:g} MHz")
     else:
-        missing["bandwidth_mhz"] = f"no fit of the DLL passed its tests ({refused})"
+        missing["bandwidth_mhz"] = missing["gain_per_cycle"] = f"no fit of the DLL passed its tests ({refused})"
 
-    # static error from a settled window
+    # lock, from the cycles the pump acts on up to the step
+    opened = error[index < schedule.closed]
+    if opened.size == 0:
+        raise BenchError("no cycle ran with the pump off, so the start offset is unknown")
+    start_error = float(opened[-1])
+    closed = (index >= schedule.closed) & (index < step_at)
+    slope_vcal = measure.chord_slope(line_points, line_delays, p.vcal)
+    reasons = []
+    if found is None:
+        reasons.append("the response to the step was not fitted, so the loop gain is not measured")
+    else:
+        held = measure.lock_run(error[closed], period, start_error, schedule.cycles - schedule.closed, found.gain,
+                                measure.chord_slope(line_points, line_delays, vlock), slope_vcal)
+        lock_point = vlock
+        if held.held_from is not None:
+            hold_cycles = index[closed][held.held_from:held.held_from + measure.LOCK_HOLD]
+            lock_point = float(np.mean(vctrl[np.isin(index, hold_cycles)]))
+            held = measure.lock_run(error[closed], period, start_error, schedule.cycles - schedule.closed,
+                                    found.gain, measure.chord_slope(line_points, line_delays, lock_point), slope_vcal)
+        note(f"lock: started {held.start_offset * 100:.1f} % of T {'above' if start_error > 0 else 'below'} T "
+             f"({start_error * 1e12:+.1f} ps with the pump off), "
+             + (f"within {measure.LOCK_TOLERANCE * 1e12:g} ps for {measure.LOCK_HOLD} cycles from cycle "
+                f"{index[closed][held.held_from]}" if held.held_from is not None else "no hold")
+             + f", run of {schedule.cycles - schedule.closed} cycles with the pump on against a time constant of "
+             f"{held.time_constant:.1f} cycles (1 / the measured gain), line gain at the lock point {lock_point:.4f} "
+             f"V {held.gain_ratio:.2f} of that at vcal ({slope_vcal * 1e9:.3f} ns/V), all on transistors")
+        reasons += held.reasons
+    figures["locked"] = int(not reasons)
+    if reasons:
+        note("not locked: " + "; ".join(reasons))
+
+    # static error over the hold cycles ahead of the step
     try:
-        static, (start, end) = static_error(error, index, schedule, found, begin)
-        less = ", less the fitted response to the steps" if found is not None else ""
-        note(f"static error on transistors over cycles {start} to {end}{less}: {static * 1e12:+.2f} ps")
+        static, (start, end) = static_error(error, index, schedule)
+        note(f"static error on transistors over cycles {start} to {end}: {static * 1e12:+.2f} ps")
         figures["static_error_ps"] = abs(static) * 1e12
     except (BenchError, measure.MeasureError) as problem:
         missing["static_error_ps"] = str(problem)
         note(f"no static error: {problem}")
 
-    # correction by the pump: vctrl against the error the PFD saw
-    signs = []
-    try:
-        slope, spread = pump_correction(index, error, ahead, schedule.steps, math.ceil(schedule.pump_on) + 1)
-        shown = abs(slope) >= PUMP_SIGNIFICANCE * spread
-        note(f"pump correction: vctrl moves {slope * 1e-12 * 1e3:+.3f} mV a cycle for each ps of error the PFD sees "
-             f"(standard error {spread * 1e-12 * 1e3:.3f}), "
-             + (f"a correction of the {'right' if slope > 0 else 'wrong'} sign" if shown else "not shown"))
-        signs.append(bool(slope > 0) if shown else None)
-    except BenchError as problem:
-        note(f"no pump correction: {problem}")
-        signs.append(None)
-
-    # correction of each step against the run's own course
+    # model against transistors over the step's response
     if found is not None:
-        for at, size, shown, floor in step_corrections(error, index, begin, found, schedule):
-            if abs(shown) < floor:
-                note(f"step at cycle {at}: {shown * 1e12:+.2f} ps from the fitted course over {CORRECTION_CYCLES} "
-                     f"cycles, under the {floor * 1e12:.2f} ps that the fit's residual allows")
-                continue
-            right = np.sign(shown) == np.sign(size)
-            note(f"step of {size * 1e12:+.0f} ps at cycle {at}: {shown * 1e12:+.2f} ps from the fitted course over "
-                 f"{CORRECTION_CYCLES} cycles, a correction of the {'right' if right else 'wrong'} sign (transistors)")
-            signs.append(bool(right))
         transistor_response = error[index >= begin] - found.course
-        after = index[index >= begin] >= schedule.steps[0][0]
+        after = index[index >= begin] >= step_at
         difference = float(np.max(np.abs(model_response[index >= begin][after] - transistor_response[after])))
-        largest = max(abs(size) for _, size in schedule.steps)
-        note(f"model against transistors over the steps' response: at most {difference * 1e12:.2f} ps")
-        figures["model_error_pct"] = 100 * difference / largest
+        note(f"model against transistors over the step's response: at most {difference * 1e12:.2f} ps")
+        figures["model_error_pct"] = 100 * difference / abs(STEP)
     else:
-        missing["model_error_pct"] = "the transistors' response to the steps was not fitted, so it cannot be compared"
+        missing["model_error_pct"] = "the transistors' response to the step was not fitted, so it cannot be compared"
 
-    # lock
-    if form == "whole":
-        held_lock = measure.lock(delay[index < schedule.hold[1]], period, hold=schedule.hold[1] - schedule.hold[0])
-        locked = int(held_lock.locked and not any(flags.values()) and False not in signs)
-        note(f"locked: from the whole run on transistors, D - T {'within' if held_lock.locked else 'outside'} "
-             f"{measure.LOCK_TOLERANCE * 1e12:.0f} ps over the hold window, flags "
-             f"{'clear' if not any(flags.values()) else 'raised'}")
-        figures["locked"] = locked
-    else:
-        settling = model_loop.simulate(p, fref, band, trims, p.vcal, MODEL_SETTLE_CYCLES, cp_on_cycle=CLK8)
-        tail = measure.lock(settling.error + period, period, hold=measure.HOLD_CYCLES)
-        false = settling.flags.get("fl_fast", 0) or settling.flags.get("fl_slow", 0)
-        closed = delay[index >= math.ceil(schedule.pump_on)]
-        count = bool(np.all((closed > 12 * period / 13) & (closed < 12 * period / 11)))
-        note(f"settling run on the model from vcal: {MODEL_SETTLE_CYCLES} cycles, last D - T "
-             f"{settling.error[-1] * 1e12:+.2f} ps, {'locked' if tail.locked else 'not locked'}, FLD flags "
-             f"{settling.flags}")
-        note(f"run started in lock on transistors: D {'inside' if count else 'outside'} the FLD's lock window "
-             f"(12T/13 to 12T/11) on every cycle with the pump on, flags "
-             f"{'clear' if not any(flags.values()) else 'raised'}, corrections {signs}")
-        if None in signs[:1]:
-            missing["locked"] = "the pump's correction was not shown above the run's scatter"
-        else:
-            figures["locked"] = int(tail.locked and not false and count and not any(flags.values())
-                                    and False not in signs)
-
-    # the model's own bandwidth from a long run with the same step, for reference
-    if vlock is not None:
-        try:
-            long = model_loop.simulate(p, fref, band, trims, vlock, 80, phase_steps=[(20, STEP)])
-            modelled_fit = model_loop.fit_response(long.error[10:], [(10, STEP)], fref, p.bias_pole)
-            note(f"model bandwidth from a {STEP * 1e12:+.0f} ps step: {modelled_fit.bandwidth / 1e6:.2f} MHz, gain "
-                 f"{modelled_fit.gain:.3f} (model, for reference only)")
-        except (model_loop.ResponseError, model_loop.LoopError) as problem:
-            note(f"no model bandwidth: {problem}")
-
-    # power over the hold window
+    # power over the cycles ahead of the step
     start, end = (schedule.seconds(cycle, period) for cycle in schedule.hold)
     power = average_power(data, corner, start, end)
     for supply, value in power.items():
-        note(f"power of {supply}: {value * 1e3:.3f} mW over the hold window ({schedule.form} run, transistors)")
+        note(f"power of {supply}: {value * 1e3:.3f} mW over cycles {schedule.hold[0]} to {schedule.hold[1]} "
+             "(transistors)")
     figures["power_mw"] = sum(power.values()) * 1e3
 
 
 def main():
-    parser = bench.arguments("Whole loop on transistors at one corner and rate, calibrated by the edge model.")
-    parser.add_argument("--form", choices=["whole", "locked"],
-                        help="transistor run: the whole start (default at tt and 500 MHz) or a short run started in lock")
+    parser = bench.arguments("Whole loop on transistors at one corner and rate, released off lock.")
     options = parser.parse_args()
 
     def body():
@@ -639,8 +734,7 @@ def main():
             corner, fref, seed, folder = bench.setup("loop", options)
         except kit.KitError as error:
             raise SystemExit(f"loop: {error}") from None
-        form = options.form or ("whole" if (corner.name, fref) in FULL_RUN else "locked")
-        bench.note(folder, f"loop at {corner.name}, {fref / 1e6:g} MHz: {form} run on transistors")
+        bench.note(folder, f"loop at {corner.name}, {fref / 1e6:g} MHz on transistors")
 
         from model import calibrate as model_calibrate
         from model import fit as model_fit
@@ -650,7 +744,7 @@ def main():
                     model_calibrate.CalibrationError, model_loop.LoopError, model_params.ParameterError)
         figures, missing = {}, {}
         try:
-            run(corner, fref, seed, folder, form, figures, missing)
+            run(corner, fref, seed, folder, figures, missing)
         except failures as error:
             missing["run"] = str(error)
 

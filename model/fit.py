@@ -632,3 +632,53 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+def running_line(p, band, trims, vctrl, delays, log=None):
+    """The parameters with the kept band's line refitted to D (s) of the running line at vctrl (V).
+
+    Both terms of every cell law of the band are scaled, one factor for the a / I terms and one for the fixed
+    terms, so that the line at these trims meets the measured delays in the least-squares sense. The ring ratio
+    is scaled back, so the code-8 ring at vcal, which calibration reads, is unchanged."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if vctrl.ndim != 1 or vctrl.shape != delays.shape or vctrl.size < 3:
+        raise FitError("the running line needs D at three or more control points")
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(delays)) and np.all(delays > 0)):
+        raise FitError("the running line's control points and delays must be finite, the delays positive")
+    if np.unique(np.round(vctrl, 4)).size < 3:
+        raise FitError("the running line needs three distinct control points")
+    order = np.argsort(vctrl)
+    if delays[order][-1] >= delays[order][0]:
+        raise FitError("the running line's delay does not fall from its lowest control point to its highest")
+    parts = np.array([p.line_parts(band, trims, value) for value in vctrl])
+    scale, *_ = np.linalg.lstsq(parts, delays, rcond=None)
+    if not (np.all(np.isfinite(scale)) and scale[0] > 0):
+        raise FitError(f"the running line gives scale factors {scale[0]:.3f} and {scale[1]:.3f}, and the current "
+                       "term must stay positive")
+    residual = delays - parts @ scale
+    before = delays - parts.sum(axis=1)
+
+    table = json.loads(json.dumps(p.table))
+    law = np.asarray(table["cell_law"][band], dtype=float)
+    law[..., 0] *= scale[0]
+    law[..., 1] *= scale[1]
+    table["cell_law"][band] = law.tolist()
+    section_old = p.section_delay(0, band, params.TRIM_MID, p.vcal) / (1 + p.skew[0])
+    table["running_line"] = {"band": int(band), "trims": [int(code) for code in trims],
+                             "vctrl": vctrl.tolist(), "delay": delays.tolist(),
+                             "scale": [float(scale[0]), float(scale[1])]}
+    try:
+        result = params.Parameters(table, p.skew)
+    except params.ParameterError as error:
+        raise FitError(f"the running line's refit is not a valid model: {error}") from error
+    section_new = result.section_delay(0, band, params.TRIM_MID, p.vcal) / (1 + p.skew[0])
+    table["ring_ratio"][band] = float(table["ring_ratio"][band]) * section_old / section_new
+    result = params.Parameters(table, p.skew)
+    result.cpu_s = getattr(p, "cpu_s", math.nan)
+    if log:
+        log(f"running line, band {band}: current terms x{scale[0]:.4f}, fixed terms x{scale[1]:.4f}; the block "
+            f"fit missed by {', '.join(f'{value * 1e12:+.1f}' for value in -before)} ps and the refit misses by "
+            f"{', '.join(f'{value * 1e12:+.1f}' for value in -residual)} ps at "
+            f"{', '.join(f'{value:.3f}' for value in vctrl)} V")
+    return result, float(np.max(np.abs(residual)))

@@ -230,6 +230,20 @@ class Parameters:
             total += self.cell_delay(position, out, band, trims[section], vctrl, section)
         return total
 
+    def line_parts(self, band, trims, vctrl, edge=RISE):
+        """The line delay split as (sum of a / I, sum of b) over its twelve cells (s), trims and skews applied."""
+        self.fitted(band)
+        inverse = float(np.interp(vctrl, self._grid, self._inverse_current))
+        current_part = fixed_part = 0.0
+        for tap in range(1, 13):
+            section, position = divmod(tap - 1, CELLS)
+            out = FALL if (tap % 2 == 1) == (edge == RISE) else RISE
+            a, b = self._law[band, position, out]
+            factor = self.trim_factor(band, trims[section]) * (1 + self.skew[section])
+            current_part += a * inverse * factor
+            fixed_part += b * factor
+        return current_part, fixed_part
+
     def gain(self, band, trims, vctrl, step=0.01):
         """dD/dvctrl (s/V) of the whole line."""
         return (self.line_delay(band, trims, vctrl + step) - self.line_delay(band, trims, vctrl - step)) / (2 * step)

@@ -1,6 +1,7 @@
 """Edge and delay measurements on sampled waveforms."""
 
 import collections
+import itertools
 import math
 import warnings
 
@@ -630,3 +631,76 @@ def step_fit(errors, step_cycle, step, fref, cycles=None, baseline_cycles=None):
     bandwidth = -math.log(ratio) * fref / (2 * math.pi)
     return StepFit(gain, bandwidth, amplitude, baseline, rms, int(end - step_cycle))
 
+
+
+LOCK_HOLD = 16
+LOCK_START = 0.05
+LOCK_TIME_CONSTANTS = 5
+LOCK_GAIN_RATIO = 1 / 3
+
+LockRun = collections.namedtuple("LockRun", "locked reasons held_from start_offset time_constant gain_ratio")
+
+
+def lock_run(errors, period, start_error, cycles, gain, slope_lock, slope_vcal, hold=LOCK_HOLD,
+             tolerance=LOCK_TOLERANCE):
+    """Lock of a loop released off lock, from D - T per cycle with the loop closed.
+
+    errors: D - T (s) from the cycle the pump turns on to the last cycle that counts (before any phase step).
+    start_error: D - T with the pump still off at the start. cycles: length of the whole run from the pump's
+    start, in reference cycles. gain: the loop's correction a cycle, whose inverse is its time constant.
+    slope_lock, slope_vcal: dD/dvctrl (s/V) of the line at the lock point and at vcal.
+
+    Locked needs the start at least 5 % of T off, |D - T| within tolerance for hold cycles in a row, a run of
+    at least five time constants and a line gain at lock of at least a third of that at vcal. Returns
+    LockRun(locked, reasons for a miss, first cycle of the held window or None, start offset as a share of T,
+    time constant in cycles, gain ratio)."""
+    errors = series(errors, "D - T with the loop closed")
+    period = positive(period, "the reference period")
+    start = float(series([start_error], "D - T at the start")[0])
+    cycles = positive(cycles, "the run's length")
+    gain = positive(gain, "the loop gain a cycle")
+    slope_vcal = float(series([slope_vcal], "dD/dvctrl at vcal")[0])
+    slope_lock = float(series([slope_lock], "dD/dvctrl at lock")[0])
+    if slope_vcal == 0:
+        raise MeasureError("the line's dD/dvctrl at vcal is zero, so no gain ratio can be taken")
+    if not _whole(hold) or hold < 1:
+        raise MeasureError(f"a hold is a whole number of cycles, not {hold!r}")
+
+    reasons = []
+    offset = abs(start) / period
+    if offset < LOCK_START:
+        reasons.append(f"the run started {offset * 100:.1f} % of T off lock, under {LOCK_START * 100:g} %")
+
+    inside = np.abs(errors) <= tolerance
+    held_from, run = None, 0
+    for cycle, within in enumerate(inside):
+        run = run + 1 if within else 0
+        if run == hold:
+            held_from = cycle - hold + 1
+            break
+    if held_from is None:
+        longest = max((len(list(group)) for within, group in itertools.groupby(inside) if within), default=0)
+        reasons.append(f"D - T held within {tolerance * 1e12:g} ps for at most {longest} cycles in a row, "
+                       f"not {int(hold)}")
+
+    constant = 1 / gain
+    if cycles < LOCK_TIME_CONSTANTS * constant:
+        reasons.append(f"the run of {cycles:g} cycles is under {LOCK_TIME_CONSTANTS} time constants of "
+                       f"{constant:.1f} cycles")
+
+    ratio = slope_lock / slope_vcal
+    if ratio < LOCK_GAIN_RATIO:
+        reasons.append(f"the line's gain at lock is {ratio:.2f} of its gain at vcal, under a third")
+    return LockRun(not reasons, reasons, held_from, offset, constant, ratio)
+
+
+def chord_slope(points, values, at):
+    """Slope of the piecewise-linear curve through (points, values) at `at`, from the segment that holds it,
+    or the end segment nearest it."""
+    points = series(points, "the control points")
+    values = series(values, "the values at the control points", size=points.size)
+    if points.size < 2 or np.any(np.diff(points) <= 0):
+        raise MeasureError("a slope needs two or more control points in rising order")
+    at = float(series([at], "the point of the slope")[0])
+    segment = int(np.clip(np.searchsorted(points, at) - 1, 0, points.size - 2))
+    return float((values[segment + 1] - values[segment]) / (points[segment + 1] - points[segment]))

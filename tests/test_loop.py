@@ -44,7 +44,7 @@ def run_data(delays, schedule, lost=None, extra=None):
 
 
 def test_cycles_of_pairs_each_lin_edge_with_its_own_t12_edge():
-    schedule = loop.locked_schedule()
+    schedule = loop.closed_schedule(0.32)
     delays = T + np.array([30, -12, 5, 0, -40, 8]) * PS
     data, first = run_data(delays, schedule)
     index, lin, t12, delay = loop.cycles_of(data, CORNER, T, schedule)
@@ -54,21 +54,21 @@ def test_cycles_of_pairs_each_lin_edge_with_its_own_t12_edge():
 
 
 def test_cycles_of_a_line_longer_than_a_period():
-    schedule = loop.locked_schedule()
+    schedule = loop.closed_schedule(0.32)
     delays = T * np.array([1.1, 1.12, 1.15, 1.18])
     data, _ = run_data(delays, schedule)
     assert loop.cycles_of(data, CORNER, T, schedule)[3] == pytest.approx(delays, abs=0.1 * PS)
 
 
 def test_cycles_of_refuses_a_lost_t12_edge():
-    schedule = loop.locked_schedule()
+    schedule = loop.closed_schedule(0.32)
     data, _ = run_data(T + np.zeros(8), schedule, lost=3)
     with pytest.raises(measure.MeasureError):
         loop.cycles_of(data, CORNER, T, schedule)
 
 
 def test_cycles_of_refuses_a_lin_edge_off_the_reference():
-    schedule = loop.locked_schedule()
+    schedule = loop.closed_schedule(0.32)
     first = int(np.ceil(schedule.enable))
     data, _ = run_data(T + np.zeros(8), schedule, extra=schedule.seconds(first + 4, T) + 600 * PS)
     with pytest.raises((loop.BenchError, measure.MeasureError)):
@@ -76,7 +76,7 @@ def test_cycles_of_refuses_a_lin_edge_off_the_reference():
 
 
 def test_cycles_of_refuses_a_quiet_line():
-    schedule = loop.locked_schedule()
+    schedule = loop.closed_schedule(0.32)
     time = np.linspace(0, 40e-9, 1000)
     data = {"time": time, "lin": np.zeros_like(time), "t12": np.zeros_like(time)}
     with pytest.raises(loop.BenchError, match="did not start"):
@@ -102,7 +102,7 @@ def test_average_power_needs_points_in_the_window():
 
 
 def test_lock_flags_count_only_the_hold_window():
-    schedule = loop.locked_schedule()
+    schedule = loop.closed_schedule(0.32)
     start, end = (schedule.seconds(cycle, T) for cycle in schedule.hold)
     time = np.linspace(0, end + 4 * T, 4001)
     data = {"time": time}
@@ -117,7 +117,7 @@ def test_lock_flags_count_only_the_hold_window():
 
 
 def test_reference_shifts_every_edge_from_the_step_on():
-    schedule = loop.whole_schedule()
+    schedule = loop.closed_schedule(0.32)
     text = loop.reference(schedule, T).split("\n")[0]
     values = [float(word) for word in text[text.index("(") + 1:text.index(")")].replace("{vdd}", "1").split()]
     times = np.array(values[0::2])
@@ -125,27 +125,55 @@ def test_reference_shifts_every_edge_from_the_step_on():
     rises = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)] - loop.REFERENCE_EDGE / 2
     cycle = (rises - schedule.start(T)) / T
     shift = (cycle - np.round(cycle)) * T
-    up, down = schedule.steps[0][0], schedule.steps[1][0]
-    assert shift[:up] == pytest.approx(0, abs=1e-3 * PS)
-    assert shift[up:down] == pytest.approx(loop.STEP, abs=1e-3 * PS)
-    assert shift[down:] == pytest.approx(0, abs=1e-3 * PS)
-    assert loop.STEP == pytest.approx(20 * PS)
-    assert schedule.steps[1][1] == pytest.approx(-20 * PS)
+    at = schedule.steps[0][0]
+    assert shift[:at] == pytest.approx(0, abs=1e-3 * PS)
+    assert shift[at:] == pytest.approx(loop.STEP, abs=1e-3 * PS)
+    assert 150 * PS <= loop.STEP <= 200 * PS
 
 
-def test_locked_schedule_opens_the_pump_before_a_step_each_way():
-    schedule = loop.locked_schedule()
-    assert schedule.enable < schedule.pump_on <= schedule.hold[0] < schedule.steps[0][0]
-    assert [size for _, size in schedule.steps] == pytest.approx([40 * PS, -40 * PS])
-    assert schedule.steps[1][0] - schedule.steps[0][0] >= 6
-    assert schedule.cycles - schedule.steps[1][0] >= 6
+def test_closed_schedule_lasts_five_time_constants_and_holds_before_the_step():
+    for gain in (0.8, 0.32, 0.2):
+        schedule = loop.closed_schedule(gain)
+        step = schedule.steps[0][0]
+        planned = loop.PLAN_SHARE * gain
+        assert schedule.enable < schedule.pump_on < schedule.closed <= schedule.hold[0]
+        assert schedule.hold == (step - 16, step)
+        assert step - schedule.closed >= 2.5 / planned + 16
+        assert schedule.cycles - step >= max(1.5 / planned, 16)
+        assert schedule.cycles - schedule.closed >= 5 / planned
+        assert schedule.cycles <= loop.RUN_MOST
+    weak = loop.closed_schedule(0.026)
+    assert weak.cycles == loop.RUN_MOST
+    assert weak.cycles - weak.steps[0][0] == loop.WEAK_AFTER
 
 
-def test_locked_deck_turns_the_pump_on_after_the_line():
-    schedule = loop.locked_schedule()
+def test_closed_deck_turns_the_pump_on_after_the_line():
+    schedule = loop.closed_schedule(0.32)
     text = loop.control("cp_en", [(0, 0), (schedule.seconds(schedule.pump_on, T), 1)])
     assert text.startswith("vcp_en cp_en_src 0 pwl(0 0")
     assert f"{schedule.seconds(schedule.pump_on, T):.6e} 0" in text
+
+
+def test_open_points_bracket_vcal_and_the_lock_point():
+    points = loop.open_points(0.85, 0.80)
+    assert len(points) == 3
+    assert points[0] == pytest.approx(0.75) and points[-1] == pytest.approx(0.90)
+    wide = loop.open_points(0.70, 1.10)
+    assert len(wide) == 4
+    assert wide[0] == pytest.approx(0.65) and wide[-1] == pytest.approx(1.15)
+    assert loop.open_points(0.80, 0.85) == pytest.approx(points)
+
+
+def test_top_level_swaps_the_counter_and_lane_for_their_loads():
+    closed = loop.top_level(False)
+    opened = loop.top_level(True)
+    for text in (closed, opened):
+        instance = next(line for line in text.split("\n") if line.startswith("xcounter"))
+        assert instance.split()[-1] == "loop_counter_load"
+        assert " clk " in next(line for line in text.split("\n") if line.startswith("Xiclkn"))
+    assert next(line for line in closed.split("\n") if line.startswith("xlane0")).split()[-1] == "interp"
+    assert next(line for line in opened.split("\n") if line.startswith("xlane0")).split()[-1] == "loop_lane_load"
+    assert sum(line.startswith("xt") and line.endswith("interp_tri") for line in opened.split("\n")) == 12
 
 
 def fitted(gain=0.15, ratio=0.8, steps=((6, 20 * PS), (14, -20 * PS)), cycles=22, start=-30 * PS, noise=0.1 * PS):
@@ -155,26 +183,6 @@ def fitted(gain=0.15, ratio=0.8, steps=((6, 20 * PS), (14, -20 * PS)), cycles=22
 
 def found_for(error, steps):
     return model_loop.fit_response(error, steps, 500e6, POLE)
-
-
-def test_step_corrections_read_the_sign_of_each_step():
-    steps = [(6, 20 * PS), (14, -20 * PS)]
-    error = fitted(steps=steps)
-    found = found_for(error, steps)
-    schedule = loop.Schedule("locked", 1.25, 5.25, (0, 6), steps, 22)
-    index = np.arange(22)
-    shown = loop.step_corrections(error, index, 0, found, schedule)
-    assert [at for at, *_ in shown] == [6, 14]
-    assert shown[0][2] > shown[0][3] and shown[1][2] < -shown[1][3]
-
-
-def test_step_part_is_one_step_alone():
-    steps = [(6, 20 * PS), (14, -20 * PS)]
-    found = found_for(fitted(steps=steps), steps)
-    schedule = loop.Schedule("locked", 1.25, 5.25, (0, 6), steps, 22)
-    part = loop.step_part(found, schedule, 0, 1, 22)
-    assert part[:14] == pytest.approx(0, abs=1e-18)
-    assert part[14:].min() < -0.5 * PS
 
 
 def test_quiet_start_refuses_a_line_at_mid_supply():
@@ -269,30 +277,6 @@ def pumped(slope, cycles=16, steps=((8, 40 * PS),), leak=-0.2e-3):
     return index, error, np.array(before)
 
 
-def test_pump_correction_finds_the_slope_and_its_sign():
-    for slope in (40e6, -40e6, 20e6):
-        index, error, before = pumped(slope)
-        found, spread = loop.pump_correction(index, error, before, [(8, 40 * PS)], 3)
-        assert found == pytest.approx(slope, rel=1e-6)
-        assert spread < 1e-3 * abs(slope)
-
-
-def test_pump_correction_reads_the_step_in_the_error_the_pfd_sees():
-    index, error, before = pumped(40e6)
-    _, spread = loop.pump_correction(index, error, before, [], 3)
-    assert spread > 0.1 * 40e6
-
-
-def test_pump_correction_refuses_too_few_cycles_and_a_gap():
-    index, error, before = pumped(40e6)
-    with pytest.raises(loop.BenchError):
-        loop.pump_correction(index[:4], error[:4], before[:4], [], 3)
-    with pytest.raises(loop.BenchError):
-        loop.pump_correction(np.delete(index, 5), np.delete(error, 5), np.delete(before, 5), [], 3)
-    with pytest.raises(loop.BenchError):
-        loop.pump_correction(index, error[:-1], before, [], 3)
-
-
 class Held:
     bias_pole = POLE
 
@@ -302,7 +286,7 @@ def test_response_keeps_the_fitted_pole_where_both_fits_agree():
     index = np.arange(4, 28)
     error = fitted(steps=[(at - 4, size) for at, size in steps], cycles=index.size, noise=0.03 * PS)
     schedule = loop.Schedule("locked", 1.25, 3.25, (4, 12), steps, 28)
-    found, begin, reason = loop.response(Held, 500e6, error, index, schedule, lambda text: None)
+    found, begin, reason = loop.response(Held, 500e6, error, index, schedule, 4, lambda text: None)
     assert reason is None and begin == 4
     assert found.pole_fitted
     assert found.gain == pytest.approx(0.15, rel=0.1)
@@ -322,42 +306,32 @@ def test_response_refuses_fits_that_disagree(monkeypatch):
     schedule = loop.Schedule("locked", 1.25, 3.25, (4, 12), steps, 28)
     for bandwidth in (13e6, 7e6):
         held["bandwidth"] = bandwidth
-        found, _, reason = loop.response(Held, 500e6, np.zeros(index.size), index, schedule, lambda text: None)
+        found, _, reason = loop.response(Held, 500e6, np.zeros(index.size), index, schedule, 4, lambda text: None)
         assert found is None and "apart" in reason
     held["bandwidth"] = 11.5e6
-    found, _, reason = loop.response(Held, 500e6, np.zeros(index.size), index, schedule, lambda text: None)
+    found, _, reason = loop.response(Held, 500e6, np.zeros(index.size), index, schedule, 4, lambda text: None)
     assert reason is None and found.pole_fitted and found.bandwidth == 10e6
     with pytest.raises(loop.BenchError):
-        loop.response(Held, 500e6, np.zeros(index.size - 1), np.delete(index, 3), schedule, lambda text: None)
+        loop.response(Held, 500e6, np.zeros(index.size - 1), np.delete(index, 3), schedule, 4, lambda text: None)
 
 
-def test_static_error_takes_the_steps_response_out_of_the_last_cycles():
-    steps = [(12, 20 * PS), (20, -20 * PS)]
-    index = np.arange(8, 28)
-    error = fitted(steps=[(at - 8, size) for at, size in steps], cycles=index.size, start=-5 * PS, noise=0.03 * PS)
-    schedule = loop.Schedule("locked", 1.25, 3.25, (8, 12), steps, 28)
-    found = found_for(error, [(at - 8, size) for at, size in steps])
-    value, (first, last) = loop.static_error(error, index, schedule, found, 8)
-    assert value == pytest.approx(2 * PS, abs=0.5 * PS)
-    assert (first, last) == (8, 27)
+def test_static_error_is_the_mean_of_the_hold_window():
+    index = np.arange(6, 40)
+    error = np.where(index < 24, 50 * PS, 3 * PS) + np.where(index >= 40, 100 * PS, 0)
+    schedule = loop.Schedule("closed", 1.25, 5.25, (24, 40), [(40, loop.STEP)], 56)
+    value, (first, last) = loop.static_error(error, index, schedule)
+    assert value == pytest.approx(3 * PS)
+    assert (first, last) == (24, 39)
+    error[index == 30] = -1 * PS
+    assert loop.static_error(error, index, schedule)[0] == pytest.approx(3 * PS - 4 * PS / 16)
 
 
-def test_static_error_without_a_fit_ends_before_the_first_step():
-    index = np.arange(26, 62)
-    error = np.where(index < 46, 7 * PS, 30 * PS) + 0.1 * PS * np.sin(index)
-    schedule = loop.Schedule("whole", 1.25, 9.25, (26, 46), [(46, 20 * PS), (54, -20 * PS)], 63)
-    value, (first, last) = loop.static_error(error, index, schedule, None, 26)
-    assert value == pytest.approx(7 * PS, abs=0.2 * PS)
-    assert (first, last) == (26, 45)
-    assert loop.static_error(-error, index, schedule, None, 26)[0] == pytest.approx(-7 * PS, abs=0.2 * PS)
-
-
-def test_static_error_refuses_a_drifting_window_and_too_few_cycles():
-    index = np.arange(26, 62)
-    schedule = loop.Schedule("whole", 1.25, 9.25, (26, 46), [(46, 20 * PS), (54, -20 * PS)], 63)
+def test_static_error_refuses_a_drifting_window_and_missing_cycles():
+    index = np.arange(6, 40)
+    schedule = loop.Schedule("closed", 1.25, 5.25, (24, 40), [(40, loop.STEP)], 56)
     with pytest.raises(measure.MeasureError):
-        loop.static_error(0.6 * PS * (index - 26), index, schedule, None, 26)
-    short = loop.Schedule("locked", 1.25, 3.25, (8, 12), [(12, 40 * PS), (20, -40 * PS)], 28)
+        loop.static_error(np.where(index < 24, 0, (index - 24) * PS), index, schedule)
     with pytest.raises(loop.BenchError):
-        loop.static_error(np.zeros(20), np.arange(8, 28), short, None, 8)
+        loop.static_error(np.zeros(index.size - 1), np.delete(index, 25), schedule)
+
 

@@ -791,3 +791,78 @@ def test_trace_refuses_what_it_should():
         measure.trace([0, 1, 1, 2], [0, 0, 0, 0], rising=True)
     with pytest.raises(ValueError, match="not numeric"):
         measure.trace(["a", "b"], [1, 2], error=ValueError)
+
+
+LOCK_T = 2e-9
+
+
+def settling_errors(start=150e-12, gain=0.2, cycles=40):
+    return start * (1 - gain) ** np.arange(cycles)
+
+
+def test_lock_run_locks_a_loop_that_settles():
+    held = measure.lock_run(settling_errors(), LOCK_T, 150e-12, 40, 0.2, -1.0e-9, -1.5e-9)
+    assert held.locked and not held.reasons
+    assert held.held_from == int(np.argmax(np.abs(settling_errors()) <= 20e-12))
+    assert held.start_offset == pytest.approx(0.075)
+    assert held.time_constant == pytest.approx(5.0)
+    assert held.gain_ratio == pytest.approx(2 / 3)
+
+
+def test_lock_run_needs_sixteen_cycles_in_a_row():
+    errors = np.full(30, 5e-12)
+    errors[:10] = 100e-12
+    errors[25] = 30e-12
+    held = measure.lock_run(errors, LOCK_T, 150e-12, 40, 0.2, -1e-9, -1e-9)
+    assert not held.locked and held.held_from is None
+    assert any("15 cycles" in reason for reason in held.reasons)
+    errors[25] = -19e-12
+    assert measure.lock_run(errors, LOCK_T, 150e-12, 40, 0.2, -1e-9, -1e-9).locked
+
+
+def test_lock_run_refuses_a_run_under_five_time_constants():
+    held = measure.lock_run(settling_errors(), LOCK_T, 150e-12, 24, 0.2, -1e-9, -1e-9)
+    assert not held.locked and "time constants" in held.reasons[0]
+    assert measure.lock_run(settling_errors(), LOCK_T, 150e-12, 25, 0.2, -1e-9, -1e-9).locked
+    assert not measure.lock_run(settling_errors(), LOCK_T, 150e-12, 40, 0.1, -1e-9, -1e-9).locked
+
+
+def test_lock_run_refuses_a_line_gain_under_a_third():
+    held = measure.lock_run(settling_errors(), LOCK_T, 150e-12, 40, 0.2, -0.3e-9, -1e-9)
+    assert not held.locked and "under a third" in held.reasons[0]
+    assert measure.lock_run(settling_errors(), LOCK_T, 150e-12, 40, 0.2, -0.34e-9, -1e-9).locked
+    assert not measure.lock_run(settling_errors(), LOCK_T, 150e-12, 40, 0.2, 1e-9, -1e-9).locked
+
+
+def test_lock_run_refuses_a_start_near_lock():
+    held = measure.lock_run(settling_errors(), LOCK_T, -99e-12, 40, 0.2, -1e-9, -1e-9)
+    assert not held.locked and "5 %" in held.reasons[0]
+    assert measure.lock_run(settling_errors(), LOCK_T, -101e-12, 40, 0.2, -1e-9, -1e-9).locked
+
+
+def test_lock_run_refuses_garbled_input():
+    errors = settling_errors()
+    errors[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.lock_run(errors, LOCK_T, 150e-12, 40, 0.2, -1e-9, -1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_run([], LOCK_T, 150e-12, 40, 0.2, -1e-9, -1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_run(settling_errors(), LOCK_T, 150e-12, 40, 0.0, -1e-9, -1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_run(settling_errors(), LOCK_T, 150e-12, 40, 0.2, -1e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_run(settling_errors(), LOCK_T, "x", 40, 0.2, -1e-9, -1e-9)
+
+
+def test_chord_slope_takes_the_segment_that_holds_the_point():
+    points = [0.7, 0.8, 1.0]
+    values = [3.0e-9, 2.5e-9, 2.3e-9]
+    assert measure.chord_slope(points, values, 0.75) == pytest.approx(-5e-9)
+    assert measure.chord_slope(points, values, 0.9) == pytest.approx(-1e-9)
+    assert measure.chord_slope(points, values, 1.2) == pytest.approx(-1e-9)
+    assert measure.chord_slope(points, values, 0.6) == pytest.approx(-5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.chord_slope([0.8, 0.7], values[:2], 0.75)
+    with pytest.raises(measure.MeasureError):
+        measure.chord_slope(points, values[:2], 0.75)

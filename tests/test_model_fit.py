@@ -2,6 +2,7 @@ import copy
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,3 +116,39 @@ def test_band_choice_by_the_calibration_rule():
 
 def test_cell_points_keep_the_middle_point_in_full_bands():
     assert fit.cell_points([0, 1], [1]) == {0: [0, 2], 1: [0, 1, 2]}
+
+
+def test_running_line_recovers_scaled_cell_laws():
+    p = params.typical()
+    band, trims = 1, [8, 7, 9, 8]
+    scaled = typical_table()
+    law = np.asarray(scaled["cell_law"][band], dtype=float)
+    law[..., 0] *= 1.08
+    law[..., 1] *= 0.9
+    scaled["cell_law"][band] = law.tolist()
+    truth = params.Parameters(scaled)
+    points = [0.75, 0.85, 0.95, 1.05]
+    delays = [truth.line_delay(band, trims, value) for value in points]
+    refit, residual = fit.running_line(p, band, trims, points, delays)
+    assert residual < 1e-15
+    assert refit.table["running_line"]["scale"] == pytest.approx([1.08, 0.9], rel=1e-6)
+    for value in (0.7, 0.9, 1.1):
+        assert refit.line_delay(band, trims, value) == pytest.approx(truth.line_delay(band, trims, value), rel=1e-9)
+    assert refit.ring_period(0, band, 8, p.vcal) == pytest.approx(p.ring_period(0, band, 8, p.vcal), rel=1e-9)
+    assert refit.line_delay(2, trims, 0.9) == pytest.approx(p.line_delay(2, trims, 0.9))
+
+
+def test_running_line_refuses_too_few_or_garbled_points():
+    p = params.typical()
+    trims = [8] * 4
+    delays = [p.line_delay(1, trims, value) for value in (0.8, 0.9, 1.0)]
+    with pytest.raises(fit.FitError):
+        fit.running_line(p, 1, trims, [0.8, 0.9], delays[:2])
+    with pytest.raises(fit.FitError):
+        fit.running_line(p, 1, trims, [0.8, 0.8, 0.9], delays)
+    with pytest.raises(fit.FitError):
+        fit.running_line(p, 1, trims, [0.8, 0.9, 1.0], [delays[0], float("nan"), delays[2]])
+    with pytest.raises(fit.FitError):
+        fit.running_line(p, 1, trims, [0.8, 0.9, 1.0], delays[:2])
+    with pytest.raises(fit.FitError):
+        fit.running_line(p, 1, trims, [0.8, 0.9, 1.0], delays[::-1])
