@@ -37,6 +37,9 @@ PUMP_OPEN = 4
 # against the 5 % that the lock asks of the transistors
 START_OFFSET = 0.07
 
+# the FLD's flags are cleared this many cycles after the pump's first cycle
+CLEAR_AFTER = 4
+
 # one reference phase step, far above the run's scatter of 1 to 3 ps from cycle to cycle
 STEP = 175e-12
 STEP_AHEAD = 10
@@ -294,8 +297,11 @@ def stimulus(corner, period, band, trims, schedule):
     for name in ("line_en", "pfd_en", "fld_en"):
         lines.append(control(name, [(0, 0), (enable, 1)]))
 
-    # the flags are cleared at the start of the hold window, as the logic reads and clears them
-    clear = at(schedule.hold[0]) - period / 4
+    # the flags are cleared four cycles after cp_en, as the logic reads and clears them, or after line_en with the
+    # pump off. fld_rst kicks D by 4 to 7 ps for two cycles at tt and 500 MHz, so the clear must fall neither in
+    # the hold window of the static error nor in the cycles that a pump-off run reads
+    first = schedule.closed if math.isfinite(schedule.pump_on) else math.ceil(schedule.enable)
+    clear = at(min(first + CLEAR_AFTER, schedule.hold[0])) - period / 4
     lines.append(control("fld_rst", [(0, 0), (clear, 1), (clear + period / 4, 0)]))
 
     lines.append(kit.instance("xip", "propel", connections(levels)))
@@ -462,7 +468,7 @@ def plot(cycles, error, schedule, path):
 
 
 def lock_flags(data, corner, period, schedule):
-    """FLD and guard flags raised inside the hold window, after the clear at its start."""
+    """FLD and guard flags raised inside the hold window, after their clear."""
     time = data["time"]
     start, end = (schedule.seconds(cycle, period) for cycle in schedule.hold)
     inside = (time >= start) & (time <= end)
@@ -501,10 +507,11 @@ def ngspice_times(folder, name):
     return found["elapsed"] - found["analysis"], found["analysis"] - found["transient"], found["transient"]
 
 
-def response(p, fref, error, index, schedule, begin, note):
+def response(p, fref, error, index, schedule, begin, note, fits=None):
     """The DLL fitted to the closed-loop cycles from begin on and their phase steps, once with the pole fitted
     and once held at the bias pole of the fit's ac run. Where both pass, their bandwidths must agree, and the
-    fitted pole is kept. Returns the fit and the first cycle of its window, or None and the reasons."""
+    fitted pole is kept. Returns the fit and the first cycle of its window, or None and the reasons. Every fit
+    that passed its own tests is added to fits, where given."""
     from model import loop as model_loop
 
     inside = index >= begin
@@ -525,6 +532,8 @@ def response(p, fref, error, index, schedule, begin, note):
              f"{found.pole_hz / 1e6:.1f} MHz, baseline {found.baseline * 1e12:+.2f} ps, rms {found.rms * 1e12:.2f} ps, "
              f"-3 dB bandwidth {found.bandwidth / 1e6:.2f} MHz (g Fref / 2 pi = {found.gain * fref / 2e6 / math.pi:.2f} MHz)")
         passed.append(found)
+    if fits is not None:
+        fits.extend(passed)
     if len(passed) == 2:
         low, high = sorted(found.bandwidth for found in passed)
         if high > (1 + BANDWIDTH_AGREEMENT) * low:
@@ -655,7 +664,8 @@ def run(corner, fref, seed, folder, figures, missing):
     # loop gain, pole and bandwidth from the step
     step_at = schedule.steps[0][0]
     begin = max(schedule.closed + 2, step_at - STEP_AHEAD)
-    found, begin, refused = response(p, fref, error, index, schedule, begin, note)
+    fits = []
+    found, begin, refused = response(p, fref, error, index, schedule, begin, note, fits)
     if found is not None:
         figures["bandwidth_mhz"] = found.bandwidth / 1e6
         figures["gain_per_cycle"] = found.gain
@@ -673,26 +683,34 @@ def run(corner, fref, seed, folder, figures, missing):
     start_error = float(opened[-1])
     closed = (index >= schedule.closed) & (index < step_at)
     slope_vcal = measure.chord_slope(line_points, line_delays, p.vcal)
-    reasons = []
-    if found is None:
-        reasons.append("the response to the step was not fitted, so the loop gain is not measured")
-    else:
-        held = measure.lock_run(error[closed], period, start_error, schedule.cycles - schedule.closed, found.gain,
+
+    def judge(gain, origin):
+        held = measure.lock_run(error[closed], period, start_error, schedule.cycles - schedule.closed, gain,
                                 measure.chord_slope(line_points, line_delays, vlock), slope_vcal)
         lock_point = vlock
         if held.held_from is not None:
             hold_cycles = index[closed][held.held_from:held.held_from + measure.LOCK_HOLD]
             lock_point = float(np.mean(vctrl[np.isin(index, hold_cycles)]))
-            held = measure.lock_run(error[closed], period, start_error, schedule.cycles - schedule.closed,
-                                    found.gain, measure.chord_slope(line_points, line_delays, lock_point), slope_vcal)
-        note(f"lock: started {held.start_offset * 100:.1f} % of T {'above' if start_error > 0 else 'below'} T "
-             f"({start_error * 1e12:+.1f} ps with the pump off), "
+            held = measure.lock_run(error[closed], period, start_error, schedule.cycles - schedule.closed, gain,
+                                    measure.chord_slope(line_points, line_delays, lock_point), slope_vcal)
+        note(f"lock{origin}: started {held.start_offset * 100:.1f} % of T {'above' if start_error > 0 else 'below'} "
+             f"T ({start_error * 1e12:+.1f} ps with the pump off), "
              + (f"within {measure.LOCK_TOLERANCE * 1e12:g} ps for {measure.LOCK_HOLD} cycles from cycle "
                 f"{index[closed][held.held_from]}" if held.held_from is not None else "no hold")
              + f", run of {schedule.cycles - schedule.closed} cycles with the pump on against a time constant of "
-             f"{held.time_constant:.1f} cycles (1 / the measured gain), line gain at the lock point {lock_point:.4f} "
-             f"V {held.gain_ratio:.2f} of that at vcal ({slope_vcal * 1e9:.3f} ns/V), all on transistors")
-        reasons += held.reasons
+             f"{held.time_constant:.1f} cycles (1 / the gain of {gain:.4f}), line gain at the lock point "
+             f"{lock_point:.4f} V {held.gain_ratio:.2f} of that at vcal ({slope_vcal * 1e9:.3f} ns/V), all on "
+             "transistors" + (": " + "; ".join(held.reasons) if held.reasons and origin else ""))
+        return held
+
+    reasons = []
+    if found is None:
+        reasons.append("the response to the step was not fitted, so the loop gain is not measured")
+        if fits:
+            weakest = min(fits, key=lambda fit: fit.gain)
+            judge(weakest.gain, ", for the log only, on the lower gain of the fits that disagree")
+    else:
+        reasons += judge(found.gain, "").reasons
     figures["locked"] = int(not reasons)
     if reasons:
         note("not locked: " + "; ".join(reasons))

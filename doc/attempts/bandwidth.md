@@ -1,6 +1,6 @@
 # Loop bandwidth on transistors
 
-The bandwidth row asks for less than 40 MHz at every corner and rate, and bandwidth_nominal for 12 to 18 MHz at tt and 500 MHz. The loop bench measures it on transistors from the response of D - T to reference phase steps both ways: 20 ps in the whole run at tt and 500 MHz, 40 ps in the short runs at the other points. The DLL is fitted with one pole in its control path (the bias rails) and with the two modes of its own course free, first with the pole fitted and then with it held at the bias pole of the fit's ac run. A fit whose rms residual passes 5 % of the step, whose response is under 1 ps or twice the residual, or whose gain is not pinned to 20 % is refused, and so are two passing fits whose bandwidths differ by more than 20 %. The figure is the -3 dB frequency of the fitted closed-loop response.
+The bandwidth row asks for less than 40 MHz at every corner and rate, and bandwidth_nominal for 12 to 18 MHz at tt and 500 MHz. The loop bench measures it on transistors from the response of D - T to one reference phase step of 175 ps, made once the loop released off lock should have held lock for 16 cycles (a tri-state PFD stays linear over nearly a whole period, so the response stands well above the 1 to 3 ps of scatter from cycle to cycle). The DLL is fitted from 10 cycles before the step to the run's end, with one pole in its control path (the bias rails) and the two modes of its own course free, first with the pole fitted and then with it held at the bias pole of the fit's ac run. A fit whose rms residual passes 5 % of the step, whose response is under 1 ps or twice the residual, or whose gain is not pinned to 20 % is refused, and so are two passing fits whose bandwidths differ by more than 20 %. The figure is the -3 dB frequency of the fitted closed-loop response, and the bench prints the fitted loop gain a cycle beside it as gain_per_cycle. Attempts 1 to 21 used steps of 20 or 40 ps.
 
 ## Attempts
 
@@ -29,6 +29,8 @@ Every run is a schematic run of benches/loop.py with the model header that signo
 | 19 | Short run of 25 cycles with steps of ±40 ps at cycles 12 and 18 | ff, 400 MHz | refused: 2.52 ps rms (pole fitted) and 3.20 ps (held) against 2 ps, where the 28-cycle run of attempt 16 gave 34.2 MHz; the second step came while the loop was still closing its 160 ps start offset |
 | 20 | 28 cycles with steps at 12 and 20 as in attempt 16, the loop's own fit run with klu and device bypass to save CPU (ring periods 0.2 to 0.3 % shorter, lock point 2 mV lower); not kept | ff, 400 MHz | refused: 2.32 ps rms (pole fitted) and 2.42 ps (held) against 2 ps |
 | 21 | The bench as kept (28 cycles, ±40 ps, the fit without bypass) | ff, 400 MHz | 34.18 MHz (pole fitted at 24.0 MHz, gain 0.429, 1.66 ps rms), as in attempt 16 |
+| 22 | One 175 ps step in the run released off lock, fit from 10 cycles before it | tt, 500 MHz | 7.41 MHz (pole fitted, at 494 MHz, so first order; gain 0.089, 1.32 ps rms); refused with the pole held at 12.8 MHz (gain not pinned); misses bandwidth_nominal |
+| 23 | As 22 | ss, 500 MHz | refused: 1.92 MHz with the pole fitted (gain 0.023, 0.20 ps rms) and 2.57 MHz with it held at 11.7 MHz (gain 0.027, 0.53 ps rms), more than 20 % apart |
 
 Attempts 5 to 7 were run with the held pole tried first, before both fits were made and compared.
 Attempts 17 to 21 were run outside signoff, with the model header that the project's kit writes for the corner.
@@ -42,3 +44,5 @@ At tt and 600 MHz and at ss and 500 MHz the pump answered each step correctly (v
 At tt and 400 MHz the transistors give 29 to 32 MHz against 19 MHz from the model, within the 40 MHz limit but close to it, and the model misses the 20 % agreement there (25.7 %). The model's line gain at that point comes from cells timed in a section bench, whose rails see less activity than the running line's.
 
 Attempts 17 and 18 show that a larger step does not rescue the short runs at ss 600 and tt 600. The pump answers each step in proportion (19 to 23 mV of vctrl for 208 ps at ss 600), but the line's delay moves by under 1 ps, so the transistors' gain there is near 0.005 a cycle at ss 600 and about a quarter of the model's 0.087 at tt 600. Bandwidths of 0.5 to 3 MHz follow, which a short run cannot resolve against its scatter and the line's own settling after line_en, which the fit's loop modes do not describe. A larger step also disturbs D - T in the cycle whose reference low phase it lengthens or shortens, because the cells' starved nodes then recover for longer or shorter, and that disturbance grows with the step. The short runs therefore keep their ±40 ps steps, and their 28 cycles, since the 25-cycle run lost the figure at ff 400 (attempt 19). The fit at ff 400 sits close to its limit (1.66 ps rms against 2 ps in attempt 16), because the transistors start 160 ps from the model's lock point and are still closing that offset at the second step, so a lock point moved by 2 mV was enough to lose it (attempt 20).
+
+With the 175 ps step (attempts 22 and 23) the fits pass their residual and signal tests, but the gain they find is below the model's and below what the earlier 20 ps steps gave at tt and 500 MHz (0.135 to 0.148). The step moves vctrl by the expected amount at once, and D follows by less than the line's static gain predicts, so the loop's answer to a step is slower than its gain Icp |K_D| / C. At tt and 500 MHz that puts the bandwidth at 7.4 MHz, under the 12 to 18 MHz of bandwidth_nominal, and at ss and 500 MHz near 2 MHz with a gain under the 0.05 a cycle that the loop must keep.

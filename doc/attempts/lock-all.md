@@ -1,16 +1,17 @@
 # Lock at every corner and rate
 
-The lock_all row asks for `locked = 1` from the loop bench at tt, ss and ff and at 400, 500 and 600 MHz. At tt and 500 MHz the bench runs the whole loop on transistors from preset and judges lock over a 20-cycle hold window. At the other eight points it uses the specification's two-run form: the settling run on the edge model from vcal, and a short run on transistors started in lock, which must show the right count and a correction of the right sign.
+The lock_all row asks for `locked = 1` from the loop bench at tt, ss and ff and at 400, 500 and 600 MHz. At every point the bench runs the whole loop on transistors, released off lock: vctrl is preset where the model's line (refitted from the running line) is 7 % of T slow, the line, PFD and FLD start at cycle 1.25 with the pump off, the pump follows 4 cycles later, and one 175 ps reference step comes once the loop should have held lock for 16 cycles. The run is planned on half the model's gain at lock and lasts at most 100 cycles.
 
-On the short run, `locked = 1` needs all of these:
+`locked = 1` needs all of these, every one on transistors:
 
-| Condition | Run |
+| Condition | Read from |
 |---|---|
-| The settling run reaches and holds D - T within 20 ps with no false-lock flag | model, 600 cycles from vcal |
-| D inside the FLD's lock window (12T/13 to 12T/11) on every cycle with the pump on | transistors |
-| fl_fast, fl_slow, early, late and reflost clear from four cycles after cp_en to the first step | transistors |
-| vctrl moves the right way for the error the PFD sees, the slope standing three standard errors clear of zero | transistors |
-| Each phase step's correction, where the step response could be fitted, has the step's sign | transistors |
+| D - T at least 5 % of T from T in the last cycle with the pump off | closed run |
+| D - T within 20 ps for 16 cycles in a row before the step | closed run |
+| The run with the pump on lasts at least five time constants, the time constant being 1 / the loop gain a cycle of the fit to the step's response | closed run |
+| The line's dD/dvctrl at the lock point (mean vctrl of the held cycles) at least a third of that at vcal, each a chord between the pump-off points that hold it | pump-off runs |
+
+A response that is not fitted leaves `locked = 0` with its reason in bench.log. The model's own settling run no longer sets the figure. Attempts 1 to 13 below used the earlier two-run form.
 
 ## Attempts
 
@@ -29,9 +30,14 @@ On the short run, `locked = 1` needs all of these:
 | 11 | As 5 | ff, 400 MHz | 1 (pump correction +0.096 mV a cycle per ps, standard error 0.010) |
 | 12 | Whole run, top level with the window monitor placed | tt, 500 MHz | 1 (D - T within 20 ps over cycles 26 to 45, static error +0.88 ps, flags including vlow and vhigh clear) |
 | 13 | As 12 | tt, 400 MHz, short run | 1 (pump correction +0.065 mV a cycle per ps, standard error 0.008; both step corrections of the right sign) |
+| 14 | Released off lock at every point, run planned on the model's gain at lock (0.160) | tt, 500 MHz | 0: started +122 ps (6.1 % of T) with the pump off, held within 20 ps from cycle 17, but the 56 cycles with the pump on were 0.05 cycles short of five time constants of the measured gain (0.089) |
+| 15 | Run planned on half the model's gain, pump-off runs of 20 cycles | tt, 500 MHz | 1: started +110 ps (5.5 %), held within 20 ps from cycle 17, 66 cycles against a time constant of 11.3, line gain at lock 0.72 of that at vcal |
+| 16 | As 15 | ss, 500 MHz | 0: started +128 ps (6.4 %), held within 20 ps from cycle 41 (line gain at lock about 0.56 of that at vcal), but the fits to the step disagree (gain 0.023 with the pole fitted, 0.027 with it held, 1.92 and 2.57 MHz), so the gain is not measured; either gain puts five time constants at 185 to 217 cycles against the run's 94 |
 
 ## Analysis
 
-Two properties of the present line set what a short run can show. A line just enabled moves by 60 to 100 ps over its first 8 to 10 cycles while its bias rails take up the activity, and the loop then closes the rest of its offset slowly, because the bias rails' pole makes it second order. A short run therefore never settles, so it judges the count and the sign of the correction and leaves the settling to the model, as the specification's two-run form allows.
+Released off lock, the loop at tt and 500 MHz closes a 110 ps offset in about 11 cycles and then creeps from +10 to +17 ps, its static error, along a slow mode. Its first-order fit to the 175 ps step gives 0.089 a cycle, about half the model's 0.167, and the run needs about 60 cycles with the pump on to pass five time constants.
 
-ff at 600 MHz was not run in this series. The static phase error stays without a transistor figure at the eight short-run points for the same reason: the window after the steps' fitted response is taken out spreads by 7.6 to 33 ps where a fit passed, against the 5 ps that the settling test allows.
+At ss and 500 MHz the calibration keeps band 1, the model's gain at lock is 0.044 a cycle and the transistors' step gives 0.023 to 0.027, under the 0.05 that the loop must keep. The loop acquires at about 0.05 a cycle (from +128 ps to 20 ps in 35 cycles), but its answer to the step is small: the step moved vctrl by 21.5 mV at once and D - T by only 1.8 to 2.4 ps, while the line's static gain there (0.47 ns/V) would give 10 ps. Most of that vctrl step is given back within a few cycles, likely through the feed-forward capacitor that ties vctrl to vbn. A point with a gain near 0.025 a cycle needs about 200 cycles for five time constants, which the bench's budget cannot run, and the line and pump must be redesigned before it can lock by this rule.
+
+ss at 600 MHz, tt at 600 MHz and the 400 MHz points have not been run in this form yet.

@@ -1,6 +1,6 @@
 # Agreement of the edge model with the transistors
 
-The model_agreement row asks that the largest difference between the edge model's and the transistors' response to the same phase steps stays within 20 % of the step, at tt, ss and ff and at 400, 500 and 600 MHz. The loop bench runs the model from the transistor run's start with the same steps and without them, and takes the model's response as the difference. The transistors' response is D - T less the loop's own course from the DLL fit, so a point without a passing fit gets no figure.
+The model_agreement row asks that the largest difference between the edge model's and the transistors' response to the same phase step stays within 20 % of the step, at tt, ss and ff and at 400, 500 and 600 MHz. The loop bench runs the model, with its line refitted from the running line, from the transistor run's start with the bench's 175 ps step and without it, and takes the model's response as the difference. The transistors' response is D - T less the loop's own course from the DLL fit, so a point without a passing fit gets no figure. Attempts 1 to 5 used steps of 20 and 40 ps and the model's line from block runs of separate cells.
 
 ## Attempts
 
@@ -13,6 +13,8 @@ Every run is a schematic run of benches/loop.py, against the edge model fitted i
 | 3 | Short run of 25 cycles, steps at 12 and 18, loop's own fit with klu and device bypass | ff, 400 MHz | no figure, the steps' response not fitted (2.52 ps rms against 2 ps) |
 | 4 | 28 cycles as in attempt 1, fit with klu and device bypass | ff, 400 MHz | no figure, the steps' response not fitted (2.32 ps rms against 2 ps) |
 | 5 | The bench as kept (28 cycles, the fit without bypass) | ff, 400 MHz | 25.4 %, as in attempt 1 |
+| 6 | One 175 ps step in the run released off lock, the model's line refitted from pump-off runs of the loop deck | tt, 500 MHz | 8.74 % (15.3 ps on 175 ps), met |
+| 7 | As 6 | ss, 500 MHz | no figure, the step's response not fitted (the fits with the pole fitted and held disagree) |
 
 ## Analysis
 

@@ -1,26 +1,31 @@
 # Loop bench over its CPU budget
 
-The nine loop points took 53.9 CPU-minutes in the last sign-off run, about a quarter of the 240 CPU-minutes that the whole of CI may spend. The loop's own model fit takes about a quarter of that (73 to 112 CPU-s a point), the rest the transistor run: 11 to 18 s to parse, 11 to 31 s for the operating point and 5.3 to 12 s for each reference cycle.
+The loop bench aims at about 60 CPU-minutes for its nine points, within the 240 CPU-minutes that the whole of CI may spend. Released off lock at every point, it misses that aim by about a factor of two. Each point now makes three ngspice runs beside the loop's own model fit (65 to 70 CPU-s): the pump-off runs of the loop deck at three or four control points (20 cycles each), one more at the model's lock point, and the closed run of 57 to 100 cycles.
 
-| Point | 400 MHz | 500 MHz | 600 MHz |
-|---|---|---|---|
-| tt | 324 s | 487 s (whole run, 63 cycles) | 262 s |
-| ss | 290 s | 277 s | 252 s |
-| ff | 481 s | 428 s | 432 s |
+| Point | Fit | Pump-off runs | Lock-point run | Closed run | Whole bench |
+|---|---|---|---|---|---|
+| tt, 500 MHz | 66 s | 289 s (3 points) | 102 s | 399 s (72 cycles) | 862 s |
+| ss, 500 MHz | 68 s | 374 s (4 points) | 100 s | 505 s (100 cycles) | 1053 s |
 
-The cost of a cycle is set by the top level's size (14,020 equations) and by its edges: 65 to 80 time points a cycle at 50 steps a cycle, with 5.2 to 5.8 Newton iterations each at tt and ss and 8.4 to 8.6 at ff, where 94 to 407 time points of a run are rejected. Each change below was tried on the first 14.5 cycles of the tt 500 deck or the first 10.5 cycles of the ff 500 deck, and none was kept.
+These figures come from the runs of the bench released off lock (schematic), on a machine shared with other ngspice runs, where the CPU time of one deck varied by about 10 % from run to run. Nine points at this rate come to about 140 CPU-minutes.
 
-| Change | Deck | CPU-s |
+## Where a cycle's time goes
+
+ngspice's rusage on the first 8 cycles of the tt, 500 MHz deck (pump off, vctrl 0.85 V in band 1) gives 16 s to parse and expand the subcircuits (10 to 14 s of it expansion), 7 s for the operating point and 40.0 s of transient: 575 time points, 3029 Newton iterations (5.3 a point), 72 % of it in loading the devices and 22 % in factoring. The cost is set by the number of devices evaluated at each iteration, about 1600 in the top level, so what helps is fewer devices that are not under test.
+
+| Change, on that deck | Transient | D against the deck as it stands |
 |---|---|---|
-| As it stands | tt 500 | 99.9 |
-| Reference from a smooth behavioural source through the same 100 ohm, so it sets no breakpoints | tt 500 | 98.1 (754 time points against 940) |
-| abstol=1e-10, vntol=1e-5 | tt 500 | 111.7 |
-| As it stands | ff 500 | 134.0 |
-| rshunt=1e10 | ff 500 | 136.5 |
-| Device bypass off | ff 500 | 181.1 |
+| As it stands | 40.0 s | |
+| Ring counter replaced by the four gates it hangs on ringclk, outputs held low (kept in every run) | 37.4 s | within 0.1 ps |
+| Counter, lane and window monitor as the pump-off runs load them (kept there) | 35.1 s | -1.0 to +0.2 ps |
+| Lane left out altogether | 32.7 s | -1.2 to +0.4 ps |
+| Counter and window monitor left out | 33.8 s | within 0.1 ps |
+| reltol 3e-3 | 34.3 s | -1.8 to -0.4 ps, 4 % fewer iterations |
+| trtol 14 | 44.9 s | -1.2 to +3.2 ps, 3 % fewer time points |
+| Largest time step T/25 | 38.2 s | -3.4 to +3.7 ps |
 
-Three changes to the bench itself were run and undone. Klu with device bypass in the loop's own fit took the fit from 80.8 to 61.4 CPU-s at tt 500 and from 79.0 to 60.9 s at ss 600, but moved its ring periods by 0.2 to 0.3 % and its lock point at ff 400 by 2 mV. That was enough to lose the bandwidth fit there, which starts 160 ps from the transistors' own lock point. Short runs of 25 cycles instead of 28 saved 10 % of the transient and also lost the fit at ff 400. The pump's DC sweeps take 12.6 to 16 s at ff because every point falls back on gmin stepping, and raising itl1 and itl2 made the deck slower (24.8 s against 14.6 s).
+ringclk stands still in the loop, so the counter only costs time. The pump-off runs hold vctrl with a source, so the window monitor loads nothing that moves there, and the lane's phases see one tri-state input each, whose gate load the interpolator's own netlist gives as the same with its switch on or off. The closed run keeps the lane and the window monitor, because its power counts the lane and its vctrl carries the monitor's load. The tolerance and time-step changes were not kept: they save less than the run-to-run spread of the CPU time and move D by more.
 
-Kept: the PFD run of the loop's own fit stops 5.5 ns after its last fb edge instead of 8 ns. The guard trips 3.5 ns after that edge at ss, and the figures are those of the longer run.
+## What is left
 
-The budget is still missed. It needs fewer transistor cycles, which the step fits cannot spare while the short runs start up to 160 ps from the transistors' lock point, or a model whose lock point lies closer to the transistors', so that a shorter run settles.
+The cycles themselves cost 4.5 to 5.5 CPU-s each. The pump-off runs take 20 cycles because the running line's bias rails take up its activity through their own pole (see the failure note on the pump-off settling), and the closed run takes up to 100 because the loop gain measured on the step is 0.089 a cycle at tt and 500 MHz and 0.023 to 0.027 at ss and 500 MHz. Faster rails and a loop gain above 0.05 a cycle everywhere would shorten both.

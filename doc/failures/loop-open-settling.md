@@ -1,0 +1,7 @@
+# Pump-off line still moving after ten cycles
+
+The loop bench reads the running line's delay with the pump off and vctrl held by a source, from the operating point, with line_en rising at cycle 1.25. The first version of these runs lasted 10 cycles and took D as the mean of the last three. In the first tt, 500 MHz run of the bench (schematic) D still rose by 2 to 6 ps a cycle at the end of every run: +16.6 ps over the last three cycles at 0.80 V, +7.5 ps at 0.93 V and +6.6 ps at 1.07 V. At the model's lock point (0.998 V) D - T went from -25.3 ps in cycle 2 to +5.6 ps in cycle 8.
+
+Cause: the operating point holds the line quiet, and the twelve running cells then pull the bias rails to a new level through their own pole (12.8 MHz at tt, a time constant of about 6 cycles at 500 MHz). Ten cycles are less than two time constants.
+
+Fix: the pump-off runs last 20 cycles, and the log gives the move of D over the last three of each run, so a run that has not settled can be seen. The closed run starts its pump after 4 cycles, as before, and its start offset is read in the last cycle with the pump off, so it still carries part of this move. The 7 % start offset in the model leaves room for it against the 5 % that the lock asks.

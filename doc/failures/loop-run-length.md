@@ -1,0 +1,7 @@
+# Closed run planned on the model's gain too short
+
+The closed run of the loop bench must last five time constants of the loop, with the time constant taken from the gain of the first-order fit to the transistors' step response. The first version planned the run on the model's gain at its lock point. At tt and 500 MHz (schematic, first run of the bench released off lock) the model gave 0.160 a cycle and the run 56 cycles with the pump on, while the transistors' step gave 0.089 a cycle (time constant 11.2 cycles). The run was 0.05 cycles short of five time constants, so the point was refused although D - T had held within 20 ps for 16 cycles from cycle 17.
+
+Cause: the model's gain is Icp |K_D| / C with its bias pole, while the fit to the 175 ps step on transistors sees a slower first-order loop. The earlier runs with 20 ps steps gave 0.135 to 0.148 a cycle at the same point, so part of the difference may come from the step's size.
+
+Fix: the run is planned on half the model's gain (two and a half time constants to lock, the hold of 16 cycles, one and a half after the step, five at least in all), up to 100 cycles. A point whose plan passes 100 cycles runs 100 with its step 40 cycles before the end, and the lock test then refuses it by its measured gain.
