@@ -33,9 +33,10 @@ FIGURES = ["locked", "static_error_ps", "bandwidth_mhz", "gain_per_cycle", "open
 LINE_ON = 1.25
 PUMP_OPEN = 4
 
-# start off lock on the slow side, where the line's gain is larger; 7 % in the model leaves room for its error
-# against the 5 % that the lock asks of the transistors
-START_OFFSET = 0.07
+# start off lock on the slow side, where the line's gain is larger. The transistors start below the model's
+# offset because the rails have not taken up the line's activity when the pump starts: 7 % in the model gave
+# 5.4 % at tt and 500 MHz against the 5 % that the lock asks, so the model's start is 8 %
+START_OFFSET = 0.08
 
 # the FLD's flags are cleared this many cycles after the pump's first cycle
 CLEAR_AFTER = 4
@@ -316,10 +317,11 @@ def stimulus(corner, period, band, trims, schedule):
     lines.append(".ic v(reflost)=0 v(xip.xpfd.lowtimer)=0 v(xip.xpfd.hightimer)=0")
 
     # quiet line for the operating point, which at ff otherwise ends its gmin stepping with every line node and
-    # linebias's enable near mid-supply
+    # linebias's enable near mid-supply. With vctrl held by a source at 0.73 V at ff, a nodeset was not enough
+    # (lin started at 1.09 V), so the pump-off runs hold these nodes through the operating point
     quiet = ["v(xip.xrefbuf.lineon)=0", "v(xip.lout)=0", "v(xip.lin)={vdd}"]
     quiet += [f"v(xip.t{k})={'0' if k % 2 else '{vdd}'}" for k in range(1, 14)]
-    lines.append(".nodeset " + " ".join(quiet))
+    lines.append((".nodeset " if math.isfinite(schedule.pump_on) else ".ic ") + " ".join(quiet))
     lines.append(f".options {OPTIONS}")
     return lines
 
@@ -374,7 +376,7 @@ def simulate(corner, period, band, trims, schedule, vctrl0, folder, seed, name):
 
 def assembly(folder, reduced_lane):
     """Include lines for the line and the top level with its loads, written into the run folder."""
-    path = Path(folder) / f"propel_{'open' if reduced_lane else 'closed'}.sp"
+    path = Path(folder).resolve() / f"propel_{'open' if reduced_lane else 'closed'}.sp"
     path.write_text(top_level(reduced_lane) + "\n")
     return f".include {kit.ROOT / 'spice' / 'line.sp'}\n.include {path}\n"
 

@@ -31,6 +31,7 @@ Every run is a schematic run of benches/loop.py with the model header that signo
 | 21 | The bench as kept (28 cycles, ±40 ps, the fit without bypass) | ff, 400 MHz | 34.18 MHz (pole fitted at 24.0 MHz, gain 0.429, 1.66 ps rms), as in attempt 16 |
 | 22 | One 175 ps step in the run released off lock, fit from 10 cycles before it | tt, 500 MHz | 7.41 MHz (pole fitted, at 494 MHz, so first order; gain 0.089, 1.32 ps rms); refused with the pole held at 12.8 MHz (gain not pinned); misses bandwidth_nominal |
 | 23 | As 22 | ss, 500 MHz | refused: 1.92 MHz with the pole fitted (gain 0.023, 0.20 ps rms) and 2.57 MHz with it held at 11.7 MHz (gain 0.027, 0.53 ps rms), more than 20 % apart |
+| 24 | As 22, the FLD's flags cleared four cycles after cp_en | tt, 500 MHz | 6.77 MHz (pole fitted, at 494 MHz; gain 0.082, 1.25 ps rms); refused with the pole held (gain not pinned); misses bandwidth_nominal |
 
 Attempts 5 to 7 were run with the held pole tried first, before both fits were made and compared.
 Attempts 17 to 21 were run outside signoff, with the model header that the project's kit writes for the corner.
@@ -45,4 +46,4 @@ At tt and 400 MHz the transistors give 29 to 32 MHz against 19 MHz from the mode
 
 Attempts 17 and 18 show that a larger step does not rescue the short runs at ss 600 and tt 600. The pump answers each step in proportion (19 to 23 mV of vctrl for 208 ps at ss 600), but the line's delay moves by under 1 ps, so the transistors' gain there is near 0.005 a cycle at ss 600 and about a quarter of the model's 0.087 at tt 600. Bandwidths of 0.5 to 3 MHz follow, which a short run cannot resolve against its scatter and the line's own settling after line_en, which the fit's loop modes do not describe. A larger step also disturbs D - T in the cycle whose reference low phase it lengthens or shortens, because the cells' starved nodes then recover for longer or shorter, and that disturbance grows with the step. The short runs therefore keep their ±40 ps steps, and their 28 cycles, since the 25-cycle run lost the figure at ff 400 (attempt 19). The fit at ff 400 sits close to its limit (1.66 ps rms against 2 ps in attempt 16), because the transistors start 160 ps from the model's lock point and are still closing that offset at the second step, so a lock point moved by 2 mV was enough to lose it (attempt 20).
 
-With the 175 ps step (attempts 22 and 23) the fits pass their residual and signal tests, but the gain they find is below the model's and below what the earlier 20 ps steps gave at tt and 500 MHz (0.135 to 0.148). The step moves vctrl by the expected amount at once, and D follows by less than the line's static gain predicts, so the loop's answer to a step is slower than its gain Icp |K_D| / C. At tt and 500 MHz that puts the bandwidth at 7.4 MHz, under the 12 to 18 MHz of bandwidth_nominal, and at ss and 500 MHz near 2 MHz with a gain under the 0.05 a cycle that the loop must keep.
+With the 175 ps step (attempts 22 to 24) the fits pass their residual and signal tests, but the gain they find is below the model's and below what the earlier 20 ps steps gave at tt and 500 MHz (0.135 to 0.148). The step moves vctrl by the expected amount at once, and D follows by less than the line's static gain predicts, so the loop's answer to a step is slower than its gain Icp |K_D| / C. At tt and 500 MHz that puts the bandwidth at 6.8 to 7.4 MHz, under the 12 to 18 MHz of bandwidth_nominal, and at ss and 500 MHz near 2 MHz with a gain under the 0.05 a cycle that the loop must keep.

@@ -1,6 +1,6 @@
 # Lock at every corner and rate
 
-The lock_all row asks for `locked = 1` from the loop bench at tt, ss and ff and at 400, 500 and 600 MHz. At every point the bench runs the whole loop on transistors, released off lock: vctrl is preset where the model's line (refitted from the running line) is 7 % of T slow, the line, PFD and FLD start at cycle 1.25 with the pump off, the pump follows 4 cycles later, and one 175 ps reference step comes once the loop should have held lock for 16 cycles. The run is planned on half the model's gain at lock and lasts at most 100 cycles.
+The lock_all row asks for `locked = 1` from the loop bench at tt, ss and ff and at 400, 500 and 600 MHz. At every point the bench runs the whole loop on transistors, released off lock: vctrl is preset where the model's line (refitted from the running line) is 8 % of T slow, the line, PFD and FLD start at cycle 1.25 with the pump off, the pump follows 4 cycles later, and one 175 ps reference step comes once the loop should have held lock for 16 cycles. The run is planned on half the model's gain at lock and lasts at most 100 cycles.
 
 `locked = 1` needs all of these, every one on transistors:
 
@@ -32,11 +32,12 @@ A response that is not fitted leaves `locked = 0` with its reason in bench.log. 
 | 13 | As 12 | tt, 400 MHz, short run | 1 (pump correction +0.065 mV a cycle per ps, standard error 0.008; both step corrections of the right sign) |
 | 14 | Released off lock at every point, run planned on the model's gain at lock (0.160) | tt, 500 MHz | 0: started +122 ps (6.1 % of T) with the pump off, held within 20 ps from cycle 17, but the 56 cycles with the pump on were 0.05 cycles short of five time constants of the measured gain (0.089) |
 | 15 | Run planned on half the model's gain, pump-off runs of 20 cycles | tt, 500 MHz | 1: started +110 ps (5.5 %), held within 20 ps from cycle 17, 66 cycles against a time constant of 11.3, line gain at lock 0.72 of that at vcal |
-| 16 | As 15 | ss, 500 MHz | 0: started +128 ps (6.4 %), held within 20 ps from cycle 41 (line gain at lock about 0.56 of that at vcal), but the fits to the step disagree (gain 0.023 with the pole fitted, 0.027 with it held, 1.92 and 2.57 MHz), so the gain is not measured; either gain puts five time constants at 185 to 217 cycles against the run's 94 |
+| 16 | As 15, the FLD's flags cleared four cycles after cp_en | ss, 500 MHz | 0: started +128 ps (6.4 %), held within 20 ps from cycle 41 (line gain at lock about 0.56 of that at vcal), but the fits to the step disagree (gain 0.023 with the pole fitted, 0.027 with it held, 1.92 and 2.57 MHz), so the gain is not measured; either gain puts five time constants at 185 to 217 cycles against the run's 94 |
+| 17 | As 16 | tt, 500 MHz | 1: started +109 ps (5.4 %), held within 20 ps from cycle 17, 68 cycles against a time constant of 12.3 (gain 0.082), line gain at lock 0.74 of that at vcal; static error +16.9 ps |
 
 ## Analysis
 
-Released off lock, the loop at tt and 500 MHz closes a 110 ps offset in about 11 cycles and then creeps from +10 to +17 ps, its static error, along a slow mode. Its first-order fit to the 175 ps step gives 0.089 a cycle, about half the model's 0.167, and the run needs about 60 cycles with the pump on to pass five time constants.
+Released off lock, the loop at tt and 500 MHz closes a 110 ps offset in about 11 cycles and then creeps from +10 to +17 ps, its static error, along a slow mode. Its first-order fit to the 175 ps step gives 0.082 to 0.089 a cycle, about half the model's 0.166, and the run needs about 62 cycles with the pump on to pass five time constants. Attempts 14 to 17 preset vctrl where the model's line is 7 % of T slow, which gave 5.4 to 6.4 % on transistors, because the rails have not yet taken up the line's activity when the pump starts, so the bench now presets 8 %.
 
 At ss and 500 MHz the calibration keeps band 1, the model's gain at lock is 0.044 a cycle and the transistors' step gives 0.023 to 0.027, under the 0.05 that the loop must keep. The loop acquires at about 0.05 a cycle (from +128 ps to 20 ps in 35 cycles), but its answer to the step is small: the step moved vctrl by 21.5 mV at once and D - T by only 1.8 to 2.4 ps, while the line's static gain there (0.47 ns/V) would give 10 ps. Most of that vctrl step is given back within a few cycles, likely through the feed-forward capacitor that ties vctrl to vbn. A point with a gain near 0.025 a cycle needs about 200 cycles for five time constants, which the bench's budget cannot run, and the line and pump must be redesigned before it can lock by this rule.
 
