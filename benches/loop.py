@@ -28,10 +28,12 @@ MONITOR = ["vlow", "vhigh"]
 FIGURES = ["locked", "static_error_ps", "bandwidth_mhz", "gain_per_cycle", "open_error_ps", "power_mw",
            "model_error_pct"]
 
-# release, as the logic leaves the loop after calibration: bias settled, line, PFD and FLD on, the pump a few
-# cycles later, once the rails have taken up the running line's activity
+# release, as the logic leaves the loop after calibration: bias settled, line, PFD and FLD on, the pump some
+# cycles later, once the rails have taken up the running line's activity. At ff and 500 MHz that moved D by
+# +110 ps over the first 10 cycles, so a start read after 4 cycles was 3.6 % of T off where the line at that
+# vctrl is 7 % off
 LINE_ON = 1.25
-PUMP_OPEN = 4
+PUMP_OPEN = 12
 
 # start off lock on the slow side, where the line's gain is larger. The transistors start below the model's
 # offset because the rails have not taken up the line's activity when the pump starts: 7 % in the model gave
@@ -509,6 +511,13 @@ def ngspice_times(folder, name):
     return found["elapsed"] - found["analysis"], found["analysis"] - found["transient"], found["transient"]
 
 
+def disturbed(schedule):
+    """Cycles whose D a reference step disturbs beside the loop's answer: the cycle before the step, whose
+    reference low phase it lengthens, and the step's own cycle. At ff and 500 MHz a 175 ps step moved D by +32 ps
+    in its own cycle, before the pump could act, which the DLL's fit does not describe."""
+    return sorted({cycle for at, _ in schedule.steps for cycle in (at - 1, at)})
+
+
 def response(p, fref, error, index, schedule, begin, note, fits=None):
     """The DLL fitted to the closed-loop cycles from begin on and their phase steps, once with the pole fitted
     and once held at the bias pole of the fit's ac run. Where both pass, their bandwidths must agree, and the
@@ -521,10 +530,11 @@ def response(p, fref, error, index, schedule, begin, note, fits=None):
     if np.any(np.diff(index[inside]) != 1) or index[inside][0] != begin:
         raise BenchError(f"the closed-loop cycles from cycle {begin} on are not all in the run")
     steps = [(at - begin, size) for at, size in schedule.steps]
+    skip = [cycle - begin for cycle in disturbed(schedule)]
     passed, reasons = [], []
     for pole, origin in ((None, "fitted"), (p.bias_pole, "held at the ac run's bias pole")):
         try:
-            found = model_loop.fit_response(window_error, steps, fref, pole)
+            found = model_loop.fit_response(window_error, steps, fref, pole, skip=skip)
         except model_loop.ResponseError as problem:
             note(f"DLL with one pole, pole {origin}: refused, {problem}")
             reasons.append(f"pole {origin}: {problem}")
@@ -726,12 +736,16 @@ def run(corner, fref, seed, folder, figures, missing):
         missing["static_error_ps"] = str(problem)
         note(f"no static error: {problem}")
 
-    # model against transistors over the step's response
+    # model against transistors over the step's response, without the cycles the step disturbs
     if found is not None:
-        transistor_response = error[index >= begin] - found.course
-        after = index[index >= begin] >= step_at
-        difference = float(np.max(np.abs(model_response[index >= begin][after] - transistor_response[after])))
-        note(f"model against transistors over the step's response: at most {difference * 1e12:.2f} ps")
+        window = index >= begin
+        apart = np.abs(model_response[window] - (error[window] - found.course))
+        counted = (index[window] >= step_at) & ~np.isin(index[window], disturbed(schedule))
+        difference = float(np.max(apart[counted]))
+        left_out = ", ".join(f"{value * 1e12:.2f} ps in cycle {cycle}" for cycle, value
+                             in zip(index[window], apart) if cycle in disturbed(schedule))
+        note(f"model against transistors over the step's response: at most {difference * 1e12:.2f} ps ({left_out} "
+             "not counted)")
         figures["model_error_pct"] = 100 * difference / abs(STEP)
     else:
         missing["model_error_pct"] = "the transistors' response to the step was not fitted, so it cannot be compared"

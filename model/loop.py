@@ -468,7 +468,7 @@ def _response_bandwidth(gain, ratio, fref_hz):
                            [frequency[index], frequency[index - 1]]))
 
 
-def fit_response(errors, steps, fref_hz, pole_hz=None):
+def fit_response(errors, steps, fref_hz, pole_hz=None, skip=()):
     """Loop gain a cycle, bias pole and bandwidth of a DLL from D - T (s) per cycle of a run with phase steps.
 
     errors: D - T from the first cycle of the window on, with the loop closed throughout. steps: (cycle in the
@@ -490,6 +490,12 @@ def fit_response(errors, steps, fref_hz, pole_hz=None):
     size = max(abs(value) for _, value in steps)
     cycles = errors.size
     value = errors / size
+    weight = np.ones(cycles)
+    for cycle in skip:
+        if not 0 <= int(cycle) < cycles:
+            raise ResponseError(f"cycle {cycle} to skip lies outside the window of {cycles} cycles")
+        weight[int(cycle)] = 0.0
+    kept = int(weight.sum())
     unit_steps = [(cycle, step / size) for cycle, step in steps]
 
     def costs(gains, ratio):
@@ -501,8 +507,8 @@ def fit_response(errors, steps, fref_hz, pole_hz=None):
         for row in range(np.size(gains)):
             basis = np.column_stack([np.ones(cycles)] + [column[row] for column in columns])
             target = value - driven[row]
-            coefficients, *_ = np.linalg.lstsq(basis, target, rcond=None)
-            residual = target - basis @ coefficients
+            coefficients, *_ = np.linalg.lstsq(basis * weight[:, None], target * weight, rcond=None)
+            residual = (target - basis @ coefficients) * weight
             found.append((float(residual @ residual), coefficients, basis, driven[row]))
         return found
 
@@ -525,13 +531,13 @@ def fit_response(errors, steps, fref_hz, pole_hz=None):
                     best = (cost, trial_gain, trial_ratio)
         _, gain, ratio = best
     cost, coefficients, basis, driven = costs(np.array([gain]), ratio)[0]
-    rms = math.sqrt(cost / cycles) * size
+    rms = math.sqrt(cost / kept) * size
     course = (basis @ coefficients) * size
     response = driven * size
     pole = -math.log(ratio) * fref_hz / (2 * math.pi) if ratio > 0 else math.inf
 
     # standard error of the gain from the cost's curvature in ln g
-    freedom = cycles - (4 if fixed else 5)
+    freedom = kept - (4 if fixed else 5)
     if freedom < 1:
         raise ResponseError(f"{cycles} cycles leave no freedom for the fit")
     width = 0.02

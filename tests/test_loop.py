@@ -297,7 +297,7 @@ def test_response_refuses_fits_that_disagree(monkeypatch):
 
     held = {}
 
-    def fake(errors, steps, fref, pole=None):
+    def fake(errors, steps, fref, pole=None, skip=()):
         return types.SimpleNamespace(gain=0.1, spread=0.01, pole_hz=1e7, baseline=0.0, rms=0.1 * PS,
                                      bandwidth=10e6 if pole is None else held["bandwidth"], pole_fitted=pole is None)
     monkeypatch.setattr(model_loop, "fit_response", fake)
@@ -335,3 +335,23 @@ def test_static_error_refuses_a_drifting_window_and_missing_cycles():
         loop.static_error(np.zeros(index.size - 1), np.delete(index, 25), schedule)
 
 
+
+
+def test_fit_response_skips_the_cycles_a_step_disturbs():
+    steps = [(10, 175 * PS)]
+    clean = fitted(gain=0.15, ratio=0.8, steps=steps, cycles=40, noise=0.2 * PS)
+    spoiled = clean.copy()
+    spoiled[9] -= 8 * PS
+    spoiled[10] += 30 * PS
+    found = model_loop.fit_response(spoiled, steps, 500e6, None, skip=[9, 10])
+    assert found.gain == pytest.approx(0.15, rel=0.05)
+    assert found.rms < 0.5 * PS
+    assert model_loop.fit_response(spoiled, steps, 500e6, None).rms > 3 * found.rms
+    with pytest.raises(model_loop.ResponseError):
+        model_loop.fit_response(clean, steps, 500e6, None, skip=[40])
+
+
+def test_disturbed_cycles_are_the_step_and_the_one_before():
+    schedule = loop.closed_schedule(0.32)
+    at = schedule.steps[0][0]
+    assert loop.disturbed(schedule) == [at - 1, at]
