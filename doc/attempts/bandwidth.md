@@ -32,6 +32,8 @@ Every run is a schematic run of benches/loop.py with the model header that signo
 | 22 | One 175 ps step in the run released off lock, fit from 10 cycles before it | tt, 500 MHz | 7.41 MHz (pole fitted, at 494 MHz, so first order; gain 0.089, 1.32 ps rms); refused with the pole held at 12.8 MHz (gain not pinned); misses bandwidth_nominal |
 | 23 | As 22 | ss, 500 MHz | refused: 1.92 MHz with the pole fitted (gain 0.023, 0.20 ps rms) and 2.57 MHz with it held at 11.7 MHz (gain 0.027, 0.53 ps rms), more than 20 % apart |
 | 24 | As 22, the FLD's flags cleared four cycles after cp_en | tt, 500 MHz | 6.77 MHz (pole fitted, at 494 MHz; gain 0.082, 1.25 ps rms); refused with the pole held (gain not pinned); misses bandwidth_nominal |
+| 25 | As 24 | tt, 600 MHz | refused: 4.69 MHz with the pole fitted (gain 0.044, 0.66 ps rms) and 8.07 MHz with it held at 12.8 MHz (gain 0.060, 0.86 ps rms), more than 20 % apart |
+| 26 | As 24 | ff, 500 MHz | refused: 19.32 MHz with the pole fitted (gain 0.173, 3.25 ps rms) and 23.76 MHz with it held at 16.1 MHz (gain 0.248, 4.11 ps rms), 23 % apart; refitted from the logged D - T without the step's cycle and the one before, 21.13 and 23.38 MHz (1.64 and 2.23 ps rms), which pass |
 
 Attempts 5 to 7 were run with the held pole tried first, before both fits were made and compared.
 Attempts 17 to 21 were run outside signoff, with the model header that the project's kit writes for the corner.

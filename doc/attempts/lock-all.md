@@ -34,6 +34,8 @@ A response that is not fitted leaves `locked = 0` with its reason in bench.log. 
 | 15 | Run planned on half the model's gain, pump-off runs of 20 cycles | tt, 500 MHz | 1: started +110 ps (5.5 %), held within 20 ps from cycle 17, 66 cycles against a time constant of 11.3, line gain at lock 0.72 of that at vcal |
 | 16 | As 15, the FLD's flags cleared four cycles after cp_en | ss, 500 MHz | 0: started +128 ps (6.4 %), held within 20 ps from cycle 41 (line gain at lock about 0.56 of that at vcal), but the fits to the step disagree (gain 0.023 with the pole fitted, 0.027 with it held, 1.92 and 2.57 MHz), so the gain is not measured; either gain puts five time constants at 185 to 217 cycles against the run's 94 |
 | 17 | As 16 | tt, 500 MHz | 1: started +109 ps (5.4 %), held within 20 ps from cycle 17, 68 cycles against a time constant of 12.3 (gain 0.082), line gain at lock 0.74 of that at vcal; static error +16.9 ps |
+| 18 | As 17 | tt, 600 MHz, start 8 % in the model | 0: started +109 ps (6.5 %), held within 20 ps from cycle 33, but the fits to the step disagree (gain 0.044 with the pole fitted, 0.060 held, 4.69 and 8.07 MHz); on 0.044, five time constants are 114 cycles against the run's 94. D - T still fell by 0.1 to 0.5 ps a cycle at the run's end (-10.4 ps at cycle 98) |
+| 19 | As 17 | ff, 500 MHz, start 7 % in the model | 0: started only +72 ps (3.6 %), because the pump-off line rose by about 110 ps over its first 10 cycles; held within 20 ps from cycle 14; the fits to the step disagree (19.3 and 23.8 MHz); static error -11.9 ps |
 
 ## Analysis
 
@@ -41,4 +43,6 @@ Released off lock, the loop at tt and 500 MHz closes a 110 ps offset in about 11
 
 At ss and 500 MHz the calibration keeps band 1, the model's gain at lock is 0.044 a cycle and the transistors' step gives 0.023 to 0.027, under the 0.05 that the loop must keep. The loop acquires at about 0.05 a cycle (from +128 ps to 20 ps in 35 cycles), but its answer to the step is small: the step moved vctrl by 21.5 mV at once and D - T by only 1.8 to 2.4 ps, while the line's static gain there (0.47 ns/V) would give 10 ps. Most of that vctrl step is given back within a few cycles, likely through the feed-forward capacitor that ties vctrl to vbn. A point with a gain near 0.025 a cycle needs about 200 cycles for five time constants, which the bench's budget cannot run, and the line and pump must be redesigned before it can lock by this rule.
 
-ss at 600 MHz, tt at 600 MHz and the 400 MHz points have not been run in this form yet.
+At tt and 600 MHz (band 1) the model's gain at lock is 0.082 a cycle and the transistors' step gives 0.044 to 0.060, around the 0.05 that the loop must keep. At ff and 500 MHz the loop is fast (gain 0.17 to 0.25), and the miss comes from the start and the step's fit, which the bench now handles by starting the pump after 12 cycles with the line running and by leaving the step's disturbed cycles out of the fit.
+
+ss at 600 MHz and the three 400 MHz points have not been run in this form.

@@ -16,6 +16,7 @@ Every run is a schematic run of benches/loop.py, against the edge model fitted i
 | 6 | One 175 ps step in the run released off lock, the model's line refitted from pump-off runs of the loop deck | tt, 500 MHz | 8.74 % (15.3 ps on 175 ps), met |
 | 7 | As 6, the FLD's flags cleared four cycles after cp_en | tt, 500 MHz | 8.23 % (14.4 ps), met |
 | 8 | As 7 | ss, 500 MHz | no figure, the step's response not fitted (the fits with the pole fitted and held disagree) |
+| 9 | As 7 | tt, 600 MHz and ff, 500 MHz | no figure, the step's response not fitted (the fits with the pole fitted and held disagree) |
 
 ## Analysis
 

@@ -14,6 +14,8 @@ Every run is a schematic run of benches/loop.py. Attempt 1 comes from the last s
 | 4 | Released off lock, the 16 cycles ahead of the step, the FLD's flags cleared at the window's start | tt, 500 MHz | refused: spread 5.52 ps, drift +4.66 ps; the fld_rst pulse at the window's start moved D - T by -2.8 and -7.2 ps in the two cycles after it |
 | 5 | As 4 | ss, 500 MHz | +13.44 ps over cycles 44 to 59, met |
 | 6 | The FLD's flags cleared four cycles after cp_en | tt, 500 MHz | +16.94 ps over cycles 39 to 54, met |
+| 7 | As 6 | tt, 600 MHz | refused: spread 5.71 ps, drift -10.63 ps over cycles 44 to 59 |
+| 8 | As 6 | ff, 500 MHz | -11.87 ps over cycles 25 to 40, met |
 
 ## Analysis
 

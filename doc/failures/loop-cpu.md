@@ -1,13 +1,15 @@
 # Loop bench over its CPU budget
 
-The loop bench aims at about 60 CPU-minutes for its nine points, within the 240 CPU-minutes that the whole of CI may spend. Released off lock at every point, it misses that aim by about a factor of two. Each point now makes three ngspice runs beside the loop's own model fit (65 to 70 CPU-s): the pump-off runs of the loop deck at three or four control points (20 cycles each), one more at the model's lock point, and the closed run of 57 to 100 cycles.
+The loop bench aims at about 60 CPU-minutes for its nine points, within the 240 CPU-minutes that the whole of CI may spend. Released off lock at every point, it misses that aim by a factor of two to three. Each point now makes three ngspice runs beside the loop's own model fit (65 to 101 CPU-s): the pump-off runs of the loop deck at three or four control points (20 cycles each), one more at the model's lock point, and the closed run of 57 to 100 cycles.
 
 | Point | Fit | Pump-off runs | Lock-point run | Closed run | Whole bench |
 |---|---|---|---|---|---|
-| tt, 500 MHz | 66 s | 289 s (3 points) | 102 s | 399 s (72 cycles) | 862 s |
+| tt, 500 MHz | 78 s | 301 s (3 points) | 107 s | 406 s (74 cycles) | 899 s |
 | ss, 500 MHz | 68 s | 374 s (4 points) | 100 s | 505 s (100 cycles) | 1053 s |
+| tt, 600 MHz | 78 s | 297 s (3 points) | 110 s | 507 s (100 cycles) | 997 s |
+| ff, 500 MHz | 101 s | 529 s (3 points) | 173 s | 525 s (57 cycles) | 1333 s |
 
-These figures come from the runs of the bench released off lock (schematic), on a machine shared with other ngspice runs, where the CPU time of one deck varied by about 10 % from run to run. Nine points at this rate come to about 140 CPU-minutes.
+These figures come from the runs of the bench released off lock (schematic), on a machine shared with other ngspice runs, where the CPU time of one deck varied by about 10 % from run to run. Nine points at this rate come to about 160 CPU-minutes, twice the 54 CPU-minutes of the earlier short runs. The pump now starts after 12 cycles rather than 4, which adds 8 cycles to every closed run.
 
 ## Where a cycle's time goes
 
