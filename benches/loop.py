@@ -48,10 +48,11 @@ STEP = 175e-12
 STEP_AHEAD = 10
 STEP_AFTER = 16
 
-# cycles of the closed run in time constants, planned on half the model's gain at lock, because the first
-# order fit to the transistors' step gave 0.089 a cycle at tt and 500 MHz against the model's 0.160: two and a
-# half to lock, the hold, one and a half after the step, and five at least in all
-PLAN_SHARE = 0.5
+# cycles of the closed run in time constants, planned on 0.35 of the model's gain at lock,
+# because the first-order fit to the transistors' step gave 0.43 to 0.58 of the model's gain at tt 500, ss 500,
+# tt 600 and ff 500 (0.072 against 0.166 at tt 500): two and a half to lock, the hold, one and a half after the
+# step, and five at least in all
+PLAN_SHARE = 0.35
 ACQUIRE_CONSTANTS = 2.5
 AFTER_CONSTANTS = 1.5
 RUN_MOST = 100

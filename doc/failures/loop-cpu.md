@@ -4,7 +4,7 @@ The loop bench aims at about 60 CPU-minutes for its nine points, within the 240 
 
 | Point | Fit | Pump-off runs | Lock-point run | Closed run | Whole bench |
 |---|---|---|---|---|---|
-| tt, 500 MHz | 78 s | 301 s (3 points) | 107 s | 406 s (74 cycles) | 899 s |
+| tt, 500 MHz | 79 s | 301 s (3 points) | 107 s | 406 s (74 cycles) | 899 s |
 | ss, 500 MHz | 68 s | 374 s (4 points) | 100 s | 505 s (100 cycles) | 1053 s |
 | tt, 600 MHz | 78 s | 297 s (3 points) | 110 s | 507 s (100 cycles) | 997 s |
 | ff, 500 MHz | 101 s | 529 s (3 points) | 173 s | 525 s (57 cycles) | 1333 s |
