@@ -36,6 +36,8 @@ A response that is not fitted leaves `locked = 0` with its reason in bench.log. 
 | 17 | As 16 | tt, 500 MHz | 1: started +109 ps (5.4 %), held within 20 ps from cycle 17, 68 cycles against a time constant of 12.3 (gain 0.082), line gain at lock 0.74 of that at vcal; static error +16.9 ps |
 | 18 | As 17 | tt, 600 MHz, start 8 % in the model | 0: started +109 ps (6.5 %), held within 20 ps from cycle 33, but the fits to the step disagree (gain 0.044 with the pole fitted, 0.060 held, 4.69 and 8.07 MHz); on 0.044, five time constants are 114 cycles against the run's 94. D - T still fell by 0.1 to 0.5 ps a cycle at the run's end (-10.4 ps at cycle 98) |
 | 19 | As 17 | ff, 500 MHz, start 7 % in the model | 0: started only +72 ps (3.6 %), because the pump-off line rose by about 110 ps over its first 10 cycles; held within 20 ps from cycle 14; the fits to the step disagree (19.3 and 23.8 MHz); static error -11.9 ps |
+| 20 | Pump on after 12 cycles with the line running, start 8 % in the model, the step's own cycle and the one before left out of the fit | tt, 500 MHz | 0: started +146 ps (7.3 %), held within 20 ps from cycle 24, line gain at lock 0.74 of that at vcal, but the gain fell to 0.072 and the 68 cycles with the pump on were under five time constants (70 cycles) |
+| 21 | As 20 | ff, 500 MHz | 1: started +140 ps (7.0 %), held within 20 ps from cycle 21, 51 cycles against a time constant of 6.0 (gain 0.166), line gain at lock 1.24 of that at vcal |
 
 ## Analysis
 

@@ -16,6 +16,8 @@ Every run is a schematic run of benches/loop.py. Attempt 1 comes from the last s
 | 6 | The FLD's flags cleared four cycles after cp_en | tt, 500 MHz | +16.94 ps over cycles 39 to 54, met |
 | 7 | As 6 | tt, 600 MHz | refused: spread 5.71 ps, drift -10.63 ps over cycles 44 to 59 |
 | 8 | As 6 | ff, 500 MHz | -11.87 ps over cycles 25 to 40, met |
+| 9 | Pump on after 12 cycles | tt, 500 MHz | +16.93 ps over cycles 47 to 62, met |
+| 10 | As 9 | ff, 500 MHz | -11.82 ps over cycles 33 to 48, met |
 
 ## Analysis
 
