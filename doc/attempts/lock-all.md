@@ -1,6 +1,6 @@
 # Lock at every corner and rate
 
-The lock_all row asks for `locked = 1` from the loop bench at tt, ss and ff and at 400, 500 and 600 MHz. At every point the bench runs the whole loop on transistors, released off lock: vctrl is preset where the model's line (refitted from the running line) is 8 % of T slow, the line, PFD and FLD start at cycle 1.25 with the pump off, the pump follows 4 cycles later, and one 175 ps reference step comes once the loop should have held lock for 16 cycles. The run is planned on half the model's gain at lock and lasts at most 100 cycles.
+The lock_all row asks for `locked = 1` from the loop bench at tt, ss and ff and at 400, 500 and 600 MHz. At every point the bench runs the whole loop on transistors, released off lock: vctrl is preset where the model's line (refitted from the running line) is 8 % of T slow, the line, PFD and FLD start at cycle 1.25 with the pump off, the pump follows 12 cycles later, and one 175 ps reference step comes once the loop should have held lock for 16 cycles. The run is planned on 0.35 of the model's gain at lock and lasts at most 100 cycles.
 
 `locked = 1` needs all of these, every one on transistors:
 

@@ -4,4 +4,4 @@ The loop bench reads the running line's delay with the pump off and vctrl held b
 
 Cause: the operating point holds the line quiet, and the twelve running cells then pull the bias rails to a new level through their own pole (12.8 MHz at tt, a time constant of about 6 cycles at 500 MHz). Ten cycles are less than two time constants.
 
-Fix: the pump-off runs last 20 cycles, and the log gives the move of D over the last three of each run, so a run that has not settled can be seen. The closed run starts its pump after 4 cycles, as before, and its start offset is read in the last cycle with the pump off, so it still carries part of this move. At tt and 500 MHz a start 7 % of T slow in the model gave 5.4 % on transistors, so the model's start offset is now 8 %.
+Fix: the pump-off runs last 20 cycles, and the log gives the move of D over the last three of each run, so a run that has not settled can be seen. The closed run first started its pump after 4 cycles and read its start offset in the last cycle with the pump off, which still carried most of this move: at tt and 500 MHz a start 7 % of T slow in the model gave 5.4 % on transistors, and at ff and 500 MHz, where the line's delay rose by about 110 ps over its first 10 cycles, only 3.6 %. The closed run now starts its pump after 12 cycles, and the model's start offset is 8 %, which gave 7.3 % at tt and 7.0 % at ff.
