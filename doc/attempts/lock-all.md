@@ -38,6 +38,7 @@ A response that is not fitted leaves `locked = 0` with its reason in bench.log. 
 | 19 | As 17 | ff, 500 MHz, start 7 % in the model | 0: started only +72 ps (3.6 %), because the pump-off line rose by about 110 ps over its first 10 cycles; held within 20 ps from cycle 14; the fits to the step disagree (19.3 and 23.8 MHz); static error -11.9 ps |
 | 20 | Pump on after 12 cycles with the line running, start 8 % in the model, the step's own cycle and the one before left out of the fit | tt, 500 MHz | 0: started +146 ps (7.3 %), held within 20 ps from cycle 24, line gain at lock 0.74 of that at vcal, but the gain fell to 0.072 and the 68 cycles with the pump on were under five time constants (70 cycles) |
 | 21 | As 20 | ff, 500 MHz | 1: started +140 ps (7.0 %), held within 20 ps from cycle 21, 51 cycles against a time constant of 6.0 (gain 0.166), line gain at lock 1.24 of that at vcal |
+| 22 | Run planned on 0.35 of the model's gain (100 cycles, step at cycle 60) | tt, 500 MHz | 0: started +146 ps (7.3 %), held within 20 ps from cycle 24, line gain at lock 0.74 of that at vcal, but the fit over the 40 cycles after the step gave 0.041 a cycle, and the 86 cycles with the pump on are under five time constants (122 cycles) |
 
 ## Analysis
 
@@ -48,3 +49,6 @@ At ss and 500 MHz the calibration keeps band 1, the model's gain at lock is 0.04
 At tt and 600 MHz (band 1) the model's gain at lock is 0.082 a cycle and the transistors' step gives 0.044 to 0.060, around the 0.05 that the loop must keep. At ff and 500 MHz the loop is fast (gain 0.17 to 0.25), and the miss comes from the start and the step's fit, which the bench now handles by starting the pump after 12 cycles with the line running and by leaving the step's disturbed cycles out of the fit.
 
 ss at 600 MHz and the three 400 MHz points have not been run in this form.
+
+The gain that sets the time constant is not a property of the point alone on transistors. At tt and 500 MHz the one-pole DLL fit gave 0.089 over the 19 cycles after the step (attempt 15), 0.072 over 19 cycles with the pump started later (attempt 20) and 0.041 over 40 cycles (attempt 22). After the 175 ps step D - T rises by 13 ps, about what a gain of 0.07 gives, then falls back by about 0.73 a cycle, as a gain near 0.27 would, undershoots by 1 ps and returns along a slow tail of 15 to 20 cycles, the same slow mode that carries the static error from +8 to +17 ps after lock. No single gain describes that, so the fit's gain follows whichever part its window holds. The model's gain at lock (0.166) gives a time constant of 6 cycles, which the specification's wording allows as the source, and on it tt 500 would pass in every run. The bench keeps the measured gain, and the lock at tt and 500 MHz needs either a loop whose answer to a step is first order or a fit with the slow mode as a term of its own.
+
