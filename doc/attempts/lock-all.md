@@ -50,5 +50,5 @@ At tt and 600 MHz (band 1) the model's gain at lock is 0.082 a cycle and the tra
 
 ss at 600 MHz and the three 400 MHz points have not been run in this form.
 
-The gain that sets the time constant is not a property of the point alone on transistors. At tt and 500 MHz the one-pole DLL fit gave 0.089 over the 19 cycles after the step (attempt 15), 0.072 over 19 cycles with the pump started later (attempt 20) and 0.041 over 40 cycles (attempt 22). After the 175 ps step D - T rises by 13 ps, about what a gain of 0.07 gives, then falls back by about 0.73 a cycle, as a gain near 0.27 would, undershoots by 1 ps and returns along a slow tail of 15 to 20 cycles, the same slow mode that carries the static error from +8 to +17 ps after lock. No single gain describes that, so the fit's gain follows whichever part its window holds. The model's gain at lock (0.166) gives a time constant of 6 cycles, which the specification's wording allows as the source, and on it tt 500 would pass in every run. The bench keeps the measured gain, and the lock at tt and 500 MHz needs either a loop whose answer to a step is first order or a fit with the slow mode as a term of its own.
+The gain that sets the time constant is not a property of the point alone on transistors. At tt and 500 MHz the one-pole DLL fit gave 0.089 over the 19 cycles after the step (attempt 15), 0.072 over 19 cycles with the pump started later (attempt 20) and 0.041 over 40 cycles (attempt 22). After the 175 ps step D - T rises by 13 ps, about what a gain of 0.07 gives, then falls back by about 0.73 a cycle, as a gain near 0.27 would, undershoots by 1 ps and returns along a slow tail of 15 to 20 cycles, the same slow mode that carries the static error from +8 to +17 ps after lock. No single gain describes that, so the fit's gain follows whichever part its window holds. The model's gain at lock (0.166) gives a time constant of 6 cycles, which the lock rule also allows as the source, and on it tt 500 would pass in every run. The bench keeps the measured gain, and the lock at tt and 500 MHz needs either a loop whose answer to a step is first order or a fit with the slow mode as a term of its own.
 
