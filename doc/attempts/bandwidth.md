@@ -37,6 +37,7 @@ Every run is a schematic run of benches/loop.py with the model header that signo
 | 27 | The step's own cycle and the one before left out of the fit, pump on after 12 cycles | tt, 500 MHz | 5.94 MHz (pole fitted at 252 MHz, gain 0.072, 1.14 ps rms); refused with the pole held (gain not pinned); misses bandwidth_nominal |
 | 28 | As 27 | ff, 500 MHz | 18.83 MHz (pole fitted at 27.5 MHz, gain 0.166, 1.70 ps rms); 22.02 MHz with the pole held at 16.1 MHz (gain 0.222, 2.31 ps rms); met |
 | 29 | Run of 100 cycles, the step at cycle 60 | tt, 500 MHz | 3.34 MHz (pole fitted at 494 MHz, gain 0.041, 1.74 ps rms); refused with the pole held (response 0.50 ps against 2.20 ps rms) |
+| 30 | As 29 | ss, 500 MHz | refused: 1.68 MHz with the pole fitted (gain 0.020, 0.28 ps rms) and 3.05 MHz with it held at 11.7 MHz (gain 0.031, 0.56 ps rms), more than 20 % apart |
 
 Attempts 5 to 7 were run with the held pole tried first, before both fits were made and compared.
 Attempts 17 to 21 were run outside signoff, with the model header that the project's kit writes for the corner.

@@ -39,6 +39,7 @@ A response that is not fitted leaves `locked = 0` with its reason in bench.log. 
 | 20 | Pump on after 12 cycles with the line running, start 8 % in the model, the step's own cycle and the one before left out of the fit | tt, 500 MHz | 0: started +146 ps (7.3 %), held within 20 ps from cycle 24, line gain at lock 0.74 of that at vcal, but the gain fell to 0.072 and the 68 cycles with the pump on were under five time constants (70 cycles) |
 | 21 | As 20 | ff, 500 MHz | 1: started +140 ps (7.0 %), held within 20 ps from cycle 21, 51 cycles against a time constant of 6.0 (gain 0.166), line gain at lock 1.24 of that at vcal |
 | 22 | Run planned on 0.35 of the model's gain (100 cycles, step at cycle 60) | tt, 500 MHz | 0: started +146 ps (7.3 %), held within 20 ps from cycle 24, line gain at lock 0.74 of that at vcal, but the fit over the 40 cycles after the step gave 0.041 a cycle, and the 86 cycles with the pump on are under five time constants (122 cycles) |
+| 23 | As 22 | ss, 500 MHz | 0: started +157 ps (7.9 %), within 20 ps only from cycle 51, 9 cycles before the step; fits to the step disagree (gain 0.020 and 0.031, 1.68 and 3.05 MHz); on 0.020, five time constants are 245 cycles against 86 |
 
 ## Analysis
 

@@ -20,6 +20,7 @@ Every run is a schematic run of benches/loop.py, against the edge model fitted i
 | 10 | The step's own cycle and the one before left out, pump on after 12 cycles | tt, 500 MHz | 6.59 % (11.5 ps; 14.0 ps in the step's own cycle not counted), met |
 | 11 | As 10 | ff, 500 MHz | 7.42 % (13.0 ps; 18.6 ps in the step's own cycle not counted), met |
 | 12 | Run of 100 cycles | tt, 500 MHz | 8.17 % (14.3 ps; 12.7 ps in the step's own cycle not counted), met |
+| 13 | As 12 | ss, 500 MHz | no figure, the step's response not fitted (the fits with the pole fitted and held disagree) |
 
 ## Analysis
 

@@ -19,6 +19,7 @@ Every run is a schematic run of benches/loop.py. Attempt 1 comes from the last s
 | 9 | Pump on after 12 cycles | tt, 500 MHz | +16.93 ps over cycles 47 to 62, met |
 | 10 | As 9 | ff, 500 MHz | -11.82 ps over cycles 33 to 48, met |
 | 11 | Run of 100 cycles | tt, 500 MHz | +16.63 ps over cycles 44 to 59, met |
+| 12 | As 11 | ss, 500 MHz | refused: spread 10.83 ps, drift -15.00 ps over cycles 44 to 59, the loop still closing its 157 ps start |
 
 ## Analysis
 

@@ -4,12 +4,12 @@ The loop bench aims at about 60 CPU-minutes for its nine points, within the 240 
 
 | Point | Fit | Pump-off runs | Lock-point run | Closed run | Whole bench |
 |---|---|---|---|---|---|
-| tt, 500 MHz | 79 s | 301 s (3 points) | 107 s | 406 s (74 cycles) | 899 s |
-| ss, 500 MHz | 68 s | 374 s (4 points) | 100 s | 505 s (100 cycles) | 1053 s |
+| tt, 500 MHz | 59 s | 237 s (3 points) | 106 s | 520 s (100 cycles) | 928 s |
+| ss, 500 MHz | 69 s | 351 s (4 points) | 90 s | 478 s (100 cycles) | 994 s |
 | tt, 600 MHz | 78 s | 297 s (3 points) | 110 s | 507 s (100 cycles) | 997 s |
-| ff, 500 MHz | 101 s | 529 s (3 points) | 173 s | 525 s (57 cycles) | 1333 s |
+| ff, 500 MHz | 72 s | 482 s (3 points) | 160 s | 538 s (65 cycles) | 1258 s |
 
-These figures come from the runs of the bench released off lock (schematic), on a machine shared with other ngspice runs, where the CPU time of one deck varied by about 10 % from run to run. Nine points at this rate come to about 160 CPU-minutes, twice the 54 CPU-minutes of the earlier short runs. The pump now starts after 12 cycles rather than 4, which adds 8 cycles to every closed run.
+These figures come from the last run of the bench at each point released off lock (schematic; tt 600 and ff 500 with the run planned on half the model's gain rather than 0.35, tt 600 with the pump started after 4 cycles), on a machine shared with other ngspice runs, where the CPU time of one deck varied by about 10 % from run to run. Nine points at this rate come to about 160 CPU-minutes, twice the 54 CPU-minutes of the earlier short runs. The pump now starts after 12 cycles rather than 4, which adds 8 cycles to every closed run.
 
 ## Where a cycle's time goes
 
