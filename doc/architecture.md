@@ -89,7 +89,7 @@ Budgets hold at every corner and rate unless the row says otherwise, and each is
 | Relock | 200 T: bias start 40 T (the measured start-up of bias, vcal and linebias, which the model takes from its bench), start pairing 2 T, settling from any held vctrl 100 T, margin 58 T. | model |
 | Active power | 4 mW at 500 MHz with one interpolator: line 0.6, twelve phase buffers into 50 fF 1.3, interpolator 0.4, PFD and pump 0.4, bias and linebias 0.3, FLD, div8 and refbuf 0.4, logic 0.3 (from the flow's power report), 3.7 mW in all. | loop |
 | Standby power | 30 µW: leakage only, with the reference applied and stopped at refbuf's input gate. | standby |
-| Simulation time | At tt and 500 MHz the transistor loop starts from preset with a phase error and runs 63 reference cycles. At the other eight corner and rate points the loop bench uses the specification's two-run form: the settling run on the model fitted at that corner, and 28 cycles on transistors started at the fitted lock point, with a phase step each way, in which lock is read from the FLD's window and the pump's correction. | loop |
+| Simulation time | At every corner and rate the transistor loop starts 5 to 8 % of T off lock and runs up to 100 reference cycles, planned on the model's gain so that five time constants fit, beside three or four pump-off runs of 20 cycles that refit the model's line. At 4.5 to 5.5 CPU-s a cycle a point takes 15 to 23 CPU-minutes, so the nine points are over the CI budget until the loop gain rises above 0.05 a cycle everywhere. | loop |
 
 ## Verification
 
@@ -101,7 +101,7 @@ The benches are named by the locked limits file, signoff/propel.limits.toml, and
 | spacing | command, 10 mismatch samples at tt, each rate | Calibrates as the logic does, with each count taken as 64 T over the mean of the ring's second to fourth periods from its start (a shorter window than the counter's, the same for every section), finds vctrl for lock and measures untrimmed_ps, trimmed_ps and outputs_ps (even-to-odd and odd-to-even reported apart). |
 | ripple | command | The line at D = T at the rate with vctrl left on its capacitor, 30 mV peak at 25 MHz on vdd rising from the supply's mean: displacement_pp_ps over one ripple period, with the rails' switch-on decay fitted beside the tone and taken out, so that the window can open at once and a run stays near 2 CPU-minutes. |
 | model | command, every block in cell | Runs each block's bench at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the edge model, then jitter_rms_ps, relock_cycles, false_locks and bandwidth_max_mhz. |
-| loop | command, same script | Calibration by the model, then the whole transistor deck from those codes with vctrl preset off lock: locked, static_error_ps, bandwidth_mhz, power_mw, and the model on the same start: model_error_pct. |
+| loop | command, same script | Calibration by the model, the model's line refitted from pump-off runs of the loop deck, the pump-off D − T at the refitted lock vctrl, then the whole transistor deck released off lock with a 175 ps step after the hold: locked (on transistors only), static_error_ps, bandwidth_mhz, gain_per_cycle, open_error_ps, power_mw, and the model on the same start: model_error_pct. |
 | standby | deck or command | The whole IP asleep at tt, with the reference applied: power_uw. |
 | interp | command | INL of one lane over its 96 positions: inl_ps (stretch). |
 | logic | command, no corners | cocotb on Icarus against the model, and the Icarus reset test: failures, cases. |
