@@ -312,12 +312,12 @@ The logs of a fresh-clone run of commit 63aec73 at every corner and rate were re
      - lock_all stood as met at ss 500, ss 600 and tt 600 MHz, where two 40 ps steps moved D − T by 0.01 to 0.11 ps on transistors. ``locked`` came from the model's settling run and the sign of the pump's move, not from a change of D on transistors.
      - serious
      - The loop bench releases the loop at least 5 % of T off lock at every point, and sets ``locked`` only when the transistors bring D − T within 20 ps and hold it for 16 cycles, in a run of at least five time constants of the measured loop gain, with the line's measured gain at lock at least a third of its gain at vcal. The model's settling run no longer sets it.
-     - LOOP_COVER_R43
+     - lock_typical and lock_all from the loop bench at every corner and rate, and the lock test's known-answer cases (a run that holds 15 cycles, a run under five time constants, a gain ratio under a third, a start under 5 %). In the sign-off run of commit d8dee7d the transistors locked at tt 400, ss 400 and ff 500 MHz and not at the other six points, which stand pending.
    * - R44
      - With the pump off at the model's lock vctrl the transistor line sat −170 ps (ff 400), −77 ps (tt 400) and +21 ps (ss 600) from T, because the model's line came from block runs of separate cells.
      - serious
      - The model's line delay is refitted from pump-off runs of the loop deck in the kept band, and the bench prints the pump-off D − T at the model's lock vctrl as ``open_error_ps``.
-     - LOOP_COVER_R44
+     - open_error at every corner and rate (at most 4.0 ps at eight points and 23.2 ps at ff 400 MHz in the sign-off run, pending), and the running-line refit's tests.
    * - R45
      - The rails' first pole sits at 16 to 20 MHz, because the vbp diode faces a 1:73 mirror and about 1.5 pF of gates, and the vbn pole follows it in cascade.
      - serious
@@ -342,7 +342,7 @@ The logs of a fresh-clone run of commit 63aec73 at every corner and rate were re
      - A 28-cycle run cannot show settling, the deck costs about 5 CPU-s a cycle, and at ss the loop gain falls elevenfold from band 0 to band 3 because the pump current does not follow the band.
      - minor
      - The loop bench runs five time constants where its budget allows and prints ``gain_per_cycle``. The pump current switched with the band was not built.
-     - LOOP_COVER_R49
+     - loop_gain at every corner and rate (0.0125 to 0.200 a cycle where a gain was fitted, pending), and the CPU table of the README (the loop bench took 172 CPU-minutes in the sign-off run, on the pending list as cpu_budget).
    * - R50
      - Active power is 4.43 mW at tt and 600 MHz, and the replica amplifier needs a share of it.
      - minor
