@@ -83,6 +83,20 @@ def ring_taps(section):
     return [f"rout{section}"] + [f"t{3 * section + k}" for k in (1, 2, 3)]
 
 
+def ring_run(corner, section, period, stop, name):
+    """ngspice lines that ring one section from the operating point until stop and write its taps to name.txt.
+
+    The quiet reference is parked at the level that leaves the held input already low, because the weak hold
+    pull-down would otherwise flip the rest of the line during the first nanoseconds of the ring."""
+    parked = corner.vdd if section % 2 else 0
+    return [f"alter @vref[pulse] = [ {parked} {parked} {FAR} 40p 40p {period / 2:.5g} {period:.5g} ]",
+            f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {RING_START:.5g} 50p 50p {FAR} {FAR} ]",
+            f"tran {STEP:.3g} {stop}",
+            f"wrdata {name}.txt " + " ".join(f"v({tap})" for tap in ring_taps(section)),
+            "destroy all",
+            f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {FAR} 50p 50p {FAR} {FAR} ]"]
+
+
 def reference(corner, period, delay=None):
     delay = period / 4 if delay is None else delay
     return f"alter @vref[pulse] = [ 0 {corner.vdd} {delay:.5g} 40p 40p {period / 2 - 40e-12:.5g} {period:.5g} ]"
@@ -154,31 +168,17 @@ def control(corner, vcal, band, slow_band=None):
         lines.append("destroy all")
 
     # each section rings alone, the one after it held
-    # the quiet reference is parked at the level that leaves the held input already low, because the weak
-    # hold pull-down would otherwise flip the rest of the line during the first nanoseconds of the ring
     for index in RING_POINTS:
         lines.append(f"alter vvctrl dc = {points[index]:.4f}")
         for section in range(4):
-            parked = corner.vdd if section % 2 else 0
-            lines += [f"alter @vref[pulse] = [ {parked} {parked} {FAR} 40p 40p {period / 2:.5g} {period:.5g} ]",
-                      f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {RING_START:.5g} 50p 50p {FAR} {FAR} ]",
-                      f"tran {STEP:.3g} $ringstop{index}",
-                      f"wrdata ring{index}_{section}.txt " + " ".join(f"v({tap})" for tap in ring_taps(section)),
-                      "destroy all",
-                      f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {FAR} 50p 50p {FAR} {FAR} ]"]
+            lines += ring_run(corner, section, period, f"$ringstop{index}", f"ring{index}_{section}")
 
     # the fastest band's rings at the top of the window, trims at mid code
     lines += [f"alter vband0 dc = {corner.vdd if TOP_BAND & 1 else 0}",
               f"alter vband1 dc = {corner.vdd if TOP_BAND & 2 else 0}",
               f"alter vvctrl dc = {points[TOP_POINT]:.4f}"]
     for section in range(4):
-        parked = corner.vdd if section % 2 else 0
-        lines += [f"alter @vref[pulse] = [ {parked} {parked} {FAR} 40p 40p {period / 2:.5g} {period:.5g} ]",
-                  f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {RING_START:.5g} 50p 50p {FAR} {FAR} ]",
-                  f"tran {STEP:.3g} $ringstop{TOP_POINT}",
-                  f"wrdata top_{section}.txt " + " ".join(f"v({tap})" for tap in ring_taps(section)),
-                  "destroy all",
-                  f"alter @vring{section}[pulse] = [ 0 {corner.vdd} {FAR} 50p 50p {FAR} {FAR} ]"]
+        lines += ring_run(corner, section, period, f"$ringstop{TOP_POINT}", f"top_{section}")
     lines += [f"alter vband0 dc = {corner.vdd if band & 1 else 0}",
               f"alter vband1 dc = {corner.vdd if band & 2 else 0}"]
 

@@ -77,6 +77,17 @@ def local_gains(vctrl, delay):
     return np.gradient(delay, vctrl, edge_order=2)
 
 
+def _gains(vctrl, delay, vcal):
+    """The checked curve, its local gains as magnitudes and the gain at vcal."""
+    vctrl, delay = _curve(vctrl, delay)
+    vcal = _at(vcal, "vcal", vctrl[0], vctrl[-1])
+    slope = np.abs(local_gains(vctrl, delay))
+    centre = float(np.interp(vcal, vctrl, slope))
+    if centre == 0:
+        raise TuningError("the line delay does not move at vcal")
+    return vctrl, delay, vcal, slope, centre
+
+
 def band_range(vctrl, delay, vcal, share=GAIN_SHARE):
     """(lowest, highest) frequency 1/D that a band reaches where its local gain is at least share of the gain
     at vcal.
@@ -85,12 +96,7 @@ def band_range(vctrl, delay, vcal, share=GAIN_SHARE):
     the gain is taken as linear in vctrl up to the next point, and the span ends where it meets the share,
     so a dead end of the window is left out of the band.
     """
-    vctrl, delay = _curve(vctrl, delay)
-    vcal = _at(vcal, "vcal", vctrl[0], vctrl[-1])
-    slope = np.abs(local_gains(vctrl, delay))
-    centre = float(np.interp(vcal, vctrl, slope))
-    if centre == 0:
-        raise TuningError("the line delay does not move at vcal")
+    vctrl, delay, vcal, slope, centre = _gains(vctrl, delay, vcal)
     if np.any(np.diff(delay) >= 0):
         raise TuningError("the line delay does not fall as vctrl rises")
     floor = share * centre
@@ -117,12 +123,7 @@ def band_range(vctrl, delay, vcal, share=GAIN_SHARE):
 
 def top_gain_ratio(vctrl, delay, vcal):
     """Local gain at the fast end of the curve (its highest vctrl) over the local gain at vcal, as magnitudes."""
-    vctrl, delay = _curve(vctrl, delay)
-    vcal = _at(vcal, "vcal", vctrl[0], vctrl[-1])
-    slope = np.abs(local_gains(vctrl, delay))
-    centre = float(np.interp(vcal, vctrl, slope))
-    if centre == 0:
-        raise TuningError("the line delay does not move at vcal")
+    vctrl, delay, vcal, slope, centre = _gains(vctrl, delay, vcal)
     return float(slope[-1] / centre)
 
 
