@@ -15,3 +15,7 @@ A variant fed the supply share from vdd into the nmos replica instead (about 1.8
 ## Later finding
 
 Shrinking the supply share does not help. A floor current that follows the supply at half the old rate left the cell bench's figure where it was, and the line with its rails held at exactly constant gate voltages still gave −1.15 at tt. The over-compensation comes from the cells, not from the floor (see supply-sensitivity).
+
+## With the rebuilt bias
+
+A rebuilt bias with a share of the vbn current from a resistor to vdd gave −1.72 at tt, band 1 and vcal, in a static run with vctrl from a source, against −1.63 without the share and −1.93 for the kept bias. A share that rises with vdd adds to the cells' own speed-up, so it was left out (line bias attempts).
