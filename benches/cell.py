@@ -28,11 +28,14 @@ SUPPLY_CYCLES = 6.25
 # the ring error grows steadily as the current falls, so the two ends of the window bound it
 RING_POINTS = (0, 2)
 RING_START = 0.1e-9
-RING_SETTLE = 0.8e-9
 
-# a ring period is at most half the line delay, and each run stops 0.65 line delays after the settling time
-RING_LENGTH = 0.65
-RING_MARGIN = 0.1e-9
+# a ring's start moves the rails, which follow it for a few ns, so the window opens only after
+# RING_SETTLE_PERIODS periods of rout and then holds RING_MEASURED_PERIODS; a ring period is at most half
+# the line delay, which bounds the run
+RING_SETTLE_PERIODS = 5
+RING_MEASURED_PERIODS = 2
+RING_LENGTH = 0.5 * (RING_SETTLE_PERIODS + RING_MEASURED_PERIODS + 0.75)
+RING_MARGIN = 0.2e-9
 
 # the fastest band's rings at the top of the window run in the window of the running band's ring at 1.2 V,
 # which is slower, so it holds more of their periods
@@ -160,7 +163,7 @@ def control(corner, vcal, band, slow_band=None):
                   f"wrdata line{index}.txt " + " ".join(f"v({tap})" for tap in CELL_TAPS) + " i(vline)"]
         lines += follow(corner.vdd / 2, SKIP_CYCLES * period)
         if index in RING_POINTS:
-            lines += [f"let ringstop{index} = {RING_START + RING_SETTLE + RING_MARGIN:.5g} + {RING_LENGTH} * lined",
+            lines += [f"let ringstop{index} = {RING_START + RING_MARGIN:.5g} + {RING_LENGTH} * lined",
                       f"print ringstop{index}", f"set ringstop{index} = \"$&ringstop{index}\""]
         else:
             lines += [f"let trimstop = {1.3 * period + TRIM_MARGIN:.5g} + lined", "print trimstop",
@@ -239,6 +242,16 @@ def section_delays(rise, fall):
     return both.reshape(4, 3).sum(axis=1)
 
 
+def settled_start(time, rout, level):
+    """Time of the rising rout edge RING_SETTLE_PERIODS periods after the ring's first one."""
+    edges = measure.crossings(time, rout, level, "rise")
+    edges = edges[edges > RING_START]
+    if edges.size <= RING_SETTLE_PERIODS + 1:
+        raise tuning.TuningError(f"only {edges.size} rising rout edges, so the ring stopped or the run ends "
+                                 f"within {RING_SETTLE_PERIODS} periods of its start")
+    return float(edges[RING_SETTLE_PERIODS]) - 1e-12
+
+
 def ring_halves(folder, name, level, stop):
     """Half period of each section's ring, from its own run."""
     halves = []
@@ -246,8 +259,8 @@ def ring_halves(folder, name, level, stop):
         taps = ring_taps(section)
         data = spice.wrdata(folder / f"{name}_{section}.txt", taps, stop=stop)
         try:
-            halves.append(tuning.ring_half_period(data["time"], [data[tap] for tap in taps], level,
-                                                  RING_START + RING_SETTLE))
+            start = settled_start(data["time"], data[taps[0]], level)
+            halves.append(tuning.ring_half_period(data["time"], [data[tap] for tap in taps], level, start))
         except tuning.TuningError as error:
             raise measure.MeasureError(f"section {section} in the {name} rings: {error}") from error
     return np.array(halves)

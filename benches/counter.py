@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from propel import bench, measure, spice  # noqa: E402
+from propel import bench, measure, spice, tuning  # noqa: E402
 
 BITS = 9
 OUTPUTS = [f"q{bit}" for bit in range(BITS)] + ["ovf"]
@@ -24,6 +24,9 @@ WINDOW = 64
 VCTRL = 1.0
 BAND = (0, 0)
 TRIM = (0, 0, 0, 1)
+# a ring's start moves the rails for a few ns, so its period is read after RING_SETTLE periods of ringclk
+RING_SETTLE = 5
+RING_TAPS = ["rout", "t1", "t2", "t3"]
 
 PIN = "v{0} {0}_src 0 {1}\nr{0} {0}_src {0} 100"
 
@@ -99,7 +102,8 @@ def ring_testbench():
     stop = request_off + 3 * period
     step = 1 / (2 * FREF) / STEPS
     lines += [".options method=trap klu", f".tran {step:.4g} {stop:.6g}", ".control", "run",
-              "wrdata ring v(ref) v(en) v(ringclk) " + " ".join(f"v({name})" for name in OUTPUTS), ".endc"]
+              "wrdata ring v(ref) v(en) v(ringclk) " + " ".join(f"v({name})" for name in OUTPUTS + RING_TAPS),
+              ".endc"]
     return "\n".join(lines), stop
 
 
@@ -128,16 +132,20 @@ def main():
     text, stop = ring_testbench()
     deck = spice.deck("counter on a section ring", corner, text, blocks=["counter", "section", "linebias"])
     spice.run(deck, folder, "ring")
-    data = spice.wrdata(folder / "ring", ["ref", "en", "ringclk", *OUTPUTS])
+    data = spice.wrdata(folder / "ring", ["ref", "en", "ringclk", *OUTPUTS, *RING_TAPS])
     window = measure.crossings(data["time"], data["en"], vdd / 2, "both")
     if window.size != 2:
         raise measure.MeasureError(f"en crosses mid-supply {window.size} times, not twice")
     edges = measure.crossings(data["time"], data["ringclk"], vdd / 2, "rise")
     falling = measure.crossings(data["time"], data["ringclk"], vdd / 2, "fall")
     inside = edges[(edges > window[0]) & (edges < window[1])]
-    if inside.size < 3:
+    if inside.size < 3 or edges.size <= RING_SETTLE:
         raise measure.MeasureError(f"only {inside.size} ring edges inside the window")
-    ring_period = (inside[-1] - inside[0]) / (inside.size - 1)
+    settled = max(float(edges[RING_SETTLE]), window[0])
+    try:
+        ring_period = 2 * tuning.ring_half_period(data["time"], [data[tap] for tap in RING_TAPS], vdd / 2, settled)
+    except tuning.TuningError as error:
+        raise measure.MeasureError(f"section ring: {error}") from error
     expected = WINDOW / FREF / ring_period
 
     # the gate opens and closes on falling ringclk edges, so the simulated edges give the exact count; a free

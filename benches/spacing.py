@@ -18,12 +18,12 @@ PHASE_LOAD = 50e-15
 SWITCH_LOAD = 2e-15
 LANES = 4
 
-# a ring starts from its operating point when its ring input rises at RING_KICK. The first period is the
-# start, and the count is taken from the mean of the next RING_PERIODS, the same window in every run. The
-# ring slows by about 1 % over the window and the ten periods after it, as it does under the counter, and
-# calibration compares sections counted alike, so the common slowing cancels.
+# a ring starts from its operating point when its ring input rises at RING_KICK. Its start moves the rails
+# for a few ns, so the first RING_SKIP periods are skipped and the count is taken from the mean of the next
+# RING_PERIODS, the same window in every run. The ring keeps slowing a little after that, as it does under
+# the counter, and calibration compares sections counted alike, so the common slowing cancels.
 RING_KICK = 2e-12
-RING_SKIP = 1
+RING_SKIP = 5
 RING_PERIODS = 3
 RING_LEAD = 0.25
 RING_MARGIN = 0.2

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from propel import kit, measure, spice
+from propel import kit, measure, spice, tuning
 
 from . import params, plant
 
@@ -22,9 +22,11 @@ CELL_START = 0.3e-9
 TRIM_CODES = [8, 0, 15, 1, 2, 4]
 TRIM_BANDS_FULL = [1]
 RING_START = 0.3e-9
-RING_FIRST = 3.0e-9
-RING_EXTRA = 0.2e-9
-RING_PERIOD = 0.9e-9
+# a ring's start moves the rails for a few ns, so each ring is read after RING_SETTLE periods of its own
+RING_SETTLE = 5
+RING_MEASURED = 2
+RING_TAPS = ["t1", "t2", "t3", "rout"]
+RING_SLOW_CODE = 1.4
 SWEEP_STEP = 0.1
 STARTUP_STOP = 120e-9
 STARTUP_EDGE = 1e-9
@@ -154,10 +156,11 @@ def run_cells(corner, folder, log, points=None, period=CELL_PERIOD, cycle=CELL_C
 
 
 def slowest_ring(cells, vcal):
-    """Twice the slowest band's section delay at vcal, from the cell run, an upper bound on its ring period."""
+    """Twice the slowest band's section delay at vcal, from the cell run, with room for code 0, which rings
+    up to about a third slower than code 8: an upper bound on the ring periods of the fit."""
     points = [index for index in range(len(VCTRL_POINTS)) if np.all(np.isfinite(cells[0, index]))]
     section = [cells[0, index, :3].sum() / 2 for index in points]
-    return 2 * float(np.interp(vcal, [VCTRL_POINTS[index] for index in points], section))
+    return 2 * RING_SLOW_CODE * float(np.interp(vcal, [VCTRL_POINTS[index] for index in points], section))
 
 
 def run_rings(corner, vcal, folder, log, slowest, codes=None, name="rings"):
@@ -167,9 +170,7 @@ def run_rings(corner, vcal, folder, log, slowest, codes=None, name="rings"):
     # which then take several times the bias pole's time constant to settle
     if codes is None:
         codes = {band: TRIM_CODES if band in TRIM_BANDS_FULL else TRIM_CODES[:3] for band in BANDS}
-    scale = max(1.0, slowest / RING_PERIOD)
-    stop = RING_START + (RING_FIRST + RING_EXTRA) * scale
-    skip = RING_START + 1.0e-9 * scale
+    stop = RING_START + (RING_SETTLE + RING_MEASURED + 1) * slowest
     lines = [line for line in section_bench([(0, TRIM_CODES[0])], [(0, 0), (RING_START, 1)])
              if not line.startswith(("vvctrl", "vtrim"))]
     lines.append(f"vvctrl vctrl 0 {vcal:.4f}")
@@ -183,7 +184,7 @@ def run_rings(corner, vcal, folder, log, slowest, codes=None, name="rings"):
             for bit in range(4):
                 lines.append(f"alter vtrim{bit} dc = {corner.vdd if code >> bit & 1 else 0}")
             lines.append(f"tran 20p {stop:.4g}")
-            lines.append(f"wrdata ring_{band}_{code}.txt v(t1)")
+            lines.append(f"wrdata ring_{band}_{code}.txt " + " ".join(f"v({tap})" for tap in RING_TAPS))
             lines.append("destroy all")
     lines.append(".endc")
     blocks = ["endcell", "section", "linebias", "obuf", "obufi"]
@@ -193,17 +194,19 @@ def run_rings(corner, vcal, folder, log, slowest, codes=None, name="rings"):
     for band in codes:
         found = {}
         for code in codes[band]:
-            data = spice.wrdata(folder / f"ring_{band}_{code}.txt", ["t1"])
-            spans, count = 0.0, 0
-            for edge in ("rise", "fall"):
-                edges = measure.crossings(data["time"], data["t1"], corner.vdd / 2, edge)
-                inside = edges[edges > skip]
-                if inside.size >= 2:
-                    spans += inside[-1] - inside[0]
-                    count += inside.size - 1
-            if count < 2:
-                raise FitError(f"band {band}, code {code}: fewer than two ring periods in its window")
-            found[code] = float(spans / count)
+            data = spice.wrdata(folder / f"ring_{band}_{code}.txt", RING_TAPS)
+            level = corner.vdd / 2
+            edges = measure.crossings(data["time"], data["t1"], level, "rise")
+            edges = edges[edges > RING_START]
+            if edges.size <= RING_SETTLE + RING_MEASURED:
+                raise FitError(f"band {band}, code {code}: {edges.size} rising edges of t1, fewer than the "
+                               f"{RING_SETTLE} periods of settling and {RING_MEASURED} of the window")
+            try:
+                half = tuning.ring_half_period(data["time"], [data[tap] for tap in RING_TAPS], level,
+                                               edges[RING_SETTLE] - 1e-12)
+            except tuning.TuningError as error:
+                raise FitError(f"band {band}, code {code}: {error}") from error
+            found[code] = 2 * half
         periods[band] = found
         log(f"ring band {band}: " + ", ".join(f"code {code} {value * 1e12:.1f} ps" for code, value in found.items()))
     log(f"{name}: cpu {cpu:.1f} s")
