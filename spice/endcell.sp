@@ -58,13 +58,13 @@ Xb1n2s n1 band3 n1b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.96 ad=0.5684 as=0.56
 Xb1p2 p1b2 bg2p vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=11.76 ad=3.41 as=3.41 pd=24.1 ps=24.1
 Xb1p2s p1 band3b p1b2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.88 ad=1.705 as=1.705 pd=12.34 ps=12.34
 Xr1n0 n1 vss vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr1p0 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr1p0 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr1n1 n1 vss vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=0.84 nf=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr1p1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=1.68 nf=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr1p1 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=0.84 nf=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr1n2 n1 vss vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=1.68 nf=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr1p2 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=3.36 nf=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr1p2 p1 vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=1.68 nf=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr1n3 n1 vbn vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=3.36 nf=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr1p3 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=6.72 nf=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr1p3 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=3.36 nf=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ring output dummy, as on a section tap
 Xopa ox vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

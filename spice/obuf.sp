@@ -5,7 +5,7 @@
 * 1.05 um of pmos against the nmos stack puts the threshold at mid-rail at tt, input load near 2 ff
 xp1 a in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.05 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xp1e a en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds a high
-xn1e a en n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.47 ad=0.1363 as=0.1363 pd=1.52 ps=1.52 $ trims the ss skew against tt
+xn1e a en n1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.52 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 $ trims the ss skew against tt
 xn1 n1 in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ input at the rail keeps miller low
 
 * driver

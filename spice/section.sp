@@ -92,13 +92,13 @@ Xb1n2s n1 band3 n1b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.96 ad=0.5684 as=0.56
 Xb1p2 p1b2 bg2p vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=11.76 ad=3.41 as=3.41 pd=24.1 ps=24.1
 Xb1p2s p1 band3b p1b2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.88 ad=1.705 as=1.705 pd=12.34 ps=12.34
 Xr1n0 n1 g0n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim0, 1 unit leg of 0.42/1.3 um
-Xr1p0 p1 g0p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 1 unit leg of 0.84/1.3 um
+Xr1p0 p1 g0p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit leg of 0.42/0.65 um
 Xr1n1 n1 g1n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=0.84 nf=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim1, 2 unit legs of 0.42/1.3 um
-Xr1p1 p1 g1p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=1.68 nf=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 2 unit legs of 0.84/1.3 um
+Xr1p1 p1 g1p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=0.84 nf=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 unit legs of 0.42/0.65 um
 Xr1n2 n1 g2n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=1.68 nf=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim2, 4 unit legs of 0.42/1.3 um
-Xr1p2 p1 g2p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=3.36 nf=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 4 unit legs of 0.84/1.3 um
+Xr1p2 p1 g2p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=1.68 nf=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 unit legs of 0.42/0.65 um
 Xr1n3 n1 g3n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=3.36 nf=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trim3, 8 unit legs of 0.42/1.3 um
-Xr1p3 p1 g3p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=6.72 nf=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 unit legs of 0.84/1.3 um
+Xr1p3 p1 g3p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=3.36 nf=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 unit legs of 0.42/0.65 um
 
 * cell 2, as cell 1
 Xw2an t1 vdd a2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ always on, as cell 1's input switch
@@ -123,13 +123,13 @@ Xb2n2s n2 band3 n2b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.96 ad=0.5684 as=0.56
 Xb2p2 p2b2 bg2p vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=11.76 ad=3.41 as=3.41 pd=24.1 ps=24.1
 Xb2p2s p2 band3b p2b2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.88 ad=1.705 as=1.705 pd=12.34 ps=12.34
 Xr2n0 n2 g0n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr2p0 p2 g0p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr2p0 p2 g0p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr2n1 n2 g1n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=0.84 nf=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr2p1 p2 g1p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=1.68 nf=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr2p1 p2 g1p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=0.84 nf=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr2n2 n2 g2n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=1.68 nf=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr2p2 p2 g2p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=3.36 nf=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr2p2 p2 g2p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=1.68 nf=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr2n3 n2 g3n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=3.36 nf=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr2p3 p2 g3p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=6.72 nf=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr2p3 p2 g3p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=3.36 nf=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cell 3, as cell 1
 Xw3an t2 vdd a3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -154,13 +154,13 @@ Xb3n2s n3 band3 n3b2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.96 ad=0.5684 as=0.56
 Xb3p2 p3b2 bg2p vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=11.76 ad=3.41 as=3.41 pd=24.1 ps=24.1
 Xb3p2s p3 band3b p3b2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=5.88 ad=1.705 as=1.705 pd=12.34 ps=12.34
 Xr3n0 n3 g0n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr3p0 p3 g0p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr3p0 p3 g0p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr3n1 n3 g1n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=0.84 nf=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr3p1 p3 g1p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=1.68 nf=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr3p1 p3 g1p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=0.84 nf=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr3n2 n3 g2n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=1.68 nf=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr3p2 p3 g2p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=3.36 nf=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr3p2 p3 g2p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=1.68 nf=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr3n3 n3 g3n vss vss sky130_fd_pr__nfet_01v8 L=1.3 W=3.36 nf=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr3p3 p3 g3p vdd vdd sky130_fd_pr__pfet_01v8 L=1.3 W=6.72 nf=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xr3p3 p3 g3p vdd vdd sky130_fd_pr__pfet_01v8 L=0.65 W=3.36 nf=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ring output and its dummies
 * rout is t3 inverted while ringing and low otherwise, t1 and t2 drive copies up to the first inverter
