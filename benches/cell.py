@@ -330,10 +330,10 @@ def run(options, corner, vcal, level, note, folder, seed):
     # running line
     period = 1 / FREF
     points = [vcal if point is None else point for point in POINTS]
-    stop = (LINE_CYCLES + SKIP_CYCLES) * period
+    line_stop = (LINE_CYCLES + SKIP_CYCLES) * period
     sections, delays, skews = [], [], []
     for index, point in enumerate(points):
-        data = spice.wrdata(folder / f"line{index}.txt", CELL_TAPS + ["iline"], stop=stop)
+        data = spice.wrdata(folder / f"line{index}.txt", CELL_TAPS + ["iline"], stop=line_stop)
         rise, fall = cell_delays(data, level, SKIP_CYCLES * period)
         sections.append(section_delays(rise, fall))
         delays.append(sections[-1].sum())
@@ -384,7 +384,7 @@ def run(options, corner, vcal, level, note, folder, seed):
         raise measure.MeasureError("the line run at vcal printed no trim window")
     for code in TRIM_CODES:
         if code == tuning.TRIM_MID:
-            data = spice.wrdata(folder / "line1.txt", CELL_TAPS + ["iline"], stop=stop)
+            data = spice.wrdata(folder / "line1.txt", CELL_TAPS + ["iline"], stop=line_stop)
             data = {name: value[data["time"] <= trim_stop] for name, value in data.items()}
         else:
             data = spice.wrdata(folder / f"trim{code}.txt", ["lin", "t4", "t8", "t12"], stop=trim_stop)
