@@ -1,6 +1,6 @@
 # Replica-feedback line bias
 
-The rails of the line are driven by mirror diodes today, and their first pole sits at 16 to 20 MHz (see line-bias-pole). This record covers the first attempts at a rebuilt linebias that drives both rails from low impedance. None of them is in spice/linebias.sp yet. Each was run as a private copy of the netlist, with the line, its sections, end cells, phase buffers and loads exactly as the bands bench builds them.
+The rails of the line were driven by mirror diodes in cascade, and their first pole sat at 16 to 20 MHz (see line-bias-pole). This record covers the attempts at a rebuilt linebias that drives both rails from low impedance. Attempt 10 is the one in the line. Each was run as a private copy of the netlist, with the line, its sections, end cells, phase buffers and loads exactly as the bands bench builds them.
 
 ## Design tried
 
@@ -281,6 +281,100 @@ Xoffp vbp enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 ad=0.29 as=0.29 pd=2.58
 
 The loop, spacing, ripple, counter, vwin, fld, pfd and buffers benches were not run on this candidate, and the model ran at tt only. No pole ahead of the rails was added, because the rails stay below 110 MHz. The netlists in spice/ are unchanged, and the line's rows stand as in the sign-off run.
 
-## Not done
+## Attempt 10, the diode rails in the line
 
-The spacing and ripple benches and the whole loop were not run on any candidate of attempts 1 to 9, and the model ran at tt only. The rebuilt bias is not in the line, and the line's rows stand as in the sign-off run.
+Attempt 9 is now in spice/linebias.sp, spice/section.sp and spice/endcell.sp, with three changes. The feed-forward MIM from vctrl to vbn is gone, as it was in the candidate. The control stage that feeds vbn runs at half the current (Xvi 10/0.15 µm over about 10 kΩ, reference diode Xpd 1.5/0.3 µm, copy Xmp 3.6/0.3 µm), which saves 13 µA at vcal and 18 µA at 1.0 V. obuf's enable nmos is 0.52 µm wide instead of 0.47 µm, because the new tap edges moved the phase buffers' skew (failure note on the phase buffer skew and the line's tap edges).
+
+The benches that read ring periods now wait for the rails. The cell bench opens each ring window five rising edges of rout after the ring starts and reads two periods, the model's ring runs wait five periods of t1 and read two, the spacing bench skips five periods instead of one, and the counter bench reads its ring period after five periods. The cell bench and the model refuse a ring whose period estimates still spread by more than 0.3 %, and the counter bench does the same over its 64 T window. The bands bench times no ring.
+
+### Rails and current
+
+| Figure (AC and DC runs of the bands bench's line, schematic) | tt | ss | ff | Kept netlist, tt |
+|---|---|---|---|---|
+| vbn pole, band 1 at vcal | 83.6 MHz | 98.0 MHz | 75.5 MHz | 16.2 MHz |
+| vbp pole, band 1 at vcal | 90.6 MHz | 74.5 MHz | 110.0 MHz | 28.2 MHz |
+| vbn, vbp at vcal | 0.906, 0.612 V | 0.898, 0.630 V | 0.911, 0.614 V | 0.910, 0.606 V |
+| Supply current of line and linebias, quiet, band 1 at vcal | 194.0 µA | 170.0 µA | 232.9 µA | 134.1 µA |
+| linebias alone at vctrl 1.0 V, icp into the pump's diode | 220.5 µA | | | 139.7 µA |
+
+A quarter-size control stage was tried first and bent the vbn curve (failure note on the quarter-size control stage). Wider switches in series with the diodes (Xdpe 16 µm, Xdne 12 µm) lowered both poles, vbp at ss from 74.5 to 72.8 MHz, and were not kept.
+
+### Block benches
+
+Each bench ran once at each corner on the committed netlists (`python3 benches/NAME.py --corner C --workdir ...`, schematic). The kept netlist's figures are the sign-off run's.
+
+| Row | Limit | tt | ss | ff | Kept netlist (tt, ss, ff) |
+|---|---|---|---|---|---|
+| cell: line_pole | 72 MHz | 83.3 MHz | 73.7 MHz | 75.6 MHz | 16.3, 19.5, 20.1 MHz |
+| cell: edge_skew | 2 ps | 15.3 ps | 28.9 ps | 34.5 ps | 11.9, 32.8, 35.3 ps |
+| cell: ring_match | 3 % | 9.68 % | 4.91 % | 18.6 % | 10.2, 5.6, 17.9 % |
+| cell: ring_spread | 0.4 % | 1.40 % | 0.59 % | 2.84 % | 1.23, 0.66, 2.11 % |
+| cell: ring_top | 1200 MHz | 1618 MHz | 1212 MHz | 2185 MHz | 1627, 1219, 2197 MHz |
+| cell: gain_ends | 0.333 | 0.539 | 0.548 | 0.597 | 0.55, 0.60, 0.57 |
+| cell: trim step, trim_monotonic | monotonic | 0.77 %, yes | 0.63 %, yes | 0.91 %, yes | 0.88, 0.74, 1.06 %, yes |
+| cell: supply_sensitivity | 0.5 | 1.26 | 1.65 | 0.73 | 0.35, 1.32, 0.80 |
+| cell: line and linebias power at 500 MHz | | 0.919 mW | 0.820 mW | 1.014 mW | 0.810 mW at tt |
+| bands: lock_low | 400 MHz | 271.7 MHz | 235.4 MHz | 332.5 MHz | 299.9, 264.7, 357.6 MHz |
+| bands: lock_high | 600 MHz | 807.1 MHz | 604.2 MHz | 1087.6 MHz | 811.6, 607.7, 1092.8 MHz |
+| bands: band_overlap | 10 % | 27.5 % | 19.3 % | 35.9 % | 26.8, 17.1, 35.3 % |
+| cp: pump_match | 4 % | 0.63 % | 1.20 % | 0.48 % | 0.64, 1.41, 0.49 % |
+| cp: pump_start | 60 mV | 10.5 mV | 10.2 mV | 52.2 mV | 7.1, 8.4, 44.5 mV |
+| bias: bias_startup | 66.7 ns | 33.9 ns | 19.9 ns | no figure, see below | 33.7, 44.9, 25.6 ns |
+| standby: power_standby | 30 µW | 0.067 µW | | | 0.067 µW |
+| buffers: buffer_skew | ±2 ps | −1.11 ps | −5.32 ps | +1.09 ps | −1.2, −8.3, +1.5 ps |
+| buffers: power, twelve with one lane | | 1.337 mW | 1.219 mW | 1.421 mW | |
+| counter: counter_count, counter_fast | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| vwin: window_inside | 50 mV | 117 mV | 52.7 mV | 160 mV | 117, 52.7, 160 mV |
+| vwin: window_railed | 40 ps | 26.5 ps | 36.4 ps | 16.3 ps | 28.8, 39.2, 18.0 ps |
+| vwin: window_supply | 5 µA | 3.2 µA | 2.8 µA | 4.0 µA | 3.2, 2.8, 4.0 µA |
+| fld: fld_flags, fld_outside | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| pfd: pfd_reset | 0.15 to 0.5 ns | 0.266 ns | 0.362 ns | 0.200 ns | 0.266, 0.362, 0.200 ns |
+| pfd: pfd_paths | ±5 ps | −0.7 ps | −3.4 ps | −1.9 ps | −0.7, −3.4, −1.9 ps |
+| pfd: guard_calibration | 5 ns | 3.1 ns | 4.5 ns | 2.2 ns | 3.1, 4.5, 2.2 ns |
+| model: jitter | 4 ps | 2.27 ps | 1.31 ps (a) | 3.12 ps | 2.54, 1.40, 2.84 ps |
+| model: relock | 200 T | 137 T | 156 T (a) | 142 T | 166, 160, 164 T |
+| model: false_lock | 0 | 0 | 0 (a) | 0 | 0, 0, 0 |
+| model: bandwidth_model | 40 MHz | 34.4 MHz | 13.4 MHz (a) | 57.1 MHz | 18.4, 10.2, 27.0 MHz |
+| model: pole_ratio | 4 | 1.54 | 3.56 (a) | 1.07 | 0.69, 1.15, 0.60 |
+
+(a) The model bench at ss stopped in its cell run (failure note on the model's cell run at ss). The figures come from a private copy whose cell run lasts 1.4 reference periods instead of 1.15. The bias bench at ff stopped because the sample it takes before the enable lies on the enable's edge (failure note on the start-up refused on a sample of the enable's edge). Timed from that run's own traces, every trace settles within 15.5 ns of the enable.
+
+### Loop at tt and 500 MHz
+
+`python3 benches/loop.py --corner tt --fref-mhz 500 --workdir /tmp/bias-loop-tt500` (schematic, the branch's own copy of the loop bench) took 1003.5 CPU-s. The model put the lock at 1.0818 V in band 0, and the pump-off run there gave D − T of +2.24 ps. The closed run started 7.4 % of T slow, came within 20 ps at cycle 22 and held D − T at +9.5 ps from cycle 31 to the step at cycle 65.
+
+| Figure | Limit | Attempt 10 | Kept netlist (sign-off run) |
+|---|---|---|---|
+| locked | 1 | 1 | 0 |
+| gain_per_cycle | 0.05 | 0.212 | 0.041 |
+| bandwidth_mhz | 12 to 18 MHz | 19.09 MHz | 3.3 MHz |
+| static_error_ps | 40 ps | no figure: D − T spread by 5.25 ps over the last 16 cycles | 16.6 ps |
+| open_error_ps | 20 ps | 2.24 ps | 2.0 ps |
+| power_mw | 4 mW | 4.125 mW | 3.91 mW |
+| model_error_pct | 20 % | 10.1 % | 8.2 % |
+
+The line's supply took 1.074 mW against 0.88 mW in the sign-off run, and the other supplies were as before (phase buffers 1.480, lane 0.404, PFD with pump and bias 0.677, digital blocks 0.490 mW). The one-pole fit with the pole free gave 494.5 MHz for the pole, so the rails no longer show in the loop's answer. The fit with the pole held at the AC run's bias pole was refused, because its gain had a standard error of more than 20 %.
+
+### Typical parameters and the logic
+
+model/typical.json was regenerated by `make model-params` on these netlists (193 CPU-s). The logic's bench on it (`python3 benches/logic.py`, cocotb on Icarus against the model, 54 CPU-s) fails 3 of its 32 cases against 2 with the old parameters, and no cold start. section_out_of_range still fails, section_far_out_of_range now passes, and window_railed_high (no lock after the start in the wrong band) and window_below_slowest_band (recovery never stopped) now fail. The cases stand as written.
+
+### Run time
+
+The longer ring windows raise the cell bench from about 156 CPU-s a corner in the sign-off run to 237, 256 and 290 CPU-s at tt, ss and ff, and the model bench from about 194 to 295 and 286 CPU-s at tt and ff (326 CPU-s at ss in the private copy).
+
+### Analysis
+
+The rails meet the line_pole row at every corner, the loop locks on transistors at tt and 500 MHz with a gain of 0.21 a cycle, the jitter estimate falls from 2.54 to 2.27 ps at tt, and the nominal tap spacing at tt and 500 MHz falls from 9.72 to 6.02 ps. Three rows that the kept netlist met now fail: power_active, bandwidth_model at ff and supply_sensitivity at tt. The bias bench at ff and the model bench at ss gave no figure on the project's own benches, for the reasons under the table.
+
+Active power is 4.125 mW against 4 mW. A diode keeps the legs' current density, so each rail's current is a fixed multiple of the legs' current at every vctrl, and the multiple is set by the slowest corner's pole at vcal (vbp at ss, vbn at ff). At tt and 500 MHz the loop locks in band 0 at 1.08 V, where linebias draws about 250 µA, against about 141 µA for the kept bias at its own lock point of 1.00 V (DC sweeps of linebias alone, interpolated). The 109 µA account for the 0.19 mW that the line's supply gained (failure note on the bias current at the lock point). The short PMOS trim units make band 0 slower, which moved the lock point up and adds to the current. The phase buffers cannot give the difference back: shrinking obufi's driver from 4.94 to 4.2 µm saves 12 µW for the twelve and moves their skew by 2 to 4 ps. Meeting the row with diode rails needs less load on the rails (the band legs are most of vbp's load) or a pump, lane or FLD that draws about 0.15 mW less.
+
+bandwidth_model fails at ff (57.1 MHz against 40 MHz), and the loop's bandwidth at tt and 500 MHz is 19.1 MHz against 12 to 18 MHz. The feed-forward MIM put about 0.29 pF on vctrl, and vctrl now holds 0.471 pF at tt (model fit). About 0.2 pF more on vctrl would bring the widest model bandwidth at ff near 39 MHz and the loop's bandwidth at tt and 500 MHz near 13 MHz, if the loop gain scales with the capacitance alone. This was not run.
+
+supply_sensitivity at tt rises from 0.35 to 1.26, which fails the row. Attempt 9 showed that the static sensitivity did not rise, and that the kept figure came from rails too slow to follow the step within the bench's window.
+
+The buffer skew at ss improves from −8.3 to −5.3 ps but still misses ±2 ps. The model's pole_ratio stays under 4 at every corner (1.54 at tt), because the model's own pole on a quiet line in band 0 is 52.9 MHz at tt and the loop's widest bandwidth rose with the loop gain. The static error has no figure, because the loop bench takes it from the last 16 cycles, which still hold the step's tail. Before the step D − T sat at +9.5 ps.
+
+### Not done
+
+The ripple bench and the loop at any point but tt and 500 MHz were not run on the landed netlists. The spacing bench ran once at tt and 500 MHz on nominal devices (`python3 benches/spacing.py --corner tt --fref-mhz 500`: spacing_nominal 6.02 ps against 10 ps and 9.72 ps for the kept netlist, outputs 14.8 ps, 151.3 CPU-s), and no mismatch sample was run. The lane bench and the band-temperature runs were not run.

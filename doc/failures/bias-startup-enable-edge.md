@@ -1,0 +1,13 @@
+# Start-up refused on a sample of the enable's edge
+
+## Seen
+
+With the diode-rail line bias, the bias bench at ff stopped with "icp was already within 2.497e-07 of its final value 2.497e-05 before the enable, so its start-up cannot be measured". With bias_en low the line's supply drew 2.51 nA, so linebias was off.
+
+## Cause
+
+The bench takes the enable at bias_en's mid-supply crossing and checks the last sample before it. That sample (9.992 ns, bias_en at 0.456 V) lies on the enable's 40 ps edge, where the edge couples through the pump copy's switches into icp. It read 24.85 µA, which fell within 1 % of the final 24.97 µA by chance. The next samples read 28, 396 and 434 µA, and icp stayed outside its band until 4.6 ns after the enable.
+
+## Fix
+
+Not made, because the bench and its start-up helper belong to another part of the project. The check should read a sample from before the enable's edge begins. Timed from the same run with the other traces, every trace settles within 15.5 ns of the enable (vbn slowest), against 66.7 ns.
