@@ -375,6 +375,10 @@ supply_sensitivity at tt rises from 0.35 to 1.26, which fails the row. Attempt 9
 
 The buffer skew at ss improves from −8.3 to −5.3 ps but still misses ±2 ps. The model's pole_ratio stays under 4 at every corner (1.54 at tt), because the model's own pole on a quiet line in band 0 is 52.9 MHz at tt and the loop's widest bandwidth rose with the loop gain. The static error has no figure, because the loop bench takes it from the last 16 cycles, which still hold the step's tail. Before the step D − T sat at +9.5 ps.
 
+### Supply ripple and tap spacing
+
+Both ran once at tt and 500 MHz on the landed netlists (schematic). The ripple bench (`python3 benches/ripple.py --corner tt --fref-mhz 500`, 171 CPU-s) gave a displacement of 132 ps against 50 ps and 129.1 ps for the kept netlist, and a sensitivity at 25 MHz of 1.98 against 0.5 and 1.95. The faster rails leave the ripple where it was, because the cells' own speed-up with the supply sets it. The spacing bench on nominal devices (`python3 benches/spacing.py --corner tt --fref-mhz 500`, 151 CPU-s) gave spacing_nominal 6.02 ps against 10 ps and 9.72 ps for the kept netlist, and on mismatch sample 3 (`--seed 3`, 180 CPU-s) trimmed 8.88 ps, untrimmed 10.80 ps and outputs 31.1 ps, with every section at code 8.
+
 ### Not done
 
-The ripple bench and the loop at any point but tt and 500 MHz were not run on the landed netlists. The spacing bench ran once at tt and 500 MHz on nominal devices (`python3 benches/spacing.py --corner tt --fref-mhz 500`: spacing_nominal 6.02 ps against 10 ps and 9.72 ps for the kept netlist, outputs 14.8 ps, 151.3 CPU-s), and no mismatch sample was run. The lane bench and the band-temperature runs were not run.
+The loop at any point but tt and 500 MHz, the ripple and spacing benches at any other point or sample, the lane bench and the band-temperature runs were not run on the landed netlists.
