@@ -369,7 +369,7 @@ The rails meet the line_pole row at every corner, the loop locks on transistors 
 
 Active power is 4.125 mW against 4 mW. A diode keeps the legs' current density, so each rail's current is a fixed multiple of the legs' current at every vctrl, and the multiple is set by the slowest corner's pole at vcal (vbp at ss, vbn at ff). At tt and 500 MHz the loop locks in band 0 at 1.08 V, where linebias draws about 250 µA, against about 141 µA for the kept bias at its own lock point of 1.00 V (DC sweeps of linebias alone, interpolated). The 109 µA account for the 0.19 mW that the line's supply gained (failure note on the bias current at the lock point). The short PMOS trim units make band 0 slower, which moved the lock point up and adds to the current. The phase buffers cannot give the difference back: shrinking obufi's driver from 4.94 to 4.2 µm saves 12 µW for the twelve and moves their skew by 2 to 4 ps. Meeting the row with diode rails needs less load on the rails (the band legs are most of vbp's load) or a pump, lane or FLD that draws about 0.15 mW less.
 
-bandwidth_model fails at ff (57.1 MHz against 40 MHz), and the loop's bandwidth at tt and 500 MHz is 19.1 MHz against 12 to 18 MHz. The feed-forward MIM put about 0.29 pF on vctrl, and vctrl now holds 0.471 pF at tt (model fit). About 0.2 pF more on vctrl would bring the widest model bandwidth at ff near 39 MHz and the loop's bandwidth at tt and 500 MHz near 13 MHz, if the loop gain scales with the capacitance alone. This was not run.
+bandwidth_model fails at ff (57.1 MHz against 40 MHz), and the loop's bandwidth at tt and 500 MHz is 19.1 MHz against 12 to 18 MHz. The feed-forward MIM put about 0.29 pF on vctrl, and vctrl now holds 0.471 pF at tt (model fit). A private copy with about 0.2 pF more on vctrl still gave 41.9 MHz at ff (see below), so the loop filter needs about the whole 0.29 pF back, or the pump less current.
 
 supply_sensitivity at tt rises from 0.35 to 1.26, which fails the row. Attempt 9 showed that the static sensitivity did not rise, and that the kept figure came from rails too slow to follow the step within the bench's window.
 
@@ -378,6 +378,10 @@ The buffer skew at ss improves from −8.3 to −5.3 ps but still misses ±2 ps.
 ### Supply ripple and tap spacing
 
 Both ran once at tt and 500 MHz on the landed netlists (schematic). The ripple bench (`python3 benches/ripple.py --corner tt --fref-mhz 500`, 171 CPU-s) gave a displacement of 132 ps against 50 ps and 129.1 ps for the kept netlist, and a sensitivity at 25 MHz of 1.98 against 0.5 and 1.95. The faster rails leave the ripple where it was, because the cells' own speed-up with the supply sets it. The spacing bench on nominal devices (`python3 benches/spacing.py --corner tt --fref-mhz 500`, 151 CPU-s) gave spacing_nominal 6.02 ps against 10 ps and 9.72 ps for the kept netlist, and on mismatch sample 3 (`--seed 3`, 180 CPU-s) trimmed 8.88 ps, untrimmed 10.80 ps and outputs 31.1 ps, with every section at code 8.
+
+### More capacitance on vctrl, private copy
+
+A private copy with the loop filter's plate at 16.78 µm instead of 13.55 µm (about 0.2 pF more on vctrl) was run through the model bench at tt and ff and the loop bench at tt and 500 MHz (schematic). The model gave a widest bandwidth of 22.6 MHz at tt and 41.9 MHz at ff, still over 40 MHz, and pole ratios of 2.34 and 1.46. In the loop run the transistors held D − T at +9.7 ps before and after the step, but neither one-pole fit passed its tests (the free pole gave no −3 dB frequency below half the reference, and the held pole left a gain of 0.043 with a standard error of 0.015), so the point was not locked and no bandwidth was measured. Power stayed at 4.125 mW. The loop filter is not part of this work, and the copy was not kept.
 
 ### Not done
 
