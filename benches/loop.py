@@ -2,6 +2,7 @@
 """The whole loop on transistors at one corner and rate, calibrated by the edge model."""
 
 import dataclasses
+import functools
 import math
 import os
 import re
@@ -58,8 +59,10 @@ AFTER_CONSTANTS = 1.5
 RUN_MOST = 100
 WEAK_AFTER = 40
 
-# pump-off runs of the loop deck: D is the mean of the last cycles of each. The rails take up the running line's
-# activity with their own pole (about 6 cycles at 500 MHz), and D still moved 3 to 6 ps a cycle after 10 cycles
+# pump-off runs of the line deck: D is the mean of the last cycles of each. The rails take up the running line's
+# activity with their own pole (about 6 cycles at 500 MHz), and D still moved 3 to 6 ps a cycle after 10 cycles.
+# A step of vctrl in a running line settles as slowly (tt 500 MHz, +108 ps reached within 8 ps only after 11
+# cycles), so each point keeps its own run from the operating point
 OPEN_CYCLES = 20
 OPEN_MEAN = 3
 OPEN_SPAN = 0.05
@@ -120,7 +123,7 @@ def closed_schedule(gain):
 
 
 def open_schedule():
-    """Line, PFD and FLD on with the pump off and vctrl held."""
+    """The line running with vctrl held, the PFD and FLD as loads."""
     return Schedule("open", LINE_ON, math.inf, (OPEN_CYCLES - OPEN_MEAN, OPEN_CYCLES), [], OPEN_CYCLES)
 
 
@@ -168,16 +171,82 @@ def connections(levels):
 
 def subcircuit(block):
     """Lines of a subcircuit's definition, from signoff's netlist or from spice/, continuation lines joined."""
+    return definition(block)[1]
+
+
+@functools.lru_cache(maxsize=None)
+def definition(block):
+    """Ports and lines of a subcircuit, from signoff's netlist, spice/ or the kit's cell library."""
     paths = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else []
     paths.append(kit.ROOT / "spice" / f"{block}.sp")
+    if block.startswith("sky130_fd_sc_hd__"):
+        paths.append(kit.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     for path in paths:
         if not path.exists():
             continue
         text = re.sub(r"\n\+", " ", path.read_text())
-        match = re.search(rf"^\.subckt\s+{re.escape(block)}\s[^\n]*\n(.*?)^\.ends", text, re.S | re.M | re.I)
+        match = re.search(rf"^\.subckt\s+{re.escape(block)}\s([^\n]*)\n(.*?)^\.ends", text, re.S | re.M | re.I)
         if match:
-            return [line for line in match[1].split("\n") if line.strip() and not line.startswith("*")]
+            ports = [word for word in match[1].split() if "=" not in word]
+            lines = [line for line in match[2].split("\n") if line.strip() and not line.startswith("*")]
+            return ports, lines
     raise BenchError(f"no subcircuit {block} in {', '.join(str(path) for path in paths)}")
+
+
+def gated(block, nets, inputs, ground, prefix):
+    """The devices of a block, at any depth, whose gates hang on the nets in inputs, each with its drain and
+    source tied to its body, and the capacitors on those nets. nets maps the block's ports to outer nets."""
+    lines = []
+    for line in subcircuit(block):
+        words = line.split(" $")[0].split()
+        kind = words[0][0].lower()
+        if kind == "c" and len(words) >= 4:
+            ends = [nets.get(word) for word in words[1:3]]
+            if any(end in inputs for end in ends):
+                ends = [end if end is not None else ground for end in ends]
+                lines.append(" ".join([f"c{prefix}{words[0][1:]}", *ends, *words[3:]]))
+            continue
+        if kind != "x":
+            continue
+        positional = [word for word in words[1:] if "=" not in word]
+        cell, pins = positional[-1], positional[:-1]
+        if cell.lower().startswith("sky130_fd_pr__") and "fet" not in cell.lower():
+            continue
+        if cell.lower().startswith("sky130_fd_pr__"):
+            gate, body = nets.get(pins[1]), nets.get(pins[3])
+            if gate not in inputs:
+                continue
+            if body is None:
+                raise BenchError(f"{words[0]} in {block} has its body on the inner node {pins[3]}")
+            tail = words[1 + len(pins):]
+            lines.append(" ".join([f"x{prefix}{words[0][1:]}", body, gate, body, body, *tail]))
+            continue
+        ports, _ = definition(cell)
+        if len(ports) != len(pins):
+            raise BenchError(f"{words[0]} in {block} has {len(pins)} nets for the {len(ports)} ports of {cell}")
+        inner = {port: nets[pin] for port, pin in zip(ports, pins) if pin in nets}
+        if any(net in inputs for net in inner.values()):
+            lines += gated(cell, inner, inputs, ground, f"{prefix}{words[0][1:]}_")
+    return lines
+
+
+def gate_load(block, name, inputs, high=()):
+    """A block as the nets in inputs see it: the gates it hangs on them, its other ports held through 1 Mohm,
+    low or, for those in high, to vdd."""
+    ports, _ = definition(block)
+    missing = [port for port in list(inputs) + list(high) if port not in ports]
+    if missing or "vdd" not in ports or "vss" not in ports:
+        raise BenchError(f"{block} has no port {', '.join(missing or ['vdd or vss'])}")
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    devices = gated(block, {port: port for port in ports}, set(inputs), "vss", "")
+    if not devices:
+        raise BenchError(f"{block} has no device gated by {', '.join(inputs)}")
+    lines += devices
+    for port in ports:
+        if port not in inputs and port not in ("vdd", "vss"):
+            lines.append(f"r{port} {port} {'vdd' if port in high else 'vss'} 1meg")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
 
 
 def counter_load():
@@ -243,14 +312,21 @@ def tri_state():
     raise BenchError("no subcircuit interp_tri in the lane's netlist")
 
 
-def top_level(reduced_lane):
-    """The top level with its counter, and for the pump-off runs its lane and window monitor, as the loads they
-    are there."""
+def top_level(form):
+    """The top level with its counter as the load it is there. For the pump-off runs (form "line") only the
+    refbuf, the line with its bias and the phase buffers run, and the PFD, FLD, divider, lane and window monitor
+    are the loads they are there. The pump and its bias stay, quiet with cp_en low, as the load on icp."""
     text = re.sub(r"\n\+", " ", (kit.ROOT / "spice" / "propel.sp").read_text())
     swaps = {"xcounter": ("counter", "loop_counter_load")}
-    if reduced_lane:
-        swaps["xlane0"] = ("interp", "loop_lane_load")
-        swaps["xvwin"] = ("vwin", "loop_monitor_load")
+    loads = [counter_load()]
+    if form == "line":
+        swaps.update({"xlane0": ("interp", "loop_lane_load"), "xvwin": ("vwin", "loop_monitor_load"),
+                      "xpfd": ("pfd", "loop_pfd_load"), "xfld": ("fld", "loop_fld_load"),
+                      "xdiv8": ("div8", "loop_div8_load")})
+        loads += [lane_load(), monitor_load(),
+                  gate_load("pfd", "loop_pfd_load", ["ref", "fb", "clk"], high=["upb", "dnb"]),
+                  gate_load("fld", "loop_fld_load", ["lin", *(f"p{k}" for k in range(12)), "t13"]),
+                  gate_load("div8", "loop_div8_load", ["ref"])]
     lines = []
     for line in text.split("\n"):
         words = line.split()
@@ -262,7 +338,6 @@ def top_level(reduced_lane):
         lines.append(line)
     if swaps:
         raise BenchError(f"the top level has no {', '.join(swaps)}")
-    loads = [counter_load()] + ([lane_load(), monitor_load()] if reduced_lane else [])
     return "\n".join(loads) + "\n" + "\n".join(lines)
 
 
@@ -316,8 +391,9 @@ def stimulus(corner, period, band, trims, schedule):
     # the reference stands still in the operating point, so the PFD's missing-edge guard would start tripped
     # with bias_en high; its timers and flop start clear, as after bias_en rises with the reference running.
     # Raising bias_en after the first reference edges would need no .ic, but the bias then takes up to 60 ns
-    # (30 cycles) to settle.
-    lines.append(".ic v(reflost)=0 v(xip.xpfd.lowtimer)=0 v(xip.xpfd.hightimer)=0")
+    # (30 cycles) to settle. The pump-off runs have only the PFD's input gates.
+    if math.isfinite(schedule.pump_on):
+        lines.append(".ic v(reflost)=0 v(xip.xpfd.lowtimer)=0 v(xip.xpfd.hightimer)=0")
 
     # quiet line for the operating point, which at ff otherwise ends its gmin stepping with every line node and
     # linebias's enable near mid-supply. With vctrl held by a source at 0.73 V at ff, a nodeset was not enough
@@ -371,16 +447,16 @@ def simulate(corner, period, band, trims, schedule, vctrl0, folder, seed, name):
     """The closed run on transistors: (data, cpu s)."""
     body, names = closed_deck(corner, period, band, trims, schedule, vctrl0)
     title = f"propel loop at {corner.name} {1e-6 / period:g} MHz, closed run"
-    deck = spice.deck(title, corner, assembly(folder, False) + body, seed=seed)
+    deck = spice.deck(title, corner, assembly(folder, "closed") + body, seed=seed)
     (folder / "loop.txt").unlink(missing_ok=True)
     _, _, cpu = spice.run(deck, folder, name, minutes=30)
     return spice.wrdata(folder / "loop.txt", names, stop=schedule.seconds(schedule.cycles, period)), cpu
 
 
-def assembly(folder, reduced_lane):
+def assembly(folder, form):
     """Include lines for the line and the top level with its loads, written into the run folder."""
-    path = Path(folder).resolve() / f"propel_{'open' if reduced_lane else 'closed'}.sp"
-    path.write_text(top_level(reduced_lane) + "\n")
+    path = Path(folder).resolve() / f"propel_{form}.sp"
+    path.write_text(top_level(form) + "\n")
     return f".include {kit.ROOT / 'spice' / 'line.sp'}\n.include {path}\n"
 
 
@@ -389,7 +465,7 @@ def open_delays(corner, period, band, trims, points, folder, seed, name):
     schedule = open_schedule()
     body, names = open_deck(corner, period, band, trims, schedule, points, name)
     title = f"propel loop at {corner.name} {1e-6 / period:g} MHz, pump off"
-    deck = spice.deck(title, corner, assembly(folder, True) + body, seed=seed)
+    deck = spice.deck(title, corner, assembly(folder, "line") + body, seed=seed)
     for number in range(len(points)):
         (folder / f"{name}_{number}.txt").unlink(missing_ok=True)
     _, _, cpu = spice.run(deck, folder, name, minutes=30)
@@ -613,7 +689,7 @@ def run(corner, fref, seed, folder, figures, missing):
     # the model's line from the running line, pump off
     points = open_points(blocks.vcal, guess)
     delays, drifts, used = open_delays(corner, period, band, trims, points, folder, seed, "open")
-    note(f"pump-off runs of the loop deck, band {band}: cpu {used:.0f} s, "
+    note(f"pump-off runs of the line deck, band {band}: cpu {used:.0f} s, "
          + ", ".join(f"D - T {(value - period) * 1e12:+.1f} ps at {point:.4f} V (last {OPEN_MEAN} cycles moved "
                      f"{drift * 1e12:+.1f} ps)" for point, value, drift in zip(points, delays, drifts))
          + " (transistors)")
@@ -697,15 +773,17 @@ def run(corner, fref, seed, folder, figures, missing):
     closed = (index >= schedule.closed) & (index < step_at)
     slope_vcal = measure.chord_slope(line_points, line_delays, p.vcal)
 
+    # the line's gain is taken at the mean vctrl of the held cycles, else at the model's lock point
+    held_from = measure.held_window(error[closed])
+    lock_point = vlock
+    if held_from is not None:
+        hold_cycles = index[closed][held_from:held_from + measure.LOCK_HOLD]
+        lock_point = float(np.mean(vctrl[np.isin(index, hold_cycles)]))
+    slope_lock = measure.chord_slope(line_points, line_delays, lock_point)
+
     def judge(gain, origin):
         held = measure.lock_run(error[closed], period, start_error, schedule.cycles - schedule.closed, gain,
-                                measure.chord_slope(line_points, line_delays, vlock), slope_vcal)
-        lock_point = vlock
-        if held.held_from is not None:
-            hold_cycles = index[closed][held.held_from:held.held_from + measure.LOCK_HOLD]
-            lock_point = float(np.mean(vctrl[np.isin(index, hold_cycles)]))
-            held = measure.lock_run(error[closed], period, start_error, schedule.cycles - schedule.closed, gain,
-                                    measure.chord_slope(line_points, line_delays, lock_point), slope_vcal)
+                                slope_lock, slope_vcal)
         note(f"lock{origin}: started {held.start_offset * 100:.1f} % of T {'above' if start_error > 0 else 'below'} "
              f"T ({start_error * 1e12:+.1f} ps with the pump off), "
              + (f"within {measure.LOCK_TOLERANCE * 1e12:g} ps for {measure.LOCK_HOLD} cycles from cycle "

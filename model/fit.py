@@ -605,35 +605,6 @@ def fit(corner, folder, seed=None, log=None, fref_hz=None):
     return result
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Fit the edge model at one corner.")
-    parser.add_argument("--corner", default=None)
-    parser.add_argument("--folder", default=None)
-    parser.add_argument("--write", default=None, help="JSON file for the parameters")
-    parser.add_argument("--fref-mhz", type=float, default=None,
-                        help="fit only what the loop reads at this rate (the loop bench's own fit)")
-    options = parser.parse_args()
-    corner = kit.corner(options.corner)
-    folder = Path(options.folder or kit.ROOT / "build" / "model" / f"fit_{corner.name}")
-
-    def log(text):
-        print(text, file=sys.stderr, flush=True)
-
-    try:
-        result = fit(corner, folder, log=log, fref_hz=options.fref_mhz * 1e6 if options.fref_mhz else None)
-    except (spice.SimulationError, measure.MeasureError, FitError, params.ParameterError) as error:
-        raise SystemExit(f"model.fit: {error}")
-    if options.write:
-        table = dict(result.table)
-        table["generated"] = f"python3 -m model.fit --corner {corner.name} --write {options.write}"
-        Path(options.write).write_text(json.dumps(table, indent=1) + "\n")
-    print(f"cpu_s = {result.cpu_s:.1f}")
-
-
-if __name__ == "__main__":
-    main()
-
-
 def running_line(p, band, trims, vctrl, delays, log=None):
     """The parameters with the kept band's line refitted to D (s) of the running line at vctrl (V).
 
@@ -682,3 +653,32 @@ def running_line(p, band, trims, vctrl, delays, log=None):
             f"{', '.join(f'{value * 1e12:+.1f}' for value in -residual)} ps at "
             f"{', '.join(f'{value:.3f}' for value in vctrl)} V")
     return result, float(np.max(np.abs(residual)))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the edge model at one corner.")
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--write", default=None, help="JSON file for the parameters")
+    parser.add_argument("--fref-mhz", type=float, default=None,
+                        help="fit only what the loop reads at this rate (the loop bench's own fit)")
+    options = parser.parse_args()
+    corner = kit.corner(options.corner)
+    folder = Path(options.folder or kit.ROOT / "build" / "model" / f"fit_{corner.name}")
+
+    def log(text):
+        print(text, file=sys.stderr, flush=True)
+
+    try:
+        result = fit(corner, folder, log=log, fref_hz=options.fref_mhz * 1e6 if options.fref_mhz else None)
+    except (spice.SimulationError, measure.MeasureError, FitError, params.ParameterError) as error:
+        raise SystemExit(f"model.fit: {error}")
+    if options.write:
+        table = dict(result.table)
+        table["generated"] = f"python3 -m model.fit --corner {corner.name} --write {options.write}"
+        Path(options.write).write_text(json.dumps(table, indent=1) + "\n")
+    print(f"cpu_s = {result.cpu_s:.1f}")
+
+
+if __name__ == "__main__":
+    main()

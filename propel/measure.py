@@ -632,13 +632,22 @@ def step_fit(errors, step_cycle, step, fref, cycles=None, baseline_cycles=None):
     return StepFit(gain, bandwidth, amplitude, baseline, rms, int(end - step_cycle))
 
 
-
 LOCK_HOLD = 16
 LOCK_START = 0.05
 LOCK_TIME_CONSTANTS = 5
 LOCK_GAIN_RATIO = 1 / 3
 
 LockRun = collections.namedtuple("LockRun", "locked reasons held_from start_offset time_constant gain_ratio")
+
+
+def held_window(errors, hold=LOCK_HOLD, tolerance=LOCK_TOLERANCE):
+    """Index of the first of hold cycles in a row with |D - T| within tolerance, or None."""
+    run = 0
+    for cycle, error in enumerate(errors):
+        run = run + 1 if abs(error) <= tolerance else 0
+        if run == hold:
+            return cycle - hold + 1
+    return None
 
 
 def lock_run(errors, period, start_error, cycles, gain, slope_lock, slope_vcal, hold=LOCK_HOLD,
@@ -672,12 +681,7 @@ def lock_run(errors, period, start_error, cycles, gain, slope_lock, slope_vcal, 
         reasons.append(f"the run started {offset * 100:.1f} % of T off lock, under {LOCK_START * 100:g} %")
 
     inside = np.abs(errors) <= tolerance
-    held_from, run = None, 0
-    for cycle, within in enumerate(inside):
-        run = run + 1 if within else 0
-        if run == hold:
-            held_from = cycle - hold + 1
-            break
+    held_from = held_window(errors, hold, tolerance)
     if held_from is None:
         longest = max((len(list(group)) for within, group in itertools.groupby(inside) if within), default=0)
         reasons.append(f"D - T held within {tolerance * 1e12:g} ps for at most {longest} cycles in a row, "

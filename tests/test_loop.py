@@ -165,15 +165,65 @@ def test_open_points_bracket_vcal_and_the_lock_point():
 
 
 def test_top_level_swaps_the_counter_and_lane_for_their_loads():
-    closed = loop.top_level(False)
-    opened = loop.top_level(True)
-    for text in (closed, opened):
-        instance = next(line for line in text.split("\n") if line.startswith("xcounter"))
+    closed = loop.top_level("closed")
+    line = loop.top_level("line")
+    for text in (closed, line):
+        instance = next(row for row in text.split("\n") if row.startswith("xcounter"))
         assert instance.split()[-1] == "loop_counter_load"
-        assert " clk " in next(line for line in text.split("\n") if line.startswith("Xiclkn"))
-    assert next(line for line in closed.split("\n") if line.startswith("xlane0")).split()[-1] == "interp"
-    assert next(line for line in opened.split("\n") if line.startswith("xlane0")).split()[-1] == "loop_lane_load"
-    assert sum(line.startswith("xt") and line.endswith("interp_tri") for line in opened.split("\n")) == 12
+        assert " clk " in next(row for row in text.split("\n") if row.startswith("Xiclkn"))
+    assert next(row for row in closed.split("\n") if row.startswith("xlane0")).split()[-1] == "interp"
+    assert next(row for row in line.split("\n") if row.startswith("xlane0")).split()[-1] == "loop_lane_load"
+    assert sum(row.startswith("xt") and row.endswith("interp_tri") for row in line.split("\n")) == 12
+
+
+def test_line_deck_keeps_the_line_and_loads_the_rest():
+    rows = loop.top_level("line").split("\n")
+    block = {row.split()[0]: row.split()[-1] for row in rows if row[:1] in "xX" and len(row.split()) > 2}
+    for name, load in (("xpfd", "loop_pfd_load"), ("xfld", "loop_fld_load"), ("xdiv8", "loop_div8_load"),
+                       ("xvwin", "loop_monitor_load")):
+        assert block[name] == load
+    for name, kept in (("xline", "line"), ("xrefbuf", "refbuf"), ("xcp", "cp"), ("xb0", "obuf"), ("xb1", "obufi")):
+        assert block[name] == kept
+    text = "\n".join(rows)
+    pfd = text[text.index(".subckt loop_pfd_load"):text.index(".ends loop_pfd_load")].split("\n")[1:]
+    gates = {row.split()[2] for row in pfd if row.startswith("x")}
+    assert gates == {"ref", "fb", "clk"}
+    assert all(row.split()[1] == row.split()[3] == row.split()[4] for row in pfd if row.startswith("x"))
+    assert "rupb upb vdd 1meg" in pfd and "rup up vss 1meg" in pfd
+
+
+def test_gate_load_of_a_known_block(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "tests" / "cases" / "gate_load.sp"))
+    loop.definition.cache_clear()
+    try:
+        text = loop.gate_load("gl_block", "gl_load", ["a"])
+    finally:
+        loop.definition.cache_clear()
+    assert text.split("\n") == [
+        ".subckt gl_load a en y vdd vss",
+        "xin1 vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84",
+        "xin2 vss a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42",
+        "cwire a vss 3f",
+        "xstage_1 vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1",
+        "cstage_in a vss 1f",
+        "xflop_17 vss a vss vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
+        "xflop_18 vdd a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u",
+        "ren en vss 1meg",
+        "ry y vss 1meg",
+        ".ends gl_load",
+    ]
+
+
+def test_gate_load_refuses_a_missing_port_and_an_ungated_block(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "tests" / "cases" / "gate_load.sp"))
+    loop.definition.cache_clear()
+    try:
+        with pytest.raises(loop.BenchError, match="no port b"):
+            loop.gate_load("gl_block", "gl_load", ["b"])
+        with pytest.raises(loop.BenchError, match="no device gated"):
+            loop.gate_load("gl_block", "gl_load", ["y"])
+    finally:
+        loop.definition.cache_clear()
 
 
 def fitted(gain=0.15, ratio=0.8, steps=((6, 20 * PS), (14, -20 * PS)), cycles=22, start=-30 * PS, noise=0.1 * PS):

@@ -866,3 +866,11 @@ def test_chord_slope_takes_the_segment_that_holds_the_point():
         measure.chord_slope([0.8, 0.7], values[:2], 0.75)
     with pytest.raises(measure.MeasureError):
         measure.chord_slope(points, values[:2], 0.75)
+
+
+def test_held_window_finds_the_first_hold_in_a_row():
+    errors = np.array([30, 10, -5, 25, *([4] * 16), 30]) * 1e-12
+    assert measure.held_window(errors) == 4
+    assert measure.held_window(errors[:19]) is None
+    assert measure.held_window([0.0, 1e-12, 0.0], hold=3) == 0
+    assert measure.held_window([21e-12] * 20) is None
