@@ -1,33 +1,53 @@
 # Loop bench over its CPU budget
 
-The loop bench aims at about 60 CPU-minutes for its nine points, within the 240 CPU-minutes that the whole of CI may spend. Released off lock at every point, it misses that aim by a factor of two to three. Each point now makes three ngspice runs beside the loop's own model fit (65 to 101 CPU-s): the pump-off runs of the loop deck at three or four control points (20 cycles each), one more at the model's lock point, and the closed run of 57 to 100 cycles.
+The loop bench aims at about 60 CPU-minutes for its nine points, within the 240 CPU-minutes that the whole of CI may spend. Released off lock at every point, the sign-off run took 172 CPU-minutes for it (906 to 1709 CPU-s a point). Each point makes the loop's own model fit, three or four pump-off runs of 20 cycles that refit the running line, one more pump-off run at the model's lock point, and the closed run of 69 to 100 cycles.
 
 | Point | Fit | Pump-off runs | Lock-point run | Closed run | Whole bench |
 |---|---|---|---|---|---|
-| tt, 500 MHz | 59 s | 237 s (3 points) | 106 s | 520 s (100 cycles) | 928 s |
-| ss, 500 MHz | 69 s | 351 s (4 points) | 90 s | 478 s (100 cycles) | 994 s |
-| tt, 600 MHz | 78 s | 297 s (3 points) | 110 s | 507 s (100 cycles) | 997 s |
-| ff, 500 MHz | 72 s | 482 s (3 points) | 160 s | 538 s (65 cycles) | 1258 s |
+| tt, 400 MHz | 72 s | 317 s (3 points) | 113 s | 461 s (79 cycles) | 968 s |
+| tt, 500 MHz | 72 s | 275 s (3 points) | 105 s | 505 s (100 cycles) | 961 s |
+| tt, 600 MHz | 65 s | 262 s (3 points) | 98 s | 477 s (100 cycles) | 907 s |
+| ss, 400 MHz | 75 s | 267 s (3 points) | 93 s | 481 s (100 cycles) | 921 s |
+| ss, 500 MHz | 63 s | 356 s (4 points) | 97 s | 486 s (100 cycles) | 1007 s |
+| ss, 600 MHz | 60 s | 253 s (3 points) | 90 s | 463 s (100 cycles) | 871 s |
+| ff, 400 MHz | 94 s | 728 s (4 points) | 170 s | 713 s (69 cycles) | 1709 s |
+| ff, 500 MHz | 84 s | 461 s (3 points) | 150 s | 638 s (72 cycles) | 1337 s |
+| ff, 600 MHz | 76 s | 425 s (3 points) | 165 s | 655 s (80 cycles) | 1326 s |
 
-These figures come from the last run of the bench at each point released off lock (schematic; tt 600 and ff 500 with the run planned on half the model's gain rather than 0.35, tt 600 with the pump started after 4 cycles), on a machine shared with other ngspice runs, where the CPU time of one deck varied by about 10 % from run to run. Nine points at this rate come to about 160 CPU-minutes, twice the 54 CPU-minutes of the earlier short runs. The pump now starts after 12 cycles rather than 4, which adds 8 cycles to every closed run.
+These figures come from the sign-off run with the loop released off lock (schematic), on a machine shared with other ngspice runs, where the CPU time of one deck varied by 10 to 30 % from run to run. The iteration counts in the ngspice logs are the steadier measure.
 
 ## Where a cycle's time goes
 
-ngspice's rusage on the first 8 cycles of the tt, 500 MHz deck (pump off, vctrl 0.85 V in band 1) gives 16 s to parse and expand the subcircuits (10 to 14 s of it expansion), 7 s for the operating point and 40.0 s of transient: 575 time points, 3029 Newton iterations (5.3 a point), 72 % of it in loading the devices and 22 % in factoring. The cost is set by the number of devices evaluated at each iteration, about 1600 in the top level, so what helps is fewer devices that are not under test.
+A cycle of the loop deck costs 4.5 to 5.7 CPU-s at ss and tt and 8.0 to 9.9 CPU-s at ff. At ss and tt ngspice takes 63 to 76 time points a cycle with 5.2 to 5.8 Newton iterations each. At ff it takes 72 to 96 points with 8.6 to 8.9 iterations, and rejects 4 to 17 % of its time points on the truncation error. A larger itl4 (30) left the iterations and rejections at ff unchanged, so no point runs into the iteration limit. Loading the devices takes about three quarters of the time, so the cost follows the number of devices that are evaluated.
 
-| Change, on that deck | Transient | D against the deck as it stands |
-|---|---|---|
-| As it stands | 40.0 s | |
-| Ring counter replaced by the four gates it hangs on ringclk, outputs held low (kept in every run) | 37.4 s | within 0.1 ps |
-| Counter, lane and window monitor as the pump-off runs load them (kept there) | 35.1 s | -1.0 to +0.2 ps |
-| Lane left out altogether | 32.7 s | -1.2 to +0.4 ps |
-| Counter and window monitor left out | 33.8 s | within 0.1 ps |
-| reltol 3e-3 | 34.3 s | -1.8 to -0.4 ps, 4 % fewer iterations |
-| trtol 14 | 44.9 s | -1.2 to +3.2 ps, 3 % fewer time points |
-| Largest time step T/25 | 38.2 s | -3.4 to +3.7 ps |
+| Top-level block | Devices, kit cells expanded |
+|---|---|
+| line with linebias | 834 |
+| FLD | 499 |
+| PFD | 210 |
+| div8 | 174 |
+| twelve phase buffers | 126 |
+| cp | 101 |
+| vwin | 86 |
+| refbuf | 42 |
+| bias | 29 |
 
-ringclk stands still in the loop, so the counter only costs time. The pump-off runs hold vctrl with a source, so the window monitor loads nothing that moves there, and the lane's phases see one tri-state input each, whose gate load the interpolator's own netlist gives as the same with its switch on or off. The closed run keeps the lane and the window monitor, because its power counts the lane and its vctrl carries the monitor's load. The tolerance and time-step changes were not kept: they save less than the run-to-run spread of the CPU time and move D by more.
+In a 10-cycle piece of the ff, 400 MHz closed deck, the FLD alone took about 30 % of the transient (47 s against 67 s, 12 % of the iterations). The closed run keeps the FLD, div8, lane and window monitor, because they run in the real loop and the power figure counts them.
+
+## Pump-off runs on a line deck
+
+The pump-off runs only need the line as it runs. They now use a line deck: refbuf, the line with linebias, the twelve phase buffers, the pump and its bias (quiet with cp_en low, the load on icp), and vctrl from a source. The PFD, FLD and div8 are replaced by the gates that they hang on lin, t12, rout, t13 and the phases, found at any depth of their netlists and kit cells, each device with its drain and source tied to its body. Their outputs are held through 1 Mohm. The lane and the window monitor were loads here already.
+
+At tt and 500 MHz, with the sign-off run's header and netlist, the line deck gives D - T of +380.0, +108.4 and -78.6 ps at 0.7995, 0.9329 and 1.0663 V, where the loop deck with the pump off gave +382.3, +110.5 and -77.4 ps. At ss and 600 MHz it gives +39.0, +23.6 and +11.7 ps against +39.9, +24.5 and +12.6 ps. The line deck needs 7 to 12 % fewer Newton iterations than the loop deck at the same points, each at about 55 % of the cost, so it takes about half of the CPU time (tt 500: 136 s against 275 s for the three points and 56 s against 105 s at the lock point. ss 600: 137 s against 253 s and 48 s against 90 s).
+
+Note that a deck drawn with a mismatch sample outside signoff (kit header with a seed) gives its devices values in the order that they are parsed. Two decks that differ in the devices around the line then hold different lines. One such comparison showed the div8 load moving D by 37 ps, which disappeared with signoff's header, where the corner runs have no mismatch.
+
+## Tried and not kept
+
+- Several control points as steps of vctrl in one run. The line settles from a vctrl step as slowly as from its start, because the rails' pole sets both. At tt and 500 MHz, 11 cycles after a step from 0.7995 to 0.9329 V, D - T was +116.9 ps and still falling by 2 ps a cycle towards +108.4 ps, so each point keeps its own run from the operating point.
+- Shorter pump-off runs. After 12 cycles D - T still lies 1 to 8 ps from the mean of cycles 18 to 20 (sign-off run), which would move the refit and so the lock point.
+- A larger itl4 at ff, see above.
 
 ## What is left
 
-The cycles themselves cost 4.5 to 5.5 CPU-s each. The pump-off runs take 20 cycles because the running line's bias rails take up its activity through their own pole (see the failure note on the pump-off settling), and the closed run takes up to 100 because the loop gain measured on the step is 0.089 a cycle at tt and 500 MHz and 0.023 to 0.027 at ss and 500 MHz. Faster rails and a loop gain above 0.05 a cycle everywhere would shorten both.
+The closed run is now about two thirds of each point, and it is set by the loop itself. The run is planned on 0.35 of the model's gain, up to 100 cycles, and five of the nine points run 100 cycles because the model's gain there is 0.17 a cycle or less. The transistors' gain at those points was 0.013 to 0.094 a cycle, so most of them cannot pass the lock test in 100 cycles at any plan. Faster rails and a loop gain above 0.05 a cycle everywhere would shorten both the pump-off settling and the closed runs. Taking the FLD, div8 and lane out of the closed run would save about a third of each cycle at ff, but their power would then have to be measured elsewhere.
