@@ -194,9 +194,13 @@ def definition(block):
 
 
 def gated(block, nets, inputs, ground, prefix):
-    """The devices of a block, at any depth, whose gates hang on the nets in inputs, each with its drain and
-    source tied to its body, and the capacitors on those nets. nets maps the block's ports to outer nets."""
-    lines = []
+    """The devices of a block, at any depth, whose gates hang on the nets in inputs, and the capacitors on those
+    nets. nets maps the block's ports to outer nets.
+
+    The devices that share an inner net with them and have their gates on the block's ports (enables) are kept
+    too, and an inner net that two or more kept devices share stays, so an input gate still switches and its
+    input sees its Miller charge. A kept device's other inner nets go to its body."""
+    lines, devices, others = [], [], []
     for line in subcircuit(block):
         words = line.split(" $")[0].split()
         kind = words[0][0].lower()
@@ -213,13 +217,10 @@ def gated(block, nets, inputs, ground, prefix):
         if cell.lower().startswith("sky130_fd_pr__") and "fet" not in cell.lower():
             continue
         if cell.lower().startswith("sky130_fd_pr__"):
-            gate, body = nets.get(pins[1]), nets.get(pins[3])
-            if gate not in inputs:
-                continue
-            if body is None:
+            if pins[3] not in nets:
                 raise BenchError(f"{words[0]} in {block} has its body on the inner node {pins[3]}")
-            tail = words[1 + len(pins):]
-            lines.append(" ".join([f"x{prefix}{words[0][1:]}", body, gate, body, body, *tail]))
+            device = (words[0], pins, words[1 + len(pins):])
+            (devices if nets.get(pins[1]) in inputs else others if pins[1] in nets else []).append(device)
             continue
         ports, _ = definition(cell)
         if len(ports) != len(pins):
@@ -227,6 +228,19 @@ def gated(block, nets, inputs, ground, prefix):
         inner = {port: nets[pin] for port, pin in zip(ports, pins) if pin in nets}
         if any(net in inputs for net in inner.values()):
             lines += gated(cell, inner, inputs, ground, f"{prefix}{words[0][1:]}_")
+
+    inner = lambda group: {net for _, pins, _ in group for net in (pins[0], pins[2]) if net not in nets}  # noqa: E731
+    while True:
+        joined = [device for device in others if inner([device]) & inner(devices)]
+        if not joined:
+            break
+        devices += joined
+        others = [device for device in others if device not in joined]
+    shared = [net for device in devices for net in (device[1][0], device[1][2]) if net not in nets]
+    for name, pins, tail in devices:
+        body = nets[pins[3]]
+        ends = [nets.get(net) or (f"{prefix}{net}" if shared.count(net) > 1 else body) for net in (pins[0], pins[2])]
+        lines.append(" ".join([f"x{prefix}{name[1:]}", ends[0], nets[pins[1]], ends[1], body, *tail]))
     return lines
 
 

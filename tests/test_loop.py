@@ -188,7 +188,9 @@ def test_line_deck_keeps_the_line_and_loads_the_rest():
     pfd = text[text.index(".subckt loop_pfd_load"):text.index(".ends loop_pfd_load")].split("\n")[1:]
     gates = {row.split()[2] for row in pfd if row.startswith("x")}
     assert gates == {"ref", "fb", "clk"}
-    assert all(row.split()[1] == row.split()[3] == row.split()[4] for row in pfd if row.startswith("x"))
+    # the PFD's input inverter on t12 still switches its own output
+    drains = {row.split()[1] for row in pfd if row.startswith("x") and row.split()[2] == "fb"}
+    assert len(drains) == 1 and not drains & set(kit.ports("pfd"))
     assert "rupb upb vdd 1meg" in pfd and "rup up vss 1meg" in pfd
 
 
@@ -201,13 +203,14 @@ def test_gate_load_of_a_known_block(monkeypatch):
         loop.definition.cache_clear()
     assert text.split("\n") == [
         ".subckt gl_load a en y vdd vss",
-        "xin1 vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84",
-        "xin2 vss a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42",
         "cwire a vss 3f",
-        "xstage_1 vdd a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1",
         "cstage_in a vss 1f",
-        "xflop_17 vss a vss vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
-        "xflop_18 vdd a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u",
+        "xstage_1 y a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1",
+        "xflop_17 flop_a_27_47# a vss vss sky130_fd_pr__nfet_01v8 w=420000u l=150000u",
+        "xflop_18 flop_a_27_47# a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=640000u l=150000u",
+        "xin1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84",
+        "xin2 n1 a vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42",
+        "xen n1 en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42",
         "ren en vss 1meg",
         "ry y vss 1meg",
         ".ends gl_load",
