@@ -410,11 +410,12 @@ def stimulus(corner, period, band, trims, schedule):
         lines.append(".ic v(reflost)=0 v(xip.xpfd.lowtimer)=0 v(xip.xpfd.hightimer)=0")
 
     # quiet line for the operating point, which at ff otherwise ends its gmin stepping with every line node and
-    # linebias's enable near mid-supply. With vctrl held by a source at 0.73 V at ff, a nodeset was not enough
-    # (lin started at 1.09 V), so the pump-off runs hold these nodes through the operating point
+    # linebias's enable near mid-supply. A nodeset was not enough with vctrl at 0.73 V in the pump-off runs or
+    # preset to 0.5918 V in the closed run at ff and 400 MHz (lin started at 1.09 V, vbn and vbp near 0.1 V),
+    # so every run holds these nodes through the operating point
     quiet = ["v(xip.xrefbuf.lineon)=0", "v(xip.lout)=0", "v(xip.lin)={vdd}"]
     quiet += [f"v(xip.t{k})={'0' if k % 2 else '{vdd}'}" for k in range(1, 14)]
-    lines.append((".nodeset " if math.isfinite(schedule.pump_on) else ".ic ") + " ".join(quiet))
+    lines.append(".ic " + " ".join(quiet))
     lines.append(f".options {OPTIONS}")
     return lines
 

@@ -36,11 +36,35 @@ In a 10-cycle piece of the ff, 400 MHz closed deck, the FLD alone took about 30 
 
 ## Pump-off runs on a line deck
 
-The pump-off runs only need the line as it runs. They now use a line deck: refbuf, the line with linebias, the twelve phase buffers, the pump and its bias (quiet with cp_en low, the load on icp), and vctrl from a source. The PFD, FLD and div8 are replaced by the gates that they hang on lin, t12, rout, t13 and the phases, found at any depth of their netlists and kit cells, each device with its drain and source tied to its body. Their outputs are held through 1 Mohm. The lane and the window monitor were loads here already.
+The pump-off runs only need the line as it runs. They now use a line deck: refbuf, the line with linebias, the twelve phase buffers, the pump and its bias (quiet with cp_en low, the load on icp), and vctrl from a source. The PFD, FLD and div8 are replaced by the gates that they hang on lin, t12, rout, t13 and the phases, found at any depth of their netlists and kit cells. Each of those input gates keeps the output it shares with its neighbours and the enable devices on that output, so an input inverter or NAND still switches and loads its input with its Miller charge. Their other nodes go to the device's body, and the blocks' outputs are held through 1 Mohm. The lane and the window monitor were loads here already.
 
-At tt and 500 MHz, with the sign-off run's header and netlist, the line deck gives D - T of +380.0, +108.4 and -78.6 ps at 0.7995, 0.9329 and 1.0663 V, where the loop deck with the pump off gave +382.3, +110.5 and -77.4 ps. At ss and 600 MHz it gives +39.0, +23.6 and +11.7 ps against +39.9, +24.5 and +12.6 ps. The line deck needs 7 to 12 % fewer Newton iterations than the loop deck at the same points, each at about 55 % of the cost, so it takes about half of the CPU time (tt 500: 136 s against 275 s for the three points and 56 s against 105 s at the lock point. ss 600: 137 s against 253 s and 48 s against 90 s).
+The table compares the line deck with the loop deck with the pump off at the same control points, both with the sign-off run's header and netlist (schematic).
 
-Note that a deck drawn with a mismatch sample outside signoff (kit header with a seed) gives its devices values in the order that they are parsed. Two decks that differ in the devices around the line then hold different lines. One such comparison showed the div8 load moving D by 37 ps, which disappeared with signoff's header, where the corner runs have no mismatch.
+| Point | vctrl | Loop deck, pump off | Line deck |
+|---|---|---|---|
+| tt, 500 MHz | 0.7995 V | +382.3 ps | +382.1 ps |
+| tt, 500 MHz | 0.9329 V | +110.5 ps | +110.9 ps |
+| tt, 500 MHz | 1.0663 V | -77.4 ps | -77.0 ps |
+| tt, 500 MHz | 1.0049 V | +1.99 ps | +2.91 ps |
+| ff, 400 MHz | 0.6012 V | +163.0 ps | +169.7 ps |
+| ff, 400 MHz | 0.7091 V | -241.5 ps | -239.4 ps |
+| ff, 400 MHz | 0.8169 V | -576.4 ps | -576.0 ps |
+| ff, 400 MHz | 0.9247 V | -814.4 ps | -811.6 ps |
+
+A first version tied every gate's drain and source to its body. It gave D - T 1 to 3 ps short of the loop deck at tt 500 and ff 500 (for example +108.4 against +110.5 ps at 0.9329 V), and within 0.9 ps at ss 600. At ff 400 the line deck's D - T still scatters by 2 to 6 ps from cycle to cycle at the bench's time step of T/50, and it was still rising by about 1 ps a cycle after 20 cycles, as the loop deck's was. The differences there lie within that scatter.
+
+The line deck needs 7 to 35 % fewer Newton iterations than the loop deck at the same points, each at 55 to 65 % of the cost. The pump-off runs and the lock-point run together took 192 to 440 CPU-s a point against 343 to 898 CPU-s in the sign-off run, and the whole bench 739 to 1296 CPU-s against 871 to 1709.
+
+| Point | Pump-off and lock-point runs | Whole bench | Sign-off run |
+|---|---|---|---|
+| tt, 500 MHz | 232 s (192 s, first version) | 841 s | 961 s |
+| ss, 600 MHz | 185 s (first version) | 739 s | 871 s |
+| ff, 400 MHz | 440 s (407 s, first version) | 1296 s (first version) | 1709 s |
+| ff, 500 MHz | 323 s (first version) | 1103 s | 1337 s |
+
+These runs shared the machine with up to seven other ngspice runs, so their CPU times are high by 10 to 30 % against a quiet machine. Over the nine points the cut should bring the loop bench from 172 to about 137 CPU-minutes.
+
+Note that a deck drawn with a mismatch sample outside signoff (kit header with a seed) gives its devices their values in the order that they are parsed. Two decks that differ in the devices around the line then hold different lines. One such comparison showed the div8 load moving D by 37 ps, which disappeared with signoff's header, where the corner runs have no mismatch.
 
 ## Tried and not kept
 
@@ -50,4 +74,6 @@ Note that a deck drawn with a mismatch sample outside signoff (kit header with a
 
 ## What is left
 
-The closed run is now about two thirds of each point, and it is set by the loop itself. The run is planned on 0.35 of the model's gain, up to 100 cycles, and five of the nine points run 100 cycles because the model's gain there is 0.17 a cycle or less. The transistors' gain at those points was 0.013 to 0.094 a cycle, so most of them cannot pass the lock test in 100 cycles at any plan. Faster rails and a loop gain above 0.05 a cycle everywhere would shorten both the pump-off settling and the closed runs. Taking the FLD, div8 and lane out of the closed run would save about a third of each cycle at ff, but their power would then have to be measured elsewhere.
+The closed run is now about two thirds of each point, and it is set by the loop itself. The run is planned on 0.35 of the model's gain, up to 100 cycles, and five of the nine points run 100 cycles because the model's gain there is 0.17 a cycle or less. The transistors' gain at those points was 0.013 to 0.094 a cycle, so most of them cannot pass the lock test in 100 cycles at any plan. Faster rails and a loop gain above 0.05 a cycle everywhere would shorten both the pump-off settling and the closed runs.
+
+The FLD, div8, lane and window monitor run in the closed run and draw power that the power figure counts, so they stay there. As loads (the gate loads above, the lane and monitor loads of the pump-off runs) they would save 45 % of the closed run's transient. In the first 10 cycles of the tt, 500 MHz closed deck they took the transient from 47.6 s to 26.0 s with 6 % fewer iterations, and moved D - T by -0.7 to -1.3 ps a cycle. Their power would then have to come from another run.
