@@ -4,4 +4,4 @@ At ff the closed run's figures near lock moved far more than the change that cau
 
 Cause: not found. The loop corrects an error of 10 to 15 ps far more slowly than its fitted gain says, so where it rests within that range is set by its history. The bench's up and dn pulse widths, integrated over 40 ps time steps, cannot resolve a difference of that size, so they show neither a dead zone nor a charge offset.
 
-Fix: none made. The lock test is not affected at these points, since both runs held D - T within 20 ps for 16 cycles, but the static error, the gain and the bandwidth at ff are not repeatable to better than this. The pump and the PFD near zero phase error need a look with a finer time step.
+Fix: none made. At ff and 500 MHz both runs passed the lock test, but the static error, the gain and the bandwidth at ff are not repeatable to better than this. The time step's own bias on D (see "Line delay shifted by the loop decks' time step") is of the same size. The pump and the PFD near zero phase error need a look with a finer time step.
