@@ -68,7 +68,7 @@ These runs shared the machine with up to seven other ngspice runs, so their CPU 
 
 At tt and 500 MHz the figures moved little: static error 16.56 ps (16.63 ps in the sign-off run), gain 0.0413 a cycle (0.0411), bandwidth 3.36 MHz (3.34), open error 2.48 ps (1.99), power 3.911 mW (3.911) and model error 8.14 % (8.17). The point is still not locked for the same reason, a run of 86 cycles with the pump on against five time constants of 24.2 cycles.
 
-At ff and 400 MHz the refit put the model's lock point at 0.6406 V against 0.6394 V, and open_error_ps fell from 23.2 to 18.4 ps, under its limit of 20 ps. That change lies within the 2 to 6 ps that D - T scatters from cycle to cycle there at the bench's time step, so the row at ff 400 is not decided by the design. The closed run from the new preset (0.5918 V against 0.5895 V) passed the lock test with a gain of 0.131 a cycle, 10.3 MHz and a static error of +9.2 ps, where the sign-off run had no fit that passed and a static error of +8.5 ps. At ff and 500 MHz (first version of the line deck) the closed run's figures moved as far the other way. Both are described under "Loop's resting point depends on small differences in its start", and neither comes from a change in the design.
+At ff and 400 MHz the refit put the model's lock point at 0.6406 V against 0.6394 V, and open_error_ps fell from 23.2 to 18.4 ps, under its limit of 20 ps. That change lies within the 2 to 6 ps that D - T scatters from cycle to cycle there at the bench's time step, so the row at ff 400 is not decided by the design. The closed run from the new preset (0.5918 V against 0.5895 V) passed the lock test with a gain of 0.131 a cycle, 10.3 MHz and a static error of +9.2 ps, where the sign-off run had no fit that passed and a static error of +8.5 ps. At ff and 500 MHz the first version of the line deck gave a closed run with a gain of 0.311 a cycle against 0.185 and no settled static error against -11.8 ps. Both are described under "Loop's resting point depends on small differences in its start", and neither comes from a change in the design.
 
 At the ff, 400 MHz preset of 0.5918 V the closed run's operating point fell into the false state that a nodeset let through (lin at 1.09 V, vbn and vbp near 0.1 V), and the bench stopped. The closed run now holds the quiet line through its operating point with the same initial conditions as the pump-off runs, which gave vbn 0.845 V and vbp 0.686 V there, as in the other runs.
 
