@@ -46,6 +46,12 @@ The table compares the line deck with the loop deck with the pump off at the sam
 | tt, 500 MHz | 0.9329 V | +110.5 ps | +110.9 ps |
 | tt, 500 MHz | 1.0663 V | -77.4 ps | -77.0 ps |
 | tt, 500 MHz | 1.0049 V | +1.99 ps | +2.91 ps |
+| ss, 600 MHz | 0.7679 V | +39.9 ps | +40.3 ps |
+| ss, 600 MHz | 0.8378 V | +24.5 ps | +24.0 ps |
+| ss, 600 MHz | 0.9076 V | +12.6 ps | +12.7 ps |
+| ff, 500 MHz | 0.7264 V | +185.1 ps | +183.5 ps |
+| ff, 500 MHz | 0.8256 V | -100.7 ps | -99.7 ps |
+| ff, 500 MHz | 0.9247 V | -312.6 ps | -311.6 ps |
 | ff, 400 MHz | 0.6012 V | +163.0 ps | +169.7 ps |
 | ff, 400 MHz | 0.7091 V | -241.5 ps | -239.4 ps |
 | ff, 400 MHz | 0.8169 V | -576.4 ps | -576.0 ps |
@@ -58,7 +64,7 @@ The line deck needs 7 to 35 % fewer Newton iterations than the loop deck at the 
 | Point | Fit | Pump-off runs | Lock-point run | Closed run | Whole bench | Sign-off run |
 |---|---|---|---|---|---|---|
 | tt, 500 MHz | 57 s | 138 s | 64 s | 519 s | 783 s | 961 s |
-| ss, 600 MHz, first version | 59 s | 137 s | 48 s | 490 s | 739 s | 871 s |
+| ss, 600 MHz | 60 s | 137 s | 49 s | 440 s | 691 s | 871 s |
 | ff, 400 MHz | 84 s | 337 s | 83 s | 683 s | 1193 s | 1709 s |
 | ff, 500 MHz, first version | 94 s | 246 s | 77 s | 680 s | 1103 s | 1337 s |
 
@@ -68,7 +74,7 @@ These runs shared the machine with up to seven other ngspice runs, so their CPU 
 
 At tt and 500 MHz the figures moved little: static error 16.56 ps (16.63 ps in the sign-off run), gain 0.0413 a cycle (0.0411), bandwidth 3.36 MHz (3.34), open error 2.48 ps (1.99), power 3.911 mW (3.911) and model error 8.14 % (8.17). The point is still not locked for the same reason, a run of 86 cycles with the pump on against five time constants of 24.2 cycles.
 
-At ff and 400 MHz the refit put the model's lock point at 0.6406 V against 0.6394 V, and open_error_ps fell from 23.2 to 18.4 ps, under its limit of 20 ps. That change lies within the 2 to 6 ps that D - T scatters from cycle to cycle there at the bench's time step, so the row at ff 400 is not decided by the design. The closed run from the new preset (0.5918 V against 0.5895 V) passed the lock test with a gain of 0.131 a cycle, 10.3 MHz and a static error of +9.2 ps, where the sign-off run had no fit that passed and a static error of +8.5 ps. At ff and 500 MHz the first version of the line deck gave a closed run with a gain of 0.311 a cycle against 0.185 and no settled static error against -11.8 ps. Both are described under "Loop's resting point depends on small differences in its start", and neither comes from a change in the design.
+At ff and 400 MHz the refit put the model's lock point at 0.6406 V against 0.6394 V, and open_error_ps fell from 23.2 to 18.4 ps, under its limit of 20 ps. That change lies within the 2 to 6 ps that D - T scatters from cycle to cycle there at the bench's time step, so the row at ff 400 is not decided by the design. The closed run from the new preset (0.5918 V against 0.5895 V) passed the lock test with a gain of 0.131 a cycle, 10.3 MHz and a static error of +9.2 ps, where the sign-off run had no fit that passed and a static error of +8.5 ps. At ss and 600 MHz the open error went from 3.50 to 2.11 ps, and the step's response (0.3 to 0.5 ps) became too small to fit, where the sign-off run had fitted a gain of 0.0125 a cycle. At ff and 500 MHz the first version of the line deck gave a closed run with a gain of 0.311 a cycle against 0.185 and no settled static error against -11.8 ps. Both are described under "Loop's resting point depends on small differences in its start", and neither comes from a change in the design.
 
 At the ff, 400 MHz preset of 0.5918 V the closed run's operating point fell into the false state that a nodeset let through (lin at 1.09 V, vbn and vbp near 0.1 V), and the bench stopped. The closed run now holds the quiet line through its operating point with the same initial conditions as the pump-off runs, which gave vbn 0.845 V and vbp 0.686 V there, as in the other runs.
 
