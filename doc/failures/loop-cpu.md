@@ -59,14 +59,14 @@ The table compares the line deck with the loop deck with the pump off at the sam
 
 A first version tied every gate's drain and source to its body. It gave D - T 1 to 3 ps short of the loop deck at tt 500 and ff 500 (for example +108.4 against +110.5 ps at 0.9329 V), and within 0.9 ps at ss 600. At ff 400 the line deck's D - T still scatters by 2 to 6 ps from cycle to cycle at the bench's time step of T/50, and it was still rising by about 1 ps a cycle after 20 cycles, as the loop deck's was. The differences there lie within that scatter.
 
-The line deck needs 7 to 35 % fewer Newton iterations than the loop deck at the same points, each at 55 to 65 % of the cost. The pump-off runs and the lock-point run together took 185 to 420 CPU-s a point against 343 to 898 CPU-s in the sign-off run.
+The line deck needs 7 to 35 % fewer Newton iterations than the loop deck at the same points, each at 55 to 65 % of the cost. The pump-off runs and the lock-point run together took 185 to 420 CPU-s a point against 343 to 898 CPU-s in the sign-off run, and the whole bench 691 to 1193 CPU-s against 871 to 1709.
 
 | Point | Fit | Pump-off runs | Lock-point run | Closed run | Whole bench | Sign-off run |
 |---|---|---|---|---|---|---|
 | tt, 500 MHz | 57 s | 138 s | 64 s | 519 s | 783 s | 961 s |
 | ss, 600 MHz | 60 s | 137 s | 49 s | 440 s | 691 s | 871 s |
 | ff, 400 MHz | 84 s | 337 s | 83 s | 683 s | 1193 s | 1709 s |
-| ff, 500 MHz, first version | 94 s | 246 s | 77 s | 680 s | 1103 s | 1337 s |
+| ff, 500 MHz | 98 s | 204 s | 89 s | 589 s | 986 s | 1337 s |
 
 These runs shared the machine with up to seven other ngspice runs, so their CPU times are high by 10 to 30 % against a quiet machine. Over the nine points the cut should bring the loop bench from 172 to about 137 CPU-minutes.
 
@@ -74,7 +74,7 @@ These runs shared the machine with up to seven other ngspice runs, so their CPU 
 
 At tt and 500 MHz the figures moved little: static error 16.56 ps (16.63 ps in the sign-off run), gain 0.0413 a cycle (0.0411), bandwidth 3.36 MHz (3.34), open error 2.48 ps (1.99), power 3.911 mW (3.911) and model error 8.14 % (8.17). The point is still not locked for the same reason, a run of 86 cycles with the pump on against five time constants of 24.2 cycles.
 
-At ff and 400 MHz the refit put the model's lock point at 0.6406 V against 0.6394 V, and open_error_ps fell from 23.2 to 18.4 ps, under its limit of 20 ps. That change lies within the 2 to 6 ps that D - T scatters from cycle to cycle there at the bench's time step, so the row at ff 400 is not decided by the design. The closed run from the new preset (0.5918 V against 0.5895 V) passed the lock test with a gain of 0.131 a cycle, 10.3 MHz and a static error of +9.2 ps, where the sign-off run had no fit that passed and a static error of +8.5 ps. At ss and 600 MHz the open error went from 3.50 to 2.11 ps, and the step's response (0.3 to 0.5 ps) became too small to fit, where the sign-off run had fitted a gain of 0.0125 a cycle. At ff and 500 MHz the first version of the line deck gave a closed run with a gain of 0.311 a cycle against 0.185 and no settled static error against -11.8 ps. Both are described under "Loop's resting point depends on small differences in its start", and neither comes from a change in the design.
+At ff and 400 MHz the refit put the model's lock point at 0.6406 V against 0.6394 V, and open_error_ps fell from 23.2 to 18.4 ps, under its limit of 20 ps. That change lies within the 2 to 6 ps that D - T scatters from cycle to cycle there at the bench's time step, so the row at ff 400 is not decided by the design. The closed run from the new preset (0.5918 V against 0.5895 V) passed the lock test with a gain of 0.131 a cycle, 10.3 MHz and a static error of +9.2 ps, where the sign-off run had no fit that passed and a static error of +8.5 ps. At ss and 600 MHz the open error went from 3.50 to 2.11 ps, and the step's response (0.3 to 0.5 ps) became too small to fit, where the sign-off run had fitted a gain of 0.0125 a cycle. At ff and 500 MHz the first version of the line deck gave a closed run with a gain of 0.311 a cycle against 0.185 and no settled static error against -11.8 ps. The final version (preset 0.7335 V against 0.7339 V) gave fits with the pole fitted and held that disagree (16.1 and 21.2 MHz), so no gain was measured and the point, locked in the sign-off run, was not locked, and the open error rose from 2.03 to 6.13 ps. Both are described under "Loop's resting point depends on small differences in its start", and neither comes from a change in the design.
 
 At the ff, 400 MHz preset of 0.5918 V the closed run's operating point fell into the false state that a nodeset let through (lin at 1.09 V, vbn and vbp near 0.1 V), and the bench stopped. The closed run now holds the quiet line through its operating point with the same initial conditions as the pump-off runs, which gave vbn 0.845 V and vbp 0.686 V there, as in the other runs.
 
