@@ -83,12 +83,15 @@ def main():
     time = data["time"]
 
     enable = startup.enable_time(time, data["bias_en"], corner.vdd / 2)
+
+    # the enable's edge couples into icp before its mid-supply crossing, so off is read at its foot
+    edge = startup.enable_time(time, data["bias_en"], 0.1 * corner.vdd)
     off = time < enable - 1e-9
     note(f"with bias_en low: loop supply {np.max(np.abs(data['loop'][off])) * 1e9:.2f} nA, "
          f"line supply {np.max(np.abs(data['line'][off])) * 1e9:.2f} nA")
     traces = {name: data[name] for name in VOLTAGES}
     traces.update({name: (data[name], 0.1e-6) for name in CURRENTS})
-    worst, slowest, found = startup.startup(time, traces, enable, QUIET, SETTLE)
+    worst, slowest, found = startup.startup(time, traces, enable, QUIET, SETTLE, off=edge)
     for name, (taken, final) in found.items():
         unit, scale = ("uA", 1e6) if name in CURRENTS else ("V", 1)
         note(f"{name}: within {SETTLE:.0%} of {final * scale:.4g} {unit} after {taken * 1e9:.1f} ns")

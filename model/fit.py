@@ -132,7 +132,8 @@ def run_cells(corner, folder, log, points=None, period=CELL_PERIOD, cycle=CELL_C
     lines = section_bench([(0, 8)], [(0, 0)])
     lines.append(f"vin in_src 0 pulse(0 {{vdd}} {CELL_START:.4g} 60p 60p {period / 2 - 60e-12:.4g} {period:.4g})")
     lines.append("rin in_src lout 100")
-    stop = CELL_START + (cycle + 1.15) * period
+    # band 0 at 0.5 V and ss takes about 1.3 ns over four cells, so the run holds 1.4 periods past the edge
+    stop = CELL_START + (cycle + 1.4) * period
     lines += [".options method=trap", ".control"]
     for band, indices in points.items():
         lines.append(f"alter vband0 dc = {corner.vdd if band & 1 else 0}")

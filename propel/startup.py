@@ -22,12 +22,13 @@ def enable_time(time, enable, level):
     return float(rises[0])
 
 
-def settle_time(time, value, enable, quiet, tolerance=0.01, floor=0.0, name="the trace"):
+def settle_time(time, value, enable, quiet, tolerance=0.01, floor=0.0, name="the trace", off=None):
     """(time from enable until value stays within its band of the final value, final value).
 
     The final value is the mean over the last `quiet` seconds, and the band is tolerance times its magnitude,
-    but at least floor. The trace must sit outside that band before the enable, so a node that was already
-    on is refused rather than timed, and it must hold within the band over the quiet stretch.
+    but at least floor. The trace must sit outside that band before the enable, or before off where the
+    enable's own edge couples into it, so a node that was already on is refused rather than timed, and it
+    must hold within the band over the quiet stretch.
     """
     time, value = _trace(time, value, name)
     try:
@@ -48,7 +49,11 @@ def settle_time(time, value, enable, quiet, tolerance=0.01, floor=0.0, name="the
         raise MeasureError(f"{name} does not settle: it still moves by {np.ptp(value[tail]):.4g} "
                            f"over the last {quiet:.3g} s, against a band of {band:.4g}")
 
-    before = time < enable
+    if off is None:
+        off = enable
+    if not time[0] < off <= enable:
+        raise MeasureError(f"{name}: the off time {off:.4g} s is not inside the run before the enable")
+    before = time < off
     if not np.any(before):
         raise MeasureError(f"{name} has no sample before the enable")
     if abs(value[before][-1] - final) <= band:
@@ -71,7 +76,7 @@ def settle_time(time, value, enable, quiet, tolerance=0.01, floor=0.0, name="the
     return float(entered - enable), final
 
 
-def startup(time, traces, enable, quiet, tolerance=0.01):
+def startup(time, traces, enable, quiet, tolerance=0.01, off=None):
     """(slowest start-up, its trace name, {name: (start-up, final)}) over traces, a {name: values or
     (values, floor)} dict."""
     if not traces:
@@ -79,6 +84,6 @@ def startup(time, traces, enable, quiet, tolerance=0.01):
     found = {}
     for name, entry in traces.items():
         values, floor = entry if isinstance(entry, tuple) else (entry, 0.0)
-        found[name] = settle_time(time, values, enable, quiet, tolerance, floor, name)
+        found[name] = settle_time(time, values, enable, quiet, tolerance, floor, name, off)
     slowest = max(found, key=lambda name: found[name][0])
     return found[slowest][0], slowest, found

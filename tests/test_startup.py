@@ -98,3 +98,19 @@ def test_garbled_input_is_refused(garble):
         enable = 190e-9
     with pytest.raises(MeasureError):
         startup.settle_time(time, value, enable, QUIET)
+
+
+def test_kick_on_the_enable_edge_is_read_from_its_foot():
+    time, value = rc_step(5e-9)
+    kicked = value.copy()
+    kicked[(time > ENABLE - 0.3e-9) & (time < ENABLE)] = 0.995
+    with pytest.raises(MeasureError, match="already"):
+        startup.settle_time(time, kicked, ENABLE, QUIET)
+    taken, _ = startup.settle_time(time, kicked, ENABLE, QUIET, off=ENABLE - 0.5e-9)
+    assert taken == pytest.approx(5e-9 * math.log(100), abs=0.2e-9)
+
+
+def test_off_time_after_the_enable_is_refused():
+    time, value = rc_step(5e-9)
+    with pytest.raises(MeasureError, match="off time"):
+        startup.settle_time(time, value, ENABLE, QUIET, off=ENABLE + 1e-9)

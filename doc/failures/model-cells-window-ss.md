@@ -10,4 +10,4 @@ The cell run lasts 1.15 reference periods of 2 ns after the edge it measures. Th
 
 ## Fix
 
-Not made in the project, because the cell run of the model's fit belongs to another part of it. A private copy whose cell run lasts 1.4 periods ran the model bench at ss to the end (jitter 1.31 ps, relock 156 T, no false lock, widest bandwidth 13.4 MHz, pole ratio 3.56).
+The cell run now lasts 1.4 periods after the edge it measures. A copy with that change ran the model bench at ss to the end on the diode-rail bias before the pump was switched with the band (jitter 1.31 ps, relock 156 T, no false lock, widest bandwidth 13.4 MHz, pole ratio 3.56).
