@@ -10,4 +10,4 @@ The bench takes the enable at bias_en's mid-supply crossing and checks the last 
 
 ## Fix
 
-The check now reads the last sample before bias_en crosses a tenth of the supply, at the foot of its edge, while the start-up is still timed from the mid-supply crossing. A start-up test holds a kick on the edge that the old check refused. Timed by hand from the failing run, every trace settled within 15.5 ns of the enable (vbn slowest), against 66.7 ns.
+The check now reads the last sample before bias_en crosses a tenth of the supply, at the foot of its edge, while the start-up is still timed from the mid-supply crossing. A start-up test holds a kick on the edge that the old check refused. Read from the failing run's traces, every trace settled within 15.5 ns of the enable (vbn slowest), against 66.7 ns.
