@@ -12,7 +12,7 @@ Xr3p sclk ra vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.34 ad=0.3886 as=0.3886 p
 Xr3n sclk ra vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.87 ad=0.2523 as=0.2523 pd=2.32 ps=2.32
 Xr3pcap vdd ra vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.01 ad=0.5829 as=0.5829 pd=4.6 ps=4.6 $ gate load only, the rest of obuf's driver
 Xr3ncap vss ra vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.31 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-Xcrep sclk vss sky130_fd_pr__cap_mim_m3_1 W=2.5 L=2.5 $ with the twelve clock pins, 0.4 of a phase load plus the setup time
+Xcrep sclk vss sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 $ with the clock pins and flag latches, 0.4 of a phase load plus the setup time
 
 Xb1p ba t13 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.05 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 Xb1ep ba en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -45,52 +45,59 @@ Xs11 sclk p11 vss vss vdd vdd s11 s11b sky130_fd_sc_hd__dfxbp_1
 Xs13 sclk u13 vss vss vdd vdd s13 s13b sky130_fd_sc_hd__dfxbp_1
 
 * dummy inputs, so that every phase carries two flop inputs like p9
-* an inverter like the flop's own d input, 1.10 fF against 1.08 fF, and far cheaper to simulate than an idle flop
-Xd0n dqd0 p0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd0p dqd0 p0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd0xn dqd0x p0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd0xp dqd0x p0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd1n dqd1 p1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd1p dqd1 p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd1xn dqd1x p1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd1xp dqd1x p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd2n dqd2 p2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd2p dqd2 p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd2xn dqd2x p2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd2xp dqd2x p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd3n dqd3 p3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd3p dqd3 p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd4n dqd4 p4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd4p dqd4 p4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd4xn dqd4x p4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd4xp dqd4x p4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd5n dqd5 p5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd5p dqd5 p5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd5xn dqd5x p5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd5xp dqd5x p5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd6n dqd6 p6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd6p dqd6 p6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd7n dqd7 p7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd7p dqd7 p7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd7xn dqd7x p7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd7xp dqd7x p7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd8n dqd8 p8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd8p dqd8 p8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd8xn dqd8x p8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd8xp dqd8x p8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd10n dqd10 p10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd10p dqd10 p10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd10xn dqd10x p10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd10xp dqd10x p10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd11n dqd11 p11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xd11p dqd11 p11 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* gate capacitors with the charge of the flop's own d input, 1.11 fF against 1.08 fF, and no output to switch
+Xd0n vss p0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd0p vdd p0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd0xn vss p0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd0xp vdd p0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd1n vss p1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd1p vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd1xn vss p1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd1xp vdd p1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd2n vss p2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd2p vdd p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd2xn vss p2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd2xp vdd p2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd3n vss p3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd3p vdd p3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd4n vss p4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd4p vdd p4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd4xn vss p4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd4xp vdd p4 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd5n vss p5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd5p vdd p5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd5xn vss p5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd5xp vdd p5 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd6n vss p6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd6p vdd p6 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd7n vss p7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd7p vdd p7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd7xn vss p7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd7xp vdd p7 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd8n vss p8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd8p vdd p8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd8xn vss p8 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd8xp vdd p8 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd10n vss p10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd10p vdd p10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd10xn vss p10 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd10xp vdd p10 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+Xd11n vss p11 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xd11p vdd p11 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.54 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 
 * discard the first two lin edges
 * valid rises on the third edge, and each flag flop takes the samples of the edge before, so samples from
 * the first two edges never reach a flag
-Xv1 sclk vdd en vss vss vdd vdd v1 sky130_fd_sc_hd__dfrtp_1
-Xv2 sclk v1 en vss vss vdd vdd v2 sky130_fd_sc_hd__dfrtp_1
-Xv3 sclk v2 en vss vss vdd vdd valid sky130_fd_sc_hd__dfrtp_1
+* the chain's clock stops once valid is high, and the gate's falling edge is its capture edge
+Xivn validb valid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xivp validb valid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xvgp1 vclkb sclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvgp2 vclkb validb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvgn1 vclkb sclk vgx vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xvgn2 vgx validb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xv1 vclkb vdd en vss vss vdd vdd v1 sky130_fd_sc_hd__dfrtn_1
+Xv2 vclkb v1 en vss vss vdd vdd v2 sky130_fd_sc_hd__dfrtn_1
+Xv3 vclkb v2 en vss vss vdd vdd valid sky130_fd_sc_hd__dfrtn_1
 
 * flag clear
 Xienn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static control, minimum
@@ -99,64 +106,124 @@ Xcn1 clear rst vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218
 Xcn2 clear enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcp1 cx rst vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xcp2 clear enb cx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xiclrn clearb clear vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xiclrp clearb clear vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* each flag is a pair of set-only latches in place of a flop, so only the samples clock at the reference rate
+* the first is open while sclk is low, when the samples of the last lin edge stand still, and the second
+* passes it on the next rise of sclk, when a flop would have taken it
+Xiskn sclkb sclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xiskp sclkb sclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * fast, set while neither p3, p6 nor p9 is high
 * gates are minimum because they settle within a reference period
-Xfn0 fastb fl_fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfn0 fastb fastm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfn1 fastb valid fx1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfn2 fx1 s9fb fx2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xfn3 fx2 s6b fx3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfn4 fx3 s3b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfp0 fxp fl_fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfn4 fx3 s3b fx4 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfn5 fx4 sclkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfp0 fxp fastm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfp1 fastb valid fxp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfp2 fastb s9fb fxp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfp3 fastb s6b fxp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xfp4 fastb s3b fxp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xifastn fastd fastb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xifastp fastd fastb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xfast sclk fastd clear vss vss vdd vdd fl_fast sky130_fd_sc_hd__dfrtp_1
+Xfp5 fastb sclkb fxp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xofastn1 fastm fastb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xofastn2 fastm clearb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xofastp1 fastx fastb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xofastp2 fastm clearb fastx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfastsn0 fasts fl_fast vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfastsn1 fasts fastm fastsy vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfastsn2 fastsy sclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfastsp0 fastsz fl_fast vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfastsp1 fasts fastm fastsz vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfastsp2 fasts sclk fastsz vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfaston1 fl_fast fasts vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfaston2 fl_fast clearb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfastop1 fastsx fasts vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xfastop2 fl_fast clearb fastsx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slow, set on p3 high or on p6 high with p9 low
-Xsn0 slowb fl_slow vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsn1 slowb valid sx1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsn0 slowb slowm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsn1 slowb valid sxv vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsn5 sxv sclkb sx1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsn2 sx1 s3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsn3 sx1 s9b sx2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsn4 sx2 s6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xsp0 sxa fl_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsp0 sxa slowm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsp1 slowb valid sxa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsp2 sxb s3 sxa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsp3 slowb s9b sxb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsp4 slowb s6 sxb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xislown slowd slowb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xislowp slowd slowb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xslow sclk slowd clear vss vss vdd vdd fl_slow sky130_fd_sc_hd__dfrtp_1
+Xsp5 slowb sclkb sxa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xoslown1 slowm slowb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoslown2 slowm clearb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoslowp1 slowx slowb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xoslowp2 slowm clearb slowx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslowsn0 slows fl_slow vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslowsn1 slows slowm slowsy vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslowsn2 slowsy sclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslowsp0 slowsz fl_slow vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslowsp1 slows slowm slowsz vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslowsp2 slows sclk slowsz vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslowon1 fl_slow slows vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslowon2 fl_slow clearb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslowop1 slowsx slows vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xslowop2 fl_slow clearb slowsx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * late, set while p11 is still low
-Xln0 lateb late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xln0 lateb latem vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xln1 lateb valid lx1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xln2 lx1 s11b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xlp0 lxa late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xln2 lx1 s11b lx2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xln3 lx2 sclkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlp0 lxa latem vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xlp1 lateb valid lxa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xlp2 lateb s11b lxa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xilaten lated lateb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xilatep lated lateb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xlate sclk lated clear vss vss vdd vdd late sky130_fd_sc_hd__dfrtp_1
+Xlp3 lateb sclkb lxa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xolaten1 latem lateb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xolaten2 latem clearb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xolatep1 latex lateb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xolatep2 latem clearb latex vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlatesn0 lates late vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlatesn1 lates latem latesy vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlatesn2 latesy sclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlatesp0 latesz late vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlatesp1 lates latem latesz vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlatesp2 lates sclk latesz vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlateon1 late lates vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlateon2 late clearb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlateop1 latesx lates vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlateop2 late clearb latesx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * early, set once t13 is already high, and blocked by the slow condition because t13 aliases above
 * D = 18T/13
-Xen0 earlyb early vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xen1 earlyb valid ex1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen0 earlyb earlym vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen1 earlyb valid exv vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xen6 exv sclkb ex1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xen2 ex1 s13 ex2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xen3 ex2 s3b ex3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xen4 ex3 s9 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xen5 ex3 s6b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xep0 exa early vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xep0 exa earlym vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xep1 earlyb valid exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xep2 earlyb s13 exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xep3 earlyb s3b exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xep4 exb s9 exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xep5 earlyb s6b exb vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xiearlyn earlyd earlyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xiearlyp earlyd earlyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xearly sclk earlyd clear vss vss vdd vdd early sky130_fd_sc_hd__dfrtp_1
+Xep6 earlyb sclkb exa vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xoearlyn1 earlym earlyb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoearlyn2 earlym clearb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xoearlyp1 earlyx earlyb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xoearlyp2 earlym clearb earlyx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xearlysn0 earlys early vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xearlysn1 earlys earlym earlysy vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xearlysn2 earlysy sclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xearlysp0 earlysz early vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xearlysp1 earlys earlym earlysz vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xearlysp2 earlys sclk earlysz vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xearlyon1 early earlys vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xearlyon2 early clearb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xearlyop1 earlysx earlys vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xearlyop2 early clearb earlysx vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends fld
