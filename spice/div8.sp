@@ -3,8 +3,15 @@
 * release synchroniser
 * en low clears both flops at once, and its rise reaches run on the second ref edge, so a cut ref pulse
 * at wake can upset only the first flop
-Xsync1 ref vdd en vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
-Xsync2 ref armed en vss vss vdd vdd run sky130_fd_sc_hd__dfrtp_1
+* their clock stops once run is high, and the gate's falling edge is the capture edge
+Xirunn runb run vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xirunp runb run vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsgp1 syncclkb ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsgp2 syncclkb runb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsgn1 syncclkb ref sgx vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsgn2 sgx runb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsync1 syncclkb vdd en vss vss vdd vdd armed sky130_fd_sc_hd__dfrtn_1
+Xsync2 syncclkb armed en vss vss vdd vdd run sky130_fd_sc_hd__dfrtn_1
 
 * johnson counter
 * run clears it at once, so a clk8 high under way when en falls ends early, 0.8 ns at tt for en falling
