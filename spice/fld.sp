@@ -8,11 +8,11 @@ Xr1p ra lin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.05 ad=0.3045 as=0.3045 pd
 Xr1ep ra en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xr1en ra en rn1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.47 ad=0.1363 as=0.1363 pd=1.52 ps=1.52
 Xr1n rn1 lin vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xr3p sclk ra vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.34 ad=0.3886 as=0.3886 pd=3.26 ps=3.26 $ 0.4 of obuf
-Xr3n sclk ra vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.87 ad=0.2523 as=0.2523 pd=2.32 ps=2.32
-Xr3pcap vdd ra vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.01 ad=0.5829 as=0.5829 pd=4.6 ps=4.6 $ gate load only, the rest of obuf's driver
-Xr3ncap vss ra vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.31 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-Xcrep sclk vss sky130_fd_pr__cap_mim_m3_1 W=2.75 L=2.75 $ with the clock pins and flag latches, 0.4 of a phase load plus the setup time
+Xr3p sclk ra vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.804 ad=0.2332 as=0.2332 pd=2.188 ps=2.188 $ 0.24 of obuf
+Xr3n sclk ra vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.522 ad=0.1514 as=0.1514 pd=1.624 ps=1.624
+Xr3pcap vdd ra vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.55 ad=0.7383 as=0.7383 pd=5.672 ps=5.672 $ gate load only, the rest of obuf's driver
+Xr3ncap vss ra vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.66 ad=0.4808 as=0.4808 pd=3.896 ps=3.896
+Xcrep sclk vss sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 $ with the clock pins and flag latches, 0.24 of a phase load plus the setup time
 
 Xb1p ba t13 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.05 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 Xb1ep ba en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
