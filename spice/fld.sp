@@ -2,7 +2,7 @@
 
 * sampling clock and early tap
 * obuf and obufi are copied here up to their drivers, so lin, t13 and the inner nodes carry a phase buffer's
-* loads. Each driver is scaled with its load to the flops it feeds, which keeps a phase's delay at about a
+* loads. Each driver is scaled with its load to the flops it feeds, which keeps a phase's delay at a quarter to a
 * third of the charge. A change to obuf or obufi must be copied here.
 Xr1p ra lin vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.05 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 Xr1ep ra en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

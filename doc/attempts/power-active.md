@@ -113,26 +113,29 @@ CPU time of the block benches: fld 76.0, 75.3 and 74.3 s (intermediate step) and
 
 ### Loop at tt and 500 MHz
 
-`python3 benches/loop.py --corner tt --fref-mhz 500` (schematic) ran on the netlists before the smaller sampling-clock driver, with every other change in place. It took 1199.6 CPU-s. The model put the lock at 1.0829 V in band 0, and the closed run held D − T at +9.8 to +10.2 ps from cycle 41 to the step at cycle 60.
+`python3 benches/loop.py --corner tt --fref-mhz 500` (schematic) ran three times. The final netlists took 1182.7 CPU-s, an unchanged copy of the netlists before this work 1181.7 CPU-s, and an intermediate run on every change but the smaller sampling-clock driver 1199.6 CPU-s. In each the model put the lock at 1.08 V in band 0.
 
-| Figure | Limit | This run | Attempt 10 |
-|---|---|---|---|
-| power_mw | 4 mW | 4.035 mW | 4.125 mW |
-| vdd_line | | 1.055 mW | 1.074 mW |
-| vdd_buf | | 1.480 mW | 1.480 mW |
-| vdd_lane | | 0.404 mW | 0.404 mW |
-| vdd_loop | | 0.695 mW | 0.677 mW |
-| vdd_dig | | 0.400 mW | 0.490 mW |
-| static_error_ps | 40 ps | 9.80 ps | no figure |
-| open_error_ps | 20 ps | 2.00 ps | 2.24 ps |
-| locked | 1 | 0 | 1 |
+| Figure | Limit | Final | Before | Intermediate |
+|---|---|---|---|---|
+| power_mw | 4 mW | 4.011 mW | 4.145 mW | 4.035 mW |
+| vdd_line | | 1.055 mW | 1.075 mW | 1.055 mW |
+| vdd_buf | | 1.480 mW | 1.480 mW | 1.480 mW |
+| vdd_lane | | 0.404 mW | 0.404 mW | 0.404 mW |
+| vdd_loop | | 0.695 mW | 0.696 mW | 0.695 mW |
+| vdd_dig | | 0.376 mW | 0.490 mW | 0.400 mW |
+| locked | 1 | 1 | 1 | 0 |
+| static_error_ps | 40 ps | 9.79 ps | 7.86 ps | 9.80 ps |
+| open_error_ps | 20 ps | 1.99 ps | 2.20 ps | 2.00 ps |
+| gain_per_cycle | 0.05 | 0.114 | 0.125 | no figure |
+| bandwidth_mhz | 12 to 18 MHz | 9.68 MHz | 10.60 MHz | no figure |
+| model_error_pct | 20 % | 7.68 % | 7.57 % | no figure |
 
-locked, bandwidth_mhz, gain_per_cycle and model_error_pct have no figure in this run, because neither one-pole fit of the step response pinned the gain (0.109 with a standard error of 0.023 with the pole free, 0.064 with a standard error of 0.019 with the pole held). The model's gain a cycle was 0.150 here against 0.220 in attempt 10, whose pump was not yet switched with the band, and vdd_loop is 18 µW higher for the same reason. None of the changes here touches the PFD, the pump or their bias.
+The changes save 0.134 mW, 0.114 mW of it on the digital supply and 0.020 mW on the line's. The netlists before this work read 4.145 mW in this bench, 0.020 mW more than attempt 10's 4.125 mW, because their pump is switched with the band. In the intermediate run neither one-pole fit of the step response pinned the gain (standard errors above 20 %), so locked, gain_per_cycle, bandwidth_mhz and model_error_pct had no figure there, while the transistors held D − T within 0.3 ps over the 16 cycles before the step. The bandwidth is under its 12 MHz before and after the changes, and the final run's gain has a standard error of 0.022, close to the fit's 20 % limit.
 
 ### Analysis
 
-The FLD now spends its clock power on the six sample flops and the two replicas alone, and div8 on its Johnson counter alone. Together with the dummies, the changes save about 0.11 mW of the digital supply and 0.02 mW of the line's at tt and 500 MHz. That is less than the 0.15 mW sought, and power_active is still over its 4 mW.
+The FLD now spends its clock power on the six sample flops and the two replicas alone, and div8 on its Johnson counter alone. Together with the dummies, the changes save 0.134 mW in the loop bench at tt and 500 MHz. That is less than the 0.15 mW sought, and power_active stays 11 µW over its 4 mW.
 
-What remains of the rebuilt bias's cost sits at the lock point. A DC sweep of linebias with the line as its load (tt, icp into 0.7 V, schematic) gives 250 µA at 1.08 V: 26 µA in the reference branch, 72 µA into the vbn diode, 122 µA into the vbp diode and 31 µA in the pump copy. The diodes' share is fixed by the legs' current density at lock and the rails' poles, and the pump's 3·icp follows the pump copy. The loop locks so high because 500 MHz at tt falls nearly midway between bands 0 and 1 at vcal, and the calibration picks band 0 by a margin of a few counts. In band 1 the line meets 500 MHz near 0.64 V (bands bench at tt), where linebias draws about 103 µA and icp is about 14.5 µA, so the same loop would draw roughly 0.3 mW less. The band choice belongs to the calibration and the band plan, which this work did not change.
+What remains of the rebuilt bias's cost sits at the lock point. A DC sweep of linebias with the line as its load (tt, icp into 0.7 V, schematic) gives 250 µA at 1.08 V: 26 µA in the reference branch, 72 µA into the vbn diode, 122 µA into the vbp diode and 31 µA in the pump copy. The diodes' share is fixed by the legs' current density at lock and the rails' poles, and the pump's 3·icp follows the pump copy. The loop locks so high because 500 MHz at tt falls nearly midway between bands 0 and 1 at vcal. From the bands bench's delays at tt, the rings at vcal would count about 107 in band 0 and 151 in band 1 against the target of 128, so the nearest count picks band 0 by two counts. In band 1 the line meets 500 MHz near 0.64 V, where linebias draws about 102 µA and icp is about 16 µA. The pump carries 7·icp in band 1 against 3·icp in band 0, so linebias and the pump together would draw about 130 µA (0.23 mW) less, before any change in the line's own power. The band choice belongs to the calibration and the band plan, which this work did not change.
 
 Smaller savings that were not taken: the t13 copy's driver and MIM could be scaled like the sampling clock's (about 6 µW, its nmos is already near the minimum width), and refbuf's rout driver could be halved (about 6 µW). The reference branch of linebias at a third of its first size would save about 16 µW at lock, at the risk shown by the quarter-size stage.
