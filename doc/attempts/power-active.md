@@ -130,7 +130,7 @@ CPU time of the block benches: fld 76.0, 75.3 and 74.3 s (intermediate step) and
 | bandwidth_mhz | 12 to 18 MHz | 9.68 MHz | 10.60 MHz | no figure |
 | model_error_pct | 20 % | 7.68 % | 7.57 % | no figure |
 
-The changes save 0.134 mW, 0.114 mW of it on the digital supply and 0.020 mW on the line's. The netlists before this work read 4.145 mW in this bench, 0.020 mW more than attempt 10's 4.125 mW, because their pump is switched with the band. In the intermediate run neither one-pole fit of the step response pinned the gain (standard errors above 20 %), so locked, gain_per_cycle, bandwidth_mhz and model_error_pct had no figure there, while the transistors held D − T within 0.3 ps over the 16 cycles before the step. The bandwidth is under its 12 MHz before and after the changes, and the final run's gain has a standard error of 0.022, close to the fit's 20 % limit.
+The changes save 0.134 mW, 0.114 mW of it on the digital supply and 0.020 mW on the line's. The netlists before this work read 4.145 mW in this bench, 0.020 mW more than attempt 10's 4.125 mW, nearly all of it in vdd_loop (0.696 against 0.677 mW), where the pump is now switched with the band. In the intermediate run neither one-pole fit of the step response pinned the gain (standard errors above 20 %), so locked, gain_per_cycle, bandwidth_mhz and model_error_pct had no figure there, while the transistors held D − T between +10.04 and +10.20 ps from cycle 44 to cycle 58. The bandwidth is under its 12 MHz before and after the changes, and the final run's gain has a standard error of 0.022, close to the fit's 20 % limit.
 
 ### Analysis
 
