@@ -48,7 +48,7 @@ The pump's 3·icp flows from the source through the dump node to the sink whenev
 
 ## With the diode-rail line bias
 
-The diode rails of the line bias (line-bias-replica, attempt 10) draw about 250 µA in linebias alone where the loop locks at tt and 500 MHz (band 0, vctrl 1.08 V), and the loop bench read 4.125 mW on that branch. The rails' current at the lock point is set by the legs' current density and the rails' poles, so the saving was sought in blocks that switch at the reference rate without need.
+The diode rails of the line bias (Replica-feedback line bias, attempt 10) draw about 250 µA in linebias alone where the loop locks at tt and 500 MHz (band 0, vctrl 1.08 V), and the loop bench read 4.125 mW on that branch. The rails' current at the lock point is set by the legs' current density and the rails' poles, so the saving was sought in blocks that switch at the reference rate without need.
 
 ### Changes kept
 
