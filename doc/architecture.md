@@ -41,21 +41,21 @@ Each block is one SPICE subcircuit in its own file under spice/. The line (cell0
 | refbuf | in stop en rout lout vdd vss | A static gate at the input, closed by `stop`, ahead of everything else, so nothing toggles in standby. `rout` feeds div8. `lout` is `rout` gated by `en` through a flop on the falling edge, so the line starts and stops without a runt pulse. |
 | endcell | in out hold band0 band1 vbn vbp vdd vss | One line cell at mid trim, for cell0 and cell13. Its sizes come from the same parameters as the section's cells. `hold` opens its input switch and holds its input low (cell13 while section 3 rings, tied low on cell0). |
 | section | in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss | Three cells. Each cell's NMOS and PMOS starving devices are split into a leg driven from vbn and vbp, band legs (two bits, four bands) and binary-weighted trim legs (four bits, step 0.8 %, range ±6 % of the section delay). Band and trim legs are width fractions of the driven leg, so their effect in percent holds as vctrl moves. `ring` switches cell 1's input from `in` to t3, and cells 2 and 3 see an always-on copy of that switch, so every cell has the same input load. `rout` is t3 gated by `ring`. `hold` is the previous section's `ring`: it opens cell 1's switch from `in` and holds cell 1's input low, so a ringing section's t3 drives one cell input, as it does in the line. The estimated wire capacitance of every tap stays in the schematic until the section is drawn. |
-| linebias | vctrl en vbn vbp icp vdd vss | Turns vctrl into the starving gate voltages through a degenerated transconductor into a PMOS replica diode (vbp), whose copy feeds an NMOS replica diode (vbn), with a floor current from vbp. A MIM from vctrl to vbn puts a zero near the vbn rail's pole. The rails' first pole is 16 to 20 MHz, under the 72 MHz the design needs (see the line bias attempts). `icp` is a fixed fraction of its replica current, so the pump tracks the line. With `en` low the replicas are switched off and vbn is driven to vdd and vbp to vss, so every cell is a plain inverter and the quiet line rests at the rails. |
+| linebias | vctrl en vbn vbp icp vdd vss | Turns vctrl into the starving gate voltages with each rail fed straight into its own diode, so neither rail's pole stands behind the other's. A degenerated transconductor (42/0.15 µm over 2.4 kΩ) drives the PMOS diode on vbp, and a half-scale copy of it feeds a light PMOS reference whose copy drives the NMOS diode on vbn. The diodes keep the legs' current density, so each carries a fixed multiple of the legs' current, chosen so that the weaker rail's pole holds 72 MHz at vcal at every corner. Floor currents come from 40 kΩ into vbn and 15 kΩ from vbp. `icp` is a fixed copy on vbp, so the pump tracks the line. With `en` low every branch is opened and vbn is driven to vdd and vbp to vss, so every cell is a plain inverter and the quiet line rests at the rails. |
 | pfd | ref fb clk en guard up upb dn dnb reflost vdd vss | Tri-state PFD of kit flip-flops with a matched delay in its reset path (reset pulse 0.15 to 0.5 ns at every corner). `ref` is `lin` and `fb` is t12. Held reset while `en` is low, it discards the first `lin` edge after `en` rises (see Start). A missing-edge guard watches `clk` (refbuf's `rout`) with two RC timers, one for a clock stuck low and one for a clock stuck high, and raises `reflost` about 1.5T after the last edge. Its flop is reset by `guard` (bias_en), so it works during calibration as well as in lock. `reflost` holds the pump off without the logic, because the logic's clock stops with the reference, and stays set until bias_en falls. |
 | cp | up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss | Current-steering charge pump of wide-swing cascode mirrors, three times icp, whose unity-gain amplifier holds the idle switch nodes at vctrl. Up and down currents match within 4 % across the control window (0.5 to 1.2 V, confirmed by its bench at every corner with icp from linebias). The mirrors and the amplifier run whenever bias_en is high. With `en` low, or `reflost` or `preset` high, both currents are steered into the amplifier's output node and none reaches vctrl, which floats on the MIM, so a start from `en` finds the mirrors already biased. `preset` drives vctrl to vcal. |
-| lf | vctrl vss | sky130_fd_pr__cap_mim_m3_1, one plate of 13.55 µm (0.39 pF). With the gates on vctrl the loop sees about 0.44 pF at tt. The loop is first order, so there is no resistor. |
+| lf | vctrl vss | sky130_fd_pr__cap_mim_m3_1, one plate of 17.08 µm (about 0.6 pF). With the gates on vctrl the loop sees about 0.69 pF at tt. The loop is first order, so there is no resistor. |
 | bias | en iamp vcal vdd vss | Self-biased mirror with a sky130_fd_pr__res_high_po resistor and a start-up circuit. It biases the pump's amplifier and gives vcal, the centre of the control window. Every current is zero with `en` low. |
 | obuf, obufi | in en out vdd vss | Non-inverting and inverting phase buffers with one first-stage design, delays equal within 2 ps at every corner. Each drives 50 fF. |
-| fld | lin p0 ... p11 t13 en rst fl_fast fl_slow early late vdd vss | Kit flip-flops clocked by `lin` through an obuf replica, so the buffer delay cancels. The replica on `lin` and the obufi on t13 are copies inside fld.sp with the first stage of obuf and obufi and drivers scaled to their flop loads, so `lin` and t13 carry the load of every other tap at less power. p3, p6 and p9 give the window 2T/3 < D < 4T/3, and outside it fl_fast or fl_slow. Late is p11 still low, and early is t13 (through obufi) already high, so the lock window is 12T/13 < D < 12T/11. It discards the first two `lin` edges after `en`, and its outputs hold until `rst`. |
+| fld | lin p0 ... p11 t13 en rst fl_fast fl_slow early late vdd vss | Kit flip-flops and latches clocked by `lin` through an obuf replica, so the buffer delay cancels. Each flag is a pair of set-only latches, open on opposite phases of the sampling clock, so it changes on the sampling edge as a flop would, at less clock power, and the valid chain's clock stops once valid is high. Phases that the FLD does not sample carry a gate capacitor of a flop input's charge. The replica on `lin` and the obufi on t13 are copies inside fld.sp with the first stage of obuf and obufi and drivers scaled to their flop loads, so `lin` and t13 carry the load of every other tap at less power. p3, p6 and p9 give the window 2T/3 < D < 4T/3, and outside it fl_fast or fl_slow. Late is p11 still low, and early is t13 (through obufi) already high, so the lock window is 12T/13 < D < 12T/11. It discards the first two `lin` edges after `en`, and its outputs hold until `rst`. |
 | vwin | vctrl en low high vdd vss | Window monitor on vctrl. `high` is set while vctrl stands above the control window and `low` while it stands below it, with thresholds between the window's ends and the pump's compliance limits, so a lock inside the window never sets a flag and a railed vctrl always does. It loads vctrl with gates only and draws no current while `en` (bias_en) is low. |
 | counter | clk en rst q0 ... q8 ovf vdd vss | Asynchronous 9-bit counter of custom transistors with a TSPC first stage. It counts `ringclk` while `en` is high, and `ovf` sets and stays set above 511. It counts without a miss up to 1.6 GHz at the slow corner. |
-| div8 | ref en clk8 vdd vss | Divide-by-eight of kit flip-flops, fed from refbuf's `rout`. It is held in reset while `en` is low, and `en` is released through two flip-flops clocked by `ref`, so a cut reference pulse at wake never reaches the divider. |
+| div8 | ref en clk8 vdd vss | Divide-by-eight of kit flip-flops, fed from refbuf's `rout`. It is held in reset while `en` is low, and `en` is released through two flip-flops clocked by `ref`, so a cut reference pulse at wake never reaches the divider. Their clock is gated off once the divider runs. |
 | interp | p0 ... p11 sele0 sele1 sele2 selo0 selo1 selo2 w0 ... w7 en out vdd vss | One lane. A binary even select (p0, p2 ... p10) and odd select (p1, p3 ... p11) feed a two-tap interpolator of eight unit tri-state inverters. Eight thermometer weight lines steer the units, a high line to the odd tap, so the odd weight runs from 0 to 8 and either tap can be idle at the ends of a step. A select changes only while its tap has zero weight, so a step never glitches. An output buffer drives 50 fF. |
 
 ## Tap loads
 
-Every line node carries the same load, so the spacing is set by the cells alone. Each of `lin` and t1 to t12 drives one cell input through its switch, one switch that is open, one phase-buffer input (obuf or obufi on the taps, the FLD's obuf replica on `lin`) and one input the size of the PFD's (the PFD itself on `lin` and t12, a dummy on the other taps). Each phase p0 to p11 drives 50 fF, the FLD's input on that phase (a dummy where the FLD does not sample it) and every lane's interpolator.
+Every line node carries the same load, so the spacing is set by the cells alone. Each of `lin` and t1 to t12 drives one cell input through its switch, one switch that is open, one phase-buffer input (obuf or obufi on the taps, the FLD's obuf replica on `lin`) and one input the size of the PFD's (the PFD itself on `lin` and t12, a gate capacitor of the same charge on the other taps). Each phase p0 to p11 drives 50 fF, the FLD's input on that phase (a dummy where the FLD does not sample it) and every lane's interpolator.
 
 ## Logic
 
@@ -142,10 +142,11 @@ The edge model propagates every edge through every cell, with each cell's delay 
 | linebias is enabled by bias_en, not line_en. | The rings need vbn and vbp during calibration while line_en holds `lin` quiet, and vbn and vbp take tens of nanoseconds to settle, which would otherwise eat the first cycles of every lock. |
 | The pump's mirrors and amplifier run whenever bias_en is high, and a low `pumpon` steers both currents to a dump node. | Parked mirrors started cold on every cp_en, so the first reset pulses only sank and vctrl collapsed from 0.85 to 0.29 V. |
 | The PFD's missing-edge guard watches refbuf's `rout` and is reset by bias_en, and the PFD gains `clk` and `guard` ports. | With the guard held in reset by pfd_en, a reference lost during calibration went unflagged and the count overflowed. |
-| The MIM is 0.39 pF. | With the pump at three times icp, 15 MHz at tt and 500 MHz needs about 0.44 pF on vctrl, gates included. |
+| The MIM is about 0.6 pF. | With the feed-forward MIM gone, vctrl held 0.47 pF at tt and the model's widest bandwidth was 57 MHz at ff (band 0 at 500 MHz). About 0.69 pF in all brings it under 40 MHz at every corner and leaves tt at 500 MHz near 13 MHz on the model. |
 | Trims are found by successive approximation against the sum of the four mid-code counts. | A search over all sixteen codes took sixteen windows a section, and the sum avoids a division in the logic. |
 | A window monitor (vwin) flags a railed vctrl, and the logic moves the band on it. | A band that cannot reach T at the rate railed vctrl with D inside the FLD's lock window of one cell, so the logic declared lock. The model's false-lock sweep found 9 to 18 such start codes of 108 at each corner. |
-| A MIM from vctrl to vbn in linebias. | The starving gates of fourteen cells on diode replicas put the pole of vctrl to vbn and vbp at 14 to 28 MHz, near the loop bandwidth, and a faster replica would have cost about 0.2 mW. A second MIM across the degeneration cancelled the vbp pole but moved the loop's static error to +18 ps and was removed. |
+| linebias feeds each rail straight into its own diode, the PMOS trim units are 0.42/0.65 µm, and the feed-forward MIM from vctrl to vbn is gone. | With the vbn diode fed from a copy of the vbp diode, the rails' first pole sat at 16 to 20 MHz, near the loop bandwidth. An amplifier driving vbp from a replica reached 90 to 104 MHz but put ten times the noise on vbp. Direct diodes reach 74 to 83 MHz at every corner for about 110 µA more bias current at the lock point at tt and 500 MHz, which the FLD's flag latches, its smaller sampling driver, div8's stopped synchroniser clock and gate capacitors as tap dummies pay back. The short trim units take about a third of vbp's gate load off. |
+| The pump current does not follow the band yet. | A pump of band slices (3, 7, 15 and 24 times icp) evened the model's loop gain a cycle to 0.08 to 0.21, but it lost charge at the bottom of the window in band 3, slowed the bias start-up past its limit through the amplifier's output node, and made the pump's benches five to eight times dearer. It is recorded with the pump band attempts. |
 | linebias drives vbn to vdd and vbp to vss in standby. | With every starving device off, the line's taps floated near mid-rail and every gate on them conducted, 115 µW in standby. |
 | Each section's rout is buffered by two inverters, and ringclk comes from two NOR2 gates into a NAND2 and an inverter. | The four-input NOR of four series PMOS could not follow a ring at 1.8 GHz at ff. |
 | bias_en falls one clk8 cycle after line_en, cp_en and obuf_en when the IP sleeps. | The line then stops while its rails are still held, which is the clean order. |
