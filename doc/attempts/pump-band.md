@@ -18,13 +18,13 @@ Model bench, kept band at each rate, gain a cycle and bandwidth, on the earlier 
 
 On the diode-rail line bias without the feed-forward MIM, the model bench gave a widest bandwidth of 39.7 MHz at tt and 60.1 MHz at ff, both in band 1 at the bottom of the window (600 MHz at ff, 0.608 V), and a lowest kept gain of 0.088 a cycle at ss. The transistor loop at tt and 500 MHz locked with a gain of 0.126 a cycle and a bandwidth of 10.8 MHz, under the 12 to 18 MHz that the nominal row asks for, with active power 4.145 mW.
 
-The cp bench held its rows in every band at every corner (mismatch 0.63 to 1.69 %, start step at most 47.6 mV). At ss and 600 MHz the transistor loop kept band 3, started at 0.455 V, and never moved D − T from +112 to +117 ps in 85 cycles, because band 3 delivered only 0.34 of its charge at the bottom of the window. The amplifier's output share per slice raised that to 0.86 to 1.09 in bands 1 to 3 at every corner.
+The cp bench held its rows in every band at every corner (mismatch 0.63 to 1.69 %, start step at most 47.6 mV). At ss and 600 MHz the transistor loop kept band 3, started at 0.455 V, and D − T stayed between +112 and +117 ps for 85 cycles, because band 3 delivered only 0.34 of its charge at the bottom of the window. The amplifier's output share per slice raised that to 0.86 to 1.09 in bands 1 to 3 at every corner.
 
 ## Why it is not in the product
 
 - The bias bench's start-up rose to 72.0 ns at tt and 82.5 ns at ss against 66.7 ns, with the pump's vcp node the slowest trace (33.9 ns at tt without the slices).
 - The pump's DC sweeps fall back to gmin stepping at nearly every point, so the cp bench took 413 to 779 CPU-s a corner against 72 to 89, and the model's pump fit 48 to 197 CPU-s against 6. Both run at every corner, in the loop bench's nine points and in the faults, which the CPU budget cannot hold.
-- In band 3 the pump draws about 2 mW, and the widest bandwidth at ff broke the 40 MHz row unless the MIM grew enough to push tt at 500 MHz under 12 MHz on transistors.
+- In band 3 the PFD, pump and bias draw about 2 mW, and the widest bandwidth at ff broke the 40 MHz row unless the MIM grew enough to push tt at 500 MHz under 12 MHz on transistors.
 
 ## Analysis
 
