@@ -142,10 +142,10 @@ The edge model propagates every edge through every cell, with each cell's delay 
 | linebias is enabled by bias_en, not line_en. | The rings need vbn and vbp during calibration while line_en holds `lin` quiet, and vbn and vbp take tens of nanoseconds to settle, which would otherwise eat the first cycles of every lock. |
 | The pump's mirrors and amplifier run whenever bias_en is high, and a low `pumpon` steers both currents to a dump node. | Parked mirrors started cold on every cp_en, so the first reset pulses only sank and vctrl collapsed from 0.85 to 0.29 V. |
 | The PFD's missing-edge guard watches refbuf's `rout` and is reset by bias_en, and the PFD gains `clk` and `guard` ports. | With the guard held in reset by pfd_en, a reference lost during calibration went unflagged and the count overflowed. |
-| The MIM is about 0.6 pF. | With the feed-forward MIM gone, vctrl held 0.47 pF at tt and the model's widest bandwidth was 57 MHz at ff (band 0 at 500 MHz). About 0.69 pF in all brings it under 40 MHz at every corner and leaves tt at 500 MHz near 13 MHz on the model. |
+| The MIM is about 0.6 pF. | With the feed-forward MIM gone, vctrl held 0.47 pF at tt and the model's widest bandwidth was 57 MHz at ff (band 0 at 500 MHz). About 0.69 pF in all was sized for 39 MHz from an earlier fit, and the sign-off run gives 40.7 MHz at ff, so about 5 % more is still needed. |
 | Trims are found by successive approximation against the sum of the four mid-code counts. | A search over all sixteen codes took sixteen windows a section, and the sum avoids a division in the logic. |
 | A window monitor (vwin) flags a railed vctrl, and the logic moves the band on it. | A band that cannot reach T at the rate railed vctrl with D inside the FLD's lock window of one cell, so the logic declared lock. The model's false-lock sweep found 9 to 18 such start codes of 108 at each corner. |
-| linebias feeds each rail straight into its own diode, the PMOS trim units are 0.42/0.65 µm, and the feed-forward MIM from vctrl to vbn is gone. | With the vbn diode fed from a copy of the vbp diode, the rails' first pole sat at 16 to 20 MHz, near the loop bandwidth. An amplifier driving vbp from a replica reached 90 to 104 MHz but put ten times the noise on vbp. Direct diodes reach 74 to 83 MHz at every corner for about 110 µA more bias current at the lock point at tt and 500 MHz, which the FLD's flag latches, its smaller sampling driver, div8's stopped synchroniser clock and gate capacitors as tap dummies pay back. The short trim units take about a third of vbp's gate load off. |
+| linebias feeds each rail straight into its own diode, the PMOS trim units are 0.42/0.65 µm, and the feed-forward MIM from vctrl to vbn is gone. | With the vbn diode fed from a copy of the vbp diode, the rails' first pole sat at 16 to 20 MHz, near the loop bandwidth. An amplifier driving vbp from a replica reached 90 to 104 MHz but put ten times the noise on vbp. Direct diodes reach 73 to 83 MHz at every corner for about 110 µA more bias current at the lock point at tt and 500 MHz, which the FLD's flag latches, its smaller sampling driver, div8's stopped synchroniser clock and gate capacitors as tap dummies pay back. The short trim units take about a third of vbp's gate load off. |
 | The pump current does not follow the band yet. | A pump of band slices (3, 7, 15 and 24 times icp) evened the model's loop gain a cycle to 0.08 to 0.21, but it lost charge at the bottom of the window in band 3, slowed the bias start-up past its limit through the amplifier's output node, and made the pump's benches five to eight times dearer. It is recorded with the pump band attempts. |
 | linebias drives vbn to vdd and vbp to vss in standby. | With every starving device off, the line's taps floated near mid-rail and every gate on them conducted, 115 µW in standby. |
 | Each section's rout is buffered by two inverters, and ringclk comes from two NOR2 gates into a NAND2 and an inverter. | The four-input NOR of four series PMOS could not follow a ring at 1.8 GHz at ff. |
