@@ -229,7 +229,9 @@ def gated(block, nets, inputs, ground, prefix):
         if any(net in inputs for net in inner.values()):
             lines += gated(cell, inner, inputs, ground, f"{prefix}{words[0][1:]}_")
 
-    inner = lambda group: {net for _, pins, _ in group for net in (pins[0], pins[2]) if net not in nets}  # noqa: E731
+    def inner(group):
+        return {net for _, pins, _ in group for net in (pins[0], pins[2]) if net not in nets}
+
     while True:
         joined = [device for device in others if inner([device]) & inner(devices)]
         if not joined:
