@@ -6,7 +6,7 @@ In the sign-off run of commit 7a62431 the loop at tt and 500 MHz came from +159 
 
 ## Cause
 
-The cycle just before the step reads about 5 ps low (+6.6 against +11.7 ps), so the fit's residual is large against a short answer. With the fast rails the answer lasts only a few cycles, and one odd cycle weighs more than it did with the slow mode of the old rails.
+Likely cause, not tested: the cycle just before the step reads about 5 ps low (+6.6 against +11.7 ps), so the fit's residual is large against a short answer. With the fast rails the answer lasts only a few cycles, and one odd cycle weighs more than it did with the slow mode of the old rails.
 
 ## Fix
 

@@ -6,7 +6,7 @@ In the sign-off run of commit 7a62431 the ripple bench stopped at ss 400 and ff 
 
 ## Cause
 
-The bench holds vctrl at the lock point of the model fitted to the blocks. On the rebuilt line that block fit misses the running line by up to about 70 ps, which the loop bench corrects with its pump-off refit and the ripple bench does not.
+Likely cause, not run to ground: the bench holds vctrl at the lock point of the model fitted to the blocks. On the rebuilt line that block fit misses the running line by up to about 70 ps, which the loop bench corrects with its pump-off refit and the ripple bench does not.
 
 ## Fix
 
