@@ -30,11 +30,10 @@ FIGURES = ["locked", "static_error_ps", "bandwidth_mhz", "gain_per_cycle", "open
            "model_error_pct"]
 
 # release, as the logic leaves the loop after calibration: bias settled, line, PFD and FLD on, the pump some
-# cycles later, once the rails have taken up the running line's activity. At ff and 500 MHz that moved D by
-# +110 ps over the first 10 cycles, so a start read after 4 cycles was 3.6 % of T off where the line at that
-# vctrl is 7 % off
+# cycles later, once the rails have taken up the running line's activity. With the rails' pole at 50 to 75 MHz,
+# D came within 3 ps of its pump-off value by the fifth cycle after line_en at tt 500, ff 400 and ff 500
 LINE_ON = 1.25
-PUMP_OPEN = 12
+PUMP_OPEN = 6
 
 # start off lock on the slow side, where the line's gain is larger. The transistors start below the model's
 # offset because the rails have not taken up the line's activity when the pump starts: 7 % in the model gave
@@ -47,23 +46,25 @@ CLEAR_AFTER = 4
 # one reference phase step, far above the run's scatter of 1 to 3 ps from cycle to cycle
 STEP = 175e-12
 STEP_AHEAD = 10
-STEP_AFTER = 16
+STEP_AFTER = 12
 
-# cycles of the closed run in time constants, planned on 0.35 of the model's gain at lock,
-# because the first-order fit to the transistors' step gave 0.43 to 0.58 of the model's gain at tt 500, ss 500,
-# tt 600 and ff 500 (0.072 against 0.166 at tt 500): two and a half to lock, the hold, one and a half after the
-# step, and five at least in all
-PLAN_SHARE = 0.35
-ACQUIRE_CONSTANTS = 2.5
+# cycles of the closed run in time constants, planned on 0.7 of the model's gain at lock, because the step fits
+# of the sign-off run of 7a62431 gave 0.68 to 1.37 of the model's gain: three to lock, the hold, one and a half
+# after the step, and five at least in all
+PLAN_SHARE = 0.7
+ACQUIRE_CONSTANTS = 3
 AFTER_CONSTANTS = 1.5
 RUN_MOST = 100
+
+# a point whose five time constants at 1.5 times the model's gain do not fit in RUN_MOST cannot show lock, so
+# it runs only long enough to fit its gain: the flags' clear, the fit's cycles ahead of the step, and WEAK_AFTER
+WEAK_SHARE = 1.5
 WEAK_AFTER = 40
 
-# pump-off runs of the line deck: D is the mean of the last cycles of each. The rails take up the running line's
-# activity with their own pole (about 6 cycles at 500 MHz), and D still moved 3 to 6 ps a cycle after 10 cycles.
-# A step of vctrl in a running line settles as slowly (tt 500 MHz, +108 ps reached within 8 ps only after 11
-# cycles), so each point keeps its own run from the operating point
-OPEN_CYCLES = 20
+# pump-off runs of the line deck: D is the mean of the last cycles of each. Each point keeps its own run from
+# the operating point, because a step of vctrl in a running line settles through the rails as slowly as the
+# start. With the rails' pole at 50 to 75 MHz the last three of 20 cycles moved by 0.2 ps or less at most points
+OPEN_CYCLES = 12
 OPEN_MEAN = 3
 OPEN_SPAN = 0.05
 OPEN_ERROR_LIMIT = 20e-12
@@ -74,6 +75,11 @@ BANDWIDTH_MOST = 40e6
 
 # the bandwidths of the fits with the pole fitted and with it held must agree this closely
 BANDWIDTH_AGREEMENT = 0.2
+
+# the fit with the answer's size tied to the gain is not used where the size fitted free lies further than
+# this share and this many of its standard errors from g times the step
+SHARE_SLACK = 0.2
+SHARE_APART = 3
 
 # the rest of the 50 fF phase load beside the 29 fF wire in the top level, and the three lanes not placed
 PHASE_LOAD = 27e-15
@@ -108,18 +114,24 @@ class Schedule:
 
 def closed_schedule(gain):
     """Release off lock with the pump off, the pump on a few cycles later, then one phase step. gain is the
-    model's loop gain a cycle at lock, which sets the run's length in time constants."""
+    model's loop gain a cycle at lock, which sets the run's length in time constants. The hold ends ahead of
+    the cycles that the step disturbs."""
     enable = LINE_ON
     pump_on = enable + PUMP_OPEN
     first = math.ceil(pump_on)
-    constant = 1 / (PLAN_SHARE * gain)
-    step = first + math.ceil(ACQUIRE_CONSTANTS * constant) + measure.LOCK_HOLD + 2
-    end = max(step + max(math.ceil(AFTER_CONSTANTS * constant), STEP_AFTER),
-              first + math.ceil(measure.LOCK_TIME_CONSTANTS * constant) + 2)
-    if end > RUN_MOST:
-        end = RUN_MOST
-        step = min(step, RUN_MOST - WEAK_AFTER)
-    return Schedule("closed", enable, pump_on, (step - measure.LOCK_HOLD, step), [(step, STEP)], end)
+    if first + measure.LOCK_TIME_CONSTANTS / (WEAK_SHARE * gain) > RUN_MOST:
+        step = first + max(measure.LOCK_HOLD + 1, CLEAR_AFTER + 2 + STEP_AHEAD)
+        end = step + WEAK_AFTER
+    else:
+        constant = 1 / (PLAN_SHARE * gain)
+        step = first + math.ceil(ACQUIRE_CONSTANTS * constant) + measure.LOCK_HOLD + 1
+        end = max(step + max(math.ceil(AFTER_CONSTANTS * constant), STEP_AFTER),
+                  first + math.ceil(measure.LOCK_TIME_CONSTANTS * constant) + 2)
+        if end > RUN_MOST:
+            end = RUN_MOST
+            step = min(step, RUN_MOST - WEAK_AFTER)
+    ahead = min(disturbed_by(step))
+    return Schedule("closed", enable, pump_on, (ahead - measure.LOCK_HOLD, ahead), [(step, STEP)], end)
 
 
 def open_schedule():
@@ -605,18 +617,53 @@ def ngspice_times(folder, name):
     return found["elapsed"] - found["analysis"], found["analysis"] - found["transient"], found["transient"]
 
 
+def disturbed_by(step):
+    """Cycles whose D a reference step at cycle step disturbs beside the loop's answer: the cycle before it,
+    whose reference low phase it lengthens (-5 ps at tt and 500 MHz), and its own cycle (+32 ps at ff and
+    500 MHz before the pump could act). The fit, the hold and the model's comparison all leave them out."""
+    return [step - 1, step]
+
+
 def disturbed(schedule):
-    """Cycles whose D a reference step disturbs beside the loop's answer: the cycle before the step, whose
-    reference low phase it lengthens, and the step's own cycle. At ff and 500 MHz a 175 ps step moved D by +32 ps
-    in its own cycle, before the pump could act, which the DLL's fit does not describe."""
-    return sorted({cycle for at, _ in schedule.steps for cycle in (at - 1, at)})
+    return sorted({cycle for at, _ in schedule.steps for cycle in disturbed_by(at)})
+
+
+def step_fit(errors, steps, fref, pole, skip):
+    """One DLL fit of a step's answer, as (fit, how the answer's size was taken, None) or (None, None, reasons).
+
+    The answer's size is fitted free (measure.kick_fit) and tied to the gain (the model's fit_response). The
+    tied fit is kept unless the free one passes and puts the size further from g times the step than both
+    SHARE_SLACK and SHARE_APART standard errors, in which case the tied fit, even where it passed, read a
+    wrong gain from the size."""
+    from model import loop as model_loop
+
+    try:
+        free = measure.kick_fit(errors, steps, fref, pole, skip=skip)
+    except measure.MeasureError as problem:
+        free, free_problem = None, problem
+    try:
+        tied = model_loop.fit_response(errors, steps, fref, pole, skip=skip)
+    except model_loop.ResponseError as problem:
+        tied, tied_problem = None, problem
+    if free is not None:
+        apart = abs(free.share - 1) > max(SHARE_SLACK, SHARE_APART * free.share_spread)
+        described = (f"answer's size fitted, {free.share:.3f} of g times the step (standard error "
+                     f"{free.share_spread:.3f})")
+        if apart or tied is None:
+            if tied is not None:
+                described += f", so the fit with it tied (gain {tied.gain:.3f}) is not used"
+            return free, described, None
+    if tied is not None:
+        return tied, "answer's size tied to the gain", None
+    return None, None, f"with the answer's size tied, {tied_problem}; with it fitted, {free_problem}"
 
 
 def response(p, fref, error, index, schedule, begin, note, fits=None):
     """The DLL fitted to the closed-loop cycles from begin on and their phase steps, once with the pole fitted
-    and once held at the bias pole of the fit's ac run. Where both pass, their bandwidths must agree, and the
-    fitted pole is kept. Returns the fit and the first cycle of its window, or None and the reasons. Every fit
-    that passed its own tests is added to fits, where given."""
+    and once held at the bias pole of the fit's ac run. Each is first fitted with the answer's size tied to the
+    gain, and where that is refused, with its size free (measure.kick_fit). Where both pass, their bandwidths
+    must agree, and the fitted pole is kept. Returns the fit and the first cycle of its window, or None and the
+    reasons. Every fit that passed its own tests is added to fits, where given."""
     from model import loop as model_loop
 
     inside = index >= begin
@@ -627,15 +674,15 @@ def response(p, fref, error, index, schedule, begin, note, fits=None):
     skip = [cycle - begin for cycle in disturbed(schedule)]
     passed, reasons = [], []
     for pole, origin in ((None, "fitted"), (p.bias_pole, "held at the ac run's bias pole")):
-        try:
-            found = model_loop.fit_response(window_error, steps, fref, pole, skip=skip)
-        except model_loop.ResponseError as problem:
+        found, size, problem = step_fit(window_error, steps, fref, pole, skip)
+        if found is None:
             note(f"DLL with one pole, pole {origin}: refused, {problem}")
             reasons.append(f"pole {origin}: {problem}")
             continue
         note(f"DLL with one pole in the control path, pole {origin}, fitted over cycles {begin} to {index[-1]} "
-             f"(transistors): gain {found.gain:.3f} a cycle (standard error {found.spread:.3f}), pole "
-             f"{found.pole_hz / 1e6:.1f} MHz, baseline {found.baseline * 1e12:+.2f} ps, rms {found.rms * 1e12:.2f} ps, "
+             f"without cycles {', '.join(str(cycle) for cycle in disturbed(schedule))} (transistors): gain "
+             f"{found.gain:.3f} a cycle (standard error {found.spread:.3f}), pole {found.pole_hz / 1e6:.1f} MHz, "
+             f"{size}, baseline {found.baseline * 1e12:+.2f} ps, rms {found.rms * 1e12:.2f} ps, "
              f"-3 dB bandwidth {found.bandwidth / 1e6:.2f} MHz (g Fref / 2 pi = {found.gain * fref / 2e6 / math.pi:.2f} MHz)")
         passed.append(found)
     if fits is not None:
@@ -662,10 +709,10 @@ def static_error(error, index, schedule):
 
 
 def open_points(vcal, vlock):
-    """Control points of the pump-off runs: OPEN_SPAN beyond vcal and the lock point, three or four in all."""
+    """Control points of the pump-off runs: three, from OPEN_SPAN beyond vcal and the lock point. The run at the
+    model's lock point adds a fourth near the lock."""
     low, high = min(vcal, vlock) - OPEN_SPAN, max(vcal, vlock) + OPEN_SPAN
-    count = 3 if high - low <= 6 * OPEN_SPAN else 4
-    return [float(value) for value in np.linspace(low, high, count)]
+    return [float(value) for value in np.linspace(low, high, 3)]
 
 
 def start_vctrl(p, fref, band, trims, vlock):
@@ -787,7 +834,7 @@ def run(corner, fref, seed, folder, figures, missing):
     if opened.size == 0:
         raise BenchError("no cycle ran with the pump off, so the start offset is unknown")
     start_error = float(opened[-1])
-    closed = (index >= schedule.closed) & (index < step_at)
+    closed = (index >= schedule.closed) & (index < schedule.hold[1])
     slope_vcal = measure.chord_slope(line_points, line_delays, p.vcal)
 
     # the line's gain is taken at the mean vctrl of the held cycles, else at the model's lock point
@@ -818,7 +865,12 @@ def run(corner, fref, seed, folder, figures, missing):
             weakest = min(fits, key=lambda fit: fit.gain)
             judge(weakest.gain, ", for the log only, on the lower gain of the fits that disagree")
     else:
-        reasons += judge(found.gain, "").reasons
+        # an answer that arrives at a share a under one of g times the step shows a gain of only a g for large
+        # errors, and the lock's time constant is taken from that, the longer of the two
+        share = getattr(found, "share", 1.0)
+        if share < 1:
+            note(f"lock judged on the answer's share times the fitted gain, {share * found.gain:.4f} a cycle")
+        reasons += judge(found.gain * min(share, 1.0), "").reasons
     figures["locked"] = int(not reasons)
     if reasons:
         note("not locked: " + "; ".join(reasons))

@@ -632,6 +632,166 @@ def step_fit(errors, step_cycle, step, fref, cycles=None, baseline_cycles=None):
     return StepFit(gain, bandwidth, amplitude, baseline, rms, int(end - step_cycle))
 
 
+KICK_RESIDUAL = 0.05
+KICK_SIGNAL = 2
+KICK_RESOLUTION = 1e-12
+KICK_PRECISION = 0.2
+KICK_GAINS = np.geomspace(0.003, 0.9, 241)
+KICK_RATIOS = np.linspace(0.0, 0.96, 49)
+
+KickFit = collections.namedtuple("KickFit", "gain ratio pole_hz share bandwidth baseline course response rms spread "
+                                            "share_spread pole_fitted")
+
+
+def dll_answer(gain, ratio, cycles, steps=(), state=(0.0, 0.0)):
+    """D - T per cycle of a DLL whose control reaches the line through one pole, as the edge model's loop has it.
+
+    In cycle n the PFD sees e(n - 1) - s(n), the integrator x adds gain times that, the bias follows with
+    y(n) = ratio y(n - 1) + (1 - ratio) x(n), and e(n) = -y(n). state is (x, y) before cycle 0. gain may be an
+    array, one row a gain."""
+    gain = np.asarray(gain, dtype=float)
+    moves = np.zeros(cycles)
+    for cycle, size in steps:
+        if 0 <= cycle < cycles:
+            moves[int(cycle)] += size
+    x = np.full(gain.shape, float(state[0]))
+    y = np.full(gain.shape, float(state[1]))
+    out = np.empty(gain.shape + (cycles,))
+    for n in range(cycles):
+        x = x + gain * (-y - moves[n])
+        y = ratio * y + (1 - ratio) * x
+        out[..., n] = -y
+    return out
+
+
+def answer_bandwidth(gain, ratio, fref):
+    """-3 dB frequency (Hz) of the answer to a phase step taken as an impulse response, whatever its size."""
+    length = 64
+    while True:
+        answer = dll_answer(gain, ratio, length, [(0, -1.0)])
+        if abs(answer[-8:]).max() <= 1e-4 * abs(answer).max() or length >= 2 ** 16:
+            break
+        length *= 4
+    frequency = np.linspace(0, fref / 2, 2001)
+    spectrum = np.abs(np.exp(-2j * np.pi * np.outer(frequency / fref, np.arange(length))) @ answer)
+    below = np.nonzero(spectrum < spectrum[0] / math.sqrt(2))[0]
+    if spectrum[0] <= 0 or below.size == 0:
+        raise MeasureError("the fitted answer has no -3 dB frequency below half the reference")
+    index = below[0]
+    return float(np.interp(spectrum[0] / math.sqrt(2), [spectrum[index], spectrum[index - 1]],
+                           [frequency[index], frequency[index - 1]]))
+
+
+def kick_fit(errors, steps, fref, pole_hz=None, skip=()):
+    """Loop gain a cycle, bias pole and bandwidth of a DLL from its answer to reference phase steps, with the
+    size of the answer fitted as a share of g times the step.
+
+    errors: D - T (s) per cycle of a window with the loop closed throughout. steps: (cycle in the window, s).
+    skip: cycles of the window left out of the fit and of its residual alike. The window is fitted as
+    b + c1 h1(n) + c2 h2(n) + a r(n), with h1 and h2 the loop's own modes from any start, r its answer to the
+    steps at gain g and pole, and a the share of that answer that arrives. g and the pole then come from the
+    answer's course alone, the pole held at pole_hz when given. The fit is refused when its rms residual passes
+    5 % of the largest step, when the answer is under 1 ps or two rms residuals, when a is not positive, or
+    when g or a is not pinned to 20 %.
+    Returns KickFit(gain, ratio, pole_hz, share a, bandwidth (Hz), baseline (s), course (s), answer (s), rms
+    (s), standard errors of g and of a, whether the pole was fitted)."""
+    errors = _series(errors, "the per-cycle errors")
+    fref = positive(fref, "the reference frequency")
+    if errors.size < 8:
+        raise MeasureError("the window needs at least eight cycles of D - T")
+    steps = [(int(cycle), float(size)) for cycle, size in steps]
+    if not steps or any(not 2 <= cycle <= errors.size - 4 or size == 0 or not math.isfinite(size)
+                        for cycle, size in steps):
+        raise MeasureError("each step must be a finite, non-zero size with two cycles before it and four after")
+    cycles = errors.size
+    weight = np.ones(cycles)
+    for cycle in skip:
+        if not _whole(cycle) or not 0 <= int(cycle) < cycles:
+            raise MeasureError(f"cycle {cycle!r} to skip lies outside the window of {cycles} cycles")
+        weight[int(cycle)] = 0.0
+    kept = int(weight.sum())
+    fixed = pole_hz is not None
+    freedom = kept - (6 if fixed else 7)
+    if freedom < 1:
+        raise MeasureError(f"{kept} cycles leave no freedom for the fit")
+    size = max(abs(value) for _, value in steps)
+    value = errors / size
+    unit = [(cycle, step / size) for cycle, step in steps]
+
+    def solve(gains, ratio):
+        gains = np.atleast_1d(np.asarray(gains, dtype=float))
+        first = dll_answer(gains, ratio, cycles, state=(1.0, 0.0))
+        second = dll_answer(gains, ratio, cycles, state=(0.0, 1.0))
+        driven = dll_answer(gains, ratio, cycles, unit)
+        found = []
+        for row in range(gains.size):
+            basis = np.column_stack([np.ones(cycles), first[row], second[row], driven[row]])
+            coefficients = np.linalg.lstsq(basis * weight[:, None], value * weight, rcond=None)[0]
+            residual = (value - basis @ coefficients) * weight
+            found.append((float(residual @ residual), coefficients, basis))
+        return found
+
+    if fixed:
+        ratios = [math.exp(-2 * math.pi * positive(pole_hz, "the bias pole") / fref)]
+    else:
+        ratios = KICK_RATIOS
+    best = None
+    for ratio in ratios:
+        for gain, (cost, *_) in zip(KICK_GAINS, solve(KICK_GAINS, ratio)):
+            if best is None or cost < best[0]:
+                best = (cost, gain, ratio)
+
+    # refine about the best point
+    _, gain, ratio = best
+    for _ in range(3):
+        gains = np.clip(gain * np.geomspace(0.97, 1.03, 13), KICK_GAINS[0], KICK_GAINS[-1])
+        near = [ratio] if fixed else np.clip(ratio + np.linspace(-0.01, 0.01, 11), 0.0, 0.985)
+        for trial in near:
+            for trial_gain, (cost, *_) in zip(gains, solve(gains, trial)):
+                if cost < best[0]:
+                    best = (cost, trial_gain, trial)
+        _, gain, ratio = best
+    cost, coefficients, basis = solve(gain, ratio)[0]
+    rms = math.sqrt(cost / kept) * size
+    share = float(coefficients[3])
+    answer = basis[:, 3] * share * size
+    course = basis[:, :3] @ coefficients[:3] * size
+
+    # standard errors: g from the cost's curvature in ln g, a from the linear fit's covariance
+    width = 0.02
+    around = solve([gain * math.exp(width), gain * math.exp(-width)], ratio)
+    curvature = (around[0][0] - 2 * cost + around[1][0]) / width ** 2
+    spread = gain * math.sqrt(2 * cost / freedom / curvature) if curvature > 0 else math.inf
+    weighted = basis * weight[:, None]
+    normal = weighted.T @ weighted
+    try:
+        share_spread = math.sqrt(cost / freedom * np.linalg.inv(normal)[3, 3])
+    except np.linalg.LinAlgError:
+        share_spread = math.inf
+
+    if rms > KICK_RESIDUAL * size:
+        raise MeasureError(f"the fit leaves {rms * 1e12:.2f} ps rms, more than {100 * KICK_RESIDUAL:g} % of the "
+                           f"{size * 1e12:.1f} ps step")
+    if share <= 0:
+        raise MeasureError(f"the answer arrives with a share of {share:+.3f} of g times the step, so it moves the "
+                           "wrong way")
+    peak = float(np.max(np.abs(answer)))
+    if peak < max(KICK_RESOLUTION, KICK_SIGNAL * rms):
+        raise MeasureError(f"the answer of {peak * 1e12:.2f} ps is too small to fit (at least "
+                           f"{KICK_RESOLUTION * 1e12:g} ps and {KICK_SIGNAL} times the {rms * 1e12:.2f} ps rms "
+                           "residual)")
+    if spread > KICK_PRECISION * gain:
+        raise MeasureError(f"the fit does not pin the gain ({gain:.3f} with a standard error of {spread:.3f}, more "
+                           f"than {100 * KICK_PRECISION:g} %)")
+    if share_spread > KICK_PRECISION * share:
+        raise MeasureError(f"the fit does not pin the answer's share ({share:.3f} with a standard error of "
+                           f"{share_spread:.3f}, more than {100 * KICK_PRECISION:g} %)")
+    bandwidth = answer_bandwidth(gain, ratio, fref)
+    pole = -math.log(ratio) * fref / (2 * math.pi) if ratio > 0 else math.inf
+    return KickFit(float(gain), float(ratio), float(pole), share, bandwidth, float(coefficients[0] * size), course,
+                   answer, rms, float(spread), float(share_spread), not fixed)
+
+
 LOCK_HOLD = 16
 LOCK_START = 0.05
 LOCK_TIME_CONSTANTS = 5

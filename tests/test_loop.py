@@ -132,19 +132,30 @@ def test_reference_shifts_every_edge_from_the_step_on():
 
 
 def test_closed_schedule_lasts_five_time_constants_and_holds_before_the_step():
-    for gain in (0.8, 0.32, 0.2):
+    for gain in (0.8, 0.32, 0.2, 0.15):
         schedule = loop.closed_schedule(gain)
         step = schedule.steps[0][0]
         planned = loop.PLAN_SHARE * gain
         assert schedule.enable < schedule.pump_on < schedule.closed <= schedule.hold[0]
-        assert schedule.hold == (step - 16, step)
-        assert step - schedule.closed >= 2.5 / planned + 16
-        assert schedule.cycles - step >= max(1.5 / planned, 16)
+        assert schedule.hold == (step - 17, step - 1)
+        assert step - schedule.closed >= 3 / planned + 16
+        assert schedule.cycles - step >= max(1.5 / planned, loop.STEP_AFTER)
         assert schedule.cycles - schedule.closed >= 5 / planned
         assert schedule.cycles <= loop.RUN_MOST
-    weak = loop.closed_schedule(0.026)
-    assert weak.cycles == loop.RUN_MOST
-    assert weak.cycles - weak.steps[0][0] == loop.WEAK_AFTER
+    capped = loop.closed_schedule(0.06)
+    assert capped.cycles == loop.RUN_MOST
+    assert capped.cycles - capped.steps[0][0] == loop.WEAK_AFTER
+
+
+def test_closed_schedule_cuts_short_a_loop_too_weak_to_show_lock():
+    for gain in (0.035, 0.011):
+        weak = loop.closed_schedule(gain)
+        step = weak.steps[0][0]
+        assert weak.closed + 5 / (loop.WEAK_SHARE * gain) > loop.RUN_MOST
+        assert weak.cycles - step == loop.WEAK_AFTER
+        assert step - weak.closed >= loop.STEP_AHEAD + loop.CLEAR_AFTER + 2
+        assert weak.hold == (step - 17, step - 1) and weak.closed <= weak.hold[0]
+        assert weak.cycles < loop.RUN_MOST
 
 
 def test_closed_deck_turns_the_pump_on_after_the_line():
@@ -159,7 +170,7 @@ def test_open_points_bracket_vcal_and_the_lock_point():
     assert len(points) == 3
     assert points[0] == pytest.approx(0.75) and points[-1] == pytest.approx(0.90)
     wide = loop.open_points(0.70, 1.10)
-    assert len(wide) == 4
+    assert len(wide) == 3
     assert wide[0] == pytest.approx(0.65) and wide[-1] == pytest.approx(1.15)
     assert loop.open_points(0.80, 0.85) == pytest.approx(points)
 
@@ -408,3 +419,56 @@ def test_disturbed_cycles_are_the_step_and_the_one_before():
     schedule = loop.closed_schedule(0.32)
     at = schedule.steps[0][0]
     assert loop.disturbed(schedule) == [at - 1, at]
+
+
+def kick_case(gain, share):
+    path = ROOT / "tests" / "cases" / "kick_answers.txt"
+    names = path.read_text().split("\n")[0].split()[2:]
+    return np.loadtxt(path)[:, 1 + names.index(f"g{gain:g}_a{share:g}")]
+
+
+KICK_STEPS = [(10, 175 * PS)]
+KICK_POLE = 75e6
+
+
+@pytest.mark.parametrize("share", [1.0, 0.35])
+@pytest.mark.parametrize("gain", [0.1, 0.2, 0.3, 0.45])
+def test_step_fit_reads_the_gain_of_a_known_answer(gain, share):
+    for pole in (None, KICK_POLE):
+        found, size, problem = loop.step_fit(kick_case(gain, share), KICK_STEPS, 500e6, pole, [9, 10])
+        assert problem is None
+        assert found.gain == pytest.approx(gain, rel=0.05)
+        assert found.pole_hz == pytest.approx(KICK_POLE, rel=0.1)
+        assert found.baseline == pytest.approx(11.7 * PS, abs=0.5 * PS)
+        assert size.startswith("answer's size tied") == (share == 1.0)
+        assert getattr(found, "share", 1.0) == pytest.approx(share, rel=0.1)
+
+
+def test_step_fit_of_the_weakest_known_answer():
+    found, size, _ = loop.step_fit(kick_case(0.05, 1.0), KICK_STEPS, 500e6, KICK_POLE, [9, 10])
+    assert found.gain == pytest.approx(0.05, rel=0.05) and size.startswith("answer's size tied")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: at 0.05 a cycle and a share of 0.35, 38 cycles after the step "
+                   "do not pin the gain with the answer's size free, and the tied fit reads 0.021")
+def test_step_fit_of_a_weak_answer_that_arrives_in_part():
+    found, _, _ = loop.step_fit(kick_case(0.05, 0.35), KICK_STEPS, 500e6, KICK_POLE, [9, 10])
+    assert found.gain == pytest.approx(0.05, rel=0.2)
+
+
+def test_step_fit_needs_the_disturbed_cycles_left_out():
+    error = kick_case(0.3, 0.35)
+    found, _, problem = loop.step_fit(error, KICK_STEPS, 500e6, KICK_POLE, [])
+    assert found is None or abs(found.gain - 0.3) > 0.015 or found.rms > 1 * PS
+    clean = error.copy()
+    clean[9] += 5 * PS
+    clean[10] -= 12 * PS
+    found, _, problem = loop.step_fit(clean, KICK_STEPS, 500e6, KICK_POLE, [])
+    assert problem is None and found.gain == pytest.approx(0.3, rel=0.05)
+
+
+def test_step_fit_refuses_an_answer_of_the_wrong_sign():
+    error = kick_case(0.2, 0.35)
+    mirrored = 2 * error[:9].mean() - error
+    found, _, problem = loop.step_fit(mirrored, KICK_STEPS, 500e6, KICK_POLE, [9, 10])
+    assert found is None and "wrong way" in problem

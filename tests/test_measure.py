@@ -874,3 +874,59 @@ def test_held_window_finds_the_first_hold_in_a_row():
     assert measure.held_window(errors[:19]) is None
     assert measure.held_window([0.0, 1e-12, 0.0], hold=3) == 0
     assert measure.held_window([21e-12] * 20) is None
+
+
+def kick_answer(gain=0.3, share=0.35, cycles=48, at=10, noise=0.3 * PS):
+    ratio = math.exp(-2 * math.pi * 75e6 / 500e6)
+    error = 11.7 * PS + measure.dll_answer(gain, ratio, cycles, state=(0.0, -20 * PS))
+    error = error + share * measure.dll_answer(gain, ratio, cycles, [(at, 175 * PS)])
+    return error + np.random.default_rng(5).normal(0, noise, cycles)
+
+
+def test_dll_answer_of_a_first_order_loop():
+    answer = measure.dll_answer(0.2, 0.0, 8, [(2, 10 * PS)])
+    assert answer[:2] == pytest.approx(0, abs=1e-18)
+    assert answer[2:] == pytest.approx(2 * PS * 0.8 ** np.arange(6), rel=1e-9)
+
+
+def test_answer_bandwidth_of_a_first_order_loop():
+    gain = 0.15
+    cosine = (1 + (1 - gain) ** 2 - 2 * gain ** 2) / (2 * (1 - gain))
+    expected = math.acos(cosine) * 500e6 / (2 * math.pi)
+    assert measure.answer_bandwidth(gain, 0.0, 500e6) == pytest.approx(expected, rel=0.01)
+
+
+def test_kick_fit_reads_gain_pole_and_share():
+    found = measure.kick_fit(kick_answer(), [(10, 175 * PS)], 500e6, skip=[])
+    assert found.gain == pytest.approx(0.3, rel=0.05)
+    assert found.share == pytest.approx(0.35, rel=0.05)
+    assert found.pole_hz == pytest.approx(75e6, rel=0.1) and found.pole_fitted
+    assert found.rms < 0.4 * PS
+    held = measure.kick_fit(kick_answer(), [(10, 175 * PS)], 500e6, 75e6)
+    assert held.gain == pytest.approx(0.3, rel=0.05) and not held.pole_fitted
+
+
+def test_kick_fit_refuses_the_wrong_sign_a_poor_fit_and_a_small_answer():
+    with pytest.raises(measure.MeasureError, match="wrong way"):
+        measure.kick_fit(kick_answer(), [(10, -175 * PS)], 500e6, 75e6)
+    with pytest.raises(measure.MeasureError, match="rms"):
+        measure.kick_fit(kick_answer(noise=12 * PS), [(10, 175 * PS)], 500e6, 75e6)
+    with pytest.raises(measure.MeasureError, match="too small|pin"):
+        measure.kick_fit(kick_answer(share=0.01), [(10, 175 * PS)], 500e6, 75e6)
+
+
+def test_kick_fit_refuses_a_gain_it_cannot_pin():
+    with pytest.raises(measure.MeasureError, match="pin"):
+        measure.kick_fit(kick_answer(gain=0.02, share=1.0), [(10, 175 * PS)], 500e6, 75e6)
+
+
+@pytest.mark.parametrize("errors, steps, skip", [
+    (np.zeros(6), [(3, 175 * PS)], []),
+    (np.zeros(20), [(1, 175 * PS)], []),
+    (np.zeros(20), [(10, 0.0)], []),
+    (np.zeros(20), [(10, 175 * PS)], [25]),
+    (np.where(np.arange(20) == 4, np.nan, 0.0), [(10, 175 * PS)], []),
+])
+def test_kick_fit_refuses_garbled_input(errors, steps, skip):
+    with pytest.raises(measure.MeasureError):
+        measure.kick_fit(errors, steps, 500e6, 75e6, skip=skip)

@@ -57,8 +57,37 @@ def steps():
     np.savetxt(HERE / "step_second_order.txt", np.column_stack([cycles, second]), fmt=["%d", "%.6e"])
 
 
+def kick_answers():
+    """D - T per cycle of a DLL with a 75 MHz bias pole at 500 MHz, answering a 175 ps reference step at cycle
+    10 from a start 20 ps off, with 0.3 ps of scatter and the two cycles around the step disturbed (-5 ps in
+    cycle 9, +12 ps in cycle 10). One column per gain and share of the answer that arrives."""
+    cycles, step, at = 48, 175e-12, 10
+    ratio = math.exp(-2 * math.pi * 75e6 / 500e6)
+    noise = np.random.default_rng(17).normal(0, 0.3e-12, cycles)
+    columns, names = [np.arange(cycles)], []
+    for share in (1.0, 0.35):
+        for gain in (0.05, 0.1, 0.2, 0.3, 0.45):
+            # the step enters the integrator at share of its size, the loop's own course does not
+            control, bias, error = 0.0, -20e-12, 20e-12
+            row = []
+            for cycle in range(cycles):
+                seen = error - (share * step if cycle == at else 0.0)
+                control += gain * seen
+                bias = ratio * bias + (1 - ratio) * control
+                error = -bias
+                row.append(error)
+            row = 11.7e-12 + np.array(row) + noise
+            row[at - 1] -= 5e-12
+            row[at] += 12e-12
+            columns.append(row)
+            names.append(f"g{gain:g}_a{share:g}")
+    np.savetxt(HERE / "kick_answers.txt", np.column_stack(columns), fmt=["%d"] + ["%.6e"] * len(names),
+               header="cycle " + " ".join(names))
+
+
 if __name__ == "__main__":
     line_run("taps_097.txt", 0.97)
     line_run("taps_103.txt", 1.03)
     line_run("taps_097_lost.txt", 0.97, cycles=6, lost=3)
     steps()
+    kick_answers()
