@@ -628,41 +628,51 @@ def disturbed(schedule):
     return sorted({cycle for at, _ in schedule.steps for cycle in disturbed_by(at)})
 
 
-def step_fit(errors, steps, fref, pole, skip):
-    """One DLL fit of a step's answer, as (fit, how the answer's size was taken, None) or (None, None, reasons).
+def step_fits(errors, steps, fref, poles, skip):
+    """DLL fits of a step's answer, one for each pole in poles (None to fit it), as (fit, how the answer's size
+    was taken, None) or (None, None, reasons).
 
-    The answer's size is fitted free (measure.kick_fit) and tied to the gain (the model's fit_response). The
-    tied fit is kept unless the free one passes and puts the size further from g times the step than both
-    SHARE_SLACK and SHARE_APART standard errors, in which case the tied fit, even where it passed, read a
-    wrong gain from the size."""
+    The answer's size is fitted free (measure.kick_fit) and tied to the gain (the model's fit_response), and one
+    of the two is taken for every pole alike, so that the fits compared stand on one model. The free fits are
+    taken where those that pass all put the size further from g times the step than both SHARE_SLACK and
+    SHARE_APART standard errors, because a tied fit then reads a wrong gain from the size even where it passes,
+    and also where no tied fit passes."""
     from model import loop as model_loop
 
-    try:
-        free = measure.kick_fit(errors, steps, fref, pole, skip=skip)
-    except measure.MeasureError as problem:
-        free, free_problem = None, problem
-    try:
-        tied = model_loop.fit_response(errors, steps, fref, pole, skip=skip)
-    except model_loop.ResponseError as problem:
-        tied, tied_problem = None, problem
-    if free is not None:
-        apart = abs(free.share - 1) > max(SHARE_SLACK, SHARE_APART * free.share_spread)
-        described = (f"answer's size fitted, {free.share:.3f} of g times the step (standard error "
-                     f"{free.share_spread:.3f})")
-        if apart or tied is None:
-            if tied is not None:
-                described += f", so the fit with it tied (gain {tied.gain:.3f}) is not used"
-            return free, described, None
-    if tied is not None:
-        return tied, "answer's size tied to the gain", None
-    return None, None, f"with the answer's size tied, {tied_problem}; with it fitted, {free_problem}"
+    free, tied = [], []
+    for pole in poles:
+        try:
+            free.append((measure.kick_fit(errors, steps, fref, pole, skip=skip), None))
+        except measure.MeasureError as problem:
+            free.append((None, problem))
+        try:
+            tied.append((model_loop.fit_response(errors, steps, fref, pole, skip=skip), None))
+        except model_loop.ResponseError as problem:
+            tied.append((None, problem))
+    passed = [found for found, _ in free if found is not None]
+    apart = bool(passed) and all(abs(found.share - 1) > max(SHARE_SLACK, SHARE_APART * found.share_spread)
+                                 for found in passed)
+    use_free = apart or all(found is None for found, _ in tied)
+    results = []
+    for (loose, loose_problem), (bound, bound_problem) in zip(free, tied):
+        if use_free and loose is not None:
+            described = (f"answer's size fitted, {loose.share:.3f} of g times the step (standard error "
+                         f"{loose.share_spread:.3f})")
+            if bound is not None:
+                described += f", so the fit with it tied (gain {bound.gain:.3f}) is not used"
+            results.append((loose, described, None))
+        elif use_free:
+            results.append((None, None, f"with the answer's size fitted, {loose_problem}"))
+        else:
+            results.append((bound, "answer's size tied to the gain", None) if bound is not None
+                            else (None, None, f"with the answer's size tied, {bound_problem}"))
+    return results
 
 
 def response(p, fref, error, index, schedule, begin, note, fits=None):
     """The DLL fitted to the closed-loop cycles from begin on and their phase steps, once with the pole fitted
-    and once held at the bias pole of the fit's ac run. Each is first fitted with the answer's size tied to the
-    gain, and where that is refused, with its size free (measure.kick_fit). Where both pass, their bandwidths
-    must agree, and the fitted pole is kept. Returns the fit and the first cycle of its window, or None and the
+    and once held at the bias pole of the fit's ac run, both with the answer's size tied to the gain or both
+    with it free (step_fits). Where both pass, their bandwidths must agree, and the fitted pole is kept. Returns the fit and the first cycle of its window, or None and the
     reasons. Every fit that passed its own tests is added to fits, where given."""
     from model import loop as model_loop
 
@@ -673,8 +683,9 @@ def response(p, fref, error, index, schedule, begin, note, fits=None):
     steps = [(at - begin, size) for at, size in schedule.steps]
     skip = [cycle - begin for cycle in disturbed(schedule)]
     passed, reasons = [], []
-    for pole, origin in ((None, "fitted"), (p.bias_pole, "held at the ac run's bias pole")):
-        found, size, problem = step_fit(window_error, steps, fref, pole, skip)
+    origins = ["fitted", "held at the ac run's bias pole"]
+    for origin, (found, size, problem) in zip(origins, step_fits(window_error, steps, fref, [None, p.bias_pole],
+                                                                 skip)):
         if found is None:
             note(f"DLL with one pole, pole {origin}: refused, {problem}")
             reasons.append(f"pole {origin}: {problem}")

@@ -757,15 +757,16 @@ def kick_fit(errors, steps, fref, pole_hz=None, skip=()):
     answer = basis[:, 3] * share * size
     course = basis[:, :3] @ coefficients[:3] * size
 
-    # standard errors: g from the cost's curvature in ln g, a from the linear fit's covariance
+    # standard errors: g from the cost's curvature in ln g, a from the covariance with ln g beside the linear
+    # terms, because a and g trade against each other in the first cycles of the answer
     width = 0.02
     around = solve([gain * math.exp(width), gain * math.exp(-width)], ratio)
     curvature = (around[0][0] - 2 * cost + around[1][0]) / width ** 2
     spread = gain * math.sqrt(2 * cost / freedom / curvature) if curvature > 0 else math.inf
-    weighted = basis * weight[:, None]
-    normal = weighted.T @ weighted
+    shifted = [basis_at @ coefficients for _, _, basis_at in around]
+    jacobian = np.column_stack([basis, (shifted[0] - shifted[1]) / (2 * width)]) * weight[:, None]
     try:
-        share_spread = math.sqrt(cost / freedom * np.linalg.inv(normal)[3, 3])
+        share_spread = math.sqrt(cost / freedom * np.linalg.inv(jacobian.T @ jacobian)[3, 3])
     except np.linalg.LinAlgError:
         share_spread = math.inf
 

@@ -433,9 +433,8 @@ KICK_POLE = 75e6
 
 @pytest.mark.parametrize("share", [1.0, 0.35])
 @pytest.mark.parametrize("gain", [0.1, 0.2, 0.3, 0.45])
-def test_step_fit_reads_the_gain_of_a_known_answer(gain, share):
-    for pole in (None, KICK_POLE):
-        found, size, problem = loop.step_fit(kick_case(gain, share), KICK_STEPS, 500e6, pole, [9, 10])
+def test_step_fits_read_the_gain_of_a_known_answer(gain, share):
+    for found, size, problem in loop.step_fits(kick_case(gain, share), KICK_STEPS, 500e6, [None, KICK_POLE], [9, 10]):
         assert problem is None
         assert found.gain == pytest.approx(gain, rel=0.05)
         assert found.pole_hz == pytest.approx(KICK_POLE, rel=0.1)
@@ -444,31 +443,47 @@ def test_step_fit_reads_the_gain_of_a_known_answer(gain, share):
         assert getattr(found, "share", 1.0) == pytest.approx(share, rel=0.1)
 
 
-def test_step_fit_of_the_weakest_known_answer():
-    found, size, _ = loop.step_fit(kick_case(0.05, 1.0), KICK_STEPS, 500e6, KICK_POLE, [9, 10])
-    assert found.gain == pytest.approx(0.05, rel=0.05) and size.startswith("answer's size tied")
+def test_step_fits_of_the_weakest_known_answer():
+    for found, size, _ in loop.step_fits(kick_case(0.05, 1.0), KICK_STEPS, 500e6, [None, KICK_POLE], [9, 10]):
+        assert found.gain == pytest.approx(0.05, rel=0.05) and size.startswith("answer's size tied")
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: at 0.05 a cycle and a share of 0.35, 38 cycles after the step "
                    "do not pin the gain with the answer's size free, and the tied fit reads 0.021")
-def test_step_fit_of_a_weak_answer_that_arrives_in_part():
-    found, _, _ = loop.step_fit(kick_case(0.05, 0.35), KICK_STEPS, 500e6, KICK_POLE, [9, 10])
+def test_step_fits_of_a_weak_answer_that_arrives_in_part():
+    found, _, _ = loop.step_fits(kick_case(0.05, 0.35), KICK_STEPS, 500e6, [KICK_POLE], [9, 10])[0]
     assert found.gain == pytest.approx(0.05, rel=0.2)
 
 
-def test_step_fit_needs_the_disturbed_cycles_left_out():
+def test_step_fits_need_the_disturbed_cycles_left_out():
     error = kick_case(0.3, 0.35)
-    found, _, problem = loop.step_fit(error, KICK_STEPS, 500e6, KICK_POLE, [])
+    found, _, _ = loop.step_fits(error, KICK_STEPS, 500e6, [KICK_POLE], [])[0]
     assert found is None or abs(found.gain - 0.3) > 0.015 or found.rms > 1 * PS
     clean = error.copy()
     clean[9] += 5 * PS
     clean[10] -= 12 * PS
-    found, _, problem = loop.step_fit(clean, KICK_STEPS, 500e6, KICK_POLE, [])
+    found, _, problem = loop.step_fits(clean, KICK_STEPS, 500e6, [KICK_POLE], [])[0]
     assert problem is None and found.gain == pytest.approx(0.3, rel=0.05)
 
 
-def test_step_fit_refuses_an_answer_of_the_wrong_sign():
+def test_step_fits_use_one_model_for_every_pole(monkeypatch):
+    import types
+
+    def free(errors, steps, fref, pole=None, skip=()):
+        share = 0.5 if pole is None else 0.95
+        return types.SimpleNamespace(gain=0.2, share=share, share_spread=0.01, bandwidth=20e6)
+
+    def tied(errors, steps, fref, pole=None, skip=()):
+        return types.SimpleNamespace(gain=0.1, bandwidth=10e6)
+
+    monkeypatch.setattr(measure, "kick_fit", free)
+    monkeypatch.setattr(model_loop, "fit_response", tied)
+    fits = loop.step_fits(np.zeros(30), KICK_STEPS, 500e6, [None, KICK_POLE], [])
+    assert all(size.startswith("answer's size tied") for _, size, _ in fits)
+
+
+def test_step_fits_refuse_an_answer_of_the_wrong_sign():
     error = kick_case(0.2, 0.35)
     mirrored = 2 * error[:9].mean() - error
-    found, _, problem = loop.step_fit(mirrored, KICK_STEPS, 500e6, KICK_POLE, [9, 10])
-    assert found is None and "wrong way" in problem
+    for found, _, problem in loop.step_fits(mirrored, KICK_STEPS, 500e6, [None, KICK_POLE], [9, 10]):
+        assert found is None and "wrong way" in problem
