@@ -98,6 +98,7 @@ class Schedule:
     hold: tuple
     steps: list
     cycles: int
+    short: bool = False
 
     def seconds(self, cycle, period):
         return self.start(period) + cycle * period
@@ -119,7 +120,8 @@ def closed_schedule(gain):
     enable = LINE_ON
     pump_on = enable + PUMP_OPEN
     first = math.ceil(pump_on)
-    if first + measure.LOCK_TIME_CONSTANTS / (WEAK_SHARE * gain) > RUN_MOST:
+    short = first + measure.LOCK_TIME_CONSTANTS / (WEAK_SHARE * gain) > RUN_MOST
+    if short:
         step = first + max(measure.LOCK_HOLD + 1, CLEAR_AFTER + 2 + STEP_AHEAD)
         end = step + WEAK_AFTER
     else:
@@ -131,7 +133,7 @@ def closed_schedule(gain):
             end = RUN_MOST
             step = min(step, RUN_MOST - WEAK_AFTER)
     ahead = min(disturbed_by(step))
-    return Schedule("closed", enable, pump_on, (ahead - measure.LOCK_HOLD, ahead), [(step, STEP)], end)
+    return Schedule("closed", enable, pump_on, (ahead - measure.LOCK_HOLD, ahead), [(step, STEP)], end, short)
 
 
 def open_schedule():
@@ -795,7 +797,9 @@ def run(corner, fref, seed, folder, figures, missing):
     note(f"closed run: vctrl preset to {vstart:.4f} V, where the model's line is {START_OFFSET * 100:g} % of T "
          f"{side}; line_en, pfd_en and fld_en at cycle {schedule.enable:g}, cp_en at {schedule.pump_on:g}, a "
          f"{STEP * 1e12:+.0f} ps reference step at cycle {schedule.steps[0][0]}, {schedule.cycles} cycles in all, "
-         f"planned on {PLAN_SHARE:g} of the model's gain of {gain_model:.4f} a cycle")
+         + (f"cut short because five time constants at {WEAK_SHARE:g} times the model's gain of {gain_model:.4f} a "
+            f"cycle pass {RUN_MOST} cycles" if schedule.short else
+            f"planned on {PLAN_SHARE:g} of the model's gain of {gain_model:.4f} a cycle"))
     data, used = simulate(corner, period, band, trims, schedule, vstart, folder, seed, "loop")
     times = ngspice_times(folder, "loop")
     split = f" (parse {times[0]:.0f} s, operating point {times[1]:.0f} s, transient {times[2]:.0f} s)" if times else ""

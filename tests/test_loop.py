@@ -155,7 +155,7 @@ def test_closed_schedule_cuts_short_a_loop_too_weak_to_show_lock():
         assert weak.cycles - step == loop.WEAK_AFTER
         assert step - weak.closed >= loop.STEP_AHEAD + loop.CLEAR_AFTER + 2
         assert weak.hold == (step - 17, step - 1) and weak.closed <= weak.hold[0]
-        assert weak.cycles < loop.RUN_MOST
+        assert weak.cycles < loop.RUN_MOST and weak.short
 
 
 def test_closed_deck_turns_the_pump_on_after_the_line():
