@@ -192,8 +192,9 @@ class Session:
         self._command(f"stop when time > {until:.12g}")
         self._command("resume" if self.started else "run")
         self.started = True
+        # a run asked to its own stop time ends on that time as ngspice rounds it, a few ulps short
         reached = self.vector("time")[-1]
-        if reached < until:
+        if reached < until * (1 - 1e-9):
             raise SimulationError(f"{self.path}: the transient stopped at {reached:.6g} s, short of {until:.6g} s")
         self.time = float(reached)
 
@@ -219,7 +220,7 @@ class Session:
         self.started = True
         self.stop = stop
         reached = self.vector("time")[-1]
-        if reached < until:
+        if reached < until * (1 - 1e-9):
             raise SimulationError(f"{self.path}: the restarted transient stopped at {reached:.6g} s, short of {until:.6g} s")
         self.time = float(reached)
 

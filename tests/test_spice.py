@@ -62,6 +62,13 @@ def test_advance_resumes_as_far_as_the_stop(session):
         session.restart(3e-9, stop=2e-9)
 
 
+def test_advance_reaches_a_stop_that_is_not_a_round_number(session):
+    stop = 55 / 9e9
+    session.restart(2e-9, limit=10e-12, stop=stop)
+    session.advance(stop)
+    assert session.time == pytest.approx(stop, rel=1e-9)
+
+
 def test_peak_memory_counts_bytes():
     # 400 MB touched: a size in kB or in pages would fall far outside these bounds
     block = np.ones(50_000_000)
