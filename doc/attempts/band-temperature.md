@@ -120,3 +120,7 @@ The two cases left need the low end of a band to move less with temperature, whi
 - ff 400 MHz is below every band at 105 °C (band 0 starts at 415 MHz), so it needs a weaker driven leg or a window that reaches below 0.5 V at ff. Going by the curves above, a driven leg about 8 % weaker would move band 0's low end at ff and 105 °C to about 390 MHz. It also slows every other band unless the band legs grow to match, and it raises band 0's trim step. This was not run.
 
 A die that leaves its band this way rails vctrl, the window monitor flags it and the logic moves the band and relocks. That path is meant to recover these cases in operation, but it was run on the model only and at no temperature extreme.
+
+## On the rebuilt line bias
+
+`make band-temperature` on commit 4f8b678 (the diode-fed rails of the line bias attempts, PMOS trim units at 0.42/0.65 µm, schematic, 528 CPU-s) misses none of the 18 cases. The rebuilt bias lowered every band's low end (band 0 at tt spans 249.5 to 516.8 MHz at −40 °C and 298.9 to 537.1 MHz at 105 °C), which is what the two cases left above needed. The thinnest cases are ss 600 MHz in band 3 (551.7 to 604.7 MHz at 105 °C kept at −40 °C, 528.7 to 604.5 MHz at −40 °C kept at 105 °C) and ss 400 MHz kept at −40 °C in band 1 (371.3 to 504.0 MHz at 105 °C).
