@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Last-tap displacement under supply ripple, with the line at D = T and vctrl held on its capacitor."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -37,9 +38,14 @@ SEARCH_STEPS = 50
 START_BAND = 0
 CHECK_CYCLES = 1
 SEARCH_ROUNDS = 4
-SLOPE_STEP = 0.05
-# the ripple run starts from the search's last prediction once a settled D within TRUST of T backs it
-TRUST = 0.1
+# d(1/D)/dvctrl in 1/(s V), measured on the line at tt in band 0, which only aims the first run; the others
+# follow the line's own slope, and the first step is at least SLOPE_LEAST so that slope is measurable
+INVERSE_GAIN = 4.3e8
+SLOPE_LEAST = 0.02
+# the ripple run starts from the search's last prediction once a settled D within SETTLED_NEAR of T backs it.
+# A settled D 8.7 % off T at ss and 400 MHz, moved 164 mV on the first cycle's slope, left the held line 2.2 %
+# off T, because 1/D bends by a third over that step; from 1.5 % off the step is a tenth as long.
+SETTLED_NEAR = 0.015
 
 # D's rise from the operating point (91 ps with a time constant near 8.5 ns at tt and 400 MHz) is fitted by one
 # decay from the second of RISE_CYCLES cycles on, because the first cycle leaves the operating point more slowly
@@ -241,35 +247,34 @@ class Search:
         return float(delay[0]), fit.value
 
     def lock(self, band, first):
-        """vctrl whose settled D is T. A run SLOPE_STEP from vcal gives the slope of the first cycle's D against
-        the walk's run at vcal, and the settled D from its rise; steps follow until a settled D lies within
-        TRUST of T, and the last one is moved to T by the slope."""
+        """vctrl whose settled D is T. The first run is aimed from the walk's run at vcal, the next ones by the
+        slope of the settled D once two runs give it, else of the first cycle's D, until a settled D lies within
+        SETTLED_NEAR of T; its vctrl is then moved to T by the same slope."""
         # a longer delay needs more current, so a higher vctrl
-        early = [first]
-        vctrl = first[0] + SLOPE_STEP * (1 if first[1] > self.period else -1)
-        settled = []
+        step = (1 / self.period - 1 / first[1]) / INVERSE_GAIN
+        vctrl = first[0] + math.copysign(max(abs(step), SLOPE_LEAST), step)
+        early, settled = [first], []
         for _ in range(SEARCH_ROUNDS):
             if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
                 raise BenchError(f"band {band} reaches D = T only at vctrl {vctrl:.3f} V, outside the control window")
             point = self.rise(band, vctrl)
             early.append((vctrl, point[0]))
             settled.append((vctrl, point[1]))
-            # the settled points give the slope once there are two, else the first cycle's
             self.points = settled if len(settled) >= 2 else early
             vctrl = settled[-1][0] + (1 / self.period - 1 / settled[-1][1]) / slope(self.points)
-            if abs(settled[-1][1] - self.period) <= TRUST * self.period:
+            if abs(settled[-1][1] - self.period) <= SETTLED_NEAR * self.period:
                 if not VCTRL_WINDOW[0] <= vctrl <= VCTRL_WINDOW[1]:
                     raise BenchError(f"band {band} settles at D = T only at vctrl {vctrl:.3f} V, outside the window")
                 return float(vctrl)
-        raise BenchError(f"no settled D within {TRUST:.0%} of T after {len(settled)} runs in band {band}")
+        raise BenchError(f"no settled D within {SETTLED_NEAR:.1%} of T after {len(settled)} runs in band {band}")
 
 
 def slope(points):
-    """d(1/D)/dvctrl through the last two (vctrl, D) points. 1/D is taken as straight in vctrl, because the
-    line's current and so its rate are close to linear in vctrl."""
+    """d(1/D)/dvctrl through the last two (vctrl, D) points, which must be positive. 1/D is taken as straight in
+    vctrl between them, though its slope changes by a third from 0.82 to 0.63 V at ss and 400 MHz."""
     (v0, d0), (v1, d1) = points[-2:]
-    if d1 == d0 or v1 == v0:
-        raise BenchError(f"D did not move from vctrl {v0:.4f} to {v1:.4f} V")
+    if v1 == v0 or (1 / d1 - 1 / d0) / (v1 - v0) <= 0:
+        raise BenchError(f"D did not fall from vctrl {min(v0, v1):.4f} to {max(v0, v1):.4f} V")
     return (1 / d1 - 1 / d0) / (v1 - v0)
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Section calibration by the logic's rule on ring periods, then tap and phase spacing before and after trim."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -18,14 +19,20 @@ PHASE_LOAD = 50e-15
 SWITCH_LOAD = 2e-15
 LANES = 4
 
-# a ring starts from its operating point when its ring input rises at RING_KICK. Its start moves the rails
-# for a few ns, so the first RING_SKIP periods are skipped and the count is taken from the mean of the next
-# RING_PERIODS, the same window in every run. The ring keeps slowing a little after that, as it does under
-# the counter, and calibration compares sections counted alike, so the common slowing cancels.
+# a ring starts from its operating point when its ring input rises at RING_KICK. Its start moves the bias rails,
+# and its period settles about 3.5 ns later at every corner and band. Two periods that agree prove nothing by
+# themselves, because at ff the period steps up by 0.7 % between 3.3 and 3.6 ns after four flat ones, and at tt
+# single periods scatter by up to 0.7 % with the time step. The window opens at the first rising edge RING_OPEN
+# after the kick, later while the two periods before it differ by more than RING_SETTLED, and the count is taken
+# from the mean of the next RING_PERIODS. The ring keeps slowing a little after that, as it does under the
+# counter, and calibration compares sections counted alike, so the common slowing cancels.
 RING_KICK = 2e-12
-RING_SKIP = 5
-RING_PERIODS = 3
-RING_LEAD = 0.25
+RING_OPEN = 4e-9
+RING_SETTLED = 1e-2
+RING_SKIP_LEAST = 2
+RING_SKIP_MOST = 10
+# two periods take out the alternation of odd and even periods, up to 0.7 % at tt, nearly a count
+RING_PERIODS = 2
 RING_MARGIN = 0.2
 
 # time steps a ring period, set from the period expected. At fifty steps a reference period (twenty to
@@ -34,6 +41,10 @@ RING_MARGIN = 0.2
 RING_STEPS = 35
 # band 0 at mid code rings at about 1 ns at tt whatever the rate, as vctrl sits at vcal
 RING_GUESS = 1e-9
+
+# the reference is held low in ring windows. While line_en is low refbuf keeps lout low, so with an ideal supply
+# the reference reaches a ring only through the time steps its edges force, and those moved single periods by up
+# to 0.7 % (1.2 % at 25 steps a period). Held, the periods drift smoothly and a window costs a quarter less.
 
 # ring windows let ngspice bypass devices whose terminals have not moved. That saves a fifth of the CPU
 # and moves the periods by less than 0.1 %. The line windows run without it, because there it moved
@@ -72,6 +83,12 @@ def start_level(name):
     if name.startswith("s") and "trim" in name:
         return calibration.TRIM_MID >> int(name[-1]) & 1
     return 0
+
+
+def reference(period, vdd, running=True):
+    """Pulse parameters of the reference, or of one held low until long after every run's stop."""
+    delay = period / 4 if running else 1
+    return f"0 {vdd:.6g} {delay:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g}"
 
 
 def kick(level, vdd):
@@ -127,6 +144,22 @@ def session(corner, fref, seed, folder, period):
     return spice.Session(deck, folder, "spacing")
 
 
+def window_skip(edges, opening):
+    """Periods skipped before the ring window: those ending before opening, more while the two periods before
+    the window differ by more than RING_SETTLED. None until the edges show where the window opens."""
+    edges = np.asarray(edges, dtype=float)
+    skip = max(int(np.searchsorted(edges, opening)), RING_SKIP_LEAST)
+    periods = np.diff(edges)
+    while skip < periods.size + 1:
+        if abs(periods[skip - 1] / periods[skip - 2] - 1) <= RING_SETTLED:
+            return skip
+        if skip == RING_SKIP_MOST:
+            raise measure.MeasureError(f"the ring periods still moved by more than {RING_SETTLED:.1%} after "
+                                       f"{RING_SKIP_MOST} periods")
+        skip += 1
+    return None
+
+
 class Controls:
     """Control levels of the deck, altered only where they change."""
 
@@ -149,8 +182,10 @@ class Controls:
         for bit in range(4):
             self.set(f"s{section}trim{bit}", code >> bit & 1)
 
-    def ring(self, section):
-        """Let one section ring from the next run's start, or none."""
+    def ring(self, section, period):
+        """Let one section ring from the next run's start with the reference held, or none with it running."""
+        if (section is None) != (self.ringing is None):
+            self.session.command(f"alter @vref[pulse] = [ {reference(period, self.vdd, section is None)} ]")
         if section == self.ringing:
             return
         for index, level in ((self.ringing, 0), (section, 1)):
@@ -179,41 +214,49 @@ class Rings:
         self.guess = RING_GUESS
 
     def ring_period(self, section, band, trim):
-        self.controls.ring(section)
+        self.controls.ring(section, self.period)
         self.controls.band(band)
         for other in range(SECTIONS):
             self.controls.trim(other, trim if other == section else self.kept.get(other, calibration.TRIM_MID))
 
-        # run just past the window's last edge, predicted from the band's last period; the first rising edge
-        # of rout comes about a quarter period after the kick
+        # run to the window's opening, then just past its last edge as the periods so far predict it
         guess = self.guesses.get(band, self.guess)
-        needed = RING_SKIP + RING_PERIODS + 1
+        opening = RING_KICK + RING_OPEN
         start = bench.cpu_seconds()
         self.session.command(RING_BYPASS)
-        self.session.restart(RING_KICK + (RING_LEAD + needed - 1 + RING_MARGIN) * guess,
-                             step=guess / RING_STEPS, limit=guess / RING_STEPS, stop=RUN_STOP * self.period)
-        for _ in range(needed):
+        self.session.restart(opening + RING_MARGIN * guess, step=guess / RING_STEPS, limit=guess / RING_STEPS,
+                             stop=RUN_STOP * self.period)
+        for _ in range(2 * RING_SKIP_MOST):
             edges = measure.crossings(self.session.vector("time"), self.session.vector(f"rout{section}"),
                                       self.vdd / 2, "rise")
-            if edges.size >= needed:
-                break
             if edges.size >= 2:
                 guess = float(edges[-1] - edges[-2])
+            skip = window_skip(edges, opening)
+            if skip is not None and edges.size >= skip + RING_PERIODS + 1:
+                break
             last = edges[-1] if edges.size else self.session.time
-            self.session.advance(max(last + (needed - edges.size + RING_MARGIN) * guess,
-                                     self.session.time + RING_MARGIN * guess))
+            if skip is None:
+                ahead = max(1, math.ceil((opening - last) / guess))
+            else:
+                ahead = skip + 1 - edges.size
+            wanted = max(last + (ahead + RING_PERIODS + RING_MARGIN) * guess, self.session.time + RING_MARGIN * guess)
+            self.session.advance(min(wanted, RUN_STOP * self.period))
         else:
-            raise measure.MeasureError(f"section {section} gave {edges.size} ring edges in band {band}, trim {trim}")
+            raise measure.MeasureError(f"section {section} in band {band}, trim {trim} gave {edges.size} ring edges "
+                                       "and no settled window")
         periods = np.diff(edges)
         self.windows.append((section, band, trim))
         bench.note(self.folder, f"ring {section} band {band} trim {trim}, {bench.cpu_seconds() - start:.1f} cpu-s, "
-                                f"{self.session.vector('time').size} points, periods ps: "
+                                f"{self.session.vector('time').size} points, window after period {skip}, periods ps: "
                                 + " ".join(f"{1e12 * value:.2f}" for value in periods))
+        # the period before the window goes into the check that the periods move one way, which two alone
+        # cannot show, and stays out of the mean
         try:
-            ring = measure.ring_window(edges, RING_SKIP, RING_PERIODS)
+            measure.ring_window(edges, skip - 1, RING_PERIODS + 1)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"section {section} in band {band}, trim {trim}: {error}") from error
-        self.guess = self.guesses[band] = float(periods[RING_SKIP + RING_PERIODS - 1])
+        ring = float(np.mean(periods[skip:skip + RING_PERIODS]))
+        self.guess = self.guesses[band] = float(periods[skip + RING_PERIODS - 1])
         return ring
 
     def __call__(self, section, band, trim):
@@ -298,7 +341,7 @@ def main():
 
         # the line at vcal with mid trims; T/D follows vctrl nearly in a line
         controls = rings.controls
-        controls.ring(None)
+        controls.ring(None, period)
         controls.band(result.band)
         for section in range(SECTIONS):
             controls.trim(section, calibration.TRIM_MID)
