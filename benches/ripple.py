@@ -22,10 +22,11 @@ RIPPLE_PERIODS = 1
 STEPS_PER_CYCLE = 100
 
 # the ripple starts with the run, from the operating point at the supply's mean, and vctrl floats from the first
-# time point; the rest of D's rise and the ripple's onset both decay with the rails' pole near 10 ns, so the
-# window opens at the second edge on t12 and a decay is fitted beside the tone
+# time point; the rest of D's rise and the ripple's onset both decay with the rails' pole, so the window opens at
+# the second edge on t12 and a decay is fitted beside the tone. The rebuilt bias put that pole near 1.8 ns at ff
+# and 500 MHz, and a fit held to 3 ns or more left a false drift of -6 ps there.
 SKIPPED_EDGES = 1
-DECAY_TAUS = np.arange(3, 16.5, 0.5) * 1e-9
+DECAY_TAUS = np.arange(1, 16.5, 0.25) * 1e-9
 RESIDUAL_LIMIT = 1.5e-12
 DRIFT_LIMIT = 5e-12
 HELD_TOLERANCE = 0.02
@@ -47,10 +48,12 @@ SLOPE_LEAST = 0.02
 # off T, because 1/D bends by a third over that step; from 1.5 % off the step is a tenth as long.
 SETTLED_NEAR = 0.015
 
-# D's rise from the operating point (91 ps with a time constant near 8.5 ns at tt and 400 MHz) is fitted by one
-# decay from the second of RISE_CYCLES cycles on, because the first cycle leaves the operating point more slowly
+# D's rise from the operating point is fitted by one decay from the second of RISE_CYCLES cycles on, because the
+# first cycle leaves the operating point more slowly. The rails settle within 1.2 to 7.5 ns at every corner, and
+# four cycles cannot tell a slower decay from a picosecond of scatter: at tt and 500 MHz a nearly flat rise fitted
+# 20 ns and put the settled D about 10 ps too long, so the grid stops at 10 ns.
 RISE_CYCLES = 5
-RISE_TAUS = np.arange(3, 20.5, 0.5) * 1e-9
+RISE_TAUS = np.arange(1, 10.25, 0.25) * 1e-9
 # D at the search's coarser step scatters by about a picosecond from cycle to cycle
 RISE_RESIDUAL_LIMIT = 3e-12
 

@@ -30,3 +30,29 @@ CPU seconds of each bench run by itself in this session, schematic, with the lin
 | fld | about 1080 | 108 (with the 1.0T point) | 98 (with the 1.0T point) | 105 | 120 |
 
 The counter ring at ss and ff had an enable change within 50 ps of a ring edge, where the gate may pass either of two counts; the bench now accepts the count nearest the counter's value among those two and notes it. The counter and the lane remain over budget. In the counter the eleven flip-flops are evaluated at every step of both runs, and at ff the ring and the clock edges are faster, which forces more steps. In the lane a 20 ps largest step saved only a fifth, so the step is set by the circuit's own edges and not by the limit.
+
+## Spacing
+
+In the sign-off run of commit 7a62431 the spacing bench took 116 to 165 CPU-s at each of its 33 points, about 72 CPU-minutes in all, against about 35 CPU-minutes that the CI budget leaves for it. A ring window is a new transient from its own operating point, and the operating point costs about 100 iterations (0.7 CPU-s), so nearly nine tenths of a window is the transient itself. Its cost follows the ring periods simulated. Each window had run five periods to let the ring settle and three counted ones, about 9.4 ring periods and 380 to 440 time points.
+
+Three changes were kept. A window now opens at the first ring edge at least 4 ns after the kick, later while the two periods before it differ by more than 1 % (see the note on ring windows opened too early for fast rails), and counts two periods. This saves one to three periods at tt and in the slow bands, and none at ff, where five periods already take 4 ns. The reference is held low in ring windows, since it reaches a ring only through the time steps its edges force, which saved a quarter of a window's CPU time at tt, and section 0's periods there then rose smoothly from one to the next. The first window in a band no longer overruns on the last band's period, because every run stops at the opening and the rest is predicted from the periods it has seen.
+
+Two cuts suggested for the calibration were not possible. A trim change inside a running ring does not settle within a window. At tt section 0 ran 1100 ps after going from code 8 to 9 against 1093 ps from its own operating point, 1120 ps after returning to 8 against 1114 ps, and from 8 to 7 (all four bits switching) it started at 1383 ps and was still 1.7 % slower than its own start (1159 against 1140 ps) four periods later. Two agreeing periods alone could not open a window, because at ff the period steps up by 0.7 % after four flat periods. A largest step of a 25th of a ring period with the reference held kept the periods within 0.16 % of the 35th and saved only 7 %, so 35 stays.
+
+Figures before come from the sign-off logs, which this deck reproduces exactly at tt 500 MHz (run here again at 153.3 CPU-s). The two samples ran here on the sign-off run's own header and netlist. While these runs were made the machine was loaded by six helpers, and the same line runs took 1.0 to 1.5 times their CPU time in sign-off, so the table also gives each run scaled by that ratio of its line runs.
+
+| Run (schematic, spacing bench) | Ring windows | Ring time points | CPU-s | CPU-s scaled to sign-off | Sign-off CPU-s |
+|---|---|---|---|---|---|
+| tt 500 MHz, nominal | 11 | 2766 (4279) | 119.5 (153.3 before, here) | 91 | 116.2 |
+| ss 500 MHz, nominal | 16 | 4089 (6529) | 163.3 | 125 | 165.2 |
+| ff 500 MHz, nominal | 8 | 2313 (3044) | 130.8 | 115 | 122.3 |
+| tt 500 MHz, sample 7 | 13 (12) | 3425 (4698) | 112.9 | 110 | 145.9 |
+| tt 600 MHz, sample 5 | 15 | 4151 (5877) | 144.1 | 95 | 158.4 |
+
+Band and trim codes were unchanged in all five runs, and no section failed. At tt, ss and ff and at sample 5 every figure was unchanged except ring_match_pct (6.727 against 6.673, 1.379 against 1.374, 12.622 against 12.407, 3.341 against 3.348). In sample 7 section 3's count at code 7 rose from 147 to 148, so one more window read code 6, and the trimmed line was set from counts one higher. Its trimmed_ps moved from 11.597 to 11.723 ps, outputs_ps from 44.449 to 44.980 ps, ring_match_pct from 3.458 to 3.447 and line_ratio from 0.9995 to 1.0013. Among the ten sign-off samples at 500 MHz these figures scatter by 1.8 ps, 7.3 ps, 1.2 and 0.002 (one standard deviation). untrimmed_ps did not move.
+
+The bench now takes about a quarter less, between 91 and 125 CPU-s a point as scaled, or about 55 CPU-minutes for the 33 points. That is still about 20 CPU-minutes over the budget. What is left is the windows' count, which the logic's own calibration sets (8 to 18 a point), each of at least 4 ns of transient, and three or four line runs of 6 to 8 CPU-s. A further halving would need a cheaper time step, fewer Newton iterations (about 4.7 a time point here), or a smaller deck for the ring windows.
+
+## Ripple
+
+The ripple bench searched for D = T on the running line and stopped after one search run at most points, far from lock (see the note on the ripple bench refused at ss 400 and ff 500 MHz). The search now needs two runs at each point tried, so a point costs about one search run more (roughly 15 CPU-s), 130 against 114 CPU-s at ss 400 MHz here. A ripple run at 50 steps a cycle would have paid for it, but left 1.96 ps rms beside the tone against 1.5 ps allowed. No other cut was found.

@@ -27,3 +27,7 @@ The reference keeps running in the ring windows, as it does under the counter, a
 | 600 MHz, seed 1, the same | 12 | 1, 8 8 8 7 | 131 131 131 133 |
 
 With the fixed window section 3's code 7 at seed 3 read 122 or 123 against a target of 125, so it kept code 8 where the settled windows had chosen 7. Counts of seed 3 lie close to their steps, and a count that moves by one can move a trim code.
+
+## The reference held in ring windows
+
+The reference reaches a ring only through the time steps its edges force. While line_en is low refbuf holds lout low, and the deck's supply is ideal, so no circuit path is left. Section 0 at tt, 500 MHz, nominal devices, run twice in each state over 10.5 ns, gave 1113.8, 1113.3, 1116.3 and 1114.2 ps from its fourth period on with the reference running and 1112.4, 1112.9, 1113.6 and 1113.7 ps with it held, and at 25 steps a ring period the running reference made single periods alternate by up to 1.2 % (1104.6 against 1118.0 ps) while the held one did not. The bench now holds the reference low in every ring window and starts it again, as before, for the line runs. Calibration compares sections counted alike, so the window no longer carries a part that depends on the reference's phase at the start.
