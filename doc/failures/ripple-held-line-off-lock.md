@@ -26,7 +26,9 @@ The search now aims its first run from vcal with a fixed slope of 1/D (4.3e8 per
 | tt 500 MHz, before | 2 | 1.0907 V | -12.5 ps | +0.83 ps | 129.95 | 1.961 | 116.5 (sign-off) |
 | tt 500 MHz, new search, rise grid to 20 ns | 2 | 1.0986 V | -21.9 ps | +0.47 ps | 129.16 | 1.959 | 159.4 |
 | tt 500 MHz, after | 2 | 1.0889 V | -10.4 ps | +0.70 ps | 129.53 | 1.953 | 128.8 |
+| tt 400 MHz, before | 1 | 0.8208 V | +0.4 ps | -0.80 ps | 167.59 | 2.011 | 87.9 (sign-off) |
+| tt 400 MHz, after | 1 | 0.8221 V | -3.4 ps | -0.13 ps | 166.99 | 2.007 | 109.4 |
 
-Rows marked sign-off come from the sign-off run of commit 7a62431, whose MIM was 17.08 µm, and the others ran here on the present tree. The ff and ss runs after ran before the rise grid was cut to 10 ns, but every rise they fitted chose 1.2 to 4.5 ns, which the cut grid still holds, so they stand for the bench as it is. CPU time on this machine ran 30 to 40 % above the sign-off run's for the same work while these runs were made, because six helpers shared it. The search costs about 15 CPU-s a run, and it now needs two runs where the old one stopped after one far from lock, so the bench costs one search run more at most points. A ripple run at 50 steps a cycle instead of 100 was tried at tt 500 MHz, at a fixed vctrl of 1.0847 V, to pay for it. The ripple run took 69 CPU-s against 94 s, but the tone and the decay then left 1.96 ps rms against the 1.5 ps allowed, so the step was kept.
+Rows marked sign-off come from the sign-off run of commit 7a62431, whose MIM was 17.08 µm, and the others ran here on the present tree. The ff and ss runs after ran before the rise grid was cut to 10 ns, but every rise they fitted chose 1.2 to 4.5 ns, which the cut grid still holds, so they stand for the bench as it is. CPU time on this machine ran 30 to 40 % above the sign-off run's for the same work while these runs were made, because six helpers shared it. The search costs about 15 CPU-s a run, and it now needs two runs where the old one stopped after one far from lock, so the bench costs one search run more at most points (at tt 400 MHz one run still sufficed). A ripple run at 50 steps a cycle instead of 100 was tried at tt 500 MHz, at a fixed vctrl of 1.0847 V, to pay for it. The ripple run took 69 CPU-s against 94 s, but the tone and the decay then left 1.96 ps rms against the 1.5 ps allowed, so the step was kept.
 
-The other six points (ss 500 and 600, tt 400 and 600, ff 400 and 600 MHz) were not run again. Their figures will move with the wider decay grid, most at tt and ff, where the old fits sat at 3 ns.
+The other five points (ss 500 and 600, tt 600, ff 400 and 600 MHz) were not run again. Their figures will move with the wider decay grid, most at tt and ff, where the old fits sat at 3 ns.

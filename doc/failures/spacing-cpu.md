@@ -92,3 +92,7 @@ Three cuts were tried and not kept. Bypass in the line runs moved single spacing
 | 600 MHz, seed 2 | 12 | 3 | 137 | 0.95 GB |
 
 A ring window costs 6 to 8 CPU-s and a line run 10 to 12 s, so a sample costs 7 to 8 s a ring window plus about 40 s, whatever the rate, because the time steps follow the ring period and the reference period. The count of ring windows follows the sample and the rate. At 600 MHz the kept band is band 1, so both bands are counted at mid code, and those runs are the slowest, 9 to 12 % under the budget of 150 s. Eight samples in parallel were not run here, and contention for the machine's caches will raise each sample's CPU time. A window of two periods took the 600 MHz run of seed 1 to 107 s.
+
+## Windows opened by time
+
+The ring windows were changed once more after the rebuilt bias, and the figures are in the Spacing section of the note on block benches over their CPU budgets. A window now opens at the first ring edge 4 ns after the kick and counts two periods, with the period before them in the check that the periods move one way, and the reference is held low while a ring runs. Held, the reference no longer adds the scatter from its edges that ruled out two-period windows above.
