@@ -37,7 +37,7 @@ In the sign-off run of commit 7a62431 the spacing bench took 116 to 165 CPU-s at
 
 Three changes were kept. A window now opens at the first ring edge at least 4 ns after the kick, later while the two periods before it differ by more than 1 % (see the note on ring windows opened too early for fast rails), and counts two periods. This saves one to three periods at tt and in the slow bands, and none at ff, where five periods already take 4 ns. The reference is held low in ring windows, since it reaches a ring only through the time steps its edges force, which saved a quarter of a window's CPU time at tt, and section 0's periods there then rose smoothly from one to the next. The first window in a band no longer overruns on the last band's period, because every run stops at the opening and the rest is predicted from the periods it has seen.
 
-Two cuts suggested for the calibration were not possible. A trim change inside a running ring does not settle within a window. At tt section 0 ran 1100 ps after going from code 8 to 9 against 1093 ps from its own operating point, 1120 ps after returning to 8 against 1114 ps, and from 8 to 7 (all four bits switching) it started at 1383 ps and was still 1.7 % slower than its own start (1159 against 1140 ps) four periods later. Two agreeing periods alone could not open a window, because at ff the period steps up by 0.7 % after four flat periods. A largest step of a 25th of a ring period with the reference held kept the periods within 0.16 % of the 35th and saved only 7 %, so 35 stays.
+Three other cuts were tried and not kept. A trim change inside a running ring does not settle within a window. At tt section 0 ran 1100 ps after going from code 8 to 9 against 1093 ps from its own operating point, 1120 ps after returning to 8 against 1114 ps, and from 8 to 7 (all four bits switching) it started at 1383 ps and was still 1.7 % slower than its own start (1159 against 1140 ps) four periods later. Two agreeing periods alone could not open a window, because at ff the period steps up by 0.7 % after four flat periods. A largest step of a 25th of a ring period with the reference held kept the periods within 0.16 % of the 35th and saved only 7 %, so 35 stays.
 
 Figures before come from the sign-off logs, which this deck reproduces exactly at tt 500 MHz (run here again at 153.3 CPU-s). The three samples ran here on the sign-off run's own header and netlist. While these runs were made the machine was loaded by six helpers, and the same line runs took 0.8 to 1.5 times their CPU time in sign-off, so the table also gives each run scaled by that ratio of its line runs.
 
@@ -52,8 +52,8 @@ Figures before come from the sign-off logs, which this deck reproduces exactly a
 
 Band and trim codes were unchanged in all six runs, and no section failed. At tt, ss and ff and at samples 5 and 2 every figure was unchanged except ring_match_pct (6.727 against 6.673, 1.379 against 1.374, 12.622 against 12.407, 3.341 against 3.348, 8.029 against 7.966). In sample 7 section 3's count at code 7 rose from 147 to 148, so one more window read code 6, and the trimmed line was set from counts one higher. Its trimmed_ps moved from 11.597 to 11.723 ps, outputs_ps from 44.449 to 44.980 ps, ring_match_pct from 3.458 to 3.447 and line_ratio from 0.9995 to 1.0013. Among the ten sign-off samples at 500 MHz these figures scatter by 1.8 ps, 7.3 ps, 1.2 and 0.002 (one standard deviation). untrimmed_ps did not move.
 
-The bench now takes about a quarter less, between 91 and 125 CPU-s a point as scaled (ring windows with a third fewer time points), or about 55 CPU-minutes for the 33 points. That is still about 20 CPU-minutes over the budget. What is left is the windows' count, which the logic's own calibration sets (8 to 18 a point), each of at least 4 ns of transient, and three or four line runs of 6 to 8 CPU-s. A further halving would need a cheaper time step, fewer Newton iterations (about 4.7 a time point here), or a smaller deck for the ring windows.
+The bench now takes about a quarter less, between 91 and 125 CPU-s a point as scaled (ring windows with a third fewer time points), or about 55 CPU-minutes for the 33 points. That is still about 20 CPU-minutes over the budget. What is left is the windows' count, which the logic's own calibration sets (8 to 16 a point), each of at least 4 ns of transient, and three or four line runs of 6 to 8 CPU-s. A further halving would need a cheaper time step, fewer Newton iterations (about 4.7 a time point here), or a smaller deck for the ring windows.
 
 ## Ripple
 
-The ripple bench searched for D = T on the running line and stopped after one search run at most points, far from lock (see the note on the ripple bench refused at ss 400 and ff 500 MHz). The search now needs two runs at each point tried, so a point costs about one search run more (roughly 15 CPU-s), 130 against 114 CPU-s at ss 400 MHz here. A ripple run at 50 steps a cycle would have paid for it, but left 1.96 ps rms beside the tone against 1.5 ps allowed. No other cut was found.
+The ripple bench searched for D = T on the running line and stopped after one search run at most points, far from lock (see the note on the ripple bench refused at ss 400 and ff 500 MHz). The search now needs two runs at five of the seven points tried, so a point costs about one search run more (roughly 15 CPU-s), 130 against 114 CPU-s at ss 400 MHz here. A ripple run at 50 steps a cycle would have paid for it, but left 1.96 ps rms beside the tone against 1.5 ps allowed. No other cut was found.

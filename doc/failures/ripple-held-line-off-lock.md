@@ -2,7 +2,7 @@
 
 ## Seen
 
-In the sign-off run of commit 7a62431 the ripple bench stopped at ss 400 MHz with "the held line is +53.8 ps off D = T in the window, beyond 2% of T", and at ff 500 MHz with "the displacement drifts -6.1 ps over the window beside the tone and the decay, beyond 5 ps". Both runs were repeated on the present tree (MIM of 17.7 µm) with the same results, so supply_ripple and supply_sensitivity_25mhz had no figure at those points. The ff 500 MHz run held its line within 4.6 ps of T, so the two points failed for different reasons.
+In the sign-off run of commit 7a62431 the ripple bench stopped at ss 400 MHz with "the held line is +53.8 ps off D = T in the window, beyond 2% of T", and at ff 500 MHz with "the displacement drifts -6.1 ps over the window beside the tone and the decay, beyond 5 ps". The ss 400 MHz run was repeated on the present tree (MIM of 17.7 µm) with the same result, and ff 500 MHz failed the same way there with the new search below and the old decay grid, so supply_ripple and supply_sensitivity_25mhz had no figure at those points. The ff 500 MHz run held its line within 4.6 ps of T, so the two points failed for different reasons.
 
 ## Cause at ss 400 MHz
 
@@ -28,7 +28,11 @@ The search now aims its first run from vcal with a fixed slope of 1/D (4.3e8 per
 | tt 500 MHz, after | 2 | 1.0889 V | -10.4 ps | +0.70 ps | 129.53 | 1.953 | 128.8 |
 | tt 400 MHz, before | 1 | 0.8208 V | +0.4 ps | -0.80 ps | 167.59 | 2.011 | 87.9 (sign-off) |
 | tt 400 MHz, after | 1 | 0.8221 V | -3.4 ps | -0.13 ps | 166.99 | 2.007 | 109.4 |
+| ss 600 MHz, before | 1 | 1.0191 V | +4.0 ps | +0.17 ps | 133.13 | 2.271 | 131.1 (sign-off) |
+| ss 600 MHz, after | 2 | 1.0686 V | -3.3 ps | +0.73 ps | 132.34 | 2.268 | 149.3 |
+| ff 600 MHz, before | 1 | 0.9991 V | +1.8 ps | -2.98 ps | 108.04 | 2.040 | 144.4 (sign-off) |
+| ff 600 MHz, after | 1 | 1.0083 V | -11.6 ps | -0.10 ps | 107.22 | 2.041 | 149.0 |
 
-Rows marked sign-off come from the sign-off run of commit 7a62431, whose MIM was 17.08 µm, and the others ran here on the present tree. The ff and ss runs after ran before the rise grid was cut to 10 ns, but every rise they fitted chose 1.2 to 4.5 ns, which the cut grid still holds, so they stand for the bench as it is. CPU time on this machine ran 30 to 40 % above the sign-off run's for the same work while these runs were made, because six helpers shared it. The search costs about 15 CPU-s a run, and it now needs two runs where the old one stopped after one far from lock, so the bench costs one search run more at most points (at tt 400 MHz one run still sufficed). A ripple run at 50 steps a cycle instead of 100 was tried at tt 500 MHz, at a fixed vctrl of 1.0847 V, to pay for it. The ripple run took 69 CPU-s against 94 s, but the tone and the decay then left 1.96 ps rms against the 1.5 ps allowed, so the step was kept.
+Rows marked sign-off come from the sign-off run of commit 7a62431, whose MIM was 17.08 µm, and the others ran here on the present tree. The ff and ss runs after ran before the rise grid was cut to 10 ns, but every rise they fitted chose 1.2 to 4.5 ns, which the cut grid still holds, so they stand for the bench as it is. CPU time on this machine ran 30 to 40 % above the sign-off run's for the same work while these runs were made, because six helpers shared it. The search costs about 15 CPU-s a run, and it now needs two runs where the old one stopped after one far from lock, so the bench costs one search run more at most points (at tt 400 and ff 600 MHz one run still sufficed). A ripple run at 50 steps a cycle instead of 100 was tried at tt 500 MHz, at a fixed vctrl of 1.0847 V, to pay for it. The ripple run took 69 CPU-s against 94 s, but the tone and the decay then left 1.96 ps rms against the 1.5 ps allowed, so the step was kept.
 
-The other five points (ss 500 and 600, tt 600, ff 400 and 600 MHz) were not run again. Their figures will move with the wider decay grid, most at tt and ff, where the old fits sat at 3 ns.
+The other three points (ss 500, tt 600 and ff 400 MHz) were not run again. Their figures will move with the wider decay grid, most at tt 600 and ff 400 MHz, where the old fits sat at 3 ns. At ff 600 MHz the window's fit went from 3.0 to 2.3 ns and its drift from -2.98 to -0.10 ps. Where the rise is nearly flat, four cycles still fit a decay at the grid's end of 10 ns (ff 600 MHz, and the last run at tt 500 MHz), and the held line there sits 10 to 12 ps short of T, inside the tolerance but further than the 3 to 5 ps elsewhere.
