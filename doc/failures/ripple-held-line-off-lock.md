@@ -35,4 +35,4 @@ The search now aims its first run from vcal with a fixed slope of 1/D (4.3e8 per
 
 Rows marked sign-off come from the sign-off run of commit 7a62431, whose MIM was 17.08 µm, and the others ran here on the present tree. The ff and ss runs after ran before the rise grid was cut to 10 ns, but every rise they fitted chose 1.2 to 4.5 ns, which the cut grid still holds, so they stand for the bench as it is. CPU time on this machine ran 30 to 40 % above the sign-off run's for the same work while these runs were made, because six helpers shared it. The search costs about 15 CPU-s a run, and it now needs two runs where the old one stopped after one far from lock, so the bench costs one search run more at most points (at tt 400 and ff 600 MHz one run still sufficed). A ripple run at 50 steps a cycle instead of 100 was tried at tt 500 MHz, at a fixed vctrl of 1.0847 V, to pay for it. The ripple run took 69 CPU-s against 94 s, but the tone and the decay then left 1.96 ps rms against the 1.5 ps allowed, so the step was kept.
 
-The other three points (ss 500, tt 600 and ff 400 MHz) were not run again. Their figures will move with the wider decay grid, most at tt 600 and ff 400 MHz, where the old fits sat at 3 ns. At ff 600 MHz the window's fit went from 3.0 to 2.3 ns and its drift from -2.98 to -0.10 ps. Where the rise is nearly flat, four cycles still fit a decay at the grid's end of 10 ns (ff 600 MHz, and the last run at tt 500 MHz), and the held line there sits 10 to 12 ps short of T, inside the tolerance but further than the 3 to 5 ps elsewhere.
+The other three points (ss 500, tt 600 and ff 400 MHz) were not run again. Their figures will move with the wider decay grid, most at tt 600 and ff 400 MHz, where the old fits sat at 3 ns. At ff 600 MHz the window's fit went from 3.0 to 2.3 ns and its drift from -2.98 to -0.10 ps. Where the rise is nearly flat, four cycles still fit a decay at the grid's end of 10 ns (ff 600 MHz, and the last run at tt 500 MHz), and the held line there sits 10 to 12 ps short of T, inside the tolerance, where the other points sat 3 to 9 ps short.
