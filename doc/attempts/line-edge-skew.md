@@ -61,16 +61,19 @@ At vcal the two currents agree within 3.3 % at every corner, yet the skew there 
 | 7, core NMOS 1.6 µm against 4 µm | tt | 13.47 | 0.896 | 1601.3 | 82.6 | 0.539 | 0.766 | 178.7 |
 | | ss | 32.45 | 0.796 | 1198.6 | 72.6 | 0.549 | 0.621 | 211.4 |
 | | ff | 30.59 | 0.989 | 2163.9 | 75.5 | 0.595 | 0.896 | 175.8 |
+| 8, PMOS legs fed from a copy of the NMOS legs | tt | 14.40 | 0.891 | 1614.4 | 44.7 | 0.546 | 0.770 | 192.7 |
+| | ss | 31.58 | 0.788 | 1208.8 | 45.6 | 0.538 | 0.638 | 235.9 |
+| | ff | 34.44 | 0.986 | 2181.8 | 53.5 | 0.614 | 0.931 | 253.6 |
 
 ### Attempt 6, two complementary rows
 
 Every line cell, in the sections and in both end cells, got a complementary cell of the same sizes that runs in antiphase (`t1b` to `t12b`, with `linb` from an inverter of 1.0/2.2 µm on `lout`). The complementary core sits on the same starved nodes as the true core, so no leg was added for the row itself: on every edge one leg charges the rising row and the other discharges the falling row. Between each true and complementary tap two starved inverters couple the rows, each with a core of 0.42/1.0 µm and its own legs of 3.4/0.3 µm on vbn and 10.2/0.3 µm on vbp, a quarter of a cell's band-1 legs. The complementary cell's ring and hold switches are copies of the true cell's, with its held input pulled high. Every complementary tap carries gate dummies for the phase buffer, the PFD dummy and the ring NOR of a true tap (NMOS 0.97 µm, PMOS 2.73 µm) and 3 fF of wire. The section and the end cell got new ports for the complements, so the line netlist changed as well.
 
-The coupling removed the change of skew from cell to cell. At vcal the twelve cells now sit within 5 ps of each other at every corner (−8 to −13 ps at tt, −30 to −41 ps at ss, +3 to +7 ps at ff). It did not remove the offset that all cells share, and that offset follows the corner as before, so ss became worse than the starting point and ff better.
+The coupling removed most of the change of skew from cell to cell. At vcal cells 2 to 12 now sit within 4 ps of each other at every corner (−10.1 to −8.0 ps at tt, −34.3 to −30.3 ps at ss, +2.8 to +6.7 ps at ff), and the first cell reads up to 8 ps beyond them. It did not remove the offset that all cells share, and that offset follows the corner as before, so ss became worse than the starting point and ff better.
 
 The coupler legs add about half again to each rail's gate, and the pole fell below 72 MHz at every corner. The rings of band 3 at ss fell to 1129 MHz, under the 1200 MHz of ring_top. ring_spread rose to 3.8 to 4.5 % at the three corners. At ss the bench stopped before its figures because the line was too slow for its window (see Cell bench stops on the coupled rows at ss), and the ss row above was read again from that run's own output with the last cell's rising delay taken from its single edge.
 
-The rows cost 0.956 mW at tt and 500 MHz (line and linebias 1.858 mW against 0.902 mW), about half for the second row's switching and half for the couplers, which fight the starved drive on every edge. Active power was 3.99 mW against its 4 mW, so the rows would take it to about 4.95 mW. No block was found that could give that back. The phase buffers take 1.335 mW, but 0.97 mW of it charges the lane loads and does not depend on the line, and their first stages take only 0.22 mW. Couplers with shorter legs or a weaker ratio would save part of the couplers' share and would also give back part of the pole.
+The rows cost 0.956 mW at tt and 500 MHz (line and linebias 1.858 mW against 0.902 mW). The split between the second row's switching and the couplers, which fight the starved drive on every edge, was not measured. Active power was 3.99 mW against its 4 mW, so the rows would take it to about 4.95 mW. No block was found that could give that back. The phase buffers take 1.335 mW, but 0.97 mW of it charges the lane loads and does not depend on the line, and their first stages take only 0.22 mW. Couplers with shorter legs or a weaker ratio would save part of the couplers' share and would also give back part of the pole.
 
 The figure that the rows are meant to improve is the time at which true and complement cross, and the cell bench reads each true tap alone at vdd/2. A private reading of the same candidate (a transient of the running line as the cell bench builds it, with every complementary tap saved) gave both figures for each cell. The inverter on `lout` was 3.0/6.6 µm in these runs, where the first runs had 1.0/2.2 µm.
 
@@ -86,10 +89,43 @@ The figure that the rows are meant to improve is the time at which true and comp
 | ff, vcal | 5.78 ps | 2.44 ps | −2.4 to −1.2 ps |
 | ff, 1.2 V | 1.48 ps | 2.06 ps | −2.1 to −0.7 ps |
 
-The reading at the crossing is a private script that builds the cell bench's deck, not a bench of the project, and each run took 45 to 62 CPU-s. The first cell depends on how `linb` is made. With the 1.0/2.2 µm inverter it read +5.6 to +8.3 ps at the crossing, and with 3.0/6.6 µm it read −0.8 to +3.5 ps. Cells 2 to 12 share an offset of about −2 ps at every corner, which comes from the complementary taps' dummy load. With that load raised to 1.39/2.73 µm and 6 fF the offset at tt turned to +1.7 to +3.9 ps at vcal and 1.2 V, so the balance lies between the two loads.
+The reading at the crossing is a private script that builds the cell bench's deck, not a bench of the project, and each run took 45 to 62 CPU-s. The first cell depends on how `linb` is made. With the 1.0/2.2 µm inverter it read +5.6 to +8.3 ps at the crossing, and with 3.0/6.6 µm it read −0.8 to +3.5 ps. Cells 2 to 12 share an offset of about −2 ps at every corner, which comes from the complementary taps' dummy load. With that load raised to 1.39/2.73 µm and 6 fF the offset at tt turned to +1.7 to +3.9 ps at vcal and 1.2 V (51.8 CPU-s). With 1.15/2.73 µm and 4.3 fF, between the two, the same reading gave the following (65 to 85 CPU-s a corner).
+
+| Corner and vctrl | Worst cell at vdd/2 on the true tap | Worst cell at the crossing | Cells 2 to 12 at the crossing |
+|---|---|---|---|
+| tt, 0.5 V | 10.70 ps | 5.24 ps | −5.2 to +0.2 ps |
+| tt, vcal | 11.12 ps | 3.52 ps | −0.6 to +0.7 ps |
+| tt, 1.2 V | 10.40 ps | 3.85 ps | −0.3 to +0.9 ps |
+| ss, 0.5 V | 41.49 ps | 6.27 ps | −6.3 to −0.7 ps |
+| ss, vcal | 37.47 ps | 2.57 ps | −2.4 to −0.5 ps |
+| ss, 1.2 V | 33.70 ps | 2.66 ps | −1.8 to −0.6 ps |
+| ff, 0.5 V | 16.46 ps | 4.62 ps | −4.6 to +0.4 ps |
+| ff, vcal | 6.96 ps | 3.40 ps | −0.4 to +0.6 ps |
+| ff, 1.2 V | 3.05 ps | 3.41 ps | +0.1 to +0.9 ps |
+
+At vcal and 1.2 V the cells after the first now cross within 1 ps at tt and ff and within 2.4 ps at ss. The first cell reads +2.6 to +3.8 ps there, from the inverter that makes `linb`. At 0.5 V some cells still read −3.5 to −6.3 ps, the worst being cell 11 at all three corners, and these hardly followed the load.
 
 Variant 6b put the couplers on the cells' own starved nodes instead of on legs of their own, with cores half the cell's core (0.85/2.0 µm). The rails then carry no extra gate, and at tt the pole stayed at 82.6 MHz. The fight between coupler and core slowed the line by 36 % (D 2307 ps at vcal against 1690 ps), the power rose to 2.010 mW and band 3's rings fell to 1315 MHz. edge_skew_ps read 18.36 ps at tt, and the bench stopped on the run at 0.5 V with too few edges, so that figure was read again in the same way as the ss run of attempt 6 (300.2 CPU-s). At the crossing the worst cell read 9.7, 8.5 and 11.1 ps at 0.5 V, vcal and 1.2 V (48.7 CPU-s). The variant was not run at ss or ff.
 
 ### Attempt 7, core ratio on the rebuilt bias
 
 The core NMOS of every cell went from 1.7 µm to 1.6 µm against the PMOS's 4 µm, which moves every cell's rise earlier by about 3.5 ps at each corner. The worst cell improved at tt (13.47 ps) and ff (30.59 ps) and got worse at ss (32.45 ps). Band 3's rings at ss fell from 1211.5 MHz to 1198.6 MHz, just under the 1200 MHz of ring_top, so this step already breaks another row. Interpolated between the two ratios, the best is near 1.63 µm with about 31.5 ps at ss and ff (not run). The size ratio cannot pull ss and ff together because it moves both the same way.
+
+### Attempt 8, PMOS legs carrying the NMOS legs' current
+
+In a private copy of linebias, the feed of the vbp diode (Xvp over 2.4 kΩ from vctrl, and the 15 kΩ share from vbp) was replaced by one NMOS of 3.36/0.3 µm on vbn. It is a copy of one band-1 cell's NMOS legs scaled to the vbp diode, with its drain at vbp near the middle of the supply, so the PMOS legs carry the NMOS legs' current at every corner and every point of the window. The product's linebias was not edited for this.
+
+The skew hardly moved at tt (14.40 ps) and ff (34.44 ps) and got worse at ss (31.58 ps), as the current table above predicts. vbp now follows vbn, so the two rails' poles stand in series again and the pole fell to 44.7 to 53.5 MHz.
+
+### Analysis
+
+The corner spread comes from the cells, not from the bias. With the leg currents equal within a few percent at every corner (starting point and attempt 8), a single-ended starved cell still rises about 30 ps early at ss and up to 34 ps late at ff, and the size ratio of attempt 7 moves both corners the same way. The rise and the fall of a starved output have different shapes, set by the core thresholds against the slow input, and a reading at vdd/2 sees that difference.
+
+Two complementary rows remove it where the phase is taken at the crossing of true and complement. There both edges of a stage are made by one PMOS and one NMOS path, so their timing is the same whatever the corner does to each device type. With coupling at a quarter of the starved drive and the complementary taps' load balanced at tt, cells 2 to 12 read within 1 ps at the crossing at vcal and 1.2 V at tt and ff and within 2.4 ps at ss, against up to 37 ps at vdd/2 on the true tap alone at ss. At 0.5 V some cells still read −3.5 to −6.3 ps, and the first cell depends on how the complement of `lout` is made.
+
+None of the three attempts meets 2 ps at every corner on the cell bench, and each breaks another row of the bench, so the product's netlists were left as they are. The complementary rows are the only route found that reaches a few ps at ss and ff. They need these changes outside the section and end cell:
+
+- the line netlist with the complementary ports and a complementary `lout` from the reference buffer
+- phase buffers whose first stage takes each phase at the crossing of a true and a complementary tap
+- edge_skew read at that crossing in the cell bench, which must also save the complementary taps and read a line window long enough for the slower line
+- couplers that cost less pole and power than a quarter-ratio starved pair with legs of its own, since attempt 6 left the pole at 48 to 61 MHz and added 0.96 mW
