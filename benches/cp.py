@@ -77,12 +77,12 @@ def static_deck(corner):
     return lines, bands
 
 
-def start_deck(corner, period):
+def start_deck(corner, period, band):
     """ref and fb from one source through equal paths, preset ending with pfd_en rising, cp_en eight cycles on.
     The guard rises once the clock runs, as bias_en does in the IP, so the missing-edge timer starts cleared."""
     cp_on = PRESET_END + CP_DELAY_CYCLES * period
     stop = cp_on + (STEP_CYCLES + 1) * period
-    lines = common(corner)
+    lines = common(corner, band)
     lines += [f"vclock clock 0 pulse(0 {{vdd}} {period / 4:.4g} 40p 40p {period / 2 - 40e-12:.4g} {period:.4g})",
               "rref clock ref 100", "rfb clock fb 100", "rclk clock clk 100",
               f"vpreset preset_src 0 pulse({{vdd}} 0 {PRESET_END - 20e-12:.4g} 40p 40p 1 2)",
@@ -97,8 +97,8 @@ def start_deck(corner, period):
     return lines, cp_on
 
 
-def preset_deck(corner, start):
-    lines = common(corner) + pins({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 0, "reflost": 0})
+def preset_deck(corner, start, band):
+    lines = common(corner, band) + pins({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 0, "reflost": 0})
     lines += [f"vpreset preset_src 0 pulse(0 {{vdd}} {PRESET_START - 20e-12:.4g} 40p 40p "
               f"{PRESET_STOP - PRESET_START:.4g} 1)", "rpreset preset_src preset 100",
               "xlf vctrl 0 lf", f".ic v(vctrl)={start}"]
@@ -124,11 +124,11 @@ def pwl(points, vdd, inverted=False):
     return " ".join(f"{time:.6g} {vdd * (1 - level if inverted else level):g}" for time, level in points)
 
 
-def charge_deck(corner, period, vctrl):
+def charge_deck(corner, period, vctrl, band):
     delay = period / 2
     up, dn = pulses(period, delay)
     stop = delay + len(OFFSETS) * CYCLES * period
-    lines = common(corner) + pins({"en": 1, "preset": 0, "reflost": 0})
+    lines = common(corner, band) + pins({"en": 1, "preset": 0, "reflost": 0})
     lines += [f"vup up_src 0 pwl({pwl(up, corner.vdd)})", "rup up_src up 100",
               f"vupb upb_src 0 pwl({pwl(up, corner.vdd, True)})", "rupb upb_src upb 100",
               f"vdn dn_src 0 pwl({pwl(dn, corner.vdd)})", "rdn dn_src dn 100",
@@ -180,7 +180,7 @@ def main():
     _, _, cpu = spice.run(deck, folder, "static")
     note(f"cpu time, static: {cpu:.1f} s")
     names = ["i", "dump", "supply", "icp", "vcal"]
-    worst, worst_at = 0.0, None
+    worst, worst_at, currents, icps = 0.0, None, {}, {}
     for band in bands:
         runs = {state: spice.wrdata(folder / f"static_{band}_{state}.txt", names) for state in STATES}
         vctrl = runs["up"]["time"]
@@ -193,6 +193,7 @@ def main():
         vcal = float(np.mean(runs["idle"]["vcal"]))
         icp = float(np.interp(vcal, vctrl, runs["idle"]["icp"]))
         mean = (current_up + current_dn) / 2
+        currents[band], icps[band] = (vctrl, mean), icp
         note(f"band {band}: icp {icp * 1e6:.2f} uA and pump {float(np.interp(vcal, vctrl, mean)) * 1e6:.2f} uA at "
              f"vcal {vcal:.4f} V, {mean[0] * 1e6:.2f} to {mean[-1] * 1e6:.2f} uA over the window, "
              f"mismatch {share * 100:.2f} % at worst (vctrl {where:.2f} V)")
@@ -214,85 +215,98 @@ def main():
     bench.figure("pump_ua", pump_at_vcal * 1e6)
     bench.figure("vcal_v", vcal)
 
+    # the transients run in the start band and again in the band of the largest icp
+    largest = max(icps, key=icps.get)
+    checked = sorted({START_BAND, largest})
+    note(f"start, preset and charge runs in band {' and '.join(map(str, checked))}")
+
     # cp_en after preset, ref and fb in phase
-    lines, cp_on = start_deck(corner, period)
-    deck = spice.deck(f"propel cp start at {corner.name}", corner, "\n".join(lines),
-                      blocks=["cp", "bias", "linebias", "pfd", "lf"])
-    _, _, cpu = spice.run(deck, folder / "start", "start")
-    note(f"cpu time, start: {cpu:.1f} s")
-    data = spice.wrdata(folder / "start" / "start.txt", ["vctrl", "en", "reflost", "supply", "icp", "vcal"])
-    time = data["time"]
-    rise = measure.crossings(time, data["en"], corner.vdd / 2, "rise")
-    if rise.size != 1:
-        raise measure.MeasureError(f"cp_en rose {rise.size} times")
-    if np.any(data["reflost"] > corner.vdd / 2):
-        raise SystemExit("cp: reflost rose with the reference running")
-    start_value = float(np.interp(rise[0], time, data["vctrl"]))
-    step = pump.start_step(time, data["vctrl"], rise[0], period, STEP_CYCLES)
-    note(f"start: vctrl {start_value:.4f} V at cp_en (vcal {np.mean(data['vcal']):.4f} V), largest step "
-         f"{step * 1e3:+.2f} mV over {STEP_CYCLES} cycles, sampled once a cycle")
-    running = time > time[-1] - 20 * period
-    span = time[running][-1] - time[running][0]
-    power = -float(np.trapezoid(data["supply"][running], time[running])) / span * corner.vdd
-    line_share = float(np.trapezoid(data["icp"][running], time[running])) / span * corner.vdd
-    note(f"pfd, pump and bias supply with ref and fb in phase: {power * 1e3:.3f} mW, icp from the line "
-         f"supply {line_share * 1e3:.3f} mW more")
-    bench.figure("start_step_mv", abs(step) * 1e3)
-    bench.figure("power_mw", power * 1e3)
+    steps = []
+    for band in checked:
+        run = f"start_{band}"
+        lines, cp_on = start_deck(corner, period, band)
+        deck = spice.deck(f"propel cp start at {corner.name}", corner, "\n".join(lines),
+                          blocks=["cp", "bias", "linebias", "pfd", "lf"])
+        _, _, cpu = spice.run(deck, folder / run, "start")
+        note(f"cpu time, {run}: {cpu:.1f} s")
+        data = spice.wrdata(folder / run / "start.txt", ["vctrl", "en", "reflost", "supply", "icp", "vcal"])
+        time = data["time"]
+        rise = measure.crossings(time, data["en"], corner.vdd / 2, "rise")
+        if rise.size != 1:
+            raise measure.MeasureError(f"cp_en rose {rise.size} times in band {band}")
+        if np.any(data["reflost"] > corner.vdd / 2):
+            raise SystemExit(f"cp: reflost rose with the reference running in band {band}")
+        start_value = float(np.interp(rise[0], time, data["vctrl"]))
+        step = pump.start_step(time, data["vctrl"], rise[0], period, STEP_CYCLES)
+        steps.append(step)
+        note(f"start in band {band}: vctrl {start_value:.4f} V at cp_en (vcal {np.mean(data['vcal']):.4f} V), "
+             f"largest step {step * 1e3:+.2f} mV over {STEP_CYCLES} cycles, sampled once a cycle")
+        running = time > time[-1] - 20 * period
+        span = time[running][-1] - time[running][0]
+        power = -float(np.trapezoid(data["supply"][running], time[running])) / span * corner.vdd
+        line_share = float(np.trapezoid(data["icp"][running], time[running])) / span * corner.vdd
+        note(f"band {band}: pfd, pump and bias supply with ref and fb in phase: {power * 1e3:.3f} mW, icp from "
+             f"the line supply {line_share * 1e3:.3f} mW more")
+        if band == START_BAND:
+            start_power = power
+    bench.figure("start_step_mv", max(abs(step) for step in steps) * 1e3)
+    bench.figure("power_mw", start_power * 1e3)
 
     # preset from each rail, then the float with en low
     settle, misses = [], []
-    for start in (0.0, corner.vdd):
-        run = f"preset_{'low' if start == 0 else 'high'}"
-        deck = spice.deck(f"propel cp preset at {corner.name}", corner, "\n".join(preset_deck(corner, start)),
-                          blocks=["cp", "bias", "linebias", "lf"])
-        _, _, cpu = spice.run(deck, folder / run, run)
-        note(f"cpu time, {run}: {cpu:.1f} s")
-        data = spice.wrdata(folder / run / "preset.txt", ["vctrl", "vcal", "preset", "supply"])
-        time = data["time"]
-        began = measure.crossings(time, data["preset"], corner.vdd / 2, "rise")
-        ended = measure.crossings(time, data["preset"], corner.vdd / 2, "fall")
-        if began.size != 1 or ended.size != 1:
-            raise measure.MeasureError("preset did not rise and fall once")
-        vcal_now = float(np.interp(ended[0] - 2e-9, time, data["vcal"]))
-        taken, miss = preset_outcome(time, data["vctrl"], began[0], ended[0] - 1e-9, vcal_now, SETTLE * vcal_now)
-        misses.append(miss)
-        final = vcal_now + miss
-        released = float(np.interp(ended[0] + 5e-9, time, data["vctrl"]))
-        drift = (f"steps {(released - final) * 1e3:+.2f} mV as preset falls, drifts "
-                 f"{(data['vctrl'][-1] - released) * 1e3:+.2f} mV in {(time[-1] - ended[0] - 5e-9) * 1e9:.0f} ns "
-                 f"with en low")
+    for band in checked:
+        for start in (0.0, corner.vdd):
+            run = f"preset_{'low' if start == 0 else 'high'}_{band}"
+            deck = spice.deck(f"propel cp preset at {corner.name}", corner,
+                              "\n".join(preset_deck(corner, start, band)), blocks=["cp", "bias", "linebias", "lf"])
+            _, _, cpu = spice.run(deck, folder / run, run)
+            note(f"cpu time, {run}: {cpu:.1f} s")
+            data = spice.wrdata(folder / run / "preset.txt", ["vctrl", "vcal", "preset", "supply"])
+            time = data["time"]
+            began = measure.crossings(time, data["preset"], corner.vdd / 2, "rise")
+            ended = measure.crossings(time, data["preset"], corner.vdd / 2, "fall")
+            if began.size != 1 or ended.size != 1:
+                raise measure.MeasureError("preset did not rise and fall once")
+            vcal_now = float(np.interp(ended[0] - 2e-9, time, data["vcal"]))
+            taken, miss = preset_outcome(time, data["vctrl"], began[0], ended[0] - 1e-9, vcal_now, SETTLE * vcal_now)
+            misses.append(miss)
+            final = vcal_now + miss
+            released = float(np.interp(ended[0] + 5e-9, time, data["vctrl"]))
+            drift = (f"steps {(released - final) * 1e3:+.2f} mV as preset falls, drifts "
+                     f"{(data['vctrl'][-1] - released) * 1e3:+.2f} mV in {(time[-1] - ended[0] - 5e-9) * 1e9:.0f} ns "
+                     f"with en low")
 
-        # a preset that ends outside the band has no settling time, and is reported by its miss
-        if taken is None:
-            note(f"{run}: vctrl ends at {final:.4f} V, {miss * 1e3:+.1f} mV from vcal ({vcal_now:.4f} V), "
-                 f"outside the {SETTLE:.0%} band, {drift}")
-            continue
-        settle.append(taken)
-        note(f"{run}: vctrl settles to {final:.4f} V (vcal {vcal_now:.4f} V) in {taken * 1e9:.1f} ns, {drift}")
+            # a preset that ends outside the band has no settling time, and is reported by its miss
+            if taken is None:
+                note(f"{run}: vctrl ends at {final:.4f} V, {miss * 1e3:+.1f} mV from vcal ({vcal_now:.4f} V), "
+                     f"outside the {SETTLE:.0%} band, {drift}")
+                continue
+            settle.append(taken)
+            note(f"{run}: vctrl settles to {final:.4f} V (vcal {vcal_now:.4f} V) in {taken * 1e9:.1f} ns, {drift}")
     bench.figure("preset_miss_mv", max(misses, key=abs) * 1e3)
     if len(settle) == len(misses):
         bench.figure("preset_ns", max(settle) * 1e9)
 
-    # charge a cycle against the pulse width difference
+    # charge a cycle against the pulse width difference, from the static currents of the same band
     worst_charge = 0.0
-    for point in CHARGE_POINTS:
-        run = f"charge_{point:g}"
-        lines, delay = charge_deck(corner, period, point)
-        deck = spice.deck(f"propel cp charge at {corner.name}", corner, "\n".join(lines),
-                          blocks=["cp", "bias", "linebias"])
-        _, _, cpu = spice.run(deck, folder / run, run)
-        note(f"cpu time, {run}: {cpu:.1f} s")
-        data = spice.wrdata(folder / run / "charge.txt", ["i", "supply"])
-        current = float(np.interp(point, vctrl, (current_up + current_dn) / 2))
-        scale = current * max(abs(offset) for offset in OFFSETS)
-        for group, offset in enumerate(OFFSETS):
-            start = delay + (group * CYCLES + SKIPPED) * period - period / 4
-            charge = pump.charge_per_cycle(data["time"], data["i"], start, period, CYCLES - SKIPPED)
-            error = abs(charge - current * offset) / scale
-            worst_charge = max(worst_charge, error)
-            note(f"vctrl {point} V, offset {offset * 1e12:+.0f} ps: {charge * 1e15:+.3f} fC a cycle against "
-                 f"{current * offset * 1e15:+.3f} fC, error {error * 100:.1f} %")
+    for band in checked:
+        for point in CHARGE_POINTS:
+            run = f"charge_{point:g}_{band}"
+            lines, delay = charge_deck(corner, period, point, band)
+            deck = spice.deck(f"propel cp charge at {corner.name}", corner, "\n".join(lines),
+                              blocks=["cp", "bias", "linebias"])
+            _, _, cpu = spice.run(deck, folder / run, run)
+            note(f"cpu time, {run}: {cpu:.1f} s")
+            data = spice.wrdata(folder / run / "charge.txt", ["i", "supply"])
+            current = float(np.interp(point, *currents[band]))
+            scale = current * max(abs(offset) for offset in OFFSETS)
+            for group, offset in enumerate(OFFSETS):
+                start = delay + (group * CYCLES + SKIPPED) * period - period / 4
+                charge = pump.charge_per_cycle(data["time"], data["i"], start, period, CYCLES - SKIPPED)
+                error = abs(charge - current * offset) / scale
+                worst_charge = max(worst_charge, error)
+                note(f"band {band}, vctrl {point} V, offset {offset * 1e12:+.0f} ps: {charge * 1e15:+.3f} fC a cycle "
+                     f"against {current * offset * 1e15:+.3f} fC, error {error * 100:.1f} %")
 
     bench.figure("charge_error_pct", worst_charge * 100)
     bench.report_cpu(folder)

@@ -88,7 +88,8 @@ def run_noise(corner, p, band, vctrl, folder, log):
     """Noise densities of one cell's starving legs, of vbn and vbp, and of the pump with both switches on."""
     lines = ["vdd vdd 0 {vdd}", f"vvctrl vctrl 0 dc {vctrl:.4f} ac 1"]
     lines.append("xbias vdd iamp vcal vdd 0 bias")
-    lines.append("xlinebias vctrl vdd vbn vbp icp vdd 0 linebias")
+    bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(2))
+    lines.append(f"xlinebias vctrl vdd {bits} vbn vbp icp vdd 0 linebias")
     lines.append("xcp vdd 0 vdd 0 vdd 0 0 vcal icp iamp pumpout vdd 0 cp")
     lines.append(f"vpump pumpsense 0 dc {vctrl:.4f}")
     lines.append("vpumpmeter pumpout pumpsense 0")
@@ -245,7 +246,7 @@ def spectrum(p, fref, band, trims, sources, kicks, temperature):
     bias_out = passed * bias
 
     # pump noise over the reset pulse, and kT/C of the mim, as errors at the PFD
-    current = (p.pump_up(vctrl) + p.pump_down(vctrl)) / 2
+    current = (p.pump_up(vctrl, band) + p.pump_down(vctrl, band)) / 2
     charge = sources.pump[-1] * p.reset_pulse
     pump = 2 * (charge / current ** 2) / fref * np.ones_like(frequency)
     ktc = BOLTZMANN * (273.15 + temperature) / p.capacitance * gain ** 2 * 2 / fref * np.ones_like(frequency)

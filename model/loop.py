@@ -141,7 +141,8 @@ class Engine:
             return
         self.up_since = self.down_since = None
         if self.cp_en and not self.preset and not self.reflost:
-            charge = (self.p.pump_up(self.vctrl) * (time - up_since) - self.p.pump_down(self.vctrl) * (time - down_since))
+            charge = (self.p.pump_up(self.vctrl, self.band) * (time - up_since)
+                      - self.p.pump_down(self.vctrl, self.band) * (time - down_since))
             self.set_vctrl(time, self.vctrl + charge / self.p.capacitance)
 
     def _pfd_guard(self, time, since):
@@ -315,7 +316,7 @@ def lock_vctrl(p, fref_hz, band, trims, low=0.0, high=None):
 
 def loop_gain(p, fref_hz, band, trims, vctrl):
     """Correction a cycle per unit error, Icp |K_D| / C, at this vctrl."""
-    current = (p.pump_up(vctrl) + p.pump_down(vctrl)) / 2
+    current = (p.pump_up(vctrl, band) + p.pump_down(vctrl, band)) / 2
     return current * abs(p.gain(band, trims, vctrl)) / p.capacitance
 
 

@@ -25,7 +25,10 @@ class ParameterError(ValueError):
 
 
 def _finite(value, name):
-    array = np.asarray(value, dtype=float)
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ParameterError(f"{name} is not a table of numbers: {error}") from error
     if array.size == 0 or not np.all(np.isfinite(array)):
         raise ParameterError(f"{name} holds a value that is not a finite number")
     return array
@@ -100,7 +103,14 @@ class Parameters:
         self._pump_v = _finite(pump["vctrl"], "pump vctrl")
         self._pump_up = _finite(pump["up"], "pump up")
         self._pump_down = _finite(pump["down"], "pump down")
-        if not self._pump_v.shape == self._pump_up.shape == self._pump_down.shape:
+        # one row a band, or a single row for a pump that ignores the band
+        for name in ("_pump_up", "_pump_down"):
+            rows = getattr(self, name)
+            if rows.ndim == 1:
+                setattr(self, name, np.tile(rows, (BANDS, 1)))
+            elif rows.ndim != 2 or rows.shape[0] != BANDS:
+                raise ParameterError(f"pump {name[6:]} must hold one row, or one row a band, not shape {rows.shape}")
+        if self._pump_v.ndim != 1 or not self._pump_up.shape == self._pump_down.shape == (BANDS,) + self._pump_v.shape:
             raise ParameterError("pump tables differ in length")
 
         self.capacitance = float(_positive(table["capacitance"], "capacitance"))
@@ -160,11 +170,15 @@ class Parameters:
     def replica_current(self, vctrl):
         return float(np.interp(vctrl, self._replica_v, self._replica_i))
 
-    def pump_up(self, vctrl):
-        return float(np.interp(vctrl, self._pump_v, self._pump_up))
+    def pump_up(self, vctrl, band):
+        if not 0 <= band < BANDS:
+            raise ParameterError(f"there is no band {band}")
+        return float(np.interp(vctrl, self._pump_v, self._pump_up[band]))
 
-    def pump_down(self, vctrl):
-        return float(np.interp(vctrl, self._pump_v, self._pump_down))
+    def pump_down(self, vctrl, band):
+        if not 0 <= band < BANDS:
+            raise ParameterError(f"there is no band {band}")
+        return float(np.interp(vctrl, self._pump_v, self._pump_down[band]))
 
     def trim_factor(self, band, trim):
         """Delay at this trim code over the delay at code 8."""
