@@ -56,7 +56,7 @@ def testbench(corner, period):
     stop = START + (CYCLES + DISABLED_CYCLES) * period
     disable = START + CYCLES * period + period / 4
     lines = [f".param vdd={corner.vdd}", "vss vss 0 0", "vdd vdd 0 {vdd}",
-             f"vvctrl vctrl 0 {VCTRL}", "xlinebias vctrl vdd vss vss vbn vbp icp vdd vss linebias",
+             f"vvctrl vctrl 0 {VCTRL}", "xlinebias vctrl vdd vbn vbp icp vdd vss linebias",
              "xicp icp icp vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58",
              f"vband0 band0_src 0 {{{BAND[0]}*vdd}}", "rband0 band0_src band0 100",
              f"vband1 band1_src 0 {{{BAND[1]}*vdd}}", "rband1 band1_src band1 100",

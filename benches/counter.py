@@ -78,7 +78,7 @@ def ring_testbench():
     for name, level in (("band0", BAND[0]), ("band1", BAND[1]),
                         *((f"trim{bit}", value) for bit, value in enumerate(TRIM))):
         lines.append(PIN.format(name, "{vdd}" if level else "0"))
-    lines.append("xbias vctrl vdd 0 0 vbn vbp icp vdd 0 linebias")
+    lines.append("xbias vctrl vdd vbn vbp icp vdd 0 linebias")
     lines.append("xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58")
     lines.append("xsection 0 t1 t2 t3 ring 0 rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd 0 section")
 

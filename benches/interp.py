@@ -76,7 +76,7 @@ def testbench(corner, period, codes):
     # twelve phases a twelfth of a period apart
     # a buffered phase comes from a line cell loaded by a second one, and its buffer (obufi for odd phases)
     # into 50 fF, on their own supply so the lane's power stays apart
-    lines += ["vcells vcells 0 {vdd}", f"vvctrl vctrl 0 {VCTRL}", "xlinebias vctrl vcells vss vss vbn vbp icp vcells vss linebias",
+    lines += ["vcells vcells 0 {vdd}", f"vvctrl vctrl 0 {VCTRL}", "xlinebias vctrl vcells vbn vbp icp vcells vss linebias",
               "xicp icp icp vss vss sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58",
               f"vband0 band0_src 0 {{{BAND[0]}*vdd}}", "rband0 band0_src band0 100",
               f"vband1 band1_src 0 {{{BAND[1]}*vdd}}", "rband1 band1_src band1 100"]

@@ -84,7 +84,7 @@ def section_bench(trims, ring):
     lines.append("xcell0 lout lin 0 band0 band1 vbn vbp vdd 0 endcell")
     lines.append("xsec lin t1 t2 t3 ring 0 rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd 0 section")
     lines.append("xnext t3 t4 ring band0 band1 vbn vbp vdd 0 endcell")
-    lines.append("xlinebias vctrl vdd 0 0 vbn vbp icp vdd 0 linebias")
+    lines.append("xlinebias vctrl vdd vbn vbp icp vdd 0 linebias")
     lines.append("xpumpdiode icp icp 0 0 sky130_fd_pr__nfet_01v8 L=4 W=32 ad=9.28 as=9.28 pd=64.58 ps=64.58")
     lines.append("crout rout 0 5f")
     for index, tap in enumerate(TAPS):
@@ -215,22 +215,19 @@ def run_rings(corner, vcal, folder, log, slowest, codes=None, name="rings"):
 
 
 def run_pump(corner, folder, log):
-    """Pump currents against vctrl in every band, replica current of linebias and vcal."""
+    """Pump currents against vctrl, replica current of linebias, vcal and the PFD's reset pulse."""
     lines = ["vdd vdd 0 {vdd}", "vlinebias vdd_lb 0 {vdd}", "vvctrl vctrl 0 0.85"]
     lines.append("xbias vdd iamp vcal vdd 0 bias")
-    lines.append("xlinebias vctrl vdd band0 band1 vbn vbp icp vdd_lb 0 linebias")
+    lines.append("xlinebias vctrl vdd vbn vbp icp vdd_lb 0 linebias")
     lines.append("xcp up upb dn dnb vdd 0 0 vcal icp iamp vctrl vdd 0 cp")
-    lines += [pin("up", 0), pin("upb", 1), pin("dn", 0), pin("dnb", 1), pin("band0", 0), pin("band1", 0)]
+    lines += [pin("up", 0), pin("upb", 1), pin("dn", 0), pin("dnb", 1)]
     lines += [".control", "op", "print v(vcal) v(icp)"]
-    for band in BANDS:
-        for bit in range(2):
-            lines.append(f"alter vband{bit} dc = {corner.vdd if band >> bit & 1 else 0}")
-        for name, levels in (("idle", (0, 1, 0, 1)), ("up", (1, 0, 0, 1)), ("down", (0, 1, 1, 0))):
-            for port, level in zip(("up", "upb", "dn", "dnb"), levels):
-                lines.append(f"alter v{port} dc = {corner.vdd if level else 0}")
-            lines.append(f"dc vvctrl 0 {corner.vdd:.3f} {SWEEP_STEP}")
-            lines.append(f"wrdata pump_{band}_{name}.txt i(vvctrl) i(vlinebias)")
-            lines.append("destroy all")
+    for name, levels in (("idle", (0, 1, 0, 1)), ("up", (1, 0, 0, 1)), ("down", (0, 1, 1, 0))):
+        for port, level in zip(("up", "upb", "dn", "dnb"), levels):
+            lines.append(f"alter v{port} dc = {corner.vdd if level else 0}")
+        lines.append(f"dc vvctrl 0 {corner.vdd:.3f} {SWEEP_STEP}")
+        lines.append(f"wrdata pump_{name}.txt i(vvctrl) i(vlinebias)")
+        lines.append("destroy all")
     lines.append(".endc")
     deck = spice.deck(f"model pump at {corner.name}", corner, "\n".join(lines), blocks=["bias", "linebias", "cp"])
     text, _, cpu = spice.run(deck, folder, "pump")
@@ -238,23 +235,16 @@ def run_pump(corner, folder, log):
     if not match:
         raise FitError("the pump deck printed no vcal")
     vcal = float(match[1])
-    vctrl, replica, up, down = None, None, [], []
-    for band in BANDS:
-        sweeps = {}
-        for name in ("idle", "up", "down"):
-            table = np.loadtxt(folder / f"pump_{band}_{name}.txt", ndmin=2)
-            sweeps[name] = (table[:, 0], table[:, 1], table[:, 3])
-        if vctrl is None:
-            vctrl = sweeps["idle"][0]
-            replica = -sweeps["idle"][2]
-        elif sweeps["idle"][0].shape != vctrl.shape or not np.allclose(sweeps["idle"][0], vctrl):
-            raise FitError(f"the pump sweep of band {band} holds other vctrl points than band 0")
-        # ngspice's source current flows into its positive node, so current sourced onto vctrl reads positive
-        up.append(sweeps["up"][1] - sweeps["idle"][1])
-        down.append(-(sweeps["down"][1] - sweeps["idle"][1]))
-    at_vcal = ", ".join(f"band {band} {np.interp(vcal, vctrl, (up[band] + down[band]) / 2) * 1e6:.1f} uA"
-                        for band in BANDS)
-    log(f"pump: cpu {cpu:.1f} s, vcal {vcal:.4f} V, pump current at vcal {at_vcal}")
+    sweeps = {}
+    for name in ("idle", "up", "down"):
+        table = np.loadtxt(folder / f"pump_{name}.txt", ndmin=2)
+        sweeps[name] = (table[:, 0], table[:, 1], table[:, 3])
+    vctrl = sweeps["idle"][0]
+    # ngspice's source current flows into its positive node, so current sourced onto vctrl reads positive
+    up = sweeps["up"][1] - sweeps["idle"][1]
+    down = -(sweeps["down"][1] - sweeps["idle"][1])
+    replica = -sweeps["idle"][2]
+    log(f"pump: cpu {cpu:.1f} s, vcal {vcal:.4f} V")
     return {"vcal": float(vcal), "vctrl": vctrl, "up": up, "down": down, "replica": replica}, cpu
 
 
@@ -302,7 +292,7 @@ def run_pfd(corner, folder, log, fref=500e6, edges=PFD_EDGES, wait=GUARD_WAIT):
     fb = ref + [ref[-1] + period]
     lines = ["vdd vdd 0 {vdd}", "vvctrl vctrl 0 0.85"]
     lines.append("xbias vdd iamp vcal vdd 0 bias")
-    lines.append("xlinebias vctrl vdd 0 0 vbn vbp icp vdd 0 linebias")
+    lines.append("xlinebias vctrl vdd vbn vbp icp vdd 0 linebias")
     # en rises after the operating point, so the missing-edge flop starts cleared as it does in the IP
     lines.append(stepped("pfd_en", [(0, 0), (0.2e-9, 1)]))
     outputs = {name: name for name in ("ref", "fb", "up", "upb", "dn", "dnb", "reflost")}
@@ -389,7 +379,7 @@ def run_startup(corner, vcal, folder, log, transient=True):
     # and the whole of vctrl at vcal, with the gates of linebias and the idle pump on it
     lines.append(f"vctotal ctotal 0 dc {vcal:.4f} ac 1")
     lines.append("xlftotal ctotal 0 lf")
-    lines.append("xlinebiastotal ctotal vdd 0 0 vbntotal vbptotal icptotal vdd 0 linebias")
+    lines.append("xlinebiastotal ctotal vdd vbntotal vbptotal icptotal vdd 0 linebias")
     lines.append("xcptotal 0 vdd 0 vdd vdd 0 0 vcal icptotal iamp ctotal vdd 0 cp")
     lines += [".options method=trap", ".control"]
     if transient:
@@ -511,9 +501,8 @@ def assemble(corner, cells, rings, pump, pulse, guard, startup, bands=BANDS, sha
         "cell_law": laws,
         "trim_weight": weights,
         "ring_ratio": ratios,
-        "pump": {"vctrl": [float(v) for v in pump["vctrl"]],
-                 "up": [[float(v) for v in band] for band in pump["up"]],
-                 "down": [[float(v) for v in band] for band in pump["down"]]},
+        "pump": {"vctrl": [float(v) for v in pump["vctrl"]], "up": [float(v) for v in pump["up"]],
+                 "down": [float(v) for v in pump["down"]]},
         "capacitance": capacitance,
         "reset_pulse": pulse,
         "guard": guard,

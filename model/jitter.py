@@ -88,8 +88,7 @@ def run_noise(corner, p, band, vctrl, folder, log):
     """Noise densities of one cell's starving legs, of vbn and vbp, and of the pump with both switches on."""
     lines = ["vdd vdd 0 {vdd}", f"vvctrl vctrl 0 dc {vctrl:.4f} ac 1"]
     lines.append("xbias vdd iamp vcal vdd 0 bias")
-    bits = " ".join("vdd" if band >> bit & 1 else "0" for bit in range(2))
-    lines.append(f"xlinebias vctrl vdd {bits} vbn vbp icp vdd 0 linebias")
+    lines.append("xlinebias vctrl vdd vbn vbp icp vdd 0 linebias")
     lines.append("xcp vdd 0 vdd 0 vdd 0 0 vcal icp iamp pumpout vdd 0 cp")
     lines.append(f"vpump pumpsense 0 dc {vctrl:.4f}")
     lines.append("vpumpmeter pumpout pumpsense 0")

@@ -17,7 +17,7 @@ Xpumpoffp pumpoff pumpon vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436
 * sink mirror, wide-swing cascodes, biased whenever icp flows
 * icp enters at the cascode gates and drops across a resistor to the mirror gates, so the cascode bias
 * needs no branch of its own and comes up with icp
-XRcas icp sinkgate vss sky130_fd_pr__res_high_po_0p35 l=3.09 $ about 3 kohm, so band 3 of icp still fits above the mirror gates
+XRcas icp sinkgate vss sky130_fd_pr__res_high_po_0p35 l=10.3 $ about 10 kohm, 0.1 to 0.35 V over the window
 Xsinkdiode sinkin sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit of the nmos mirrors, short so the gates settle within the bias start-up
 Xsinkdiodecas sinkgate icp sinkin vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xsink1 sinkmid sinkgate vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -15,7 +15,7 @@ xsec2 t6 t7 t8 t9 ring2 ring1 rout2 band0 band1 s2trim0 s2trim1 s2trim2 s2trim3 
 xsec3 t9 t10 t11 t12 ring3 ring2 rout3 band0 band1 s3trim0 s3trim1 s3trim2 s3trim3 vbn vbp vdd vss section
 
 * bias
-xbias vctrl en band0 band1 vbn vbp icp vdd vss linebias
+xbias vctrl en vbn vbp icp vdd vss linebias
 
 * ring output gate, ringclk is low while a ring output is high
 * two nor2 and a nand2 instead of one nor4, whose four pmos in series could not follow a ring near 2 GHz

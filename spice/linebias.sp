@@ -1,4 +1,4 @@
-.subckt linebias vctrl en band0 band1 vbn vbp icp vdd vss
+.subckt linebias vctrl en vbn vbp icp vdd vss
 
 * enable
 Xienn enb en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -33,34 +33,8 @@ Xsupe re en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 p
 
 * pump reference
 Xcp cpd vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=2.4 ad=0.696 as=0.696 pd=5.38 ps=5.38
-Xcpe cpd en icp vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ both types, because the pump can hold icp too high for an nmos alone
-Xcpf cpd enb icp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* band decode
-Xib0n band0b band0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xib0p band0b band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xib1n band1b band1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xib1p band1b band1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xb3na band3b band0 b3x vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xb3nb b3x band1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xb3pa band3b band0 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xb3pb band3b band1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
-* pump reference band slices, units of half the base copy
-* each slice is switched at its sources, so an idle slice is off and loads vbp with its overlap alone
-Xsa sa band0b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xsa1 cpd vbp sa vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsb sb band1b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xsb1 cpd vbp sb vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsb2 cpd vbp sb vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsb3 cpd vbp sb vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsb4 cpd vbp sb vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsc sc band3b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Xsc1 cpd vbp sc vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsc2 cpd vbp sc vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsc3 cpd vbp sc vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsc4 cpd vbp sc vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Xsc5 cpd vbp sc vdd sky130_fd_pr__pfet_01v8 L=0.3 W=1.2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xcpe cpd en icp vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both types, because the pump can hold icp too high for an nmos alone
+Xcpf cpd enb icp vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * off state
 * vbn goes to vdd and vbp to vss, so every cell is a plain inverter and the quiet line settles at the rails
