@@ -245,7 +245,7 @@ def spectrum(p, fref, band, trims, sources, kicks, temperature):
     bias_out = passed * bias
 
     # pump noise over the reset pulse, and kT/C of the mim, as errors at the PFD
-    current = (p.pump_up(vctrl) + p.pump_down(vctrl)) / 2
+    current = (p.pump_up(vctrl, band) + p.pump_down(vctrl, band)) / 2
     charge = sources.pump[-1] * p.reset_pulse
     pump = 2 * (charge / current ** 2) / fref * np.ones_like(frequency)
     ktc = BOLTZMANN * (273.15 + temperature) / p.capacitance * gain ** 2 * 2 / fref * np.ones_like(frequency)
