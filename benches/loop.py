@@ -18,10 +18,13 @@ from propel import bench, kit, measure, spice  # noqa: E402
 SUPPLIES = ["vdd_line", "vdd_buf", "vdd_lane", "vdd_loop", "vdd_dig"]
 CONTROL_EDGE = 100e-12
 REFERENCE_EDGE = 40e-12
-STEPS_PER_CYCLE = 50
 
-# device bypass skips the evaluation of devices whose terminals have not moved, which saves about 13 % here,
-# and it moved lin and t12 by at most 4 ps in a short run against the default
+# largest time step. At T/50 (40 ps at 500 MHz) the trapezoidal steps ran through the line's edges and the
+# running line's D came out 6.5 ps long against a run at 2.5 ps without bypass. At T/75 it is within 0.7 ps
+# for a fifth more Newton iterations. Part of that agreement is bypass, which pulls D short by an amount that
+# grows with the number of steps (1.9 ps at T/75, 3.1 ps at 10 ps), so bypass and step are set together
+STEPS_PER_CYCLE = 75
+
 # klu ran a short tt deck in 58 CPU-s against 141 s with the default solver, and moved D by at most 0.04 ps
 OPTIONS = "method=trap bypass=1 klu"
 FLAGS = ["fl_fast", "fl_slow", "early", "late", "reflost"]
