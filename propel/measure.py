@@ -291,8 +291,9 @@ def ring_window(edges, skip=1, periods=3, jump=0.25, reversal=1e-2):
     edges: rising edge times from the start, of which later ones are ignored. A ring slows for tens of
     periods after its start, and the window leaves that drift in, as the counter does over 64 T.
     A lost or extra edge is refused: every period up to the window's end must lie within jump (a fraction)
-    of the one before, and the window's periods must rise or fall throughout, each reversal no larger than
-    reversal (a fraction of their mean)."""
+    of the one before, and a window of three periods or more must rise or fall throughout, each reversal no
+    larger than reversal (a fraction of their mean). A window of two periods has no reversal to judge, so it
+    is held to the jump test alone."""
     edges = _edges(edges, "ring")
     if not _whole(skip) or skip < 0 or not _whole(periods) or periods < 2:
         raise MeasureError(f"skip ({skip!r}) and periods ({periods!r}) must be whole, with two periods at least")
@@ -310,7 +311,7 @@ def ring_window(edges, skip=1, periods=3, jump=0.25, reversal=1e-2):
     window = every[skip:]
     mean = float(window.mean())
     steps = np.diff(window) / mean
-    if steps.min() < -reversal and steps.max() > reversal:
+    if steps.size >= 2 and steps.min() < -reversal and steps.max() > reversal:
         raise MeasureError(f"the ring periods of the window do not move one way (steps from {steps.min():+.2%} "
                            f"to {steps.max():+.2%})")
     return mean
