@@ -19,14 +19,14 @@ SUPPLIES = ["vdd_line", "vdd_buf", "vdd_lane", "vdd_loop", "vdd_dig"]
 CONTROL_EDGE = 100e-12
 REFERENCE_EDGE = 40e-12
 
-# largest time step. At T/50 (40 ps at 500 MHz) the trapezoidal steps ran through the line's edges and the
-# running line's D came out 6.5 ps long against a run at 2.5 ps without bypass. At T/75 it is within 0.7 ps
-# for a fifth more Newton iterations. Part of that agreement is bypass, which pulls D short by an amount that
-# grows with the number of steps (1.9 ps at T/75, 3.1 ps at 10 ps), so bypass and step are set together
-STEPS_PER_CYCLE = 75
+# largest time step and truncation tolerance. With ngspice's default trtol the step never shrank below the
+# largest step, so the PFD's pulses were resolved to one step and its charge came in whole steps, which gave
+# the closed loop a dead band and a step answer that no linear loop fits. trtol=1 lets the error control place
+# points on every edge, and the largest step then hardly matters (T/25, T/50 and T/75 within about 1 ps)
+STEPS_PER_CYCLE = 50
 
 # klu ran a short tt deck in 58 CPU-s against 141 s with the default solver, and moved D by at most 0.04 ps
-OPTIONS = "method=trap bypass=1 klu"
+OPTIONS = "method=trap bypass=1 klu trtol=1"
 FLAGS = ["fl_fast", "fl_slow", "early", "late", "reflost"]
 MONITOR = ["vlow", "vhigh"]
 FIGURES = ["locked", "static_error_ps", "bandwidth_mhz", "gain_per_cycle", "open_error_ps", "power_mw",

@@ -46,4 +46,6 @@ The gear runs are far off because the second-order gear rule damps the edges mor
 
 The loop bench's decks run at T/75 (26.7 ps at 500 MHz) with the options unchanged. At tt and 500 MHz this puts D - T 0.72 ps from the reference, for 1.22 times the Newton iterations and 1.10 times the CPU of T/50. The next best setting is T/100 with bypass on (0.19 ps from the reference, 1.47 times the iterations, 1.33 times the CPU). A run with trtol=1 at T/50 is as close but costs 1.9 times the iterations.
 
-The agreement at T/75 rests partly on the two errors cancelling. Without bypass, T/75 is still 2.6 ps long. Because the step is set per cycle, a run at 400 MHz steps at 33 ps and one at 600 MHz at 22 ps.
+The closed run needed more than this, because the default trtol also let the PFD's pulses move in whole steps (note on the PFD pulses resolved to one time step). The loop bench now runs with trtol=1 and the largest step at T/50, where the line deck's D lies 0.12 ps from the reference.
+
+The agreement at T/75 rested partly on the two errors cancelling. Without bypass, T/75 is still 2.6 ps long. Because the step is set per cycle, a run at 400 MHz steps at 33 ps and one at 600 MHz at 22 ps.
