@@ -44,6 +44,18 @@ def band_ports():
     return [port for port in pump.ports(SPICE / "linebias.sp", "linebias") if port.startswith("band")]
 
 
+def filter_bands():
+    """Bands of the loop filter, 1 for a filter that ignores the band."""
+    return 1 << len([port for port in pump.ports(SPICE / "lf.sp", "lf") if port.startswith("band")])
+
+
+def filter_lines(band):
+    """The loop filter on vctrl in this band, its band pins driven apart from linebias's."""
+    levels = {f"lfband{bit}": band >> bit & 1 for bit in range(filter_bands().bit_length() - 1)}
+    nodes = {"vctrl": "vctrl", "vdd": "vdd_pump", "vss": "0", **{name[2:]: name for name in levels}}
+    return pins(levels) + [kit.instance("xlf", "lf", nodes)]
+
+
 def common(corner, band=START_BAND):
     """Supplies, the bias block, linebias on vctrl and the pump, with icp through a meter."""
     nodes = {"vctrl": "vctrl", "en": "bias_en", "vbn": "vbn", "vbp": "vbp", "icp": "icp_line",
@@ -91,8 +103,9 @@ def start_deck(corner, period, band):
               "rpfden pfd_en_src pfd_en 100",
               f"ven en_src 0 pulse(0 {{vdd}} {cp_on - 20e-12:.4g} 40p 40p 1 2)", "ren en_src en 100",
               f"vguard guard_src 0 pulse(0 {{vdd}} {GUARD_RISE - 20e-12:.4g} 40p 40p 1 2)", "rguard guard_src guard 100",
-              "xpfd ref fb clk pfd_en guard up upb dn dnb reflost vdd_pump 0 pfd", "xlf vctrl 0 lf",
-              ".options method=trap", ".control", f"tran 20p {stop:.6g} 0 20p",
+              "xpfd ref fb clk pfd_en guard up upb dn dnb reflost vdd_pump 0 pfd"]
+    lines += filter_lines(band)
+    lines += [".options method=trap", ".control", f"tran 20p {stop:.6g} 0 20p",
               "wrdata start.txt v(vctrl) v(en) v(reflost) i(vpump) i(vicp) v(vcal)", ".endc"]
     return lines, cp_on
 
@@ -101,7 +114,8 @@ def preset_deck(corner, start, band):
     lines = common(corner, band) + pins({"up": 0, "upb": 1, "dn": 0, "dnb": 1, "en": 0, "reflost": 0})
     lines += [f"vpreset preset_src 0 pulse(0 {{vdd}} {PRESET_START - 20e-12:.4g} 40p 40p "
               f"{PRESET_STOP - PRESET_START:.4g} 1)", "rpreset preset_src preset 100",
-              "xlf vctrl 0 lf", f".ic v(vctrl)={start}"]
+              f".ic v(vctrl)={start}"]
+    lines += filter_lines(band)
     # a maximum step just off a round figure, because ngspice stops on a vanishing last step after a quiet stretch
     lines += [".options method=trap xmu=0.45", ".control", f"tran 50p {FLOAT_END:.4g} 0 0.47n",
               "wrdata preset.txt v(vctrl) v(vcal) v(preset) i(vpump)", ".endc"]
@@ -215,9 +229,10 @@ def main():
     bench.figure("pump_ua", pump_at_vcal * 1e6)
     bench.figure("vcal_v", vcal)
 
-    # the transients run in the start band and again in the band of the largest icp
+    # the transients run in the start band, in the band of the largest icp and in the filter's last band, which
+    # holds the least charge
     largest = max(icps, key=icps.get)
-    checked = sorted({START_BAND, largest})
+    checked = sorted({START_BAND, largest, filter_bands() - 1})
     note(f"start, preset and charge runs in band {' and '.join(map(str, checked))}")
 
     # cp_en after preset, ref and fb in phase
@@ -289,7 +304,7 @@ def main():
 
     # charge a cycle against the pulse width difference, from the static currents of the same band
     worst_charge = 0.0
-    for band in checked:
+    for band in [band for band in checked if band in currents]:
         for point in CHARGE_POINTS:
             run = f"charge_{point:g}_{band}"
             lines, delay = charge_deck(corner, period, point, band)

@@ -119,7 +119,8 @@ def main():
         except ERRORS as error:
             raise SystemExit(f"model: {error}")
         (folder / "fit" / "parameters.json").write_text(json.dumps(p.table, indent=1) + "\n")
-        log(f"fit at {corner.name}: vcal {p.vcal:.4f} V, vctrl {p.capacitance * 1e12:.3f} pF, reset pulse "
+        held = ", ".join(f"{p.capacitance(band) * 1e12:.3f}" for band in range(params.BANDS))
+        log(f"fit at {corner.name}: vcal {p.vcal:.4f} V, vctrl {held} pF in bands 0 to 3, reset pulse "
             f"{p.reset_pulse * 1e12:.1f} ps, bias pole {p.bias_pole / 1e6:.1f} MHz, start-up bias "
             f"{p.startup_bias * 1e9:.1f} ns, linebias {p.startup_linebias * 1e9:.1f} ns, preset "
             f"{p.startup_preset * 1e9:.1f} ns, guard {p.guard_delay * 1e9:.2f} ns on the {p.guard_watch}")

@@ -367,18 +367,20 @@ def run_startup(corner, vcal, folder, log, transient=True):
              + " vhold bias_en vbn vbp icp vdd 0")
     lines.append(f"xline {ports} line")
     lines.append("xcp 0 vdd 0 vdd 0 0 preset vcal icp iamp vctrl vdd 0 cp")
-    lines.append("xlf vctrl 0 lf")
+    # band 0 holds the most charge, so the preset is timed in it
+    lines += [pin("lfband0", 0), pin("lfband1", 0)]
+    lines.append("xlf vctrl lfband0 lfband1 vdd 0 lf")
     lines.append("cringclk ringclk 0 5f")
     for tap in ["lin"] + [f"t{k}" for k in range(1, 14)]:
         lines.append(f"cload{tap} {tap} 0 4f")
     lines.append("xpfdlin pfdlin lin 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42")
-    # mim on its own for its capacitance
-    lines.append("xlfalone cnode 0 lf")
+    # the filter on its own for its share
+    lines.append("xlfalone cnode lfband0 lfband1 vdd 0 lf")
     lines.append("rcnode cnode 0 1e12")
     lines.append("icnode 0 cnode dc 0 ac 1")
     # and the whole of vctrl at vcal, with the gates of linebias and the idle pump on it
     lines.append(f"vctotal ctotal 0 dc {vcal:.4f} ac 1")
-    lines.append("xlftotal ctotal 0 lf")
+    lines.append("xlftotal ctotal lfband0 lfband1 vdd 0 lf")
     lines.append("xlinebiastotal ctotal vdd vbntotal vbptotal icptotal vdd 0 linebias")
     lines.append("xcptotal 0 vdd 0 vdd vdd 0 0 vcal icptotal iamp ctotal vdd 0 cp")
     lines += [".options method=trap", ".control"]
@@ -391,8 +393,12 @@ def run_startup(corner, vcal, folder, log, transient=True):
         lines.append(f"tran 0.5n {PRESET_STOP:.4g} uic")
         lines.append("wrdata preset.txt v(vctrl) v(vcal)")
         lines.append("destroy all")
-    lines.append("ac dec 20 1e5 1e10")
-    lines.append("wrdata ac.txt vm(vbn) vm(vbp) vm(cnode) mag(i(vctotal))")
+    for band in BANDS:
+        lines.append(f"alter vlfband0 dc = {corner.vdd if band & 1 else 0}")
+        lines.append(f"alter vlfband1 dc = {corner.vdd if band & 2 else 0}")
+        lines.append("ac dec 20 1e5 1e10")
+        lines.append(f"wrdata ac_{band}.txt vm(vbn) vm(vbp) vm(cnode) mag(i(vctotal))")
+        lines.append("destroy all")
     lines.append(".endc")
     blocks = ["bias", "cp", "lf", "endcell", "section", "linebias"]
     body = f".include {kit.ROOT / 'spice' / 'line.sp'}\n" + "\n".join(lines)
@@ -409,7 +415,7 @@ def run_startup(corner, vcal, folder, log, transient=True):
         data = spice.wrdata(folder / "preset.txt", ["vctrl", "vcal"])
         preset = settle_time(data["time"], data["vctrl"] - data["vcal"], PRESET_EDGE, SETTLED_V)
 
-    table = np.loadtxt(folder / "ac.txt", ndmin=2)
+    table = np.loadtxt(folder / "ac_0.txt", ndmin=2)
     frequency = table[:, 0]
     poles = {}
     for name, column in (("vbn", 1), ("vbp", 3)):
@@ -421,17 +427,24 @@ def run_startup(corner, vcal, folder, log, transient=True):
         index = below[0]
         poles[name] = float(np.interp(low / math.sqrt(2), [gain[index], gain[index - 1]],
                                       [frequency[index], frequency[index - 1]]))
-    impedance = float(np.interp(FREQUENCY_C, frequency, table[:, 5]))
-    mim = 1 / (2 * math.pi * FREQUENCY_C * impedance)
-    capacitance = float(np.interp(FREQUENCY_C, frequency, table[:, 7])) / (2 * math.pi * FREQUENCY_C)
-    if not (math.isfinite(capacitance) and capacitance > mim):
-        raise FitError(f"vctrl holds {capacitance * 1e12:.3f} pF against {mim * 1e12:.3f} pF of mim alone")
+
+    # the filter's share and vctrl in all, band by band
+    mims, capacitance = [], []
+    for band in BANDS:
+        table = np.loadtxt(folder / f"ac_{band}.txt", ndmin=2)
+        impedance = float(np.interp(FREQUENCY_C, table[:, 0], table[:, 5]))
+        mims.append(1 / (2 * math.pi * FREQUENCY_C * impedance))
+        capacitance.append(float(np.interp(FREQUENCY_C, table[:, 0], table[:, 7])) / (2 * math.pi * FREQUENCY_C))
+        if not (math.isfinite(capacitance[-1]) and capacitance[-1] > mims[-1]):
+            raise FitError(f"vctrl holds {capacitance[-1] * 1e12:.3f} pF in band {band} against "
+                           f"{mims[-1] * 1e12:.3f} pF of the filter alone")
     settling = ""
     if transient:
         settling = (", ".join(f"{name} {value * 1e9:.1f} ns" for name, value in times.items())
                     + f", preset from 0 V {preset * 1e9:.1f} ns, ")
     log(f"start-up: cpu {cpu:.1f} s, {settling}bias pole vbn {poles['vbn'] / 1e6:.1f} MHz "
-        f"vbp {poles['vbp'] / 1e6:.1f} MHz, mim {mim * 1e12:.3f} pF, vctrl in all {capacitance * 1e12:.3f} pF")
+        f"vbp {poles['vbp'] / 1e6:.1f} MHz, filter {', '.join(f'{value * 1e12:.3f}' for value in mims)} pF and "
+        f"vctrl in all {', '.join(f'{value * 1e12:.3f}' for value in capacitance)} pF in bands 0 to 3")
     return times, preset, poles, capacitance, cpu
 
 

@@ -248,7 +248,7 @@ def spectrum(p, fref, band, trims, sources, kicks, temperature):
     current = (p.pump_up(vctrl, band) + p.pump_down(vctrl, band)) / 2
     charge = sources.pump[-1] * p.reset_pulse
     pump = 2 * (charge / current ** 2) / fref * np.ones_like(frequency)
-    ktc = BOLTZMANN * (273.15 + temperature) / p.capacitance * gain ** 2 * 2 / fref * np.ones_like(frequency)
+    ktc = BOLTZMANN * (273.15 + temperature) / p.capacitance(band) * gain ** 2 * 2 / fref * np.ones_like(frequency)
     control_out = shaped * (pump + ktc)
     return {"line cells": line_out, "bias path": bias_out, "pump and mim": control_out}
 

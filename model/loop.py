@@ -47,6 +47,7 @@ class Engine:
         self.band = int(band)
         self.trims = [int(code) for code in trims]
         self.table, self.grid = p.cell_table(self.band, self.trims)
+        self.capacitance = p.capacitance(self.band)
         self.step = self.grid[1] - self.grid[0]
         self.tau = 1 / (2 * math.pi * p.bias_pole)
         self.vctrl = float(vctrl)
@@ -143,7 +144,7 @@ class Engine:
         if self.cp_en and not self.preset and not self.reflost:
             charge = (self.p.pump_up(self.vctrl, self.band) * (time - up_since)
                       - self.p.pump_down(self.vctrl, self.band) * (time - down_since))
-            self.set_vctrl(time, self.vctrl + charge / self.p.capacitance)
+            self.set_vctrl(time, self.vctrl + charge / self.capacitance)
 
     def _pfd_guard(self, time, since):
         # the flop takes the timer's trip edge only, so a trip that came before its enable is never seen
@@ -317,7 +318,7 @@ def lock_vctrl(p, fref_hz, band, trims, low=0.0, high=None):
 def loop_gain(p, fref_hz, band, trims, vctrl):
     """Correction a cycle per unit error, Icp |K_D| / C, at this vctrl."""
     current = (p.pump_up(vctrl, band) + p.pump_down(vctrl, band)) / 2
-    return current * abs(p.gain(band, trims, vctrl)) / p.capacitance
+    return current * abs(p.gain(band, trims, vctrl)) / p.capacitance(band)
 
 
 def step_response(p, fref_hz, band, trims, step=5e-12, settle=16, cycles=None):

@@ -113,7 +113,14 @@ class Parameters:
         if self._pump_v.ndim != 1 or not self._pump_up.shape == self._pump_down.shape == (BANDS,) + self._pump_v.shape:
             raise ParameterError("pump tables differ in length")
 
-        self.capacitance = float(_positive(table["capacitance"], "capacitance"))
+        # one value a band for a filter switched with the band, or a single value for one that ignores it
+        capacitance = _positive(table["capacitance"], "capacitance")
+        if capacitance.ndim == 0:
+            capacitance = np.full(BANDS, float(capacitance))
+        elif capacitance.shape != (BANDS,):
+            raise ParameterError(f"capacitance must hold one value, or one value a band, not shape "
+                                 f"{capacitance.shape}")
+        self._capacitance = capacitance
         self.reset_pulse = float(_positive(table["reset_pulse"], "reset_pulse"))
         self.bias_pole = float(_positive(table["bias_pole"], "bias_pole"))
         guard = table["guard"]
@@ -179,6 +186,12 @@ class Parameters:
         if not 0 <= band < BANDS:
             raise ParameterError(f"there is no band {band}")
         return float(np.interp(vctrl, self._pump_v, self._pump_down[band]))
+
+    def capacitance(self, band):
+        """Capacitance (F) on vctrl in this band."""
+        if not 0 <= band < BANDS:
+            raise ParameterError(f"there is no band {band}")
+        return float(self._capacitance[band])
 
     def trim_factor(self, band, trim):
         """Delay at this trim code over the delay at code 8."""

@@ -150,7 +150,7 @@ def testbench(corner):
     """Deck body: vwin on its supply, vctrl ramped through the loop capacitor's node, each flag into the logic."""
     lines = [f".param vdd={corner.vdd}", "vsupply vdd 0 {vdd}", "ven en_src 0 {vdd}", "ren en_src en 100",
              f"vramp ramp 0 pwl(0 0 {RAMP_TIME:.4g} {{vdd}} {2 * RAMP_TIME:.4g} 0)",
-             f"rramp ramp vctrl {SOURCE_OHMS:g}", "xlf vctrl 0 lf",
+             f"rramp ramp vctrl {SOURCE_OHMS:g}", "xlf vctrl 0 0 vdd 0 lf",
              kit.instance("xwin", "vwin", {"vctrl": "vctrl", "en": "en", "low": "low", "high": "high",
                                            "vdd": "vdd", "vss": "0"}),
              "vlogic vdd_logic 0 {vdd}"]

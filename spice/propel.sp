@@ -26,7 +26,7 @@ xline lout lin t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 ring0 ring1 ring2 ring
 * the missing-edge guard watches the free-running reference and is armed from bias_en, so it also covers calibration
 xpfd lin t12 rout pfd_en bias_en up upb dn dnb reflost vdd_loop vss pfd
 xcp up upb dn dnb cp_en reflost preset vcal icp iamp vctrl vdd_loop vss cp
-xlf vctrl vss lf
+xlf vctrl band0 band1 vdd_loop vss lf
 xbias bias_en iamp vcal vdd_loop vss bias
 
 * vctrl window monitor, flags a railed vctrl for the logic
