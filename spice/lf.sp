@@ -27,7 +27,7 @@ Xoff3p off3 on3 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.243
 * each plate hangs on vctrl through a transmission gate, because vctrl spans 0.5 to 1.2 V. An idle plate
 * floats and keeps the charge it had at vcal, where the preset holds vctrl while the band changes, so it
 * comes back without pulling vctrl away from vcal
-Xsw1n vctrl on1 plate1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ about 0.5 kohm with its pmos, zero near 1 ghz
+Xsw1n vctrl on1 plate1 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ with its pmos, puts the plate's zero near 0.3 ghz at ss, far above the loop
 Xsw1p vctrl off1 plate1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsw2n vctrl on2 plate2 vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xsw2p vctrl off2 plate2 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -44,7 +44,7 @@ Each block is one SPICE subcircuit in its own file under spice/. The line (cell0
 | linebias | vctrl en vbn vbp icp vdd vss | Turns vctrl into the starving gate voltages with each rail fed straight into its own diode, so neither rail's pole stands behind the other's. A degenerated transconductor (42/0.15 µm over 2.4 kΩ) drives the PMOS diode on vbp, and a half-scale copy of it feeds a light PMOS reference whose copy drives the NMOS diode on vbn. The diodes keep the legs' current density, so each carries a fixed multiple of the legs' current, chosen so that the weaker rail's pole holds 72 MHz at vcal at every corner. Floor currents come from 40 kΩ into vbn and 15 kΩ from vbp. `icp` is a fixed copy on vbp, so the pump tracks the line. With `en` low every branch is opened and vbn is driven to vdd and vbp to vss, so every cell is a plain inverter and the quiet line rests at the rails. |
 | pfd | ref fb clk en guard up upb dn dnb reflost vdd vss | Tri-state PFD of kit flip-flops with a matched delay in its reset path (reset pulse 0.15 to 0.5 ns at every corner). `ref` is `lin` and `fb` is t12. Held reset while `en` is low, it discards the first `lin` edge after `en` rises (see Start). A missing-edge guard watches `clk` (refbuf's `rout`) with two RC timers, one for a clock stuck low and one for a clock stuck high, and raises `reflost` about 1.5T after the last edge. Its flop is reset by `guard` (bias_en), so it works during calibration as well as in lock. `reflost` holds the pump off without the logic, because the logic's clock stops with the reference, and stays set until bias_en falls. |
 | cp | up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss | Current-steering charge pump of wide-swing cascode mirrors, three times icp, whose unity-gain amplifier holds the idle switch nodes at vctrl. Up and down currents match within 4 % across the control window (0.5 to 1.2 V, confirmed by its bench at every corner with icp from linebias). The mirrors and the amplifier run whenever bias_en is high. With `en` low, or `reflost` or `preset` high, both currents are steered into the amplifier's output node and none reaches vctrl, which floats on the MIM, so a start from `en` finds the mirrors already biased. `preset` drives vctrl to vcal. |
-| lf | vctrl vss | sky130_fd_pr__cap_mim_m3_1, one plate of 17.08 µm (about 0.6 pF). With the gates on vctrl the loop sees about 0.69 pF at tt. The loop is first order, so there is no resistor. |
+| lf | vctrl band0 band1 vdd vss | Three sky130_fd_pr__cap_mim_m3_1 plates of 10.8, 11.8 and 5.4 µm (about 0.24, 0.29 and 0.06 pF at tt), each between vss and its own node and switched onto vctrl by a transmission gate. A decode of the band puts all three on in band 0, the second and third in band 1, the third in band 2 and none in band 3. With the gates and switches on vctrl the loop sees about 0.74, 0.48, 0.18 and 0.11 pF in bands 0 to 3 at tt, so the loop gain a cycle follows the line's gain, which falls with the band. An idle plate floats and keeps the charge it had when its band was left, at vcal while the preset runs in calibration, so a band change moves vctrl by at most about 32 mV. The loop is first order, so there is no resistor. |
 | bias | en iamp vcal vdd vss | Self-biased mirror with a sky130_fd_pr__res_high_po resistor and a start-up circuit. It biases the pump's amplifier and gives vcal, the centre of the control window. Every current is zero with `en` low. |
 | obuf, obufi | in en out vdd vss | Non-inverting and inverting phase buffers with one first-stage design, delays equal within 2 ps at every corner. Each drives 50 fF. |
 | fld | lin p0 ... p11 t13 en rst fl_fast fl_slow early late vdd vss | Kit flip-flops and latches clocked by `lin` through an obuf replica, so the buffer delay cancels. Each flag is a pair of set-only latches, open on opposite phases of the sampling clock, so it changes on the sampling edge as a flop would, at less clock power, and the valid chain's clock stops once valid is high. Phases that the FLD does not sample carry a gate capacitor of a flop input's charge. The replica on `lin` and the obufi on t13 are copies inside fld.sp with the first stage of obuf and obufi and drivers scaled to their flop loads, so `lin` and t13 carry the load of every other tap at less power. p3, p6 and p9 give the window 2T/3 < D < 4T/3, and outside it fl_fast or fl_slow. Late is p11 still low, and early is t13 (through obufi) already high, so the lock window is 12T/13 < D < 12T/11. It discards the first two `lin` edges after `en`, and its outputs hold until `rst`. |
@@ -142,7 +142,7 @@ The edge model propagates every edge through every cell, with each cell's delay 
 | linebias is enabled by bias_en, not line_en. | The rings need vbn and vbp during calibration while line_en holds `lin` quiet, and vbn and vbp take tens of nanoseconds to settle, which would otherwise eat the first cycles of every lock. |
 | The pump's mirrors and amplifier run whenever bias_en is high, and a low `pumpon` steers both currents to a dump node. | Parked mirrors started cold on every cp_en, so the first reset pulses only sank and vctrl collapsed from 0.85 to 0.29 V. |
 | The PFD's missing-edge guard watches refbuf's `rout` and is reset by bias_en, and the PFD gains `clk` and `guard` ports. | With the guard held in reset by pfd_en, a reference lost during calibration went unflagged and the count overflowed. |
-| The MIM is about 0.6 pF. | With the feed-forward MIM gone, vctrl held 0.47 pF at tt and the model's widest bandwidth was 57 MHz at ff (band 0 at 500 MHz). About 0.69 pF in all was sized for 39 MHz from an earlier fit, and the sign-off run gives 40.7 MHz at ff, so about 5 % more is still needed. |
+| The loop filter's MIM is split into three plates that are switched off as the band rises, about 0.6 pF in band 0. | The line's gain at vcal falls about 13-fold from band 0 to band 3 while the pump current ignores the band, so with one plate the model's kept loop gain fell to 0.0117 a cycle at ss and 600 MHz (band 3). The switched plates give 0.053 to 0.304 over every corner and rate, and the widest bandwidth stays at 38.3 MHz (band 1 at ff and 600 MHz). Band 0 keeps the single plate's capacitance, because its bandwidth at ff and 500 MHz is at the 40 MHz row. The figures are in the third attempt of the record of the pump current switched with the band. |
 | Trims are found by successive approximation against the sum of the four mid-code counts. | A search over all sixteen codes took sixteen windows a section, and the sum avoids a division in the logic. |
 | A window monitor (vwin) flags a railed vctrl, and the logic moves the band on it. | A band that cannot reach T at the rate railed vctrl with D inside the FLD's lock window of one cell, so the logic declared lock. The model's false-lock sweep found 9 to 18 such start codes of 108 at each corner. |
 | linebias feeds each rail straight into its own diode, the PMOS trim units are 0.42/0.65 µm, and the feed-forward MIM from vctrl to vbn is gone. | With the vbn diode fed from a copy of the vbp diode, the rails' first pole sat at 16 to 20 MHz, near the loop bandwidth. An amplifier driving vbp from a replica reached 90 to 104 MHz but put ten times the noise on vbp. Direct diodes reach 73 to 83 MHz at every corner for about 110 µA more bias current at the lock point at tt and 500 MHz, which the FLD's flag latches, its smaller sampling driver, div8's stopped synchroniser clock and gate capacitors as tap dummies pay back. The short trim units take about a third of vbp's gate load off. |

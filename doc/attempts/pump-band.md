@@ -83,3 +83,69 @@ The candidate stays in the project's history, in the commit before its removal. 
 Scaling icp moves the whole of the band's current through the pump's devices, and the pump carries three times icp. Its amplifier's output stage must then supply the idle side's current while one switch is on, its steering gates must pass it, and its mirrors must keep their headroom at both ends of the window. A copy of the pump with every mirror four times as wide still gave 9.7 % in band 2 and 29 % in band 3 at ss and 1.2 V, with the amplifier's output node pulled to 19 mV and the up steering gate dropping 0.37 V. The pump as it stands carries about 1.5 times band 0's current within its mismatch row (3.24 % at ss with the 10 kΩ resistor) and not 2.4 times (7.18 %), which would lift the gain at ss and 500 MHz to about 0.05 in the model but leave ss at 600 MHz near 0.017.
 
 The gain a cycle also spreads within band 0 by 3.5 times from ss at 400 MHz to ff at 400 MHz, and band 0 is kept at every rate at ff, so no band ratio can bring the widest bandwidth near 15 MHz while the narrowest stays above 0.05 a cycle. That needs a loop gain that tracks the corner within a band, for example a pump current that follows the line's K_D rather than the band.
+
+## Third attempt: the loop filter's capacitance switched with the band
+
+### Design tried
+
+The pump was left as it is, and the loop filter's capacitance was made to follow the line's gain instead. lf gained band0, band1 and vdd ports, and its single MIM plate of 17.7 µm was split into three plates of 10.8, 11.8 and 5.4 µm. A static decode of the band puts all three on vctrl in band 0, the second and third in band 1, the third in band 2 and none in band 3, so band 3 keeps only the gates on vctrl and the switches' junctions. The ratios were taken from the model's loop gain on the fits of the CI run of commit eb0cec5, scaled band by band. Band 0 keeps the single plate's capacitance, because its bandwidth at ff and 500 MHz (38.1 MHz) is already near the 40 MHz row. Band 1 is bound at both ends. At ss and 500 MHz it is the kept band with a gain of 0.0345 a cycle, and at ff and 600 MHz it locks at mid trims near the bottom of the window with a gain of 0.149, which the widest bandwidth counts although band 0 is kept there. About 0.65 of band 0's capacitance puts both inside their rows by a few percent. Bands 2 and 3 are set lower (about 0.25 and 0.15), band 3 as low as the gates allow.
+
+Each plate sits between vss and its own node and is switched onto vctrl by a transmission gate (6 µm devices for the two large plates, 2 µm for the small one), because vctrl spans 0.5 to 1.2 V. An idle plate floats and keeps the charge it had when its band was left. Calibration steps through the bands with the preset holding vctrl at vcal, so a plate that comes back is already at vcal. A first version held an idle plate's lower side at vctrl, so that no node floated, and it pulled vctrl down by up to 0.4 V when the plates came back (failure note on the loop filter plates sharing charge).
+
+The model's fit reads vctrl's capacitance in every band from the same ac run, and the parameters hold one capacitance a band (a single value is still accepted). The engine, the loop gain and the kT/C term of the jitter estimate read the value of the band in use. The cp bench runs its start and preset runs in band 3 as well as in band 0, because band 3 holds the least charge. The top level, the model's start-up deck and the bias and cell testbenches pass the band to lf, and the window monitor's bench holds it in band 0.
+
+### Figures
+
+Filter alone at vctrl 0.85 V (schematic, scratch ac and operating-point runs of lf, commit cbf075f):
+
+| Corner | Filter, bands 0 to 3 | Series resistance at 100 MHz, bands 0 to 2 | Leakage onto vctrl, 0.5 to 1.2 V |
+|---|---|---|---|
+| tt | 0.643, 0.386, 0.084, 0.016 pF | 310, 533, 1710 Ω | 5 pA at most |
+| ss (105 °C) | 0.727, 0.437, 0.095, 0.018 pF | 737, 1270, 4112 Ω | 24 pA at most |
+| ff | 0.563, 0.338, 0.073, 0.015 pF | 118, 202, 671 Ω | 6 pA at most |
+
+The series resistance puts the plates' zero near 290 MHz at ss and above 770 MHz at tt and ff, against a widest loop bandwidth of 38.3 MHz. The pump's own idle leakage is 10 to 30 pA (cp bench). With the pump's preset high and the band stepped from 0 to 3 and back, and from 0 to 1 and back, vctrl moved by at most 31.8 mV and was within 1 % of its end value within 0.4 ns at every corner.
+
+Model bench, kept band at each rate, gain a cycle and bandwidth (commit cbf075f):
+
+| Corner | vctrl, bands 0 to 3 | 400 MHz | 500 MHz | 600 MHz | Widest | pole_ratio |
+|---|---|---|---|---|---|---|
+| tt | 0.739, 0.482, 0.180, 0.112 pF | band 0, 0.199, 19.76 MHz | band 0, 0.119, 12.90 MHz | band 1, 0.119, 16.33 MHz | 22.59 MHz (band 1 at 500 MHz) | 2.34 |
+| ss | 0.826, 0.536, 0.194, 0.117 pF | band 0, 0.086, 6.74 MHz | band 1, 0.053, 5.28 MHz | band 3, 0.082, 10.44 MHz | 14.50 MHz (band 2 at 500 MHz) | 3.30 |
+| ff | 0.656, 0.431, 0.165, 0.107 pF | band 0, 0.304, 33.87 MHz | band 0, 0.274, 37.91 MHz | band 0, 0.190, 29.06 MHz | 38.29 MHz (band 1 at 600 MHz) | 1.60 |
+
+The gains are at mid trims, and ss at 600 MHz calibrates to trims 12. In the CI run of commit eb0cec5 (one plate) the same bench gave a widest of 19.98, 7.48 and 38.10 MHz and a pole ratio of 2.65, 6.40 and 1.60, with kept gains of 0.078 at tt and 600 MHz, 0.0345 at ss and 500 MHz and 0.0117 at ss and 600 MHz. Jitter, relock and false locks did not move (2.10, 1.25 and 2.87 ps, 144, 173 and 141 cycles, no false lock). The bench took 103, 108 and 121 CPU-s. The planted MIM fault on the new plates raised the widest bandwidth to 62.6, 43.4 and 90.1 MHz at tt, ss and ff (model bench on a copy of commit cbf075f with the patch applied).
+
+cp bench, each corner run once on commit cbf075f (start and preset in band 0 and band 3, charge in band 0):
+
+| Corner | Mismatch | start_step_mv, band 0 and 3 | Preset, band 0 and 3 | Charge error | CPU |
+|---|---|---|---|---|---|
+| tt | 0.63 % | 13.7, 25.6 mV | 67.4, 41.6 ns | 17.6 % | 50 s |
+| ss | 1.20 % | 4.2, 54.8 mV | 94.8, 44.6 ns | 43.5 % | 47 s |
+| ff | 0.48 % | 47.5, 36.2 mV | 48.8, 33.1 ns | 9.6 % | 63 s |
+
+The CI run of commit eb0cec5 gave 9.2, 6.2 and 44.1 mV of start step in band 0 alone. In band 3 the preset's release steps vctrl by 6 to 19 mV against 1 to 3 mV in band 0.
+
+Loop bench on transistors (commit cbf075f, against the CI run of commit eb0cec5 on one plate):
+
+| Point | Band | locked | gain_per_cycle | bandwidth_mhz | static_error_ps | model_error_pct | CPU | One plate |
+|---|---|---|---|---|---|---|---|---|
+| ss 600 MHz | 3 | 0 | 0.057 (0.039 with the answer's share) | 6.20 | none | 4.3 | 389 s | not locked, fits 1.93 and 1.14 MHz apart |
+| ss 500 MHz | 1 | 0 | none (fits 6.86 and 9.33 MHz) | none | 19.97 | none | 390 s | not locked, 0.053 (0.037 with the share) |
+| tt 600 MHz | 1 | 1 | 0.093 | 10.23 | 0.98 | 2.7 | 330 s | locked, 0.065 |
+| tt 500 MHz | 0 | 1 | 0.120 | 10.23 | 8.93 | 4.5 | 334 s | locked, 0.126, 10.99 MHz |
+| ff 500 MHz | 0 | 1 | 0.403 (0.279 with the share) | 47.07 | 13.31 | 9.2 | 363 s | locked, 0.419, 48.1 MHz |
+
+At ss and 600 MHz D − T came within 20 ps at cycle 53 and stayed there to the end of the run (+1.8 ps at cycle 98). The point is not counted as locked because the reference step at cycle 60 left only five held cycles ahead of it, against 16, and because the 92 cycles with the pump on are under five time constants of the gain times the answer's share (25.6 cycles). The bench plans the step and the run on 0.7 of the model's gain (0.079 from the running line), about twice the share-weighted gain on which the lock is judged. At ss and 500 MHz D − T was within 20 ps from cycle 50 to the step and from cycle 66 to the end, creeping down to +14.5 ps with up pulses about 12 ps longer than down pulses, but the two fits of the step's answer disagree by more than 20 %, so no gain is measured and the point is not counted. The answer arrived at 0.44 to 0.50 of g times the step there, next to the pump's 43.5 % charge error at ss and 1.1 V. The first version (commit 300f29e) gave the same gains within 0.01 at the same points, and at tt and 400 MHz (band 0) it did not lock, with +19.1 ps of static error. ss and ff at 400 MHz and ff at 600 MHz, all in band 0, were not run.
+
+### Why it is kept
+
+- The model's narrowest kept gain rises from 0.0117 to 0.053 a cycle, over the 0.05 floor, and the widest bandwidth stays under 40 MHz (38.29 MHz).
+- On transistors the gain at ss and 600 MHz rises to 0.057 a cycle (0.012 and 0.018 in the two fits on one plate, which disagreed), and D − T settles within 20 ps at ss at both 500 and 600 MHz, although neither point is counted as locked. tt at 600 MHz keeps its lock with 0.093 a cycle against 0.065. Band 0 is unchanged, with tt at 500 MHz at 10.2 MHz.
+- The filter draws no current, the cp bench takes about 25 CPU-s more for its band 3 runs, the model and loop benches show no measurable cost, and a band change moves vctrl by tens of millivolts for under a nanosecond.
+
+The margins are thin. The narrowest gain is 6 % over its floor and the widest bandwidth 4 % under its row, both in band 1. The start step at ss in band 3 is 54.8 mV against 60 mV. The pole ratio at ss falls from 6.40 to 3.30 under its row of 4, because band 2 at 500 MHz, which locks at mid trims but is not kept, became the widest at ss. The nominal bandwidth at tt and 500 MHz is still under 12 MHz on transistors, and no band ratio can raise it without breaking the 40 MHz row at ff, since both are band 0.
+
+### Analysis
+
+Switching the capacitance evens the gain between the bands at the same vctrl, but the widest bandwidth and the narrowest gain are both set inside one band by where it locks. Band 1 locks at 0.61 V at ff and 600 MHz and at 1.13 V at ss and 500 MHz, and the loop gain at the second point is 4.3 times smaller. A capacitance that grows at the bottom of the window, for example a MOS capacitor beside the plates, would narrow that spread within every band, which a switch by band cannot do. The transistor loop at ss still does not lock within its run, for two reasons that lie in the pump and the bench rather than in the filter: the pump's charge error at the top of the window at ss halves the answer to a large step and holds D − T near +20 ps at 500 MHz, and the run's length and step are planned on the model's gain, which at ss and 600 MHz is about twice the share-weighted gain on which the lock is judged.
