@@ -144,6 +144,8 @@ At ss and 600 MHz D − T came within 20 ps at cycle 53 and stayed there to the 
 - On transistors the gain at ss and 600 MHz rises to 0.057 a cycle (0.012 and 0.018 in the two fits on one plate, which disagreed), and D − T settles within 20 ps at ss at both 500 and 600 MHz, although neither point is counted as locked. tt at 600 MHz keeps its lock with 0.093 a cycle against 0.065. Band 0 is unchanged, with tt at 500 MHz at 10.2 MHz.
 - The filter draws no current, the cp bench takes about 25 CPU-s more for its band 3 runs, the model and loop benches show no measurable cost, and a band change moves vctrl by tens of millivolts for under a nanosecond.
 
+An idle plate floats, and at ss and 105 °C its operating point lies at 0.10 to 0.27 V rather than near vcal, so a calibration that starts after a long lock in a higher band can still find vctrl pulled down in its first band 0 window (failure note on the loop filter plates sharing charge). In the bias bench, whose vctrl is held on the filter, bias_en moved vctrl by 58.5 to 62.6 mV in band 3 against 9.5 to 10.6 mV with one plate, because band 3 keeps only the gates' own capacitance. bias startup_ns was 34.97, 38.29 and 23.22 ns at tt, ss and ff (commit cbf075f) against 46.77, 40.54 and 22.41 ns in the CI run of commit eb0cec5, where band 3 set each figure. Band 3's rails now settle to a vctrl that has moved, so the two are not comparable. The preset that follows bias_en in the logic takes vctrl back to vcal.
+
 The margins are thin. The narrowest gain is 6 % over its floor and the widest bandwidth 4 % under its row, both in band 1. The start step at ss in band 3 is 54.8 mV against 60 mV. The pole ratio at ss falls from 6.40 to 3.30 under its row of 4, because band 2 at 500 MHz, which locks at mid trims but is not kept, became the widest at ss. The nominal bandwidth at tt and 500 MHz is still under 12 MHz on transistors, and no band ratio can raise it without breaking the 40 MHz row at ff, since both are band 0.
 
 ### Analysis
