@@ -78,7 +78,9 @@ def testbench(corner, band, vcal):
     lines.append("xholdp vctrl_src holdb vctrl vdd_line sky130_fd_pr__pfet_01v8 L=0.15 W=20 ad=5.8 as=5.8 pd=40.58 ps=40.58")
     lines.append("xholdi holdb hold 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42")
     lines.append("xholdip holdb hold vdd_line vdd_line sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.24 as=0.24 pd=2.26 ps=2.26")
-    lines.append("xlf vctrl band0 band1 vdd_line 0 lf")
+    # the filter's band decode and switch wells run from the loop supply, as in the IP, not from the stepped line supply
+    lines.append("vloop vdd_loop 0 {vdd}")
+    lines.append("xlf vctrl band0 band1 vdd_loop 0 lf")
     return lines
 
 
