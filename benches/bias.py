@@ -58,8 +58,8 @@ def testbench(corner, band):
     # pump idle, as it is before preset
     for name, level in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("cpen", 0), ("preset", 0), ("reflost", 0)):
         lines += pin(name, level)
-    lines += ["xcp up upb dn dnb cpen reflost preset vcal icp iamp vctrl vdd_loop 0 cp", "xlf vctrl band0 band1 vdd_loop 0 lf",
-              f".ic v(vctrl)={VCTRL_KEPT}"]
+    lines += ["xcp up upb dn dnb cpen reflost preset vcal icp iamp vctrl vdd_loop 0 cp",
+              "xlf vctrl band0 band1 vdd_loop 0 lf", f".ic v(vctrl)={VCTRL_KEPT}"]
 
     # a maximum step just off a round figure, because ngspice stops on a vanishing last step after a quiet stretch
     saved = " ".join(list(VOLTAGES.values()) + list(CURRENTS.values()))

@@ -146,7 +146,7 @@ At ss and 600 MHz D − T came within 20 ps at cycle 53 and stayed there to the 
 
 - The model's narrowest kept gain rises from 0.0117 to 0.053 a cycle, over the 0.05 floor, and the widest bandwidth stays under 40 MHz (38.29 MHz).
 - On transistors the gain at ss and 600 MHz rises to 0.057 a cycle (0.012 and 0.018 in the two fits on one plate, which disagreed), and D − T settles within 20 ps at ss at both 500 and 600 MHz, although neither point is counted as locked. tt at 600 MHz keeps its lock with 0.093 a cycle against 0.065. Band 0 is unchanged, with tt at 500 MHz at 10.2 MHz.
-- The cell bench at tt gave a rail pole of 81.70 MHz against 82.57 and a supply sensitivity of 1.258 against 1.255 (commit after cbf075f, with the filter on its own supply, failure note on the cell bench's filter supply), and every other figure of that bench unchanged.
+- The cell bench at tt gave a rail pole of 81.70 MHz against 82.57 and a supply sensitivity of 1.258 against 1.255 (commit 38dec68, with the filter on its own supply, failure note on the cell bench stepping the loop filter's supply), and every other figure of that bench unchanged. The window monitor's bench at tt, whose filter is held in band 0, gave the same figures as the CI run of commit eb0cec5 (117.06 mV inside the window, 26.54 ps railed, 3.20 µA). The ripple bench, which runs the top level, and the bias, cp, cell and window benches at the other corners than those named were not run.
 - The filter draws no current, the cp bench takes about 25 CPU-s more for its band 3 runs, the model and loop benches show no measurable cost, and a band change moves vctrl by tens of millivolts for under a nanosecond.
 
 An idle plate floats, and at ss and 105 °C its operating point lies at 0.10 to 0.27 V rather than near vcal, so a calibration that starts after a long lock in a higher band can still find vctrl pulled down in its first band 0 window (failure note on the loop filter plates sharing charge). In the bias bench, whose vctrl is held on the filter, bias_en moved vctrl by 58.5 to 62.6 mV in band 3 against 9.5 to 10.6 mV with one plate, because band 3 keeps only the gates' own capacitance. bias startup_ns was 34.97, 38.29 and 23.22 ns at tt, ss and ff (commit cbf075f) against 46.77, 40.54 and 22.41 ns in the CI run of commit eb0cec5, where band 3 set each figure. Band 3's rails now settle to a vctrl that has moved, so the two are not comparable. The preset that follows bias_en in the logic takes vctrl back to vcal.
