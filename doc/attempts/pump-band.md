@@ -140,19 +140,22 @@ Loop bench on transistors (commit cbf075f, against the CI run of commit eb0cec5 
 | tt 400 MHz | 0 | 0 | none (fits 20.85 and 26.58 MHz) | none | 18.96 | none | 282 s | not locked, fits 21.07 and 26.32 MHz |
 | ss 400 MHz | 0 | 0 | none (fits 9.50 and 15.51 MHz) | none | 14.19 | none | 366 s | not locked, fits 9.43 and 15.42 MHz |
 
-At ss and 600 MHz D − T came within 20 ps at cycle 53 and stayed there to the end of the run (+1.8 ps at cycle 98). The point is not counted as locked because the reference step at cycle 60 left only five held cycles ahead of it, against 16, and because the 92 cycles with the pump on are under five time constants of the gain times the answer's share (25.6 cycles). The bench plans the step and the run on 0.7 of the model's gain (0.079 from the running line), about twice the share-weighted gain on which the lock is judged. At ss and 500 MHz D − T was within 20 ps from cycle 50 to the step and from cycle 66 to the end, creeping down to +14.5 ps with up pulses about 12 ps longer than down pulses, but the two fits of the step's answer disagree by more than 20 %, so no gain is measured and the point is not counted. The answer arrived at 0.44 to 0.50 of g times the step there, next to the pump's 43.5 % charge error at ss and 1.1 V. The first version (commit 300f29e) gave the same gains within 0.01 at the same points, and at tt and 400 MHz (band 0) it did not lock, with +19.1 ps of static error. In band 0 the figures follow those of one plate within the fits' scatter, but at ff and 400 MHz the two fits now lie 21.8 % apart against the bench's 20 %, where they lay 16 % apart, so that point is no longer counted as locked.
+At ss and 600 MHz D − T came within 20 ps at cycle 53 and stayed there to the end of the run (+1.8 ps at cycle 98). The point is not counted as locked because the reference step at cycle 60 left only five held cycles ahead of it, against 16, and because the 92 cycles with the pump on are under five time constants of the gain times the answer's share (25.6 cycles). The bench plans the step and the run on 0.7 of the model's gain (0.079 from the running line), about twice the share-weighted gain on which the lock is judged. At ss and 500 MHz D − T was within 20 ps from cycle 50 to the step and from cycle 66 to the end, creeping down to +14.5 ps with up pulses about 12 ps longer than down pulses, but the two fits of the step's answer disagree by more than 20 %, so no gain is measured and the point is not counted. The answer arrived at 0.44 to 0.50 of g times the step there, next to the pump's 43.5 % charge error at ss and 1.1 V. The first version (commit 300f29e) gave the same gains within 0.01 at the same points. In band 0 the figures follow those of one plate within the fits' scatter, but at ff and 400 MHz the two fits now lie 21.8 % apart against the bench's 20 %, where they lay 16 % apart, so that point is no longer counted as locked.
+
+In the bias bench, whose vctrl is held on the filter, bias_en moved vctrl by 58.5 to 62.6 mV in band 3 against 9.5 to 10.6 mV with one plate, because band 3 keeps only the gates' own capacitance. bias startup_ns was 34.97, 38.29 and 23.22 ns at tt, ss and ff (commit cbf075f) against 46.77, 40.54 and 22.41 ns in the CI run of commit eb0cec5, where band 3 set each figure. Band 3's rails now settle to a vctrl that has moved, so the two are not comparable. The preset that follows bias_en in the logic takes vctrl back to vcal.
+
+The cell bench at tt gave a rail pole of 81.70 MHz against 82.57 and a supply sensitivity of 1.258 against 1.255 (commit 38dec68, with the filter on its own supply, failure note on the cell bench stepping the loop filter's supply), and every other figure of that bench unchanged. The window monitor's bench at tt, whose filter is held in band 0, gave the same figures as the CI run of commit eb0cec5 (117.06 mV inside the window, 26.54 ps railed, 3.20 µA). model/typical.json was regenerated with `make model-params` and now holds one capacitance a band, and the logic's bench on it gave the same three failing cases of 32 and no failed cold start. The ripple bench, which runs the top level, and the bias, cp, cell and window benches at the other corners than those named were not run.
 
 ### Why it is kept
 
 - The model's narrowest kept gain rises from 0.0117 to 0.053 a cycle, over the 0.05 floor, and the widest bandwidth stays under 40 MHz (38.29 MHz).
 - On transistors the gain at ss and 600 MHz rises to 0.057 a cycle (0.012 and 0.018 in the two fits on one plate, which disagreed), and D − T settles within 20 ps at ss at both 500 and 600 MHz, although neither point is counted as locked. tt at 600 MHz keeps its lock with 0.093 a cycle against 0.065. Band 0 is unchanged, with tt at 500 MHz at 10.2 MHz.
-- The cell bench at tt gave a rail pole of 81.70 MHz against 82.57 and a supply sensitivity of 1.258 against 1.255 (commit 38dec68, with the filter on its own supply, failure note on the cell bench stepping the loop filter's supply), and every other figure of that bench unchanged. The window monitor's bench at tt, whose filter is held in band 0, gave the same figures as the CI run of commit eb0cec5 (117.06 mV inside the window, 26.54 ps railed, 3.20 µA). The ripple bench, which runs the top level, and the bias, cp, cell and window benches at the other corners than those named were not run.
 - The filter draws no current, the cp bench takes about 25 CPU-s more for its band 3 runs, the model and loop benches show no measurable cost, and a band change moves vctrl by tens of millivolts for under a nanosecond.
 
-An idle plate floats, and at ss and 105 °C its operating point lies at 0.10 to 0.27 V rather than near vcal, so a calibration that starts after a long lock in a higher band can still find vctrl pulled down in its first band 0 window (failure note on the loop filter plates sharing charge). In the bias bench, whose vctrl is held on the filter, bias_en moved vctrl by 58.5 to 62.6 mV in band 3 against 9.5 to 10.6 mV with one plate, because band 3 keeps only the gates' own capacitance. bias startup_ns was 34.97, 38.29 and 23.22 ns at tt, ss and ff (commit cbf075f) against 46.77, 40.54 and 22.41 ns in the CI run of commit eb0cec5, where band 3 set each figure. Band 3's rails now settle to a vctrl that has moved, so the two are not comparable. The preset that follows bias_en in the logic takes vctrl back to vcal.
+The margins are thin. The narrowest gain is 6 % over its floor and the widest bandwidth 4 % under its row, both in band 1. The start step at ss in band 3 is 54.8 mV against 60 mV. The pole ratio at ss falls from 6.40 to 3.30 under its row of 4, because band 2 at 500 MHz, which locks at mid trims but is not kept, became the widest at ss. The lock at ff and 400 MHz is lost to the fits' agreement test, in band 0, which the filter leaves nearly as it was. The nominal bandwidth at tt and 500 MHz is still under 12 MHz on transistors, and no band ratio can raise it without breaking the 40 MHz row at ff, since both are band 0.
 
-The margins are thin. The lock at ff and 400 MHz is lost to the fits' agreement test, in band 0, which the filter leaves nearly as it was. The narrowest gain is 6 % over its floor and the widest bandwidth 4 % under its row, both in band 1. The start step at ss in band 3 is 54.8 mV against 60 mV. The pole ratio at ss falls from 6.40 to 3.30 under its row of 4, because band 2 at 500 MHz, which locks at mid trims but is not kept, became the widest at ss. The nominal bandwidth at tt and 500 MHz is still under 12 MHz on transistors, and no band ratio can raise it without breaking the 40 MHz row at ff, since both are band 0.
+An idle plate floats, and at ss and 105 °C its operating point lies at 0.10 to 0.27 V rather than near vcal, so a calibration that starts after a long lock in a higher band can still find vctrl pulled down in its first band 0 window (failure note on the loop filter plates sharing charge).
 
 ### Analysis
 
-Switching the capacitance evens the gain between the bands at the same vctrl, but the widest bandwidth and the narrowest gain are both set inside one band by where it locks. Band 1 locks at 0.61 V at ff and 600 MHz and at 1.13 V at ss and 500 MHz, and the loop gain at the second point is 4.3 times smaller. A capacitance that grows at the bottom of the window, for example a MOS capacitor beside the plates, would narrow that spread within every band, which a switch by band cannot do. The transistor loop at ss still does not lock within its run, for two reasons that lie in the pump and the bench rather than in the filter: the pump's charge error at the top of the window at ss halves the answer to a large step and holds D − T near +20 ps at 500 MHz, and the run's length and step are planned on the model's gain, which at ss and 600 MHz is about twice the share-weighted gain on which the lock is judged.
+Switching the capacitance evens the gain between the bands at the same vctrl, but the widest bandwidth and the narrowest gain are both set inside one band by where it locks. Band 1 locks at 0.61 V at ff and 600 MHz and at 1.13 V at ss and 500 MHz, and the loop gain at the second point is 4.3 times smaller. A capacitance that grows at the bottom of the window, for example a MOS capacitor beside the plates, would narrow that spread within every band, which a switch by band cannot do. The transistor loop at ss still does not lock within its run, for two reasons that lie in the pump and the bench rather than in the filter: the pump's charge error at the top of the window at ss halves the answer to a large step and holds D − T 14 to 20 ps slow at 500 MHz, and the run's length and step are planned on the model's gain, which at ss and 600 MHz is about twice the share-weighted gain on which the lock is judged.
