@@ -1,6 +1,6 @@
 # Line floor plan
 
-The line is placed as one row, with cell0 at the left, the four sections in order and cell13 at the right. linebias sits at the left end beside cell0, next to the pump and the loop filter, with its 11 µm square MIM capacitor from vctrl to vbn placed over its own devices, and the ring gate (two NOR2, a NAND2 and the ringclk inverter) sits in the middle of the row between section 1 and section 2. The twelve phase buffers form a second row directly above the taps they serve, and the four lanes lie above the buffers, side by side along the line.
+The line is placed as one row, with cell0 at the left, the four sections in order and cell13 at the right. linebias sits at the left end beside cell0, next to the pump and the loop filter, and the ring gate (two NOR2, a NAND2 and the ringclk inverter) sits in the middle of the row between section 1 and section 2. The twelve phase buffers form a second row directly above the taps they serve, and the four lanes lie above the buffers, side by side along the line.
 
 ## Section
 
