@@ -152,9 +152,11 @@ def control(corner, vcal, band, slow_band=None):
     # the whole line's operating point always ends in gmin stepping, so every run goes there at once
     lines = [".options method=trap klu noopiter", ".control",
              "alter vvctrl ac = 1", "ac dec 20 1e5 1e10",
-             "let gainn = vdb(vbn)[0] - 3", "let gainp = vdb(vbp)[0] - 3",
-             "meas ac pole_vbn when vdb(vbn) = gainn fall = 1",
-             "meas ac pole_vbp when vdb(vbp) = gainp fall = 1",
+             # rails read against vctrl itself, because the hold switch and the filter on vctrl divide the source
+             "let railn = vdb(vbn) - vdb(vctrl)", "let railp = vdb(vbp) - vdb(vctrl)",
+             "let gainn = railn[0] - 3", "let gainp = railp[0] - 3",
+             "meas ac pole_vbn when railn = gainn fall = 1",
+             "meas ac pole_vbp when railp = gainp fall = 1",
              "alter vvctrl ac = 0", "destroy all"]
 
     # running line at three control points

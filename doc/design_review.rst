@@ -312,26 +312,26 @@ The logs of a fresh-clone run of commit 63aec73 at every corner and rate were re
      - lock_all stood as met at ss 500, ss 600 and tt 600 MHz, where two 40 ps steps moved D − T by 0.01 to 0.11 ps on transistors. ``locked`` came from the model's settling run and the sign of the pump's move, not from a change of D on transistors.
      - serious
      - The loop bench releases the loop at least 5 % of T off lock at every point, and sets ``locked`` only when the transistors bring D − T within 20 ps and hold it for 16 cycles, in a run of at least five time constants of the measured loop gain, with the line's measured gain at lock at least a third of its gain at vcal. The model's settling run no longer sets it.
-     - lock_typical and lock_all from the loop bench at every corner and rate, and the lock test's known-answer cases (a run that holds 15 cycles, a run under five time constants, a gain ratio under a third, a start under 5 %). In the sign-off run of commit 7a62431 the transistors locked at ss 400, ff 400, ff 500 and ff 600 MHz. At tt 500 MHz they held D − T at +11.4 to +11.8 ps for 60 cycles, but the step's answer was not fitted, so that point and the other four stand pending.
+     - lock_typical and lock_all from the loop bench at every corner and rate, and the lock test's known-answer cases (a run that holds 15 cycles, a run under five time constants, a gain ratio under a third, a start under 5 %). In the sign-off run of commit 2d5929b the transistors locked at tt and ff at 400, 500 and 600 MHz. The three ss points stand pending: at 400 and 500 MHz the step fits with the rails' pole fitted and held disagree, and at 600 MHz the run of 100 cycles is under five time constants.
    * - R44
      - With the pump off at the model's lock vctrl the transistor line sat −170 ps (ff 400), −77 ps (tt 400) and +21 ps (ss 600) from T, because the model's line came from block runs of separate cells.
      - serious
      - The model's line delay is refitted from pump-off runs of the loop deck in the kept band, and the bench prints the pump-off D − T at the model's lock vctrl as ``open_error_ps``.
-     - open_error at every corner and rate (0.2 to 5.4 ps over the nine points in the sign-off run of commit 7a62431), and the running-line refit's tests. The pump-off runs now use a line deck, which gives the loop deck's D − T within 0.5 to 1.6 ps at tt 500, ss 600 and ff 500 MHz.
+     - open_error at every corner and rate (0.3 to 4.0 ps over the nine points in the sign-off run of commit 2d5929b), and the running-line refit's tests. The pump-off runs use a line deck, which gave the loop deck's D − T within 0.5 to 1.6 ps at tt 500, ss 600 and ff 500 MHz.
    * - R45
      - The rails' first pole sits at 16 to 20 MHz, because the vbp diode faces a 1:73 mirror and about 1.5 pF of gates, and the vbn pole follows it in cascade.
      - serious
      - linebias feeds each rail straight into its own diode, vbp from a degenerated transconductor and vbn from a half-scale copy through a light PMOS reference, and the PMOS trim units are 0.42/0.65 µm, which takes about a third of vbp's gate load off. The pole is paid in bias current, about 110 µA more at the lock point at tt and 500 MHz, which the FLD's latches, div8's gated synchroniser and gate capacitors as tap dummies paid back (3.99 mW). An amplifier on vbp reached 90 to 104 MHz but put ten times the noise on vbp. Both are recorded with the line bias attempts.
-     - line_pole at every corner (82.7, 72.8 and 75.5 MHz at tt, ss and ff in the sign-off run of commit 7a62431), and pole_ratio (2.44, 5.92 and 1.50, pending, because the model's widest bandwidth reaches 40.7 MHz at ff).
+     - line_pole at every corner (83.8, 74.6 and 75.6 MHz at tt, ss and ff, read against vctrl by the cell bench of the commit after the sign-off run of commit 2d5929b), and pole_ratio (2.34, 3.30 and 1.60 in that sign-off run, pending with three attempts in the pole ratio attempts, because the model's widest bandwidth reaches 38.3 MHz at ff).
    * - R46
      - The supply cancellation is static and gone at 25 MHz (160.8 ps at tt and 400 MHz).
      - serious
-     - Not fixed. A static run of the line with vctrl from a source gives −1.6 to −1.9 for both the kept bias and the rebuilt one, so the delay falls as the supply rises even at a constant bias current. A current share rising with vdd, as proposed, makes it worse, and the correction must lower the legs' current by about 10 % for a 2 % supply step.
+     - Not fixed. A static run of the line with vctrl from a source gives −1.6 to −1.9 for both the kept bias and the rebuilt one, so the delay falls as the supply rises even at a constant bias current. A current share rising with vdd, as proposed, makes it worse. Three attempts on the rebuilt bias (a supply-proportional subtraction in linebias, longer legs, longer PMOS legs) and runs with the rails set by sources show that no single supply slope of the rails meets tt, ss and ff (supply sensitivity attempts).
      - supply_ripple, supply_sensitivity and the new supply_sensitivity_25mhz (the ripple bench's displacement as a sensitivity), all pending.
    * - R47
      - Rise and fall of a single-ended cell cannot be held within 2 ps across corners (±6 ps at tt, ±16 at ss, ±18 at ff), and no trim corrects it.
      - serious
-     - Not fixed. The replica of the rebuilt bias left the skew at band 1 where it was (12.4, 31.9, 34.4 ps) and made band 0 at low current worse. Complementary cross-coupled rows were not tried.
+     - Not fixed. The replica of the rebuilt bias left the skew at band 1 where it was. Three attempts on the rebuilt bias are recorded with the edge skew attempts: complementary cross-coupled rows bring cells 2 to 12 within about 2.4 ps at the crossing of true and complement, but cost about 0.96 mW, the rail pole and ring_top; the core ratio moves ss and ff the same way; and PMOS legs fed from a copy of the NMOS legs leave the skew where it was.
      - edge_skew, and the new spacing_nominal (tap spacing on nominal devices at tt, ss and ff), both pending.
    * - R48
      - The feed-forward MIM from vctrl to vbn kicks vctrl by about 0.25 V at each sleep, wake and bias restart.
@@ -341,13 +341,13 @@ The logs of a fresh-clone run of commit 63aec73 at every corner and rate were re
    * - R49
      - A 28-cycle run cannot show settling, the deck costs about 5 CPU-s a cycle, and at ss the loop gain falls elevenfold from band 0 to band 3 because the pump current does not follow the band.
      - minor
-     - The loop bench runs five time constants where its budget allows, prints ``gain_per_cycle``, and reads the running line from a line deck at about half the former cost. A pump switched with the band was built and run as a candidate and is not in the product: it evened the model's gain a cycle (0.08 to 0.21), but slowed the bias start-up past its row and made the pump's benches five to eight times dearer (the pump band attempts).
-     - loop_gain at every corner and rate (0.0076 to 0.425 a cycle where a gain was fitted in the sign-off run of commit 7a62431, pending), and the CPU table of the README (the loop bench took 143 CPU-minutes, the whole run over the 240 allowed, on the pending list as cpu_budget).
+     - The loop bench runs five time constants where its budget allows (up to 100 cycles), prints ``gain_per_cycle``, and reads the running line from a line deck. Two pumps switched with the band were built as candidates and are not in the product (pump band attempts). The loop filter's MIM is split into three plates switched off as the band rises, which lifted the model's narrowest kept gain from 0.0117 to 0.053 a cycle.
+     - loop_gain at every corner and rate (0.052 to 0.312 a cycle where a gain was fitted in the sign-off run of commit 2d5929b, no fit at ss 400 and ss 500 MHz, pending), and the CPU table of the README (the whole run took 172.9 CPU-minutes, the loop bench 84.2 of them).
    * - R50
      - Active power is 4.43 mW at tt and 600 MHz, and the replica amplifier needs a share of it.
      - minor
      - The loop bench prints ``power_mw`` at every rate. The rebuilt bias's current was paid back outside the phase buffers, whose skew moves with every cut: the FLD's flags became set-only latch pairs with a smaller sampling driver, div8's release synchroniser stops its clock, and the tap dummies became gate capacitors.
-     - power_active at tt and 500 MHz (3.99 mW in the sign-off run of commit 7a62431), and the loop bench's log at 400 and 600 MHz.
+     - power_active at tt and 500 MHz (3.98 mW in the sign-off run of commit 2d5929b), and the loop bench's log at 400 and 600 MHz (4.42 mW at tt and 600 MHz).
    * - R51
      - bias_en fell on the same clk8 edge as line_en, cp_en and obuf_en when the IP slept.
      - minor

@@ -98,7 +98,7 @@ The benches are named by the locked limits file, signoff/propel.limits.toml, and
 | Bench | Kind | Figures |
 |---|---|---|
 | bands | command | Tuning curves of the line in each band across the control window: f_low_mhz, f_high_mhz, overlap_pct. |
-| spacing | command, 10 mismatch samples at tt, each rate | Calibrates as the logic does, with each count taken as 64 T over the mean of the ring's second to fourth periods from its start (a shorter window than the counter's, the same for every section), finds vctrl for lock and measures untrimmed_ps, trimmed_ps and outputs_ps (even-to-odd and odd-to-even reported apart). |
+| spacing | command, 10 mismatch samples at tt, each rate | Calibrates as the logic does, with each count taken as 64 T over the mean of two ring periods from the first edge at least 4 ns after the ring's kick, once two periods agree (a shorter window than the counter's, the same for every section), with the reference held low, finds vctrl for lock and measures untrimmed_ps, trimmed_ps and outputs_ps (even-to-odd and odd-to-even reported apart). |
 | ripple | command | The line at D = T at the rate with vctrl left on its capacitor, 30 mV peak at 25 MHz on vdd rising from the supply's mean: displacement_pp_ps over one ripple period, with the rails' switch-on decay fitted beside the tone and taken out, so that the window can open at once and a run stays near 2 CPU-minutes. |
 | model | command, every block in cell | Runs each block's bench at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the edge model, then jitter_rms_ps, relock_cycles, false_locks and bandwidth_max_mhz. |
 | loop | command, same script | Calibration by the model, the model's line refitted from pump-off runs of the loop deck, the pump-off D − T at the refitted lock vctrl, then the whole transistor deck released off lock with a 175 ps step after the hold: locked (on transistors only), static_error_ps, bandwidth_mhz, gain_per_cycle, open_error_ps, power_mw, and the model on the same start: model_error_pct. |
@@ -146,7 +146,7 @@ The edge model propagates every edge through every cell, with each cell's delay 
 | Trims are found by successive approximation against the sum of the four mid-code counts. | A search over all sixteen codes took sixteen windows a section, and the sum avoids a division in the logic. |
 | A window monitor (vwin) flags a railed vctrl, and the logic moves the band on it. | A band that cannot reach T at the rate railed vctrl with D inside the FLD's lock window of one cell, so the logic declared lock. The model's false-lock sweep found 9 to 18 such start codes of 108 at each corner. |
 | linebias feeds each rail straight into its own diode, the PMOS trim units are 0.42/0.65 µm, and the feed-forward MIM from vctrl to vbn is gone. | With the vbn diode fed from a copy of the vbp diode, the rails' first pole sat at 16 to 20 MHz, near the loop bandwidth. An amplifier driving vbp from a replica reached 90 to 104 MHz but put ten times the noise on vbp. Direct diodes reach 73 to 83 MHz at every corner for about 110 µA more bias current at the lock point at tt and 500 MHz, which the FLD's flag latches, its smaller sampling driver, div8's stopped synchroniser clock and gate capacitors as tap dummies pay back. The short trim units take about a third of vbp's gate load off. |
-| The pump current does not follow the band yet. | A pump of band slices (3, 7, 15 and 24 times icp) evened the model's loop gain a cycle to 0.08 to 0.21, but it lost charge at the bottom of the window in band 3, slowed the bias start-up past its limit through the amplifier's output node, and made the pump's benches five to eight times dearer. It is recorded with the pump band attempts. |
+| The pump current does not follow the band. The loop filter's capacitance does instead. | A pump of band slices (3, 7, 15 and 24 times icp) lost charge at the bottom of the window in band 3, slowed the bias start-up past its limit and made the pump's benches five to eight times dearer, and an icp scaled in linebias left the pump short of headroom in bands 2 and 3. Both are recorded with the pump band attempts. Switching the loop filter's plates leaves the pump as it is. |
 | linebias drives vbn to vdd and vbp to vss in standby. | With every starving device off, the line's taps floated near mid-rail and every gate on them conducted, 115 µW in standby. |
 | Each section's rout is buffered by two inverters, and ringclk comes from two NOR2 gates into a NAND2 and an inverter. | The four-input NOR of four series PMOS could not follow a ring at 1.8 GHz at ff. |
 | bias_en falls one clk8 cycle after line_en, cp_en and obuf_en when the IP sleeps. | The line then stops while its rails are still held, which is the clean order. |
