@@ -25,7 +25,7 @@ The architecture, with the changes made since the design review and their reason
 
 ## Results
 
-Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/propel.toml`) of commit 2d5929b in a fresh clone with an empty HOME on this machine (8 cores, 27 minutes), named here the sign-off run, unless its row names another run. It ended SIGNOFF FAIL on one item that had no pending line: line_pole at ss (71.2 MHz against 72). The cell bench read the rails against its AC source behind the hold switch, and with the band-switched loop filter on vctrl that source no longer sets vctrl at high frequency. The commit after it reads the rails against vctrl itself, which gives 74.6 MHz at ss (note on the cell bench's pole read against its source), and its own `.ci/run` confirms the figure. Every other failing item was on the pending list, 29 of 50 spec items passed, and the three planted faults were caught. Figures marked model come from the edge model fitted at that corner by the bench in the same run. All others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads from the floor plan. Nothing is from an extracted layout, because no block is drawn yet. Rows not met stand in signoff/pending with their reasons and best figures, and the attempts at them are recorded in doc/attempts/.
+Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/propel.toml`) of commit 2d5929b in a fresh clone with an empty HOME on this machine (8 cores, 27 minutes), named here the sign-off run, unless its row names another run. It ended SIGNOFF FAIL on one item that had no pending line: line_pole at ss (71.2 MHz against 72). The cell bench read the rails against its AC source behind the hold switch, and with the band-switched loop filter on vctrl that source no longer sets vctrl at high frequency. Commit 8510af7 reads the rails against vctrl itself, which gives 74.6 MHz at ss (note on the cell bench's pole read against its source). Its own `.ci/run` in a fresh clone ended SIGNOFF OPEN with every failing item on the pending list, with line_pole at 83.8, 74.6 and 75.6 MHz and every other figure as in the sign-off run, in 194.0 CPU-minutes while another job shared the machine. Every other failing item was on the pending list, 29 of 50 spec items passed, and the three planted faults were caught. Figures marked model come from the edge model fitted at that corner by the bench in the same run. All others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads from the floor plan. Nothing is from an extracted layout, because no block is drawn yet. Rows not met stand in signoff/pending with their reasons and best figures, and the attempts at them are recorded in doc/attempts/.
 
 ### Rows of the specification
 
@@ -88,7 +88,7 @@ The loop bench releases the loop off lock at every corner and rate. The model is
 | Logic cold starts at 400, 500, 600 MHz failed, codes against the model's calibration | 0 | 0 | | | logic |
 | Bands kept at one temperature extreme that miss T at the other | 0 | 0 of 6 | 0 of 6 | 0 of 6 | bands.py --temperature (`make band-temperature`), outside CI, on the line netlists of commit 4f8b678, which the line still uses |
 
-The pole row's ss figure against vctrl and its tt and ff figures come from the cell bench of the commit after the sign-off run, run alone at each corner. The sign-off run read 81.7 and 75.5 MHz at tt and ff against the source.
+The pole row's figures against vctrl come from the cell bench of commit 8510af7, run alone at each corner and again in its `.ci/run`. The sign-off run read 81.7 and 75.5 MHz at tt and ff against the source.
 
 The line's bias is rebuilt (attempt 10 of the line bias attempts). Each rail is fed straight into its own diode, vbp from a degenerated transconductor and vbn from a half-scale copy through a light PMOS reference, the PMOS trim units are 0.42/0.65 µm, and the feed-forward MIM from vctrl to vbn is gone. The rails' pole rose from 16 to 20 MHz to more than 72 MHz at every corner, and the diodes' current, about 110 µA more at the lock point at tt and 500 MHz, was paid back in the FLD, div8 and the tap dummies (the active power attempts). The line's gain at vcal falls about 13-fold from band 0 to band 3, because the wide band legs leave the cells nearly unstarved, and the pump current ignores the band. The loop filter's MIM is therefore split into three plates that are switched off as the band rises (0.739, 0.482, 0.180 and 0.112 pF on vctrl in bands 0 to 3 at tt, with the gates on it), which lifts the model's narrowest kept gain from 0.0117 to 0.053 a cycle while the widest bandwidth stays at 38.3 MHz (third pump band attempt). An idle plate floats at the voltage it had when the band changed, which calibration holds at vcal. At ss and 105 °C its leakage may take it down over milliseconds, which is on the pending list. The cell bench's supply sensitivity reads 1.26 at tt because the fast rails follow the 2 % step within the cycles that it reads, and a static run with vctrl held by a source gives −1.65 to −1.8 with either bias. With the rails held ideal the cells alone give −0.5 to −1.4, so the row and the 25 MHz ripple rows are judged out of reach with this line (supply sensitivity attempts).
 
