@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER_BENCHES := bands cell spacing counter fld pfd cp bias buffers interp model ripple
 RATE_BENCHES := loop spacing ripple
 
-.PHONY: loop setup test pytest signoff logic standby plots model-params band-temperature $(CORNER_BENCHES)
+.PHONY: loop setup test pytest signoff logic standby plots model-params band-temperature layout $(CORNER_BENCHES)
 
 loop: setup
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fref-mhz $(FREF_MHZ)
@@ -27,6 +27,10 @@ $(filter-out $(RATE_BENCHES),$(CORNER_BENCHES)): setup
 
 spacing ripple: setup
 	$(PYTHON) benches/$@.py --corner $(CORNER) --fref-mhz $(FREF_MHZ)
+
+# the drawn section, run by the python that has the klayout module
+layout:
+	$${PYTHON_EXE:-python3} layout/section.py
 
 standby: setup
 	$(PYTHON) benches/standby.py
