@@ -31,32 +31,26 @@ ENDCAP = 0.13
 
 # met2 tracks, bottom up; nets on one row never overlap along x
 TRACKS = [
-    ["vss"], ["vdd"], ["vbn"], ["vbp"],
-    ["bg0n"], ["bg1n"], ["bg2n"], ["bg0p"], ["bg1p"], ["bg2p"],
-    ["g0n"], ["g1n"], ["g2n"], ["g3n"], ["g0p"], ["g1p"], ["g2p"], ["g3p"],
-    ["band0"], ["band0b"], ["band1"], ["band1b"], ["band3"], ["band3b"],
-    ["ring"], ["ringb"], ["hold"], ["sel"], ["selb"],
+    ["vss"], ["vbn"], ["bg0n"], ["bg1n"], ["bg2n"], ["g0n"], ["g1n"], ["g2n"], ["g3n"],
     ["trim0", "n1b0", "n2b0", "n3b0"], ["trim1", "n1b1", "n2b1", "n3b1"],
-    ["trim2", "n1b2", "n2b2", "n3b2"], ["trim3", "p1b0", "p2b0", "p3b0"],
-    ["trim0b", "p1b1", "p2b1", "p3b1"], ["trim1b", "p1b2", "p2b2", "p3b2"],
-    ["trim2b", "h1"], ["trim3b"], ["d3x", "e3x", "selx"],
-    ["o1x", "o2x", "o3x", "in"],
-    ["d1", "n1", "n2", "n3"], ["d2", "p1", "p2", "p3"], ["d3", "a1", "a2", "a3"],
-    ["e1"], ["e2"], ["e3"], ["rout"],
-    ["t1"], ["t2"], ["t3"],
+    ["trim2", "n1b2", "n2b2", "n3b2"], ["trim3", "h1"], ["trim0b", "n1", "n2", "n3"], ["trim1b"],
+    ["vdd"], ["d3x", "a1", "a2", "a3"], ["vss"], ["t1"], ["vdd"], ["t2"], ["vss"], ["t3"], ["vdd"],
+    ["e3x", "d1", "d2", "d3"], ["ringb"], ["selx", "e1", "e2", "e3"], ["hold"],
+    ["o1x", "o2x", "o3x"], ["ring"], ["in", "rout"], ["sel"], ["trim2b", "p1", "p2", "p3"], ["selb"],
+    ["trim3b", "p1b0", "p2b0", "p3b0"], ["p1b1", "p2b1", "p3b1"], ["p1b2", "p2b2", "p3b2"],
+    ["band0"], ["band0b"], ["band1"], ["band1b"], ["band3"], ["band3b"],
+    ["vbp"], ["bg0p"], ["bg1p"], ["bg2p"], ["g0p"], ["g1p"], ["g2p"], ["g3p"],
 ]
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
 
 # placement, left to right
 LOGIC_NMOS = ("iband0n iband1n itrim0n itrim1n itrim2n itrim3n iringn d3na d3nb e3na e3nb "
               "bg0na bg0nb bg0pa bg1na bg1nb bg1pa bg2na bg2nb bg2pa selna selnb iseln "
-              "g0na g0nb g0pa g1na g1nb g1pa g2na g2nb g2pa g3na g3nb g3pa "
-              "o1na o1nb e1n o2na o2nb e2n o3na o3nb e3n rdn").split()
+              "g0na g0nb g0pa g1na g1nb g1pa g2na g2nb g2pa g3na g3nb g3pa").split()
 LOGIC_PMOS = ("iband0p iband1p itrim0p itrim1p itrim2p itrim3p iringp d3pa d3pb e3pa e3pb "
-              "bg0pb bg1pb bg2pb selpa selpb iselp g0pb g1pb g2pb g3pb "
-              "o1pa o1pb e1p o2pa o2pb e2p o3pa o3pb e3p rdp").split()
-CELL_NMOS = "w{k}an w{k}bn h{k} h{k}r c{k}n s{k}n b{k}n0s b{k}n0 b{k}n1s b{k}n1 b{k}n2s b{k}n2 r{k}n0 r{k}n1 r{k}n2 r{k}n3".split()
-CELL_PMOS = "w{k}ap w{k}bp c{k}p s{k}p b{k}p0s b{k}p0 b{k}p1s b{k}p1 b{k}p2s b{k}p2 r{k}p0 r{k}p1 r{k}p2 r{k}p3".split()
+              "bg0pb bg1pb bg2pb selpa selpb iselp g0pb g1pb g2pb g3pb").split()
+CELL_NMOS = "o{k}na o{k}nb e{k}n rd{k}n w{k}an w{k}bn h{k} h{k}r c{k}n s{k}n b{k}n0s b{k}n0 b{k}n1s b{k}n1 b{k}n2s b{k}n2 r{k}n0 r{k}n1 r{k}n2 r{k}n3".split()
+CELL_PMOS = "o{k}pa o{k}pb e{k}p rd{k}p w{k}ap w{k}bp c{k}p s{k}p b{k}p0s b{k}p0 b{k}p1s b{k}p1 b{k}p2s b{k}p2 r{k}p0 r{k}p1 r{k}p2 r{k}p3".split()
 
 
 def read_devices(path):
@@ -195,8 +189,17 @@ def connect(drawing, net, x, y, nmos, rail, rail_edge):
         drawing.verticals.append((net, x, y, "met3"))
 
 
-def dummy(kind, rail):
-    return {"d": rail, "g": rail, "s": rail, "kind": kind, "l": 0.15, "w": 1.0, "nf": 1}
+def dummy(kind, rail, width=1.0):
+    return {"d": rail, "g": rail, "s": rail, "kind": kind, "l": 0.15, "w": width, "nf": 1}
+
+
+def find(devices, name, kind, k):
+    """the rout driver sits in cell 3 and the ring-side hold switch in cell 1, dummies keep the other cells alike"""
+    rail = "vss" if kind == "n" else "vdd"
+    if name.startswith("rd"):
+        driver = devices["rd" + kind]
+        return driver if k == 3 else dummy(kind, rail, driver["w"])
+    return devices.get(name) or dummy(kind, rail)
 
 
 def main():
@@ -211,11 +214,10 @@ def main():
         nrow, prow = [], []
         for pattern in CELL_NMOS:
             name = pattern.format(k=k)
-            # cells 2 and 3 have no ring-side hold switch, a dummy keeps the neighbours alike
-            nrow.append((name, devices.get(name) or dummy("n", "vss")))
+            nrow.append((name, find(devices, name, "n", k)))
         for pattern in CELL_PMOS:
             name = pattern.format(k=k)
-            prow.append((name, devices[name]))
+            prow.append((name, find(devices, name, "p", k)))
         groups.append((nrow, prow))
     groups[-1][0].append(("dummy", dummy("n", "vss")))
     groups[-1][1].append(("dummy", dummy("p", "vdd")))
@@ -268,48 +270,60 @@ def main():
         drawing.box("met1", 0.3, y_tap - 0.255, x_end - 0.3, y_tap + 0.255)
     drawing.box("nwell", 0.3, y_pmos - max_pmos - 0.5, x_end - 0.3, y_pmos + 1.025 + 0.45)
 
-    # rails down to their tracks at the left end
-    track_y = {}
+    # rows of each net; the rails' extra rows shield the taps from each other
+    rows = {}
     for row, nets in enumerate(TRACKS):
         for net in nets:
-            track_y[net] = FIRST_TRACK + row * TRACK_PITCH
-    drawing.verticals.append(("vss", 1.3, vss_edge - 0.2, "met1"))
-    drawing.verticals.append(("vdd", 2.0, vdd_edge + 0.2, "met1"))
+            rows.setdefault(net, []).append(row)
 
-    # verticals and their vias
+    def track(row):
+        return FIRST_TRACK + row * TRACK_PITCH
+
+    # verticals and their vias, each to the nearest row of its net
     spans = {}
     for net, xc, yc, kind in drawing.verticals:
-        if net not in track_y:
+        if net not in rows:
             sys.exit(f"net {net} has no track")
-        ty = track_y[net]
+        row = min(rows[net], key=lambda r: abs(track(r) - yc))
+        ty = track(row)
         if kind == "met1":
             drawing.box("met1", xc - 0.13, min(yc - 0.145, ty - 0.16), xc + 0.13, max(yc + 0.145, ty + 0.16))
             drawing.square("via", xc, ty, 0.075)
         else:
             drawing.box("met3", xc - 0.165, min(yc - 0.165, ty - 0.165), xc + 0.165, max(yc + 0.165, ty + 0.165))
             drawing.square("via2", xc, ty, 0.1)
-        low, high = spans.get(net, (xc, xc))
-        spans[net] = (min(low, xc), max(high, xc))
+        low, high = spans.get((net, row), (xc, xc))
+        spans[(net, row)] = (min(low, xc), max(high, xc))
 
     # taps run the same length so each sees the same wire
-    tap_span = (min(spans[t][0] for t in ("t1", "t2", "t3")), max(spans[t][1] for t in ("t1", "t2", "t3")))
-    for tap in ("t1", "t2", "t3"):
+    taps = [(t, rows[t][0]) for t in ("t1", "t2", "t3")]
+    tap_span = (min(spans[t][0] for t in taps), max(spans[t][1] for t in taps))
+    for tap in taps:
         spans[tap] = tap_span
+
+    # rails to all their rows at the left end
+    for net, x_rail, y_rail in (("vss", 1.3, vss_edge - 0.2), ("vdd", 2.0, vdd_edge + 0.2)):
+        ys = [track(r) for r in rows[net]]
+        drawing.box("met1", x_rail - 0.13, min(ys + [y_rail]) - 0.16, x_rail + 0.13, max(ys + [y_rail]) + 0.16)
+        for row in rows[net]:
+            drawing.square("via", x_rail, track(row), 0.075)
+            low, high = spans.get((net, row), (x_rail, tap_span[1]))
+            spans[(net, row)] = (min(low, x_rail), max(high, tap_span[1]))
 
     # tracks, checked for overlap on each row
     failed = False
     for row, nets in enumerate(TRACKS):
-        placed = sorted((spans[n][0] - 0.3, spans[n][1] + 0.3, n) for n in nets if n in spans)
+        placed = sorted((spans[(n, row)][0] - 0.3, spans[(n, row)][1] + 0.3, n) for n in nets if (n, row) in spans)
         for (a0, a1, an), (b0, b1, bn) in zip(placed, placed[1:]):
             if b0 < a1 + 0.3:
                 print(f"row {row}: {an} and {bn} overlap", file=sys.stderr)
                 failed = True
         for x0, x1, net in placed:
-            ty = track_y[net]
+            ty = track(row)
             drawing.box("met2", x0, ty - TRACK_WIDTH / 2, x1, ty + TRACK_WIDTH / 2)
-            if net in PORTS and net not in ("vdd", "vss"):
+            if net in PORTS and net not in ("vdd", "vss") and row == rows[net][0]:
                 drawing.label("met2", net, (x0 + x1) / 2, ty, 0.1, 0.1)
-    unused = [n for nets in TRACKS for n in nets if n not in spans]
+    unused = [f"{n}@{r}" for r, nets in enumerate(TRACKS) for n in nets if (n, r) not in spans]
     if unused:
         print("tracks with no connection: " + " ".join(unused), file=sys.stderr)
     if failed:
