@@ -37,20 +37,36 @@ TRACKS = [
     ["vdd"], ["d3x", "a1", "a2", "a3"], ["vss"], ["t1"], ["vdd"], ["t2"], ["vss"], ["t3"], ["vdd"],
     ["e3x", "d1", "d2", "d3"], ["ringb"], ["selx", "e1", "e2", "e3"], ["hold"],
     ["o1x", "o2x", "o3x"], ["ring"], ["in", "rout"], ["sel"], ["trim2b", "p1", "p2", "p3"], ["selb"],
-    ["trim3b", "p1b0", "p2b0", "p3b0"], ["p1b1", "p2b1", "p3b1"], ["p1b2", "p2b2", "p3b2"],
+    ["trim3b"], ["p1b1", "p2b1", "p3b1"], ["p1b2", "p2b2", "p3b2"],
     ["band0"], ["band0b"], ["band1"], ["band1b"], ["band3"], ["band3b"],
     ["vbp"], ["bg0p"], ["bg1p"], ["bg2p"], ["g0p"], ["g1p"], ["g2p"], ["g3p"],
 ]
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
 
-# placement, left to right
-LOGIC_NMOS = ("iband0n iband1n itrim0n itrim1n itrim2n itrim3n iringn d3na d3nb e3na e3nb "
-              "bg0na bg0nb bg0pa bg1na bg1nb bg1pa bg2na bg2nb bg2pa selna selnb iseln "
-              "g0na g0nb g0pa g1na g1nb g1pa g2na g2nb g2pa g3na g3nb g3pa").split()
-LOGIC_PMOS = ("iband0p iband1p itrim0p itrim1p itrim2p itrim3p iringp d3pa d3pb e3pa e3pb "
-              "bg0pb bg1pb bg2pb selpa selpb iselp g0pb g1pb g2pb g3pb").split()
-CELL_NMOS = "o{k}na o{k}nb e{k}n rd{k}n w{k}an w{k}bn h{k} h{k}r c{k}n s{k}n b{k}n0s b{k}n0 b{k}n1s b{k}n1 b{k}n2s b{k}n2 r{k}n0 r{k}n1 r{k}n2 r{k}n3".split()
-CELL_PMOS = "o{k}pa o{k}pb e{k}p rd{k}p w{k}ap w{k}bp c{k}p s{k}p b{k}p0s b{k}p0 b{k}p1s b{k}p1 b{k}p2s b{k}p2 r{k}p0 r{k}p1 r{k}p2 r{k}p3".split()
+# extra channels beyond the two rails, rows outward from the devices
+UNDER_TRACKS = [["n1", "n2", "n3"], ["g0n"], ["g1n"], ["g2n"], ["g3n"]]
+OVER_TRACKS = [["p1", "p2", "p3"], ["p1b0", "p2b0", "p3b0"], ["band0b"], ["bg0p"],
+               ["g0p"], ["g1p"], ["g2p"], ["g3p"]]
+
+# placement, left to right; "|" opens a gap in the pmos row for metal 3 bridges between channels
+LOGIC = {
+    "nmos": "iband0n iband1n itrim0n itrim1n itrim2n itrim3n iringn d3na d3nb e3na e3nb "
+            "bg0na bg0nb bg0pa bg1na bg1nb bg1pa bg2na bg2nb bg2pa selna selnb iseln "
+            "g0na g0nb g0pa g1na g1nb g1pa g2na g2nb g2pa g3na g3nb g3pa",
+    "pmos": "iband0p iband1p itrim0p itrim1p itrim2p itrim3p iringp d3pa d3pb e3pa e3pb "
+            "bg0pb bg1pb bg2pb selpa selpb iselp g0pb g1pb g2pb g3pb "
+            "|g0n|g1n|g2n|g3n|g0p|g1p|g2p|g3p|bg0p|band0b",
+    "under": "",
+    "over": "",
+}
+CELL = {
+    "nmos": "o{k}na o{k}nb e{k}n rd{k}n w{k}an w{k}bn h{k} h{k}r c{k}n s{k}n "
+            "b{k}n0s b{k}n0 b{k}n1s b{k}n1 b{k}n2s b{k}n2",
+    "pmos": "o{k}pa o{k}pb e{k}p rd{k}p w{k}ap w{k}bp c{k}p |n{k}|p{k} s{k}p b{k}p1s b{k}p1 b{k}p2s b{k}p2",
+    "under": "r{k}n0 r{k}n1 r{k}n2 r{k}n3",
+    "over": "b{k}p0s b{k}p0 r{k}p0 r{k}p1 r{k}p2 r{k}p3",
+}
+KIND = {"nmos": "n", "pmos": "p", "under": "n", "over": "p"}
 
 
 def read_devices(path):
@@ -116,12 +132,12 @@ def licon_stack(width):
     return [start + i * 0.34 for i in range(count)]
 
 
-def draw_mos(drawing, device, x0, y_edge, rail, rail_edge):
-    """one device of nf fingers; nmos grows up from y_edge, pmos grows down"""
+def draw_mos(drawing, device, x0, row):
+    """one device of nf fingers, grown away from its row's rail"""
     nf, finger, contact = plan(device)
     length = device["l"]
     nmos = device["kind"] == "n"
-    sign = 1 if nmos else -1
+    y_edge, sign = row["edge"], row["sign"]
     gap = NMOS_GAP if nmos else PMOS_GAP
     width = (nf + 1) * contact + nf * length
 
@@ -145,11 +161,11 @@ def draw_mos(drawing, device, x0, y_edge, rail, rail_edge):
     drawing.square("npc", gate_x, y_pad, 0.185)
     drawing.box("li", gate_x - 0.165, y_pad - 0.105, gate_x + 0.165, y_pad + 0.105)
     drawing.square("mcon", gate_x, y_pad, 0.085)
-    connect(drawing, device["g"], gate_x, y_pad, nmos, rail, rail_edge)
+    connect(drawing, device["g"], gate_x, y_pad, row)
 
     # source and drain columns, the rail's net on the even ones
     nets = [device["s"], device["d"]]
-    if nets[1] == rail:
+    if nets[1] == row["rail"]:
         nets.reverse()
     stack = licon_stack(finger)
     for j in range(nf + 1):
@@ -161,10 +177,10 @@ def draw_mos(drawing, device, x0, y_edge, rail, rail_edge):
         ya, yb = ys(stack[0] - 0.08, stack[-1] + 0.17 + 0.08)
         drawing.box("li", xc - 0.085, ya, xc + 0.085, yb)
         # toward the rail from the far licon, toward the tracks from the near one
-        offset = stack[0] if net == rail else stack[-1]
+        offset = stack[0] if net == row["rail"] else stack[-1]
         yc = y_edge + sign * (offset + 0.085)
         drawing.square("mcon", xc, yc, 0.085)
-        connect(drawing, net, xc, yc, nmos, rail, rail_edge)
+        connect(drawing, net, xc, yc, row)
 
     # implant
     if not nmos:
@@ -173,20 +189,20 @@ def draw_mos(drawing, device, x0, y_edge, rail, rail_edge):
     return width, finger
 
 
-def connect(drawing, net, x, y, nmos, rail, rail_edge):
+def connect(drawing, net, x, y, row):
     """from a contact at (x, y): to the row's rail on met1, else a vertical to the net's track"""
-    if net == rail:
-        drawing.box("met1", x - 0.13, y, x + 0.13, rail_edge)
+    if net == row["rail"]:
+        drawing.box("met1", x - 0.13, y, x + 0.13, row["rail_edge"])
         drawing.box("met1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
         return
-    if nmos:
-        drawing.verticals.append((net, x, y, "met1"))
+    if row["vertical"] == "met1":
+        drawing.verticals.append((net, x, y, "met1", row["channel"]))
     else:
         drawing.box("met1", x - 0.145, y - 0.175, x + 0.145, y + 0.175)
         drawing.square("via", x, y, 0.075)
         drawing.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
         drawing.square("via2", x, y, 0.1)
-        drawing.verticals.append((net, x, y, "met3"))
+        drawing.verticals.append((net, x, y, "met3", row["channel"]))
 
 
 def dummy(kind, rail, width=1.0):
@@ -206,59 +222,86 @@ def main():
     devices = read_devices(SCHEMATIC)
     drawing = Drawing()
 
-    # rows of devices, cells in equal columns
-    nmos_row = [("dummy", dummy("n", "vss"))] + [(name, devices[name]) for name in LOGIC_NMOS]
-    pmos_row = [("dummy", dummy("p", "vdd"))] + [(name, devices[name]) for name in LOGIC_PMOS]
-    groups = [(nmos_row, pmos_row)]
-    for k in (1, 2, 3):
-        nrow, prow = [], []
-        for pattern in CELL_NMOS:
-            name = pattern.format(k=k)
-            nrow.append((name, find(devices, name, "n", k)))
-        for pattern in CELL_PMOS:
-            name = pattern.format(k=k)
-            prow.append((name, find(devices, name, "p", k)))
-        groups.append((nrow, prow))
-    groups[-1][0].append(("dummy", dummy("n", "vss")))
-    groups[-1][1].append(("dummy", dummy("p", "vdd")))
+    # groups of rows: the control at the left end, then the three cells at one pitch
+    groups = []
+    for k in (None, 1, 2, 3):
+        group = {}
+        for name, spec in (LOGIC if k is None else CELL).items():
+            row = []
+            for word in spec.replace("|", " |").split():
+                if word.startswith("|"):
+                    row.append(("bridge", word[1:].format(k=k)))
+                elif k is None:
+                    row.append((word, devices[word]))
+                else:
+                    row.append((word, find(devices, word.format(k=k), KIND[name], k)))
+            group[name] = row
+        groups.append(group)
+    for name in KIND:
+        rail = "vss" if KIND[name] == "n" else "vdd"
+        groups[0][name].insert(0, ("dummy", dummy(KIND[name], rail)))
+        groups[-1][name].append(("dummy", dummy(KIND[name], rail)))
 
-    def row_width(row, gap):
-        total = 0
-        for _, device in row:
-            nf, _, contact = plan(device)
-            total += (nf + 1) * contact + nf * device["l"] + gap
-        return total
+    def advance(entry, kind):
+        if entry[0] == "bridge":
+            return 0.33 + (PMOS_GAP if kind == "p" else NMOS_GAP)
+        device = entry[1]
+        nf, _, contact = plan(device)
+        return (nf + 1) * contact + nf * device["l"] + (NMOS_GAP if kind == "n" else PMOS_GAP)
 
-    cell_pitch = max(max(row_width(n, NMOS_GAP), row_width(p, PMOS_GAP)) for n, p in groups[1:])
-    max_nmos = max(plan(d)[1] for n, _ in groups for _, d in n)
-    max_pmos = max(plan(d)[1] for _, p in groups for _, d in p)
+    cell_pitch = max(sum(advance(e, KIND[name]) for e in group[name]) for group in groups[1:] for name in KIND)
 
-    y_nmos = 0.0
+    def widest(name):
+        return max([plan(e[1])[1] for group in groups for e in group[name] if e[0] != "bridge"] + [0.42])
+
+    # rows and channels, bottom up
     channel_top = FIRST_TRACK + (len(TRACKS) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
-    y_pmos = round(channel_top + 0.6 + max_pmos, 2)
-    vss_edge = y_nmos - 0.87
-    vdd_edge = y_pmos + 0.87
+    y_pmos = round(channel_top + 0.6 + widest("pmos"), 2)
+    rows = {
+        "nmos": {"edge": 0.0, "sign": 1, "rail": "vss", "rail_edge": -0.87, "vertical": "met1", "channel": "middle"},
+        "pmos": {"edge": y_pmos, "sign": -1, "rail": "vdd", "rail_edge": y_pmos + 0.87, "vertical": "met3",
+                 "channel": "middle"},
+        "under": {"edge": -2.05, "sign": -1, "rail": "vss", "rail_edge": -1.18, "vertical": "met1", "channel": "under"},
+        "over": {"edge": y_pmos + 2.05, "sign": 1, "rail": "vdd", "rail_edge": y_pmos + 1.18, "vertical": "met1",
+                 "channel": "over"},
+    }
+    under_first = -2.05 - 0.3
+    over_first = y_pmos + 2.05 + 0.3
+    channels = {
+        "middle": (TRACKS, lambda r: FIRST_TRACK + r * TRACK_PITCH),
+        "under": (UNDER_TRACKS, lambda r: under_first - r * TRACK_PITCH),
+        "over": (OVER_TRACKS, lambda r: over_first + r * TRACK_PITCH),
+    }
 
+    # devices
+    bridges = []
     x_start = 3.0
     x = x_start
-    for index, (nrow, prow) in enumerate(groups):
+    for index, group in enumerate(groups):
         origin = x
-        xn = origin + NMOS_GAP / 2
-        for _, device in nrow:
-            width, _ = draw_mos(drawing, device, xn, y_nmos, "vss", vss_edge)
-            xn += width + NMOS_GAP
-        xp = origin + PMOS_GAP / 2
-        for _, device in prow:
-            width, _ = draw_mos(drawing, device, xp, y_pmos, "vdd", vdd_edge)
-            xp += width + PMOS_GAP
-        x = max(xn, xp) if index == 0 else origin + cell_pitch
+        ends = []
+        for name, row in rows.items():
+            kind = KIND[name]
+            gap = NMOS_GAP if kind == "n" else PMOS_GAP
+            xr = origin + gap / 2
+            for entry in group[name]:
+                if entry[0] == "bridge":
+                    bridges.append((entry[1], xr + 0.165))
+                else:
+                    draw_mos(drawing, entry[1], xr, row)
+                xr += advance(entry, kind)
+            ends.append(xr)
+        x = max(ends) if index == 0 else origin + cell_pitch
     x_end = x + 2.0
 
     # nmos implant
-    drawing.box("nsdm", x_start, y_nmos - 0.125, x_end - 2.0, y_nmos + max_nmos + 0.125)
+    for name in ("nmos", "under"):
+        row = rows[name]
+        y_far = row["edge"] + row["sign"] * (widest(name) + 0.125)
+        drawing.box("nsdm", x_start, row["edge"] - row["sign"] * 0.125, x_end - 2.0, y_far)
 
     # substrate and well taps under the rails
-    for y_tap, implant, edge in ((y_nmos - 1.025, "psdm", vss_edge), (y_pmos + 1.025, "nsdm", vdd_edge)):
+    for y_tap, implant in ((-1.025, "psdm"), (y_pmos + 1.025, "nsdm")):
         drawing.box("tap", 0.6, y_tap - 0.225, x_end - 0.6, y_tap + 0.225)
         drawing.box(implant, 0.475, y_tap - 0.35, x_end - 0.475, y_tap + 0.35)
         drawing.box("li", 0.72, y_tap - 0.085, x_end - 0.72, y_tap + 0.085)
@@ -268,68 +311,84 @@ def main():
             drawing.square("licon", xc, y_tap, 0.085)
             drawing.square("mcon", xc, y_tap, 0.085)
         drawing.box("met1", 0.3, y_tap - 0.255, x_end - 0.3, y_tap + 0.255)
-    drawing.box("nwell", 0.3, y_pmos - max_pmos - 0.5, x_end - 0.3, y_pmos + 1.025 + 0.45)
+    drawing.box("nwell", 0.3, y_pmos - widest("pmos") - 0.5, x_end - 0.3, y_pmos + 2.05 + widest("over") + 0.5)
 
-    # rows of each net; the rails' extra rows shield the taps from each other
-    rows = {}
-    for row, nets in enumerate(TRACKS):
-        for net in nets:
-            rows.setdefault(net, []).append(row)
+    # rows of each net in each channel; the rails' extra rows shield the taps from each other
+    net_rows = {}
+    for channel, (tracks, _) in channels.items():
+        for index, nets in enumerate(tracks):
+            for net in nets:
+                net_rows.setdefault((channel, net), []).append(index)
 
-    def track(row):
-        return FIRST_TRACK + row * TRACK_PITCH
+    spans = {}
+
+    def land(channel, net, xc, yc=None):
+        if (channel, net) not in net_rows:
+            sys.exit(f"net {net} has no track in the {channel} channel")
+        place = channels[channel][1]
+        candidates = net_rows[(channel, net)]
+        index = candidates[0] if yc is None else min(candidates, key=lambda r: abs(place(r) - yc))
+        low, high = spans.get((channel, index, net), (xc, xc))
+        spans[(channel, index, net)] = (min(low, xc), max(high, xc))
+        return place(index)
 
     # verticals and their vias, each to the nearest row of its net
-    spans = {}
-    for net, xc, yc, kind in drawing.verticals:
-        if net not in rows:
-            sys.exit(f"net {net} has no track")
-        row = min(rows[net], key=lambda r: abs(track(r) - yc))
-        ty = track(row)
-        if kind == "met1":
+    for net, xc, yc, layer, channel in drawing.verticals:
+        ty = land(channel, net, xc, yc)
+        if layer == "met1":
             drawing.box("met1", xc - 0.13, min(yc - 0.145, ty - 0.16), xc + 0.13, max(yc + 0.145, ty + 0.16))
             drawing.square("via", xc, ty, 0.075)
         else:
             drawing.box("met3", xc - 0.165, min(yc - 0.165, ty - 0.165), xc + 0.165, max(yc + 0.165, ty + 0.165))
             drawing.square("via2", xc, ty, 0.1)
-        low, high = spans.get((net, row), (xc, xc))
-        spans[(net, row)] = (min(low, xc), max(high, xc))
+
+    # metal 3 bridges from the middle channel to the outer ones, through the gaps left in the pmos row
+    for net, xc in bridges:
+        outer = "under" if ("under", net) in net_rows else "over"
+        y0, y1 = land("middle", net, xc), land(outer, net, xc)
+        drawing.box("met3", xc - 0.165, min(y0, y1) - 0.165, xc + 0.165, max(y0, y1) + 0.165)
+        drawing.square("via2", xc, y0, 0.1)
+        drawing.square("via2", xc, y1, 0.1)
 
     # taps run the same length so each sees the same wire
-    taps = [(t, rows[t][0]) for t in ("t1", "t2", "t3")]
+    taps = [("middle", net_rows[("middle", t)][0], t) for t in ("t1", "t2", "t3")]
     tap_span = (min(spans[t][0] for t in taps), max(spans[t][1] for t in taps))
     for tap in taps:
         spans[tap] = tap_span
 
     # rails to all their rows at the left end
-    for net, x_rail, y_rail in (("vss", 1.3, vss_edge - 0.2), ("vdd", 2.0, vdd_edge + 0.2)):
-        ys = [track(r) for r in rows[net]]
+    place = channels["middle"][1]
+    for net, x_rail, y_rail in (("vss", 1.3, -1.07), ("vdd", 2.0, y_pmos + 1.07)):
+        ys = [place(r) for r in net_rows[("middle", net)]]
         drawing.box("met1", x_rail - 0.13, min(ys + [y_rail]) - 0.16, x_rail + 0.13, max(ys + [y_rail]) + 0.16)
-        for row in rows[net]:
-            drawing.square("via", x_rail, track(row), 0.075)
-            low, high = spans.get((net, row), (x_rail, tap_span[1]))
-            spans[(net, row)] = (min(low, x_rail), max(high, tap_span[1]))
+        for index in net_rows[("middle", net)]:
+            drawing.square("via", x_rail, place(index), 0.075)
+            low, high = spans.get(("middle", index, net), (x_rail, tap_span[1]))
+            spans[("middle", index, net)] = (min(low, x_rail), max(high, tap_span[1]))
 
     # tracks, checked for overlap on each row
     failed = False
-    for row, nets in enumerate(TRACKS):
-        placed = sorted((spans[(n, row)][0] - 0.3, spans[(n, row)][1] + 0.3, n) for n in nets if (n, row) in spans)
-        for (a0, a1, an), (b0, b1, bn) in zip(placed, placed[1:]):
-            if b0 < a1 + 0.3:
-                print(f"row {row}: {an} and {bn} overlap", file=sys.stderr)
-                failed = True
-        for x0, x1, net in placed:
-            ty = track(row)
-            drawing.box("met2", x0, ty - TRACK_WIDTH / 2, x1, ty + TRACK_WIDTH / 2)
-            if net in PORTS and net not in ("vdd", "vss") and row == rows[net][0]:
-                drawing.label("met2", net, (x0 + x1) / 2, ty, 0.1, 0.1)
-    unused = [f"{n}@{r}" for r, nets in enumerate(TRACKS) for n in nets if (n, r) not in spans]
-    if unused:
-        print("tracks with no connection: " + " ".join(unused), file=sys.stderr)
+    for channel, (tracks, place) in channels.items():
+        for index, nets in enumerate(tracks):
+            placed = sorted((spans[(channel, index, n)][0] - 0.3, spans[(channel, index, n)][1] + 0.3, n)
+                            for n in nets if (channel, index, n) in spans)
+            for (a0, a1, an), (b0, b1, bn) in zip(placed, placed[1:]):
+                if b0 < a1 + 0.3:
+                    print(f"{channel} row {index}: {an} and {bn} overlap", file=sys.stderr)
+                    failed = True
+            for x0, x1, net in placed:
+                ty = place(index)
+                drawing.box("met2", x0, ty - TRACK_WIDTH / 2, x1, ty + TRACK_WIDTH / 2)
+                if channel == "middle" and net in PORTS and net not in ("vdd", "vss") \
+                        and index == net_rows[("middle", net)][0]:
+                    drawing.label("met2", net, (x0 + x1) / 2, ty, 0.1, 0.1)
+            unused = [n for n in nets if (channel, index, n) not in spans]
+            if unused:
+                print(f"{channel} row {index} has no connection for " + " ".join(unused), file=sys.stderr)
     if failed:
         sys.exit(1)
 
-    drawing.label("met1", "vss", x_end / 2, y_nmos - 1.025, 0.2, 0.2)
+    drawing.label("met1", "vss", x_end / 2, -1.025, 0.2, 0.2)
     drawing.label("met1", "vdd", x_end / 2, y_pmos + 1.025, 0.2, 0.2)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
