@@ -22,7 +22,7 @@ PINS = {"met1": (68, 16), "met2": (69, 16)}
 NMOS_CONTACT = 0.29
 NMOS_GAP = 0.6
 PMOS_GAP = 0.95
-MAX_FINGER = 4.0
+MAX_FINGER = {"n": 4.0, "p": 4.8}
 TRACK_PITCH = 0.42
 TRACK_WIDTH = 0.28
 FIRST_TRACK = 0.3
@@ -37,7 +37,7 @@ TRACKS = [
     ["vdd"], ["d3x", "a1", "a2", "a3"], ["vss"], ["t1"], ["vdd"], ["t2"], ["vss"], ["t3"], ["vdd"],
     ["e3x", "d1", "d2", "d3"], ["ringb"], ["selx", "e1", "e2", "e3"], ["hold"],
     ["o1x", "o2x", "o3x"], ["ring"], ["in", "rout"], ["sel"], ["trim2b", "p1", "p2", "p3"], ["selb"],
-    ["trim3b"], ["p1b1", "p2b1", "p3b1"], ["p1b2", "p2b2", "p3b2"],
+    ["trim3b"], ["p1b1", "p2b1", "p3b1"],
     ["band0"], ["band0b"], ["band1"], ["band1b"], ["band3"], ["band3b"],
     ["vbp"], ["bg0p"], ["bg1p"], ["bg2p"], ["g0p"], ["g1p"], ["g2p"], ["g3p"],
 ]
@@ -45,8 +45,8 @@ PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp 
 
 # extra channels beyond the two rails, rows outward from the devices
 UNDER_TRACKS = [["n1", "n2", "n3"], ["g0n"], ["g1n"], ["g2n"], ["g3n"]]
-OVER_TRACKS = [["p1", "p2", "p3"], ["p1b0", "p2b0", "p3b0"], ["band0b"], ["bg0p"],
-               ["g0p"], ["g1p"], ["g2p"], ["g3p"]]
+OVER_TRACKS = [["p1", "p2", "p3"], ["p1b0", "p2b0", "p3b0"], ["p1b2", "p2b2", "p3b2"],
+               ["band0b"], ["bg0p"], ["band3b"], ["bg2p"], ["g1p"], ["g2p"], ["g3p"]]
 
 # placement, left to right; "|" opens a gap in the pmos row for metal 3 bridges between channels
 LOGIC = {
@@ -55,16 +55,16 @@ LOGIC = {
             "g0na g0nb g0pa g1na g1nb g1pa g2na g2nb g2pa g3na g3nb g3pa",
     "pmos": "iband0p iband1p itrim0p itrim1p itrim2p itrim3p iringp d3pa d3pb e3pa e3pb "
             "bg0pb bg1pb bg2pb selpa selpb iselp g0pb g1pb g2pb g3pb "
-            "|g0n|g1n|g2n|g3n|g0p|g1p|g2p|g3p|bg0p|band0b",
+            "|g0n|g1n|g2n|g3n|g1p|g2p|g3p|bg0p|band0b|bg2p|band3b",
     "under": "",
     "over": "",
 }
 CELL = {
     "nmos": "o{k}na o{k}nb e{k}n rd{k}n w{k}an w{k}bn h{k} h{k}r c{k}n s{k}n "
-            "b{k}n0s b{k}n0 b{k}n1s b{k}n1 b{k}n2s b{k}n2",
-    "pmos": "o{k}pa o{k}pb e{k}p rd{k}p w{k}ap w{k}bp c{k}p |n{k}|p{k} s{k}p b{k}p1s b{k}p1 b{k}p2s b{k}p2",
-    "under": "r{k}n0 r{k}n1 r{k}n2 r{k}n3",
-    "over": "b{k}p0s b{k}p0 r{k}p0 r{k}p1 r{k}p2 r{k}p3",
+            "b{k}n0s b{k}n0 b{k}n1s b{k}n1 b{k}n2s b{k}n2 r{k}n0",
+    "pmos": "o{k}pa o{k}pb e{k}p rd{k}p w{k}ap w{k}bp c{k}p |n{k}|p{k} s{k}p b{k}p1s b{k}p1 r{k}p0",
+    "under": "r{k}n1 r{k}n2 r{k}n3",
+    "over": "b{k}p0s b{k}p0 b{k}p2s b{k}p2 r{k}p1 r{k}p2 r{k}p3",
 }
 KIND = {"nmos": "n", "pmos": "p", "under": "n", "over": "p"}
 
@@ -116,7 +116,7 @@ def plan(device):
     if device["nf"] > 1:
         nf = device["nf"]
     else:
-        nf = max(1, math.ceil(device["w"] / MAX_FINGER - 1e-9))
+        nf = max(1, math.ceil(device["w"] / MAX_FINGER[device["kind"]] - 1e-9))
     finger = round(device["w"] / nf, 4)
     if device["kind"] == "n":
         contact = NMOS_CONTACT
@@ -242,14 +242,21 @@ def main():
         groups[0][name].insert(0, ("dummy", dummy(KIND[name], rail)))
         groups[-1][name].append(("dummy", dummy(KIND[name], rail)))
 
-    def advance(entry, kind):
+    def advance(entry, kind, following=None):
         if entry[0] == "bridge":
+            # bridges side by side at the metal 3 pitch, the next gate's metal 3 a gap further on
+            if following is not None and following[0] == "bridge":
+                return 0.63
             return 0.33 + (PMOS_GAP if kind == "p" else NMOS_GAP)
         device = entry[1]
         nf, _, contact = plan(device)
         return (nf + 1) * contact + nf * device["l"] + (NMOS_GAP if kind == "n" else PMOS_GAP)
 
-    cell_pitch = max(sum(advance(e, KIND[name]) for e in group[name]) for group in groups[1:] for name in KIND)
+    def row_length(row, kind):
+        return sum(advance(e, kind, f) for e, f in zip(row, row[1:] + [None]))
+
+    cell_pitch = max(row_length(group[name][:-1] if group is groups[-1] else group[name], KIND[name])
+                     for group in groups[1:] for name in KIND)
 
     def widest(name):
         return max([plan(e[1])[1] for group in groups for e in group[name] if e[0] != "bridge"] + [0.42])
@@ -284,14 +291,15 @@ def main():
             kind = KIND[name]
             gap = NMOS_GAP if kind == "n" else PMOS_GAP
             xr = origin + gap / 2
-            for entry in group[name]:
+            for position, entry in enumerate(group[name]):
+                following = group[name][position + 1] if position + 1 < len(group[name]) else None
                 if entry[0] == "bridge":
                     bridges.append((entry[1], xr + 0.165))
                 else:
                     draw_mos(drawing, entry[1], xr, row)
-                xr += advance(entry, kind)
+                xr += advance(entry, kind, following)
             ends.append(xr)
-        x = max(ends) if index == 0 else origin + cell_pitch
+        x = max(ends) if group is groups[0] or group is groups[-1] else origin + cell_pitch
     x_end = x + 2.0
 
     # nmos implant
