@@ -24,7 +24,7 @@ NMOS_GAP = 0.6
 PMOS_GAP = 0.95
 MAX_FINGER = {"n": 4.0, "p": 4.8}
 TRACK_PITCH = 0.42
-TRACK_WIDTH = 0.28
+TRACK_WIDTH = 0.14
 FIRST_TRACK = 0.3
 BAR = 0.33
 ENDCAP = 0.13
@@ -97,6 +97,7 @@ class Drawing:
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.drops = []      # (net, x, kind) where a vertical lands on a track
         self.verticals = []  # (net, x, y, kind) start points of verticals
+        self.landings = {}
 
     def box(self, layer, x0, y0, x1, y1):
         self.top.shapes(self.index[layer]).insert(
@@ -203,6 +204,25 @@ def connect(drawing, net, x, y, row):
         drawing.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
         drawing.square("via2", x, y, 0.1)
         drawing.verticals.append((net, x, y, "met3", row["channel"]))
+
+
+def landing(drawing, x, y):
+    """tracks are minimum width, so each via gets its own pad"""
+    drawing.landings.setdefault(round(y, 3), []).append(x)
+
+
+def draw_landings(drawing):
+    # pads closer than the spacing rule are joined, as a notch between them would be a violation
+    for y, xs in drawing.landings.items():
+        xs = sorted(xs)
+        start = end = xs[0]
+        for x in xs[1:] + [None]:
+            if x is not None and x - end < 0.37 + 0.14:
+                end = x
+                continue
+            drawing.box("met2", start - 0.185, y - 0.14, end + 0.185, y + 0.14)
+            if x is not None:
+                start = end = x
 
 
 def dummy(kind, rail, width=1.0):
@@ -346,17 +366,20 @@ def main():
         if layer == "met1":
             drawing.box("met1", xc - 0.13, min(yc - 0.145, ty - 0.16), xc + 0.13, max(yc + 0.145, ty + 0.16))
             drawing.square("via", xc, ty, 0.075)
+            landing(drawing, xc, ty)
         else:
             drawing.box("met3", xc - 0.165, min(yc - 0.165, ty - 0.165), xc + 0.165, max(yc + 0.165, ty + 0.165))
             drawing.square("via2", xc, ty, 0.1)
+            landing(drawing, xc, ty)
 
     # metal 3 bridges from the middle channel to the outer ones, through the gaps left in the pmos row
     for net, xc in bridges:
         outer = "under" if ("under", net) in net_rows else "over"
         y0, y1 = land("middle", net, xc), land(outer, net, xc)
         drawing.box("met3", xc - 0.165, min(y0, y1) - 0.165, xc + 0.165, max(y0, y1) + 0.165)
-        drawing.square("via2", xc, y0, 0.1)
-        drawing.square("via2", xc, y1, 0.1)
+        for y in (y0, y1):
+            drawing.square("via2", xc, y, 0.1)
+            landing(drawing, xc, y)
 
     # taps run the same length so each sees the same wire
     taps = [("middle", net_rows[("middle", t)][0], t) for t in ("t1", "t2", "t3")]
@@ -371,6 +394,7 @@ def main():
         drawing.box("met1", x_rail - 0.13, min(ys + [y_rail]) - 0.16, x_rail + 0.13, max(ys + [y_rail]) + 0.16)
         for index in net_rows[("middle", net)]:
             drawing.square("via", x_rail, place(index), 0.075)
+            landing(drawing, x_rail, place(index))
             low, high = spans.get(("middle", index, net), (x_rail, tap_span[1]))
             spans[("middle", index, net)] = (min(low, x_rail), max(high, tap_span[1]))
 
@@ -395,6 +419,7 @@ def main():
                 print(f"{channel} row {index} has no connection for " + " ".join(unused), file=sys.stderr)
     if failed:
         sys.exit(1)
+    draw_landings(drawing)
 
     drawing.label("met1", "vss", x_end / 2, -1.025, 0.2, 0.2)
     drawing.label("met1", "vdd", x_end / 2, y_pmos + 1.025, 0.2, 0.2)
