@@ -31,15 +31,15 @@ ENDCAP = 0.13
 
 # met2 tracks, bottom up; nets on one row never overlap along x
 TRACKS = [
-    ["vss"], ["vbn"], ["bg0n"], ["bg1n"], ["bg2n"], ["g0n"], ["g1n"], ["g2n"], ["g3n"],
-    ["trim0", "n1b0", "n2b0", "n3b0"], ["trim1", "n1b1", "n2b1", "n3b1"],
-    ["trim2", "n1b2", "n2b2", "n3b2"], ["trim3", "h1"], ["trim0b", "n1", "n2", "n3"], ["trim1b"],
-    ["vdd"], ["d3x", "a1", "a2", "a3"], ["vss"], ["t1"], ["vdd"], ["t2"], ["vss"], ["t3"], ["vdd"],
-    ["e3x", "d1", "d2", "d3"], ["ringb"], ["selx", "e1", "e2", "e3"], ["hold"],
-    ["o1x", "o2x", "o3x"], ["ring"], ["in", "rout"], ["sel"], ["trim2b", "p1", "p2", "p3"], ["selb"],
-    ["trim3b"], ["p1b1", "p2b1", "p3b1"],
-    ["band0"], ["band0b"], ["band1"], ["band1b"], ["band3"], ["band3b"],
-    ["vbp"], ["bg0p"], ["bg1p"], ["bg2p"], ["g0p"], ["g1p"], ["g2p"], ["g3p"],
+    ["vbn"], ["bg0n"], ["bg1n"], ["bg2n"], ["g0n"], ["band0"], ["band1"], ["band3"],
+    ["g1n", "n1b0", "n2b0", "n3b0"], ["g2n", "n1b1", "n2b1", "n3b1"], ["g3n", "n1b2", "n2b2", "n3b2"],
+    ["trim0", "h1"], ["trim1", "n1", "n2", "n3"], ["trim2", "a1", "a2", "a3"],
+    ["trim3", "vdd"], ["trim0b", "t1"], ["trim1b", "vss"], ["trim2b", "t2"], ["trim3b", "vdd"],
+    ["d3x", "t3"], ["e3x", "vss"],
+    ["selx", "d1", "d2", "d3"], ["ringb"], ["band0b", "e1", "e2", "e3"], ["hold"],
+    ["band3b", "o1x", "o2x", "o3x"], ["ring"], ["bg0p", "in", "rout"], ["sel"],
+    ["bg2p", "p1", "p2", "p3"], ["selb"], ["g1p", "p1b1", "p2b1", "p3b1"], ["g2p"], ["g3p"],
+    ["band1b"], ["vbp"], ["bg1p"], ["g0p"],
 ]
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
 
@@ -320,7 +320,7 @@ def main():
                 xr += advance(entry, kind, following)
             ends.append(xr)
         x = max(ends) if group is groups[0] or group is groups[-1] else origin + cell_pitch
-    x_end = x + 2.0
+    x_end = x + 2.5
 
     # nmos implant
     for name in ("nmos", "under"):
@@ -387,16 +387,16 @@ def main():
     for tap in taps:
         spans[tap] = tap_span
 
-    # rails to all their rows at the left end
+    # rails to their rows at the right end, past the last dummies
     place = channels["middle"][1]
-    for net, x_rail, y_rail in (("vss", 1.3, -1.07), ("vdd", 2.0, y_pmos + 1.07)):
+    for net, x_rail, y_rail in (("vss", x_end - 1.9, -1.07), ("vdd", x_end - 1.2, y_pmos + 1.07)):
         ys = [place(r) for r in net_rows[("middle", net)]]
         drawing.box("met1", x_rail - 0.13, min(ys + [y_rail]) - 0.16, x_rail + 0.13, max(ys + [y_rail]) + 0.16)
         for index in net_rows[("middle", net)]:
             drawing.square("via", x_rail, place(index), 0.075)
             landing(drawing, x_rail, place(index))
-            low, high = spans.get(("middle", index, net), (x_rail, tap_span[1]))
-            spans[("middle", index, net)] = (min(low, x_rail), max(high, tap_span[1]))
+            low, high = spans.get(("middle", index, net), (tap_span[0], x_rail))
+            spans[("middle", index, net)] = (min(low, tap_span[0]), max(high, x_rail))
 
     # tracks, checked for overlap on each row
     failed = False
