@@ -34,11 +34,11 @@ TRACKS = [
     ["vbn"], ["bg0n"], ["bg1n"], ["bg2n"], ["g0n"], ["band0"], ["band1"], ["band3"],
     ["g1n", "n1b0", "n2b0", "n3b0"], ["g2n", "n1b1", "n2b1", "n3b1"], ["g3n", "n1b2", "n2b2", "n3b2"],
     ["trim0", "h1"], ["trim1", "n1", "n2", "n3"], ["trim2", "a1", "a2", "a3"],
-    ["trim3", "vdd"], ["trim0b", "t1"], ["trim1b", "vss"], ["trim2b", "t2"], ["trim3b", "vdd"],
-    ["d3x", "t3"], ["e3x", "vss"],
-    ["selx", "d1", "d2", "d3"], ["ringb"], ["band0b", "e1", "e2", "e3"], ["hold"],
-    ["band3b", "o1x", "o2x", "o3x"], ["ring"], ["bg0p", "in", "rout"], ["sel"],
-    ["bg2p", "p1", "p2", "p3"], ["selb"], ["g1p", "p1b1", "p2b1", "p3b1"], ["g2p"], ["g3p"],
+    ["trim3", "vdd"], ["trim0b"], ["trim1b", "t1"], ["trim2b"], ["trim3b", "vss"], ["d3x"],
+    ["e3x", "t2"], ["selx"], ["band0b", "vdd"], ["band3b"], ["bg0p", "t3"], ["bg2p"], ["g1p", "vss"],
+    ["g2p", "d1", "d2", "d3"], ["ringb"], ["g3p", "e1", "e2", "e3"], ["hold"],
+    ["o1x", "o2x", "o3x"], ["ring"], ["in", "rout"], ["sel"],
+    ["p1", "p2", "p3"], ["selb"], ["p1b1", "p2b1", "p3b1"],
     ["band1b"], ["vbp"], ["bg1p"], ["g0p"],
 ]
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
