@@ -44,7 +44,7 @@ TRACKS = [
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
 
 # extra channels beyond the two rails, rows outward from the devices
-UNDER_TRACKS = [["n1", "n2", "n3"], ["g0n"], ["g1n"], ["g2n"], ["g3n"]]
+UNDER_TRACKS = [["n1", "n2", "n3"], ["g1n"], ["g2n"], ["g3n"]]
 OVER_TRACKS = [["p1", "p2", "p3"], ["p1b0", "p2b0", "p3b0"], ["p1b2", "p2b2", "p3b2"],
                ["band0b"], ["bg0p"], ["band3b"], ["bg2p"], ["g1p"], ["g2p"], ["g3p"]]
 
@@ -55,7 +55,7 @@ LOGIC = {
             "g0na g0nb g0pa g1na g1nb g1pa g2na g2nb g2pa g3na g3nb g3pa",
     "pmos": "iband0p iband1p itrim0p itrim1p itrim2p itrim3p iringp d3pa d3pb e3pa e3pb "
             "bg0pb bg1pb bg2pb selpa selpb iselp g0pb g1pb g2pb g3pb "
-            "|g0n|g1n|g2n|g3n|g1p|g2p|g3p|bg0p|band0b|bg2p|band3b",
+            "|g1n|g2n|g3n|g1p|g2p|g3p|bg0p|band0b|bg2p|band3b",
     "under": "",
     "over": "",
 }
