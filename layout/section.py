@@ -31,16 +31,17 @@ ENDCAP = 0.13
 
 # met2 tracks, bottom up; nets on one row never overlap along x
 TRACKS = [
-    ["vbn"], ["bg0n"], ["bg1n"], ["bg2n"], ["g0n"], ["band0"], ["band1"], ["band3"],
-    ["g1n", "n1b0", "n2b0", "n3b0"], ["g2n", "n1b1", "n2b1", "n3b1"], ["g3n", "n1b2", "n2b2", "n3b2"],
-    ["trim0", "h1"], ["trim1", "n1", "n2", "n3"], ["trim2", "a1", "a2", "a3"],
-    ["trim3", "vdd"], ["trim0b"], ["trim1b", "t1"], ["trim2b"], ["trim3b", "vss"], ["d3x"],
-    ["e3x", "t2"], ["selx"], ["band0b", "vdd"], ["band3b"], ["bg0p", "t3"], ["bg2p"], ["g1p", "vss"],
-    ["g2p", "d1", "d2", "d3"], ["ringb"], ["g3p", "e1", "e2", "e3"], ["hold"],
-    ["o1x", "o2x", "o3x"], ["ring"], ["in", "rout"], ["sel"],
-    ["p1", "p2", "p3"], ["selb"], ["p1b1", "p2b1", "p3b1"],
+    ["n1"], ["n2"], ["n3"], ["ring"], ["hold"], ["sel"], ["selb"],
+    ["h1", "vbn"], ["in", "rout", "bg0n"], ["a1", "a2", "a3", "bg1n"], ["vdd", "bg2n"], ["t1", "g0n"],
+    ["vss", "band0"], ["t2", "band1"], ["vdd", "band3"], ["t3", "g1n", "n1b0", "n2b0", "n3b0"],
+    ["vss", "g2n", "n1b1", "n2b1", "n3b1"], ["d1", "d2", "d3", "g3n", "n1b2", "n2b2", "n3b2"],
+    ["e1", "e2", "e3", "trim0"], ["o1x", "o2x", "o3x", "trim1"], ["ringb"], ["p1"], ["p2"], ["p3"],
+    ["trim2"], ["trim3"], ["trim0b"], ["trim1b"], ["trim2b"], ["trim3b"], ["d3x"], ["e3x"], ["selx"],
+    ["band0b"], ["band3b"], ["bg0p"], ["bg2p"], ["g1p", "p1b1", "p2b1", "p3b1"], ["g2p"], ["g3p"],
     ["band1b"], ["vbp"], ["bg1p"], ["g0p"],
 ]
+# rows that reach into the cores, under their lower pmos row
+CORE_ROWS = 24
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
 
 # extra channels beyond the two rails, rows outward from the devices
@@ -50,22 +51,30 @@ OVER_TRACKS = [["p1", "p2", "p3"], ["p1b0", "p2b0", "p3b0"], ["p1b2", "p2b2", "p
 
 # placement, left to right; "|" opens a gap in the pmos row for metal 3 bridges between channels
 LOGIC = {
-    "nmos": "iband0n iband1n itrim0n itrim1n itrim2n itrim3n iringn d3na d3nb e3na e3nb "
+    "nmos": "dummy iband0n iband1n itrim0n itrim1n itrim2n itrim3n iringn d3na d3nb e3na e3nb "
             "bg0na bg0nb bg0pa bg1na bg1nb bg1pa bg2na bg2nb bg2pa selna selnb iseln "
             "g0na g0nb g0pa g1na g1nb g1pa g2na g2nb g2pa g3na g3nb g3pa",
-    "pmos": "iband0p iband1p itrim0p itrim1p itrim2p itrim3p iringp d3pa d3pb e3pa e3pb "
+    "pmos": "dummy iband0p iband1p itrim0p itrim1p itrim2p itrim3p iringp d3pa d3pb e3pa e3pb "
             "bg0pb bg1pb bg2pb selpa selpb iselp g0pb g1pb g2pb g3pb "
             "|g1n|g2n|g3n|g1p|g2p|g3p|bg0p|band0b|bg2p|band3b",
     "under": "",
     "over": "",
 }
-CELL = {
-    "nmos": "o{k}na o{k}nb e{k}n rd{k}n w{k}an w{k}bn h{k} h{k}r c{k}n s{k}n "
-            "b{k}n0s b{k}n0 b{k}n1s b{k}n1 b{k}n2s b{k}n2 r{k}n0",
-    "pmos": "o{k}pa o{k}pb e{k}p rd{k}p w{k}ap w{k}bp c{k}p |n{k}|p{k} s{k}p b{k}p1s b{k}p1 r{k}p0",
+CORE = {
+    "nmos": "dummy o{k}na o{k}nb e{k}n rd{k}n w{k}an w{k}bn h{k} h{k}r c{k}n",
+    "pmos": "dummy o{k}pa o{k}pb e{k}p rd{k}p w{k}ap w{k}bp c{k}p",
+    "under": "",
+    "over": "",
+}
+LEGS = {
+    "nmos": "dummy s{k}n b{k}n0s b{k}n0 b{k}n1s b{k}n1 b{k}n2s b{k}n2 r{k}n0",
+    "pmos": "dummy |n{k}|p{k} s{k}p b{k}p1s b{k}p1 r{k}p0",
     "under": "r{k}n1 r{k}n2 r{k}n3",
     "over": "b{k}p0s b{k}p0 b{k}p2s b{k}p2 r{k}p1 r{k}p2 r{k}p3",
 }
+# the cells' cores sit side by side at the left end under a low pmos row, so taps and inputs stay short;
+# the control and the legs follow under the full channel
+GROUPS = [(CORE, 1), (CORE, 2), (CORE, 3), (LOGIC, None), (LEGS, 1), (LEGS, 2), (LEGS, 3)]
 KIND = {"nmos": "n", "pmos": "p", "under": "n", "over": "p"}
 
 
@@ -243,23 +252,28 @@ def main():
     drawing = Drawing()
 
     # groups of rows: the control at the left end, then the three cells at one pitch
-    groups = []
-    for k in (None, 1, 2, 3):
+    groups, tables = [], []
+    for table, k in GROUPS:
         group = {}
-        for name, spec in (LOGIC if k is None else CELL).items():
+        for name, spec in table.items():
             row = []
             for word in spec.replace("|", " |").split():
                 if word.startswith("|"):
                     row.append(("bridge", word[1:].format(k=k)))
+                elif word == "dummy":
+                    row.append((word, dummy(KIND[name], "vss" if KIND[name] == "n" else "vdd")))
                 elif k is None:
                     row.append((word, devices[word]))
                 else:
                     row.append((word, find(devices, word.format(k=k), KIND[name], k)))
             group[name] = row
         groups.append(group)
+        tables.append(table)
     for name in KIND:
         rail = "vss" if KIND[name] == "n" else "vdd"
-        groups[0][name].insert(0, ("dummy", dummy(KIND[name], rail)))
+        first = next(group for group in groups if group[name])
+        if first[name][0][0] != "dummy":
+            first[name].insert(0, ("dummy", dummy(KIND[name], rail)))
         groups[-1][name].append(("dummy", dummy(KIND[name], rail)))
 
     def advance(entry, kind, following=None):
@@ -275,15 +289,20 @@ def main():
     def row_length(row, kind):
         return sum(advance(e, kind, f) for e, f in zip(row, row[1:] + [None]))
 
-    cell_pitch = max(row_length(group[name][:-1] if group is groups[-1] else group[name], KIND[name])
-                     for group in groups[1:] for name in KIND)
+    pitch = {}
+    for group, table in zip(groups, tables):
+        for name in KIND:
+            row = group[name][:-1] if group is groups[-1] else group[name]
+            pitch[id(table)] = max(pitch.get(id(table), 0), row_length(row, KIND[name]))
 
-    def widest(name):
-        return max([plan(e[1])[1] for group in groups for e in group[name] if e[0] != "bridge"] + [0.42])
+    def widest(name, among=None):
+        chosen = [g for g, t in zip(groups, tables) if among is None or (t is CORE) == among]
+        return max([plan(e[1])[1] for group in chosen for e in group[name] if e[0] != "bridge"] + [0.42])
 
     # rows and channels, bottom up
     channel_top = FIRST_TRACK + (len(TRACKS) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
-    y_pmos = round(channel_top + 0.6 + widest("pmos"), 2)
+    y_pmos = round(channel_top + 0.6 + widest("pmos", False), 2)
+    y_core = round(FIRST_TRACK + (CORE_ROWS - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + 0.8 + widest("pmos", True), 2)
     rows = {
         "nmos": {"edge": 0.0, "sign": 1, "rail": "vss", "rail_edge": -0.87, "vertical": "met1", "channel": "middle"},
         "pmos": {"edge": y_pmos, "sign": -1, "rail": "vdd", "rail_edge": y_pmos + 0.87, "vertical": "met3",
@@ -292,6 +311,7 @@ def main():
         "over": {"edge": y_pmos + 2.05, "sign": 1, "rail": "vdd", "rail_edge": y_pmos + 1.18, "vertical": "met1",
                  "channel": "over"},
     }
+    core_pmos = dict(rows["pmos"], edge=y_core, rail_edge=y_core + 0.87)
     under_first = -2.05 - 0.3
     over_first = y_pmos + 2.05 + 0.3
     channels = {
@@ -304,10 +324,15 @@ def main():
     bridges = []
     x_start = 3.0
     x = x_start
-    for index, group in enumerate(groups):
+    x_split = None
+    for group, table in zip(groups, tables):
         origin = x
+        if table is LOGIC:
+            x_split = origin
         ends = []
         for name, row in rows.items():
+            if table is CORE and name == "pmos":
+                row = core_pmos
             kind = KIND[name]
             gap = NMOS_GAP if kind == "n" else PMOS_GAP
             xr = origin + gap / 2
@@ -319,7 +344,7 @@ def main():
                     draw_mos(drawing, entry[1], xr, row)
                 xr += advance(entry, kind, following)
             ends.append(xr)
-        x = max(ends) if group is groups[0] or group is groups[-1] else origin + cell_pitch
+        x = max(ends) if table is LOGIC or group is groups[-1] else origin + pitch[id(table)]
     x_end = x + 2.5
 
     # nmos implant
@@ -328,18 +353,26 @@ def main():
         y_far = row["edge"] + row["sign"] * (widest(name) + 0.125)
         drawing.box("nsdm", x_start, row["edge"] - row["sign"] * 0.125, x_end - 2.0, y_far)
 
-    # substrate and well taps under the rails
-    for y_tap, implant in ((-1.025, "psdm"), (y_pmos + 1.025, "nsdm")):
-        drawing.box("tap", 0.6, y_tap - 0.225, x_end - 0.6, y_tap + 0.225)
-        drawing.box(implant, 0.475, y_tap - 0.35, x_end - 0.475, y_tap + 0.35)
-        drawing.box("li", 0.72, y_tap - 0.085, x_end - 0.72, y_tap + 0.085)
-        count = int((x_end - 1.8) / 0.5)
-        for i in range(count + 1):
-            xc = 0.9 + i * 0.5
-            drawing.square("licon", xc, y_tap, 0.085)
-            drawing.square("mcon", xc, y_tap, 0.085)
-        drawing.box("met1", 0.3, y_tap - 0.255, x_end - 0.3, y_tap + 0.255)
-    drawing.box("nwell", 0.3, y_pmos - widest("pmos") - 0.5, x_end - 0.3, y_pmos + 2.05 + widest("over") + 0.5)
+    # substrate and well taps under the rails, the cores' well apart and lower
+    def strip(x0, x1, y_tap, implant):
+        drawing.box("tap", x0 + 0.3, y_tap - 0.225, x1 - 0.3, y_tap + 0.225)
+        drawing.box(implant, x0 + 0.175, y_tap - 0.35, x1 - 0.175, y_tap + 0.35)
+        drawing.box("li", x0 + 0.42, y_tap - 0.085, x1 - 0.42, y_tap + 0.085)
+        for i in range(int((x1 - x0 - 1.2) / 0.5) + 1):
+            drawing.square("licon", x0 + 0.6 + i * 0.5, y_tap, 0.085)
+            drawing.square("mcon", x0 + 0.6 + i * 0.5, y_tap, 0.085)
+        drawing.box("met1", x0, y_tap - 0.255, x1, y_tap + 0.255)
+
+    strip(0.3, x_end - 0.3, -1.025, "psdm")
+    strip(0.3, x_split - 0.35, y_core + 1.025, "nsdm")
+    strip(x_split - 0.65, x_end - 0.3, y_pmos + 1.025, "nsdm")
+    drawing.box("met1", x_split - 0.65, y_core + 0.77, x_split - 0.35, y_pmos + 1.28)
+    core_well = (y_core - widest("pmos", True) - 0.5, y_core + 1.475)
+    main_well = (y_pmos - widest("pmos", False) - 0.5, y_pmos + 2.05 + widest("over") + 0.5)
+    if main_well[0] - core_well[1] < 1.27:
+        sys.exit("the cores' well is too close to the main well")
+    drawing.box("nwell", 0.3, core_well[0], x_split, core_well[1])
+    drawing.box("nwell", x_split - 1.0, main_well[0], x_end - 0.3, main_well[1])
 
     # rows of each net in each channel; the rails' extra rows shield the taps from each other
     net_rows = {}
@@ -387,16 +420,16 @@ def main():
     for tap in taps:
         spans[tap] = tap_span
 
-    # rails to their rows at the right end, past the last dummies
+    # rails to their rows at the left end, before the first dummies
     place = channels["middle"][1]
-    for net, x_rail, y_rail in (("vss", x_end - 1.9, -1.07), ("vdd", x_end - 1.2, y_pmos + 1.07)):
+    for net, x_rail, y_rail in (("vss", 1.3, -1.07), ("vdd", 2.0, y_core + 1.07)):
         ys = [place(r) for r in net_rows[("middle", net)]]
         drawing.box("met1", x_rail - 0.13, min(ys + [y_rail]) - 0.16, x_rail + 0.13, max(ys + [y_rail]) + 0.16)
         for index in net_rows[("middle", net)]:
             drawing.square("via", x_rail, place(index), 0.075)
             landing(drawing, x_rail, place(index))
-            low, high = spans.get(("middle", index, net), (tap_span[0], x_rail))
-            spans[("middle", index, net)] = (min(low, tap_span[0]), max(high, x_rail))
+            low, high = spans.get(("middle", index, net), (x_rail, tap_span[1]))
+            spans[("middle", index, net)] = (min(low, x_rail), max(high, tap_span[1]))
 
     # tracks, checked for overlap on each row
     failed = False
@@ -409,6 +442,9 @@ def main():
                     print(f"{channel} row {index}: {an} and {bn} overlap", file=sys.stderr)
                     failed = True
             for x0, x1, net in placed:
+                if channel == "middle" and index >= CORE_ROWS and x0 < x_split:
+                    print(f"middle row {index}: {net} reaches over the cores", file=sys.stderr)
+                    failed = True
                 ty = place(index)
                 drawing.box("met2", x0, ty - TRACK_WIDTH / 2, x1, ty + TRACK_WIDTH / 2)
                 if channel == "middle" and net in PORTS and net not in ("vdd", "vss") \
