@@ -32,16 +32,18 @@ ENDCAP = 0.13
 # met2 tracks, bottom up; nets on one row never overlap along x
 TRACKS = [
     ["n1"], ["n2"], ["n3"], ["ring"], ["hold"], ["sel"], ["selb"],
-    ["h1", "vbn"], ["in", "rout", "bg0n"], ["a1", "a2", "a3", "bg1n"], ["vdd", "bg2n"], ["t1", "g0n"],
-    ["vss", "band0"], ["t2", "band1"], ["vdd", "band3"], ["t3", "g1n", "n1b0", "n2b0", "n3b0"],
-    ["vss", "g2n", "n1b1", "n2b1", "n3b1"], ["d1", "d2", "d3", "g3n", "n1b2", "n2b2", "n3b2"],
-    ["e1", "e2", "e3", "trim0"], ["o1x", "o2x", "o3x", "trim1"], ["ringb"], ["p1"], ["p2"], ["p3"],
-    ["trim2"], ["trim3"], ["trim0b"], ["trim1b"], ["trim2b"], ["trim3b"], ["d3x"], ["e3x"], ["selx"],
+    ["h1", "vbn"], ["in", "rout", "bg0n"], ["a1", "a2", "a3", "bg1n"], ["vdd", "bg2n"], ["g0n"],
+    ["t1", "band0"], ["band1"], ["vss", "band3"], ["g1n", "n1b0", "n2b0", "n3b0"],
+    ["t2", "g2n", "n1b1", "n2b1", "n3b1"], ["g3n", "n1b2", "n2b2", "n3b2"], ["vdd", "trim0"], ["trim1"],
+    ["t3", "trim2"], ["trim3"], ["vss", "trim0b"],
+    ["d1", "d2", "d3", "trim1b"], ["e1", "e2", "e3", "trim2b"], ["o1x", "o2x", "o3x", "trim3b"],
+    ["ringb"], ["p1"], ["p2"], ["p3"],
+    ["d3x"], ["e3x"], ["selx"],
     ["band0b"], ["band3b"], ["bg0p"], ["bg2p"], ["g1p", "p1b1", "p2b1", "p3b1"], ["g2p"], ["g3p"],
     ["band1b"], ["vbp"], ["bg1p"], ["g0p"],
 ]
 # rows that reach into the cores, under their lower pmos row
-CORE_ROWS = 24
+CORE_ROWS = 30
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
 
 # extra channels beyond the two rails, rows outward from the devices
@@ -303,6 +305,7 @@ def main():
     channel_top = FIRST_TRACK + (len(TRACKS) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
     y_pmos = round(channel_top + 0.6 + widest("pmos", False), 2)
     y_core = round(FIRST_TRACK + (CORE_ROWS - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + 0.8 + widest("pmos", True), 2)
+    y_pmos = max(y_pmos, round(y_core + 1.475 + 1.3 + 0.5 + widest("pmos", False), 2))
     rows = {
         "nmos": {"edge": 0.0, "sign": 1, "rail": "vss", "rail_edge": -0.87, "vertical": "met1", "channel": "middle"},
         "pmos": {"edge": y_pmos, "sign": -1, "rail": "vdd", "rail_edge": y_pmos + 0.87, "vertical": "met3",
