@@ -29,7 +29,7 @@ FIRST_TRACK = 0.3
 BAR = 0.33
 ENDCAP = 0.13
 
-# met2 tracks, bottom up; nets on one row never overlap along x
+# met2 tracks of the channel between the nmos and pmos rows, bottom up, each row shared by nets that never meet
 TRACKS = [
     ["n1"], ["n2"], ["n3"], ["ring"], ["hold"], ["sel"], ["selb"],
     ["h1", "vbn"], ["in", "rout", "bg0n"], ["a1", "a2", "a3", "bg1n"], ["vdd", "bg2n"], ["g0n"],
@@ -46,12 +46,12 @@ TRACKS = [
 CORE_ROWS = 30
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
 
-# extra channels beyond the two rails, rows outward from the devices
+# channels beyond the two rails, rows counted outward from the devices
 UNDER_TRACKS = [["n1", "n2", "n3"], ["g1n"], ["g2n"], ["g3n"]]
 OVER_TRACKS = [["p1", "p2", "p3"], ["p1b0", "p2b0", "p3b0"], ["p1b2", "p2b2", "p3b2"],
                ["band0b"], ["bg0p"], ["band3b"], ["bg2p"], ["g1p"], ["g2p"], ["g3p"]]
 
-# placement, left to right; "|" opens a gap in the pmos row for metal 3 bridges between channels
+# placement, left to right, where "|" opens a gap in the pmos row for a metal 3 bridge between channels
 LOGIC = {
     "nmos": "dummy iband0n iband1n itrim0n itrim1n itrim2n itrim3n iringn d3na d3nb e3na e3nb "
             "bg0na bg0nb bg0pa bg1na bg1nb bg1pa bg2na bg2nb bg2pa selna selnb iseln "
@@ -74,8 +74,8 @@ LEGS = {
     "under": "r{k}n1 r{k}n2 r{k}n3",
     "over": "b{k}p0s b{k}p0 b{k}p2s b{k}p2 r{k}p1 r{k}p2 r{k}p3",
 }
-# the cells' cores sit side by side at the left end under a low pmos row, so taps and inputs stay short;
-# the control and the legs follow under the full channel
+# the cells' cores sit side by side at the left end under a lower pmos row of their own, which keeps the taps
+# and the cell inputs short, and the control and the legs follow under the full channel
 GROUPS = [(CORE, 1), (CORE, 2), (CORE, 3), (LOGIC, None), (LEGS, 1), (LEGS, 2), (LEGS, 3)]
 KIND = {"nmos": "n", "pmos": "p", "under": "n", "over": "p"}
 
@@ -106,8 +106,7 @@ class Drawing:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("section")
         self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
-        self.drops = []      # (net, x, kind) where a vertical lands on a track
-        self.verticals = []  # (net, x, y, kind) start points of verticals
+        self.verticals = []  # (net, x, y, layer, channel) from a contact to its net's track
         self.landings = {}
 
     def box(self, layer, x0, y0, x1, y1):
@@ -202,7 +201,7 @@ def draw_mos(drawing, device, x0, row):
 
 
 def connect(drawing, net, x, y, row):
-    """from a contact at (x, y): to the row's rail on met1, else a vertical to the net's track"""
+    """takes a contact at (x, y) to the row's rail on met1, or on a vertical to its net's track"""
     if net == row["rail"]:
         drawing.box("met1", x - 0.13, y, x + 0.13, row["rail_edge"])
         drawing.box("met1", x - 0.13, y - 0.145, x + 0.13, y + 0.145)
@@ -253,7 +252,7 @@ def main():
     devices = read_devices(SCHEMATIC)
     drawing = Drawing()
 
-    # groups of rows: the control at the left end, then the three cells at one pitch
+    # groups of four rows each, packed left to right
     groups, tables = [], []
     for table, k in GROUPS:
         group = {}
@@ -377,7 +376,7 @@ def main():
     drawing.box("nwell", 0.3, core_well[0], x_split, core_well[1])
     drawing.box("nwell", x_split - 1.0, main_well[0], x_end - 0.3, main_well[1])
 
-    # rows of each net in each channel; the rails' extra rows shield the taps from each other
+    # rows of each net in each channel, the rails' rows shielding the taps from each other
     net_rows = {}
     for channel, (tracks, _) in channels.items():
         for index, nets in enumerate(tracks):
