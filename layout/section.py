@@ -43,12 +43,12 @@ TRACKS = [
     ["band1b"], ["vbp"], ["bg1p"], ["g0p"],
 ]
 # rows that reach into the cores, under their lower pmos row
-CORE_ROWS = 30
+CORE_ROWS = 27
 PORTS = "in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss".split()
 
 # channels beyond the two rails, rows counted outward from the devices
 UNDER_TRACKS = [["n1", "n2", "n3"], ["g1n"], ["g2n"], ["g3n"]]
-OVER_TRACKS = [["p1", "p2", "p3"], ["p1b0", "p2b0", "p3b0"], ["p1b2", "p2b2", "p3b2"],
+OVER_TRACKS = [["p1"], ["p2"], ["p3"], ["p1b0", "p2b0", "p3b0"], ["p1b2", "p2b2", "p3b2"],
                ["band0b"], ["bg0p"], ["band3b"], ["bg2p"], ["g1p"], ["g2p"], ["g3p"]]
 
 # placement, left to right, where "|" opens a gap in the pmos row for a metal 3 bridge between channels
@@ -213,7 +213,8 @@ def connect(drawing, net, x, y, row):
         drawing.square("via", x, y, 0.075)
         drawing.box("met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
         drawing.square("via2", x, y, 0.1)
-        drawing.verticals.append((net, x, y, "met3", row["channel"]))
+        channel = row["outward"] if net in row.get("outward_nets", ()) else row["channel"]
+        drawing.verticals.append((net, x, y, "met3", channel))
 
 
 def landing(drawing, x, y):
@@ -313,7 +314,9 @@ def main():
         "over": {"edge": y_pmos + 2.05, "sign": 1, "rail": "vdd", "rail_edge": y_pmos + 1.18, "vertical": "met1",
                  "channel": "over"},
     }
-    core_pmos = dict(rows["pmos"], edge=y_core, rail_edge=y_core + 0.87)
+    # the cores' own starved pmos nodes leave upward, over their rail, to the channel above the legs
+    core_pmos = dict(rows["pmos"], edge=y_core, rail_edge=y_core + 0.87, outward="over",
+                     outward_nets=("p1", "p2", "p3"))
     under_first = -2.05 - 0.3
     over_first = y_pmos + 2.05 + 0.3
     channels = {
