@@ -144,6 +144,7 @@ Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, 
 | sky130A under $PDK_ROOT | device models, res_high_po, cap_mim_m3_1 and the sky130_fd_sc_hd flip-flops |
 | Icarus Verilog, Verilator, Yosys | the logic's cocotb bench and reset test, its lint, and its synthesis check |
 | python3 with numpy, scipy, matplotlib, pytest, cocotb | benches, measurements, the edge model and the tests |
+| KLayout (the klayout module of $PYTHON_EXE), Magic, Netgen | the section's drawing, and its DRC, extraction and LVS through signoff (outside CI until the drawing meets its ring row) |
 | signoff | the project's sign-off |
 
 `signoff run signoff/propel.toml` runs every bench at the tt, ss and ff corners of the locked limits file and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
@@ -157,6 +158,7 @@ Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, 
 | propel/ | corners and model headers, ngspice runs, measurements, calibration |
 | model/ | the edge model, its fitting to the block benches and the typical parameter set |
 | rtl/, tb/ | the SystemVerilog logic and its cocotb bench and reset test |
-| signoff/ | propel.limits.toml and section.limits.toml (locked copies), propel.toml, pending |
+| layout/ | section.py, the klayout.db script that draws the line section (`make layout`, into build/gds) |
+| signoff/ | propel.limits.toml and section.limits.toml (locked copies), propel.toml, section.toml.draft (the drawn section's configuration, not yet in CI), pending |
 | doc/ | architecture, design review, datasheet, floor plan, failure notes, attempts, plots |
 | tests/ | measurement, model and calibration tests, inputs in cases/, planted faults in faults/ |
