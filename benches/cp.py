@@ -233,7 +233,10 @@ def main():
     # holds the least charge
     largest = max(icps, key=icps.get)
     checked = sorted({START_BAND, largest, filter_bands() - 1})
-    note(f"start, preset and charge runs in band {' and '.join(map(str, checked))}")
+    # the charge runs hold no filter, so they run only in the bands that change the pump's currents
+    charged = [band for band in checked if band in currents]
+    note(f"start and preset runs in band {' and '.join(map(str, checked))}, "
+         f"charge runs in band {' and '.join(map(str, charged))}")
 
     # cp_en after preset, ref and fb in phase
     steps = []
@@ -304,7 +307,7 @@ def main():
 
     # charge a cycle against the pulse width difference, from the static currents of the same band
     worst_charge = 0.0
-    for band in [band for band in checked if band in currents]:
+    for band in charged:
         for point in CHARGE_POINTS:
             run = f"charge_{point:g}_{band}"
             lines, delay = charge_deck(corner, period, point, band)

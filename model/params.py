@@ -41,6 +41,11 @@ def _positive(value, name):
     return array
 
 
+def _band(band):
+    if not 0 <= band < BANDS:
+        raise ParameterError(f"there is no band {band}")
+
+
 class Parameters:
     """Cell delays, ring periods, pump and start-up of the IP at one corner."""
 
@@ -168,8 +173,7 @@ class Parameters:
         return result
 
     def fitted(self, band):
-        if not 0 <= band < BANDS:
-            raise ParameterError(f"there is no band {band}")
+        _band(band)
         if band not in self.bands:
             raise ParameterError(f"band {band} was not fitted (this fit holds band {', '.join(map(str, self.bands))})")
 
@@ -178,19 +182,16 @@ class Parameters:
         return float(np.interp(vctrl, self._replica_v, self._replica_i))
 
     def pump_up(self, vctrl, band):
-        if not 0 <= band < BANDS:
-            raise ParameterError(f"there is no band {band}")
+        _band(band)
         return float(np.interp(vctrl, self._pump_v, self._pump_up[band]))
 
     def pump_down(self, vctrl, band):
-        if not 0 <= band < BANDS:
-            raise ParameterError(f"there is no band {band}")
+        _band(band)
         return float(np.interp(vctrl, self._pump_v, self._pump_down[band]))
 
     def capacitance(self, band):
         """Capacitance (F) on vctrl in this band."""
-        if not 0 <= band < BANDS:
-            raise ParameterError(f"there is no band {band}")
+        _band(band)
         return float(self._capacitance[band])
 
     def trim_factor(self, band, trim):
