@@ -269,14 +269,14 @@ def count_cut(corner, folder, trace):
     bench.note(folder, f"count cut: ring and cnt_en {together}, {stimulus['count']} ring edges counted "
                        f"(ring period {stimulus['ring_period'] * 1e12:.1f} ps), cnt_rst {trace['cut'][-1][3]} in standby")
     stop = cut + HOLD + AVERAGE
-    saved = ["v(ringclk_cut)", "v(q0_cut)", "v(xcut.open)", "i(vvdd_cut)"]
-    body = "\n".join(cut_testbench(corner, stimulus))
+    saved = ["v(ringclk_cut)", "v(q0_cut)", "v(xcut.open)", "v(q_vdd_cut)"]
+    body = "\n".join(cut_testbench(corner, stimulus) + supply.charge_meter("vvdd_cut", "q_vdd_cut"))
     # the ring's edges set the step while it counts, and the leak of the held nodes is slow
     body += (f"\n.options method=gear klu\n.tran {stimulus['ring_period'] / 40:.4g} {stop + 2e-9:.6g} 0 2n\n"
              f".control\nrun\nwrdata count_cut.txt {' '.join(saved)}\n.endc\n")
     deck = spice.deck("counter cut by a reference loss, held in standby", corner, body, blocks=["counter"])
     _, _, cpu = spice.run(deck, folder, "count_cut", minutes=20)
-    data = spice.wrdata(folder / "count_cut.txt", ["ringclk", "q0", "open", "current"], stop=stop)
+    data = spice.wrdata(folder / "count_cut.txt", ["ringclk", "q0", "open", "charge"], stop=stop)
     time = data["time"]
 
     # the state that the row asks for, read just before the cut
@@ -288,7 +288,7 @@ def count_cut(corner, folder, trace):
     if np.ptp(data["ringclk"][time > cut]) > 0.1 * vdd:
         raise BenchError("ringclk moved after the cut")
 
-    power = supply.average_power(time, data["current"], vdd, cut + HOLD, stop)
+    power = supply.metered_power(time, data["charge"], vdd, cut + HOLD, stop)
     bench.note(folder, f"counter cut and held {HOLD * 1e6:g} us: {power * 1e6:.4f} uW over the next {AVERAGE * 1e6:g} us")
     return power, cpu
 
@@ -320,11 +320,14 @@ def main():
 
     stop = (SETTLE_CYCLES + WINDOW_CYCLES) * period + period / 4
     step = period / STEPS_PER_CYCLE
-    saved = ["ref_src", "clk8", "vctrl", "xip.lout", "xip.rout"] + [f"i(v{name})" for name in SUPPLIES]
-    body = "\n".join(testbench(corner, band, trims, vctrl, reset_level))
+    saved = ["ref_src", "clk8", "vctrl", "xip.lout", "xip.rout"] + [f"q_{name}" for name in SUPPLIES]
+    lines = testbench(corner, band, trims, vctrl, reset_level)
+    for name in SUPPLIES:
+        lines += supply.charge_meter(f"v{name}", f"q_{name}")
     # gear, because meter currents beside device capacitance ring from step to step under trap
+    body = "\n".join(lines)
     body += (f"\n.options method=gear klu\n.tran {step:.4g} {stop:.5g} 0 {step * 0.97:.4g}\n.control\nrun\n"
-             f"wrdata standby.txt {' '.join(name if name.startswith('i(') else f'v({name})' for name in saved)}\n.endc\n")
+             f"wrdata standby.txt {' '.join(f'v({name})' for name in saved)}\n.endc\n")
     deck = spice.deck("propel standby at tt", corner, body, assemblies=True, seed=seed)
     _, _, cpu = spice.run(deck, folder, "standby", minutes=20)
     names = ["ref_src", "clk8", "vctrl", "lout", "rout"] + SUPPLIES
@@ -342,7 +345,7 @@ def main():
 
     # whole reference cycles from a rising edge of the reference
     first, last = edges[SETTLE_CYCLES - 1], edges[SETTLE_CYCLES - 1 + WINDOW_CYCLES]
-    shares = {name: supply.average_power(time, data[name], corner.vdd, first, last) for name in SUPPLIES}
+    shares = {name: supply.metered_power(time, data[name], corner.vdd, first, last) for name in SUPPLIES}
     total = sum(shares.values())
     bench.note(folder, f"window: {WINDOW_CYCLES} reference cycles from {first * 1e9:.2f} ns")
     for name, value in shares.items():

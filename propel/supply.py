@@ -194,6 +194,37 @@ def average_power(time, current, vdd, start, stop):
     return -float(np.trapezoid(values, points)) / (stop - start) * vdd
 
 
+# the simulator integrates each metered supply current into a capacitor of this size
+METER_FARADS = 1e-12
+
+
+def charge_meter(source, node):
+    """Deck lines that integrate a voltage source's current into `node`, in volts of METER_FARADS. The simulator
+    integrates it with the same formula as the circuit's own charges, so the edges' large displacement currents
+    cancel over a cycle, where a sum over the written points of the current leaves a residue."""
+    return [f"f{node} 0 {node} {source} 1", f"c{node} {node} 0 {METER_FARADS:g}", f".ic v({node})=0"]
+
+
+def metered_power(time, meter, vdd, start, stop):
+    """Power (W) drawn from a supply over start to stop, from its charge meter's voltage."""
+    try:
+        time = np.asarray(time, dtype=float)
+        meter = np.asarray(meter, dtype=float)
+        vdd, start, stop = float(vdd), float(start), float(stop)
+    except (TypeError, ValueError) as error:
+        raise SupplyError(f"the charge meter is not numeric: {error}") from error
+    if time.ndim != 1 or time.shape != meter.shape or time.size < 2:
+        raise SupplyError(f"time and meter must be equal lists of two or more samples, not {time.shape} and {meter.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(meter)) and math.isfinite(vdd)):
+        raise SupplyError("the charge meter holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise SupplyError("time does not rise from sample to sample")
+    if not time[0] <= start < stop <= time[-1]:
+        raise SupplyError(f"the window {start:.4g} to {stop:.4g} s is not inside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    charge = (np.interp(stop, time, meter) - np.interp(start, time, meter)) * METER_FARADS
+    return -charge / (stop - start) * vdd
+
+
 def liberty_leakage(path, cells):
     """{cell: mean leakage power in the Liberty's units} for the named cells, from cell_leakage_power."""
     text = Path(path).read_text()

@@ -195,6 +195,38 @@ def test_power_nan_refused():
 
 
 
+def test_metered_power_of_a_steady_current():
+    time = np.linspace(0, 10e-9, 11)
+    meter = -2e-6 * time / supply.METER_FARADS
+    assert supply.metered_power(time, meter, 1.8, 1e-9, 9e-9) == pytest.approx(3.6e-6, rel=1e-9)
+
+
+def test_metered_power_ignores_spikes_that_return_their_charge():
+    time = np.linspace(0, 8e-9, 8001)
+    charge = -1e-9 * time + 3e-15 * ((time % T) < 0.1e-9)
+    assert supply.metered_power(time, charge / supply.METER_FARADS, 1.8, 1.5e-9, 5.5e-9) == pytest.approx(1.8e-9,
+                                                                                                          rel=1e-6)
+
+
+def test_metered_power_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 4e-9, 41)
+    with pytest.raises(supply.SupplyError, match="not inside"):
+        supply.metered_power(time, np.zeros(time.size), 1.8, 1e-9, 5e-9)
+
+
+def test_metered_power_refuses_nan():
+    time = np.linspace(0, 4e-9, 41)
+    meter = np.zeros(time.size)
+    meter[3] = np.nan
+    with pytest.raises(supply.SupplyError, match="not a number"):
+        supply.metered_power(time, meter, 1.8, 0, 4e-9)
+
+
+def test_charge_meter_lines():
+    lines = supply.charge_meter("vvdd_dig", "qdig")
+    assert lines == ["fqdig 0 qdig vvdd_dig 1", "cqdig qdig 0 1e-12", ".ic v(qdig)=0"]
+
+
 # cycle means
 
 def test_cycle_means_of_a_square_wave():
