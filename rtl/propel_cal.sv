@@ -93,7 +93,6 @@ module propel_cal (
         done_d          = 1'b0;
         ring_d          = ring;
         cnt_en_d        = 1'b0;
-        cnt_rst_d       = 1'b0;
 
         sum_now       = '0;
         ovf_any       = 1'b0;
@@ -114,7 +113,6 @@ module propel_cal (
                 cal_fail_d  = 1'b0;
                 tick_d      = 4'd0;
                 ring_d      = 4'd1;
-                cnt_rst_d   = 1'b1;
             end else if (band_up && band != 2'd3) begin
                 band_d = band + 2'd1;
             end else if (band_down && band != 2'd0) begin
@@ -135,8 +133,7 @@ module propel_cal (
             cnt_en_d  = (tick_d >= 4'd1) && (tick_d <= 4'd8);
         end else begin
             // window closed, count read
-            tick_d    = 4'd0;
-            cnt_rst_d = 1'b1;
+            tick_d = 4'd0;
 
             if (phase == Bands) begin
                 band_count_d[section] = q;
@@ -182,7 +179,6 @@ module propel_cal (
                         band_d      = 2'd0;
                         cal_fail_d  = 1'b1;
                         done_d      = 1'b1;
-                        cnt_rst_d   = 1'b0;
                     end
                 end
             end else begin
@@ -264,7 +260,6 @@ module propel_cal (
                             phase_d    = Idle;
                             cal_fail_d = |sect_fail_d;
                             done_d     = 1'b1;
-                            cnt_rst_d  = 1'b0;
                         end
                     end
                 end
@@ -272,6 +267,10 @@ module propel_cal (
 
             ring_d = (phase_d == Idle) ? 4'd0 : (4'd1 << section_d);
         end
+
+        // the counter is held clear outside its windows, because its tspc first stage floats
+        // wherever the clock gate was left open with ringclk resting high
+        cnt_rst_d = (phase_d == Idle) || (tick_d == 4'd0);
     end
 
     always_ff @(posedge clk8 or negedge reset_n) begin
@@ -299,7 +298,7 @@ module propel_cal (
             done          <= 1'b0;
             ring          <= 4'd0;
             cnt_en        <= 1'b0;
-            cnt_rst       <= 1'b0;
+            cnt_rst       <= 1'b1;
         end else begin
             phase         <= phase_d;
             step          <= step_d;

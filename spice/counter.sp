@@ -18,6 +18,8 @@ Xigclkn gclk gclkb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 ad=0.3654 as=0.
 Xigclkp gclk gclkb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * tspc first stage, divides gclk by two
+* with the gate open and clk resting high, tx and ty float and leak to mid-rail, so rst must be held high
+* outside count windows
 Xt1 tn1 x0b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ tspc devices sized for 1.6 GHz at ss
 Xt2 tx gclk tn1 vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt3 tx x0b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

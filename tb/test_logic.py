@@ -612,6 +612,45 @@ async def reference_loss_in_trim_search(dut):
     await reference_loss_in_calibration(dut, 260)
 
 
+# counter clear
+def clear_watch(problems):
+    def hook(h, value, out):
+        if not any(value["ring"]) and not value["cnt_rst"] and len(problems) < 5:
+            problems.append(f"step {h.steps} in {h.state()}: no ring selected and cnt_rst low")
+    return hook
+
+
+async def sleep_until_stop(h):
+    stops = len(h.stop_rises)
+    h.set_sleep(1)
+    if not await h.run(20, lambda x: len(x.stop_rises) > stops):
+        return [f"stop never rose on a sleep in {h.state()}"]
+    await h.run(6)
+    h.set_sleep(0)
+    return []
+
+
+@cocotb.test()
+async def counter_held_clear(dut):
+    """With no ring selected the counter is held clear: from reset, through a sleep before the first calibration,
+    after a count that a reference loss cuts, and through a sleep in the bias restart that follows."""
+    fref = 500e6
+    h = Harness(dut, new_plant(fref), fref)
+    problems = []
+    h.hooks.append(clear_watch(problems))
+    await h.reset()
+    problems += await sleep_until_stop(h)
+
+    assert await h.run(CAL_STEPS, lambda x: x.outputs()["cnt_en"]), "no count window after the wake"
+    await h.run(3)
+    h.set_reference(False)
+    await h.run(round(1e-6 * fref / 8))
+    h.set_reference(True)
+    assert await h.run(40, in_state("bias")), "the bias did not restart after the reference loss"
+    problems += await sleep_until_stop(h)
+    finish(h, *problems)
+
+
 # sleep
 async def sleep_once(h, phase, relock=True):
     """Raises sleep at reference phase `phase` of clk8, checks standby, wakes and checks the relock."""

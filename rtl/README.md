@@ -24,7 +24,7 @@ rst_n is asserted asynchronously and released through two flip-flops on clk8, so
 | band | out | 2 | coarse band of every section |
 | trim0 ... trim3 | out | 4 | trim code of each section |
 | ring | out | 4 | ring select of each section, one at a time |
-| cnt_en, cnt_rst | out | 1 | counter window and clear |
+| cnt_en, cnt_rst | out | 1 | counter window, and clear (high outside count windows) |
 | bias_en, obuf_en | out | 1 | bias (with linebias) and phase buffers |
 | preset | out | 1 | drives vctrl to vcal |
 | line_en, pfd_en, fld_en | out | 1 | line, PFD and FLD enables, always equal |
@@ -42,7 +42,7 @@ After reset, and after every wake, bias_en and obuf_en rise and are held for the
 
 ### Calibration
 
-Each count takes 10 clk8 cycles with the ringing section's `ring` high throughout: one cycle with cnt_rst high, 8 cycles (64 T) with cnt_en high and one quiet cycle, at whose end q and ovf are read. Every section is counted in bands 0 to 3 with all trims at 8. The band with the sum of its four counts nearest 512 is kept, the slower band on a tie, and a band with any overflowed count is not taken. The sum of the kept band's counts is the target.
+Each count takes 10 clk8 cycles with the ringing section's `ring` high throughout: one cycle with cnt_rst high, 8 cycles (64 T) with cnt_en high and one quiet cycle, at whose end q and ovf are read. cnt_rst is low only in those last nine cycles. It is high from reset, in every cycle between counts and in standby, because the counter's TSPC first stage floats when its clock gate is left open with ringclk resting high, and then draws about 35 µA from vdd_dig within 20 µs. Every section is counted in bands 0 to 3 with all trims at 8. The band with the sum of its four counts nearest 512 is kept, the slower band on a tie, and a band with any overflowed count is not taken. The sum of the kept band's counts is the target.
 
 Each section is then trimmed by successive approximation from bit 3 to bit 0, keeping a bit when four times the count is at or below the target. The code found and the code above it (below 15) are compared, and the one whose four times count is nearer the target is kept, the lower on a tie. The code is counted again where no bit was kept. A section still more than 8 from the target (two counts) sets its bit in sect_fail, and any such bit sets cal_fail. Calibration takes about 400 clk8 cycles. If no band is free of overflow, band 0 is kept with mid trims and cal_fail is set.
 
