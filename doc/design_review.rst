@@ -358,3 +358,8 @@ The logs of a fresh-clone run of commit 63aec73 at every corner and rate were re
      - minor
      - choose_band refuses a count that is not finite, naming its band and section.
      - The calibration tests with NaN and ±inf in every band position, in both band orders.
+   * - R53
+     - A count cut by a reference loss left the counter's clock gate open, 64.9 µW in standby at tt.
+     - serious
+     - The logic holds cnt_rst high outside count windows.
+     - power_standby_count_cut and the logic's counter_held_clear case.

@@ -47,8 +47,8 @@ Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/pr
 | Loop bandwidth on transistors | 12 to 18 MHz at tt 500, under 40 MHz | 15.5, 11.4, 9.2 MHz | no fit at 400 and 500; 5.5 MHz at 600 | 28.7, 30.0, 24.1 MHz | schematic, loop |
 | Model against transistors on a phase step | 20 % | 5.8, 4.0, 3.1 % | no fit at 400 and 500; 5.1 % at 600 | 5.5, 6.7, 4.4 % | schematic and model, loop |
 | Active power, one lane, 500 MHz | 4 mW | 3.98 mW | | | schematic, loop |
-| Standby power | 30 µW | 0.063 µW | | | schematic, standby (leakage only) |
-| Logic cases failed | 0 of at least 8 | 3 of 32 | | | cocotb on Icarus against the model at tt |
+| Standby power | 30 µW | 0.072 µW | | | schematic, standby (leakage only), run alone on commit 8a77630 |
+| Logic cases failed | 0 of at least 8 | 3 of 33 | | | cocotb on Icarus against the model at tt, run alone on commit 8a77630 |
 | Setup, hold, routing of the logic | no negative slack, no violation | not built | | | |
 | Interpolator INL (stretch) | 5 ps | 52.7 ps | 141.3 ps | 23.2 ps | schematic, lane (fewer than 96 positions) |
 
@@ -86,6 +86,7 @@ The loop bench releases the loop off lock at every corner and rate. The model is
 | Phase error at which a railed loop rests unflagged | 40 ps | 26.5 ps | 36.4 ps | 16.3 ps | vwin |
 | Window monitor supply current | 5 µA | 3.2 µA | 2.8 µA | 4.0 µA | vwin |
 | Logic cold starts at 400, 500, 600 MHz failed, codes against the model's calibration | 0 | 0 | | | logic |
+| Standby power after a reference loss cut an odd count, counter held 20 µs | 30 µW | 0.079 µW | | | standby, run alone on commit 8a77630 |
 | Bands kept at one temperature extreme that miss T at the other | 0 | 0 of 6 | 0 of 6 | 0 of 6 | bands.py --temperature (`make band-temperature`), outside CI, on the line netlists of commit 4f8b678, which the line still uses |
 
 The pole row's figures against vctrl come from the cell bench of commit 8510af7, run alone at each corner and again in its `.ci/run`. The sign-off run read 81.7 and 75.5 MHz at tt and ff against the source.
@@ -123,7 +124,7 @@ Each bench prints its CPU time (ngspice's and its own). The table adds them up o
 | fault model_mim_quarter (model) | 3 | 5.8 |
 | total | | 172.9 |
 
-That is within the 240 CPU-minutes that CI may spend on a 2-core machine in its 120 minutes. The loop bench's nine points took 491 to 650 CPU-s each, of which the closed run with trtol=1 is the larger part. The spacing bench opens each ring window at the first edge at least 4 ns after the ring's kick once two periods agree, and counts two periods.
+That is within the 240 CPU-minutes that CI may spend on a 2-core machine in its 120 minutes. The standby bench has since added a counter held 20 µs after a cut count, and took 1.2 CPU-minutes at tt run alone on commit 8a77630. The loop bench's nine points took 491 to 650 CPU-s each, of which the closed run with trtol=1 is the larger part. The spacing bench opens each ring window at the first edge at least 4 ns after the ring's kick once two periods agree, and counts two periods.
 
 ## Use
 
@@ -157,7 +158,7 @@ Both install the Python packages of requirements.txt (numpy, scipy, matplotlib, 
 | benches/ | command benches, one a file |
 | propel/ | corners and model headers, ngspice runs, measurements, calibration |
 | model/ | the edge model, its fitting to the block benches and the typical parameter set |
-| rtl/, tb/ | the SystemVerilog logic and its cocotb bench and reset test |
+| rtl/, tb/ | the SystemVerilog logic, its cocotb bench and reset test, and the trace of its counter pins into standby that the standby bench reads |
 | layout/ | section.py, the klayout.db script that draws the line section (`make layout`, into build/gds) |
 | signoff/ | propel.limits.toml and section.limits.toml (locked copies), propel.toml, section.toml.draft (the drawn section's configuration, not yet in CI), pending |
 | doc/ | architecture, design review, datasheet, floor plan, failure notes, attempts, plots |

@@ -49,7 +49,7 @@ Each block is one SPICE subcircuit in its own file under spice/. The line (cell0
 | obuf, obufi | in en out vdd vss | Non-inverting and inverting phase buffers with one first-stage design, delays equal within 2 ps at every corner. Each drives 50 fF. |
 | fld | lin p0 ... p11 t13 en rst fl_fast fl_slow early late vdd vss | Kit flip-flops and latches clocked by `lin` through an obuf replica, so the buffer delay cancels. Each flag is a pair of set-only latches, open on opposite phases of the sampling clock, so it changes on the sampling edge as a flop would, at less clock power, and the valid chain's clock stops once valid is high. Phases that the FLD does not sample carry a gate capacitor of a flop input's charge. The replica on `lin` and the obufi on t13 are copies inside fld.sp with the first stage of obuf and obufi and drivers scaled to their flop loads, so `lin` and t13 carry the load of every other tap at less power. p3, p6 and p9 give the window 2T/3 < D < 4T/3, and outside it fl_fast or fl_slow. Late is p11 still low, and early is t13 (through obufi) already high, so the lock window is 12T/13 < D < 12T/11. It discards the first two `lin` edges after `en`, and its outputs hold until `rst`. |
 | vwin | vctrl en low high vdd vss | Window monitor on vctrl. `high` is set while vctrl stands above the control window and `low` while it stands below it, with thresholds between the window's ends and the pump's compliance limits, so a lock inside the window never sets a flag and a railed vctrl always does. It loads vctrl with gates only and draws no current while `en` (bias_en) is low. |
-| counter | clk en rst q0 ... q8 ovf vdd vss | Asynchronous 9-bit counter of custom transistors with a TSPC first stage. It counts `ringclk` while `en` is high, and `ovf` sets and stays set above 511. It counts without a miss up to 1.6 GHz at the slow corner. |
+| counter | clk en rst q0 ... q8 ovf vdd vss | Asynchronous 9-bit counter of custom transistors with a TSPC first stage. It counts `ringclk` while `en` is high, and `ovf` sets and stays set above 511. It counts without a miss up to 1.6 GHz at the slow corner. Its first stage floats when the gate is left open with `clk` resting high, so the logic holds `rst` high outside count windows. |
 | div8 | ref en clk8 vdd vss | Divide-by-eight of kit flip-flops, fed from refbuf's `rout`. It is held in reset while `en` is low, and `en` is released through two flip-flops clocked by `ref`, so a cut reference pulse at wake never reaches the divider. Their clock is gated off once the divider runs. |
 | interp | p0 ... p11 sele0 sele1 sele2 selo0 selo1 selo2 w0 ... w7 en out vdd vss | One lane. A binary even select (p0, p2 ... p10) and odd select (p1, p3 ... p11) feed a two-tap interpolator of eight unit tri-state inverters. Eight thermometer weight lines steer the units, a high line to the odd tap, so the odd weight runs from 0 to 8 and either tap can be idle at the ends of a step. A select changes only while its tap has zero weight, so a step never glitches. An output buffer drives 50 fF. |
 
@@ -102,7 +102,7 @@ The benches are named by the locked limits file, signoff/propel.limits.toml, and
 | ripple | command | The line at D = T at the rate with vctrl left on its capacitor, 30 mV peak at 25 MHz on vdd rising from the supply's mean: displacement_pp_ps over one ripple period, with the rails' switch-on decay fitted beside the tone and taken out, so that the window can open at once and a run stays near 2 CPU-minutes. |
 | model | command, every block in cell | Runs each block's bench at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the edge model, then jitter_rms_ps, relock_cycles, false_locks and bandwidth_max_mhz. |
 | loop | command, same script | Calibration by the model, the model's line refitted from pump-off runs of the loop deck, the pump-off D − T at the refitted lock vctrl, then the whole transistor deck released off lock with a 175 ps step after the hold: locked (on transistors only), static_error_ps, bandwidth_mhz, gain_per_cycle, open_error_ps, power_mw, and the model on the same start: model_error_pct. |
-| standby | deck or command | The whole IP asleep at tt, with the reference applied: power_uw. |
+| standby | deck or command | The whole IP asleep at tt, with the reference applied: power_uw, and with a counter added that a reference loss left with an odd count and its gate open, held 20 µs: count_cut_power_uw. The counter's pins come from an Icarus run of the RTL. |
 | interp | command | INL of one lane over its 96 positions: inl_ps (stretch). |
 | logic | command, no corners | cocotb on Icarus against the model, and the Icarus reset test: failures, cases. |
 | flow | command, no corners | The kit's stock OpenROAD flow on sky130hd at 13.33 ns, timed at the slow and fast corners with a 5 % derate: setup_slack_ns, hold_slack_ns, violations. |
@@ -149,5 +149,6 @@ The edge model propagates every edge through every cell, with each cell's delay 
 | The pump current does not follow the band. The loop filter's capacitance does instead. | A pump of band slices (3, 7, 15 and 24 times icp) lost charge at the bottom of the window in band 3, slowed the bias start-up past its limit and made the pump's benches five to eight times dearer, and an icp scaled in linebias left the pump short of headroom in bands 2 and 3. Both are recorded with the pump band attempts. Switching the loop filter's plates leaves the pump as it is. |
 | linebias drives vbn to vdd and vbp to vss in standby. | With every starving device off, the line's taps floated near mid-rail and every gate on them conducted, 115 µW in standby. |
 | Each section's rout is buffered by two inverters, and ringclk comes from two NOR2 gates into a NAND2 and an inverter. | The four-input NOR of four series PMOS could not follow a ring at 1.8 GHz at ff. |
+| The logic holds cnt_rst high outside count windows, from reset and in standby. | A count cut by a reference loss left the counter's clock gate open with ringclk high, and its TSPC first stage leaked to 64.9 µW in standby at tt. |
 | bias_en falls one clk8 cycle after line_en, cp_en and obuf_en when the IP sleeps. | The line then stops while its rails are still held, which is the clean order. |
 | The direction for linebias (review of the corners) proposes a share of the replica current rising with vdd. It is not built. | A static run of the line with vctrl from a source gives a normalised supply sensitivity of −1.6 to −1.9 with the kept bias and with a rebuilt one, so the line speeds up with the supply even at a constant bias current, and a share rising with vdd makes it worse. The correction must lower the legs' current as vdd rises. |

@@ -67,7 +67,8 @@ Conditions are the corner's supply and temperature, 500 MHz and trims at mid cod
 | Start codes ending in a false lock | 0 | 0 of 108 | 0 of 108 | 0 of 108 | model, model |
 | Active power, one lane, 500 MHz | 4 mW | 3.98 mW | 3.61 mW | 4.15 mW | schematic, loop |
 | Active power, one lane, 400 and 600 MHz | | 3.13 and 4.42 mW | 3.03 and 4.00 mW | 3.32 and 5.02 mW | schematic, loop |
-| Standby power | 30 µW | 0.063 µW | | | schematic, standby |
+| Standby power | 30 µW | 0.072 µW | | | schematic, standby, run alone on commit 8a77630 |
+| Standby power after a reference loss cut a count, counter held 20 µs | 30 µW | 0.079 µW | | | schematic, standby, run alone on commit 8a77630 |
 | Pole of vctrl to vbn and vbp | 72 MHz | 83.8 MHz | 74.6 MHz | 75.6 MHz | schematic, cell, run alone on the commit after the sign-off run |
 | Rise less fall of a line cell, worst | 2 ps | 15.0 ps | 28.9 ps | 34.2 ps | schematic, cell |
 | Ring half period against its section | 3 % | 9.80 % | 5.03 % | 18.7 % | schematic, cell |
@@ -90,10 +91,10 @@ Conditions are the corner's supply and temperature, 500 MHz and trims at mid cod
 | obufi less obuf delay, cell edges | ±2 ps | −1.1 ps | −5.3 ps | +1.1 ps | schematic, buffers |
 | Phase buffer delay | | 264 ps | 363 ps | 200 ps | schematic, buffers |
 | Interpolator INL (stretch) | 5 ps | 52.7 ps | 141.3 ps | 23.2 ps | schematic, lane |
-| Logic cases failed | 0 | 3 of 32 | | | cocotb on Icarus against the model |
+| Logic cases failed | 0 | 3 of 33 | | | cocotb on Icarus against the model, run alone on commit 8a77630 |
 | Bands kept at one temperature extreme that miss T at the other, 400 to 600 MHz | 0 | 0 of 6 | 0 of 6 | 0 of 6 | schematic, bands.py --temperature outside CI, line netlists of commit 4f8b678 |
 
-The loop is released off lock at every corner and rate, with vctrl preset where the model refitted to the running line puts D 8 % of T slow, and one 175 ps reference step after the hold. It counts as locked only when D − T comes within 20 ps and stays there for 16 cycles, in a run of five time constants of the gain fitted to the step, with the line's gain at the lock point at least a third of its gain at vcal. Where the fits with the rails' pole fitted and held disagree by more than 20 %, no bandwidth, gain or model agreement is given and the point is not locked (ss at 400 and 500 MHz). Where D − T still moves over the cycles it is read from, no static error is given (ss at 600 MHz). At ss and 600 MHz the loop gain is 0.052 a cycle but the step's answer is about half the size a linear loop of that gain gives, so the lock test takes 0.029 a cycle and the run of 100 cycles is too short. The loop filter switches part of its MIM off as the band rises (0.739, 0.482, 0.180 and 0.112 pF on vctrl in bands 0 to 3 at tt), so that the loop gain holds up in the upper bands, where the line's gain is low. The pole row's figures read each rail against vctrl, and the sign-off run read them against the cell bench's source (81.7, 71.2 and 75.5 MHz). Of the three logic cases that fail, section_out_of_range skews one section by 12 %, which band 0's wide trim still absorbs, and the two window cases follow the bands that moved with the rebuilt bias.
+The loop is released off lock at every corner and rate, with vctrl preset where the model refitted to the running line puts D 8 % of T slow, and one 175 ps reference step after the hold. It counts as locked only when D − T comes within 20 ps and stays there for 16 cycles, in a run of five time constants of the gain fitted to the step, with the line's gain at the lock point at least a third of its gain at vcal. Where the fits with the rails' pole fitted and held disagree by more than 20 %, no bandwidth, gain or model agreement is given and the point is not locked (ss at 400 and 500 MHz). Where D − T still moves over the cycles it is read from, no static error is given (ss at 600 MHz). At ss and 600 MHz the loop gain is 0.052 a cycle but the step's answer is about half the size a linear loop of that gain gives, so the lock test takes 0.029 a cycle and the run of 100 cycles is too short. The loop filter switches part of its MIM off as the band rises (0.739, 0.482, 0.180 and 0.112 pF on vctrl in bands 0 to 3 at tt), so that the loop gain holds up in the upper bands, where the line's gain is low. The pole row's figures read each rail against vctrl, and the sign-off run read them against the cell bench's source (81.7, 71.2 and 75.5 MHz). Standby power leaves out the logic's leakage, which the kit's tt Liberty puts near 0.003 µW for a first estimate of its cells, and holds the ring counter clear, as the logic does outside count windows. Of the three logic cases that fail, section_out_of_range skews one section by 12 %, which band 0's wide trim still absorbs, and the two window cases follow the bands that moved with the rebuilt bias.
 
 ## Plots
 

@@ -14,7 +14,7 @@ While `en` is low, linebias now drives vbn to vdd and vbp to vss. Every starving
 
 In the last full run of the old netlist the same bench gave 96.6 µW on vdd_line, 18.7 µW on vdd_loop and nothing on vdd_dig. Now vdd_line and vdd_loop are below 0.02 µW, and vdd_dig draws a steady 35.4 µA.
 
-That current is not drawn by the line. An operating point of the same deck put the counter's clock-gate flop (xcounter.xgate) at a metastable point, with open at 0.88 V and openb at 0.89 V, and the first counter stage near 0.37 V. In standby its clock (ringclk) stays high and cnt_rst stays low, so nothing resolves the flop during the run. With the old off state the floating taps gave the operating point a different solution. A private copy of the deck with cnt_rst held high for the first 2 ns and then low gave 0.04 µW on vdd_line, vdd_buf, vdd_lane and vdd_loop together, and −0.64 µA on vdd_dig (current into the supply) over the bench's window. A chip's flop resolves on its own, so the 63.7 µW is a property of the bench's start-up, and the bench must start the counter from a defined state before the figure can be judged.
+That current is not drawn by the line. An operating point of the same deck put the counter's clock-gate flop (xcounter.xgate) at a metastable point, with open at 0.88 V and openb at 0.89 V, and the first counter stage near 0.37 V. In standby its clock (ringclk) stays high and cnt_rst stays low, so nothing resolves the flop during the run. With the old off state the floating taps gave the operating point a different solution. A private copy of the deck with cnt_rst held high for the first 2 ns and then low gave 0.04 µW on vdd_line, vdd_buf, vdd_lane and vdd_loop together, and −0.64 µA on vdd_dig (current into the supply) over the bench's window. The flop is not the whole cause: with its gate left open and ringclk high, the counter's first stage floats and leaks to a rail-to-rail current whichever way the flop resolves. The logic now holds cnt_rst high outside count windows, as the failure note on the counter's clock gate left open in standby records.
 
 ## Sleep and wake
 
