@@ -171,23 +171,29 @@ def settled(times, values, taus):
     return Settled(float(value), float(amplitude), tau, float(np.sqrt(np.mean(left ** 2))))
 
 
-def average_power(time, current, vdd, start, stop):
-    """Power (W) drawn from a supply over start to stop: the mean of -current (a source's current, negative while
-    it delivers) times vdd, integrated on the simulator's own points."""
+def _supply_series(time, values, vdd, start, stop, what):
+    """(time, values, vdd, start, stop) as numbers, refused unless the window lies inside a rising time axis."""
     try:
         time = np.asarray(time, dtype=float)
-        current = np.asarray(current, dtype=float)
+        values = np.asarray(values, dtype=float)
         vdd, start, stop = float(vdd), float(start), float(stop)
     except (TypeError, ValueError) as error:
-        raise SupplyError(f"the supply current is not numeric: {error}") from error
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise SupplyError(f"time and current must be equal lists of two or more samples, not {time.shape} and {current.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current)) and math.isfinite(vdd)):
-        raise SupplyError("the supply current holds a value that is not a number")
+        raise SupplyError(f"the {what} is not numeric: {error}") from error
+    if time.ndim != 1 or time.shape != values.shape or time.size < 2:
+        raise SupplyError(f"time and {what} must be equal lists of two or more samples, not {time.shape} and {values.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and math.isfinite(vdd)):
+        raise SupplyError(f"the {what} holds a value that is not a number")
     if np.any(np.diff(time) <= 0):
         raise SupplyError("time does not rise from sample to sample")
     if not time[0] <= start < stop <= time[-1]:
         raise SupplyError(f"the window {start:.4g} to {stop:.4g} s is not inside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    return time, values, vdd, start, stop
+
+
+def average_power(time, current, vdd, start, stop):
+    """Power (W) drawn from a supply over start to stop: the mean of -current (a source's current, negative while
+    it delivers) times vdd, integrated on the simulator's own points."""
+    time, current, vdd, start, stop = _supply_series(time, current, vdd, start, stop, "supply current")
     inside = (time > start) & (time < stop)
     points = np.concatenate([[start], time[inside], [stop]])
     values = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
@@ -207,20 +213,7 @@ def charge_meter(source, node):
 
 def metered_power(time, meter, vdd, start, stop):
     """Power (W) drawn from a supply over start to stop, from its charge meter's voltage."""
-    try:
-        time = np.asarray(time, dtype=float)
-        meter = np.asarray(meter, dtype=float)
-        vdd, start, stop = float(vdd), float(start), float(stop)
-    except (TypeError, ValueError) as error:
-        raise SupplyError(f"the charge meter is not numeric: {error}") from error
-    if time.ndim != 1 or time.shape != meter.shape or time.size < 2:
-        raise SupplyError(f"time and meter must be equal lists of two or more samples, not {time.shape} and {meter.shape}")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(meter)) and math.isfinite(vdd)):
-        raise SupplyError("the charge meter holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise SupplyError("time does not rise from sample to sample")
-    if not time[0] <= start < stop <= time[-1]:
-        raise SupplyError(f"the window {start:.4g} to {stop:.4g} s is not inside the run, {time[0]:.4g} to {time[-1]:.4g} s")
+    time, meter, vdd, start, stop = _supply_series(time, meter, vdd, start, stop, "charge meter")
     charge = (np.interp(stop, time, meter) - np.interp(start, time, meter)) * METER_FARADS
     return -charge / (stop - start) * vdd
 

@@ -620,16 +620,6 @@ def clear_watch(problems):
     return hook
 
 
-async def sleep_until_stop(h):
-    stops = len(h.stop_rises)
-    h.set_sleep(1)
-    if not await h.run(20, lambda x: len(x.stop_rises) > stops):
-        return [f"stop never rose on a sleep in {h.state()}"]
-    await h.run(6)
-    h.set_sleep(0)
-    return []
-
-
 @cocotb.test()
 async def counter_held_clear(dut):
     """With no ring selected the counter is held clear: from reset, through a sleep before the first calibration,
@@ -639,7 +629,7 @@ async def counter_held_clear(dut):
     problems = []
     h.hooks.append(clear_watch(problems))
     await h.reset()
-    problems += await sleep_until_stop(h)
+    problems += await bounce(h)
 
     assert await h.run(CAL_STEPS, lambda x: x.outputs()["cnt_en"]), "no count window after the wake"
     await h.run(3)
@@ -647,7 +637,7 @@ async def counter_held_clear(dut):
     await h.run(round(1e-6 * fref / 8))
     h.set_reference(True)
     assert await h.run(40, in_state("bias")), "the bias did not restart after the reference loss"
-    problems += await sleep_until_stop(h)
+    problems += await bounce(h)
     finish(h, *problems)
 
 
@@ -696,11 +686,11 @@ async def sleep_once(h, phase, relock=True):
 
 
 async def bounce(h):
-    """Sleep from lock and wake at once, so that Start and acquisition follow."""
+    """Sleep and wake at once, so that Start follows."""
     stops = len(h.stop_rises)
     h.set_sleep(1)
     if not await h.run(12, lambda x: len(x.stop_rises) > stops):
-        return ["stop never rose from lock"]
+        return [f"stop never rose on a sleep in {h.state()}"]
     await h.run(2)
     h.set_sleep(0)
     return []
