@@ -25,7 +25,7 @@ The architecture, with the changes made since the design review and their reason
 
 ## Results
 
-Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/propel.toml`) of commit 2d5929b in a fresh clone with an empty HOME on this machine (8 cores, 27 minutes), named here the sign-off run, unless its row names another run. It ended SIGNOFF FAIL on one item that had no pending line: line_pole at ss (71.2 MHz against 72). The cell bench read the rails against its AC source behind the hold switch, and with the band-switched loop filter on vctrl that source no longer sets vctrl at high frequency. Commit 8510af7 reads the rails against vctrl itself, which gives 74.6 MHz at ss (note on the cell bench's pole read against its source). Its own `.ci/run` in a fresh clone ended SIGNOFF OPEN with every failing item on the pending list, with line_pole at 83.8, 74.6 and 75.6 MHz and every other figure as in the sign-off run, in 194.0 CPU-minutes while another job shared the machine. Every other failing item was on the pending list, 29 of 50 spec items passed, and the three planted faults were caught. Figures marked model come from the edge model fitted at that corner by the bench in the same run. All others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads from the floor plan. Nothing is from an extracted layout, because no block is drawn yet. Rows not met stand in signoff/pending with their reasons and best figures, and the attempts at them are recorded in doc/attempts/.
+Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/propel.toml`) of commit 2d5929b in a fresh clone with an empty HOME on this machine (8 cores, 27 minutes), named here the sign-off run, unless its row names another run. It ended SIGNOFF FAIL on one item that had no pending line: line_pole at ss (71.2 MHz against 72). The cell bench read the rails against its AC source behind the hold switch, and with the band-switched loop filter on vctrl that source no longer sets vctrl at high frequency. Commit 8510af7 reads the rails against vctrl itself, which gives 74.6 MHz at ss (note on the cell bench's pole read against its source). Its own `.ci/run` in a fresh clone ended SIGNOFF OPEN with every failing item on the pending list, with line_pole at 83.8, 74.6 and 75.6 MHz and every other figure as in the sign-off run, in 194.0 CPU-minutes while another job shared the machine. Every other failing item was on the pending list, 29 of 50 spec items passed, and the three planted faults were caught. Figures marked model come from the edge model fitted at that corner by the bench in the same run. All others are schematic simulations of the hand-written netlists in ngspice, with estimated wire loads from the floor plan. The section is drawn, and its extracted ring in band 3 at 1.2 V runs at 883, 666 and 1190 MHz at tt, ss and ff (section ring bench). With the drawn section the line fails to reach 600 MHz at any corner or 400 MHz at ss, and the loop fails to lock at tt and 500 MHz. Every lock, phase error, relock and power figure below is from the schematic section. Rows not met stand in signoff/pending with their reasons and best figures, and the attempts at them are recorded in doc/attempts/.
 
 ### Rows of the specification
 
@@ -46,7 +46,7 @@ Every figure below comes from one `.ci/run` (tests, then `signoff run signoff/pr
 | Loop bandwidth, widest over bands and rates | 40 MHz | 22.6 MHz | 14.5 MHz | 38.3 MHz | model |
 | Loop bandwidth on transistors | 12 to 18 MHz at tt 500, under 40 MHz | 15.5, 11.4, 9.2 MHz | no fit at 400 and 500; 5.5 MHz at 600 | 28.7, 30.0, 24.1 MHz | schematic, loop |
 | Model against transistors on a phase step | 20 % | 5.8, 4.0, 3.1 % | no fit at 400 and 500; 5.1 % at 600 | 5.5, 6.7, 4.4 % | schematic and model, loop |
-| Active power, one lane, 500 MHz | 4 mW | 3.98 mW | | | schematic, loop |
+| Active power, one lane, 500 MHz | 4 mW | 3.98 mW without the logic, whose power is not measured; the logic's 0.3 mW budget would give 4.28 mW, over the limit | | | schematic, loop |
 | Standby power | 30 µW | 0.072 µW | | | schematic, standby (leakage only), run alone on commit 8a77630 |
 | Logic cases failed | 0 of at least 8 | 3 of 33 | | | cocotb on Icarus against the model at tt, run alone on commit 8a77630 |
 | Setup, hold, routing of the logic | no negative slack, no violation | not built | | | |

@@ -40,7 +40,7 @@ Each block is one SPICE subcircuit in its own file under spice/. The line (cell0
 |---|---|---|
 | refbuf | in stop en rout lout vdd vss | A static gate at the input, closed by `stop`, ahead of everything else, so nothing toggles in standby. `rout` feeds div8. `lout` is `rout` gated by `en` through a flop on the falling edge, so the line starts and stops without a runt pulse. |
 | endcell | in out hold band0 band1 vbn vbp vdd vss | One line cell at mid trim, for cell0 and cell13. Its sizes come from the same parameters as the section's cells. `hold` opens its input switch and holds its input low (cell13 while section 3 rings, tied low on cell0). |
-| section | in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss | Three cells. Each cell's NMOS and PMOS starving devices are split into a leg driven from vbn and vbp, band legs (two bits, four bands) and binary-weighted trim legs (four bits, step 0.8 %, range ±6 % of the section delay). Band and trim legs are width fractions of the driven leg, so their effect in percent holds as vctrl moves. `ring` switches cell 1's input from `in` to t3, and cells 2 and 3 see an always-on copy of that switch, so every cell has the same input load. `rout` is t3 gated by `ring`. `hold` is the previous section's `ring`: it opens cell 1's switch from `in` and holds cell 1's input low, so a ringing section's t3 drives one cell input, as it does in the line. The estimated wire capacitance of every tap stays in the schematic until the section is drawn. |
+| section | in t1 t2 t3 ring hold rout band0 band1 trim0 trim1 trim2 trim3 vbn vbp vdd vss | Three cells. Each cell's NMOS and PMOS starving devices are split into a leg driven from vbn and vbp, band legs (two bits, four bands) and binary-weighted trim legs (four bits, whose step and range fall as the band rises, because the trim legs add a fixed current while the band legs widen: 2.15 % a step in band 0 and 0.77 % in band 1 at vcal at tt, and less in bands 2 and 3). Band and trim legs are width fractions of the driven leg, so their effect in percent holds as vctrl moves. `ring` switches cell 1's input from `in` to t3, and cells 2 and 3 see an always-on copy of that switch, so every cell has the same input load. `rout` is t3 gated by `ring`. `hold` is the previous section's `ring`: it opens cell 1's switch from `in` and holds cell 1's input low, so a ringing section's t3 drives one cell input, as it does in the line. The estimated wire capacitance of every tap stays in the schematic until the drawn section replaces it in the benches. |
 | linebias | vctrl en vbn vbp icp vdd vss | Turns vctrl into the starving gate voltages with each rail fed straight into its own diode, so neither rail's pole stands behind the other's. A degenerated transconductor (42/0.15 µm over 2.4 kΩ) drives the PMOS diode on vbp, and a half-scale copy of it feeds a light PMOS reference whose copy drives the NMOS diode on vbn. The diodes keep the legs' current density, so each carries a fixed multiple of the legs' current, chosen so that the weaker rail's pole holds 72 MHz at vcal at every corner. Floor currents come from 40 kΩ into vbn and 15 kΩ from vbp. `icp` is a fixed copy on vbp, so the pump tracks the line. With `en` low every branch is opened and vbn is driven to vdd and vbp to vss, so every cell is a plain inverter and the quiet line rests at the rails. |
 | pfd | ref fb clk en guard up upb dn dnb reflost vdd vss | Tri-state PFD of kit flip-flops with a matched delay in its reset path (reset pulse 0.15 to 0.5 ns at every corner). `ref` is `lin` and `fb` is t12. Held reset while `en` is low, it discards the first `lin` edge after `en` rises (see Start). A missing-edge guard watches `clk` (refbuf's `rout`) with two RC timers, one for a clock stuck low and one for a clock stuck high, and raises `reflost` about 1.5T after the last edge. Its flop is reset by `guard` (bias_en), so it works during calibration as well as in lock. `reflost` holds the pump off without the logic, because the logic's clock stops with the reference, and stays set until bias_en falls. |
 | cp | up upb dn dnb en reflost preset vcal icp iamp vctrl vdd vss | Current-steering charge pump of wide-swing cascode mirrors, three times icp, whose unity-gain amplifier holds the idle switch nodes at vctrl. Up and down currents match within 4 % across the control window (0.5 to 1.2 V, confirmed by its bench at every corner with icp from linebias). The mirrors and the amplifier run whenever bias_en is high. With `en` low, or `reflost` or `preset` high, both currents are steered into the amplifier's output node and none reaches vctrl, which floats on the MIM, so a start from `en` finds the mirrors already biased. `preset` drives vctrl to vcal. |

@@ -2,7 +2,7 @@
 
 PROPEL is a twelve-phase delay-locked receive clock in SKY130 for a SerDes receiver. It locks a line of twelve current-starved inverters to one period of a 400 to 600 MHz reference and gives twelve phases T/12 apart, from which each lane's interpolator places its sampling clock in steps of T/96. The section calibration rings each section of three cells, counts the ring for 64 reference cycles and picks the band and the section trims from the counts.
 
-Every figure below names its source and its run. "Schematic" means the hand-written SPICE netlists simulated in ngspice with junction areas and estimated wire loads from the floor plan (doc/floorplan.md). "Model" means the edge model fitted at that corner to block simulations made in the same run. Nothing here comes from an extracted layout, because no block is drawn yet. Unless a row says otherwise, the run is the sign-off run: `.ci/run` of commit 2d5929b in a fresh clone on this machine, whose `signoff run signoff/propel.toml` ended SIGNOFF FAIL on line_pole at ss alone, read against the cell bench's source. The commit after it reads the rails against vctrl, and the pole row gives those figures.
+Every figure below names its source and its run. "Schematic" means the hand-written SPICE netlists simulated in ngspice with junction areas and estimated wire loads from the floor plan (doc/floorplan.md). "Model" means the edge model fitted at that corner to block simulations made in the same run. The section is drawn, and its extracted ring in band 3 at 1.2 V runs at 883, 666 and 1190 MHz at tt, ss and ff (section ring bench). With the drawn section the line fails to reach 600 MHz at any corner or 400 MHz at ss, and the loop fails to lock at tt and 500 MHz. Every lock, phase error, relock and power figure below is from the schematic section. Unless a row says otherwise, the run is the sign-off run: `.ci/run` of commit 2d5929b in a fresh clone on this machine, whose `signoff run signoff/propel.toml` ended SIGNOFF FAIL on line_pole at ss alone, read against the cell bench's source. The commit after it reads the rails against vctrl, and the pole row gives those figures.
 
 ## Operating conditions
 
@@ -11,7 +11,7 @@ Every figure below names its source and its run. "Schematic" means the hand-writ
 | Supply | 1.8 V ± 5 % |
 | Temperature | −40 to 105 °C |
 | Reference | 400 to 600 MHz, 500 MHz nominal |
-| Phase load | 50 fF on each of p0 to p11, plus the lanes' interpolators |
+| Phase load | 50 fF on each of p0 to p11 in all, of which the 29 fF phase wire is inside propel, so 21 fF outside it, plus any further lanes' interpolators |
 | Process corners simulated | tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, high R and C), ff (1.89 V, −40 °C, low R and C) |
 
 ## Pins
@@ -65,7 +65,7 @@ Conditions are the corner's supply and temperature, 500 MHz and trims at mid cod
 | Random jitter, last tap, 100 kHz to 250 MHz | 4 ps rms | 2.10 ps | 1.25 ps | 2.87 ps | model estimate, model |
 | Relock from standby to within 20 ps | 200 T | 144 T | 173 T | 141 T | model, model |
 | Start codes ending in a false lock | 0 | 0 of 108 | 0 of 108 | 0 of 108 | model, model |
-| Active power, one lane, 500 MHz | 4 mW | 3.98 mW | 3.61 mW | 4.15 mW | schematic, loop |
+| Active power, one lane, 500 MHz | 4 mW | 3.98 mW without the logic, whose power is not measured; the logic's 0.3 mW budget would give 4.28 mW, over the limit | 3.61 mW | 4.15 mW | schematic, loop |
 | Active power, one lane, 400 and 600 MHz | | 3.13 and 4.42 mW | 3.03 and 4.00 mW | 3.32 and 5.02 mW | schematic, loop |
 | Standby power | 30 µW | 0.072 µW | | | schematic, standby, run alone on commit 8a77630 |
 | Standby power after a reference loss cut a count, counter held 20 µs | 30 µW | 0.079 µW | | | schematic, standby, run alone on commit 8a77630 |
