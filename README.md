@@ -124,7 +124,7 @@ Each bench prints its CPU time (ngspice's and its own). The table adds them up o
 | fault model_mim_quarter (model) | 3 | 5.8 |
 | total | | 172.9 |
 
-That is within the 240 CPU-minutes that CI may spend on a 2-core machine in its 120 minutes. The standby bench has since added a counter held 20 µs after a cut count, and took 1.2 CPU-minutes at tt run alone on commit 8a77630. The loop bench's nine points took 491 to 650 CPU-s each, of which the closed run with trtol=1 is the larger part. The spacing bench opens each ring window at the first edge at least 4 ns after the ring's kick once two periods agree, and counts two periods.
+That is within the 240 CPU-minutes that CI may spend on a 2-core machine in its 120 minutes. The standby bench has since added a counter held 20 µs after a cut count, and took 1.2 CPU-minutes at tt run alone on commit 8a77630. The `.ci/run` of commit d515c09 in a fresh clone with an empty HOME (8 cores) ended SIGNOFF OPEN, with 31 of 51 spec items passed, every failing item on the pending list and the three planted faults caught, in 163.2 CPU-minutes, the standby bench 1.1 of them. It gave the standby and logic figures above. The loop bench's nine points took 491 to 650 CPU-s each, of which the closed run with trtol=1 is the larger part. The spacing bench opens each ring window at the first edge at least 4 ns after the ring's kick once two periods agree, and counts two periods.
 
 ## Use
 
